@@ -1,0 +1,30 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: loop test unit signoff sim plots clean
+
+# Closed loop at 4 GHz on the default corner, printing its lock figures
+loop:
+	signoff sim signoff/gelid_quad.toml loop --corner $(CORNER)
+
+# Unit tests and every signoff configuration
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+# One bench at one corner while designing: make sim BENCH=range CORNER=ss
+sim:
+	signoff sim signoff/gelid_quad.toml $(BENCH) --corner $(CORNER)
+
+plots:
+	$(PYTHON) doc/plots.py
+
+clean:
+	rm -rf build

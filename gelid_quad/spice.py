@@ -1,0 +1,191 @@
+"""Runs ngspice on the corner and cells that signoff hands to a command bench."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = "asap7sc7p5t_28_R.sp"
+MIN_RESISTOR = 1e-3
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SimulationError("SIGNOFF_DIR is not set: run the bench through signoff")
+    path = Path(folder)
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def corner_includes():
+    """The .include lines for the corner header and the cells, from signoff."""
+    lines = []
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        value = os.environ.get(name)
+        if not value or not Path(value).is_file():
+            raise SimulationError(f"{name} is not set or names no file")
+        lines.append(f".include {value}")
+    return "\n".join(lines)
+
+
+def corner_value(name):
+    """A corner parameter such as vdd, cap_scale or wire_scale."""
+    value = os.environ.get("SIGNOFF_" + name.upper())
+    if value is None or value == "":
+        raise SimulationError(f"SIGNOFF_{name.upper()} is not set")
+    return float(value)
+
+
+def kit_cells(folder, names):
+    """Copies kit cells into the run folder, renamed for the OSDI BSIM-CMG model.
+
+    The kit netlist names its transistors M..., which ngspice takes as its own
+    MOSFET; OSDI devices must start with N.
+    """
+    source = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "netlist" / KIT_CELLS
+    if not source.is_file():
+        raise SimulationError(f"kit cell netlist not found: {source}")
+    if not names:
+        raise SimulationError("no kit cells asked for")
+    text = source.read_text()
+    wanted = []
+    for match in re.finditer(r"(?ms)^\.subckt\s+(\S+).*?^\.ends", text):
+        cell = match.group(1)
+        if any(cell == name or cell.startswith(f"PM_{name}%") for name in names):
+            body = re.sub(r"(?m)^M", "N", match.group(0))
+            body = re.sub(r" W=\S+", "", body)
+            wanted.append(re.sub(r"(?m)^(r\S*[ \t]+\S+[ \t]+\S+[ \t]+)(\S+)", _floor_resistor, body))
+    found = {m.group(1) for m in (re.match(r"\.subckt\s+(\S+)", b) for b in wanted)}
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"kit cells not found: {missing}")
+    path = Path(folder) / "kit_cells.sp"
+    path.write_text("\n".join(wanted) + "\n")
+    return path
+
+
+def _floor_resistor(match):
+    # Raise the 10 uohm straps of the extracted cells (BUFx2 has two) to 1 mohm,
+    # because with them the operating point does not converge. No delay moves.
+    try:
+        value = float(match.group(2))
+    except ValueError:
+        return match.group(0)
+    if value < MIN_RESISTOR:
+        return f"{match.group(1)}{MIN_RESISTOR:g}"
+    return match.group(0)
+
+
+def write_spiceinit(folder):
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    if not osdi.is_file():
+        raise SimulationError(f"BSIM-CMG OSDI model not found: {osdi}")
+    (Path(folder) / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+
+
+FAILURE_PATTERNS = (
+    r"(?i)\berror\b",
+    r"(?i)timestep too small",
+    r"(?i)simulations?(\(s\))? aborted",
+    r"(?i)doAnalyses:",
+    r"(?i)singular matrix",
+    r"(?i)is not a valid .*line",
+    r"(?im)^\s*\S+\s*=\s*failed",
+    r"(?i)\bfailed!",
+)
+
+
+def run(folder, name, deck, measures=(), timeout_s=None):
+    """Writes and runs one deck in folder; returns the .meas and print values.
+
+    A non-zero exit, an error line in the log or a measure that is missing or
+    failed raises SimulationError, because ngspice can abort and still exit 0.
+    """
+    folder = Path(folder)
+    write_spiceinit(folder)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(_single_run(deck))
+    with open(log_path, "w") as log:
+        result = subprocess.run(
+            ["ngspice", "-b", deck_path.name],
+            cwd=folder, stdout=log, stderr=subprocess.STDOUT, timeout=timeout_s,
+        )
+    text = log_path.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log_path}")
+    # The title line is echoed and may hold any word, such as error.
+    scanned = "\n".join(line for line in text.splitlines() if not line.startswith("Circuit:"))
+    for pattern in FAILURE_PATTERNS:
+        hit = re.search(pattern + r".*", scanned)
+        if hit:
+            raise SimulationError(f"{name}: '{hit.group(0).strip()}' in {log_path}")
+    values = parse_measures(text)
+    missing = [m for m in measures if m.lower() not in values]
+    if missing:
+        raise SimulationError(f"{name}: measures missing or failed: {missing}, see {log_path}")
+    return values
+
+
+def _single_run(deck):
+    """Ends a .control block that runs the analysis with quit.
+
+    In batch mode ngspice runs the netlist's analysis again after such a block,
+    which doubles the simulation time.
+    """
+    lines = deck.splitlines()
+    starts = [k for k, line in enumerate(lines) if line.strip().lower() == ".control"]
+    ends = [k for k, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        return deck
+    block = [line.strip().lower() for line in lines[starts[0] + 1:ends[0]]]
+    runs = any(line == "run" or line.startswith(("run ", "tran ")) for line in block)
+    quits = any(line in ("quit", "exit") or line.startswith(("quit ", "exit ")) for line in block)
+    if not runs or quits:
+        return deck
+    lines.insert(ends[0], "quit")
+    return "\n".join(lines) + "\n"
+
+
+def parse_measures(text):
+    """name = value lines from .meas and print; failed measures are left out."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][\w.\[\]]*)\s*=\s*([-+0-9.eE]+)(\s+\w+=\s*\S+)*\s*$", line)
+        if match and "failed" not in line:
+            try:
+                values[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                continue
+    return values
+
+
+def read_wrdata(path, columns):
+    """Reads a wrdata file: pairs of (time, value) columns, one pair per vector."""
+    import numpy as np
+
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"waveform file not found: {path}")
+    if not path.read_text(errors="replace").strip():
+        raise SimulationError(f"{path}: the waveform file is empty")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path}: not a wrdata table ({error})") from error
+    if data.shape[0] < 2:
+        raise SimulationError(f"{path}: fewer than two rows")
+    if data.shape[1] != 2 * len(columns):
+        raise SimulationError(f"{path}: {data.shape[1]} columns, expected {2 * len(columns)}")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: the waveform holds a NaN or infinity")
+    time = data[:, 0]
+    if not all(np.array_equal(data[:, 2 * k], time) for k in range(len(columns))):
+        raise SimulationError(f"{path}: the vectors do not share one time axis")
+    return time, {name: data[:, 2 * k + 1] for k, name in enumerate(columns)}
