@@ -1,0 +1,61 @@
+"""Operating point and static currents of the charge pump with its bias."""
+
+from .spice import ROOT, SimulationError, corner_includes, run
+
+STATES = {"idle": (0, 0), "up": (1, 0), "dn": (0, 1)}
+PUMP_PREFIX = "xcp."
+BIAS_PREFIX = "xbias."
+
+
+def bias_deck(band, vctrl, up, down):
+    rail = "{vdd}"
+    level = {0: "0", 1: rail}
+    inverse = {0: rail, 1: "0"}
+    band_bits = " ".join(level[band >> bit & 1] for bit in (2, 1, 0))
+    return "\n".join([
+        f"* pump and bias at vctrl {vctrl:.4f} V, band {band}",
+        corner_includes(),
+        f".include {ROOT / 'spice' / 'gq_charge_pump.sp'}",
+        ".options itl1=500 itl2=200",
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        f"vforce vctrl 0 {vctrl:.6f}",
+        f"vup up 0 {level[up]}",
+        f"vupb upb 0 {inverse[up]}",
+        f"vdn dn 0 {level[down]}",
+        f"vdnb dnb 0 {inverse[down]}",
+        "ven en 0 {vdd}",
+        "vb2 b2 0 " + band_bits.split()[0],
+        "vb1 b1 0 " + band_bits.split()[1],
+        "vb0 b0 0 " + band_bits.split()[2],
+        "xcp up upb dn dnb en b2 b1 b0 vctrl vbuf cp_bias vdd vss gq_charge_pump",
+        "xbias vctrl vdd vbn vbp cp_bias vdd vss gq_replica_bias",
+        ".control",
+        "op",
+        "print all",
+        "let iforce = i(vforce)",
+        "print iforce",
+        ".endc",
+        ".end",
+    ])
+
+
+def operating_point(folder, band, vctrl, state="idle", name="pump_op"):
+    """Node voltages of the pump and bias, and the current into vctrl's source."""
+    up, down = STATES[state]
+    values = run(folder, f"{name}_{state}", bias_deck(band, vctrl, up, down), ["iforce"])
+    nodes = {key: value for key, value in values.items()
+             if key.startswith((PUMP_PREFIX, BIAS_PREFIX)) or key in ("vbn", "vbp", "cp_bias", "vbuf")}
+    if "xcp.up_gate" not in nodes:
+        raise SimulationError(f"{name}: no pump node voltages printed")
+    return nodes, values["iforce"]
+
+
+def pump_currents(folder, band, vctrl, name="pump"):
+    """Up and down currents in amperes, both positive."""
+    _, up = operating_point(folder, band, vctrl, "up", name)
+    _, down = operating_point(folder, band, vctrl, "dn", name)
+    up, down = up, -down
+    if up <= 0 or down <= 0:
+        raise SimulationError(f"{name}: pump currents have the wrong sign: up {up:.3e} A, down {down:.3e} A")
+    return up, down

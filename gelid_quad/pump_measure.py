@@ -1,0 +1,65 @@
+"""Step response of the pump's servo and vbuf follower: overshoot and settling time."""
+
+import numpy as np
+
+from gelid_quad.measure import MeasurementError
+
+
+def _after(time, value, start):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasurementError("time and value must be 1-D arrays of one length, two points or more")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
+        raise MeasurementError("waveform holds a NaN or infinity")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time is not strictly increasing")
+    if not time[0] <= start < time[-1]:
+        raise MeasurementError("step time lies outside the waveform")
+    keep = time >= start
+    if np.count_nonzero(keep) < 2:
+        raise MeasurementError("fewer than two points after the step")
+    return time[keep], value[keep]
+
+
+def _step(initial, final):
+    step = float(final) - float(initial)
+    if not np.isfinite(step) or step == 0:
+        raise MeasurementError("initial and final levels must differ")
+    return step
+
+
+def overshoot(time, value, start, initial, final):
+    """Largest excursion past final after start, as a share of the step from initial.
+
+    An excursion counts only in the direction of the step, so a response that
+    creeps up to its final level has no overshoot.
+    """
+    step = _step(initial, final)
+    _, after = _after(time, value, start)
+    beyond = (after - final) / step
+    return max(0.0, float(np.max(beyond)))
+
+
+def settling_time(time, value, start, final, tolerance):
+    """Time from start until value stays within tolerance of final.
+
+    Raises if the waveform ends outside the band, since then it has not settled.
+    """
+    if not tolerance > 0:
+        raise MeasurementError("tolerance must be positive")
+    if not np.isfinite(final):
+        raise MeasurementError("final level is not finite")
+    after_time, after = _after(time, value, start)
+    outside = np.nonzero(np.abs(after - final) > tolerance)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == after.size - 1:
+        raise MeasurementError("waveform ends outside the settling band")
+    # Interpolate where the deviation returns into the band.
+    deviation = np.abs(after - final)
+    t0, t1 = after_time[last], after_time[last + 1]
+    d0, d1 = deviation[last], deviation[last + 1]
+    crossing = t0 + (d0 - tolerance) * (t1 - t0) / (d0 - d1)
+    return float(crossing - start)

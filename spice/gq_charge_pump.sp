@@ -1,0 +1,96 @@
+.subckt gq_charge_pump up upb dn dnb en band2 band1 band0 vctrl vbuf bias vdd vss
+
+* BIAS MIRROR
+Nbias_diode bias bias vss vss nmos_rvt l=40n nfin=8          $ 1.25 uA per fin at 10 uA
+Nbias_mirror pbias bias vss vss nmos_rvt l=40n nfin=8        $ copies the bias current 1:1
+Npbias_diode pbias pbias vdd vdd pmos_rvt l=40n nfin=8       $ reference of eight leg units
+
+* BAND LEGS
+* Switches sit at the sources, where they see the full supply, so rvt keeps the
+* off legs from leaking at 125 C. Four fins a unit hold their drop near 2 mV.
+Nsel_base leg_base vss vdd vdd pmos_rvt l=20n nfin=16        $ always on, matches the switched legs
+Nsel_band2 leg_band2 band2 vdd vdd pmos_rvt l=20n nfin=16
+Nsel_band1 leg_band1 band1 vdd vdd pmos_rvt l=20n nfin=8
+Nsel_band0 leg_band0 band0 vdd vdd pmos_rvt l=20n nfin=4
+Nleg_base sink_ref pbias leg_base vdd pmos_rvt l=40n nfin=4  $ weight 4, always on
+Nleg_band2 sink_ref pbias leg_band2 vdd pmos_rvt l=40n nfin=4 $ weight 4
+Nleg_band1 sink_ref pbias leg_band1 vdd pmos_rvt l=40n nfin=2 $ weight 2
+Nleg_band0 sink_ref pbias leg_band0 vdd pmos_rvt l=40n nfin=1 $ weight 1
+Nsink_ref sink_ref sink_ref vss vss nmos_rvt l=40n nfin=24   $ half of the down sink
+
+* CURRENT SOURCES
+* The up source is a mirror of the bias chain, so it follows vctrl and band at once,
+* and the servo moves only a trim device beside it. A servo that sets the whole up
+* current lags the bias while vctrl slews in acquisition and starves the up path.
+Nsource_mirror source_ref sink_ref vss vss nmos_rvt l=40n nfin=24 $ copies the sink reference 1:1
+Nsource_diode source_ref source_ref vdd vdd pmos_rvt l=40n nfin=24 $ p reference for the up source
+Nsource_up up_node source_ref vdd vdd pmos_rvt l=40n nfin=20 nf=2 $ 5/6 of the down sink, the trim adds the rest
+Ntrim_up up_node up_gate vdd vdd pmos_rvt l=40n nfin=8 nf=2 $ about a third of the down sink, covers -17 to +20% at the window ends
+Nsink_down down_node sink_ref vss vss nmos_rvt l=40n nfin=24 nf=2 $ twice the reference, weak inversion
+
+* UP STEERING
+Nup_on up_steer upb up_node vdd pmos_slvt l=20n nfin=2 nf=2  $ largest gate load the PFD drives
+Nup_enable vctrl en_b up_steer vdd pmos_slvt l=20n nfin=32   $ wide, its drop is copied below
+Nup_off up_park up up_node vdd pmos_slvt l=20n nfin=2 nf=2
+Nup_match vbuf vss up_park vdd pmos_slvt l=20n nfin=32        $ copies the enable drop
+Nup_bypass vbuf en up_node vdd pmos_slvt l=20n nfin=2        $ pump off
+
+* DOWN STEERING
+Ndn_on down_steer dn down_node vss nmos_slvt l=20n nfin=2 nf=2 $ largest gate load the PFD drives
+Ndn_enable vctrl en down_steer vss nmos_slvt l=20n nfin=32   $ wide, its drop is copied below
+Ndn_off down_park dnb down_node vss nmos_slvt l=20n nfin=2 nf=2
+Ndn_match vbuf vdd down_park vss nmos_slvt l=20n nfin=32      $ copies the enable drop
+Ndn_bypass vbuf en_b down_node vss nmos_slvt l=20n nfin=2    $ pump off
+
+* REPLICA BRANCH
+* Quarter-size copy of one steered path, always on, with its middle node at replica.
+Nreplica_up replica_up source_ref vdd vdd pmos_rvt l=40n nfin=10 $ quarter of the up source
+Nreplica_trim replica_up up_gate vdd vdd pmos_rvt l=40n nfin=4 $ quarter of the trim
+Nreplica_up_on replica_up_steer vss replica_up vdd pmos_slvt l=20n nfin=1
+Nreplica_up_enable replica vss replica_up_steer vdd pmos_slvt l=20n nfin=8
+Nreplica_dn_enable replica vdd replica_dn_steer vss nmos_slvt l=20n nfin=8
+Nreplica_dn_on replica_dn_steer vdd replica_down vss nmos_slvt l=20n nfin=1
+Nreplica_down replica_down sink_ref vss vss nmos_rvt l=40n nfin=12 $ quarter of the down sink
+
+* SERVO COMPENSATION
+* The replica node alone has a gain near 50 at mid-window and under 1 at the
+* ends, so a series RC there keeps the servo stable over the whole range. It
+* returns to vbuf, not ground, so the replica node follows vctrl in acquisition
+* without the trim having to charge it.
+Rservo_zero replica servo_zero {30k*res_scale}
+Cservo_zero servo_zero vbuf {8p*cap_scale}
+
+* ENABLE
+Nen_p en_b en vdd vdd pmos_rvt l=20n nfin=2
+Nen_n en_b en vss vss nmos_rvt l=20n nfin=2
+
+* SERVO AND FOLLOWER
+Xservo replica vctrl up_gate bias pbias vdd vss gq_cp_amp cc=1p rz=9.5k
+Xfollower vctrl vbuf vbuf bias pbias vdd vss gq_cp_amp cc=100f
+
+* LOOP CAPACITOR
+Cloop vctrl vss {250f*cap_scale} $ per-cycle gain near 0.03 at tt and 4 GHz, about 20 MHz
+
+* WIRE LOADS
+Cwpbias pbias vss {0.15f*wire_scale}
+Cwleg_base leg_base vss {0.15f*wire_scale}
+Cwleg_band2 leg_band2 vss {0.15f*wire_scale}
+Cwleg_band1 leg_band1 vss {0.15f*wire_scale}
+Cwleg_band0 leg_band0 vss {0.15f*wire_scale}
+Cwsink_ref sink_ref vss {0.15f*wire_scale}
+Cwup_node up_node vss {0.15f*wire_scale}
+Cwsource_ref source_ref vss {0.15f*wire_scale}
+Cwdown_node down_node vss {0.15f*wire_scale}
+Cwup_steer up_steer vss {0.15f*wire_scale}
+Cwdown_steer down_steer vss {0.15f*wire_scale}
+Cwup_park up_park vss {0.15f*wire_scale}
+Cwdown_park down_park vss {0.15f*wire_scale}
+Cwreplica_up replica_up vss {0.15f*wire_scale}
+Cwreplica_up_steer replica_up_steer vss {0.15f*wire_scale}
+Cwreplica replica vss {0.15f*wire_scale}
+Cwservo_zero servo_zero vss {0.15f*wire_scale}
+Cwreplica_dn_steer replica_dn_steer vss {0.15f*wire_scale}
+Cwreplica_down replica_down vss {0.15f*wire_scale}
+Cwen_b en_b vss {0.15f*wire_scale}
+Cwvctrl vctrl vss {0.15f*wire_scale}
+.ends gq_charge_pump
