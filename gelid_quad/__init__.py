@@ -1,1 +1,0 @@
-"""Benches, measurements and the phase-domain model of gelid-quad."""

@@ -1,5 +1,3 @@
-"""Figures of the comparator, phase sampler and divider from their waveforms."""
-
 import numpy as np
 
 from .measure import MeasurementError, _checked, _edge_times, _positive, duty_cycles, edges

@@ -1,5 +1,3 @@
-"""Band ranges of the delay line: frequency reach and overlap of adjacent bands."""
-
 import numpy as np
 
 

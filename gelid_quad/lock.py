@@ -1,5 +1,3 @@
-"""Lock figures of the closed loop from its tap and output edges."""
-
 import numpy as np
 
 from .measure import MeasurementError, grid_deviation_pkpk

@@ -1,5 +1,3 @@
-"""Waveform measurements: edge times, delays, phase error, jitter, duty and power."""
-
 import numpy as np
 
 

@@ -1,5 +1,3 @@
-"""Pulse widths, overlaps and comparisons of the phase detector's outputs."""
-
 import numpy as np
 
 from .measure import MeasurementError, edges

@@ -1,5 +1,3 @@
-"""Operating point and static currents of the charge pump with its bias."""
-
 from .spice import ROOT, SimulationError, corner_includes, run
 
 STATES = {"idle": (0, 0), "up": (1, 0), "dn": (0, 1)}

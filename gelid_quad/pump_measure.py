@@ -1,5 +1,3 @@
-"""Step response of the pump's servo and vbuf follower: overshoot and settling time."""
-
 import numpy as np
 
 from gelid_quad.measure import MeasurementError

@@ -1,5 +1,3 @@
-"""Runs ngspice on the corner and cells that signoff hands to a command bench."""
-
 import os
 import re
 import subprocess
@@ -101,7 +99,7 @@ FAILURE_PATTERNS = (
 )
 
 
-def run(folder, name, deck, measures=(), timeout_s=None):
+def run(folder, name, deck, measures=()):
     """Writes and runs one deck in folder; returns the .meas and print values.
 
     A non-zero exit, an error line in the log or a measure that is missing or
@@ -115,7 +113,7 @@ def run(folder, name, deck, measures=(), timeout_s=None):
     with open(log_path, "w") as log:
         result = subprocess.run(
             ["ngspice", "-b", deck_path.name],
-            cwd=folder, stdout=log, stderr=subprocess.STDOUT, timeout=timeout_s,
+            cwd=folder, stdout=log, stderr=subprocess.STDOUT,
         )
     text = log_path.read_text(errors="replace")
     if result.returncode != 0:

@@ -1,0 +1,310 @@
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from gelid_quad import decks, duty_measure, measure, spice  # noqa: E402
+from gelid_quad.measure import MeasurementError  # noqa: E402
+
+PS = 1e-12
+NS = 1e-9
+PERIOD = 250 * PS
+FIRST_RISE = 500 * PS
+BIT_EDGE = 10 * PS
+
+# TRIM SWEEP
+BITS = 8
+MID_CODE = 128
+SETTLE_CYCLES = 4
+POWER_CYCLES = (1, 4)  # full cycles at the mid code, after the first
+CYCLES_PER_CODE = 2
+# Codes change while the input is high and the ramp is held empty.
+CODE_CHANGE = 0.45 * PERIOD
+REACH = 0.8 * PERIOD  # longest delay from an input edge to its output edge
+SWEEPS = {"low": [MID_CODE] + list(range(MID_CODE)), "high": [MID_CODE] + list(range(MID_CODE, 2 ** BITS))}
+
+# DETECTOR AND MUX
+SEGMENTS = [  # (length, duty of out0 and out180, duty of out90 and out270, mon_sel)
+    (12 * NS, 0.50, 0.50, 0b00),
+    (12 * NS, 0.53, 0.47, 0b00),
+    (4 * NS, 0.53, 0.47, 0b01),
+    (8 * NS, 0.53, 0.47, 0b10),
+    (8 * NS, 0.53, 0.47, 0b11),
+]
+LEVEL_WINDOW = 1 * NS  # levels are averaged over the end of each segment
+DUTY_WINDOW = 2 * NS
+VBUF_SHARE = 0.25
+WINDOW_LOW = 0.6
+WINDOW_HIGH = 0.9
+MONITOR_WAVES = ["out0", "out90", "out180", "out270", "dd_a", "dd_b", "dd_ref", "inp", "inn"]
+
+KIT = [decks.CLOCK_BUFFER]
+WORKERS = 2
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
+
+
+def corner_header(title, folder):
+    spice.kit_cells(folder, KIT)
+    lines = [title, spice.corner_includes()]
+    for parent in ("gq_delay_stage", "gq_divider"):
+        lines.append(f".include {ROOT / 'spice' / (parent + '.sp')}")
+    lines += [".include kit_cells.sp", ".options method=trap"]
+    return "\n".join(lines)
+
+
+# TRIM SWEEP
+
+def change_times(codes):
+    """Time of each code change, the first being the settled mid code."""
+    first = FIRST_RISE + SETTLE_CYCLES * PERIOD + CODE_CHANGE
+    return [FIRST_RISE + CODE_CHANGE] + [first + index * CYCLES_PER_CODE * PERIOD for index in range(1, len(codes))]
+
+
+def bit_points(codes, bit, vdd):
+    times = change_times(codes)
+    level = vdd if codes[0] >> bit & 1 else 0.0
+    points = [(0.0, level)]
+    for time, code in zip(times[1:], codes[1:]):
+        new = vdd if code >> bit & 1 else 0.0
+        if new != level:
+            points += [(time, level), (time + BIT_EDGE, new)]
+            level = new
+    return points
+
+
+def trim_deck(folder, codes, vdd):
+    times = change_times(codes)
+    stop = times[-1] + (CYCLES_PER_CODE + 1) * PERIOD
+    cycles = int(np.ceil((stop - FIRST_RISE) / PERIOD)) + 1
+    power_start = FIRST_RISE + POWER_CYCLES[0] * PERIOD
+    power_stop = FIRST_RISE + POWER_CYCLES[1] * PERIOD
+    trims = " ".join(f"dtrim{bit}" for bit in reversed(range(BITS)))
+    lines = [
+        corner_header("* duty adjust trim sweep", folder),
+        "",
+        "* SUPPLIES",
+        decks.supplies(),
+        "vdca vdd_dca 0 {vdd}",
+        f"vbn vbn 0 {0.6 * vdd:.4f}",
+        f"vbp vbp 0 {0.4 * vdd:.4f}",
+        "",
+        "* CLOCK AND CODE",
+        decks.buffered_source("ck", "ck_in", decks.clock_pwl(PERIOD, cycles, FIRST_RISE)),
+    ]
+    for bit in range(BITS):
+        lines.append(f"vtrim{bit} dtrim{bit} 0 {pwl(bit_points(codes, bit, vdd))}")
+    lines += [
+        "",
+        "* DUTY ADJUST AND ITS LOADS",
+        f"xdca ck_in dca {trims} vdd_dca vss gq_duty_adjust",
+        "xs0 dca tap0 vbn vbp vss vss vss vdd vss gq_delay_stage",
+        "xdiv dca ck_div vdd vss gq_divider",
+        "xsmp vss vss vss vss dca s0 s90 s180 s270 vdd vss gq_phase_sampler",
+        "",
+        "* The gate capacitors have drain and source joined, and Newton finds no operating",
+        "* point with them, so the run starts from uic and settles at the mid code.",
+        f".tran 1p {stop:.6e} 0 1p uic",
+        ".control",
+        "run",
+        f"meas tran charge_dca integ i(vdca) from={power_start:.6e} to={power_stop:.6e}",
+    ]
+    lines += [f"meas tran charge_trim{bit} integ i(vtrim{bit}) from={power_start:.6e} to={power_stop:.6e}"
+              for bit in range(BITS)]
+    lines += ["wrdata trim.txt v(ck_in) v(dca)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def trim_run(folder, codes, vdd):
+    folder.mkdir(parents=True, exist_ok=True)
+    names = ["charge_dca"] + [f"charge_trim{bit}" for bit in range(BITS)]
+    values = spice.run(folder, "trim", trim_deck(folder, codes, vdd), names)
+    time, waves = unique_samples(*spice.read_wrdata(folder / "trim.txt", ["ck_in", "dca"]))
+    half = vdd / 2
+    times = change_times(codes)
+    fall, rise = {}, {}
+    for index, code in enumerate(codes[1:], start=1):
+        start, stop = times[index], times[index] + CYCLES_PER_CODE * PERIOD
+        fall[code] = duty_measure.window_delay(time, waves["ck_in"], waves["dca"], half, start, stop, REACH,
+                                               rising=False)
+        rise[code] = duty_measure.window_delay(time, waves["ck_in"], waves["dca"], half, start, stop, REACH,
+                                               rising=True)
+
+    # Only bits at vdd deliver power at the mid code.
+    charge = values["charge_dca"] + sum(
+        values[f"charge_trim{bit}"] for bit in range(BITS) if MID_CODE >> bit & 1)
+    span = (POWER_CYCLES[1] - POWER_CYCLES[0]) * PERIOD
+    return fall, rise, -vdd * charge / span
+
+
+# DETECTOR AND MUX
+
+def segment_starts():
+    return np.concatenate(([0.0], np.cumsum([segment[0] for segment in SEGMENTS])))
+
+
+def output_points(phase, pair):
+    """PWL levels of one output: a 4 GHz clock whose duty follows the segments."""
+    starts = segment_starts()
+    points = [(0.0, 0.0)]
+    rise = FIRST_RISE + phase * PERIOD
+    edge = decks.EDGE_S
+    while rise + PERIOD < starts[-1]:
+        segment = int(np.searchsorted(starts, rise, side="right")) - 1
+        duty = SEGMENTS[segment][1 + pair]
+        points += [(rise, 0), (rise + edge, 1), (rise + duty * PERIOD, 1), (rise + duty * PERIOD + edge, 0)]
+        rise += PERIOD
+    return points
+
+
+def select_points(bit):
+    starts = segment_starts()
+    level = SEGMENTS[0][3] >> bit & 1
+    points = [(0.0, level)]
+    for start, segment in zip(starts[1:], SEGMENTS[1:]):
+        new = segment[3] >> bit & 1
+        if new != level:
+            points += [(start, level), (start + BIT_EDGE, new)]
+            level = new
+    return points
+
+
+def monitor_deck(folder, vdd):
+    stop = segment_starts()[-1] + PERIOD
+    lines = [
+        corner_header("* duty detector and monitor mux", folder),
+        "",
+        "* SUPPLIES",
+        decks.supplies(),
+        f"vvbuf vbuf 0 {VBUF_SHARE * vdd:.5f}",
+        "",
+        "* PHASE OUTPUTS",
+    ]
+    for phase, name in enumerate(("out0", "out90", "out180", "out270")):
+        lines.append(decks.buffered_source(name, name, output_points(phase / 4, phase % 2)))
+    # The comparator is held in reset, so the figures leave out its kickback.
+    lines += [decks.output_loads(), "", "* SELECT"]
+    for bit in (1, 0):
+        lines.append(decks.buffered_source(f"sel{bit}", f"mon_sel{bit}", select_points(bit)))
+    lines += [
+        "",
+        "* MONITOR",
+        "xdd out0 out90 out180 out270 dd_a dd_b dd_ref vdd vss gq_duty_detector",
+        "xmux mon_sel1 mon_sel0 dd_a dd_b dd_ref vbuf inp inn vdd vss gq_monitor_mux",
+        "xcmp inp inn vss comp_q vdd vss gq_comparator",
+        "",
+        f".tran 1p {stop:.6e} 0 1p",
+        ".control",
+        "run",
+        "wrdata monitor.txt " + " ".join(f"v({name})" for name in MONITOR_WAVES),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def unique_samples(time, waves):
+    """Drops repeated time points, which ngspice writes at source breakpoints."""
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    return time[keep], {name: wave[keep] for name, wave in waves.items()}
+
+
+def level(time, wave, stop):
+    return measure.average(time, wave, stop - LEVEL_WINDOW, stop)
+
+
+def pair_duty(time, waves, names, stop, vdd):
+    return np.mean([np.mean(measure.duty_cycles(time, waves[name], vdd / 2, stop - DUTY_WINDOW, stop))
+                    for name in names])
+
+
+def monitor_run(folder, vdd):
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.run(folder, "monitor", monitor_deck(folder, vdd))
+    time, waves = unique_samples(*spice.read_wrdata(folder / "monitor.txt", MONITOR_WAVES))
+    ends = segment_starts()[1:]
+    step_at = ends[0]
+    figures = {}
+
+    gains, ripples = [], []
+    for output, names, sign in (("dd_a", ("out0", "out180"), 1), ("dd_b", ("out90", "out270"), -1)):
+        difference = waves[output] - waves["dd_ref"]
+        before = level(time, difference, ends[0])
+        after = level(time, difference, ends[1])
+        gain = duty_measure.detector_gain(before, after, pair_duty(time, waves, names, ends[0], vdd),
+                                          pair_duty(time, waves, names, ends[1], vdd))
+        figures[f"detector_gain_{output[-1]}_mv_per_pct"] = gain / 1e-3
+        gains.append(gain)
+        if sign * (after - before) <= 0:
+            raise MeasurementError(f"{output} moved against its duty step")
+        for stop in ends[:2]:
+            ripples.append(duty_measure.ripple(time, waves[output], stop - LEVEL_WINDOW, stop))
+
+    smooth_time, smooth = duty_measure.running_mean(time, waves["dd_a"], PERIOD)
+    tau = duty_measure.step_time_constant(smooth_time, smooth, step_at, level(time, waves["dd_a"], ends[0]),
+                                          level(time, waves["dd_a"], ends[1]))
+    figures["detector_gain_mv_per_pct"] = np.mean(gains) / 1e-3
+    figures["detector_tau_ns"] = tau / NS
+    figures["detector_ripple_mv"] = max(ripples) / 1e-3
+
+    vmid = (VBUF_SHARE * vdd + vdd) / 2
+    intended = [  # (segment end, inp, inn)
+        (ends[1], level(time, waves["dd_a"], ends[1]), level(time, waves["dd_ref"], ends[1])),
+        (ends[2], level(time, waves["dd_b"], ends[2]), level(time, waves["dd_ref"], ends[2])),
+        (ends[3], vmid, WINDOW_LOW * vdd),
+        (ends[4], vmid, WINDOW_HIGH * vdd),
+    ]
+    pairs = {}
+    for select, (stop, inp, inn) in enumerate(intended):
+        pairs[f"inp_sel{select}"] = (level(time, waves["inp"], stop), inp)
+        pairs[f"inn_sel{select}"] = (level(time, waves["inn"], stop), inn)
+    _, error = duty_measure.worst_error(pairs)
+    figures["mux_error_mv"] = error / 1e-3
+    return figures
+
+
+def main():
+    folder = spice.run_folder()
+    vdd = spice.corner_value("vdd")
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        sweeps = {name: pool.submit(trim_run, folder / name, codes, vdd) for name, codes in SWEEPS.items()}
+        monitor = pool.submit(monitor_run, folder / "monitor", vdd)
+        low_fall, low_rise, power = sweeps["low"].result()
+        high_fall, high_rise, _ = sweeps["high"].result()
+        figures = monitor.result()
+
+    fall = {**low_fall, **high_fall}
+    rise = {**low_rise, **high_rise}
+    codes = np.arange(2 ** BITS)
+    missing = [code for code in codes if code not in fall]
+    if missing:
+        raise MeasurementError(f"codes not measured: {missing}")
+    curve = duty_measure.trim_curve(codes, [fall[code] for code in codes], [rise[code] for code in codes])
+    trim = {
+        "dca_trim_low_ps": curve["low"] / PS,
+        "dca_trim_high_ps": curve["high"] / PS,
+        "dca_step_max_ps": curve["step_max"] / PS,
+        "dca_monotonic": int(curve["monotonic"]),
+        "dca_rise_shift_ps": curve["rise_shift"] / PS,
+        "dca_power_mw": power / 1e-3,
+        "dca_fall_delay_mid_ps": fall[MID_CODE] / PS,
+        "dca_rise_delay_ps": np.mean(list(rise.values())) / PS,
+    }
+    for name, value in {**trim, **figures}.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, MeasurementError, FileNotFoundError) as error:
+        print(f"dca bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,242 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from gelid_quad import decks, lock, measure, pump  # noqa: E402
+from gelid_quad.spice import ROOT, SimulationError, corner_value, read_wrdata, run, run_folder  # noqa: E402
+
+FREQUENCY = 4e9
+PERIOD = 1 / FREQUENCY
+START_FRACTION = 0.9
+DTRIM_MID = 128
+SETTLE_TARGET = 0.1e-12
+HOLD_CYCLES = 100
+ENABLE_AT = 3e-9
+LOCK_LIMIT = 5e-12
+TUNE_STOP = 2.5e-9
+TUNE_CYCLES = 4
+PROBES = ("xcore.tap0", "xcore.tap4", "out0", "out90", "out180", "out270", "xcore.vctrl")
+
+
+# OPEN-LOOP LINE TUNING
+def line_delay(folder, band, vctrl, vdd):
+    """Delay tap0 to tap4 of the whole core with the pump off and vctrl held.
+
+    D is summed stage by stage, since each stage is shorter than a period while
+    the whole line may be longer.
+    """
+    name = f"tune_b{band}_{vctrl * 1e3:.0f}mv"
+    stop = TUNE_STOP
+    taps = [f"xcore.tap{k}" for k in range(5)]
+    deck = "\n".join([
+        f"* gelid-quad line tuning, band {band}",
+        decks.includes(folder),
+        decks.supplies(),
+        decks.buffered_source("ck", "ck_in", decks.clock_pwl(PERIOD, int(stop / PERIOD) + 1, 50e-12)),
+        "ven cp_en 0 0",
+        "vpre preset 0 0",
+        "vcomp comp_clk 0 0",
+        decks.core_instance(band, DTRIM_MID),
+        decks.output_loads(),
+        f".ic v(xcore.vctrl)={vctrl:.6f}",
+        ".control",
+        "save " + " ".join(f"v({tap})" for tap in taps) + " v(xcore.vctrl)",
+        f"tran 1p {stop:.4e} 0 2p uic",
+        f"wrdata {name}.dat " + " ".join(f"v({tap})" for tap in taps) + " v(xcore.vctrl)",
+        ".endc",
+        ".end",
+    ])
+    run(folder, name, deck)
+    time, waves = read_wrdata(Path(folder) / f"{name}.dat", taps + ["vctrl"])
+    start = stop - TUNE_CYCLES * PERIOD
+    delay = 0.0
+    for first, second in zip(taps[:-1], taps[1:]):
+        rise = measure.edges_between(time, waves[first], vdd / 2, start, stop - PERIOD)
+        after = measure.edges(time, waves[second], vdd / 2)
+        delay += float(np.mean(measure.following(rise, after)))
+    held = measure.average(time, waves["vctrl"], start, stop)
+    return delay, held
+
+
+def tune(folder, vdd):
+    """Band and vctrl for lock at 4 GHz, the start vctrl and Kdl, from the line."""
+    low, high = 0.2 * vdd, 0.8 * vdd
+    mid = 0.5 * vdd
+    band = 3
+    visited = {}
+    while band not in visited:
+        delay, _ = line_delay(folder, band, mid, vdd)
+        visited[band] = delay
+        if delay > 1.15 * PERIOD and band > 0:
+            band -= 1
+        elif delay < 0.95 * PERIOD and band < 7:
+            band += 1
+        else:
+            break
+    # Near the slow end of a band the line can swallow 4 GHz pulses, so such
+    # points are left out as long as the rest bracket one period.
+    points = []
+    for vctrl in np.linspace(low, high, 7):
+        try:
+            delay, held = line_delay(folder, band, float(vctrl), vdd)
+        except measure.MeasurementError:
+            continue
+        points.append((held, delay))
+    if len(points) < 3:
+        raise SimulationError(f"fewer than three usable tuning points in band {band}")
+    points.sort()
+    volts = np.array([p[0] for p in points])
+    delays = np.array([p[1] for p in points])
+    if np.any(np.diff(delays) >= 0):
+        raise SimulationError(f"line delay does not fall with vctrl in band {band}: {delays}")
+    if not delays[-1] < PERIOD < delays[0]:
+        raise SimulationError(f"band {band} does not reach {PERIOD * 1e12:.0f} ps in the window")
+    if not delays[-1] < START_FRACTION * PERIOD:
+        raise SimulationError(f"band {band} cannot start at {START_FRACTION} T")
+    v_lock = float(np.interp(PERIOD, delays[::-1], volts[::-1]))
+    v_start = float(np.interp(START_FRACTION * PERIOD, delays[::-1], volts[::-1]))
+    k = int(np.clip(np.searchsorted(volts, v_lock), 1, len(volts) - 1))
+    kdl = -(delays[k] - delays[k - 1]) / (volts[k] - volts[k - 1])
+    return {"band": band, "v_lock": v_lock, "v_start": v_start, "kdl": kdl, "curve": points}
+
+
+# PUMP CURRENT AND LOOP CAPACITOR
+def loop_capacitor():
+    """Cloop of the charge pump, scaled by the corner's cap_scale."""
+    text = (ROOT / "spice" / "gq_charge_pump.sp").read_text()
+    match = re.search(r"(?im)^cloop\s+\S+\s+\S+\s+\{\s*([0-9.]+)\s*([fpn])\s*\*\s*cap_scale\s*\}", text)
+    if not match:
+        raise SimulationError("Cloop not found in gq_charge_pump")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9}[match.group(2).lower()]
+    return float(match.group(1)) * scale * corner_value("cap_scale")
+
+
+def pump_current(folder, band, vctrl):
+    up, down = pump.pump_currents(folder, band, vctrl, "loop_pump")
+    return (up + down) / 2
+
+
+def initial_conditions(folder, band, vctrl):
+    """.ic lines for the pump and bias nodes at their operating point.
+
+    The whole core finds no operating point, so the loop starts from uic. The
+    servo's compensation needs tens of nanoseconds to charge from zero, so its
+    nodes start from a DC run of the pump and bias alone at the start vctrl.
+    """
+    nodes, _ = pump.operating_point(folder, band, vctrl, "idle", "loop_op")
+    return "\n".join(f".ic v(xcore.{node})={value:.6f}" for node, value in sorted(nodes.items()))
+
+
+# CLOSED LOOP
+def closed_loop(folder, band, v_start, stop, vdd):
+    cycles = int(stop / PERIOD) + 2
+    deck = "\n".join([
+        "* gelid-quad closed loop at 4 GHz",
+        decks.includes(folder),
+        decks.supplies(),
+        decks.buffered_source("ck", "ck_in", decks.clock_pwl(PERIOD, cycles, 50e-12)),
+        decks.buffered_source("en", "cp_en", decks.step_pwl(ENABLE_AT)),
+        "vpre preset 0 0",
+        "vcomp comp_clk 0 0",
+        decks.core_instance(band, DTRIM_MID),
+        decks.output_loads(),
+        f".ic v(xcore.vctrl)={v_start:.6f}",
+        initial_conditions(folder, band, v_start),
+        ".control",
+        "save " + " ".join(f"v({p})" for p in PROBES) + " i(vdd)",
+        f"tran 1p {stop:.4e} 0 1.25p uic",
+        "wrdata loop.dat " + " ".join(f"v({p})" for p in PROBES) + " i(vdd)",
+        ".endc",
+        ".end",
+    ])
+    run(folder, "loop", deck)
+    return read_wrdata(Path(folder) / "loop.dat", list(PROBES) + ["ivdd"])
+
+
+def figures(time, waves, stop, vdd):
+    threshold = vdd / 2
+    hold_start = stop - (HOLD_CYCLES + 1.5) * PERIOD
+    ref = measure.edges_between(time, waves["xcore.tap0"], threshold, hold_start, stop)
+    fb = measure.edges_between(time, waves["xcore.tap4"], threshold, hold_start, stop + PERIOD)
+    ref = ref[-(HOLD_CYCLES + 1):]
+    if ref.size < HOLD_CYCLES + 1:
+        raise SimulationError(f"only {ref.size} ref edges in the hold")
+    start = ref[0]
+    outputs = [measure.edges_between(time, waves[name], threshold, start, stop)
+               for name in ("out0", "out90", "out180", "out270")]
+    inside = (time >= start) & (time <= stop)
+    vctrl = waves["xcore.vctrl"][inside]
+    result = lock.lock_figures(ref, fb, outputs, PERIOD, (float(vctrl.min()), float(vctrl.max())),
+                               (0.2 * vdd, 0.8 * vdd), LOCK_LIMIT)
+    result["power"] = measure.supply_power(time, waves["ivdd"], vdd, start, stop)
+    return result
+
+
+def transient_record(folder, time, waves, vdd):
+    """Phase error and vctrl per reference cycle, for the lock plot."""
+    ref = measure.edges(time, waves["xcore.tap0"], vdd / 2)
+    fb = measure.edges(time, waves["xcore.tap4"], vdd / 2)
+    rows = []
+    for first, second in zip(ref[:-1], ref[1:]):
+        nearest = fb[np.argmin(np.abs(fb - second))]
+        if abs(nearest - second) < (second - first) / 2:
+            rows.append((second, nearest - second, float(np.interp(second, time, waves["xcore.vctrl"]))))
+    path = Path(folder) / "loop_transient.csv"
+    with open(path, "w") as out:
+        out.write("time_s,phase_error_s,vctrl_v\n")
+        for row in rows:
+            out.write(",".join(f"{value:.6e}" for value in row) + "\n")
+
+
+def main():
+    folder = run_folder()
+    vdd = corner_value("vdd")
+
+    tuning = tune(folder, vdd)
+    band, kdl = tuning["band"], tuning["kdl"]
+    icp = pump_current(folder, band, tuning["v_lock"])
+    cloop = loop_capacitor()
+    gain = icp * kdl / cloop
+    tau = PERIOD / gain
+    phase_start = (1 - START_FRACTION) * PERIOD
+    settle = math.log(phase_start / SETTLE_TARGET) * tau
+    stop = ENABLE_AT + settle + (HOLD_CYCLES + 2) * PERIOD
+
+    print(f"band = {band}")
+    print(f"vctrl_lock_v = {tuning['v_lock']:.4f}")
+    print(f"vctrl_start_v = {tuning['v_start']:.4f}")
+    print(f"kdl_ps_per_v = {kdl * 1e12:.1f}")
+    print(f"icp_ua = {icp * 1e6:.3f}")
+    print(f"cloop_pf = {cloop * 1e12:.4f}")
+    print(f"gain_per_cycle = {gain:.4f}")
+    print(f"tau_ns = {tau * 1e9:.3f}")
+    print(f"settle_ns = {settle * 1e9:.2f}")
+
+    with open(Path(folder) / "loop_tuning.csv", "w") as out:
+        out.write("band,vctrl_v,delay_s\n")
+        for held, delay in tuning["curve"]:
+            out.write(f"{band},{held:.6e},{delay:.6e}\n")
+
+    time, waves = closed_loop(folder, band, tuning["v_start"], stop, vdd)
+    transient_record(folder, time, waves, vdd)
+    result = figures(time, waves, stop, vdd)
+    print(f"transistors = {decks.deck_transistors(Path(folder) / 'loop.sp')}")
+
+    print(f"locked = {result['locked']}")
+    print(f"static_phase_error_ps = {result['static_phase_error'] * 1e12:.4f}")
+    print(f"worst_phase_error_ps = {result['worst_error'] * 1e12:.4f}")
+    print(f"ripple_jitter_ps = {result['ripple_jitter'] * 1e12:.4f}")
+    print(f"power_mw = {result['power'] * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasurementError, FileNotFoundError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

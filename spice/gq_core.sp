@@ -1,0 +1,40 @@
+.subckt gq_core ck_in band2 band1 band0 dtrim7 dtrim6 dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0
++ cp_en preset bias_en comp_clk mon_sel1 mon_sel0
++ out0 out90 out180 out270 ck_div comp_q s0 s90 s180 s270 vdd vss
+
+* DUTY ADJUST
+xdca ck_in dca dtrim7 dtrim6 dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 vdd vss gq_duty_adjust
+
+* DELAY LINE
+xs0 dca tap0 vbn vbp band2 band1 band0 vdd vss gq_delay_stage
+xs1 tap0 tap1 vbn vbp band2 band1 band0 vdd vss gq_delay_stage
+xs2 tap1 tap2 vbn vbp band2 band1 band0 vdd vss gq_delay_stage
+xs3 tap2 tap3 vbn vbp band2 band1 band0 vdd vss gq_delay_stage
+xs4 tap3 tap4 vbn vbp band2 band1 band0 vdd vss gq_delay_stage
+xs5 tap4 tap5 vbn vbp band2 band1 band0 vdd vss gq_delay_stage
+
+* OUTPUT BUFFERS
+xb0 tap0 out0 outb0 vdd vss gq_out_buffer
+xb1 tap1 out90 outb90 vdd vss gq_out_buffer
+xb2 tap2 out180 outb180 vdd vss gq_out_buffer
+xb3 tap3 out270 outb270 vdd vss gq_out_buffer
+xb4 tap4 out_dummy outb_dummy vdd vss gq_out_buffer
+
+* PHASE DETECTOR AND TAP DUMMIES
+xpfd tap0 tap4 cp_en up upb dn dnb vdd vss gq_pfd
+xep1 tap1 pulse1 vdd vss gq_edge_pulse
+xep2 tap2 pulse2 vdd vss gq_edge_pulse
+xep3 tap3 pulse3 vdd vss gq_edge_pulse
+
+* CHARGE PUMP AND BIAS
+xcp up upb dn dnb cp_en band2 band1 band0 vctrl vbuf cp_bias vdd vss gq_charge_pump
+xbias vctrl bias_en vbn vbp cp_bias vdd vss gq_replica_bias
+xpreset vctrl preset vdd vss gq_vctrl_preset
+
+* MONITOR
+xdd out0 out90 out180 out270 dd_a dd_b dd_ref vdd vss gq_duty_detector
+xmux mon_sel1 mon_sel0 dd_a dd_b dd_ref vbuf inp inn vdd vss gq_monitor_mux
+xcmp inp inn comp_clk comp_q vdd vss gq_comparator
+xsmp out0 out90 out180 out270 dca s0 s90 s180 s270 vdd vss gq_phase_sampler
+xdiv dca ck_div vdd vss gq_divider
+.ends
