@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: loop test unit signoff sim plots clean
+.PHONY: loop test unit signoff sim blocks plots clean
 
 # Closed loop at 4 GHz on the default corner, printing its lock figures
 loop:
@@ -22,6 +22,11 @@ signoff:
 # One bench at one corner while designing: make sim BENCH=range CORNER=ss
 sim:
 	signoff sim signoff/gelid_quad.toml $(BENCH) --corner $(CORNER)
+
+# Comparator, sampler, divider and duty adjust benches, outside CI: make blocks CORNER=ss
+blocks:
+	signoff sim benches/blocks.toml cells --corner $(CORNER)
+	signoff sim benches/blocks.toml dca --corner $(CORNER)
 
 plots:
 	$(PYTHON) doc/plots.py

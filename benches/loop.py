@@ -14,6 +14,7 @@ FREQUENCY = 4e9
 PERIOD = 1 / FREQUENCY
 START_FRACTION = 0.9
 DTRIM_MID = 128
+DTRIM_LOW = 32
 SETTLE_TARGET = 0.1e-12
 HOLD_CYCLES = 100
 ENABLE_AT = 3e-9
@@ -24,15 +25,16 @@ PROBES = ("xcore.tap0", "xcore.tap4", "out0", "out90", "out180", "out270", "xcor
 
 
 # OPEN-LOOP LINE TUNING
-def line_delay(folder, band, vctrl, vdd):
-    """Delay tap0 to tap4 of the whole core with the pump off and vctrl held.
+def line_run(folder, band, vctrl, vdd, dtrim, delay=True):
+    """Delay tap0 to tap4 and the duty of out0, with the pump off and vctrl held.
 
     D is summed stage by stage, since each stage is shorter than a period while
     the whole line may be longer.
     """
-    name = f"tune_b{band}_{vctrl * 1e3:.0f}mv"
+    name = f"tune_b{band}_{vctrl * 1e3:.0f}mv_d{dtrim}"
     stop = TUNE_STOP
     taps = [f"xcore.tap{k}" for k in range(5)]
+    probes = taps + ["out0", "xcore.vctrl"]
     deck = "\n".join([
         f"* gelid-quad line tuning, band {band}",
         decks.includes(folder),
@@ -41,36 +43,61 @@ def line_delay(folder, band, vctrl, vdd):
         "ven cp_en 0 0",
         "vpre preset 0 0",
         "vcomp comp_clk 0 0",
-        decks.core_instance(band, DTRIM_MID),
+        decks.core_instance(band, dtrim),
         decks.output_loads(),
         f".ic v(xcore.vctrl)={vctrl:.6f}",
         ".control",
-        "save " + " ".join(f"v({tap})" for tap in taps) + " v(xcore.vctrl)",
-        f"tran 1p {stop:.4e} 0 2p uic",
-        f"wrdata {name}.dat " + " ".join(f"v({tap})" for tap in taps) + " v(xcore.vctrl)",
+        "save " + " ".join(f"v({probe})" for probe in probes),
+        f"tran 1p {stop:.4e} 0 1p uic",
+        f"wrdata {name}.dat " + " ".join(f"v({probe})" for probe in probes),
         ".endc",
         ".end",
     ])
     run(folder, name, deck)
-    time, waves = read_wrdata(Path(folder) / f"{name}.dat", taps + ["vctrl"])
+    time, waves = read_wrdata(Path(folder) / f"{name}.dat", taps + ["out0", "vctrl"])
     start = stop - TUNE_CYCLES * PERIOD
-    delay = 0.0
-    for first, second in zip(taps[:-1], taps[1:]):
-        rise = measure.edges_between(time, waves[first], vdd / 2, start, stop - PERIOD)
-        after = measure.edges(time, waves[second], vdd / 2)
-        delay += float(np.mean(measure.following(rise, after)))
-    held = measure.average(time, waves["vctrl"], start, stop)
-    return delay, held
+    result = {
+        "duty": float(np.mean(measure.duty_cycles(time, waves["out0"], vdd / 2, start - PERIOD, stop))),
+        "held": measure.average(time, waves["vctrl"], start, stop),
+    }
+    if delay:
+        result["delay"] = 0.0
+        for first, second in zip(taps[:-1], taps[1:]):
+            rise = measure.edges_between(time, waves[first], vdd / 2, start, stop - PERIOD)
+            after = measure.edges(time, waves[second], vdd / 2)
+            result["delay"] += float(np.mean(measure.following(rise, after)))
+    return result
+
+
+def duty_pretrim(folder, band, vctrl, vdd):
+    """dtrim that sets out0 to 50% duty, from two codes on the open line.
+
+    This stands in for the logic's pre-trim at band 0, which the loop run starts
+    from. The duty adjust moves only the falling edge, so duty is close to linear
+    in the code.
+    """
+    low, high = DTRIM_LOW, DTRIM_MID
+    duty_low = line_run(folder, band, vctrl, vdd, low, delay=False)["duty"]
+    duty_high = line_run(folder, band, vctrl, vdd, high, delay=False)["duty"]
+    if not duty_high > duty_low:
+        raise SimulationError(f"out0 duty does not rise with dtrim: {duty_low:.3f} at {low}, {duty_high:.3f} at {high}")
+    code = low + (0.5 - duty_low) * (high - low) / (duty_high - duty_low)
+    return int(np.clip(round(code), 0, 255)), duty_low, duty_high
 
 
 def tune(folder, vdd):
-    """Band and vctrl for lock at 4 GHz, the start vctrl and Kdl, from the line."""
+    """Duty code, band and vctrl for lock at 4 GHz, the start vctrl and Kdl, from the line."""
     low, high = 0.2 * vdd, 0.8 * vdd
     mid = 0.5 * vdd
+    dtrim, duty_low, duty_high = duty_pretrim(folder, 0, mid, vdd)
     band = 3
     visited = {}
     while band not in visited:
-        delay, _ = line_delay(folder, band, mid, vdd)
+        # A line too slow to pass the clock counts as too slow for the period.
+        try:
+            delay = line_run(folder, band, mid, vdd, dtrim)["delay"]
+        except measure.MeasurementError:
+            delay = math.inf
         visited[band] = delay
         if delay > 1.15 * PERIOD and band > 0:
             band -= 1
@@ -83,10 +110,10 @@ def tune(folder, vdd):
     points = []
     for vctrl in np.linspace(low, high, 7):
         try:
-            delay, held = line_delay(folder, band, float(vctrl), vdd)
+            result = line_run(folder, band, float(vctrl), vdd, dtrim)
         except measure.MeasurementError:
             continue
-        points.append((held, delay))
+        points.append((result["held"], result["delay"]))
     if len(points) < 3:
         raise SimulationError(f"fewer than three usable tuning points in band {band}")
     points.sort()
@@ -95,14 +122,15 @@ def tune(folder, vdd):
     if np.any(np.diff(delays) >= 0):
         raise SimulationError(f"line delay does not fall with vctrl in band {band}: {delays}")
     if not delays[-1] < PERIOD < delays[0]:
-        raise SimulationError(f"band {band} does not reach {PERIOD * 1e12:.0f} ps in the window")
+        raise SimulationError(f"band {band} does not reach {PERIOD * 1e12:.0f} ps in the window: {delays}")
     if not delays[-1] < START_FRACTION * PERIOD:
         raise SimulationError(f"band {band} cannot start at {START_FRACTION} T")
     v_lock = float(np.interp(PERIOD, delays[::-1], volts[::-1]))
     v_start = float(np.interp(START_FRACTION * PERIOD, delays[::-1], volts[::-1]))
     k = int(np.clip(np.searchsorted(volts, v_lock), 1, len(volts) - 1))
     kdl = -(delays[k] - delays[k - 1]) / (volts[k] - volts[k - 1])
-    return {"band": band, "v_lock": v_lock, "v_start": v_start, "kdl": kdl, "curve": points}
+    return {"band": band, "v_lock": v_lock, "v_start": v_start, "kdl": kdl, "curve": points,
+            "dtrim": dtrim, "duty_low": duty_low, "duty_high": duty_high}
 
 
 # PUMP CURRENT AND LOOP CAPACITOR
@@ -133,7 +161,7 @@ def initial_conditions(folder, band, vctrl):
 
 
 # CLOSED LOOP
-def closed_loop(folder, band, v_start, stop, vdd):
+def closed_loop(folder, band, dtrim, v_start, stop, vdd):
     cycles = int(stop / PERIOD) + 2
     deck = "\n".join([
         "* gelid-quad closed loop at 4 GHz",
@@ -143,7 +171,7 @@ def closed_loop(folder, band, v_start, stop, vdd):
         decks.buffered_source("en", "cp_en", decks.step_pwl(ENABLE_AT)),
         "vpre preset 0 0",
         "vcomp comp_clk 0 0",
-        decks.core_instance(band, DTRIM_MID),
+        decks.core_instance(band, dtrim),
         decks.output_loads(),
         f".ic v(xcore.vctrl)={v_start:.6f}",
         initial_conditions(folder, band, v_start),
@@ -207,6 +235,9 @@ def main():
     settle = math.log(phase_start / SETTLE_TARGET) * tau
     stop = ENABLE_AT + settle + (HOLD_CYCLES + 2) * PERIOD
 
+    print(f"dtrim = {tuning['dtrim']}")
+    print(f"out0_duty_pct_at_dtrim_{DTRIM_LOW} = {tuning['duty_low'] * 100:.2f}")
+    print(f"out0_duty_pct_at_dtrim_{DTRIM_MID} = {tuning['duty_high'] * 100:.2f}")
     print(f"band = {band}")
     print(f"vctrl_lock_v = {tuning['v_lock']:.4f}")
     print(f"vctrl_start_v = {tuning['v_start']:.4f}")
@@ -222,7 +253,7 @@ def main():
         for held, delay in tuning["curve"]:
             out.write(f"{band},{held:.6e},{delay:.6e}\n")
 
-    time, waves = closed_loop(folder, band, tuning["v_start"], stop, vdd)
+    time, waves = closed_loop(folder, band, tuning["dtrim"], tuning["v_start"], stop, vdd)
     transient_record(folder, time, waves, vdd)
     result = figures(time, waves, stop, vdd)
     print(f"transistors = {decks.deck_transistors(Path(folder) / 'loop.sp')}")

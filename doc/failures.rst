@@ -56,3 +56,39 @@ Comparator, sampler and divider
   Fix: sensitivities are read from the latch's differential voltage while it is still linear.
 - The sampler check counted a kit buffer's settling edge near time zero as a clock edge. Fix: clock
   edges before the first planned one are skipped.
+
+Duty adjust, detector and monitor mux
+-------------------------------------
+
+- A switched-capacitor trim with 0.15 fF of wire on each plate made the step from code 127 to 128
+  about ten times the others. Fix: the trim capacitors are pmos gates, which have no plate net.
+- pmos trim capacitors with drain and source joined and the body at vdd left the operating point
+  singular. Fix: the body goes to the bit, and the bench starts from uic as the others do.
+- The trim ramp was not emptied between cycles, which squeezed the high codes together. Fix: the
+  ramp is reset from the input's rise plus about 20 ps by a 24-fin nmos.
+- Once the ramp reset early, the output rose on the reset rather than on the set signal, by about
+  3 ps depending on the code. Fix: a set/reset latch holds the output, so the rising edge comes from
+  the set signal alone.
+- A set gate built as NAND(in, delayed in) needed the rise delay to be shorter than the input's high
+  time, which fails at 5 GHz with a 40% input. Fix: a resistor ramp whose window runs past the
+  input's fall.
+- Gate leakage of a long-gate pmos on the 20 kOhm node held it at 0.09 V at tt and 0.19 V at ss, so
+  the rising edge never fired. Fix: that pmos is short (l=20n).
+- At ss the rising edge moved by 1.7 ps after a late fall, from S0's input kick. Fix: wider output
+  devices (20 fins), for 1.08 ps, still over the 1 ps aim and listed.
+- Every transmission gate of the monitor mux had gate and source swapped, giving 349 mV of error.
+  Fixed.
+- The comparator clocked at 500 MHz kicks about 95 mV into dd_a through the mux. Not fixed: the
+  block bench holds the comparator in reset and says so, and the case is on the pending list.
+
+Loop bench
+----------
+
+- With the duty adjust at its mid code the line's output duty at tt was 55%, and the slow end of
+  band 4 stretched it to 75% at tap4 and swallowed pulses below 0.28 V. At ss the line amplifies any
+  duty error from stage to stage (62% at tap0 and 76% at tap1 at code 128, 41%, 33% and then 4% at
+  code 32), until a tap stops. Fix: the loop bench first trims out0 to 50% at band 0 from two codes,
+  standing in for the logic's pre-trim, and the band search takes a line that cannot pass the clock
+  as too slow.
+- Tuning runs at ff stopped with "timestep too small" in the kit buffer that drives ck_in. Fix: a
+  maximum step of 1 ps (was 2 ps) and a 40 ps ramp on the bench buffers' supply.

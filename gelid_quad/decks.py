@@ -59,7 +59,9 @@ def core_instance(band, dtrim, mon_sel=0):
 
 
 def supplies():
-    return "vdd vdd 0 {vdd}\nvss vss 0 0\nvbench vdd_bench 0 {vdd}"
+    # The bench buffers' supply ramps up, because their internal nodes from uic at
+    # zero stall the time step at ff.
+    return "vdd vdd 0 {vdd}\nvss vss 0 0\nvbench vdd_bench 0 pwl(0 0 40p {vdd})"
 
 
 def output_loads():
