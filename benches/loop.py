@@ -233,7 +233,8 @@ def main():
     tau = PERIOD / gain
     phase_start = (1 - START_FRACTION) * PERIOD
     settle = math.log(phase_start / SETTLE_TARGET) * tau
-    stop = ENABLE_AT + settle + (HOLD_CYCLES + 2) * PERIOD
+    # rounded as the deck writes it, so the last sample is the stop time
+    stop = float(f"{ENABLE_AT + settle + (HOLD_CYCLES + 2) * PERIOD:.4e}")
 
     print(f"dtrim = {tuning['dtrim']}")
     print(f"out0_duty_pct_at_dtrim_{DTRIM_LOW} = {tuning['duty_low'] * 100:.2f}")
