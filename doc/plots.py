@@ -61,7 +61,8 @@ def tuning_plot(corners, vdd, out):
     axis.axhspan(3.2, 5.0, color="0.9", zorder=0)
     axis.set_xlabel("vctrl / VDD")
     axis.set_ylabel("lock frequency 1/D (GHz)")
-    axis.set_title("Line tuning, " + ", ".join(corners) + " (schematic)")
+    names = {"tt": "tt solid", "ss": "ss dashed", "ff": "ff dotted"}
+    axis.set_title("Line tuning, " + ", ".join(names[corner] for corner in corners) + " (schematic)")
     axis.legend(fontsize=6, ncol=3)
     fig.tight_layout()
     fig.savefig(out, dpi=DPI)
