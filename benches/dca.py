@@ -199,7 +199,7 @@ def monitor_deck(folder, vdd):
         "xmux mon_sel1 mon_sel0 dd_a dd_b dd_ref vbuf inp inn vdd vss gq_monitor_mux",
         "xcmp inp inn vss comp_q vdd vss gq_comparator",
         "",
-        f".tran 1p {stop:.6e} 0 1p",
+        f".tran 1p {stop:.6e} 0 1p uic",
         ".control",
         "run",
         "wrdata monitor.txt " + " ".join(f"v({name})" for name in MONITOR_WAVES),

@@ -80,6 +80,8 @@ Duty adjust, detector and monitor mux
   Fixed.
 - The comparator clocked at 500 MHz kicks about 95 mV into dd_a through the mux. Not fixed: the
   block bench holds the comparator in reset and says so, and the case is on the pending list.
+- The dca bench's monitor deck found no operating point at ff ("timestep too small" in a kit
+  buffer). Fix: it starts from uic like the trim deck.
 
 Loop bench
 ----------
