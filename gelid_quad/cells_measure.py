@@ -1,11 +1,11 @@
 import numpy as np
 
-from .measure import MeasurementError, _checked, _edge_times, _positive, duty_cycles, edges
+from .measure import MeasurementError, checked, _edge_times, _positive, duty_cycles, edges
 
 
 def _levels(time, value, times, vdd):
     """Logic level of value at each of times; a level between 10 and 90% of vdd raises."""
-    time, value = _checked(time, value)
+    time, value = checked(time, value)
     _positive(vdd, "vdd")
     sampled = np.interp(np.asarray(times, dtype=float), time, value)
     high = sampled > 0.9 * vdd
@@ -85,8 +85,8 @@ def offset_sensitivity(reference, shifted, start, level, input_step, shift):
     after start, while the latch is still linear. A result of 1 means the shift
     acts exactly like the same voltage at the input.
     """
-    time, value = _checked(*reference)
-    shifted_time, shifted_value = _checked(*shifted)
+    time, value = checked(*reference)
+    shifted_time, shifted_value = checked(*shifted)
     _positive(level, "level")
     if input_step == 0 or shift == 0:
         raise MeasurementError("input step and shift must be non-zero")
@@ -152,7 +152,7 @@ def nearest_offsets(clock_rises, data_edges):
 def captured(time, data, sample, vdd, clock_rises, start, stop):
     """Whether the sample held the data level seen at each clock edge from start to stop after it."""
     _positive(vdd, "vdd")
-    time, sample = _checked(time, sample)
+    time, sample = checked(time, sample)
     wanted = np.interp(clock_rises, time, np.asarray(data, dtype=float)) > vdd / 2
     right = []
     for edge, high in zip(clock_rises, wanted):

@@ -1,20 +1,8 @@
 import numpy as np
 
-from gelid_quad.measure import MeasurementError, edges_between
+from gelid_quad.measure import MeasurementError, checked, edges_between
 
 MID_CODE = 128
-
-
-def _series(time, value):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise MeasurementError("time and value must be 1-D arrays of one length, two points or more")
-    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
-        raise MeasurementError("waveform holds a NaN or infinity")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time is not strictly increasing")
-    return time, value
 
 
 # TRIM CURVE
@@ -25,8 +13,8 @@ def window_delay(time, reference, output, threshold, start, stop, reach, rising)
     Both edges are of the same direction. The output edge must come within reach
     of the reference edge, so a missing edge raises instead of pairing with a later one.
     """
-    time, reference = _series(time, reference)
-    _, output = _series(time, output)
+    time, reference = checked(time, reference)
+    _, output = checked(time, output)
     if not np.isfinite(reach) or reach <= 0:
         raise MeasurementError("reach must be positive")
     found = edges_between(time, reference, threshold, start, stop, rising)
@@ -74,7 +62,7 @@ def running_mean(time, value, span):
 
     Samples closer than one span to the start are left out.
     """
-    time, value = _series(time, value)
+    time, value = checked(time, value)
     if not np.isfinite(span) or span <= 0:
         raise MeasurementError("span must be positive")
     if time[-1] - time[0] <= span:
@@ -90,7 +78,7 @@ def step_time_constant(time, value, start, initial, final):
 
     Raises if it never gets there, or if the two levels are equal.
     """
-    time, value = _series(time, value)
+    time, value = checked(time, value)
     step = float(final) - float(initial)
     if not np.isfinite(step) or step == 0:
         raise MeasurementError("initial and final levels must differ")
@@ -126,7 +114,7 @@ def detector_gain(level_before, level_after, duty_before, duty_after):
 
 def ripple(time, value, start, stop):
     """Peak-to-peak of value between start and stop."""
-    time, value = _series(time, value)
+    time, value = checked(time, value)
     if not time[0] <= start < stop <= time[-1]:
         raise MeasurementError("ripple window lies outside the waveform")
     inside = (time >= start) & (time <= stop)

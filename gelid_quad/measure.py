@@ -5,7 +5,7 @@ class MeasurementError(ValueError):
     pass
 
 
-def _checked(time, value):
+def checked(time, value):
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or time.shape != value.shape:
@@ -37,7 +37,7 @@ def _positive(number, name):
 
 def edges(time, value, threshold, rising=True):
     """Times at which value crosses threshold, by linear interpolation."""
-    time, value = _checked(time, value)
+    time, value = checked(time, value)
     if not np.isfinite(threshold):
         raise MeasurementError("threshold must be finite")
     above = value > threshold
@@ -141,7 +141,7 @@ def duty_cycles(time, value, threshold, start, stop):
 
 def average(time, value, start, stop):
     """Time average of value from start to stop, by the trapezoid rule."""
-    time, value = _checked(time, value)
+    time, value = checked(time, value)
     if not (time[0] <= start < stop <= time[-1]):
         raise MeasurementError("averaging window lies outside the waveform")
     inside = (time > start) & (time < stop)

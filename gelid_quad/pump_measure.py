@@ -1,17 +1,10 @@
 import numpy as np
 
-from gelid_quad.measure import MeasurementError
+from gelid_quad.measure import MeasurementError, checked
 
 
 def _after(time, value, start):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise MeasurementError("time and value must be 1-D arrays of one length, two points or more")
-    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
-        raise MeasurementError("waveform holds a NaN or infinity")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time is not strictly increasing")
+    time, value = checked(time, value)
     if not time[0] <= start < time[-1]:
         raise MeasurementError("step time lies outside the waveform")
     keep = time >= start
