@@ -245,7 +245,7 @@ def sampler_deck(title, vdd, period, clock_first, data, stop):
                  f"xlogic{k} 0 vdd s{k} logic_input{k} {KIT_BUFFER}"]
     body.append("xdut d0 d1 d2 d3 clk s0 s1 s2 s3 vdd 0 gq_phase_sampler")
     probes = ["v(clk)"] + [f"v(d{k})" for k in range(4)] + [f"v(s{k})" for k in range(4)]
-    return deck(title, "\n".join(body), stop, probes)
+    return deck(title, "\n".join(body), stop, probes, include_parents=["gq_phase_sampler.sp"])
 
 
 def sampler_clock_edges(vdd, period, time, waves):
@@ -416,14 +416,9 @@ def main():
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {name: pool.submit(simulate, name, text, columns) for name, (text, columns) in listed.items()}
         results = {name: future.result() for name, future in futures.items()}
-    for name, value in figures(vdd, results, ramp, planned).items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4g}")
+    spice.print_figures(figures(vdd, results, ramp, planned))
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, MeasurementError) as error:
-        print(f"cells bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.run_bench(main, "cells")

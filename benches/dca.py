@@ -53,7 +53,7 @@ def pwl(points):
 def corner_header(title, folder):
     spice.kit_cells(folder, KIT)
     lines = [title, spice.corner_includes()]
-    for parent in ("gq_delay_stage", "gq_divider"):
+    for parent in ("gq_delay_stage", "gq_divider", "gq_phase_sampler"):
         lines.append(f".include {ROOT / 'spice' / (parent + '.sp')}")
     lines += [".include kit_cells.sp", ".options method=trap"]
     return "\n".join(lines)
@@ -297,14 +297,9 @@ def main():
         "dca_fall_delay_mid_ps": fall[MID_CODE] / PS,
         "dca_rise_delay_ps": np.mean(list(rise.values())) / PS,
     }
-    for name, value in {**trim, **figures}.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4g}")
+    spice.print_figures({**trim, **figures})
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, MeasurementError, FileNotFoundError) as error:
-        print(f"dca bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.run_bench(main, "dca")

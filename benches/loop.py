@@ -1,5 +1,4 @@
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -7,8 +6,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from gelid_quad import decks, lock, measure, pump  # noqa: E402
-from gelid_quad.spice import ROOT, SimulationError, corner_value, read_wrdata, run, run_folder  # noqa: E402
+from gelid_quad import decks, lock, measure, pump, spice  # noqa: E402
+from gelid_quad.spice import SimulationError, corner_value, read_wrdata, run, run_folder  # noqa: E402
 
 FREQUENCY = 4e9
 PERIOD = 1 / FREQUENCY
@@ -133,17 +132,7 @@ def tune(folder, vdd):
             "dtrim": dtrim, "duty_low": duty_low, "duty_high": duty_high}
 
 
-# PUMP CURRENT AND LOOP CAPACITOR
-def loop_capacitor():
-    """Cloop of the charge pump, scaled by the corner's cap_scale."""
-    text = (ROOT / "spice" / "gq_charge_pump.sp").read_text()
-    match = re.search(r"(?im)^cloop\s+\S+\s+\S+\s+\{\s*([0-9.]+)\s*([fpn])\s*\*\s*cap_scale\s*\}", text)
-    if not match:
-        raise SimulationError("Cloop not found in gq_charge_pump")
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9}[match.group(2).lower()]
-    return float(match.group(1)) * scale * corner_value("cap_scale")
-
-
+# PUMP CURRENT AND LOOP CAPACITANCE
 def pump_current(folder, band, vctrl):
     up, down = pump.pump_currents(folder, band, vctrl, "loop_pump")
     return (up + down) / 2
@@ -228,7 +217,7 @@ def main():
     tuning = tune(folder, vdd)
     band, kdl = tuning["band"], tuning["kdl"]
     icp = pump_current(folder, band, tuning["v_lock"])
-    cloop = loop_capacitor()
+    cloop = pump.vctrl_capacitance(folder, band, tuning["v_lock"], "loop_cap")
     gain = icp * kdl / cloop
     tau = PERIOD / gain
     phase_start = (1 - START_FRACTION) * PERIOD
@@ -244,7 +233,7 @@ def main():
     print(f"vctrl_start_v = {tuning['v_start']:.4f}")
     print(f"kdl_ps_per_v = {kdl * 1e12:.1f}")
     print(f"icp_ua = {icp * 1e6:.3f}")
-    print(f"cloop_pf = {cloop * 1e12:.4f}")
+    print(f"vctrl_capacitance_pf = {cloop * 1e12:.4f}")
     print(f"gain_per_cycle = {gain:.4f}")
     print(f"tau_ns = {tau * 1e9:.3f}")
     print(f"settle_ns = {settle * 1e9:.2f}")
@@ -267,8 +256,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasurementError, FileNotFoundError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.run_bench(main, "loop")

@@ -41,18 +41,6 @@ Xfirst vss vdd buffered middle INVx1_ASAP7_75t_R
 Xsecond vss vdd middle tap INVx1_ASAP7_75t_R
 .ends tap_driver
 
-* PUMP SWITCH GATES
-* Each output drives two steering gates of nfin=2, p for up and upb, n for dn and dnb.
-.subckt pump_gates up upb dn dnb vctrl vdd vss
-Nup_on vctrl upb vdd vdd pmos_slvt l=20n nfin=2
-Nup_on_twin vctrl upb vdd vdd pmos_slvt l=20n nfin=2
-Nup_off vctrl up vdd vdd pmos_slvt l=20n nfin=2
-Nup_off_twin vctrl up vdd vdd pmos_slvt l=20n nfin=2
-Ndn_on vctrl dn vss vss nmos_slvt l=20n nfin=2
-Ndn_on_twin vctrl dn vss vss nmos_slvt l=20n nfin=2
-Ndn_off vctrl dnb vss vss nmos_slvt l=20n nfin=2
-Ndn_off_twin vctrl dnb vss vss nmos_slvt l=20n nfin=2
-.ends pump_gates
 """
 
 
@@ -80,6 +68,7 @@ def deck(title, ref_rises, fb_rises, enable_changes, stop, vdd):
     return f"""{title}
 {spice.corner_includes()}
 .include {ROOT / "spice" / "gq_pfd.sp"}
+.include {ROOT / "spice" / "gq_charge_pump.sp"}
 .include kit_cells.sp
 {STIMULUS}
 * SUPPLIES
@@ -95,9 +84,11 @@ Xref_driver ref_source ref vdd 0 tap_driver
 Xfb_driver fb_source fb vdd 0 tap_driver
 Xen_buffer 0 vdd en_source en BUFx2_ASAP7_75t_R
 
-* DETECTOR AND LOAD
+* DETECTOR AND ITS PUMP
 Xpfd ref fb en up upb dn dnb vdd_pfd 0 gq_pfd
-Xload up upb dn dnb vctrl vdd 0 pump_gates
+Xpump up upb dn dnb vdd vss vdd vdd vctrl vbuf cp_bias vdd 0 gq_charge_pump
+Xbias vctrl vdd vbn vbp cp_bias vdd 0 gq_replica_bias
+Vss vss 0 0
 
 * The operating point does not converge at ff with the flop's floating nodes, so the
 * run starts from zero and the first cycles are left out.
@@ -253,14 +244,9 @@ def main():
         figures = sweep_figures(*sweep.result(), vdd)
         figures.update(enable_figures(*enable.result(), vdd, cases))
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    spice.print_figures(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, MeasurementError) as error:
-        print(f"pfd bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.run_bench(main, "pfd")

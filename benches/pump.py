@@ -308,9 +308,8 @@ def main():
     for label in ("vbuf", "servo"):
         figures[f"{label}_overshoot_pct"] = max(figures[f"{label}_overshoot_pct_at_{key}"] for key in LEVELS)
         figures[f"{label}_settle_ns"] = max(figures[f"{label}_settle_ns_at_{key}"] for key in LEVELS)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    spice.print_figures(figures)
 
 
 if __name__ == "__main__":
-    main()
+    spice.run_bench(main, "pump")

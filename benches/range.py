@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from gelid_quad import line  # noqa: E402
+from gelid_quad import line, spice  # noqa: E402
 from gelid_quad.spice import (  # noqa: E402
     ROOT, SimulationError, corner_includes, corner_value, kit_cells, run, run_folder,
 )
@@ -62,7 +62,8 @@ def netlist(vdd, vctrl):
         "",
         "* BIAS",
         "xbias vctrl en vbn vbp cp_bias vdd vss gq_replica_bias",
-        "Npumpdiode cp_bias cp_bias vss vss nmos_rvt l=40n nfin=2",
+        "* the pump's bias diode, the only load on cp_bias",
+        "Npumpdiode cp_bias cp_bias vss vss nmos_rvt l=40n nfin=8",
         "",
         "* LINE",
     ]
@@ -74,9 +75,7 @@ def netlist(vdd, vctrl):
         lines += [
             f"xbuffer{k} tap{k} out{k} outb{k} vdd vss gq_out_buffer",
             f"cout{k} out{k} vss 10f",
-            f"Npfdp{k} pfd{k} tap{k} vdd vdd pmos_rvt l=20n nfin=2",
-            f"Npfdn{k} pfd{k} tap{k} vss vss nmos_rvt l=20n nfin=2",
-            f"cwpfd{k} pfd{k} vss {{0.15f*wire_scale}}",
+            f"xpulse{k} tap{k} pulse{k} vdd vss gq_edge_pulse",
         ]
     return "\n".join(lines)
 
@@ -180,8 +179,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, line.RangeError) as error:
-        print(f"range: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.run_bench(main, "range", line.RangeError)

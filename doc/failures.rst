@@ -23,6 +23,22 @@ Simulation and measurement
   checked and raise.
 - Resource lines of the ngspice log ("Stack = 0 bytes.") were read as measures. Fix: stricter parsing.
 
+Delay line and phase detector
+-----------------------------
+
+- The pfd bench found no operating point at ff, with the enable flop's dynamic nodes floating.
+  Fix: it starts from uic and leaves out the first cycles.
+- The range deck found no operating point either. Fix: its supplies ramp from zero under uic, and
+  the first edges are left out.
+- The pump's n switch gates load dnb more than its p gates load upb at the start of a set, which
+  moved the PFD's offset off centre. Fix: the dn set and assist devices are one fin wider than the
+  up ones, which centres the offset at the three corners.
+- The pfd bench loaded up, upb, dn and dnb with a copy of the pump's switch gates, and the range
+  bench loaded each tap with a copy of the edge pulse's input inverter and cp_bias with a 2-fin
+  diode where the pump has 8 fins. Copies drift from the blocks they stand for. Fix: the pfd bench
+  drives the charge pump itself and the range bench the edge pulse converter itself, and the diode
+  matches the pump's.
+
 Charge pump and closed loop
 ---------------------------
 
@@ -41,6 +57,9 @@ Charge pump and closed loop
   pump and bias alone at the start vctrl.
 - A 500 fF loop capacitor gave a gain of 0.015 a cycle (about 10 MHz) and a loop run twice as long as
   needed. Fix: 250 fF, for 0.029 a cycle and about 19 MHz at tt and 4 GHz.
+- The loop bench took the loop capacitance from the netlist's Cloop value rather than from a run,
+  which leaves out the gates and junctions on vctrl. Fix: it is measured by a small-signal run of
+  pump, bias and preset at the lock vctrl (260 fF at tt against the 250 fF capacitor).
 - Line tuning at 0.2 VDD in band 4 found no edge on tap4: the slowest point of a band swallows a
   4 GHz clock. Fix: the loop bench leaves out tuning points where the line does not pass the clock,
   as long as the others bracket one period.

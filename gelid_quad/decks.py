@@ -3,7 +3,7 @@ from pathlib import Path
 
 from .spice import ROOT, corner_includes, kit_cells
 
-PARENTS = ("gq_delay_stage", "gq_pfd", "gq_charge_pump", "gq_divider", "gq_core")
+PARENTS = ("gq_delay_stage", "gq_pfd", "gq_charge_pump", "gq_divider", "gq_phase_sampler", "gq_core")
 CLOCK_BUFFER = "BUFx2_ASAP7_75t_R"
 EDGE_S = 15e-12
 

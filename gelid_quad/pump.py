@@ -1,11 +1,14 @@
+import math
+
 from .spice import ROOT, SimulationError, corner_includes, run
 
 STATES = {"idle": (0, 0), "up": (1, 0), "dn": (0, 1)}
+AC_FREQUENCY = 100e6  # well above the loop bandwidth, far below the servo poles
 PUMP_PREFIX = "xcp."
 BIAS_PREFIX = "xbias."
 
 
-def bias_deck(band, vctrl, up, down):
+def bias_deck(band, vctrl, up, down, analysis=("op", "print all", "let iforce = i(vforce)", "print iforce")):
     rail = "{vdd}"
     level = {0: "0", 1: rail}
     inverse = {0: rail, 1: "0"}
@@ -17,7 +20,7 @@ def bias_deck(band, vctrl, up, down):
         ".options itl1=500 itl2=200",
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
-        f"vforce vctrl 0 {vctrl:.6f}",
+        f"vforce vctrl 0 dc {vctrl:.6f} ac 1",
         f"vup up 0 {level[up]}",
         f"vupb upb 0 {inverse[up]}",
         f"vdn dn 0 {level[down]}",
@@ -28,11 +31,9 @@ def bias_deck(band, vctrl, up, down):
         "vb0 b0 0 " + band_bits.split()[2],
         "xcp up upb dn dnb en b2 b1 b0 vctrl vbuf cp_bias vdd vss gq_charge_pump",
         "xbias vctrl vdd vbn vbp cp_bias vdd vss gq_replica_bias",
+        "xpreset vctrl vss vdd vss gq_vctrl_preset",
         ".control",
-        "op",
-        "print all",
-        "let iforce = i(vforce)",
-        "print iforce",
+        *analysis,
         ".endc",
         ".end",
     ])
@@ -57,3 +58,24 @@ def pump_currents(folder, band, vctrl, name="pump"):
     if up <= 0 or down <= 0:
         raise SimulationError(f"{name}: pump currents have the wrong sign: up {up:.3e} A, down {down:.3e} A")
     return up, down
+
+
+def vctrl_capacitance(folder, band, vctrl, name="pump_cap"):
+    """Capacitance at vctrl with pump, bias and preset at their operating point.
+
+    This is the loop capacitor with every gate and junction on the node, from
+    the small-signal current of a 1 V source at AC_FREQUENCY.
+    """
+    analysis = (
+        f"ac lin 1 {AC_FREQUENCY:.4e} {AC_FREQUENCY:.4e}",
+        f"let cvctrl = abs(imag(i(vforce))) / (2 * pi * {AC_FREQUENCY:.4e})",
+        "let gvctrl = abs(real(i(vforce)))",
+        "print cvctrl gvctrl",
+    )
+    values = run(folder, name, bias_deck(band, vctrl, 0, 0, analysis), ["cvctrl", "gvctrl"])
+    capacitance, conductance = values["cvctrl"], values["gvctrl"]
+    if not capacitance > 0:
+        raise SimulationError(f"{name}: no capacitance at vctrl ({capacitance})")
+    if conductance > 0.1 * 2 * math.pi * AC_FREQUENCY * capacitance:
+        raise SimulationError(f"{name}: vctrl is resistive at {AC_FREQUENCY:.0e} Hz ({conductance:.3e} S)")
+    return capacitance

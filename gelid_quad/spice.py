@@ -1,7 +1,10 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = "asap7sc7p5t_28_R.sp"
@@ -187,3 +190,23 @@ def read_wrdata(path, columns):
     if not all(np.array_equal(data[:, 2 * k], time) for k in range(len(columns))):
         raise SimulationError(f"{path}: the vectors do not share one time axis")
     return time, {name: data[:, 2 * k + 1] for k, name in enumerate(columns)}
+
+
+def print_figures(figures):
+    """name = value lines for signoff, counts as integers."""
+    for name, value in figures.items():
+        if isinstance(value, (int, np.integer)):
+            print(f"{name} = {int(value)}")
+        else:
+            print(f"{name} = {float(value):.6g}")
+
+
+def run_bench(main, name, *errors):
+    """Runs a bench; a failed simulation or measurement prints one line and exits 1."""
+    from .measure import MeasurementError
+
+    try:
+        main()
+    except (SimulationError, MeasurementError, FileNotFoundError, *errors) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -239,3 +239,26 @@ def test_read_wrdata_rejects_garbled_files(tmp_path, case):
         write_table(path, table[:1])
     with pytest.raises(SimulationError):
         spice.read_wrdata(path, ["up", "down"])
+
+
+def test_run_bench_exits_1_on_a_failed_simulation(capsys):
+    def main():
+        raise spice.SimulationError("no edge")
+
+    with pytest.raises(SystemExit) as stop:
+        spice.run_bench(main, "probe")
+    assert stop.value.code == 1
+    assert "probe bench failed: no edge" in capsys.readouterr().err
+
+
+def test_run_bench_lets_an_unlisted_error_through():
+    def main():
+        raise KeyError("figure")
+
+    with pytest.raises(KeyError):
+        spice.run_bench(main, "probe")
+
+
+def test_print_figures_keeps_counts_whole(capsys):
+    spice.print_figures({"locked": 1, "error_ps": 0.5562})
+    assert capsys.readouterr().out.splitlines() == ["locked = 1", "error_ps = 0.5562"]
