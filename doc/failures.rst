@@ -60,6 +60,11 @@ Charge pump and closed loop
 - The loop bench took the loop capacitance from the netlist's Cloop value rather than from a run,
   which leaves out the gates and junctions on vctrl. Fix: it is measured by a small-signal run of
   pump, bias and preset at the lock vctrl (260 fF at tt against the 250 fF capacitor).
+- The pump and bias found no operating point at ff at scattered points of the window (band 7 at
+  0.301 V in one CI run), and the loop bench failed there. Changing one solver option only moved the
+  failures (4 of 156 points with noopiter, 2 with gmin=1e-15). Fix: the DC runs try four option sets
+  in turn and fail only if all of them do. None failed in 600 runs over every band and the window at
+  each corner.
 - Line tuning at 0.2 VDD in band 4 found no edge on tap4: the slowest point of a band swallows a
   4 GHz clock. Fix: the loop bench leaves out tuning points where the line does not pass the clock,
   as long as the others bracket one period.

@@ -3,12 +3,16 @@ import math
 from .spice import ROOT, SimulationError, corner_includes, run
 
 STATES = {"idle": (0, 0), "up": (1, 0), "dn": (0, 1)}
+# The pump and bias at ff find no operating point now and then, at scattered
+# points of the window. Each option set below is tried in turn, and all of them
+# failing is an error. They change how the solver gets there, not the circuit.
+SOLVER_OPTIONS = ("", "gmin=1e-15", "noopiter", "noopiter gmin=1e-15")
 AC_FREQUENCY = 100e6  # well above the loop bandwidth, far below the servo poles
 PUMP_PREFIX = "xcp."
 BIAS_PREFIX = "xbias."
 
 
-def bias_deck(band, vctrl, up, down, analysis=("op", "print all", "let iforce = i(vforce)", "print iforce")):
+def bias_deck(band, vctrl, up, down, analysis=("op", "print all", "let iforce = i(vforce)", "print iforce"), solver=""):
     rail = "{vdd}"
     level = {0: "0", 1: rail}
     inverse = {0: rail, 1: "0"}
@@ -17,7 +21,7 @@ def bias_deck(band, vctrl, up, down, analysis=("op", "print all", "let iforce = 
         f"* pump and bias at vctrl {vctrl:.4f} V, band {band}",
         corner_includes(),
         f".include {ROOT / 'spice' / 'gq_charge_pump.sp'}",
-        ".options itl1=500 itl2=200",
+        f".options itl1=500 itl2=200 {solver}",
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
         f"vforce vctrl 0 dc {vctrl:.6f} ac 1",
@@ -39,10 +43,21 @@ def bias_deck(band, vctrl, up, down, analysis=("op", "print all", "let iforce = 
     ])
 
 
+def solved(folder, name, measures, *deck_args):
+    """Runs a bias deck with each solver option set until one converges."""
+    failures = []
+    for solver in SOLVER_OPTIONS:
+        try:
+            return run(folder, name, bias_deck(*deck_args, solver=solver), measures)
+        except SimulationError as error:
+            failures.append(f"[{solver}] {error}")
+    raise SimulationError(f"{name}: no operating point with any solver option: " + "; ".join(failures))
+
+
 def operating_point(folder, band, vctrl, state="idle", name="pump_op"):
     """Node voltages of the pump and bias, and the current into vctrl's source."""
     up, down = STATES[state]
-    values = run(folder, f"{name}_{state}", bias_deck(band, vctrl, up, down), ["iforce"])
+    values = solved(folder, f"{name}_{state}", ["iforce"], band, vctrl, up, down)
     nodes = {key: value for key, value in values.items()
              if key.startswith((PUMP_PREFIX, BIAS_PREFIX)) or key in ("vbn", "vbp", "cp_bias", "vbuf")}
     if "xcp.up_gate" not in nodes:
@@ -72,7 +87,7 @@ def vctrl_capacitance(folder, band, vctrl, name="pump_cap"):
         "let gvctrl = abs(real(i(vforce)))",
         "print cvctrl gvctrl",
     )
-    values = run(folder, name, bias_deck(band, vctrl, 0, 0, analysis), ["cvctrl", "gvctrl"])
+    values = solved(folder, name, ["cvctrl", "gvctrl"], band, vctrl, 0, 0, analysis)
     capacitance, conductance = values["cvctrl"], values["gvctrl"]
     if not capacitance > 0:
         raise SimulationError(f"{name}: no capacitance at vctrl ({capacitance})")
