@@ -32,18 +32,18 @@ model or an extracted layout.
 | Row | Specification's limit | tt | ss | ff |
 |---|---|---|---|---|
 | range_low, fmin (GHz) | at most 3.2 | 1.86 | 1.25 | 2.78 |
-| range_high, fmax (GHz) | at least 5.0 | 9.06 | 6.71 | 12.15 |
-| band_overlap (%) | at least 10 | 80.4 | 73.0 | 87.6 |
+| range_high, fmax (GHz) | at least 5.0 | 9.08 | 6.72 | 12.17 |
+| band_overlap (%) | at least 10 | 80.4 | 72.9 | 87.6 |
 | range_low_wire2, fmin at doubled wires (GHz) | at most 3.2 | 1.85 | 1.24 | 2.76 |
-| range_high_wire2, fmax at doubled wires (GHz) | at least 5.0 | 8.34 | 6.13 | 11.31 |
+| range_high_wire2, fmax at doubled wires (GHz) | at least 5.0 | 8.35 | 6.14 | 11.32 |
 | band_overlap_wire2 (%) | at least 10 | 82.7 | 76.8 | 88.5 |
-| lock_typical, locked | 1 at tt | 1 | | |
+| lock_typical, locked | 1 at tt | 1 |  |  |
 | lock, locked | 1 at every corner | 1 | 1 | 1 |
-| static_phase_error (ps) | at most 3 | 0.56 | 2.22 | 1.85 |
-| ripple_jitter, noiseless run (ps pk-pk) | at most 1 | 0.19 | 0.95 | 0.30 |
-| power at 4 GHz (mW) | at most 6 at tt | 0.80 | | |
-| static_phase_budget, stretch (ps) | at most 0.6 | 0.56 | 2.22 | 1.85 |
-| pfd_reset_pulse, stretch (ps) | under 20 at ss | | 18.6 | |
+| static_phase_error (ps) | at most 3 | 0.54 | 2.11 | 1.87 |
+| ripple_jitter, noiseless run (ps pk-pk) | at most 1 | 0.15 | 0.82 | 0.25 |
+| power at 4 GHz (mW) | at most 6 at tt | 0.80 |  |  |
+| static_phase_budget, stretch (ps) | at most 0.6 | 0.54 | 2.11 | 1.87 |
+| pfd_reset_pulse, stretch (ps) | under 20 at ss |  | 18.5 |  |
 | pump_mismatch_budget, stretch (%) | at most 1 | 0.14 | 2.64 | 0.17 |
 | vbuf_tracking_budget, stretch (mV) | at most 10 | 0.73 | 1.82 | 1.55 |
 
@@ -53,23 +53,24 @@ agreement with the loop, and the logic's bench, reset test and flow. The same li
 project's own open items, such as the pump's mismatch at ss and the duty adjust's corner sweeps.
 
 The power row is the core's supply alone. The logic's share comes with its flow, so the goal on
-total power is still pending. The ripple jitter at ss has little margin (0.95 of 1 ps).
+total power is still pending. The ripple jitter at ss has little margin (0.82 of 1 ps).
 
 The loop bench also prints what it measured on the way to lock, in the same CI run:
 
-| Corner | dtrim | band | vctrl at lock (V) | Kdl (ps/V) | Icp (uA) | Cloop (pF) | gain a cycle | tau (ns) |
+| Corner | dtrim | band | vctrl at lock (V) | Kdl (ps/V) | Icp (uA) | C at vctrl (pF) | gain a cycle | tau (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 91 | 4 | 0.359 | 515 | 14.8 | 0.25 | 0.031 | 8.2 |
-| ss | 73 | 2 | 0.395 | 362 | 14.4 | 0.30 | 0.017 | 14.4 |
-| ff | 101 | 7 | 0.301 | 603 | 10.5 | 0.20 | 0.032 | 7.9 |
+| tt | 91 | 4 | 0.359 | 515 | 14.8 | 0.260 | 0.029 | 8.5 |
+| ss | 73 | 2 | 0.395 | 362 | 14.4 | 0.311 | 0.017 | 14.9 |
+| ff | 101 | 7 | 0.301 | 603 | 10.5 | 0.210 | 0.030 | 8.3 |
 
-By the first-order estimate g/(2 pi T) these gains put the loop bandwidth near 19, 11 and 20 MHz at
+By the first-order estimate g/(2 pi T) these gains put the loop bandwidth near 19, 11 and 19 MHz at
 tt, ss and ff. That is a hand estimate from the bench's figures, not the model's bandwidth rows.
 
 The loop run starts at 4 GHz from preset codes with D at 0.9 T. The bench first trims out0 to 50%
 duty at band 0 from two duty-adjust codes, standing in for the logic's pre-trim, then searches the
 band and tunes the line open loop to find the lock vctrl, the start vctrl and Kdl. The pump current
-comes from a DC run of pump and bias. The run lasts ln(φ0/0.1 ps)·τ with τ = T·C/(Icp·Kdl), then
+comes from a DC run of pump and bias, and the capacitance at vctrl (the loop capacitor with every
+gate and junction on the node) from a small-signal run of the same. The run lasts ln(φ0/0.1 ps)·τ with τ = T·C/(Icp·Kdl), then
 holds 100 reference cycles, over which the lock figures are taken. The deck holds 449 transistors
 with the bench's two kit buffers.
 
@@ -127,8 +128,8 @@ is signed off. SIGNOFF OPEN means that everything that failed is on the pending 
 signoff/pending, which CI prints.
 
 .ci/run installs the system and Python packages, checks that ngspice and signoff are on the path
-and calls `make test`. On this machine (8 cores) the whole CI run took 37 minutes (2227 s). The
-loop bench took 27, 34 and 30 minutes at tt, ss and ff, run side by side with the other benches,
+and calls `make test`. On this machine (8 cores) the whole CI run took 35 minutes (2084 s). The
+loop bench took 24, 29 and 29 minutes at tt, ss and ff, run side by side with the other benches,
 against its 45-minute allowance.
 
 ## Layout
