@@ -1,0 +1,217 @@
+Control logic
+=============
+
+The control logic brings gelid-quad from reset to lock and keeps it there. It runs on ck_div, the
+input clock divided by 8 (400 to 625 MHz), except for the register block and a clock monitor, which
+run on the host's reg_clk. It sets the band and the duty trim, presets vctrl, enables the pump and
+steers the monitor mux, and it reads the clocked comparator and the four phase samples. Every
+timing below is a count of ck_div cycles, so the sequence is slowest at 3.2 GHz (2.5 ns a cycle).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - clk
+     - in
+     - ck_div from the core's divider
+   * - rst_n
+     - in
+     - asserted low asynchronously, released through a synchroniser in each clock domain
+   * - comp_q
+     - in
+     - comparator decision, high when inp is above inn; two-flop synchroniser
+   * - s0, s90, s180, s270
+     - in
+     - phase samples of out0 to out270 at the rising edge of the duty adjust output; two-flop
+       synchronisers
+   * - band[2:0]
+     - out
+     - band code, 0 the fastest
+   * - dtrim[7:0]
+     - out
+     - duty trim, duty rises with the code, mid code 128 after reset
+   * - cp_en
+     - out
+     - charge pump enable
+   * - preset
+     - out
+     - holds vctrl at the fast end of the window (0.8 VDD) and the pump off
+   * - comp_en
+     - out
+     - clock gate enable of the comparator (comp_clk is ck_div gated by comp_en)
+   * - mon_sel[1:0]
+     - out
+     - monitor selection, see below
+   * - locked, lol, cal_fail, search_fail
+     - out
+     - status, driven from the reg_clk domain
+   * - reg_clk, reg_addr[3:0], reg_wdata[7:0], reg_we
+     - in
+     - register port, written on the rising edge of reg_clk when reg_we is high
+   * - reg_rdata[7:0]
+     - out
+     - register read data, registered on reg_clk
+
+Monitor selections and decisions
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - mon_sel
+     - Comparator inputs
+     - comp_q high means
+   * - 00
+     - duty A (out0 and out180 averaged) against VDD/2
+     - duty A above 50%, so dtrim must fall
+   * - 01
+     - duty B (out90 and out270 averaged) against VDD/2
+     - duty B above 50%
+   * - 10
+     - (vbuf + VDD)/2 against 0.6 VDD
+     - vctrl above the slow end of the window (0.2 VDD)
+   * - 11
+     - (vbuf + VDD)/2 against 0.9 VDD
+     - vctrl above the fast end of the window (0.8 VDD)
+
+Every reading is a majority of VOTES decisions taken after BLANK cycles. The blanking starts again
+at every change of mon_sel, dtrim or band, and the decisions made during it are discarded, because
+the detector and the mux need five detector time constants to settle (about 9 ns at ss).
+
+Sequence
+--------
+
+The sequence runs from the release of reset, from a restart written by the host and from the
+return of ck_div after it stopped.
+
+1. Bias wait. The pump is off, vctrl is preset, band is 0 and dtrim is 128, for BIAS_WAIT cycles.
+2. Pre-trim. With the loop open in band 0 and vctrl preset to the fast end of the window (D at most
+   T there), an 8-bit successive approximation on duty A sets dtrim. Each bit tries the code with
+   that bit set and keeps it if comp_q reads low. Open loop, out0 and out180 are D/2 apart rather
+   than T/2, so the detector's ripple does not cancel and the comparator, clocked at exactly f/8,
+   sees one ripple phase. Pre-trim therefore only has to bring the duty within 4% for the search.
+3. Band search. With vctrl still preset, band steps from 0 upward. After SETTLE cycles in a band
+   the samples are read as a majority of SAMPLES cycles. s90 is high when D exceeds T (within 8%
+   for a duty of 50 ± 4%), so the first band with s90 high, k, is the first whose fast end is
+   slower than one period. Its neighbour k − 1 then reaches T inside its window, and the lock
+   starts there. k = 0 starts in band 0, and no band with s90 high starts in band 7. Because D
+   grows by about 15% a band, the search meets D = T before any harmonic image (D near 2T).
+4. Lock. preset falls and cp_en rises, and the loop settles for LOCK_WAIT cycles. The PFD starts
+   at a falling edge of ref, and D starts near T, so only D = T can be reached.
+5. Stuck check. The window is read with mon_sel 10 and then 11. vctrl below 0.2 VDD moves to the
+   band above (slower), vctrl above 0.8 VDD to the band below (faster), and the sequence returns to
+   step 4 with vctrl preset for PRESET_WAIT cycles. A band outside 0 to 7, or one already tried in
+   this search, ends in search_fail.
+6. Trim in lock. A 7-bit successive approximation on duty A over the 128 codes from
+   base = min(max(pre-trim code - 64, 0), 128), so it is centred on the pre-trim code. In lock
+   out0 and out180 are T/2 apart and the ripple cancels. A result at either end of the 128 codes
+   (every decision alike) is cal_fail, and locked stays low. Duty B is then read once and kept in
+   the status register, because duty A is blind to a duty walk along the line.
+7. Locked. locked rises, and the logic repeats four checks: the window low edge, the window high
+   edge, the phase samples (s0 low and s180 high, a majority of SAMPLES cycles; s90 and s270 sit on
+   edges in lock), and one duty A reading that moves dtrim by one code within 0 to 255. A failed
+   window or phase check raises lol, counts a loss of lock, clears locked and returns to step 2,
+   because the duty correction depends on the period.
+
+A search_fail waits RETRY_WAIT cycles and starts again at step 1. A cal_fail holds, with the loop
+locked, until the host writes a restart. Forced codes (see Registers) replace the search or the
+trims, and skipping duty calibration leaves dtrim at its forced or mid code.
+
+.. list-table:: Sequence timing
+   :header-rows: 1
+
+   * - Name
+     - Cycles
+     - Reason
+   * - BIAS_WAIT
+     - 16
+     - replica bias start-up and the preset of vctrl (0.5 ns) with margin
+   * - BLANK
+     - 8
+     - five detector time constants at ss (9 ns) at 625 MHz
+   * - VOTES
+     - 7
+     - majority of 7 against comparator noise near the decision
+   * - SETTLE
+     - 8
+     - band plates and line after a band change
+   * - SAMPLES
+     - 3
+     - majority of three synchronised samples
+   * - LOCK_WAIT
+     - 60
+     - ten loop time constants at 400 MHz and 18 MHz bandwidth (150 ns)
+   * - PRESET_WAIT
+     - 16
+     - vctrl back to the preset after a stuck band
+   * - RETRY_WAIT
+     - 1024
+     - search_fail retry
+
+A bit of either trim takes BLANK + VOTES + 1 = 16 cycles, and a window reading 15. From reset
+release to locked without a stuck retry this is 16 + 128 + 12·(k + 1) + 60 + 30 + 112 + 16 cycles,
+at most 458 cycles (1.15 us at 3.2 GHz), and 548 cycles (1.37 us) with one stuck retry.
+
+Clock monitor
+-------------
+
+ck_div toggles a flop each cycle, which reg_clk samples through a two-flop synchroniser. When it
+has not changed for STOP_LIMIT = 8 reg_clk cycles, the monitor takes ck_div as stopped: locked is
+cleared, lol is set and a loss of lock is counted. When ck_div toggles again, the monitor asks the
+control logic to restart from step 1 through a four-phase handshake. A gap too short for the
+monitor still moves vctrl, because dn stays set without ref edges, and the window check of step 7
+catches it.
+
+Registers
+---------
+
+Registers are 8 bits wide on reg_clk. Control values cross into the ck_div domain through
+two-flop synchronisers and are meant to be written while the matching force bit is low. Status
+and codes cross back through a request and acknowledge handshake that copies a stable snapshot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Bits
+   * - 0
+     - control
+     - read and write
+     - 0 force band, 1 force dtrim, 2 skip duty calibration, 3 restart (clears itself)
+   * - 1
+     - forced band
+     - read and write
+     - 2:0 band used while force band is set
+   * - 2
+     - forced dtrim
+     - read and write
+     - 7:0 dtrim used while force dtrim is set
+   * - 3
+     - status
+     - read only
+     - 0 locked, 1 lol, 2 cal_fail, 3 search_fail, 4 ck_div stopped, 5 duty B above 50%
+   * - 4
+     - band
+     - read only
+     - 2:0 band in use
+   * - 5
+     - dtrim
+     - read only
+     - 7:0 dtrim in use
+   * - 6
+     - state
+     - read only
+     - 3:0 sequence step
+   * - 7
+     - loss-of-lock count
+     - read only
+     - 7:0 saturating count, cleared by reset
+
+lol stays high from a loss of lock until locked rises again.

@@ -1,0 +1,156 @@
+import json
+import math
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+FREQUENCIES = ("3.2", "4.0", "5.0")  # GHz, the keys of the band curves
+BANDS = 8
+
+
+class ParameterError(ValueError):
+    pass
+
+
+@dataclass
+class NoiseSource:
+    """One device noise source and the edge-time sensitivity of the outputs to it.
+
+    psd is the one-sided power spectral density of the source at each frequency
+    of psd_frequency (A^2/Hz for a current into node, V^2/Hz for a voltage), and
+    sensitivity the output edge shift per unit of the source (s/C for a charge
+    kick at node, s/V for a voltage). path is "line" for noise that moves the
+    edges directly and "control" for noise that moves them through vctrl, which
+    the loop suppresses below its bandwidth.
+    """
+
+    name: str
+    node: str
+    path: str
+    psd_frequency: list
+    psd: list
+    sensitivity: float
+
+
+@dataclass
+class Parameters:
+    """Block figures at one corner, from the characterisation runs, in SI units."""
+
+    corner: str
+    vdd: float
+    temperature: float
+    source: dict                     # commit and command that made the set
+
+    # LINE
+    vctrl: list                      # V, ascending, the points of every curve below
+    delay: dict                      # FREQUENCIES key -> [band][point], tap0 to tap4 (s), NaN where no clock passes
+    head_delay: float                # duty adjust output to tap0 (s)
+    walk_per_stage: float            # duty change a stage, as a fraction of the period
+    vbp_pole: float                  # Hz
+
+    # PUMP AND LOOP NODE
+    pump_up: list                    # [band][point] A, at the vctrl points
+    pump_down: list                  # [band][point] A, positive
+    vctrl_capacitance: float         # F, loop capacitor with every gate and junction on vctrl
+    preset_level: float              # V on vctrl while preset is high
+
+    # PHASE DETECTOR
+    pfd_gain: float                  # net pump-on time per second of phase offset
+    pfd_offset: float                # s, offset at which the net pump-on time is zero
+    pfd_blind_zone: float            # s
+    pfd_reset_pulse: float           # s, up and dn overlap in lock
+
+    # DUTY PATH
+    dca_codes: list                  # codes at which the duty adjust was run
+    dca_fall_shift: list             # s, falling-edge delay at each code less that at code 128
+    dca_mid_duty_shift: float        # s, falling less rising delay through the duty adjust at code 128
+    detector_gain: float             # V of dd_a - dd_ref per unit of (d0 + d180 - 1)
+    detector_tau: float              # s
+    mux_tau: float                   # s, settling of the comparator inputs after a mon_sel change
+    comparator_offsets: list         # V, one per mismatch seed
+    sampler_lead: float              # s, sampler clock edge after the duty adjust output edge
+
+    noise: list = field(default_factory=list)   # NoiseSource entries
+
+    # CHECKS
+    def check(self):
+        points = np.asarray(self.vctrl, dtype=float)
+        if points.ndim != 1 or points.size < 3 or np.any(np.diff(points) <= 0):
+            raise ParameterError("vctrl must hold at least three ascending points")
+        if not (points[0] <= 0.2 * self.vdd + 1e-9 and points[-1] >= 0.8 * self.vdd - 1e-9):
+            raise ParameterError("the vctrl points must span the window 0.2 to 0.8 VDD")
+        if sorted(self.delay) != sorted(FREQUENCIES):
+            raise ParameterError(f"band curves are needed at {FREQUENCIES} GHz, got {sorted(self.delay)}")
+        for key, table in self.delay.items():
+            self._table(table, f"delay at {key} GHz", allow_missing=True)
+        for name in ("pump_up", "pump_down"):
+            table = self._table(getattr(self, name), name)
+            if np.any(table <= 0):
+                raise ParameterError(f"{name} holds a current that is not positive")
+        positive = ("vdd", "vctrl_capacitance", "pfd_gain", "detector_gain", "detector_tau", "mux_tau",
+                    "vbp_pole", "head_delay")
+        for name in positive:
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise ParameterError(f"{name} must be positive and finite, got {value!r}")
+        finite = ("temperature", "walk_per_stage", "preset_level", "pfd_offset", "pfd_blind_zone",
+                  "pfd_reset_pulse", "dca_mid_duty_shift", "sampler_lead")
+        for name in finite:
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and math.isfinite(value)):
+                raise ParameterError(f"{name} must be finite, got {value!r}")
+        codes = np.asarray(self.dca_codes, dtype=float)
+        shifts = np.asarray(self.dca_fall_shift, dtype=float)
+        if codes.shape != shifts.shape or codes.size < 2 or np.any(np.diff(codes) <= 0):
+            raise ParameterError("the duty adjust curve needs ascending codes, one shift each")
+        if codes[0] != 0 or codes[-1] != 255 or not np.all(np.isfinite(shifts)):
+            raise ParameterError("the duty adjust curve must run from code 0 to 255 with finite shifts")
+        offsets = np.asarray(self.comparator_offsets, dtype=float)
+        if offsets.ndim != 1 or offsets.size < 2 or not np.all(np.isfinite(offsets)):
+            raise ParameterError("at least two finite comparator offsets are needed")
+        for source in self.noise:
+            if source.path not in ("line", "control"):
+                raise ParameterError(f"noise source {source.name}: path must be line or control")
+            if len(source.psd) != len(source.psd_frequency) or not source.psd:
+                raise ParameterError(f"noise source {source.name}: one density per frequency")
+            if not all(math.isfinite(value) and value >= 0 for value in source.psd):
+                raise ParameterError(f"noise source {source.name}: a density is negative or not finite")
+            if not math.isfinite(source.sensitivity):
+                raise ParameterError(f"noise source {source.name}: the sensitivity is not finite")
+        return self
+
+    def _table(self, table, name, allow_missing=False):
+        array = np.asarray(table, dtype=float)
+        if array.shape != (BANDS, len(self.vctrl)):
+            raise ParameterError(f"{name} must be {BANDS} bands by {len(self.vctrl)} points, got {array.shape}")
+        finite = np.isfinite(array)
+        if not allow_missing and not np.all(finite):
+            raise ParameterError(f"{name} holds a missing value")
+        if np.any(np.isinf(array)):
+            raise ParameterError(f"{name} holds an infinite value")
+        return array
+
+    # FILES
+    def to_json(self, path):
+        data = asdict(self)
+        data["delay"] = {key: [[None if not math.isfinite(v) else v for v in row] for row in table]
+                         for key, table in self.delay.items()}
+        Path(path).write_text(json.dumps(data, indent=1) + "\n")
+
+    @classmethod
+    def from_json(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise ParameterError(f"parameter file not found: {path}")
+        try:
+            data = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise ParameterError(f"{path}: not JSON ({error})") from error
+        try:
+            data["delay"] = {key: [[math.nan if v is None else v for v in row] for row in table]
+                             for key, table in data["delay"].items()}
+            data["noise"] = [NoiseSource(**source) for source in data.get("noise", [])]
+            return cls(**data).check()
+        except (KeyError, TypeError, AttributeError) as error:
+            raise ParameterError(f"{path}: {error}") from error
