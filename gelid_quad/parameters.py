@@ -15,14 +15,20 @@ class ParameterError(ValueError):
 
 @dataclass
 class NoiseSource:
-    """One device noise source and the edge-time sensitivity of the outputs to it.
+    """One device noise source and the edge-time sensitivity of the taps to it.
 
     psd is the one-sided power spectral density of the source at each frequency
-    of psd_frequency (A^2/Hz for a current into node, V^2/Hz for a voltage), and
-    sensitivity the output edge shift per unit of the source (s/C for a charge
-    kick at node, s/V for a voltage). path is "line" for noise that moves the
-    edges directly and "control" for noise that moves them through vctrl, which
-    the loop suppresses below its bandwidth.
+    of psd_frequency: A^2/Hz for a current into node, V^2/Hz for a voltage. The
+    densities come from .noise at the bias point where the source acts.
+
+    sensitivity holds the rising-edge shift of tap0 to tap4 per unit of the
+    source held over one reference cycle: s/A for a current (the impulse
+    sensitivity integrated over the window in which the source's device
+    conducts), s/V for a voltage. The band of interest (1 to 100 MHz) lies far
+    below the reference, so the source is taken as constant over a cycle.
+
+    path is "line" for a source that moves the edges directly and "control" for
+    one that acts through vctrl, vbn or vbp on every stage.
     """
 
     name: str
@@ -30,7 +36,7 @@ class NoiseSource:
     path: str
     psd_frequency: list
     psd: list
-    sensitivity: float
+    sensitivity: list
 
 
 @dataclass
@@ -116,8 +122,8 @@ class Parameters:
                 raise ParameterError(f"noise source {source.name}: one density per frequency")
             if not all(math.isfinite(value) and value >= 0 for value in source.psd):
                 raise ParameterError(f"noise source {source.name}: a density is negative or not finite")
-            if not math.isfinite(source.sensitivity):
-                raise ParameterError(f"noise source {source.name}: the sensitivity is not finite")
+            if len(source.sensitivity) != 5 or not all(math.isfinite(value) for value in source.sensitivity):
+                raise ParameterError(f"noise source {source.name}: five finite tap sensitivities are needed")
         return self
 
     def _table(self, table, name, allow_missing=False):
