@@ -1,4 +1,5 @@
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -20,6 +21,7 @@ ENABLE_AT = 3e-9
 LOCK_LIMIT = 5e-12
 TUNE_STOP = 2.5e-9
 TUNE_CYCLES = 4
+MODEL_FIGURES = ("bandwidth_min_mhz", "bandwidth_max_mhz", "rj_rms_ps", "lock_time_ns")
 PROBES = ("xcore.tap0", "xcore.tap4", "out0", "out90", "out180", "out270", "xcore.vctrl")
 
 
@@ -210,6 +212,18 @@ def transient_record(folder, time, waves, vdd):
             out.write(",".join(f"{value:.6e}" for value in row) + "\n")
 
 
+# MODEL BENCH
+def model_main():
+    from gelid_quad import characterise, model
+
+    folder = run_folder()
+    parameters = characterise.characterise(folder)
+    parameters.source = {"command": "benches/loop.py model", "corner": os.environ.get("SIGNOFF_CORNER", "")}
+    parameters.to_json(folder / "parameters.json")
+    figures = model.figures(parameters)
+    spice.print_figures({name: figures[name] for name in MODEL_FIGURES})
+
+
 def main():
     folder = run_folder()
     vdd = corner_value("vdd")
@@ -256,4 +270,7 @@ def main():
 
 
 if __name__ == "__main__":
-    spice.run_bench(main, "loop")
+    mode = sys.argv[1] if len(sys.argv) > 1 else "loop"
+    if mode not in ("model", "loop"):
+        sys.exit(f"unknown mode {mode}: model or loop")
+    spice.run_bench(model_main if mode == "model" else main, mode)

@@ -43,13 +43,21 @@ def corner_value(name):
     return float(value)
 
 
+def kit_root():
+    """The ASAP7 kit under $PDK_ROOT; an unset PDK_ROOT fails rather than guess a path."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    return Path(root) / "asap7"
+
+
 def kit_cells(folder, names):
     """Copies kit cells into the run folder, renamed for the OSDI BSIM-CMG model.
 
     The kit netlist names its transistors M..., which ngspice takes as its own
     MOSFET; OSDI devices must start with N.
     """
-    source = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "netlist" / KIT_CELLS
+    source = kit_root() / "netlist" / KIT_CELLS
     if not source.is_file():
         raise SimulationError(f"kit cell netlist not found: {source}")
     if not names:
@@ -84,7 +92,7 @@ def _floor_resistor(match):
 
 
 def write_spiceinit(folder):
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    osdi = kit_root() / "models" / "osdi" / "bsimcmg.osdi"
     if not osdi.is_file():
         raise SimulationError(f"BSIM-CMG OSDI model not found: {osdi}")
     (Path(folder) / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")

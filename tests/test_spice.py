@@ -262,3 +262,9 @@ def test_run_bench_lets_an_unlisted_error_through():
 def test_print_figures_keeps_counts_whole(capsys):
     spice.print_figures({"locked": 1, "error_ps": 0.5562})
     assert capsys.readouterr().out.splitlines() == ["locked = 1", "error_ps = 0.5562"]
+
+
+def test_kit_cells_rejects_unset_pdk_root(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SimulationError):
+        spice.kit_cells(tmp_path, [KIT_BUFFER])
