@@ -1,6 +1,8 @@
 import numpy as np
 
-from .measure import MeasurementError, grid_deviation_pkpk
+from .measure import MeasurementError, grid_deviations, strongest_tones
+
+OFFSETS = (0.0, 0.25, 0.5, 0.75)  # out0 to out270, share of the period
 
 
 def next_edge_errors(ref_edges, fb_edges):
@@ -24,12 +26,16 @@ def next_edge_errors(ref_edges, fb_edges):
     return np.array(errors)
 
 
-def lock_figures(ref_edges, fb_edges, output_edges, period, vctrl_range, window, limit=5e-12):
+def lock_figures(ref_edges, fb_edges, output_edges, period, vctrl_range, window, limit=5e-12,
+                 agreement=0.1e-12):
     """locked, static phase error and ripple jitter over a hold interval.
 
     output_edges holds the rising edges of out0, out90, out180 and out270.
     vctrl_range is the (least, greatest) vctrl over the hold and window the
-    allowed (low, high) pair. Times are in seconds.
+    allowed (low, high) pair. The loop counts as locked when every cycle is
+    within limit, vctrl stays in the window and the means of the two halves of
+    the hold agree within agreement, because a loop still settling can pass the
+    first two. Times are in seconds.
     """
     if len(output_edges) != 4:
         raise MeasurementError("four output edge trains are needed")
@@ -37,13 +43,47 @@ def lock_figures(ref_edges, fb_edges, output_edges, period, vctrl_range, window,
     if not low < high:
         raise MeasurementError("window is empty")
     errors = next_edge_errors(ref_edges, fb_edges)
+    if errors.size < 4:
+        raise MeasurementError("fewer than four cycles in the hold")
+    first, second = (float(np.mean(half)) for half in np.array_split(errors, 2))
     in_window = low <= vctrl_range[0] and vctrl_range[1] <= high
-    locked = bool(np.all(np.abs(errors) < limit) and in_window)
-    offsets = [0.0, period / 4, period / 2, 3 * period / 4]
+    settled = abs(second - first) <= agreement
+    locked = bool(np.all(np.abs(errors) < limit) and in_window and settled)
+    deviations = grid_deviations(output_edges, period, [offset * period for offset in OFFSETS])
+    ripple = [float(np.ptp(deviation)) for deviation in deviations]
+    worst = int(np.argmax(ripple))
     return {
         "locked": 1 if locked else 0,
         "static_phase_error": abs(float(np.mean(errors))),
+        "signed_phase_error": float(np.mean(errors)),
+        "half_means": (first, second),
         "worst_error": float(np.max(np.abs(errors))),
-        "ripple_jitter": grid_deviation_pkpk(output_edges, period, offsets),
+        "ripple_jitter": ripple[worst],
+        "ripple_output": worst,
+        "tones": strongest_tones(deviations[worst], period),
         "cycles": int(errors.size),
     }
+
+
+def step_error_pct(measured, predicted, step, average=8):
+    """Largest difference of measured and predicted phase error after a step, in % of the step.
+
+    Both are per reference cycle from the first cycle of the new period, with
+    the static error of the hold already removed from measured. They are
+    compared as means over blocks of average cycles, so that patterns at the
+    logic clock (f/8) do not count as disagreement.
+    """
+    measured = np.asarray(measured, dtype=float)
+    predicted = np.asarray(predicted, dtype=float)
+    if measured.ndim != 1 or measured.shape != predicted.shape:
+        raise MeasurementError("one predicted value per measured cycle is needed")
+    if average < 1 or measured.size < 2 * average:
+        raise MeasurementError(f"fewer than {2 * average} cycles after the step")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(predicted))):
+        raise MeasurementError("a phase error is missing or not finite")
+    if not np.isfinite(step) or step == 0:
+        raise MeasurementError("the step must be finite and not zero")
+    blocks = measured.size // average
+    measured_means = measured[:blocks * average].reshape(blocks, average).mean(axis=1)
+    predicted_means = predicted[:blocks * average].reshape(blocks, average).mean(axis=1)
+    return float(100 * np.max(np.abs(measured_means - predicted_means)) / abs(step))

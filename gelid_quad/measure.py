@@ -89,13 +89,12 @@ def phase_errors(ref_edges, fb_edges, period):
     return np.array(errors)
 
 
-def grid_deviation_pkpk(edge_sets, period, offsets):
-    """Worst peak-to-peak deviation of edge trains from an ideal edge grid.
+def grid_deviations(edge_sets, period, offsets):
+    """Deviation of each edge from an ideal edge grid, one array per output.
 
     edge_sets holds one array of rising edges per output, offsets its nominal
     place in the period (0, T/4, T/2, 3T/4). The grid's phase is the circular
     mean over all outputs, so a common shift does not count, whatever its size.
-    Each output's own static offset does not count either, only its movement.
     An output more than T/8 from its nominal place raises.
     """
     if len(edge_sets) != len(offsets) or not edge_sets:
@@ -114,14 +113,45 @@ def grid_deviation_pkpk(edge_sets, period, offsets):
     # half a period does not flip between cycles.
     angle = 2 * np.pi * np.concatenate(residuals) / period
     phase = np.angle(np.mean(np.exp(1j * angle))) * period / (2 * np.pi)
-    worst = 0.0
+    deviations = []
     for residual in residuals:
         shifted = residual - phase
         deviation = shifted - np.round(shifted / period) * period
         if abs(np.mean(deviation)) > period / 8:
             raise MeasurementError("an output is more than T/8 from its nominal place")
-        worst = max(worst, float(np.ptp(deviation)))
-    return worst
+        deviations.append(deviation)
+    return deviations
+
+
+def grid_deviation_pkpk(edge_sets, period, offsets):
+    """Worst peak-to-peak deviation of edge trains from an ideal edge grid.
+
+    Each output's own static offset does not count, only its movement.
+    """
+    return max(float(np.ptp(deviation)) for deviation in grid_deviations(edge_sets, period, offsets))
+
+
+def strongest_tones(deviations, period, count=3):
+    """(frequency, amplitude) of the largest tones of a sequence sampled once a period.
+
+    The mean is removed first. Amplitudes are peak values of each sine, from a
+    plain DFT, so a tone that falls between bins reads low.
+    """
+    values = np.asarray(deviations, dtype=float)
+    _positive(period, "period")
+    if values.ndim != 1 or values.size < 4:
+        raise MeasurementError("at least four samples are needed for a spectrum")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("the sequence holds a NaN or infinity")
+    if count < 1:
+        raise MeasurementError("count must be at least one")
+    spectrum = np.fft.rfft(values - np.mean(values))
+    amplitude = 2 * np.abs(spectrum) / values.size
+    if values.size % 2 == 0:
+        amplitude[-1] /= 2
+    frequency = np.fft.rfftfreq(values.size, period)
+    order = np.argsort(amplitude[1:])[::-1][:count] + 1
+    return [(float(frequency[k]), float(amplitude[k])) for k in order]
 
 
 def duty_cycles(time, value, threshold, start, stop):

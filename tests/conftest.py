@@ -9,6 +9,19 @@ sys.path.insert(0, str(ROOT))
 
 CASES = ROOT / "tests" / "cases"
 
+# Times here are in seconds, and pytest.approx's default absolute tolerance of 1e-12
+# would pass any comparison of picoseconds. Without explicit tolerances it is relative only.
+_approx = pytest.approx
+
+
+def _relative_approx(expected, rel=None, abs=None, nan_ok=False):
+    if rel is None and abs is None:
+        rel, abs = 1e-6, 0.0
+    return _approx(expected, rel=rel, abs=abs, nan_ok=nan_ok)
+
+
+pytest.approx = _relative_approx
+
 
 @pytest.fixture
 def cases():

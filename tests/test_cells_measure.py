@@ -190,7 +190,7 @@ def test_resolutions_with_a_missing_clock_raise():
 def test_nearest_offsets_take_the_closer_edge_on_either_side():
     clock = np.array([100.0, 200.0, 300.0]) * PS
     data = np.array([80.0, 150.0, 212.0, 380.0]) * PS
-    assert nearest_offsets(clock, data) == pytest.approx(np.array([-20.0, 12.0, 80.0]) * PS)
+    assert nearest_offsets(clock, data) == pytest.approx(np.array([-20.0, 12.0, 80.0]) * PS, abs=1e-16)
 
 
 def test_captured_compares_the_sample_with_the_data_at_the_edge():
@@ -211,15 +211,15 @@ def sweep(setup, hold):
 def test_aperture_reads_setup_and_hold():
     offsets, took_new, kept_old = sweep(3 * PS, 8 * PS)
     setup, hold = aperture(offsets, took_new, kept_old)
-    assert setup == pytest.approx(3 * PS)
-    assert hold == pytest.approx(8 * PS)
+    assert setup == pytest.approx(3 * PS, abs=1e-16)
+    assert hold == pytest.approx(8 * PS, abs=1e-16)
 
 
 def test_aperture_keeps_the_sign_of_a_negative_setup():
     offsets, took_new, kept_old = sweep(-1 * PS, 10 * PS)
     setup, hold = aperture(offsets[::-1], took_new[::-1], kept_old[::-1])
-    assert setup == pytest.approx(-1 * PS)
-    assert hold == pytest.approx(10 * PS)
+    assert setup == pytest.approx(-1 * PS, abs=1e-16)
+    assert hold == pytest.approx(10 * PS, abs=1e-16)
 
 
 def test_aperture_takes_the_outer_edge_of_a_ragged_window():
@@ -227,8 +227,8 @@ def test_aperture_takes_the_outer_edge_of_a_ragged_window():
     took_new[offsets == -5 * PS] = False
     kept_old[offsets == 12 * PS] = False
     setup, hold = aperture(offsets, took_new, kept_old)
-    assert setup == pytest.approx(5.5 * PS)
-    assert hold == pytest.approx(12.5 * PS)
+    assert setup == pytest.approx(5.5 * PS, abs=1e-16)
+    assert hold == pytest.approx(12.5 * PS, abs=1e-16)
 
 
 def test_aperture_not_reaching_both_sides_raises():

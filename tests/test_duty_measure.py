@@ -64,9 +64,9 @@ def linear_sweep(step=0.4 * PS, rise=80 * PS):
 def test_trim_curve_of_a_linear_trim():
     codes, fall, rise = linear_sweep()
     curve = trim_curve(codes, fall, rise)
-    assert curve["low"] == pytest.approx(-128 * 0.4 * PS)
-    assert curve["high"] == pytest.approx(127 * 0.4 * PS)
-    assert curve["step_max"] == pytest.approx(0.4 * PS)
+    assert curve["low"] == pytest.approx(-128 * 0.4 * PS, abs=1e-16)
+    assert curve["high"] == pytest.approx(127 * 0.4 * PS, abs=1e-16)
+    assert curve["step_max"] == pytest.approx(0.4 * PS, abs=1e-16)
     assert curve["monotonic"]
     assert curve["rise_shift"] == pytest.approx(0.0)
 
@@ -76,14 +76,14 @@ def test_trim_curve_flags_a_backward_step_and_sizes_it():
     fall[128:] -= 1.0 * PS  # the major carry goes back by 0.6 ps
     curve = trim_curve(codes, fall, rise)
     assert not curve["monotonic"]
-    assert curve["step_max"] == pytest.approx(0.6 * PS)
+    assert curve["step_max"] == pytest.approx(0.6 * PS, abs=1e-16)
 
 
 def test_trim_curve_takes_the_largest_step_wherever_it_is():
     for where in (3, 200):
         codes, fall, rise = linear_sweep()
         fall[where:] += 0.9 * PS
-        assert trim_curve(codes, fall, rise)["step_max"] == pytest.approx(1.3 * PS)
+        assert trim_curve(codes, fall, rise)["step_max"] == pytest.approx(1.3 * PS, abs=1e-16)
 
 
 def test_trim_curve_rise_shift_is_the_spread_in_either_order():
@@ -92,8 +92,8 @@ def test_trim_curve_rise_shift_is_the_spread_in_either_order():
     early_low[10] -= 0.7 * PS
     late_high = rise.copy()
     late_high[240] += 0.7 * PS
-    assert trim_curve(codes, fall, early_low)["rise_shift"] == pytest.approx(0.7 * PS)
-    assert trim_curve(codes, fall, late_high)["rise_shift"] == pytest.approx(0.7 * PS)
+    assert trim_curve(codes, fall, early_low)["rise_shift"] == pytest.approx(0.7 * PS, abs=1e-16)
+    assert trim_curve(codes, fall, late_high)["rise_shift"] == pytest.approx(0.7 * PS, abs=1e-16)
 
 
 def test_trim_curve_of_a_reversed_trim_has_the_signs_swapped():

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from gelid_quad.lock import lock_figures, next_edge_errors
+from gelid_quad.lock import lock_figures, next_edge_errors, step_error_pct
 from gelid_quad.measure import MeasurementError
 
 PERIOD = 250e-12
@@ -38,7 +38,7 @@ def test_locked_within_limit_and_window():
     ref, fb, outputs = trains(101, 1.5e-12)
     figures = lock_figures(ref, fb, outputs, PERIOD, (0.3, 0.31), (0.14, 0.56))
     assert figures["locked"] == 1
-    assert figures["static_phase_error"] == pytest.approx(1.5e-12)
+    assert figures["static_phase_error"] == pytest.approx(1.5e-12, abs=1e-16)
     assert figures["cycles"] == 100
 
 
@@ -64,7 +64,7 @@ def test_static_error_is_magnitude_of_mean():
     ref, fb, outputs = trains(101, 0.0)
     fb = fb - 2e-12 + 1e-12 * (np.arange(fb.size) % 2)
     figures = lock_figures(ref, fb, outputs, PERIOD, (0.3, 0.31), (0.14, 0.56))
-    assert figures["static_phase_error"] == pytest.approx(1.5e-12, rel=0.02)
+    assert figures["static_phase_error"] == pytest.approx(1.5e-12, rel=0.02, abs=1e-16)
 
 
 def test_ripple_picks_worst_output_in_either_order():
@@ -95,3 +95,86 @@ def test_three_outputs_raise():
     ref, fb, outputs = trains(11, 0.0)
     with pytest.raises(MeasurementError):
         lock_figures(ref, fb, outputs[:3], PERIOD, (0.3, 0.31), (0.14, 0.56))
+
+
+# SETTLING
+
+def test_hold_decaying_from_minus_four_ps_is_not_locked():
+    ref, fb, outputs = trains(101, 0.0)
+    fb = fb - 4e-12 * np.exp(-np.arange(fb.size) / 30)
+    figures = lock_figures(ref, fb, outputs, PERIOD, (0.3, 0.31), (0.14, 0.56))
+    assert figures["locked"] == 0
+    first, second = figures["half_means"]
+    assert first < second < 0
+
+
+def test_static_error_under_a_decaying_residue_is_not_locked():
+    ref, fb, outputs = trains(101, 1e-12)
+    fb = fb - 2e-12 * np.exp(-np.arange(fb.size) / 40)
+    assert lock_figures(ref, fb, outputs, PERIOD, (0.3, 0.31), (0.14, 0.56))["locked"] == 0
+
+
+def test_settled_hold_with_ripple_is_locked():
+    ref, fb, outputs = trains(101, -1e-12)
+    fb = fb + 0.3e-12 * np.where(np.arange(fb.size) % 8 < 4, 1, -1)
+    figures = lock_figures(ref, fb, outputs, PERIOD, (0.3, 0.31), (0.14, 0.56))
+    assert figures["locked"] == 1
+    assert figures["signed_phase_error"] == pytest.approx(-1e-12, abs=0.02e-12)
+    assert figures["static_phase_error"] == pytest.approx(1e-12, abs=0.02e-12)
+
+
+def test_signed_error_keeps_its_sign():
+    ref, fb, outputs = trains(101, 2e-12)
+    assert lock_figures(ref, fb, outputs, PERIOD, (0.3, 0.31), (0.14, 0.56))["signed_phase_error"] > 0
+    ref, fb, outputs = trains(101, -2e-12)
+    assert lock_figures(ref, fb, outputs, PERIOD, (0.3, 0.31), (0.14, 0.56))["signed_phase_error"] < 0
+
+
+def test_tones_name_the_worst_output_and_its_frequency():
+    ref, fb, outputs = trains(128, 0.0)
+    cycle = np.arange(128)
+    outputs[3] = outputs[3] + 0.5e-12 * np.sin(2 * np.pi * cycle / 8)
+    outputs[1] = outputs[1] + 0.1e-12 * np.sin(2 * np.pi * cycle / 16)
+    figures = lock_figures(ref, fb, outputs, PERIOD, (0.3, 0.31), (0.14, 0.56))
+    assert figures["ripple_output"] == 3
+    frequency, amplitude = figures["tones"][0]
+    assert frequency == pytest.approx(1 / (8 * PERIOD))
+    assert amplitude == pytest.approx(0.5e-12, rel=1e-6, abs=1e-16)
+
+
+# PERIOD STEP
+
+def test_step_error_of_a_matching_prediction_is_zero():
+    response = -2.5e-12 * 0.97 ** np.arange(64)
+    assert step_error_pct(response, response, 2.5e-12) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_step_error_catches_a_gain_off_by_two():
+    measured = -2.5e-12 * 0.97 ** np.arange(64)
+    predicted = -2.5e-12 * 0.94 ** np.arange(64)
+    error = step_error_pct(measured, predicted, 2.5e-12)
+    assert 20 < error < 40
+
+
+def test_step_error_ignores_a_pattern_at_the_logic_clock():
+    predicted = -2.5e-12 * 0.97 ** np.arange(64)
+    measured = predicted + 0.8e-12 * np.where(np.arange(64) % 8 < 4, 1, -1)
+    assert step_error_pct(measured, predicted, 2.5e-12) < 1
+
+
+def test_step_error_is_symmetric_in_sign():
+    measured = -2.5e-12 * 0.97 ** np.arange(64)
+    predicted = measured + 0.5e-12
+    assert step_error_pct(measured, predicted, 2.5e-12) == pytest.approx(20.0)
+    assert step_error_pct(predicted, measured, -2.5e-12) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("measured, predicted, step", [
+    (np.zeros(64), np.zeros(63), 1e-12),
+    (np.zeros(8), np.zeros(8), 1e-12),
+    (np.full(64, np.nan), np.zeros(64), 1e-12),
+    (np.zeros(64), np.zeros(64), 0.0),
+])
+def test_step_error_rejects_garbled_input(measured, predicted, step):
+    with pytest.raises(MeasurementError):
+        step_error_pct(measured, predicted, step)

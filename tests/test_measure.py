@@ -320,3 +320,30 @@ def test_supply_power_rejects_garbled_waveforms(case):
     assert measure.supply_power(time, current, VDD, 0.0, 3 * PERIOD) > 0
     with pytest.raises(MeasurementError):
         measure.supply_power(*garble(case, time, current), VDD, 0.0, 3 * PERIOD)
+
+
+# TONES
+
+def test_strongest_tones_in_either_order():
+    cycle = np.arange(100)
+    small = 0.2 * np.sin(2 * np.pi * 10 * cycle / 100)
+    large = 0.7 * np.cos(2 * np.pi * 25 * cycle / 100)
+    for values in (small + large, large + small):
+        tones = measure.strongest_tones(values * PS, PERIOD, count=2)
+        assert tones[0][0] == pytest.approx(25 / (100 * PERIOD))
+        assert tones[0][1] == pytest.approx(0.7 * PS, rel=1e-6, abs=1e-16)
+        assert tones[1][0] == pytest.approx(10 / (100 * PERIOD))
+        assert tones[1][1] == pytest.approx(0.2 * PS, rel=1e-6, abs=1e-16)
+
+
+def test_strongest_tones_ignore_the_mean():
+    values = 5 * PS + 0.1 * PS * np.sin(2 * np.pi * 5 * np.arange(40) / 40)
+    frequency, amplitude = measure.strongest_tones(values, PERIOD, count=1)[0]
+    assert frequency == pytest.approx(5 / (40 * PERIOD))
+    assert amplitude == pytest.approx(0.1 * PS, rel=1e-6, abs=1e-16)
+
+
+@pytest.mark.parametrize("values", [[1.0, 2.0, 3.0], [0.0, np.nan, 1.0, 2.0], np.zeros((4, 2))])
+def test_strongest_tones_reject_garbled_input(values):
+    with pytest.raises(measure.MeasurementError):
+        measure.strongest_tones(values, PERIOD)
