@@ -5,272 +5,271 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
 from gelid_quad import decks, lock, measure, pump, spice  # noqa: E402
 from gelid_quad.spice import SimulationError, corner_value, read_wrdata, run, run_folder  # noqa: E402
 
-FREQUENCY = 4e9
-PERIOD = 1 / FREQUENCY
-START_FRACTION = 0.9
-DTRIM_MID = 128
-DTRIM_LOW = 32
+DEFAULT_FREQUENCY = 4e9  # CI's loop rows are at 4 GHz; make loop-range sets fin_ghz
+START_FRACTION = 0.9  # D at the start, share of the period
 SETTLE_TARGET = 0.1e-12
 HOLD_CYCLES = 100
 ENABLE_AT = 3e-9
+FIRST_EDGE = 50e-12
 LOCK_LIMIT = 5e-12
-TUNE_STOP = 2.5e-9
-TUNE_CYCLES = 4
+STEP_FRACTION = 0.01
+STEP_TAUS = 4
+LONGEST_RUN = 120e-9
+LOGIC_CYCLES_PER_SELECT = 4
+# Window low, window high and duty A, as the logic reads them in lock. Each is held
+# four ck_div cycles, about four times as often as the logic changes it, so that
+# the hold sees several changes.
+SELECTS = (0b10, 0b11, 0b00)
 MODEL_FIGURES = ("bandwidth_min_mhz", "bandwidth_max_mhz", "rj_rms_ps", "lock_time_ns")
-PROBES = ("xcore.tap0", "xcore.tap4", "out0", "out90", "out180", "out270", "xcore.vctrl")
+WAVES = ("tap0", "tap4", "out0", "out90", "out180", "out270", "vctrl", "ivdd")
 
 
-# OPEN-LOOP LINE TUNING
-def line_run(folder, band, vctrl, vdd, dtrim, delay=True):
-    """Delay tap0 to tap4 and the duty of out0, with the pump off and vctrl held.
+# LOOP SET-UP FROM THE MODEL
+def start_state(parameters, model, frequency):
+    """Codes, lock and start vctrl and the loop's gain from the characterisation.
 
-    D is summed stage by stage, since each stage is shorter than a period while
-    the whole line may be longer.
+    band and dtrim are the codes that the logic's sequence ends with in the
+    model at this frequency and a 50% input. Kdl is the slope of the band's
+    curve at the lock point, and the gain a cycle uses the PFD gain measured in
+    the same run.
     """
-    name = f"tune_b{band}_{vctrl * 1e3:.0f}mv_d{dtrim}"
-    stop = TUNE_STOP
-    taps = [f"xcore.tap{k}" for k in range(5)]
-    probes = taps + ["out0", "xcore.vctrl"]
-    deck = "\n".join([
-        f"* gelid-quad line tuning, band {band}",
-        decks.includes(folder),
-        decks.supplies(),
-        decks.buffered_source("ck", "ck_in", decks.clock_pwl(PERIOD, int(stop / PERIOD) + 1, 50e-12)),
-        "ven cp_en 0 0",
-        "vpre preset 0 0",
-        "vcomp comp_clk 0 0",
-        decks.core_instance(band, dtrim),
-        decks.output_loads(),
-        f".ic v(xcore.vctrl)={vctrl:.6f}",
-        ".control",
-        "save " + " ".join(f"v({probe})" for probe in probes),
-        f"tran 1p {stop:.4e} 0 1p uic",
-        f"wrdata {name}.dat " + " ".join(f"v({probe})" for probe in probes),
-        ".endc",
-        ".end",
-    ])
-    run(folder, name, deck)
-    time, waves = read_wrdata(Path(folder) / f"{name}.dat", taps + ["out0", "vctrl"])
-    start = stop - TUNE_CYCLES * PERIOD
-    result = {
-        "duty": float(np.mean(measure.duty_cycles(time, waves["out0"], vdd / 2, start - PERIOD, stop))),
-        "held": measure.average(time, waves["vctrl"], start, stop),
-    }
-    if delay:
-        result["delay"] = 0.0
-        for first, second in zip(taps[:-1], taps[1:]):
-            rise = measure.edges_between(time, waves[first], vdd / 2, start, stop - PERIOD)
-            after = measure.edges(time, waves[second], vdd / 2)
-            result["delay"] += float(np.mean(measure.following(rise, after)))
-    return result
-
-
-def duty_pretrim(folder, band, vctrl, vdd):
-    """dtrim that sets out0 to 50% duty, from two codes on the open line.
-
-    This stands in for the logic's pre-trim at band 0, which the loop run starts
-    from. The duty adjust moves only the falling edge, so duty is close to linear
-    in the code.
-    """
-    low, high = DTRIM_LOW, DTRIM_MID
-    duty_low = line_run(folder, band, vctrl, vdd, low, delay=False)["duty"]
-    duty_high = line_run(folder, band, vctrl, vdd, high, delay=False)["duty"]
-    if not duty_high > duty_low:
-        raise SimulationError(f"out0 duty does not rise with dtrim: {duty_low:.3f} at {low}, {duty_high:.3f} at {high}")
-    code = low + (0.5 - duty_low) * (high - low) / (duty_high - duty_low)
-    return int(np.clip(round(code), 0, 255)), duty_low, duty_high
-
-
-def tune(folder, vdd):
-    """Duty code, band and vctrl for lock at 4 GHz, the start vctrl and Kdl, from the line."""
-    low, high = 0.2 * vdd, 0.8 * vdd
-    mid = 0.5 * vdd
-    dtrim, duty_low, duty_high = duty_pretrim(folder, 0, mid, vdd)
-    band = 3
-    visited = {}
-    while band not in visited:
-        # A line too slow to pass the clock counts as too slow for the period.
-        try:
-            delay = line_run(folder, band, mid, vdd, dtrim)["delay"]
-        except measure.MeasurementError:
-            delay = math.inf
-        visited[band] = delay
-        if delay > 1.15 * PERIOD and band > 0:
-            band -= 1
-        elif delay < 0.95 * PERIOD and band < 7:
-            band += 1
-        else:
-            break
-    # Near the slow end of a band the line can swallow 4 GHz pulses, so such
-    # points are left out as long as the rest bracket one period.
-    points = []
-    for vctrl in np.linspace(low, high, 7):
-        try:
-            result = line_run(folder, band, float(vctrl), vdd, dtrim)
-        except measure.MeasurementError:
-            continue
-        points.append((result["held"], result["delay"]))
-    if len(points) < 3:
-        raise SimulationError(f"fewer than three usable tuning points in band {band}")
-    points.sort()
-    volts = np.array([p[0] for p in points])
-    delays = np.array([p[1] for p in points])
-    if np.any(np.diff(delays) >= 0):
-        raise SimulationError(f"line delay does not fall with vctrl in band {band}: {delays}")
-    if not delays[-1] < PERIOD < delays[0]:
-        raise SimulationError(f"band {band} does not reach {PERIOD * 1e12:.0f} ps in the window: {delays}")
-    if not delays[-1] < START_FRACTION * PERIOD:
-        raise SimulationError(f"band {band} cannot start at {START_FRACTION} T")
-    v_lock = float(np.interp(PERIOD, delays[::-1], volts[::-1]))
-    v_start = float(np.interp(START_FRACTION * PERIOD, delays[::-1], volts[::-1]))
-    k = int(np.clip(np.searchsorted(volts, v_lock), 1, len(volts) - 1))
+    period = 1 / frequency
+    band, dtrim = calibrated_codes(parameters, model, frequency)
+    key = min(parameters.delay, key=lambda name: abs(float(name) * 1e9 - frequency))
+    volts = np.asarray(parameters.vctrl, dtype=float)
+    delays = np.asarray(parameters.delay[key][band], dtype=float)
+    usable = np.isfinite(delays)
+    volts, delays = volts[usable], delays[usable]
+    if volts.size < 3 or np.any(np.diff(delays) >= 0):
+        raise SimulationError(f"band {band} at {key} GHz has no falling delay curve: {delays}")
+    if not (delays[-1] < START_FRACTION * period and period < delays[0]):
+        raise SimulationError(f"band {band} does not reach {START_FRACTION} T and T: {delays}")
+    v_lock = float(np.interp(period, delays[::-1], volts[::-1]))
+    v_start = float(np.interp(START_FRACTION * period, delays[::-1], volts[::-1]))
+    k = int(np.clip(np.searchsorted(volts, v_lock), 1, volts.size - 1))
     kdl = -(delays[k] - delays[k - 1]) / (volts[k] - volts[k - 1])
-    return {"band": band, "v_lock": v_lock, "v_start": v_start, "kdl": kdl, "curve": points,
-            "dtrim": dtrim, "duty_low": duty_low, "duty_high": duty_high}
+    up = float(np.interp(v_lock, parameters.vctrl, parameters.pump_up[band]))
+    down = float(np.interp(v_lock, parameters.vctrl, parameters.pump_down[band]))
+    icp = (up + down) / 2
+    gain = icp * kdl * parameters.pfd_gain / parameters.vctrl_capacitance
+    if not 0 < gain < 1:
+        raise SimulationError(f"gain a cycle of {gain:.4f} leaves the first-order loop")
+    return {"band": band, "dtrim": dtrim, "v_lock": v_lock, "v_start": v_start, "kdl": kdl, "icp": icp,
+            "gain": gain, "tau": period / gain, "period": period}
 
 
-# PUMP CURRENT AND LOOP CAPACITANCE
-def pump_current(folder, band, vctrl):
-    up, down = pump.pump_currents(folder, band, vctrl, "loop_pump")
-    return (up + down) / 2
+def calibrated_codes(parameters, model, frequency, cycles=4000):
+    """band and dtrim at which the model's copy of the logic declares lock."""
+    plant = model.Plant(parameters, frequency=frequency, duty=0.5)
+    sequence = model.Sequence(registers=model.Registers())
+    observed = model.Observations(comp_q=0, s0=0, s90=0, s180=0, s270=0)
+    for _ in range(cycles):
+        controls = sequence.step(observed)
+        if controls.locked:
+            return int(controls.band), int(controls.dtrim)
+        observed = plant.cycle(controls)
+    raise SimulationError(f"the model does not lock at {frequency / 1e9:.2f} GHz within {cycles} logic cycles")
+
+
+# STIMULUS
+def clock_points(period, first, step_at, step_fraction, stop):
+    """Rising and falling PWL points of a 50% clock whose period steps at step_at."""
+    points = [(0.0, 0)]
+    rise = first
+    while rise < stop:
+        current = period * (1 + step_fraction) if rise >= step_at else period
+        fall = rise + current / 2
+        points += [(rise, 0), (rise + decks.EDGE_S, 1), (fall, 1), (fall + decks.EDGE_S, 0)]
+        rise += current
+    return points
+
+
+def select_points(bit, period, start, stop):
+    """mon_sel bit stepping through SELECTS every LOGIC_CYCLES_PER_SELECT ck_div cycles."""
+    hold = LOGIC_CYCLES_PER_SELECT * 8 * period
+    points = [(0.0, SELECTS[0] >> bit & 1)]
+    time, index = start, 0
+    while time < stop:
+        before, after = SELECTS[index % len(SELECTS)] >> bit & 1, SELECTS[(index + 1) % len(SELECTS)] >> bit & 1
+        time += hold
+        if after != before:
+            points += [(time, before), (time + decks.EDGE_S, after)]
+        index += 1
+    return points
+
+
+def setup(folder, state, stop, step_at, vdd):
+    period = state["period"]
+    lines = [
+        "* corner, blocks and kit buffer",
+        decks.includes(folder),
+        f".param stop={stop:.4e}",
+        *(f".param band{bit}={state['band'] >> bit & 1}" for bit in (2, 1, 0)),
+        *(f".param dtrim{bit}={state['dtrim'] >> bit & 1}" for bit in range(8)),
+        "* clock with its period step, pump enable and monitor selects",
+        decks.buffered_source("ck", "ck_in", clock_points(period, FIRST_EDGE, step_at, STEP_FRACTION, stop)),
+        decks.buffered_source("en", "cp_en", decks.step_pwl(ENABLE_AT)),
+        *(decks.buffered_source(f"sel{bit}", f"mon_sel{bit}", select_points(bit, period, ENABLE_AT, stop))
+          for bit in (1, 0)),
+        "* start state",
+        f".ic v(xcore.vctrl)={state['v_start']:.6f}",
+        initial_conditions(folder, state["band"], state["v_start"]),
+    ]
+    (Path(folder) / "loop_setup.inc").write_text("\n".join(lines) + "\n")
 
 
 def initial_conditions(folder, band, vctrl):
     """.ic lines for the pump and bias nodes at their operating point.
 
-    The whole core finds no operating point, so the loop starts from uic. The
-    servo's compensation needs tens of nanoseconds to charge from zero, so its
-    nodes start from a DC run of the pump and bias alone at the start vctrl.
+    The servo's compensation needs tens of nanoseconds to charge from zero, so
+    its nodes start from a DC run of the pump and bias alone at the start vctrl.
     """
     nodes, _ = pump.operating_point(folder, band, vctrl, "idle", "loop_op")
     return "\n".join(f".ic v(xcore.{node})={value:.6f}" for node, value in sorted(nodes.items()))
 
 
 # CLOSED LOOP
-def closed_loop(folder, band, dtrim, v_start, stop, vdd):
-    cycles = int(stop / PERIOD) + 2
-    deck = "\n".join([
-        "* gelid-quad closed loop at 4 GHz",
-        decks.includes(folder),
-        decks.supplies(),
-        decks.buffered_source("ck", "ck_in", decks.clock_pwl(PERIOD, cycles, 50e-12)),
-        decks.buffered_source("en", "cp_en", decks.step_pwl(ENABLE_AT)),
-        "vpre preset 0 0",
-        "vcomp comp_clk 0 0",
-        decks.core_instance(band, dtrim),
-        decks.output_loads(),
-        f".ic v(xcore.vctrl)={v_start:.6f}",
-        initial_conditions(folder, band, v_start),
-        ".control",
-        "save " + " ".join(f"v({p})" for p in PROBES) + " i(vdd)",
-        f"tran 1p {stop:.4e} 0 1.25p uic",
-        "wrdata loop.dat " + " ".join(f"v({p})" for p in PROBES) + " i(vdd)",
-        ".endc",
-        ".end",
-    ])
+def closed_loop(folder, state, stop, step_at, vdd):
+    setup(folder, state, stop, step_at, vdd)
+    deck = (ROOT / "benches" / "loop.sp").read_text()
     run(folder, "loop", deck)
-    return read_wrdata(Path(folder) / "loop.dat", list(PROBES) + ["ivdd"])
+    names = ["tap0", "tap4", "out0", "out90", "out180", "out270", "vctrl", "ivdd"]
+    return read_wrdata(Path(folder) / "loop.dat", names)
 
 
-def figures(time, waves, stop, vdd):
+def hold_figures(time, waves, state, hold_stop, vdd):
+    period = state["period"]
     threshold = vdd / 2
-    hold_start = stop - (HOLD_CYCLES + 1.5) * PERIOD
-    ref = measure.edges_between(time, waves["xcore.tap0"], threshold, hold_start, stop)
-    fb = measure.edges_between(time, waves["xcore.tap4"], threshold, hold_start, stop + PERIOD)
-    ref = ref[-(HOLD_CYCLES + 1):]
+    hold_start = hold_stop - (HOLD_CYCLES + 1.5) * period
+    ref = measure.edges_between(time, waves["tap0"], threshold, hold_start, hold_stop)[-(HOLD_CYCLES + 1):]
+    fb = measure.edges_between(time, waves["tap4"], threshold, hold_start, hold_stop + period)
     if ref.size < HOLD_CYCLES + 1:
         raise SimulationError(f"only {ref.size} ref edges in the hold")
-    start = ref[0]
+    start, stop = ref[0], ref[-1]
     outputs = [measure.edges_between(time, waves[name], threshold, start, stop)
                for name in ("out0", "out90", "out180", "out270")]
     inside = (time >= start) & (time <= stop)
-    vctrl = waves["xcore.vctrl"][inside]
-    result = lock.lock_figures(ref, fb, outputs, PERIOD, (float(vctrl.min()), float(vctrl.max())),
+    vctrl = waves["vctrl"][inside]
+    result = lock.lock_figures(ref, fb, outputs, period, (float(vctrl.min()), float(vctrl.max())),
                                (0.2 * vdd, 0.8 * vdd), LOCK_LIMIT)
     result["power"] = measure.supply_power(time, waves["ivdd"], vdd, start, stop)
     return result
 
 
+def step_errors(time, waves, state, step_at, stop, vdd):
+    """Phase error a reference cycle from the first cycle of the new period."""
+    threshold = vdd / 2
+    ref = measure.edges_between(time, waves["tap0"], threshold, step_at, stop)
+    fb = measure.edges_between(time, waves["tap4"], threshold, step_at - state["period"], stop + state["period"])
+    return lock.next_edge_errors(ref[:-1], fb)
+
+
 def transient_record(folder, time, waves, vdd):
     """Phase error and vctrl per reference cycle, for the lock plot."""
-    ref = measure.edges(time, waves["xcore.tap0"], vdd / 2)
-    fb = measure.edges(time, waves["xcore.tap4"], vdd / 2)
-    rows = []
-    for first, second in zip(ref[:-1], ref[1:]):
-        nearest = fb[np.argmin(np.abs(fb - second))]
-        if abs(nearest - second) < (second - first) / 2:
-            rows.append((second, nearest - second, float(np.interp(second, time, waves["xcore.vctrl"]))))
-    path = Path(folder) / "loop_transient.csv"
-    with open(path, "w") as out:
+    ref = measure.edges(time, waves["tap0"], vdd / 2)
+    fb = measure.edges(time, waves["tap4"], vdd / 2)
+    with open(Path(folder) / "loop_transient.csv", "w") as out:
         out.write("time_s,phase_error_s,vctrl_v\n")
-        for row in rows:
-            out.write(",".join(f"{value:.6e}" for value in row) + "\n")
+        for first, second in zip(ref[:-1], ref[1:]):
+            nearest = fb[np.argmin(np.abs(fb - second))]
+            if abs(nearest - second) < (second - first) / 2:
+                vctrl = float(np.interp(second, time, waves["vctrl"]))
+                out.write(f"{second:.6e},{nearest - second:.6e},{vctrl:.6e}\n")
 
 
-# MODEL BENCH
-def model_main():
+def characterised(folder):
     from gelid_quad import characterise, model
 
-    folder = run_folder()
     parameters = characterise.characterise(folder)
-    parameters.source = {"command": "benches/loop.py model", "corner": os.environ.get("SIGNOFF_CORNER", "")}
-    parameters.to_json(folder / "parameters.json")
+    parameters.source = {"command": " ".join(["benches/loop.py", *sys.argv[1:]]),
+                         "corner": os.environ.get("SIGNOFF_CORNER", "")}
+    parameters.to_json(Path(folder) / "parameters.json")
+    return parameters, model
+
+
+# BENCHES
+def model_main():
+    parameters, model = characterised(run_folder())
     figures = model.figures(parameters)
     spice.print_figures({name: figures[name] for name in MODEL_FIGURES})
 
 
-def main():
+def loop_main():
     folder = run_folder()
     vdd = corner_value("vdd")
+    frequency = float(os.environ.get("SIGNOFF_FIN_GHZ") or DEFAULT_FREQUENCY / 1e9) * 1e9
+    parameters, model = characterised(folder)
+    state = start_state(parameters, model, frequency)
+    period = state["period"]
 
-    tuning = tune(folder, vdd)
-    band, kdl = tuning["band"], tuning["kdl"]
-    icp = pump_current(folder, band, tuning["v_lock"])
-    cloop = pump.vctrl_capacitance(folder, band, tuning["v_lock"], "loop_cap")
-    gain = icp * kdl / cloop
-    tau = PERIOD / gain
-    phase_start = (1 - START_FRACTION) * PERIOD
-    settle = math.log(phase_start / SETTLE_TARGET) * tau
+    settle = math.log((1 - START_FRACTION) * period / SETTLE_TARGET) * state["tau"]
+    hold_stop = ENABLE_AT + settle + (HOLD_CYCLES + 2) * period
+    step_at = hold_stop + period / 4
     # rounded as the deck writes it, so the last sample is the stop time
-    stop = float(f"{ENABLE_AT + settle + (HOLD_CYCLES + 2) * PERIOD:.4e}")
+    stop = float(f"{step_at + STEP_TAUS * state['tau']:.4e}")
+    if stop > LONGEST_RUN:
+        raise SimulationError(f"the closed-loop run would need {stop * 1e9:.0f} ns, over {LONGEST_RUN * 1e9:.0f} ns")
 
-    print(f"dtrim = {tuning['dtrim']}")
-    print(f"out0_duty_pct_at_dtrim_{DTRIM_LOW} = {tuning['duty_low'] * 100:.2f}")
-    print(f"out0_duty_pct_at_dtrim_{DTRIM_MID} = {tuning['duty_high'] * 100:.2f}")
-    print(f"band = {band}")
-    print(f"vctrl_lock_v = {tuning['v_lock']:.4f}")
-    print(f"vctrl_start_v = {tuning['v_start']:.4f}")
-    print(f"kdl_ps_per_v = {kdl * 1e12:.1f}")
-    print(f"icp_ua = {icp * 1e6:.3f}")
-    print(f"vctrl_capacitance_pf = {cloop * 1e12:.4f}")
-    print(f"gain_per_cycle = {gain:.4f}")
-    print(f"tau_ns = {tau * 1e9:.3f}")
+    print(f"fin_ghz = {frequency / 1e9:.3f}")
+    print(f"band = {state['band']}")
+    print(f"dtrim = {state['dtrim']}")
+    print(f"vctrl_lock_v = {state['v_lock']:.4f}")
+    print(f"vctrl_start_v = {state['v_start']:.4f}")
+    print(f"kdl_ps_per_v = {state['kdl'] * 1e12:.1f}")
+    print(f"icp_ua = {state['icp'] * 1e6:.3f}")
+    print(f"vctrl_capacitance_pf = {parameters.vctrl_capacitance * 1e12:.4f}")
+    print(f"pfd_gain = {parameters.pfd_gain:.4f}")
+    print(f"gain_per_cycle = {state['gain']:.4f}")
+    print(f"tau_ns = {state['tau'] * 1e9:.3f}")
     print(f"settle_ns = {settle * 1e9:.2f}")
+    print(f"run_ns = {stop * 1e9:.2f}")
 
     with open(Path(folder) / "loop_tuning.csv", "w") as out:
         out.write("band,vctrl_v,delay_s\n")
-        for held, delay in tuning["curve"]:
-            out.write(f"{band},{held:.6e},{delay:.6e}\n")
+        key = min(parameters.delay, key=lambda name: abs(float(name) * 1e9 - frequency))
+        for volts, delay in zip(parameters.vctrl, parameters.delay[key][state["band"]]):
+            if math.isfinite(delay):
+                out.write(f"{state['band']},{volts:.6e},{delay:.6e}\n")
 
-    time, waves = closed_loop(folder, band, tuning["dtrim"], tuning["v_start"], stop, vdd)
-    transient_record(folder, time, waves, vdd)
-    result = figures(time, waves, stop, vdd)
+    time, waves = closed_loop(folder, state, stop, step_at, vdd)
     print(f"transistors = {decks.deck_transistors(Path(folder) / 'loop.sp')}")
+    transient_record(folder, time, waves, vdd)
+    hold = hold_figures(time, waves, state, hold_stop, vdd)
 
-    print(f"locked = {result['locked']}")
-    print(f"static_phase_error_ps = {result['static_phase_error'] * 1e12:.4f}")
-    print(f"worst_phase_error_ps = {result['worst_error'] * 1e12:.4f}")
-    print(f"ripple_jitter_ps = {result['ripple_jitter'] * 1e12:.4f}")
-    print(f"power_mw = {result['power'] * 1e3:.4f}")
+    measured = step_errors(time, waves, state, step_at, stop, vdd) - hold["signed_phase_error"]
+    predicted = model.step_response(parameters, state["band"], state["v_lock"], period, STEP_FRACTION,
+                                    measured.size)
+    step = STEP_FRACTION * period
+    step_error = lock.step_error_pct(measured, np.asarray(predicted, dtype=float), step)
+    with open(Path(folder) / "loop_step.csv", "w") as out:
+        out.write("cycle,measured_s,model_s\n")
+        for cycle, (seen, expected) in enumerate(zip(measured, predicted)):
+            out.write(f"{cycle},{seen:.6e},{expected:.6e}\n")
+
+    first, second = hold["half_means"]
+    print(f"first_half_hold_mean_ps = {first * 1e12:.4f}")
+    print(f"second_half_hold_mean_ps = {second * 1e12:.4f}")
+    print(f"signed_phase_error_ps = {hold['signed_phase_error'] * 1e12:.4f}")
+    print(f"worst_phase_error_ps = {hold['worst_error'] * 1e12:.4f}")
+    print(f"ripple_output = {hold['ripple_output']}")
+    for rank, (frequency_hz, amplitude) in enumerate(hold["tones"], start=1):
+        print(f"tone{rank}_mhz = {frequency_hz / 1e6:.2f}")
+        print(f"tone{rank}_ps = {amplitude * 1e12:.4f}")
+    print(f"locked = {hold['locked']}")
+    print(f"static_phase_error_ps = {hold['static_phase_error'] * 1e12:.4f}")
+    print(f"ripple_jitter_ps = {hold['ripple_jitter'] * 1e12:.4f}")
+    print(f"power_mw = {hold['power'] * 1e3:.4f}")
+    print(f"step_error_pct = {step_error:.3f}")
 
 
 if __name__ == "__main__":
     mode = sys.argv[1] if len(sys.argv) > 1 else "loop"
     if mode not in ("model", "loop"):
         sys.exit(f"unknown mode {mode}: model or loop")
-    spice.run_bench(model_main if mode == "model" else main, mode)
+    spice.run_bench(model_main if mode == "model" else loop_main, mode)
