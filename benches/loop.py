@@ -64,17 +64,10 @@ def start_state(parameters, model, frequency):
             "gain": gain, "tau": period / gain, "period": period}
 
 
-def calibrated_codes(parameters, model, frequency, cycles=4000):
-    """band and dtrim at which the model's copy of the logic declares lock."""
-    plant = model.Plant(parameters, frequency=frequency, duty=0.5)
-    sequence = model.Sequence(registers=model.Registers())
-    observed = model.Observations(comp_q=0, s0=0, s90=0, s180=0, s270=0)
-    for _ in range(cycles):
-        controls = sequence.step(observed)
-        if controls.locked:
-            return int(controls.band), int(controls.dtrim)
-        observed = plant.cycle(controls)
-    raise SimulationError(f"the model does not lock at {frequency / 1e9:.2f} GHz within {cycles} logic cycles")
+def calibrated_codes(parameters, model, frequency):
+    """band and dtrim at which the model's copy of the logic declares lock at a 50% input."""
+    _, plant, sequence = model.run_to_lock(parameters, frequency, 0.5)
+    return int(plant.band), int(sequence.controls.dtrim)
 
 
 # STIMULUS
@@ -197,6 +190,8 @@ def characterised(folder):
 def model_main():
     parameters, model = characterised(run_folder())
     figures = model.figures(parameters)
+    for line in model.summary(figures):
+        print(line)
     spice.print_figures({name: figures[name] for name in MODEL_FIGURES})
 
 
@@ -243,8 +238,13 @@ def loop_main():
     hold = hold_figures(time, waves, state, hold_stop, vdd)
 
     measured = step_errors(time, waves, state, step_at, stop, vdd) - hold["signed_phase_error"]
-    predicted = model.step_response(parameters, state["band"], state["v_lock"], period, STEP_FRACTION,
-                                    measured.size)
+    # The model's own static error is taken out as the hold's is from the transistors,
+    # so that both give the response to the step alone.
+    v_model = model.lock_point(parameters, frequency, state["band"])
+    static = model.line_delay(np.asarray(parameters.vctrl), model.delay_table(parameters, frequency)[state["band"]],
+                              v_model) - period
+    predicted = model.step_response(parameters, state["band"], v_model, period, STEP_FRACTION,
+                                    measured.size) - static
     step = STEP_FRACTION * period
     step_error = lock.step_error_pct(measured, np.asarray(predicted, dtype=float), step)
     with open(Path(folder) / "loop_step.csv", "w") as out:

@@ -1,0 +1,970 @@
+import math
+from dataclasses import dataclass, replace
+from enum import IntEnum
+
+import numpy as np
+
+from .parameters import BANDS, FREQUENCIES, Parameters
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# SEQUENCE TIMING, ck_div cycles
+BIAS_WAIT = 16
+BLANK = 8
+VOTES = 7
+SETTLE = 8
+SAMPLES = 3
+LOCK_WAIT = 60
+PRESET_WAIT = 16
+RETRY_WAIT = 1024
+STOP_LIMIT = 8                      # reg_clk cycles
+TRIM_BIT = BLANK + VOTES + 1        # a reading that follows a new dtrim code
+WINDOW_READING = BLANK + VOTES      # a reading that follows a new mon_sel alone
+BAND_STEP = SETTLE + SAMPLES + 1
+MID_CODE = 128
+TOP_CODE = 255
+PRETRIM_BITS = 8
+TRIM_BITS = 7
+TRIM_SPAN = 1 << TRIM_BITS
+
+# MONITOR SELECTIONS
+DUTY_A, DUTY_B, WINDOW_LOW, WINDOW_HIGH = 0, 1, 2, 3
+
+# PLANT AND FIGURES
+DIVIDE = 8
+WINDOW = (0.2, 0.8)                 # of VDD
+LOCK_LIMIT = 5e-12
+# head_delay is taken with the line locked at 4 GHz, where S0 adds T/4. S0 is
+# a line stage, so away from that point it follows D/4 like the others.
+HEAD_PERIOD = 250e-12
+CURVE_FREQUENCIES = tuple(float(key) * 1e9 for key in FREQUENCIES)
+FIGURE_FREQUENCIES = (3.2e9, 4.0e9, 5.0e9)
+FIGURE_DUTIES = (0.4, 0.6)
+OUTPUTS = ("out0", "out90", "out180", "out270")
+LOCK_CYCLE_LIMIT = 4096
+JITTER_POINTS = 801
+
+
+class Step(IntEnum):
+    BIAS = 1
+    PRETRIM = 2
+    SEARCH = 3
+    LOCK = 4
+    STUCK_CHECK = 5
+    TRIM = 6
+    LOCKED = 7
+    RETRY = 8
+    CAL_FAIL = 9
+
+
+@dataclass
+class Controls:
+    band: int = 0
+    dtrim: int = MID_CODE
+    cp_en: int = 0
+    preset: int = 1
+    comp_en: int = 0
+    mon_sel: int = DUTY_A
+    locked: int = 0
+    lol: int = 0
+    cal_fail: int = 0
+    search_fail: int = 0
+    state: int = Step.BIAS
+    duty_b_high: int = 0            # status bit 5
+    loss_count: int = 0
+
+
+@dataclass
+class Observations:
+    comp_q: int = 0
+    s0: int = 0
+    s90: int = 0
+    s180: int = 0
+    s270: int = 0
+
+
+@dataclass
+class Registers:
+    force_band: bool = False
+    forced_band: int = 0
+    force_dtrim: bool = False
+    forced_dtrim: int = MID_CODE
+    skip_calibration: bool = False
+    restart: bool = False           # cleared by the sequence when taken
+
+
+# CURVES
+def delay_table(parameters, frequency):
+    """Band curves at one input frequency, [band][point] in seconds.
+
+    Curves are interpolated linearly in frequency between 3.2, 4.0 and 5.0 GHz,
+    and the nearest curve serves outside that span. A NaN on either side stays
+    NaN.
+    """
+    tables = [np.asarray(parameters.delay[key], dtype=float) for key in FREQUENCIES]
+    if frequency <= CURVE_FREQUENCIES[0]:
+        return tables[0]
+    if frequency >= CURVE_FREQUENCIES[-1]:
+        return tables[-1]
+    upper = int(np.searchsorted(CURVE_FREQUENCIES, frequency))
+    low, high = CURVE_FREQUENCIES[upper - 1], CURVE_FREQUENCIES[upper]
+    weight = (frequency - low) / (high - low)
+    return (1 - weight) * tables[upper - 1] + weight * tables[upper]
+
+
+def line_delay(points, row, vctrl):
+    """D at one vctrl, linear between points and held at the ends."""
+    return float(np.interp(vctrl, points, row))
+
+
+def line_gain(points, row, vctrl, step=1e-4):
+    """Kdl = -dD/dvctrl (s/V) at one vctrl."""
+    return -(line_delay(points, row, vctrl + step) - line_delay(points, row, vctrl - step)) / (2 * step)
+
+
+def solve_control(points, row, delay):
+    """vctrl at which the curve gives the delay, or None when the band cannot reach it."""
+    finite = np.isfinite(row)
+    if finite.sum() < 2:
+        return None
+    volts, delays = points[finite], row[finite]
+    indices = np.nonzero(finite)[0]
+    if np.any(np.diff(indices) != 1) or np.any(np.diff(delays) >= 0):
+        raise ModelError("a band curve must fall with vctrl over one unbroken run of points")
+    if not delays.min() <= delay <= delays.max():
+        return None
+    return float(np.interp(delay, delays[::-1], volts[::-1]))
+
+
+def worst_offset_index(offsets):
+    """Index of the comparator offset of largest magnitude."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.size == 0 or not np.all(np.isfinite(offsets)):
+        raise ModelError("comparator offsets are missing or not finite")
+    return int(np.argmax(np.abs(offsets)))
+
+
+# EDGES AND DETECTOR
+def sample_levels(lags, duties, period):
+    """Levels of out0..out270 at the sampler clock edge.
+
+    lags[k] is how long out_k rises after the sampler clock edge of the same input
+    edge, so out_k last rose (-lag) modulo T before the sampler edge.
+    """
+    levels = []
+    for lag, duty in zip(lags, duties):
+        since_rise = (-lag) % period
+        levels.append(1 if since_rise < duty * period else 0)
+    return levels
+
+
+def square_ripple(rise, duty, period, tau, at):
+    """Periodic RC response to a 0/1 wave, less its mean, at one instant.
+
+    The wave is high from rise for duty * period in every period.
+    """
+    high = duty * period
+    at_rise = math.exp(-(period - high) / tau) * (1 - math.exp(-high / tau)) / (1 - math.exp(-period / tau))
+    at_fall = 1 - (1 - at_rise) * math.exp(-high / tau)
+    since_rise = (at - rise) % period
+    if since_rise < high:
+        value = 1 - (1 - at_rise) * math.exp(-since_rise / tau)
+    else:
+        value = at_fall * math.exp(-(since_rise - high) / tau)
+    return value - duty
+
+
+# PLANT
+class Plant:
+    def __init__(self, parameters, frequency=4e9, duty=0.5, offset_index=None, seed=1, comparator_noise=0.0):
+        if not isinstance(parameters, Parameters):
+            raise ModelError(f"a Parameters object is needed, got {type(parameters).__name__}")
+        self.parameters = parameters.check()
+        self.vdd = parameters.vdd
+        self._points = np.asarray(parameters.vctrl, dtype=float)
+        self._up = np.asarray(parameters.pump_up, dtype=float)
+        self._down = np.asarray(parameters.pump_down, dtype=float)
+        self._codes = np.asarray(parameters.dca_codes, dtype=float)
+        self._shifts = np.asarray(parameters.dca_fall_shift, dtype=float)
+
+        offsets = parameters.comparator_offsets
+        if offset_index is None:
+            offset_index = worst_offset_index(offsets)
+        elif not 0 <= offset_index < len(offsets):
+            raise ModelError(f"offset index {offset_index} outside the {len(offsets)} comparator offsets")
+        self.offset = float(offsets[offset_index])
+        if not (math.isfinite(comparator_noise) and comparator_noise >= 0):
+            raise ModelError(f"comparator noise must be a finite rms, got {comparator_noise!r}")
+        self.comparator_noise = comparator_noise
+        self._random = np.random.default_rng(seed)
+
+        self.set_frequency(frequency)
+        self.set_duty(duty)
+        self.band = 0
+        self.dtrim = MID_CODE
+        self.vctrl = parameters.preset_level
+        self._line_control = self.vctrl
+        self._pairing = None
+        self._last = Controls()
+        self.comp_q = 0
+        self._settle_monitor()
+
+    # INPUT CLOCK
+    def set_frequency(self, hz):
+        if not (isinstance(hz, (int, float)) and math.isfinite(hz) and hz > 0):
+            raise ModelError(f"frequency must be positive and finite, got {hz!r}")
+        self.frequency = float(hz)
+        self.period = 1 / self.frequency
+        self._delays = delay_table(self.parameters, self.frequency)
+        self._pole_factor = math.exp(-2 * math.pi * self.parameters.vbp_pole * self.period)
+
+    def set_duty(self, fraction):
+        if not (isinstance(fraction, (int, float)) and 0 < fraction < 1):
+            raise ModelError(f"input duty must lie between 0 and 1, got {fraction!r}")
+        self.duty = float(fraction)
+
+    def gap(self, seconds):
+        """Input clock stopped for a time, low throughout.
+
+        With no ref edge to reset it, dn stays set and the pump sinks vctrl for
+        the whole gap. The first comparisons afterwards pair each ref edge with
+        the fb edge of the one before.
+        """
+        if not (isinstance(seconds, (int, float)) and math.isfinite(seconds) and seconds >= 0):
+            raise ModelError(f"gap must be a finite time, got {seconds!r}")
+        parameters = self.parameters
+        pumping = self._last.cp_en and not self._last.preset
+        if self._last.preset:
+            self.vctrl = parameters.preset_level
+        elif pumping:
+            steps = 64
+            for _ in range(steps):
+                down = float(np.interp(self.vctrl, self._points, self._down[self.band]))
+                self.vctrl = max(0.0, self.vctrl - down * seconds / steps / parameters.vctrl_capacitance)
+        decay = math.exp(-2 * math.pi * parameters.vbp_pole * seconds)
+        self._line_control = self.vctrl + (self._line_control - self.vctrl) * decay
+        self._pairing = 1 if pumping else None
+
+        stopped = math.exp(-seconds / parameters.detector_tau)
+        self._duty_a = -1 + (self._duty_a + 1) * stopped
+        self._duty_b = -1 + (self._duty_b + 1) * stopped
+        target = self._monitor_level(self._last.mon_sel)
+        self._comparator_input = target + (self._comparator_input - target) * math.exp(-seconds / parameters.mux_tau)
+
+    # STATE
+    def start(self, band=None, vctrl=None, delay=None):
+        """Start state of the line, optionally given by its delay (delay=2*T for a harmonic start)."""
+        if band is not None:
+            self._check_band(band)
+            self.band = band
+        if delay is not None:
+            if vctrl is not None:
+                raise ModelError("give the start vctrl or the start delay, not both")
+            bands = [self.band] if band is not None else range(BANDS)
+            for candidate in bands:
+                vctrl = solve_control(self._points, self._delays[candidate], delay)
+                if vctrl is not None:
+                    self.band = candidate
+                    break
+            else:
+                raise ModelError(f"no band reaches a delay of {delay * 1e12:.1f} ps at {self.frequency / 1e9:.3f} GHz")
+        if vctrl is not None:
+            if not (math.isfinite(vctrl) and 0 <= vctrl <= self.vdd):
+                raise ModelError(f"start vctrl {vctrl!r} outside the rails")
+            self.vctrl = float(vctrl)
+            self._line_control = self.vctrl
+        current = self.delay
+        self._pairing = self._enable_pairing(current) if math.isfinite(current) else None
+        self._settle_monitor()
+
+    @property
+    def delay(self):
+        return line_delay(self._points, self._delays[self.band], self._line_control)
+
+    @property
+    def phase_error(self):
+        """D - T, the truth against the wanted lock (a harmonic lock reads near +T)."""
+        return self.delay - self.period
+
+    @property
+    def pairing(self):
+        """How many periods apart the PFD's paired ref and fb edges are, None while it is off."""
+        return self._pairing
+
+    def output_duties(self, dtrim=None):
+        code = self.dtrim if dtrim is None else dtrim
+        shift = float(np.interp(code, self._codes, self._shifts)) + self.parameters.dca_mid_duty_shift
+        base = self.duty + shift / self.period
+        return [min(max(base + k * self.parameters.walk_per_stage, 0.0), 1.0) for k in range(4)]
+
+    def rises(self, delay=None):
+        """Rising edges of out0..out270 after the duty adjust output edge."""
+        line = self.delay if delay is None else delay
+        head = self.parameters.head_delay - HEAD_PERIOD / 4
+        return [head + (k + 1) * line / 4 for k in range(4)]
+
+    # ONE CK_DIV CYCLE
+    def cycle(self, controls):
+        self._check_band(controls.band)
+        if not 0 <= controls.dtrim <= TOP_CODE:
+            raise ModelError(f"dtrim {controls.dtrim} outside 0 to {TOP_CODE}")
+        if controls.mon_sel not in (DUTY_A, DUTY_B, WINDOW_LOW, WINDOW_HIGH):
+            raise ModelError(f"mon_sel {controls.mon_sel} is not a selection")
+        self.band = controls.band
+        self.dtrim = controls.dtrim
+        self._last = replace(controls)
+        for _ in range(DIVIDE):
+            self.reference_cycle(controls)
+
+        span = DIVIDE * self.period
+        targets = self._duty_targets()
+        settle = math.exp(-span / self.parameters.detector_tau)
+        self._duty_a = targets[0] + (self._duty_a - targets[0]) * settle
+        self._duty_b = targets[1] + (self._duty_b - targets[1]) * settle
+        selected = self._monitor_level(controls.mon_sel)
+        follow = math.exp(-span / self.parameters.mux_tau)
+        self._comparator_input = selected + (self._comparator_input - selected) * follow
+        if controls.comp_en:
+            level = self.comparator_level(controls.mon_sel) + self.offset
+            if self.comparator_noise:
+                level += self.comparator_noise * self._random.standard_normal()
+            self.comp_q = 1 if level > 0 else 0
+        return Observations(self.comp_q, *self._samples())
+
+    def reference_cycle(self, controls):
+        """One reference cycle of the loop, returning the PFD's phase error (NaN with the pump off)."""
+        error = math.nan
+        if controls.preset:
+            self.vctrl = self.parameters.preset_level
+            self._pairing = None
+        elif not controls.cp_en:
+            self._pairing = None
+        else:
+            charge, error = self._pump_charge(self.delay)
+            self.vctrl = min(max(self.vctrl + charge / self.parameters.vctrl_capacitance, 0.0), self.vdd)
+        self._line_control = self._pole_factor * self._line_control + (1 - self._pole_factor) * self.vctrl
+        return error
+
+    def comparator_level(self, mon_sel):
+        """inp - inn at the comparator's instant, before its offset."""
+        return self._comparator_input + self._ripple(mon_sel)
+
+    # PHASE DETECTOR AND PUMP
+    def _enable_pairing(self, delay):
+        """Pairing set by an enable at a falling edge of ref, where the first edge after it starts the comparison."""
+        period = self.period
+        ref_duty = self.output_duties()[0]
+        error = (delay - ref_duty * period) % period - (1 - ref_duty) * period
+        return int(round((delay - error) / period))
+
+    def _pump_charge(self, delay):
+        parameters = self.parameters
+        period = self.period
+        up = float(np.interp(self.vctrl, self._points, self._up[self.band]))
+        down = float(np.interp(self.vctrl, self._points, self._down[self.band]))
+
+        # missing fb edges hold up
+        if not math.isfinite(delay):
+            self._pairing = 1
+            return up * period, math.nan
+
+        if self._pairing is None:
+            self._pairing = self._enable_pairing(delay)
+        error = delay - self._pairing * period
+        if error >= period:
+            self._pairing += 1
+            return up * period, error
+        if error <= -period:
+            self._pairing -= 1
+            return -down * period, error
+
+        # The blind zone lies next to a whole period of error, where the leading
+        # edge falls in the reset and the comparison is lost. There is no dead
+        # zone around zero.
+        if abs(error) > period - parameters.pfd_blind_zone:
+            return 0.0, error
+        net = parameters.pfd_gain * (error - parameters.pfd_offset)
+        charge = (up if net > 0 else down) * net + (up - down) * parameters.pfd_reset_pulse
+        return charge, error
+
+    # DUTY DETECTOR, MUX AND SAMPLERS
+    def _duty_targets(self):
+        if not math.isfinite(self.delay):
+            return -1.0, -1.0
+        duties = self.output_duties()
+        return duties[0] + duties[2] - 1, duties[1] + duties[3] - 1
+
+    def _monitor_level(self, mon_sel):
+        """inp - inn that the mux settles to for one selection."""
+        buffered = (self.vctrl + self.vdd) / 2
+        if mon_sel == DUTY_A:
+            return self.parameters.detector_gain * self._duty_a
+        if mon_sel == DUTY_B:
+            return self.parameters.detector_gain * self._duty_b
+        if mon_sel == WINDOW_LOW:
+            return buffered - 0.6 * self.vdd
+        return buffered - 0.9 * self.vdd
+
+    def _ripple(self, mon_sel):
+        """Detector ripple at the comparator's instant, the ck_div edge at a duty adjust output edge.
+
+        Open loop the two averaged outputs are D/2 apart, not T/2, so the ripple
+        does not cancel, and a comparator clocked at exactly f/8 sees the same
+        phase of it every time.
+        """
+        if mon_sel not in (DUTY_A, DUTY_B) or not math.isfinite(self.delay):
+            return 0.0
+        pair = (0, 2) if mon_sel == DUTY_A else (1, 3)
+        rises, duties = self.rises(), self.output_duties()
+        tau = self.parameters.detector_tau
+        total = sum(square_ripple(rises[k], duties[k], self.period, tau, 0.0) for k in pair)
+        return self.parameters.detector_gain * total
+
+    def _samples(self):
+        if not math.isfinite(self.delay):
+            return [0, 0, 0, 0]
+        lags = [rise - self.parameters.sampler_lead for rise in self.rises()]
+        return sample_levels(lags, self.output_duties(), self.period)
+
+    def _settle_monitor(self):
+        self._duty_a, self._duty_b = self._duty_targets()
+        self._comparator_input = self._monitor_level(self._last.mon_sel)
+
+    def _check_band(self, band):
+        if not (isinstance(band, (int, np.integer)) and 0 <= band < BANDS):
+            raise ModelError(f"band {band!r} outside 0 to {BANDS - 1}")
+
+
+# SEQUENCE
+class Sequence:
+    """The control logic's sequence, one ck_div edge a step.
+
+    comp_q and the phase samples pass through two-flop synchronisers, so a step
+    acts on what it was given two steps earlier.
+    """
+
+    def __init__(self, registers=None, reg_clk_period=10e-9):
+        self.registers = registers if registers is not None else Registers()
+        if not (math.isfinite(reg_clk_period) and reg_clk_period > 0):
+            raise ModelError(f"reg_clk period must be positive, got {reg_clk_period!r}")
+        self.reg_clk_period = reg_clk_period
+        self.reset()
+
+    def reset(self):
+        self.controls = Controls()
+        self._pipeline = [Observations(), Observations()]
+        self.cycles = 0
+        self.last_failure = None
+        self.pretrim_code = MID_CODE
+        self._restart_pending = False
+        self._begin_bias()
+
+    def gap(self, seconds):
+        """ck_div stopped for a time. Returns whether the clock monitor saw it."""
+        if not (math.isfinite(seconds) and seconds >= 0):
+            raise ModelError(f"gap must be a finite time, got {seconds!r}")
+        if seconds < (STOP_LIMIT + 2) * self.reg_clk_period:
+            return False
+        self._lose("clock")
+        self._restart_pending = True
+        return True
+
+    def step(self, observed):
+        seen = self._pipeline[1]
+        self._pipeline = [replace(observed), self._pipeline[0]]
+        self.cycles += 1
+        registers = self.registers
+        if registers.restart or self._restart_pending:
+            registers.restart = False
+            self._restart_pending = False
+            self.controls.cal_fail = 0
+            self.controls.search_fail = 0
+            self._begin_bias()
+        else:
+            self.count += 1
+            self._phase(seen)
+        if registers.force_band:
+            self.controls.band = registers.forced_band
+        if registers.force_dtrim:
+            self.controls.dtrim = registers.forced_dtrim
+        return replace(self.controls)
+
+    # HELPERS
+    @property
+    def _calibrating(self):
+        return not (self.registers.skip_calibration or self.registers.force_dtrim)
+
+    def _enter(self, phase, state, **outputs):
+        self._phase = phase
+        self.count = 0
+        self._votes = []
+        self.controls.state = state
+        for name, value in outputs.items():
+            setattr(self.controls, name, value)
+
+    def _vote(self, value, length, votes):
+        if self.count > length - votes:
+            self._votes.append(value)
+        return self.count == length
+
+    def _majority(self):
+        return 1 if 2 * sum(self._votes) > len(self._votes) else 0
+
+    # 1 BIAS WAIT
+    def _begin_bias(self):
+        self.controls.locked = 0
+        self.tried = set()
+        self._enter(self._bias, Step.BIAS, band=0, dtrim=MID_CODE, preset=1, cp_en=0, comp_en=0,
+                    mon_sel=DUTY_A)
+
+    def _bias(self, seen):
+        if self.count == BIAS_WAIT:
+            if self._calibrating:
+                self._begin_pretrim()
+            else:
+                self.pretrim_code = MID_CODE
+                self._begin_search()
+
+    # 2 PRE-TRIM AND 6 TRIM IN LOCK
+    def _begin_pretrim(self):
+        self.controls.locked = 0
+        self.tried = set()
+        self._trim_base, self._trim_bit, self._trim_offset = 0, 1 << (PRETRIM_BITS - 1), 0
+        self._decisions = []
+        self._enter(self._trim, Step.PRETRIM, band=0, preset=1, cp_en=0, comp_en=1, mon_sel=DUTY_A,
+                    dtrim=self._trim_base + self._trim_bit)
+
+    def _begin_trim(self):
+        self._trim_base = min(max(self.pretrim_code - TRIM_SPAN // 2, 0), TOP_CODE + 1 - TRIM_SPAN)
+        self._trim_bit, self._trim_offset = 1 << (TRIM_BITS - 1), 0
+        self._decisions = []
+        self._enter(self._trim, Step.TRIM, comp_en=1, mon_sel=DUTY_A, dtrim=self._trim_base + self._trim_bit)
+
+    def _trim(self, seen):
+        if not self._vote(seen.comp_q, TRIM_BIT, VOTES):
+            return
+        high = self._majority()
+        self._decisions.append(high)
+        if not high:
+            self._trim_offset |= self._trim_bit
+        self._trim_bit >>= 1
+        if self._trim_bit:
+            self._votes = []
+            self.count = 0
+            self.controls.dtrim = self._trim_base + self._trim_offset + self._trim_bit
+            return
+        code = self._trim_base + self._trim_offset
+        self.controls.dtrim = code
+        if self.controls.state == Step.PRETRIM:
+            self.pretrim_code = code
+            self._begin_search()
+        elif len(set(self._decisions)) == 1:
+            self.controls.cal_fail = 1
+            self._enter(self._hold, Step.CAL_FAIL, comp_en=0)
+        else:
+            self._enter(self._duty_b, Step.TRIM, mon_sel=DUTY_B)
+
+    def _duty_b(self, seen):
+        if self._vote(seen.comp_q, TRIM_BIT, VOTES):
+            self.controls.duty_b_high = self._majority()
+            self._enter_locked()
+
+    def _hold(self, seen):
+        pass
+
+    # 3 BAND SEARCH
+    def _begin_search(self):
+        self.tried = set()
+        if self.registers.force_band:
+            self._begin_lock(self.registers.forced_band)
+            return
+        self._enter(self._search, Step.SEARCH, band=0, preset=1, cp_en=0, comp_en=0)
+
+    def _search(self, seen):
+        if not self._vote(seen.s90, BAND_STEP, SAMPLES):
+            return
+        band = self.controls.band
+        if self._majority():
+            self._begin_lock(max(band - 1, 0))
+        elif band == BANDS - 1:
+            self._begin_lock(band)
+        else:
+            self._votes = []
+            self.count = 0
+            self.controls.band = band + 1
+
+    # 4 LOCK AND 5 STUCK CHECK
+    def _begin_lock(self, band):
+        self.tried.add(band)
+        self._enter(self._lock, Step.LOCK, band=band, preset=0, cp_en=1, comp_en=0)
+
+    def _lock(self, seen):
+        if self.count == LOCK_WAIT:
+            self._enter(self._window_low, Step.STUCK_CHECK, mon_sel=WINDOW_LOW, comp_en=1)
+
+    def _window_low(self, seen):
+        if not self._vote(seen.comp_q, WINDOW_READING, VOTES):
+            return
+        if self._majority():
+            self._enter(self._window_high, Step.STUCK_CHECK, mon_sel=WINDOW_HIGH)
+        else:
+            self._stuck(self.controls.band + 1)
+
+    def _window_high(self, seen):
+        if not self._vote(seen.comp_q, WINDOW_READING, VOTES):
+            return
+        if self._majority():
+            self._stuck(self.controls.band - 1)
+        elif self._calibrating:
+            self._begin_trim()
+        else:
+            self._enter_locked()
+
+    def _stuck(self, band):
+        if self.registers.force_band or not 0 <= band < BANDS or band in self.tried:
+            self.controls.search_fail = 1
+            self._enter(self._retry, Step.RETRY, band=0, preset=1, cp_en=0, comp_en=0)
+            return
+        self._enter(self._preset_wait, Step.STUCK_CHECK, band=band, preset=1, cp_en=0, comp_en=0)
+
+    def _preset_wait(self, seen):
+        if self.count == PRESET_WAIT:
+            self._begin_lock(self.controls.band)
+
+    def _retry(self, seen):
+        if self.count == RETRY_WAIT:
+            self._begin_bias()
+
+    # 7 LOCKED
+    def _enter_locked(self):
+        self.controls.locked = 1
+        self.controls.lol = 0
+        self.controls.search_fail = 0
+        self._enter(self._check_low, Step.LOCKED, mon_sel=WINDOW_LOW, comp_en=1)
+
+    def _check_low(self, seen):
+        if not self._vote(seen.comp_q, WINDOW_READING, VOTES):
+            return
+        if self._majority():
+            self._enter(self._check_high, Step.LOCKED, mon_sel=WINDOW_HIGH)
+        else:
+            self._lose("window low")
+
+    def _check_high(self, seen):
+        if not self._vote(seen.comp_q, WINDOW_READING, VOTES):
+            return
+        if self._majority():
+            self._lose("window high")
+        else:
+            self._enter(self._check_phase, Step.LOCKED)
+
+    def _check_phase(self, seen):
+        if not self._vote(1 if (seen.s0 == 0 and seen.s180 == 1) else 0, SAMPLES, SAMPLES):
+            return
+        if not self._majority():
+            self._lose("phase")
+        elif self._calibrating:
+            self._enter(self._track, Step.LOCKED, mon_sel=DUTY_A)
+        else:
+            self._enter(self._check_low, Step.LOCKED, mon_sel=WINDOW_LOW)
+
+    def _track(self, seen):
+        if not self._vote(seen.comp_q, WINDOW_READING, VOTES):
+            return
+        move = -1 if self._majority() else 1
+        self.controls.dtrim = min(max(self.controls.dtrim + move, 0), TOP_CODE)
+        self._enter(self._check_low, Step.LOCKED, mon_sel=WINDOW_LOW)
+
+    def _lose(self, reason):
+        """Raises lol, counts the loss and goes back to the pre-trim, as the duty correction depends on the period."""
+        self.last_failure = reason
+        self.controls.lol = 1
+        self.controls.locked = 0
+        self.controls.loss_count = min(self.controls.loss_count + 1, 255)
+        if reason == "clock":
+            return
+        if self._calibrating:
+            self._begin_pretrim()
+        elif self.registers.force_band:
+            self._enter(self._preset_wait, Step.SEARCH, band=self.registers.forced_band, preset=1, cp_en=0,
+                        comp_en=0)
+        else:
+            self._begin_search()
+
+
+# CLOSED LOOP
+def run_to_lock(parameters, frequency, duty=0.5, registers=None, offset_index=None, cycle_limit=LOCK_CYCLE_LIMIT):
+    """Plant and sequence from reset release until locked rises, returning the cycle count, plant and sequence."""
+    plant = Plant(parameters, frequency=frequency, duty=duty, offset_index=offset_index)
+    sequence = Sequence(registers=registers)
+    controls = sequence.controls
+    for cycle in range(1, cycle_limit + 1):
+        observed = plant.cycle(controls)
+        controls = sequence.step(observed)
+        if controls.locked:
+            return cycle, plant, sequence
+    raise ModelError(f"no lock within {cycle_limit} cycles at {frequency / 1e9:.3f} GHz and {duty * 100:.0f}% duty "
+                     f"(state {controls.state}, search_fail {controls.search_fail}, cal_fail {controls.cal_fail})")
+
+
+def lock_time(parameters, frequency, duty, cycle_limit=LOCK_CYCLE_LIMIT):
+    """Reset release to locked (s), with the line checked against the truth at that moment."""
+    cycles, plant, _ = run_to_lock(parameters, frequency, duty, cycle_limit=cycle_limit)
+    if plant.pairing != 1 or not abs(plant.phase_error) < LOCK_LIMIT:
+        raise ModelError(f"locked rose at {frequency / 1e9:.3f} GHz with D - T = {plant.phase_error * 1e12:.1f} ps "
+                         f"and the PFD pairing edges {plant.pairing} periods apart")
+    return cycles * DIVIDE / frequency
+
+
+def pump_currents(parameters, band, vctrl):
+    points = np.asarray(parameters.vctrl, dtype=float)
+    up = float(np.interp(vctrl, points, np.asarray(parameters.pump_up, dtype=float)[band]))
+    down = float(np.interp(vctrl, points, np.asarray(parameters.pump_down, dtype=float)[band]))
+    return up, down
+
+
+def lock_point(parameters, frequency, band):
+    """vctrl at which the pump's net charge a cycle is zero in one band, the static error included."""
+    points = np.asarray(parameters.vctrl, dtype=float)
+    row = delay_table(parameters, frequency)[band]
+    period = 1 / frequency
+
+    def net_charge(vctrl):
+        error = line_delay(points, row, vctrl) - period
+        up, down = pump_currents(parameters, band, vctrl)
+        net = parameters.pfd_gain * (error - parameters.pfd_offset)
+        return (up if net > 0 else down) * net + (up - down) * parameters.pfd_reset_pulse
+
+    finite = points[np.isfinite(row)]
+    charges = [net_charge(v) for v in finite]
+    for low, high, first, second in zip(finite[:-1], finite[1:], charges[:-1], charges[1:]):
+        if first > 0 >= second:
+            for _ in range(60):
+                middle = (low + high) / 2
+                if net_charge(middle) > 0:
+                    low = middle
+                else:
+                    high = middle
+            return (low + high) / 2
+    raise ModelError(f"band {band} has no lock point at {frequency / 1e9:.3f} GHz")
+
+
+def lock_band(parameters, frequency):
+    """Band that the sequence locks in at 50% input duty, and the lock vctrl there."""
+    _, plant, _ = run_to_lock(parameters, frequency, 0.5)
+    vctrl = lock_point(parameters, frequency, plant.band)
+    low, high = (edge * parameters.vdd for edge in WINDOW)
+    if not low <= vctrl <= high:
+        raise ModelError(f"lock vctrl {vctrl:.3f} V in band {plant.band} lies outside the window")
+    return plant.band, vctrl
+
+
+# LOOP TRANSFER
+def loop_constants(parameters, frequency, band, vctrl):
+    """Per-cycle gain g = Icp Kdl pfd_gain / C, the vbp pole's factor a a cycle, Kdl and Icp."""
+    points = np.asarray(parameters.vctrl, dtype=float)
+    kdl = line_gain(points, delay_table(parameters, frequency)[band], vctrl)
+    up, down = pump_currents(parameters, band, vctrl)
+    icp = (up + down) / 2
+    gain = icp * kdl * parameters.pfd_gain / parameters.vctrl_capacitance
+    pole = math.exp(-2 * math.pi * parameters.vbp_pole / frequency)
+    if not (math.isfinite(gain) and gain > 0):
+        raise ModelError(f"loop gain {gain!r} in band {band} at {vctrl:.3f} V is not positive")
+    return gain, pole, kdl, icp
+
+
+def check_stable(gain, pole):
+    """Closed-loop poles, roots of (z - a)(z - 1) + g (1 - a) z, inside the unit circle."""
+    roots = np.roots([1.0, -(1 + pole) + gain * (1 - pole), pole])
+    if np.any(np.abs(roots) >= 1):
+        raise ModelError(f"the loop is unstable with g = {gain:.4f} and a = {pole:.4f}")
+
+
+def open_loop(gain, pole, z):
+    return gain * (1 - pole) * z / ((z - pole) * (z - 1))
+
+
+def closed_loop(gain, pole, frequencies, period):
+    """Line delay over the period it is locked to, per reference cycle with the vbp pole."""
+    z = np.exp(2j * np.pi * np.asarray(frequencies, dtype=float) * period)
+    loop = open_loop(gain, pole, z)
+    return loop / (1 + loop)
+
+
+def three_db(gain, pole, period):
+    """-3 dB frequency of the closed-loop transfer."""
+    check_stable(gain, pole)
+    grid = np.geomspace(1e-6 / period, 0.5 / period, 4000)
+    level = 1 / math.sqrt(2)
+    below = np.nonzero(np.abs(closed_loop(gain, pole, grid, period)) < level)[0]
+    if below.size == 0 or below[0] == 0:
+        raise ModelError(f"no -3 dB point found for g = {gain:.4f}")
+    low, high = grid[below[0] - 1], grid[below[0]]
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if abs(closed_loop(gain, pole, [middle], period)[0]) < level:
+            high = middle
+        else:
+            low = middle
+    return math.sqrt(low * high)
+
+
+def peaking_db(gain, pole, period):
+    """Largest closed-loop gain below half the reference, in dB over its unit value at DC."""
+    grid = np.geomspace(1e-6 / period, 0.5 / period, 4000)
+    return 20 * math.log10(max(1.0, float(np.max(np.abs(closed_loop(gain, pole, grid, period))))))
+
+
+def bandwidth(parameters, frequency):
+    band, vctrl = lock_band(parameters, frequency)
+    gain, pole, _, _ = loop_constants(parameters, frequency, band, vctrl)
+    return three_db(gain, pole, 1 / frequency)
+
+
+def step_response(parameters, band, vctrl_lock, period, step_fraction, cycles):
+    """Phase error (s) each reference cycle after the period steps by step_fraction, from lock at vctrl_lock.
+
+    The line starts settled at vctrl_lock. Where the model's own lock point lies
+    elsewhere, the errors carry that difference as well as the step.
+    """
+    if not (isinstance(cycles, int) and cycles > 0):
+        raise ModelError(f"cycles must be a positive count, got {cycles!r}")
+    plant = Plant(parameters, frequency=1 / period)
+    plant.start(band=band, vctrl=vctrl_lock)
+    plant.set_frequency(1 / (period * (1 + step_fraction)))
+    controls = Controls(band=band, preset=0, cp_en=1)
+    errors = np.array([plant.reference_cycle(controls) for _ in range(cycles)])
+    if not np.all(np.isfinite(errors)):
+        raise ModelError("the line stopped passing the clock after the step")
+    return errors
+
+
+# RANDOM JITTER ESTIMATE
+def source_density(source, frequencies):
+    """One-sided density at the given frequencies, interpolated in log-log."""
+    points = np.asarray(source.psd_frequency, dtype=float)
+    values = np.asarray(source.psd, dtype=float)
+    order = np.argsort(points)
+    points, values = points[order], values[order]
+    if np.any(points <= 0) or np.any(np.diff(points) <= 0):
+        raise ModelError(f"noise source {source.name}: frequencies must be positive and distinct")
+    if points[0] > frequencies[0] * (1 + 1e-9) or points[-1] < frequencies[-1] * (1 - 1e-9):
+        raise ModelError(f"noise source {source.name}: densities cover {points[0]:.3g} to {points[-1]:.3g} Hz, "
+                         f"not {frequencies[0]:.3g} to {frequencies[-1]:.3g} Hz")
+    if np.all(values > 0):
+        return np.exp(np.interp(np.log(frequencies), np.log(points), np.log(values)))
+    return np.interp(np.log(frequencies), np.log(points), values)
+
+
+def integrates_on_vctrl(source):
+    """A control source on vctrl is a current into the loop capacitor, so its charge stays until the loop removes it."""
+    return source.path == "control" and source.node.split(".")[-1] == "vctrl"
+
+
+def source_transfer(source, gain, pole, frequencies, period):
+    """Edge time of out0..out270 per unit of the source, [output][frequency].
+
+    The loop sees tap4 of one edge against tap0 of the next, and corrects
+    through vctrl, which moves tap k by (k + 1)/4 of the line's delay change
+    (S0 included).
+    """
+    z = np.exp(2j * np.pi * frequencies * period)
+    held = (1 - pole) * z / (z - pole)
+    loop = open_loop(gain, pole, z)
+    closed = loop / (1 + loop)
+    carried = held / (z - 1) if integrates_on_vctrl(source) else np.ones_like(z)
+    sensitivity = source.sensitivity
+    error = (sensitivity[4] - sensitivity[0] * z) * carried
+    return np.array([sensitivity[k] * carried - (k + 1) / 4 * closed * error for k in range(4)])
+
+
+def jitter_variances(parameters, frequency, band, vctrl, low=1e6, high=100e6):
+    """Variance (s^2) of the four outputs' edge times over low to high, by source name."""
+    if not parameters.noise:
+        raise ModelError("the parameter set holds no noise source, so no jitter estimate can be made")
+    if not 0 < low < high < frequency / 2:
+        raise ModelError(f"jitter band {low:.3g} to {high:.3g} Hz does not fit below half the reference")
+    gain, pole, _, _ = loop_constants(parameters, frequency, band, vctrl)
+    check_stable(gain, pole)
+    grid = np.geomspace(low, high, JITTER_POINTS)
+    variances = {}
+    for source in parameters.noise:
+        if source.name in variances:
+            raise ModelError(f"noise source {source.name} is listed twice")
+        density = source_density(source, grid)
+        transfer = source_transfer(source, gain, pole, grid, 1 / frequency)
+        variances[source.name] = np.trapezoid(np.abs(transfer) ** 2 * density, grid, axis=1)
+    return variances
+
+
+def worst_output(variances):
+    totals = np.sum(list(variances.values()), axis=0)
+    worst = int(np.argmax(totals))
+    shares = {name: float(values[worst] / totals[worst]) if totals[worst] > 0 else 0.0
+              for name, values in variances.items()}
+    return worst, math.sqrt(totals[worst]), shares
+
+
+def random_jitter(parameters, frequency, low=1e6, high=100e6):
+    """Estimate of the added random jitter (s rms) of the worst output, and each source's share of its power."""
+    band, vctrl = lock_band(parameters, frequency)
+    _, rms, shares = worst_output(jitter_variances(parameters, frequency, band, vctrl, low, high))
+    return rms, shares
+
+
+# BENCH FIGURES
+def figures(parameters):
+    """The model bench's four figures and, under "parts", what each frequency gave."""
+    parts = {}
+    for frequency in FIGURE_FREQUENCIES:
+        band, vctrl = lock_band(parameters, frequency)
+        gain, pole, kdl, icp = loop_constants(parameters, frequency, band, vctrl)
+        loop_bandwidth = three_db(gain, pole, 1 / frequency)
+        worst, rms, shares = worst_output(jitter_variances(parameters, frequency, band, vctrl))
+        points = np.asarray(parameters.vctrl, dtype=float)
+        static = line_delay(points, delay_table(parameters, frequency)[band], vctrl) - 1 / frequency
+        parts[f"{frequency / 1e9:.1f}"] = {
+            "band": band,
+            "vctrl_lock_v": vctrl,
+            "kdl_ps_per_v": kdl * 1e12,
+            "icp_ua": icp * 1e6,
+            "gain_per_cycle": gain,
+            "bandwidth_mhz": loop_bandwidth / 1e6,
+            "vbp_pole_over_bandwidth": parameters.vbp_pole / loop_bandwidth,
+            "peaking_db": peaking_db(gain, pole, 1 / frequency),
+            "static_phase_error_ps": static * 1e12,
+            "rj_rms_ps": rms * 1e12,
+            "rj_worst_output": OUTPUTS[worst],
+            "rj_shares": shares,
+            "lock_time_ns": {f"{duty * 100:.0f}": lock_time(parameters, frequency, duty) * 1e9
+                             for duty in FIGURE_DUTIES},
+        }
+    bandwidths = [part["bandwidth_mhz"] for part in parts.values()]
+    return {
+        "bandwidth_min_mhz": min(bandwidths),
+        "bandwidth_max_mhz": max(bandwidths),
+        "rj_rms_ps": max(part["rj_rms_ps"] for part in parts.values()),
+        "lock_time_ns": max(max(part["lock_time_ns"].values()) for part in parts.values()),
+        "parts": parts,
+    }
+
+
+def summary(result):
+    """Log lines for the figures' parts. The jitter is an estimate from device noise and simulated sensitivities."""
+    lines = []
+    for key, part in result["parts"].items():
+        shares = ", ".join(f"{name} {share * 100:.0f}%" for name, share in part["rj_shares"].items())
+        locks = ", ".join(f"{duty}% {time:.0f} ns" for duty, time in part["lock_time_ns"].items())
+        lines += [
+            f"{key} GHz: band {part['band']}, vctrl at lock {part['vctrl_lock_v']:.3f} V, "
+            f"Kdl {part['kdl_ps_per_v']:.0f} ps/V, Icp {part['icp_ua']:.2f} uA, g {part['gain_per_cycle']:.4f}",
+            f"{key} GHz: model bandwidth {part['bandwidth_mhz']:.1f} MHz, vbp pole "
+            f"{part['vbp_pole_over_bandwidth']:.0f} times higher, peaking {part['peaking_db']:.2f} dB, "
+            f"static error {part['static_phase_error_ps']:.2f} ps",
+            f"{key} GHz: random jitter estimate {part['rj_rms_ps']:.3f} ps rms at {part['rj_worst_output']} ({shares})",
+            f"{key} GHz: model lock time at {locks} input duty",
+        ]
+    return lines

@@ -1,0 +1,649 @@
+import copy
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gelid_quad import model
+from gelid_quad.model import Controls, ModelError, Observations, Plant, Registers, Sequence, Step
+from gelid_quad.parameters import NoiseSource, ParameterError, Parameters
+
+CASES = Path(__file__).resolve().parent / "cases"
+PERIOD = 250e-12
+FREQUENCY = 4e9
+KDL = 400e-12                       # s/V, the linear test line
+ICP = 30e-6
+LINEAR_GAIN = ICP * KDL * 0.95 / 0.26e-12
+
+
+@pytest.fixture(scope="module")
+def synthetic():
+    return Parameters.from_json(CASES / "model_synthetic.json")
+
+
+@pytest.fixture
+def linear(synthetic):
+    """A first-order loop with straight band curves, equal constant pump currents, no vbp pole and no offset."""
+    parameters = copy.deepcopy(synthetic)
+    points = np.asarray(parameters.vctrl)
+    table = [(112e-12 * 1.15 ** band + KDL * (0.8 * parameters.vdd - points)).tolist() for band in range(8)]
+    parameters.delay = {key: copy.deepcopy(table) for key in parameters.delay}
+    parameters.pump_up = [[ICP] * points.size for _ in range(8)]
+    parameters.pump_down = copy.deepcopy(parameters.pump_up)
+    parameters.vbp_pole = 1e15
+    parameters.pfd_offset = 0.0
+    parameters.noise = []
+    return parameters.check()
+
+
+def near(expected, rel):
+    """pytest.approx on a relative tolerance alone, since its default absolute one would pass any picosecond."""
+    return pytest.approx(expected, rel=rel, abs=0)
+
+
+def lock_vctrl(parameters, band=5, period=PERIOD):
+    points = np.asarray(parameters.vctrl)
+    return model.solve_control(points, model.delay_table(parameters, 1 / period)[band], period)
+
+
+def white(name, node, path, density, sensitivity):
+    return NoiseSource(name, node, path, [1e5, 1e9], [density, density], sensitivity)
+
+
+def closed_form_power(gain, period, low, high):
+    """Integral of g^2 / |z - (1 - g)|^2 over low to high (Hz), z on the unit circle."""
+    b = 1 - gain
+
+    def antiderivative(frequency):
+        omega = 2 * math.pi * frequency * period
+        return 2 / (1 - b * b) * math.atan((1 + b) / (1 - b) * math.tan(omega / 2))
+
+    return gain ** 2 * (antiderivative(high) - antiderivative(low)) / (2 * math.pi * period)
+
+
+def run(plant, sequence, cycles, stop=None):
+    controls = sequence.controls
+    history = []
+    for _ in range(cycles):
+        controls = sequence.step(plant.cycle(controls))
+        history.append(controls)
+        if stop and stop(controls):
+            break
+    return history
+
+
+# FIRST-ORDER LOOP
+def test_period_step_decays_as_the_exact_exponential(linear):
+    vctrl = lock_vctrl(linear)
+    errors = model.step_response(linear, 5, vctrl, PERIOD, 0.01, 120)
+    expected = -0.01 * PERIOD * (1 - LINEAR_GAIN) ** np.arange(120)
+    assert errors[0] == near(-2.5e-12, rel=1e-9)
+    assert np.allclose(errors, expected, rtol=1e-7, atol=1e-20)
+
+
+def test_longer_period_gives_negative_error_and_vctrl_falls(linear):
+    plant = Plant(linear, frequency=FREQUENCY)
+    plant.start(band=5, vctrl=lock_vctrl(linear))
+    before = plant.vctrl
+    plant.set_frequency(1 / (PERIOD * 1.02))
+    error = plant.reference_cycle(Controls(band=5, preset=0, cp_en=1))
+    assert error < 0 and plant.vctrl < before
+    assert plant.vctrl - before == near(ICP * 0.95 * error / 0.26e-12, rel=1e-9)
+
+
+def test_gain_and_bandwidth_of_the_first_order_loop(linear):
+    band, vctrl = model.lock_band(linear, FREQUENCY)
+    assert band == 5
+    assert vctrl == near(0.8 * linear.vdd - (PERIOD - 112e-12 * 1.15 ** 5) / KDL, rel=1e-8)
+    gain, pole, kdl, icp = model.loop_constants(linear, FREQUENCY, band, vctrl)
+    assert gain == near(LINEAR_GAIN, rel=1e-6)
+    assert pole < 1e-12
+    cosine = (1 + (1 - gain) ** 2 - 2 * gain ** 2) / (2 * (1 - gain))
+    exact = math.acos(cosine) / (2 * math.pi * PERIOD)
+    assert model.bandwidth(linear, FREQUENCY) == near(exact, rel=1e-6)
+    assert exact == near(gain / (2 * math.pi * PERIOD), rel=0.03)
+
+
+def test_vbp_pole_lowers_the_margin_but_not_the_low_frequency_gain():
+    first = model.three_db(0.04, 0.0, PERIOD)
+    slow_pole = model.three_db(0.04, math.exp(-2 * math.pi * 200e6 * PERIOD), PERIOD)
+    assert slow_pole > first
+    assert abs(model.peaking_db(0.04, 0.0, PERIOD)) < 1e-6
+    assert model.peaking_db(0.04, math.exp(-2 * math.pi * 20e6 * PERIOD), PERIOD) > 0.5
+    response = model.closed_loop(0.04, 0.5, [1e3], PERIOD)
+    assert abs(response[0]) == near(1.0, rel=1e-6)
+
+
+def test_plant_follows_the_transfer_with_the_vbp_pole(linear):
+    # (z - a)(z - 1) D + g (1 - a) z D = g (1 - a) z T, run as a recursion from D = T0.
+    linear.vbp_pole = 300e6
+    vctrl = lock_vctrl(linear)
+    errors = model.step_response(linear, 5, vctrl, PERIOD, 0.01, 200)
+    stepped = PERIOD * 1.01
+    gain, pole, _, _ = model.loop_constants(linear, 1 / stepped, 5, vctrl)
+    assert pole == near(math.exp(-2 * math.pi * 300e6 * stepped), rel=1e-12)
+    delays = [PERIOD, PERIOD]
+    for _ in range(200):
+        delays.append((1 + pole - gain * (1 - pole)) * delays[-1] - pole * delays[-2] + gain * (1 - pole) * stepped)
+    expected = np.array(delays[1:-1]) - stepped
+    assert np.allclose(errors, expected, rtol=1e-6, atol=1e-18)
+    assert np.min(errors) < -0.01 * PERIOD * 0.99 and abs(errors[-1]) < 1e-15
+
+
+def test_unstable_loop_fails():
+    with pytest.raises(ModelError, match="unstable"):
+        model.three_db(2.5, 0.0, PERIOD)
+
+
+# PHASE DETECTOR AND PUMP
+def test_enable_pairs_the_nearest_edges(synthetic):
+    # As design review R2 has it, an enable at a falling edge of ref pairs the nearest edges for
+    # d T < D < (1 + d) T, with d the duty of tap0 (40% input plus the duty adjust's 1.2%).
+    plant = Plant(synthetic, frequency=FREQUENCY, duty=0.4)
+    assert plant.output_duties()[0] == near(0.412, rel=1e-9)
+    cases = ((0.39, 0), (0.43, 1), (0.9, 1), (1.39, 1), (1.43, 2), (1.9, 2))
+    assert [plant._enable_pairing(fraction * PERIOD) for fraction, _ in cases] == [pairing for _, pairing in cases]
+
+
+def test_pump_mismatch_adds_charge_over_the_reset_pulse(linear):
+    parameters = copy.deepcopy(linear)
+    parameters.pump_down = [[0.9 * ICP] * len(parameters.vctrl) for _ in range(8)]
+    plant = Plant(parameters, frequency=FREQUENCY)
+    plant.start(band=5, vctrl=lock_vctrl(parameters))
+    before = plant.vctrl
+    plant.reference_cycle(Controls(band=5, preset=0, cp_en=1))
+    assert plant.vctrl - before == near(0.1 * ICP * parameters.pfd_reset_pulse / 0.26e-12, rel=1e-6)
+
+
+def test_missing_fb_holds_up_for_the_cycle(synthetic):
+    plant = Plant(synthetic, frequency=5e9)
+    plant.start(band=7, vctrl=0.07)
+    assert math.isnan(plant.delay)
+    plant.reference_cycle(Controls(band=7, preset=0, cp_en=1))
+    assert plant.vctrl - 0.07 == near(synthetic.pump_up[7][0] * 200e-12 / 0.26e-12, rel=1e-6)
+
+
+def test_gap_sinks_vctrl_at_the_down_current(linear):
+    linear.pump_down = [[0.8 * ICP] * len(linear.vctrl) for _ in range(8)]
+    plant = Plant(linear, frequency=FREQUENCY)
+    plant.start(band=5, vctrl=0.45)
+    plant.cycle(Controls(band=5, preset=0, cp_en=1))
+    before = plant.vctrl
+    plant.gap(1e-9)
+    assert before - plant.vctrl == near(0.8 * ICP * 1e-9 / 0.26e-12, rel=1e-9)
+    assert plant.pairing == 1
+
+
+def test_line_follows_vctrl_through_the_vbp_pole(synthetic):
+    plant = Plant(synthetic, frequency=FREQUENCY)
+    plant.start(band=5, vctrl=0.3)
+    plant.reference_cycle(Controls(band=5, preset=1))
+    factor = math.exp(-2 * math.pi * 500e6 * PERIOD)
+    points = np.asarray(synthetic.vctrl)
+    control = factor * 0.3 + (1 - factor) * synthetic.preset_level
+    assert plant.delay == near(model.line_delay(points, model.delay_table(synthetic, FREQUENCY)[5], control), rel=1e-9)
+    _, pole, _, _ = model.loop_constants(synthetic, FREQUENCY, 5, 0.47)
+    assert pole == near(factor, rel=1e-12)
+
+
+def test_preset_holds_vctrl(synthetic):
+    plant = Plant(synthetic, frequency=FREQUENCY)
+    plant.start(band=5, vctrl=0.3)
+    plant.cycle(Controls(band=5, preset=1, cp_en=1))
+    assert plant.vctrl == synthetic.preset_level
+    assert plant.pairing is None
+
+
+# SAMPLERS AND DETECTOR
+@pytest.mark.parametrize("duty", [0.46, 0.5, 0.54])
+def test_phase_window_and_s90_flip(duty):
+    def levels(delay):
+        return model.sample_levels([(k + 1) * delay / 4 for k in range(4)], [duty] * 4, PERIOD)
+
+    for fraction in np.linspace(0.7305, 1.3305, 61):
+        s0, s90, s180, s270 = levels(fraction * PERIOD)
+        assert (s0, s180) == (0, 1)
+        assert s90 == (1 if fraction > 2 * (1 - duty) else 0)
+    assert levels(0.919 * PERIOD)[1] == 0
+    assert levels(1.081 * PERIOD)[1] == 1
+    assert levels(1.35 * PERIOD)[2] == 0
+    if duty == 0.46:
+        assert levels(0.70 * PERIOD)[2] == 0
+
+
+def test_harmonic_fails_the_phase_check_at_50_percent():
+    def levels(fraction, duty):
+        lags = [(k + 1) * fraction * PERIOD / 4 for k in range(4)]
+        return model.sample_levels(lags, [duty] * 4, PERIOD)
+
+    for fraction in (1.99, 2.0 - 1e-6, 2.0 + 1e-6, 2.01):
+        s0, _, s180, _ = levels(fraction, 0.5)
+        assert (s0, s180) != (0, 1)
+    # As design review R3 has it, an image just above 2 T reads like a valid code at 46% duty.
+    assert [levels(2.1, 0.46)[k] for k in (0, 2)] == [0, 1]
+    assert [levels(2.2, 0.46)[k] for k in (0, 2)] != [0, 1]
+
+
+def ripple_peak(vdd, period, delay, tau):
+    instants = np.linspace(0, period, 4001)
+    return max(vdd / 2 * (model.square_ripple(0, 0.5, period, tau, t)
+                          + model.square_ripple(delay / 2, 0.5, period, tau, t)) for t in instants)
+
+
+def test_open_loop_ripple_matches_its_peak():
+    vdd, period, delay = 0.7, 250e-12, 150e-12
+    tau = 20 * period
+    assert ripple_peak(vdd, period, delay, tau) == near(vdd * period / (8 * tau) * (1 - delay / period), rel=0.02)
+    assert ripple_peak(vdd, period, 2 * delay - period, tau) > 1.9 * ripple_peak(vdd, period, delay, tau)
+    # Design review Q1 gives about 2.2% of VDD at ff and 3.2 GHz with D = 200 ps and tau = 0.64 ns. Its formula
+    # holds for tau well above T, so the exact response here is a little higher.
+    assert 0.020 < ripple_peak(0.735, 312.5e-12, 200e-12, 0.64e-9) / 0.735 < 0.025
+
+
+def test_ripple_cancels_in_lock():
+    values = [model.square_ripple(0, 0.5, PERIOD, 1e-9, t) + model.square_ripple(PERIOD / 2, 0.5, PERIOD, 1e-9, t)
+              for t in np.linspace(0, PERIOD, 50)]
+    assert np.max(np.abs(values)) < 1e-12
+
+
+def test_pretrim_sees_the_ripple_at_the_duty_adjust_edge(synthetic):
+    plant = Plant(synthetic, frequency=FREQUENCY, duty=0.5)
+    controls = Controls(band=0, preset=1, comp_en=1, mon_sel=model.DUTY_A)
+    for _ in range(20):
+        plant.cycle(controls)
+    line = synthetic.delay["4.0"][0][-2] + (synthetic.preset_level - synthetic.vctrl[-2]) / (
+        synthetic.vctrl[-1] - synthetic.vctrl[-2]) * (synthetic.delay["4.0"][0][-1] - synthetic.delay["4.0"][0][-2])
+    head = synthetic.head_delay - PERIOD / 4
+    duty = 0.5 + synthetic.dca_mid_duty_shift / PERIOD
+    ripple = sum(model.square_ripple(head + (k + 1) * line / 4, duty + k * synthetic.walk_per_stage, PERIOD,
+                                     synthetic.detector_tau, 0.0) for k in (0, 2))
+    mean = 2 * duty + 2 * synthetic.walk_per_stage - 1
+    expected = synthetic.detector_gain * (mean + ripple)
+    assert abs(ripple) > 0.002
+    assert plant.comparator_level(model.DUTY_A) == near(expected, rel=1e-6)
+
+
+def locked_plant(parameters, duty, offset_index=0):
+    plant = Plant(parameters, frequency=FREQUENCY, duty=duty, offset_index=offset_index)
+    plant.start(band=5, vctrl=lock_vctrl(parameters))
+    return plant
+
+
+@pytest.mark.parametrize("duty, high", [(0.53, 1), (0.47, 0)])
+def test_comparator_reads_duty_a(synthetic, duty, high):
+    plant = locked_plant(synthetic, duty)
+    controls = Controls(band=5, preset=0, cp_en=1, comp_en=1, mon_sel=model.DUTY_A)
+    for _ in range(10):
+        observed = plant.cycle(controls)
+    assert observed.comp_q == high
+
+
+def test_window_selections_read_vctrl(synthetic):
+    plant = locked_plant(synthetic, 0.5)
+    readings = []
+    for selection in (model.WINDOW_LOW, model.WINDOW_HIGH):
+        controls = Controls(band=5, preset=0, cp_en=1, comp_en=1, mon_sel=selection)
+        for _ in range(10):
+            observed = plant.cycle(controls)
+        readings.append(observed.comp_q)
+    assert readings == [1, 0]
+
+
+def test_mux_starts_from_the_previous_selection(synthetic):
+    plant = locked_plant(synthetic, 0.5)
+    plant.set_duty(0.51 - (synthetic.dca_mid_duty_shift / PERIOD))
+    for _ in range(10):
+        plant.cycle(Controls(band=5, preset=0, cp_en=1, comp_en=1, mon_sel=model.WINDOW_HIGH))
+    duty_a = Controls(band=5, preset=0, cp_en=1, comp_en=1, mon_sel=model.DUTY_A)
+    decisions = [plant.cycle(duty_a).comp_q for _ in range(4)]
+    assert decisions == [0, 1, 1, 1]
+
+
+def test_worst_offset_is_the_largest_magnitude_in_either_order():
+    assert model.worst_offset_index([0.1e-3, -0.3e-3]) == 1
+    assert model.worst_offset_index([-0.3e-3, 0.1e-3]) == 0
+
+
+# SEQUENCE
+def plain_lock_cycles(k):
+    return 16 + 128 + 12 * (k + 1) + 60 + 30 + 112 + 16
+
+
+@pytest.mark.parametrize("frequency, first_high, band", [(4e9, 6, 5), (5e9, 5, 4), (3.2e9, 7, 7)])
+def test_plain_lock_takes_the_note_cycle_count(synthetic, frequency, first_high, band):
+    # The bands' fast ends at 4 GHz are 112 ps times 1.15 a band, so band 6 (259 ps) is the first
+    # slower than 250 ps and band 5 (225 ps) the first slower than 200 ps. At 3.2 GHz none is,
+    # and the search ends in band 7 after eight bands, like k = 7.
+    cycles, plant, sequence = model.run_to_lock(synthetic, frequency, 0.5)
+    assert cycles == plain_lock_cycles(first_high)
+    assert plant.band == band
+    assert abs(plant.phase_error) < 1e-12 and plant.pairing == 1
+    assert all(0.48 <= duty <= 0.52 for duty in plant.output_duties())
+    assert plain_lock_cycles(7) == 458
+
+
+@pytest.mark.parametrize("duty", [0.4, 0.6])
+def test_duty_calibration_reaches_50_percent(synthetic, duty):
+    _, plant, sequence = model.run_to_lock(synthetic, 3.2e9, duty)
+    assert all(0.48 <= value <= 0.52 for value in plant.output_duties())
+    assert abs(sequence.controls.dtrim - sequence.pretrim_code) <= 64
+
+
+def test_lock_time_is_cycles_of_ck_div(synthetic):
+    assert model.lock_time(synthetic, 3.2e9, 0.4) == near(458 * 8 / 3.2e9, rel=1e-12)
+
+
+def scripted(controls, crossing=100, s90_band=3, trim_high=False):
+    """Observations of a line whose duty A crosses 50% at a code and whose s90 rises at a band."""
+    if controls.mon_sel == model.DUTY_A:
+        high = 1 if (trim_high and controls.state == Step.TRIM) else (1 if controls.dtrim > crossing else 0)
+    else:
+        high = 1 if controls.mon_sel == model.WINDOW_LOW else 0
+    return Observations(comp_q=high, s90=1 if controls.band >= s90_band else 0, s180=1)
+
+
+def test_trim_in_lock_spans_64_codes_about_the_pretrim_code():
+    sequence = Sequence()
+    controls, trims = sequence.controls, []
+    for _ in range(600):
+        controls = sequence.step(scripted(controls))
+        if controls.state == Step.TRIM and controls.mon_sel == model.DUTY_A:
+            trims.append(controls.dtrim)
+        if controls.locked:
+            break
+    assert controls.locked and sequence.pretrim_code == 100 and controls.dtrim == 100
+    assert controls.band == 2
+    assert trims[0] == 100 and min(trims) >= 36 and max(trims) <= 163
+
+
+def test_trim_ending_at_an_end_code_is_cal_fail():
+    sequence = Sequence()
+    controls = sequence.controls
+    for _ in range(600):
+        controls = sequence.step(scripted(controls, trim_high=True))
+    assert controls.cal_fail and not controls.locked and controls.dtrim == 36
+
+
+def run_scripted(sequence, observe, cycles, stop=None):
+    controls = sequence.controls
+    for _ in range(cycles):
+        controls = sequence.step(observe(controls))
+        if stop and stop(controls):
+            break
+    return controls
+
+
+@pytest.mark.parametrize("high_cycles, stuck", [((7, 8, 9, 10), False), ((1, 2, 3, 4, 5, 6, 11, 12, 13), True)])
+def test_window_reading_is_a_majority_after_blanking(high_cycles, stuck):
+    # Votes are taken on cycles 7 to 13 after mon_sel changes, which is BLANK cycles less the
+    # synchronisers' two, then VOTES.
+    since = {"selection": None, "cycles": 0}
+
+    def observe(controls):
+        if controls.mon_sel != since["selection"]:
+            since["selection"], since["cycles"] = controls.mon_sel, 0
+        since["cycles"] += 1
+        observed = scripted(controls)
+        if controls.state == Step.STUCK_CHECK and controls.mon_sel == model.WINDOW_LOW:
+            observed.comp_q = 1 if since["cycles"] in high_cycles else 0
+        return observed
+
+    sequence = Sequence()
+    controls = run_scripted(sequence, observe, 600, stop=lambda c: c.mon_sel == model.WINDOW_HIGH or c.preset
+                            and c.state == Step.STUCK_CHECK)
+    assert controls.state == Step.STUCK_CHECK
+    if stuck:
+        assert controls.preset and controls.band == 3
+    else:
+        assert controls.mon_sel == model.WINDOW_HIGH and controls.band == 2
+
+
+@pytest.mark.parametrize("s0, s180", [(0, 0), (1, 1), (1, 0)])
+def test_phase_check_needs_s0_low_and_s180_high(s0, s180):
+    sequence = Sequence()
+    run_scripted(sequence, scripted, 600, stop=lambda c: c.locked)
+
+    def observe(controls):
+        observed = scripted(controls)
+        observed.s0, observed.s180 = s0, s180
+        return observed
+
+    controls = run_scripted(sequence, observe, 100, stop=lambda c: c.lol)
+    assert controls.lol and not controls.locked and sequence.last_failure == "phase"
+    assert controls.state == Step.PRETRIM
+
+
+def test_synchroniser_delays_observations_by_two_steps():
+    sequence = Sequence()
+    seen = []
+    sequence._phase = lambda observed: seen.append(observed.comp_q)
+    for value in (1, 0, 1, 1, 0):
+        sequence.step(Observations(comp_q=value))
+    assert seen == [0, 0, 1, 0, 1]
+
+
+def test_forced_codes_replace_search_and_trims(synthetic):
+    registers = Registers(force_band=True, forced_band=5, force_dtrim=True, forced_dtrim=77)
+    plant = Plant(synthetic, frequency=FREQUENCY)
+    history = run(plant, Sequence(registers), 400, stop=lambda c: c.locked)
+    assert history[-1].locked and len(history) == 16 + 60 + 30
+    assert all(c.band == 5 and c.dtrim == 77 for c in history)
+
+
+def test_harmonic_start_locks_at_one_period(synthetic):
+    plant = Plant(synthetic, frequency=FREQUENCY)
+    plant.start(delay=2 * PERIOD)
+    assert plant.pairing == 2
+    history = run(plant, Sequence(), 600, stop=lambda c: c.locked)
+    assert history[-1].locked
+    assert plant.pairing == 1 and abs(plant.phase_error) < 1e-12
+
+
+def test_harmonic_lock_is_rejected_by_the_phase_check(synthetic):
+    # Band 7 at 6 GHz starts near 1.8 T, so the PFD pairs edges two periods apart.
+    registers = Registers(force_band=True, forced_band=7, skip_calibration=True)
+    plant = Plant(synthetic, frequency=6e9)
+    sequence = Sequence(registers)
+    history = run(plant, sequence, 1000, stop=lambda c: c.loss_count == 3)
+    assert history[-1].loss_count == 3 and sequence.last_failure == "phase"
+    assert plant.pairing == 2 and abs(plant.delay - 2 / 6e9) < 1e-12
+    stretch = longest = 0
+    for controls in history:
+        stretch = stretch + 1 if controls.locked else 0
+        longest = max(longest, stretch)
+    assert 0 < longest <= 2 * model.WINDOW_READING + model.SAMPLES
+    assert not history[-1].locked
+
+
+def test_stuck_band_is_left_by_the_stuck_check(synthetic):
+    # At 44% duty s90 flips near 1.09 T, so the search starts in band 6, whose fast end
+    # (259 ps) cannot reach 250 ps. The high window edge moves the lock to band 5.
+    plant = Plant(synthetic, frequency=FREQUENCY, duty=0.44)
+    sequence = Sequence(Registers(skip_calibration=True))
+    history = run(plant, sequence, 800, stop=lambda c: c.locked)
+    assert history[-1].locked and plant.band == 5
+    assert sequence.tried == {5, 6}
+    assert len(history) == 16 + 12 * 8 + 60 + 30 + 16 + 60 + 30
+    assert abs(plant.phase_error) < 1e-12
+
+
+def test_cal_fail_for_a_duty_beyond_the_trim(synthetic):
+    plant = Plant(synthetic, frequency=FREQUENCY, duty=0.25)
+    history = run(plant, Sequence(), 900)
+    last = history[-1]
+    assert last.cal_fail == 1 and last.locked == 0 and last.state == Step.CAL_FAIL
+    assert not any(c.locked for c in history)
+    assert last.dtrim == 255 and last.cp_en == 1
+    assert abs(plant.phase_error) < 1e-12
+
+
+@pytest.mark.parametrize("frequency", [1.5e9, 10e9])
+def test_search_fail_out_of_range(synthetic, frequency):
+    plant = Plant(synthetic, frequency=frequency)
+    history = run(plant, Sequence(), 1500, stop=lambda c: c.search_fail)
+    assert history[-1].search_fail == 1 and history[-1].state == Step.RETRY
+    assert not any(c.locked for c in history)
+    with pytest.raises(ModelError, match="no lock"):
+        model.run_to_lock(synthetic, frequency, 0.5, cycle_limit=1500)
+
+
+def test_frequency_jump_raises_lol_and_returns_to_pretrim(synthetic):
+    plant = Plant(synthetic, frequency=3.2e9, duty=0.4)
+    sequence = Sequence()
+    run(plant, sequence, 600, stop=lambda c: c.locked)
+    plant.set_frequency(5e9)
+    history = run(plant, sequence, 1000)
+    lost = next(index for index, c in enumerate(history) if c.lol)
+    assert history[lost].state == Step.PRETRIM and not history[lost].locked
+    assert sequence.last_failure == "window high" and history[-1].loss_count == 1
+    assert history[-1].locked and history[-1].lol == 0 and plant.band == 4
+    assert all(0.48 <= duty <= 0.52 for duty in plant.output_duties())
+
+
+def test_short_gap_is_caught_by_the_window_and_a_long_one_by_the_monitor(synthetic):
+    plant = Plant(synthetic, frequency=FREQUENCY)
+    sequence = Sequence()
+    run(plant, sequence, 600, stop=lambda c: c.locked)
+    plant.gap(20e-9)
+    assert not sequence.gap(20e-9)
+    run(plant, sequence, 600, stop=lambda c: c.lol)
+    assert sequence.last_failure == "window low"
+
+    run(plant, sequence, 600, stop=lambda c: c.locked)
+    plant.gap(1e-6)
+    assert sequence.gap(1e-6)
+    assert sequence.controls.lol and not sequence.controls.locked
+    history = run(plant, sequence, 2)
+    assert history[0].state == Step.BIAS and sequence.last_failure == "clock"
+    assert history[-1].loss_count == 2
+
+
+def test_restart_register_clears_cal_fail(synthetic):
+    registers = Registers()
+    plant = Plant(synthetic, frequency=FREQUENCY, duty=0.25)
+    sequence = Sequence(registers)
+    run(plant, sequence, 900)
+    registers.restart = True
+    controls = sequence.step(plant.cycle(sequence.controls))
+    assert controls.state == Step.BIAS and controls.cal_fail == 0 and not registers.restart
+
+
+# RANDOM JITTER ESTIMATE
+def test_white_noise_on_one_output_gives_its_rms(linear):
+    band, vctrl = 5, lock_vctrl(linear)
+    density, sensitivity = 4e-22, 3e-6
+    for tap, name in ((1, "out90"), (3, "out270")):
+        linear.noise = [white("single", "x.out", "line", density, [sensitivity if k == tap else 0.0 for k in range(5)])]
+        worst, rms, shares = model.worst_output(model.jitter_variances(linear, FREQUENCY, band, vctrl))
+        assert model.OUTPUTS[worst] == name
+        assert rms == near(sensitivity * math.sqrt(density * 99e6), rel=1e-6)
+        assert shares == {"single": 1.0}
+
+
+def test_tap4_noise_reaches_the_outputs_through_the_loop(linear):
+    band, vctrl = 5, lock_vctrl(linear)
+    density, sensitivity = 1e-22, 2e-6
+    linear.noise = [white("last", "x.s4", "line", density, [0, 0, 0, 0, sensitivity])]
+    variances = model.jitter_variances(linear, FREQUENCY, band, vctrl)["last"]
+    expected = sensitivity ** 2 * density * closed_form_power(LINEAR_GAIN, PERIOD, 1e6, 100e6)
+    assert variances[3] == near(expected, rel=1e-4)
+    assert variances[0] == near(expected / 16, rel=1e-4)
+
+
+def test_current_on_vctrl_integrates(linear):
+    # For tap k moved by (k + 1)/4 of the line's change, out_k is (k + 1)/4 (1 + g/4) / (z - 1 + g) a unit.
+    band, vctrl = 5, lock_vctrl(linear)
+    density, per_cycle = 1e-23, -2e-8
+    pattern = [per_cycle * (k + 1) / 4 for k in range(5)]
+    linear.noise = [white("pump", "xcore.vctrl", "control", density, pattern),
+                    white("bias", "xcore.vbn", "control", density, pattern)]
+    variances = model.jitter_variances(linear, FREQUENCY, band, vctrl)
+    power = closed_form_power(LINEAR_GAIN, PERIOD, 1e6, 100e6) / LINEAR_GAIN ** 2
+    expected = (per_cycle * (1 + LINEAR_GAIN / 4)) ** 2 * density * power
+    assert variances["pump"][3] == near(expected, rel=1e-4)
+    assert variances["pump"][0] == near(expected / 16, rel=1e-4)
+    assert variances["pump"][3] > 10 * variances["bias"][3]
+
+
+def test_shares_split_the_power(linear):
+    band, vctrl = 5, lock_vctrl(linear)
+    linear.noise = [white("first", "x.a", "line", 1e-22, [0, 1e-6, 0, 0, 0]),
+                    white("second", "x.b", "line", 3e-22, [0, 1e-6, 0, 0, 0])]
+    _, _, shares = model.worst_output(model.jitter_variances(linear, FREQUENCY, band, vctrl))
+    assert shares["first"] == near(0.25, rel=1e-6)
+    assert shares["second"] == near(0.75, rel=1e-6)
+
+
+def test_figures_on_the_synthetic_set(synthetic):
+    result = model.figures(synthetic)
+    assert 10 <= result["bandwidth_min_mhz"] <= result["bandwidth_max_mhz"] <= 40
+    assert 0 < result["rj_rms_ps"] < 2.5
+    assert result["lock_time_ns"] == near(458 * 2.5, rel=1e-12)
+    assert set(result["parts"]) == {"3.2", "4.0", "5.0"}
+    assert any("estimate" in line for line in model.summary(result))
+
+
+# MISSING AND GARBLED INPUTS
+def test_garbled_and_missing_files_fail(cases, tmp_path):
+    with pytest.raises(ParameterError):
+        Parameters.from_json(tmp_path / "absent.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text((cases / "model_synthetic.json").read_text()[:5000])
+    with pytest.raises(ParameterError):
+        Parameters.from_json(garbled)
+    data = json.loads((cases / "model_synthetic.json").read_text())
+    del data["pfd_gain"]
+    missing = tmp_path / "missing.json"
+    missing.write_text(json.dumps(data))
+    with pytest.raises(ParameterError):
+        Parameters.from_json(missing)
+
+
+def test_bad_parameters_fail_in_the_model(synthetic):
+    with pytest.raises(ModelError):
+        Plant({"vdd": 0.7})
+    broken = copy.deepcopy(synthetic)
+    broken.pump_up[3][2] = math.nan
+    with pytest.raises(ParameterError):
+        Plant(broken)
+    with pytest.raises(ModelError):
+        Plant(synthetic, offset_index=len(synthetic.comparator_offsets))
+    with pytest.raises(ModelError):
+        Plant(synthetic, frequency=-4e9)
+
+
+def test_jitter_without_noise_or_band_coverage_fails(linear):
+    with pytest.raises(ModelError, match="no noise source"):
+        model.jitter_variances(linear, FREQUENCY, 5, lock_vctrl(linear))
+    linear.noise = [NoiseSource("short", "x", "line", [1e7, 1e9], [1e-22, 1e-22], [0, 1e-6, 0, 0, 0])]
+    with pytest.raises(ModelError, match="cover"):
+        model.jitter_variances(linear, FREQUENCY, 5, lock_vctrl(linear))
+
+
+def test_band_that_cannot_reach_the_period_has_no_lock_point(synthetic):
+    with pytest.raises(ModelError, match="no lock point"):
+        model.lock_point(synthetic, FREQUENCY, 0)
+
+
+def test_curve_that_does_not_fall_with_vctrl_fails(synthetic):
+    points = np.asarray(synthetic.vctrl)
+    row = np.asarray(synthetic.delay["4.0"][5])
+    above, below = row[5], row[6]
+    assert below < PERIOD < above
+    expected = points[5] + (above - PERIOD) / (above - below) * (points[6] - points[5])
+    assert model.solve_control(points, row, PERIOD) == near(expected, rel=1e-12)
+    assert model.solve_control(points, row, 1e-9) is None
+    for broken in (row[::-1], np.where(np.arange(row.size) == 4, math.nan, row)):
+        with pytest.raises(ModelError, match="fall with vctrl"):
+            model.solve_control(points, broken, PERIOD)
+
+
+def test_curves_interpolate_in_frequency_and_keep_nan(synthetic):
+    table = model.delay_table(synthetic, 3.6e9)
+    expected = (np.asarray(synthetic.delay["3.2"]) + np.asarray(synthetic.delay["4.0"])) / 2
+    assert np.allclose(table, expected, rtol=1e-12)
+    fast = model.delay_table(synthetic, 4.9e9)
+    assert np.isnan(fast[7][0]) and np.isfinite(fast[0][0])
+    assert np.array_equal(model.delay_table(synthetic, 1e9), np.asarray(synthetic.delay["3.2"]))
