@@ -1,0 +1,795 @@
+import dataclasses
+import json
+import logging
+import os
+from pathlib import Path
+
+import cocotb
+import numpy as np
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, Timer
+
+from gelid_quad import model
+from gelid_quad.parameters import Parameters
+
+CORNERS = ("tt", "ss", "ff")
+FREQUENCIES = (3.2e9, 4.0e9, 5.0e9)
+LOCK_CASES = [f"lock_{corner}_{frequency / 1e9:.1f}" for corner in CORNERS for frequency in FREQUENCIES]
+CASES = LOCK_CASES + [
+    "harmonic_start", "stuck_band", "out_of_range", "duty_beyond_trim", "jump_40", "jump_60",
+    "pretrim_ripple", "gap_long", "gap_short", "tracking", "reset_midway", "forced_codes",
+]
+
+# SEQUENCE (doc/logic.rst)
+BLANK = 8
+VOTES = 7
+READ = BLANK + VOTES
+RETRY_WAIT = 1024
+STOP_LIMIT = 8
+MID_CODE = 128
+BIAS, PRETRIM, SEARCH, LOCK, STUCK, TRIM, LOCKED, RETRY, CAL_FAIL = range(1, 10)
+CONTROL, FORCED_BAND, FORCED_DTRIM, STATUS, BAND, DTRIM, STATE, LOSSES = range(8)
+FORCE_BAND, FORCE_DTRIM, SKIP_CALIBRATION, RESTART = 1, 2, 4, 8
+STOPPED_BIT = 4
+
+# BENCH
+# reg_clk runs faster than the fastest ck_div (625 MHz), so that the monitor samples every
+# level of the ck_div toggle, and is no simple ratio of any ck_div period used here.
+REG_CLK_PS = 1430
+RESET_CYCLES = 4
+LOCK_LIMIT = 2e-6            # the specification's lock time
+ATTEMPT_CYCLES = 2000        # count limit for one lock attempt, above the retry wait
+HOLD_CYCLES = 120            # held after lock before the duties are read
+DUTY_RANGE = (0.48, 0.52)
+PRETRIM_RANGE = 0.04         # duty error that the search tolerates after pre-trim
+WINDOW = (0.2, 0.8)          # vctrl as a share of VDD
+PHASE_LIMIT = 0.05           # |D - T| / T once locked, far from any harmonic
+CYCLE_TOLERANCE = 4          # lock time of the RTL against the model's sequence
+CODE_TOLERANCE = 1           # dtrim of the RTL against the model's sequence
+EVENT_CYCLES = 400           # count limit for a flag to follow an event
+SAMPLER_SKEW = 15e-12        # stuck band: the sampler clock this much late
+STUCK_MARGIN = 8e-12         # stuck band: preset delay of the first band tried above T
+TRACK_UPDATES = 24
+TRACK_DRIFT = 0.01           # input duty drift over the tracking case
+LONG_GAP = 200e-9
+SHORT_GAP_SHARE = 0.6        # short gap against the monitor's stop time
+JUMP_PAIRS = ((5.0e9, 3.2e9), (3.2e9, 5.0e9), (4.0e9, 5.0e9), (4.0e9, 3.2e9), (5.0e9, 4.0e9), (3.2e9, 4.0e9))
+
+LOG = logging.getLogger("logic_cases")
+
+
+def parameters_for(corner):
+    path = os.environ.get(f"LOGIC_PARAMETERS_{corner.upper()}")
+    if not path:
+        raise RuntimeError(f"LOGIC_PARAMETERS_{corner.upper()} is not set")
+    return Parameters.from_json(Path(path))
+
+
+class Results:
+    """Records of one case, appended to the bench's results file."""
+
+    def __init__(self, case):
+        self.case = case
+        self.path = Path(os.environ["LOGIC_RESULTS"])
+        self.failed = []
+        self._write(event="start")
+
+    def _write(self, **record):
+        with self.path.open("a") as stream:
+            stream.write(json.dumps({"case": self.case, **record}) + "\n")
+
+    def check(self, name, passed, detail=""):
+        passed = bool(passed)
+        self._write(event="check", check=name, passed=passed, detail=str(detail))
+        if not passed:
+            self.failed.append(f"{name}: {detail}")
+            LOG.warning("%s: %s failed (%s)", self.case, name, detail)
+
+    def end(self):
+        self._write(event="end")
+        assert not self.failed, f"{self.case}: " + "; ".join(self.failed)
+
+
+class Cycle(dict):
+    """Outputs of one ck_div cycle, with the plant's truth beside them."""
+
+    __getattr__ = dict.__getitem__
+
+
+class Driver:
+    """What a case does to the loop, common to the RTL and to the model's sequence."""
+
+    def __init__(self, parameters, frequency, duty, offset_index, seed):
+        self.parameters = parameters
+        self.frequency = frequency
+        self.plant = model.Plant(parameters, frequency=frequency, duty=duty, offset_index=offset_index, seed=seed)
+        self.trace = []          # one Cycle a ck_div cycle since the last reset release
+        self.elapsed = 0.0       # seconds since the last reset release
+
+    @property
+    def last(self):
+        return self.trace[-1]
+
+    @property
+    def now(self):
+        return len(self.trace)
+
+    def set_frequency(self, hertz):
+        self.frequency = hertz
+        self.plant.set_frequency(hertz)
+
+    def set_duty(self, fraction):
+        self.plant.set_duty(fraction)
+
+    def record(self, controls, state, sequence_locked, flags):
+        self.trace.append(Cycle(
+            band=controls.band, dtrim=controls.dtrim, preset=bool(controls.preset), cp_en=bool(controls.cp_en),
+            mon_sel=controls.mon_sel, state=int(state), sequence_locked=bool(sequence_locked), **flags,
+            vctrl=self.plant.vctrl, delay=self.plant.delay, elapsed=self.elapsed))
+
+    def first(self, condition, start=0):
+        """Index of the first cycle from start that meets condition, or None."""
+        for index in range(start, len(self.trace)):
+            if condition(self.trace[index]):
+                return index
+        return None
+
+    def rise(self, name, start=0):
+        """Index of the first cycle from start where a flag rises, or None."""
+        for index in range(max(start, 1), len(self.trace)):
+            if self.trace[index][name] and not self.trace[index - 1][name]:
+                return index
+        return None
+
+    async def until(self, condition, limit):
+        for _ in range(limit):
+            await self.cycles(1)
+            if condition(self.last):
+                return True
+        return False
+
+    async def until_rise(self, name, start, limit):
+        for _ in range(limit):
+            await self.cycles(1)
+            if self.rise(name, max(start, self.now - 1)) is not None:
+                return True
+        return False
+
+
+class Rtl(Driver):
+    def __init__(self, dut, parameters, frequency, duty=0.5, offset_index=None, seed=1):
+        super().__init__(parameters, frequency, duty, offset_index, seed)
+        self.dut = dut
+        self.gap_seconds = None
+
+    async def start(self):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.clk.value = 0
+        for name in ("comp_q", "s0", "s90", "s180", "s270", "reg_we", "reg_addr", "reg_wdata"):
+            getattr(dut, name).value = 0
+        cocotb.start_soon(Clock(dut.reg_clk, REG_CLK_PS, unit="ps").start())
+        await Timer(5, unit="ns")
+        cocotb.start_soon(self._drive())
+        await self.cycles(RESET_CYCLES)
+        self.release()
+
+    def release(self):
+        self.dut.rst_n.value = 1
+        self.trace = []
+        self.elapsed = 0.0
+
+    async def reset(self, cycles):
+        self.dut.rst_n.value = 0
+        await self.cycles(cycles)
+        self.in_reset = self.last
+        self.release()
+
+    def _controls(self):
+        dut = self.dut
+        return model.Controls(band=int(dut.band.value), dtrim=int(dut.dtrim.value), cp_en=int(dut.cp_en.value),
+                              preset=int(dut.preset.value), comp_en=int(dut.comp_en.value),
+                              mon_sel=int(dut.mon_sel.value))
+
+    async def _drive(self):
+        """ck_div and the plant, one cycle at a time; the case waits on falling edges."""
+        dut = self.dut
+        while True:
+            if self.gap_seconds is not None:
+                seconds, self.gap_seconds = self.gap_seconds, None
+                self.plant.gap(seconds)
+                self.elapsed += seconds
+                await Timer(round(seconds * 1e12), unit="ps")
+            period = round(8e12 / self.frequency)
+            dut.clk.value = 1
+            await Timer(period // 2, unit="ps")
+            controls = self._controls()
+            observed = self.plant.cycle(controls)
+            self.elapsed += period * 1e-12
+            self.record(controls, dut.sequencer.step.value, dut.sequencer.locked.value,
+                        {name: bool(getattr(dut, name).value) for name in ("locked", "lol", "cal_fail", "search_fail")})
+            for name in ("comp_q", "s0", "s90", "s180", "s270"):
+                getattr(dut, name).value = int(getattr(observed, name))
+            dut.clk.value = 0
+            await Timer(period - period // 2, unit="ps")
+
+    async def cycles(self, count):
+        for _ in range(count):
+            await FallingEdge(self.dut.clk)
+
+    async def gap(self, seconds, probe=None):
+        """Stops ck_div for a time; probe, if given, is awaited with ck_div stopped."""
+        self.gap_seconds = seconds
+        if probe is not None:
+            await Timer(round(seconds * 0.75e12), unit="ps")
+            await probe()
+        await FallingEdge(self.dut.clk)
+
+    async def write(self, address, value):
+        dut = self.dut
+        await FallingEdge(dut.reg_clk)
+        dut.reg_addr.value = address
+        dut.reg_wdata.value = value
+        dut.reg_we.value = 1
+        await FallingEdge(dut.reg_clk)
+        dut.reg_we.value = 0
+
+    async def read(self, address):
+        dut = self.dut
+        await FallingEdge(dut.reg_clk)
+        dut.reg_addr.value = address
+        await FallingEdge(dut.reg_clk)
+        return int(dut.reg_rdata.value)
+
+
+class Twin(Driver):
+    """The model's own copy of the sequence on its own plant, run through the same case."""
+
+    def __init__(self, parameters, frequency, duty=0.5, offset_index=None, seed=1):
+        super().__init__(parameters, frequency, duty, offset_index, seed)
+        self.observed = model.Observations()
+        self._new_sequence()
+
+    def _new_sequence(self):
+        self.registers = model.Registers()
+        self.sequence = model.Sequence(registers=self.registers, reg_clk_period=REG_CLK_PS * 1e-12)
+
+    async def start(self):
+        self.release()
+
+    def release(self):
+        self.trace = []
+        self.elapsed = 0.0
+
+    async def reset(self, cycles):
+        for _ in range(cycles):
+            self.observed = self.plant.cycle(model.Controls())
+        self._new_sequence()
+        self.release()
+
+    async def cycles(self, count):
+        for _ in range(count):
+            controls = self.sequence.step(self.observed)
+            self.observed = self.plant.cycle(controls)
+            self.elapsed += 8 / self.frequency
+            self.record(controls, controls.state, controls.locked,
+                        {name: bool(getattr(controls, name)) for name in ("locked", "lol", "cal_fail", "search_fail")})
+
+    async def gap(self, seconds, probe=None):
+        self.plant.gap(seconds)
+        self.sequence.gap(seconds)
+        self.elapsed += seconds
+
+    async def write(self, address, value):
+        if address == CONTROL:
+            self.registers.force_band = bool(value & FORCE_BAND)
+            self.registers.force_dtrim = bool(value & FORCE_DTRIM)
+            self.registers.skip_calibration = bool(value & SKIP_CALIBRATION)
+            if value & RESTART:
+                self.registers.restart = True
+        elif address == FORCED_BAND:
+            self.registers.forced_band = value & 7
+        elif address == FORCED_DTRIM:
+            self.registers.forced_dtrim = value & 255
+
+
+# CHECKS
+def percent(duties):
+    return ", ".join(f"{100 * duty:.2f}" for duty in duties) + " %"
+
+
+def flags(cycle):
+    return " ".join(f"{name}={int(cycle[name])}" for name in ("locked", "lol", "cal_fail", "search_fail"))
+
+
+def state_flags(cycle):
+    return bool(cycle.sequence_locked), cycle.state == CAL_FAIL, cycle.state == RETRY
+
+
+def in_window(parameters, vctrl):
+    return WINDOW[0] * parameters.vdd <= vctrl <= WINDOW[1] * parameters.vdd
+
+
+def lock_index(driver, start=0):
+    return driver.rise("sequence_locked", start)
+
+
+def since(driver, start, index):
+    return driver.trace[index].elapsed - (driver.trace[start - 1].elapsed if start else 0.0)
+
+
+async def settle(driver, start=0):
+    """Runs to a rise of locked after start and holds; returns the index where the sequence locked, or None.
+
+    The hold is counted from the sequence's own lock, so that whatever a case does next lands
+    at the same point of the checks in lock in the RTL and in the model.
+    """
+    if driver.rise("locked", start) is None and not await driver.until_rise("locked", start, ATTEMPT_CYCLES):
+        return None
+    index = lock_index(driver, start)
+    await driver.cycles(max(index + HOLD_CYCLES - driver.now, 0))
+    return index
+
+
+async def lock_and_check(results, rtl, twin, label="", start=0, twin_start=None):
+    """Both copies to lock, the RTL's lock checked against the specification and the model.
+
+    start is the trace index from which a relock is counted.
+    """
+    twin_start = start if twin_start is None else twin_start
+    parameters = rtl.parameters
+    index = await settle(rtl, start)
+    results.check(f"{label}locked", index is not None,
+                  f"sequence locked {index - start} cycles from the start" if index is not None
+                  else f"not within {ATTEMPT_CYCLES} cycles")
+    if index is not None:
+        lock_time = since(rtl, start, rtl.rise("locked", start))
+        results.check(f"{label}lock time", lock_time <= LOCK_LIMIT, f"{lock_time * 1e9:.0f} ns")
+        at_lock = rtl.trace[index]
+        results.check(f"{label}lock vctrl in window", in_window(parameters, at_lock.vctrl),
+                      f"{at_lock.vctrl:.3f} V in band {at_lock.band}")
+        period = 1 / rtl.frequency
+        error = abs(rtl.plant.delay - period) / period
+        results.check(f"{label}delay at the period", error <= PHASE_LIMIT and rtl.plant.pairing == 1,
+                      f"D = {rtl.plant.delay * 1e12:.1f} ps, T = {period * 1e12:.1f} ps, "
+                      f"pairing {rtl.plant.pairing}")
+        duties = rtl.plant.output_duties()
+        results.check(f"{label}duties", all(DUTY_RANGE[0] <= duty <= DUTY_RANGE[1] for duty in duties),
+                      percent(duties))
+        last = rtl.last
+        results.check(f"{label}flags", last.locked and not (last.lol or last.cal_fail or last.search_fail),
+                      flags(last))
+    await settle(twin, twin_start)
+    compare(results, rtl, twin, label, start, twin_start)
+    return index
+
+
+def compare(results, rtl, twin, label="", start=0, twin_start=None):
+    """The RTL against the model's sequence: lock time, codes at lock and the flags now."""
+    twin_start = start if twin_start is None else twin_start
+    ours, theirs = lock_index(rtl, start), lock_index(twin, twin_start)
+    if ours is None or theirs is None:
+        results.check(f"{label}model lock", ours is None and theirs is None, f"RTL at {ours}, model at {theirs}")
+    else:
+        ours_cycles, theirs_cycles = ours - start, theirs - twin_start
+        results.check(f"{label}model lock time", abs(ours_cycles - theirs_cycles) <= CYCLE_TOLERANCE,
+                      f"RTL {ours_cycles} cycles, model {theirs_cycles}")
+        mine, reference = rtl.trace[ours], twin.trace[theirs]
+        results.check(f"{label}model codes at lock",
+                      mine.band == reference.band and abs(mine.dtrim - reference.dtrim) <= CODE_TOLERANCE,
+                      f"RTL band {mine.band} dtrim {mine.dtrim}, model band {reference.band} dtrim {reference.dtrim}")
+    results.check(f"{label}model flags", state_flags(rtl.last) == state_flags(twin.last),
+                  f"RTL {flags(rtl.last)}, model {flags(twin.last)}")
+
+
+async def begin(dut, case, corner, frequency, duty=0.5, offset_index=None, seed=1, parameters=None):
+    parameters = parameters or parameters_for(corner)
+    results = Results(case)
+    rtl = Rtl(dut, parameters, frequency, duty, offset_index, seed)
+    twin = Twin(parameters, frequency, duty, offset_index, seed)
+    await rtl.start()
+    await twin.start()
+    return results, rtl, twin
+
+
+async def on_both(rtl, twin, steps):
+    """Runs the same steps on the RTL and on the model; returns what each gave."""
+    return await steps(rtl), await steps(twin)
+
+
+async def restart_both(rtl, twin, control):
+    """Writes the control register with restart on both; returns where each restarted from step 1."""
+    async def steps(driver):
+        start = driver.now
+        await driver.write(CONTROL, control | RESTART)
+        await driver.until(lambda cycle: cycle.state == BIAS, EVENT_CYCLES)
+        return driver.first(lambda cycle: cycle.state == BIAS, start)
+
+    return await on_both(rtl, twin, steps)
+
+
+def preset_delay(parameters, frequency, band):
+    points = np.asarray(parameters.vctrl, dtype=float)
+    return model.line_delay(points, model.delay_table(parameters, frequency)[band], parameters.preset_level)
+
+
+def reachable(parameters, frequency, band):
+    """Whether a band reaches the period inside the vctrl window."""
+    points = np.asarray(parameters.vctrl, dtype=float)
+    vctrl = model.solve_control(points, model.delay_table(parameters, frequency)[band], 1 / frequency)
+    return vctrl is not None and in_window(parameters, vctrl)
+
+
+# CASES
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS, frequency=FREQUENCIES)
+async def lock(dut, corner, frequency):
+    results, rtl, twin = await begin(dut, f"lock_{corner}_{frequency / 1e9:.1f}", corner, frequency)
+    await lock_and_check(results, rtl, twin)
+    results.end()
+
+
+@cocotb.test()
+async def harmonic_start(dut):
+    """The line starts at D = 2 T (design review R3), and the loop must lock at D = T."""
+    frequency = 5.0e9
+    results, rtl, twin = await begin(dut, "harmonic_start", "ss", frequency)
+    try:
+        for driver in (rtl, twin):
+            driver.plant.start(delay=2 / frequency)
+    except model.ModelError as error:
+        results.check("start at 2T", False, error)
+    else:
+        results.check("start at 2T", abs(rtl.plant.delay * frequency - 2) < 0.01,
+                      f"D = {rtl.plant.delay * 1e12:.1f} ps in band {rtl.plant.band}")
+    await lock_and_check(results, rtl, twin)
+    never = rtl.first(lambda cycle: cycle.locked and abs(cycle.delay * frequency - 2) < 0.5)
+    results.check("never locked near 2T", never is None, f"first such cycle {never}")
+    results.end()
+
+
+def stuck_setup(parameters):
+    """A sampler clock late by SAMPLER_SKEW, and a frequency at which the band the search
+    starts in sits STUCK_MARGIN above T at the preset, so that it cannot reach T in the window."""
+    skewed = dataclasses.replace(parameters, sampler_lead=parameters.sampler_lead + SAMPLER_SKEW)
+    for band in (4, 5, 3, 6, 2, 7, 1):
+        frequency = 4.0e9
+        for _ in range(20):
+            frequency = 1 / (preset_delay(parameters, frequency, band) - STUCK_MARGIN)
+        if 3.2e9 <= frequency <= 5.0e9 and reachable(parameters, frequency, band - 1):
+            return skewed, frequency, band
+    return skewed, None, None
+
+
+@cocotb.test()
+async def stuck_band(dut):
+    """The band that the search starts in cannot reach T, and the stuck check moves to the one below."""
+    skewed, frequency, band = stuck_setup(parameters_for("tt"))
+    results, rtl, twin = await begin(dut, "stuck_band", "tt", frequency or 4.0e9, parameters=skewed)
+    results.check("stuck setup", frequency is not None,
+                  f"{frequency / 1e9:.3f} GHz, band {band}" if frequency else "no band fits")
+    await lock_and_check(results, rtl, twin)
+    first = rtl.first(lambda cycle: cycle.state == LOCK)
+    final = rtl.first(lambda cycle: cycle.sequence_locked)
+    if first is not None and final is not None:
+        results.check("stuck check moved the band",
+                      rtl.trace[first].band == band and rtl.trace[final].band == band - 1,
+                      f"first lock attempt in band {rtl.trace[first].band}, locked in band {rtl.trace[final].band}")
+    results.end()
+
+
+@cocotb.test()
+async def out_of_range(dut):
+    """A period longer than the slowest band reaches: search_fail, the retry, and a lock once the frequency is back."""
+    parameters = parameters_for("tt")
+    points = np.asarray(parameters.vctrl, dtype=float)
+    slowest = model.line_delay(points, model.delay_table(parameters, 3.2e9)[7], WINDOW[0] * parameters.vdd)
+    low = 0.8 / slowest
+    results, rtl, twin = await begin(dut, "out_of_range", "tt", low)
+
+    async def steps(driver):
+        failed = await driver.until(lambda cycle: cycle.search_fail, ATTEMPT_CYCLES)
+        failure = driver.first(lambda cycle: cycle.state == RETRY)
+        retried = await driver.until(lambda cycle: cycle.state == BIAS, RETRY_WAIT + EVENT_CYCLES)
+        retry = driver.now - 1
+        return failed, failure, retried, retry
+
+    (failed, failure, retried, retry), (_, model_failure, _, _) = await on_both(rtl, twin, steps)
+    results.check("search_fail", failed, f"step 8 at {failure} cycles")
+    results.check("locked stays low", rtl.first(lambda cycle: cycle.locked) is None, flags(rtl.last))
+    results.check("retry after RETRY_WAIT", retried and failure is not None and retry - failure == RETRY_WAIT,
+                  f"step 1 again {retry - (failure or 0)} cycles after step 8")
+    results.check("model search_fail", failure is not None and model_failure is not None
+                  and abs(failure - model_failure) <= CYCLE_TOLERANCE, f"RTL at {failure}, model at {model_failure}")
+
+    # Back in range during the second attempt's bias wait, so the retry locks
+    for driver in (rtl, twin):
+        driver.set_frequency(4.0e9)
+    await lock_and_check(results, rtl, twin, "after retry: ", rtl.now, twin.now)
+    results.end()
+
+
+@cocotb.test()
+async def duty_beyond_trim(dut):
+    """An input duty that the trim cannot reach: cal_fail, locked low, and a restart once the duty is back."""
+    parameters = parameters_for("tt")
+    frequency = 4.0e9
+    reach = (max(parameters.dca_fall_shift) + parameters.dca_mid_duty_shift) * frequency
+    duty = 0.5 - reach - 0.04
+    results, rtl, twin = await begin(dut, "duty_beyond_trim", "tt", frequency, duty)
+
+    async def steps(driver):
+        failed = await driver.until(lambda cycle: cycle.cal_fail, ATTEMPT_CYCLES)
+        await driver.cycles(EVENT_CYCLES)
+        return failed, driver.first(lambda cycle: cycle.state == CAL_FAIL)
+
+    (failed, failure), (_, model_failure) = await on_both(rtl, twin, steps)
+    results.check("cal_fail", failed and failure is not None, f"input duty {100 * duty:.1f} %, step 9 at {failure}")
+    results.check("locked stays low", rtl.first(lambda cycle: cycle.locked) is None,
+                  f"{flags(rtl.last)}, held {EVENT_CYCLES} cycles")
+    if failure is None or model_failure is None:
+        results.check("model cal_fail", failure == model_failure, f"RTL at {failure}, model at {model_failure}")
+    else:
+        mine, reference = rtl.trace[failure], twin.trace[model_failure]
+        results.check("model cal_fail", abs(failure - model_failure) <= CYCLE_TOLERANCE,
+                      f"RTL at {failure}, model at {model_failure}")
+        results.check("model codes at cal_fail",
+                      mine.band == reference.band and abs(mine.dtrim - reference.dtrim) <= CODE_TOLERANCE,
+                      f"RTL band {mine.band} dtrim {mine.dtrim}, model band {reference.band} dtrim {reference.dtrim}")
+    results.check("cal_fail holds with the loop locked", rtl.last.cal_fail and rtl.last.cp_en and not rtl.last.preset,
+                  f"{flags(rtl.last)}, cp_en {int(rtl.last.cp_en)}, preset {int(rtl.last.preset)}")
+
+    for driver in (rtl, twin):
+        driver.set_duty(0.5)
+    start, twin_start = await restart_both(rtl, twin, 0)
+    await lock_and_check(results, rtl, twin, "after restart: ", start, twin_start)
+    results.end()
+
+
+def jump_pair(parameters):
+    """The first pair of frequencies whose lock band at the first cannot reach the second."""
+    for first, second in JUMP_PAIRS:
+        band, _ = model.lock_band(parameters, first)
+        if not reachable(parameters, second, band):
+            return first, second
+    return None
+
+
+async def jump(dut, case, duty):
+    """A frequency jump that leaves the band: lol, back to the pre-trim, relock with a new trim (design review Q2)."""
+    parameters = parameters_for("tt")
+    pair = jump_pair(parameters)
+    first, second = pair or JUMP_PAIRS[0]
+    results, rtl, twin = await begin(dut, case, "tt", first, duty)
+    results.check("jump leaves the band", pair is not None, f"{first / 1e9:.1f} to {second / 1e9:.1f} GHz")
+    await lock_and_check(results, rtl, twin, "before: ")
+    before = rtl.last.dtrim
+
+    async def steps(driver):
+        driver.set_frequency(second)
+        start = driver.now
+        lost = await driver.until(lambda cycle: cycle.lol, EVENT_CYCLES)
+        return start, lost
+
+    (start, lost), (twin_start, _) = await on_both(rtl, twin, steps)
+    loss = rtl.now - 1
+    results.check("lol", lost, f"{loss - start} cycles after the jump")
+    pretrim = rtl.first(lambda cycle: cycle.state == PRETRIM, start)
+    search = rtl.first(lambda cycle: cycle.state == SEARCH, start)
+    first = rtl.trace[pretrim] if pretrim is not None else None
+    results.check("pre-trim after the loss",
+                  first is not None and (search is None or pretrim < search)
+                  and first.dtrim == MID_CODE and first.preset and first.band == 0,
+                  f"pre-trim at {pretrim}, search at {search}, jump at {start}")
+    await lock_and_check(results, rtl, twin, "after: ", start, twin_start)
+    LOG.info("%s: dtrim %d before the jump, %d after", case, before, rtl.last.dtrim)
+    results.end()
+
+
+@cocotb.test()
+async def jump_40(dut):
+    await jump(dut, "jump_40", 0.4)
+
+
+@cocotb.test()
+async def jump_60(dut):
+    await jump(dut, "jump_60", 0.6)
+
+
+@cocotb.test()
+async def pretrim_ripple(dut):
+    """ff at 3.2 GHz: pre-trim sees one ripple phase (design review Q1), and the trim in lock still ends at 48 to 52%."""
+    results, rtl, twin = await begin(dut, "pretrim_ripple", "ff", 3.2e9)
+    index = await lock_and_check(results, rtl, twin)
+    search = rtl.first(lambda cycle: cycle.state == SEARCH)
+    if search is not None:
+        code = rtl.trace[search].dtrim
+        duties = rtl.plant.output_duties(dtrim=code)
+        error = max(abs(duty - 0.5) for duty in duties)
+        results.check("pre-trim within 4%", error <= PRETRIM_RANGE,
+                      f"pre-trim code {code} gives {percent(duties)}; "
+                      f"final code {rtl.trace[index].dtrim if index is not None else None}")
+    else:
+        results.check("pre-trim within 4%", False, "no band search after the pre-trim")
+    results.end()
+
+
+@cocotb.test()
+async def gap_long(dut):
+    """ck_div stops for far longer than the monitor's limit (R11): locked clears, lol sets, the sequence restarts."""
+    results, rtl, twin = await begin(dut, "gap_long", "tt", 4.0e9)
+    await lock_and_check(results, rtl, twin, "before: ")
+    seen = {}
+
+    async def probe():
+        seen["locked"], seen["lol"] = int(rtl.dut.locked.value), int(rtl.dut.lol.value)
+        seen["status"] = await rtl.read(STATUS)
+        seen["losses"] = await rtl.read(LOSSES)
+
+    async def steps(driver):
+        start = driver.now
+        await driver.gap(LONG_GAP, probe if driver is rtl else None)
+        await driver.until(lambda cycle: cycle.state == BIAS, EVENT_CYCLES)
+        return start, driver.first(lambda cycle: cycle.state == BIAS, start)
+
+    (start, restart), (twin_start, model_restart) = await on_both(rtl, twin, steps)
+    results.check("during the gap", seen.get("locked") == 0 and seen.get("lol") == 1
+                  and seen.get("status", 0) >> STOPPED_BIT & 1 and seen.get("losses") == 1, str(seen))
+    results.check("restart from step 1", restart is not None, f"step 1 {None if restart is None else restart - start} "
+                  "cycles after the clock returned")
+    await settle_restart(results, rtl, twin, restart, model_restart, start, twin_start)
+    status = await rtl.read(STATUS)
+    results.check("status after relock", status & 0b10011 == 0b00001, f"status {status:08b}")
+    results.end()
+
+
+async def settle_restart(results, rtl, twin, restart, model_restart, start, twin_start):
+    """Relock after a restart, counted from the restart in each copy; the specification's time from start."""
+    restart = start if restart is None else restart
+    model_restart = twin_start if model_restart is None else model_restart
+    index = await lock_and_check(results, rtl, twin, "after: ", restart, model_restart)
+    if index is not None:
+        lock_time = since(rtl, start, rtl.first(lambda cycle: cycle.locked, start))
+        results.check("relock time from the clock's return", lock_time <= LOCK_LIMIT, f"{lock_time * 1e9:.0f} ns")
+
+
+@cocotb.test()
+async def gap_short(dut):
+    """A gap too short for the monitor still moves vctrl, and the window check in lock catches it."""
+    results, rtl, twin = await begin(dut, "gap_short", "tt", 4.0e9)
+    await lock_and_check(results, rtl, twin, "before: ")
+    seconds = SHORT_GAP_SHARE * STOP_LIMIT * REG_CLK_PS * 1e-12
+
+    async def steps(driver):
+        start = driver.now
+        await driver.gap(seconds)
+        vctrl = driver.plant.vctrl
+        lost = await driver.until(lambda cycle: cycle.lol, EVENT_CYCLES)
+        return start, vctrl, lost
+
+    (start, vctrl, lost), (twin_start, _, _) = await on_both(rtl, twin, steps)
+    results.check("gap moves vctrl out of the window", vctrl < WINDOW[0] * rtl.parameters.vdd,
+                  f"{seconds * 1e9:.1f} ns gap, vctrl {vctrl:.3f} V after it")
+    results.check("lol from the window check", lost, f"{rtl.now - 1 - start} cycles after the gap")
+    pretrim = rtl.first(lambda cycle: cycle.state == PRETRIM, start)
+    bias = rtl.first(lambda cycle: cycle.state == BIAS, start)
+    results.check("back to the pre-trim", pretrim is not None and bias is None, f"pre-trim at {pretrim}, step 1 at {bias}")
+    await lock_and_check(results, rtl, twin, "after: ", start, twin_start)
+    losses = await rtl.read(LOSSES)
+    results.check("one loss, none from the monitor", losses == 1, f"loss-of-lock count {losses}")
+    results.end()
+
+
+@cocotb.test()
+async def tracking(dut):
+    """Duty tracking in lock with the mux stepping and the detector settling (P4), the input duty drifting."""
+    results, rtl, twin = await begin(dut, "tracking", "tt", 4.0e9)
+    await lock_and_check(results, rtl, twin, "lock: ")
+
+    async def steps(driver):
+        start = driver.now
+        updates = []
+        for update in range(TRACK_UPDATES):
+            driver.set_duty(0.5 + TRACK_DRIFT * (update + 1) / TRACK_UPDATES)
+            before = driver.last.dtrim
+            moved = await driver.until(lambda cycle: cycle.dtrim != before, 4 * READ + 8)
+            updates.append((driver.now - 1, driver.last.dtrim - before, moved, driver.plant.output_duties()))
+        return start, updates
+
+    (start, updates), (_, model_updates) = await on_both(rtl, twin, steps)
+    moved = [update for update in updates if update[2]]
+    results.check("updates", len(moved) >= 20, f"{len(moved)} of {TRACK_UPDATES}")
+    steps_seen = sorted({update[1] for update in moved})
+    results.check("one code an update", steps_seen and set(steps_seen) <= {-1, 1}, f"steps {steps_seen}")
+    spacing = [later[0] - earlier[0] for earlier, later in zip(moved, moved[1:])]
+    results.check("updates a reading apart", spacing and min(spacing) >= READ, f"least spacing {min(spacing or [0])}")
+    worst = max((abs(duty - 0.5) for update in moved for duty in update[3]), default=1.0)
+    results.check("duties while tracking", 0.5 - worst >= DUTY_RANGE[0], f"worst {100 * (0.5 + worst):.2f} %")
+    segment = rtl.trace[start:]
+    results.check("lock held", all(cycle.locked and not cycle.lol for cycle in segment), flags(rtl.last))
+    model_code = twin.last.dtrim
+    results.check("model dtrim after tracking", abs(rtl.last.dtrim - model_code) <= CODE_TOLERANCE + 1,
+                  f"RTL {rtl.last.dtrim}, model {model_code}")
+    results.end()
+
+
+@cocotb.test()
+async def reset_midway(dut):
+    """Reset during the band search and during the trim in lock: defined outputs at once, then a normal lock."""
+    results, rtl, twin = await begin(dut, "reset_midway", "tt", 4.0e9)
+    await rtl.write(FORCED_DTRIM, 77)
+    for step in (SEARCH, TRIM):
+        async def steps(driver):
+            reached = await driver.until(lambda cycle: cycle.state == step, ATTEMPT_CYCLES)
+            await driver.cycles(5)
+            await driver.reset(RESET_CYCLES)
+            return reached
+
+        reached, _ = await on_both(rtl, twin, steps)
+        results.check(f"reset in step {step}", reached, f"step {step} reached")
+        held = rtl.in_reset
+        results.check(f"outputs in reset from step {step}",
+                      held.preset and not held.cp_en and held.band == 0 and held.dtrim == MID_CODE
+                      and held.mon_sel == 0 and not held.locked and held.state == BIAS,
+                      {name: held[name] for name in ("preset", "cp_en", "band", "dtrim", "mon_sel", "locked", "state")})
+    await rtl.cycles(RESET_CYCLES)
+    forced = await rtl.read(FORCED_DTRIM)
+    results.check("registers reset", forced == MID_CODE, f"forced dtrim {forced}")
+    await lock_and_check(results, rtl, twin)
+    results.end()
+
+
+@cocotb.test()
+async def forced_codes(dut):
+    """Forced band and dtrim through the registers, then skipped calibration, then back to the full sequence."""
+    results, rtl, twin = await begin(dut, "forced_codes", "tt", 4.0e9)
+    await lock_and_check(results, rtl, twin, "normal: ")
+    band, code = rtl.last.band, min(rtl.last.dtrim + 3, 255)
+
+    async def force(driver, control):
+        await driver.write(FORCED_BAND, band)
+        await driver.write(FORCED_DTRIM, code)
+        await driver.write(CONTROL, control | RESTART)
+
+    async def steps(driver):
+        start = driver.now
+        await force(driver, FORCE_BAND | FORCE_DTRIM)
+        readback = [await driver.read(address) for address in (CONTROL, FORCED_BAND, FORCED_DTRIM)] \
+            if driver is rtl else None
+        await driver.until(lambda cycle: cycle.state == BIAS, EVENT_CYCLES)
+        return driver.first(lambda cycle: cycle.state == BIAS, start), readback
+
+    (restart, readback), (model_restart, _) = await on_both(rtl, twin, steps)
+    results.check("register readback", readback[0] & 0b0111 == 0b0011 and readback[1:] == [band, code],
+                  f"control {readback[0]:04b}, band {readback[1]}, dtrim {readback[2]}")
+    results.check("restart", restart is not None, f"step 1 at {restart}")
+    restart = restart or rtl.now
+    model_restart = model_restart or twin.now
+    index = await settle(rtl, restart)
+    results.check("forced: locked", index is not None, flags(rtl.last))
+    segment = rtl.trace[restart:]
+    results.check("forced codes held", all(cycle.band == band and cycle.dtrim == code for cycle in segment),
+                  f"bands {sorted({cycle.band for cycle in segment})}, codes {sorted({cycle.dtrim for cycle in segment})}")
+    results.check("no search or trim", not {PRETRIM, SEARCH, TRIM} & {cycle.state for cycle in segment},
+                  f"steps {sorted({cycle.state for cycle in segment})}")
+    registers = [await rtl.read(address) for address in (CONTROL, BAND, DTRIM, STATE, STATUS)]
+    results.check("registers in forced lock", registers[0] == 0b0011 and registers[1:4] == [band, code, LOCKED]
+                  and registers[4] & 0b1111 == 0b0001, f"control, band, dtrim, state, status: {registers}")
+    await settle(twin, model_restart)
+    compare(results, rtl, twin, "forced: ", restart, model_restart)
+
+    # SKIPPED CALIBRATION
+    start, twin_start = await restart_both(rtl, twin, SKIP_CALIBRATION)
+    start, twin_start = start or rtl.now, twin_start or twin.now
+    index = await settle(rtl, start)
+    segment = rtl.trace[start:]
+    results.check("skipped: locked at mid code", index is not None and all(cycle.dtrim == MID_CODE for cycle in segment),
+                  f"codes {sorted({cycle.dtrim for cycle in segment})}")
+    await settle(twin, twin_start)
+    compare(results, rtl, twin, "skipped: ", start, twin_start)
+
+    # BACK TO THE FULL SEQUENCE
+    start, twin_start = await restart_both(rtl, twin, 0)
+    start, twin_start = start or rtl.now, twin_start or twin.now
+    await lock_and_check(results, rtl, twin, "released: ", start, twin_start)
+    results.end()

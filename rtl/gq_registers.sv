@@ -1,0 +1,180 @@
+// Host registers and status outputs, clocked by reg_clk.
+`timescale 1ns / 1ps
+
+module gq_registers #(
+  parameter int WIDTH = 23
+) (
+  input  logic             reg_clk,
+  input  logic             rst_n,           // synchronised to reg_clk
+  input  logic [3:0]       reg_addr,
+  input  logic [7:0]       reg_wdata,
+  input  logic             reg_we,
+  output logic [7:0]       reg_rdata,
+
+  // CONTROL TOWARDS CK_DIV
+  output logic             force_band,
+  output logic [2:0]       forced_band,
+  output logic             force_dtrim,
+  output logic [7:0]       forced_dtrim,
+  output logic             skip_calibration,
+  output logic             req,
+  output logic             round_restart,
+
+  // STATUS FROM CK_DIV
+  input  logic             ack,
+  input  logic [WIDTH-1:0] hold,
+  input  logic             stopped,
+  input  logic             stop_event,
+
+  output logic             locked,
+  output logic             lol,
+  output logic             cal_fail,
+  output logic             search_fail
+);
+
+  // ADDRESSES
+  localparam logic [3:0] CONTROL      = 4'd0;
+  localparam logic [3:0] FORCED_BAND  = 4'd1;
+  localparam logic [3:0] FORCED_DTRIM = 4'd2;
+  localparam logic [3:0] STATUS       = 4'd3;
+  localparam logic [3:0] BAND         = 4'd4;
+  localparam logic [3:0] DTRIM        = 4'd5;
+  localparam logic [3:0] STATE        = 4'd6;
+  localparam logic [3:0] LOSSES       = 4'd7;
+
+  logic       ack_sync;
+  logic       restart_pending;
+  logic       restart_event;
+  logic       start_round;
+  logic       copy;
+  logic       duty_b_high;
+  logic [2:0] band;
+  logic [7:0] dtrim;
+  logic [3:0] state;
+  logic [2:0] snapshot_losses;
+  logic [2:0] seen_losses;
+  logic [7:0] loss_count;
+  logic [1:0] new_losses;
+  logic [8:0] loss_sum;
+
+  // Snapshot fields, in the order gq_logic packs them
+  logic       snap_locked, snap_lol, snap_cal_fail, snap_search_fail, snap_duty_b;
+  logic [2:0] snap_band;
+  logic [7:0] snap_dtrim;
+  logic [3:0] snap_state;
+  logic [2:0] snap_losses;
+
+  assign {snap_losses, snap_state, snap_dtrim, snap_band,
+          snap_duty_b, snap_search_fail, snap_cal_fail, snap_lol, snap_locked} = hold;
+
+  gq_sync ack_sync_flops (
+    .clk(reg_clk), .rst_n(rst_n), .in(ack), .out(ack_sync)
+  );
+
+  // HANDSHAKE
+  // A round that was in flight when a restart was asked for may carry stale status, so it
+  // is dropped and only the round carrying the restart is copied.
+  assign restart_event = (reg_we && reg_addr == CONTROL && reg_wdata[3]) || stop_event;
+  assign start_round   = !req && !ack_sync;
+  assign copy          = req && ack_sync && !restart_pending && !restart_event && !stopped;
+
+  always_ff @(posedge reg_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      req             <= 1'b0;
+      round_restart   <= 1'b0;
+      restart_pending <= 1'b0;
+    end else if (start_round) begin
+      req             <= 1'b1;
+      round_restart   <= restart_pending;
+      restart_pending <= restart_event;
+    end else begin
+      if (req && ack_sync) req <= 1'b0;
+      restart_pending <= restart_pending || restart_event;
+    end
+  end
+
+  // STATUS
+  always_ff @(posedge reg_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      locked          <= 1'b0;
+      lol             <= 1'b0;
+      cal_fail        <= 1'b0;
+      search_fail     <= 1'b0;
+      duty_b_high     <= 1'b0;
+      band            <= 3'd0;
+      dtrim           <= 8'd128;
+      state           <= 4'd1;
+      snapshot_losses <= 3'd0;
+    end else if (restart_event) begin
+      locked <= 1'b0;
+      if (stop_event) lol <= 1'b1;
+    end else if (copy) begin
+      locked          <= snap_locked;
+      lol             <= snap_lol || (lol && !snap_locked);
+      cal_fail        <= snap_cal_fail;
+      search_fail     <= snap_search_fail;
+      duty_b_high     <= snap_duty_b;
+      band            <= snap_band;
+      dtrim           <= snap_dtrim;
+      state           <= snap_state;
+      snapshot_losses <= snap_losses;
+    end
+  end
+
+  // LOSS-OF-LOCK COUNT
+  // The sequencer's own losses arrive as a wrapping count and are taken one a cycle.
+  assign new_losses = {1'b0, stop_event} + {1'b0, seen_losses != snapshot_losses};
+  assign loss_sum   = {1'b0, loss_count} + {7'd0, new_losses};
+
+  always_ff @(posedge reg_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      seen_losses <= 3'd0;
+      loss_count  <= 8'd0;
+    end else begin
+      if (seen_losses != snapshot_losses) seen_losses <= seen_losses + 1'b1;
+      loss_count <= loss_sum[8] ? 8'd255 : loss_sum[7:0];
+    end
+  end
+
+  // CONTROL REGISTERS
+  always_ff @(posedge reg_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      force_band       <= 1'b0;
+      force_dtrim      <= 1'b0;
+      skip_calibration <= 1'b0;
+      forced_band      <= 3'd0;
+      forced_dtrim     <= 8'd128;
+    end else if (reg_we) begin
+      case (reg_addr)
+        CONTROL: begin
+          force_band       <= reg_wdata[0];
+          force_dtrim      <= reg_wdata[1];
+          skip_calibration <= reg_wdata[2];
+        end
+        FORCED_BAND:  forced_band  <= reg_wdata[2:0];
+        FORCED_DTRIM: forced_dtrim <= reg_wdata;
+        default: ;
+      endcase
+    end
+  end
+
+  // READ DATA
+  always_ff @(posedge reg_clk or negedge rst_n) begin
+    if (!rst_n) reg_rdata <= 8'd0;
+    else begin
+      case (reg_addr)
+        CONTROL:      reg_rdata <= {4'd0, restart_pending || (req && round_restart),
+                                    skip_calibration, force_dtrim, force_band};
+        FORCED_BAND:  reg_rdata <= {5'd0, forced_band};
+        FORCED_DTRIM: reg_rdata <= forced_dtrim;
+        STATUS:       reg_rdata <= {2'd0, duty_b_high, stopped, search_fail, cal_fail, lol, locked};
+        BAND:         reg_rdata <= {5'd0, band};
+        DTRIM:        reg_rdata <= dtrim;
+        STATE:        reg_rdata <= {4'd0, state};
+        LOSSES:       reg_rdata <= loss_count;
+        default:      reg_rdata <= 8'd0;
+      endcase
+    end
+  end
+
+endmodule
