@@ -52,7 +52,8 @@ Ports
      - status, driven from the reg_clk domain
    * - reg_clk, reg_addr[3:0], reg_wdata[7:0], reg_we
      - in
-     - register port, written on the rising edge of reg_clk when reg_we is high
+     - register port, written on the rising edge of reg_clk when reg_we is high; reg_clk runs at
+       25 to 200 MHz
    * - reg_rdata[7:0]
      - out
      - register read data, registered on reg_clk
@@ -103,24 +104,32 @@ return of ck_div after it stopped.
    grows by about 15% a band, the search meets D = T before any harmonic image (D near 2T).
 4. Lock. preset falls and cp_en rises, and the loop settles for LOCK_WAIT cycles. The PFD starts
    at a falling edge of ref, and D starts near T, so only D = T can be reached.
-5. Stuck check. The window is read with mon_sel 10 and then 11. vctrl below 0.2 VDD moves to the
-   band above (slower), vctrl above 0.8 VDD to the band below (faster), and the sequence returns to
-   step 4 with vctrl preset for PRESET_WAIT cycles. A band outside 0 to 7, or one already tried in
-   this search, ends in search_fail.
+5. Stuck check. The window is read with mon_sel 10 and, if vctrl is above its low edge, with 11.
+   vctrl below 0.2 VDD moves to the band above (slower), vctrl above 0.8 VDD to the band below
+   (faster), and the sequence returns to step 4 with vctrl preset for PRESET_WAIT cycles. A band
+   outside 0 to 7, or one in which lock was already tried since the search began, ends in
+   search_fail.
 6. Trim in lock. A 7-bit successive approximation on duty A over the 128 codes from
    base = min(max(pre-trim code - 64, 0), 128), so it is centred on the pre-trim code. In lock
    out0 and out180 are T/2 apart and the ripple cancels. A result at either end of the 128 codes
    (every decision alike) is cal_fail, and locked stays low. Duty B is then read once and kept in
    the status register, because duty A is blind to a duty walk along the line.
-7. Locked. locked rises, and the logic repeats four checks: the window low edge, the window high
-   edge, the phase samples (s0 low and s180 high, a majority of SAMPLES cycles; s90 and s270 sit on
-   edges in lock), and one duty A reading that moves dtrim by one code within 0 to 255. A failed
-   window or phase check raises lol, counts a loss of lock, clears locked and returns to step 2,
-   because the duty correction depends on the period.
+7. Locked. The logic repeats four checks: the window low edge, the window high edge, the phase
+   samples (one majority over SAMPLES cycles of s0 low and s180 high; s90 and s270 sit on edges in
+   lock), and one duty A reading of 15 cycles that moves dtrim by one code within 0 to 255. locked
+   rises when the first window and phase checks have passed, so that a band held on a harmonic
+   (possible only when the band is forced) never shows as locked. A failed window or phase check
+   raises lol, counts a loss of lock, clears locked and returns to step 2, because the duty
+   correction depends on the period.
 
-A search_fail waits RETRY_WAIT cycles and starts again at step 1. A cal_fail holds, with the loop
-locked, until the host writes a restart. Forced codes (see Registers) replace the search or the
-trims, and skipping duty calibration leaves dtrim at its forced or mid code.
+A search_fail waits RETRY_WAIT cycles and starts again at step 1, and stays high until locked
+rises. A cal_fail holds, with the loop locked and the comparator's clock gated off, until a
+restart. Every restart, from the host or from the clock monitor, clears cal_fail and search_fail.
+
+A forced band (see Registers) replaces the search: pre-trim runs in the forced band and the lock
+starts there, and a stuck forced band ends in search_fail. A forced dtrim or skipped duty
+calibration leaves out the pre-trim, the trim in lock, the duty B reading and the tracking, and
+a loss of lock then returns to the band search, or to the lock in a forced band.
 
 .. list-table:: Sequence timing
    :header-rows: 1
@@ -153,19 +162,26 @@ trims, and skipping duty calibration leaves dtrim at its forced or mid code.
      - 1024
      - search_fail retry
 
-A bit of either trim takes BLANK + VOTES + 1 = 16 cycles, and a window reading 15. From reset
-release to locked without a stuck retry this is 16 + 128 + 12·(k + 1) + 60 + 30 + 112 + 16 cycles,
-at most 458 cycles (1.15 us at 3.2 GHz), and 548 cycles (1.37 us) with one stuck retry.
+A reading after a change of dtrim or band discards one decision more than one after a change of
+mon_sel alone, because the new code reaches the line a cycle later. A bit of either trim and the
+duty B reading therefore take 16 cycles (9 discarded, 7 votes), a band of the search 12 (9
+discarded, 3 samples) and a window or tracking reading 15 (8 discarded, 7 votes). From reset
+release to locked without a stuck retry this is 16 + 128 + 12·(k + 1) + 60 + 30 + 112 + 16 + 33
+cycles, at most 491 cycles (1.23 us at 3.2 GHz), and 597 cycles (1.49 us) with a stuck retry from
+the high edge in band 7.
 
 Clock monitor
 -------------
 
-ck_div toggles a flop each cycle, which reg_clk samples through a two-flop synchroniser. When it
-has not changed for STOP_LIMIT = 8 reg_clk cycles, the monitor takes ck_div as stopped: locked is
-cleared, lol is set and a loss of lock is counted. When ck_div toggles again, the monitor asks the
-control logic to restart from step 1 through a four-phase handshake. A gap too short for the
-monitor still moves vctrl, because dn stays set without ref edges, and the window check of step 7
-catches it.
+A flop in the ck_div domain toggles once every 16 ck_div cycles (25.6 to 40 ns), and reg_clk
+samples it through a two-flop synchroniser. The toggle is kept this slow because a flop toggling
+every cycle, sampled by a slower reg_clk, can alias to a level that never changes and read as a
+stopped clock. When the sample has not changed for STOP_LIMIT = 16 reg_clk cycles (80 ns at
+200 MHz, more than one 40 ns half period), the monitor takes ck_div as stopped: locked is cleared,
+lol is set and a loss of lock is counted. When ck_div toggles again, the monitor asks the control
+logic to restart from step 1 through a four-phase handshake. A gap too short for the monitor
+still moves vctrl, because dn stays set without ref edges, and the window check of step 7 catches
+it.
 
 Registers
 ---------
@@ -184,7 +200,8 @@ and codes cross back through a request and acknowledge handshake that copies a s
    * - 0
      - control
      - read and write
-     - 0 force band, 1 force dtrim, 2 skip duty calibration, 3 restart (clears itself)
+     - 0 force band, 1 force dtrim, 2 skip duty calibration, 3 restart (reads 1 while pending,
+       then clears itself)
    * - 1
      - forced band
      - read and write
@@ -196,7 +213,8 @@ and codes cross back through a request and acknowledge handshake that copies a s
    * - 3
      - status
      - read only
-     - 0 locked, 1 lol, 2 cal_fail, 3 search_fail, 4 ck_div stopped, 5 duty B above 50%
+     - 0 locked, 1 lol, 2 cal_fail, 3 search_fail, 4 ck_div stopped (also from reset until ck_div
+       is first seen), 5 duty B above 50%
    * - 4
      - band
      - read only
@@ -208,7 +226,8 @@ and codes cross back through a request and acknowledge handshake that copies a s
    * - 6
      - state
      - read only
-     - 3:0 sequence step
+     - 3:0 sequence step 1 to 7 (the preset wait reads 5, the duty B reading 6), 8 the search_fail
+       retry wait, 9 the cal_fail hold
    * - 7
      - loss-of-lock count
      - read only
