@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: loop test unit signoff sim blocks plots clean
+.PHONY: loop test unit signoff sim blocks plots clean model-params loop-range
 
 # Closed loop at 4 GHz on the default corner, printing its lock figures
 loop:
@@ -27,6 +27,15 @@ sim:
 blocks:
 	signoff sim benches/blocks.toml cells --corner $(CORNER)
 	signoff sim benches/blocks.toml dca --corner $(CORNER)
+
+# The model's parameter sets at each corner, which the logic bench reads from tests/cases
+model-params:
+	signoff sim signoff/gelid_quad.toml model --corner tt,ss,ff --out build/signoff/model_params
+	$(PYTHON) tests/cases/store_model_parameters.py build/signoff/model_params
+
+# The closed loop at 3.2 and 5.0 GHz at every corner, outside CI (doc/loop_range.rst)
+loop-range:
+	signoff sim signoff/gelid_quad.toml loop --corner tt,ss,ff --at fin_ghz=3.2,5.0 --out build/signoff/loop_range
 
 plots:
 	$(PYTHON) doc/plots.py
