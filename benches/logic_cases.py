@@ -15,31 +15,48 @@ from gelid_quad.parameters import Parameters
 CORNERS = ("tt", "ss", "ff")
 FREQUENCIES = (3.2e9, 4.0e9, 5.0e9)
 LOCK_CASES = [f"lock_{corner}_{frequency / 1e9:.1f}" for corner in CORNERS for frequency in FREQUENCIES]
+# Host clocks at both ends of the 25 to 200 MHz range, each with ck_div at 400 and 625 MHz
+HOST_CLOCKS = (25e6, 200e6)
+MONITOR_FREQUENCIES = (3.2e9, 5.0e9)
+MONITOR_PAIRS = [(reg_clk, frequency) for reg_clk in HOST_CLOCKS for frequency in MONITOR_FREQUENCIES]
+
+
+def monitor_case(name, reg_clk, frequency):
+    return f"{name}_{reg_clk / 1e6:.0f}mhz_{frequency / 1e9:.1f}ghz"
+
+
+MONITOR_CASES = [monitor_case(name, reg_clk, frequency)
+                 for name in ("gap_long", "gap_short", "steady_clock") for reg_clk, frequency in MONITOR_PAIRS]
 CASES = LOCK_CASES + [
-    "harmonic_start", "stuck_band", "out_of_range", "duty_beyond_trim", "jump_40", "jump_60",
-    "pretrim_ripple", "gap_long", "gap_short", "tracking", "reset_midway", "forced_codes",
-]
+    "harmonic_start", "harmonic_forced", "harmonic_jump", "stuck_band", "out_of_range", "duty_beyond_trim",
+    "jump_40", "jump_60", "pretrim_ripple", "tracking", "reset_midway", "forced_codes", "restart_flags",
+] + MONITOR_CASES
 
 # SEQUENCE (doc/logic.rst)
 BLANK = 8
 VOTES = 7
 READ = BLANK + VOTES
+LOCK_WAIT = 60
+PRESET_WAIT = 16
 RETRY_WAIT = 1024
-STOP_LIMIT = 8
+TOGGLE_CYCLES = 16
+STOP_LIMIT = 16
 MID_CODE = 128
 BIAS, PRETRIM, SEARCH, LOCK, STUCK, TRIM, LOCKED, RETRY, CAL_FAIL = range(1, 10)
 CONTROL, FORCED_BAND, FORCED_DTRIM, STATUS, BAND, DTRIM, STATE, LOSSES = range(8)
 FORCE_BAND, FORCE_DTRIM, SKIP_CALIBRATION, RESTART = 1, 2, 4, 8
 STOPPED_BIT = 4
+CHECKS = ("window low", "window high", "phase", "tracking")
 
 # BENCH
-# reg_clk runs faster than the fastest ck_div (625 MHz), so that the monitor samples every
-# level of the ck_div toggle, and is no simple ratio of any ck_div period used here.
-REG_CLK_PS = 1430
+# ck_div starts 370 ps off a reg_clk edge, so that the two clocks share no edge at the start
+# of a case.
+REG_CLK = 100e6
+CK_DIV_DELAY_PS = 5370
 RESET_CYCLES = 4
 LOCK_LIMIT = 2e-6            # the specification's lock time
 ATTEMPT_CYCLES = 2000        # count limit for one lock attempt, above the retry wait
-HOLD_CYCLES = 120            # held after lock before the duties are read
+HOLD_CYCLES = 300            # held after lock, longer than the status handshake at 25 MHz
 DUTY_RANGE = (0.48, 0.52)
 PRETRIM_RANGE = 0.04         # duty error that the search tolerates after pre-trim
 WINDOW = (0.2, 0.8)          # vctrl as a share of VDD
@@ -51,8 +68,12 @@ SAMPLER_SKEW = 15e-12        # stuck band: the sampler clock this much late
 STUCK_MARGIN = 8e-12         # stuck band: preset delay of the first band tried above T
 TRACK_UPDATES = 24
 TRACK_DRIFT = 0.01           # input duty drift over the tracking case
-LONG_GAP = 200e-9
-SHORT_GAP_SHARE = 0.6        # short gap against the monitor's stop time
+LONG_GAP_SHARE = 3           # long gap against the monitor's limit
+SHORT_GAP_SHARE = 0.6        # short gap against the silence the monitor still takes as running
+STEADY_CYCLES = 2000         # ck_div running without a gap, after lock
+HARMONIC_FREQUENCIES = (5.0e9, 4.0e9, 3.2e9)
+HARMONIC_MARGIN = 0.05       # vctrl at 2 T this share of VDD inside the window
+HARMONIC_HOLD = 600          # cycles watched with the band forced onto the harmonic
 JUMP_PAIRS = ((5.0e9, 3.2e9), (3.2e9, 5.0e9), (4.0e9, 5.0e9), (4.0e9, 3.2e9), (5.0e9, 4.0e9), (3.2e9, 4.0e9))
 
 LOG = logging.getLogger("logic_cases")
@@ -99,9 +120,10 @@ class Cycle(dict):
 class Driver:
     """What a case does to the loop, common to the RTL and to the model's sequence."""
 
-    def __init__(self, parameters, frequency, duty, offset_index, seed):
+    def __init__(self, parameters, frequency, duty, offset_index, seed, reg_clk):
         self.parameters = parameters
         self.frequency = frequency
+        self.reg_clk = reg_clk
         self.plant = model.Plant(parameters, frequency=frequency, duty=duty, offset_index=offset_index, seed=seed)
         self.trace = []          # one Cycle a ck_div cycle since the last reset release
         self.elapsed = 0.0       # seconds since the last reset release
@@ -121,11 +143,12 @@ class Driver:
     def set_duty(self, fraction):
         self.plant.set_duty(fraction)
 
-    def record(self, controls, state, sequence_locked, flags):
+    def record(self, controls, state, sequence_locked, flags, check):
+        """check names the check of step 7 that failed, and is read only at a loss of lock."""
         self.trace.append(Cycle(
             band=controls.band, dtrim=controls.dtrim, preset=bool(controls.preset), cp_en=bool(controls.cp_en),
             mon_sel=controls.mon_sel, state=int(state), sequence_locked=bool(sequence_locked), **flags,
-            vctrl=self.plant.vctrl, delay=self.plant.delay, elapsed=self.elapsed))
+            check=check, vctrl=self.plant.vctrl, delay=self.plant.delay, elapsed=self.elapsed))
 
     def first(self, condition, start=0):
         """Index of the first cycle from start that meets condition, or None."""
@@ -157,8 +180,8 @@ class Driver:
 
 
 class Rtl(Driver):
-    def __init__(self, dut, parameters, frequency, duty=0.5, offset_index=None, seed=1):
-        super().__init__(parameters, frequency, duty, offset_index, seed)
+    def __init__(self, dut, parameters, frequency, duty=0.5, offset_index=None, seed=1, reg_clk=REG_CLK):
+        super().__init__(parameters, frequency, duty, offset_index, seed, reg_clk)
         self.dut = dut
         self.gap_seconds = None
 
@@ -168,8 +191,8 @@ class Rtl(Driver):
         dut.clk.value = 0
         for name in ("comp_q", "s0", "s90", "s180", "s270", "reg_we", "reg_addr", "reg_wdata"):
             getattr(dut, name).value = 0
-        cocotb.start_soon(Clock(dut.reg_clk, REG_CLK_PS, unit="ps").start())
-        await Timer(5, unit="ns")
+        cocotb.start_soon(Clock(dut.reg_clk, round(1e12 / self.reg_clk), unit="ps").start())
+        await Timer(CK_DIV_DELAY_PS, unit="ps")
         cocotb.start_soon(self._drive())
         await self.cycles(RESET_CYCLES)
         self.release()
@@ -207,7 +230,8 @@ class Rtl(Driver):
             observed = self.plant.cycle(controls)
             self.elapsed += period * 1e-12
             self.record(controls, dut.sequencer.step.value, dut.sequencer.locked.value,
-                        {name: bool(getattr(dut, name).value) for name in ("locked", "lol", "cal_fail", "search_fail")})
+                        {name: bool(getattr(dut, name).value) for name in ("locked", "lol", "cal_fail", "search_fail")},
+                        CHECKS[int(dut.sequencer.check.value)])
             for name in ("comp_q", "s0", "s90", "s180", "s270"):
                 getattr(dut, name).value = int(getattr(observed, name))
             dut.clk.value = 0
@@ -225,8 +249,14 @@ class Rtl(Driver):
             await probe()
         await FallingEdge(self.dut.clk)
 
+    async def _registers_ready(self):
+        """Waits out the reset synchroniser of the reg_clk domain, two reg_clk edges after release."""
+        while int(self.dut.reg_rst_n.value) != 1:
+            await FallingEdge(self.dut.reg_clk)
+
     async def write(self, address, value):
         dut = self.dut
+        await self._registers_ready()
         await FallingEdge(dut.reg_clk)
         dut.reg_addr.value = address
         dut.reg_wdata.value = value
@@ -236,6 +266,7 @@ class Rtl(Driver):
 
     async def read(self, address):
         dut = self.dut
+        await self._registers_ready()
         await FallingEdge(dut.reg_clk)
         dut.reg_addr.value = address
         await FallingEdge(dut.reg_clk)
@@ -245,14 +276,14 @@ class Rtl(Driver):
 class Twin(Driver):
     """The model's own copy of the sequence on its own plant, run through the same case."""
 
-    def __init__(self, parameters, frequency, duty=0.5, offset_index=None, seed=1):
-        super().__init__(parameters, frequency, duty, offset_index, seed)
+    def __init__(self, parameters, frequency, duty=0.5, offset_index=None, seed=1, reg_clk=REG_CLK):
+        super().__init__(parameters, frequency, duty, offset_index, seed, reg_clk)
         self.observed = model.Observations()
         self._new_sequence()
 
     def _new_sequence(self):
         self.registers = model.Registers()
-        self.sequence = model.Sequence(registers=self.registers, reg_clk_period=REG_CLK_PS * 1e-12)
+        self.sequence = model.Sequence(registers=self.registers, reg_clk_period=1 / self.reg_clk)
 
     async def start(self):
         self.release()
@@ -273,11 +304,12 @@ class Twin(Driver):
             self.observed = self.plant.cycle(controls)
             self.elapsed += 8 / self.frequency
             self.record(controls, controls.state, controls.locked,
-                        {name: bool(getattr(controls, name)) for name in ("locked", "lol", "cal_fail", "search_fail")})
+                        {name: bool(getattr(controls, name)) for name in ("locked", "lol", "cal_fail", "search_fail")},
+                        self.sequence.last_failure)
 
     async def gap(self, seconds, probe=None):
         self.plant.gap(seconds)
-        self.sequence.gap(seconds)
+        self.sequence.gap(seconds, model.DIVIDE / self.frequency)
         self.elapsed += seconds
 
     async def write(self, address, value):
@@ -319,22 +351,23 @@ def since(driver, start, index):
 
 
 async def settle(driver, start=0):
-    """Runs to a rise of locked after start and holds; returns the index where the sequence locked, or None.
+    """Runs to the sequence's lock after start and holds; returns the index where the sequence locked, or None.
 
     The hold is counted from the sequence's own lock, so that whatever a case does next lands
     at the same point of the checks in lock in the RTL and in the model.
     """
-    if driver.rise("locked", start) is None and not await driver.until_rise("locked", start, ATTEMPT_CYCLES):
+    if lock_index(driver, start) is None and not await driver.until_rise("sequence_locked", start, ATTEMPT_CYCLES):
         return None
     index = lock_index(driver, start)
     await driver.cycles(max(index + HOLD_CYCLES - driver.now, 0))
     return index
 
 
-async def lock_and_check(results, rtl, twin, label="", start=0, twin_start=None):
+async def lock_and_check(results, rtl, twin, label="", start=0, twin_start=None, gap=0.0):
     """Both copies to lock, the RTL's lock checked against the specification and the model.
 
-    start is the trace index from which a relock is counted.
+    start is the trace index from which a relock is counted, and the lock time leaves out a
+    clock gap of gap seconds just before it.
     """
     twin_start = start if twin_start is None else twin_start
     parameters = rtl.parameters
@@ -343,8 +376,10 @@ async def lock_and_check(results, rtl, twin, label="", start=0, twin_start=None)
                   f"sequence locked {index - start} cycles from the start" if index is not None
                   else f"not within {ATTEMPT_CYCLES} cycles")
     if index is not None:
-        lock_time = since(rtl, start, rtl.rise("locked", start))
-        results.check(f"{label}lock time", lock_time <= LOCK_LIMIT, f"{lock_time * 1e9:.0f} ns")
+        shown = rtl.rise("locked", start)
+        lock_time = since(rtl, start, shown) - gap if shown is not None else None
+        results.check(f"{label}lock time", shown is not None and lock_time <= LOCK_LIMIT,
+                      f"{lock_time * 1e9:.0f} ns" if shown is not None else "locked output never rose")
         at_lock = rtl.trace[index]
         results.check(f"{label}lock vctrl in window", in_window(parameters, at_lock.vctrl),
                       f"{at_lock.vctrl:.3f} V in band {at_lock.band}")
@@ -382,11 +417,11 @@ def compare(results, rtl, twin, label="", start=0, twin_start=None):
                   f"RTL {flags(rtl.last)}, model {flags(twin.last)}")
 
 
-async def begin(dut, case, corner, frequency, duty=0.5, offset_index=None, seed=1, parameters=None):
+async def begin(dut, case, corner, frequency, duty=0.5, offset_index=None, seed=1, parameters=None, reg_clk=REG_CLK):
     parameters = parameters or parameters_for(corner)
     results = Results(case)
-    rtl = Rtl(dut, parameters, frequency, duty, offset_index, seed)
-    twin = Twin(parameters, frequency, duty, offset_index, seed)
+    rtl = Rtl(dut, parameters, frequency, duty, offset_index, seed, reg_clk)
+    twin = Twin(parameters, frequency, duty, offset_index, seed, reg_clk)
     await rtl.start()
     await twin.start()
     return results, rtl, twin
@@ -448,6 +483,176 @@ async def harmonic_start(dut):
     results.end()
 
 
+def harmonic_setup(parameters):
+    """The first frequency with a band that reaches 2 T well inside the vctrl window, the band
+    whose vctrl there lies nearest the middle, and that vctrl; (None, None, None) if none does."""
+    points = np.asarray(parameters.vctrl, dtype=float)
+    low = (WINDOW[0] + HARMONIC_MARGIN) * parameters.vdd
+    high = (WINDOW[1] - HARMONIC_MARGIN) * parameters.vdd
+    for frequency in HARMONIC_FREQUENCIES:
+        found = []
+        for band, row in enumerate(model.delay_table(parameters, frequency)):
+            vctrl = model.solve_control(points, row, 2 / frequency)
+            if vctrl is not None and low <= vctrl <= high:
+                found.append((abs(vctrl - (low + high) / 2), band, vctrl))
+        if found:
+            _, band, vctrl = min(found)
+            return frequency, band, vctrl
+    return None, None, None
+
+
+def phase_samples(plant, cycle):
+    """s0 and s180 that the plant's samplers give with the line's delay and dtrim of one cycle."""
+    lags = [rise - plant.parameters.sampler_lead for rise in plant.rises(cycle.delay)]
+    levels = model.sample_levels(lags, plant.output_duties(dtrim=cycle.dtrim), plant.period)
+    return levels[0], levels[2]
+
+
+def on_harmonic(driver, cycle):
+    return abs(cycle.delay * driver.frequency - 2) < 0.5
+
+
+def losses(driver, start=0):
+    """Indices where step 7 is left for anything but a restart."""
+    return [index for index in range(max(start, 1), driver.now)
+            if driver.trace[index - 1].state == LOCKED and driver.trace[index].state not in (LOCKED, BIAS)]
+
+
+def first_loss(driver, start):
+    return next(iter(losses(driver, start)), None)
+
+
+def jump_to_harmonic(results, driver, band):
+    """Puts the plant at D = 2 T in a band, the PFD pairing edges two periods apart."""
+    frequency = driver.frequency
+    try:
+        driver.plant.start(band=band, delay=2 / frequency)
+    except model.ModelError as error:
+        results.check("start at 2T", False, error)
+        return
+    if driver.plant.pairing != 2 or abs(driver.plant.delay * frequency - 2) > 0.01:
+        results.check("start at 2T", False, f"D = {driver.plant.delay * 1e12:.1f} ps, pairing {driver.plant.pairing}")
+
+
+def check_harmonic_loss(results, rtl, twin, loss, twin_loss, start, twin_start):
+    """The loss on the harmonic comes from the phase check in both copies, and from start on
+    neither copy shows locked there. The register copy of locked may lag start by one handshake."""
+    for driver, index, begin_at in ((rtl, loss, start), (twin, twin_loss, twin_start)):
+        copy = "RTL" if driver is rtl else "model"
+        if index is None:
+            results.check(f"{copy} lol from the phase check", False, f"no loss within {driver.now - begin_at} cycles")
+        else:
+            before = driver.trace[index - 1]
+            samples = phase_samples(driver.plant, before)
+            results.check(f"{copy} lol from the phase check",
+                          driver.trace[index].check == "phase" and on_harmonic(driver, before) and samples != (0, 1),
+                          f"loss at {index} from the {driver.trace[index].check} check, D = "
+                          f"{before.delay * driver.frequency:.3f} T, s0 {samples[0]}, s180 {samples[1]}")
+        settled = driver.first(lambda cycle: not cycle.locked, begin_at)
+        shown = driver.first(lambda cycle: cycle.sequence_locked and on_harmonic(driver, cycle), begin_at)
+        if settled is not None and shown is None:
+            shown = driver.first(lambda cycle: cycle.locked and on_harmonic(driver, cycle), settled)
+        results.check(f"{copy} never locked on the harmonic", settled is not None and shown is None,
+                      f"locked at {shown} with D = {driver.trace[shown].delay * driver.frequency:.2f} T"
+                      if shown is not None else f"locked low from {settled}")
+    raised = rtl.first(lambda cycle: cycle.lol, loss or start)
+    results.check("lol raised", raised is not None, f"lol at {raised}, loss at {loss}")
+
+
+@cocotb.test()
+async def harmonic_forced(dut):
+    """A forced band held on the harmonic through the lock wait never shows as locked: the phase check raises lol."""
+    parameters = parameters_for("tt")
+    frequency, band, vctrl = harmonic_setup(parameters)
+    results, rtl, twin = await begin(dut, "harmonic_forced", "tt", frequency or 5.0e9)
+    results.check("harmonic setup", frequency is not None,
+                  f"band {band} reaches 2 T at {vctrl:.3f} V, {frequency / 1e9:.1f} GHz" if frequency
+                  else "no band reaches 2 T inside the window")
+    if frequency is None:
+        results.end()
+        return
+
+    # Forced band and skipped calibration go from the bias wait straight to the lock, where the
+    # plant is moved onto the harmonic with the pump already enabled.
+    async def steps(driver):
+        await driver.until(lambda cycle: cycle.state != BIAS, EVENT_CYCLES)
+        start = driver.now
+        await driver.write(FORCED_BAND, band)
+        await driver.write(CONTROL, FORCE_BAND | SKIP_CALIBRATION | RESTART)
+        await driver.until(lambda cycle: cycle.state == BIAS, EVENT_CYCLES)
+        restart = driver.first(lambda cycle: cycle.state == BIAS, start)
+        reached = await driver.until(lambda cycle: cycle.state == LOCK and cycle.cp_en and not cycle.preset,
+                                     EVENT_CYCLES)
+        jump_to_harmonic(results, driver, band)
+        entry = driver.now
+        await driver.cycles(HARMONIC_HOLD)
+        return restart, entry, reached
+
+    (restart, entry, reached), (twin_restart, twin_entry, _) = await on_both(rtl, twin, steps)
+    results.check("lock in the forced band", reached and rtl.trace[entry - 1].band == band,
+                  f"step 4 at {entry}, band {rtl.trace[entry - 1].band}")
+    locked_step = rtl.first(lambda cycle: cycle.state == LOCKED, entry)
+    if locked_step is None:
+        results.check("held on the harmonic into step 7", False, "step 7 never reached")
+    else:
+        cycle = rtl.trace[locked_step]
+        results.check("held on the harmonic into step 7", abs(cycle.delay * frequency - 2) < 0.05,
+                      f"D = {cycle.delay * frequency:.3f} T, vctrl {cycle.vctrl:.3f} V at step 7")
+    loss, twin_loss = first_loss(rtl, entry), first_loss(twin, twin_entry)
+    check_harmonic_loss(results, rtl, twin, loss, twin_loss, entry, twin_entry)
+    if loss is not None and twin_loss is not None and restart is not None and twin_restart is not None:
+        results.check("model loss time", abs((loss - restart) - (twin_loss - twin_restart)) <= CYCLE_TOLERANCE,
+                      f"RTL {loss - restart} cycles from the restart, model {twin_loss - twin_restart}")
+
+        # Forced band and skipped calibration: a preset wait, then the lock again
+        def wait(driver, index):
+            return next((offset for offset, cycle in enumerate(driver.trace[index:]) if not cycle.preset), None)
+
+        waits = wait(rtl, loss), wait(twin, twin_loss)
+        states = rtl.trace[loss].state, twin.trace[twin_loss].state
+        results.check("preset wait after the loss", waits[0] == waits[1] == PRESET_WAIT and states == (STUCK, STUCK),
+                      f"preset for {waits[0]} and {waits[1]} cycles, step {states[0]} and {states[1]} (RTL, model)")
+
+    start, twin_start = await restart_both(rtl, twin, 0)
+    await lock_and_check(results, rtl, twin, "released: ", start or rtl.now, twin_start or twin.now)
+    results.end()
+
+
+@cocotb.test()
+async def harmonic_jump(dut):
+    """The plant jumps onto the harmonic in lock, in a band forced to hold it there: the phase check raises lol."""
+    parameters = parameters_for("tt")
+    frequency, band, vctrl = harmonic_setup(parameters)
+    results, rtl, twin = await begin(dut, "harmonic_jump", "tt", frequency or 5.0e9)
+    results.check("harmonic setup", frequency is not None,
+                  f"band {band} reaches 2 T at {vctrl:.3f} V, {frequency / 1e9:.1f} GHz" if frequency
+                  else "no band reaches 2 T inside the window")
+    if frequency is None:
+        results.end()
+        return
+    await lock_and_check(results, rtl, twin, "before: ")
+
+    async def steps(driver):
+        await driver.write(FORCED_BAND, band)
+        await driver.write(CONTROL, FORCE_BAND)
+        moved = await driver.until(lambda cycle: cycle.band == band, EVENT_CYCLES)
+        jump_to_harmonic(results, driver, band)
+        jump = driver.now
+        await driver.until(lambda cycle: cycle.state != LOCKED, EVENT_CYCLES)
+        await driver.cycles(HARMONIC_HOLD)
+        return moved, jump
+
+    (moved, jump), (_, twin_jump) = await on_both(rtl, twin, steps)
+    results.check("band forced in lock", moved and rtl.trace[jump - 1].sequence_locked,
+                  f"band {rtl.trace[jump - 1].band}, {flags(rtl.trace[jump - 1])}")
+    loss, twin_loss = first_loss(rtl, jump), first_loss(twin, twin_jump)
+    check_harmonic_loss(results, rtl, twin, loss, twin_loss, loss or jump, twin_loss or twin_jump)
+
+    start, twin_start = await restart_both(rtl, twin, 0)
+    await lock_and_check(results, rtl, twin, "released: ", start or rtl.now, twin_start or twin.now)
+    results.end()
+
+
 def stuck_setup(parameters):
     """A sampler clock late by SAMPLER_SKEW, and a frequency at which the band the search
     starts in sits STUCK_MARGIN above T at the preset, so that it cannot reach T in the window."""
@@ -478,14 +683,23 @@ async def stuck_band(dut):
     results.end()
 
 
+def below_range(parameters):
+    """A frequency whose period is longer than the slowest band reaches."""
+    points = np.asarray(parameters.vctrl, dtype=float)
+    slowest = model.line_delay(points, model.delay_table(parameters, 3.2e9)[7], WINDOW[0] * parameters.vdd)
+    return 0.8 / slowest
+
+
+def beyond_trim(parameters, frequency):
+    """An input duty 4% beyond what the trim can correct."""
+    reach = (max(parameters.dca_fall_shift) + parameters.dca_mid_duty_shift) * frequency
+    return 0.5 - reach - 0.04
+
+
 @cocotb.test()
 async def out_of_range(dut):
     """A period longer than the slowest band reaches: search_fail, the retry, and a lock once the frequency is back."""
-    parameters = parameters_for("tt")
-    points = np.asarray(parameters.vctrl, dtype=float)
-    slowest = model.line_delay(points, model.delay_table(parameters, 3.2e9)[7], WINDOW[0] * parameters.vdd)
-    low = 0.8 / slowest
-    results, rtl, twin = await begin(dut, "out_of_range", "tt", low)
+    results, rtl, twin = await begin(dut, "out_of_range", "tt", below_range(parameters_for("tt")))
 
     async def steps(driver):
         failed = await driver.until(lambda cycle: cycle.search_fail, ATTEMPT_CYCLES)
@@ -512,10 +726,8 @@ async def out_of_range(dut):
 @cocotb.test()
 async def duty_beyond_trim(dut):
     """An input duty that the trim cannot reach: cal_fail, locked low, and a restart once the duty is back."""
-    parameters = parameters_for("tt")
     frequency = 4.0e9
-    reach = (max(parameters.dca_fall_shift) + parameters.dca_mid_duty_shift) * frequency
-    duty = 0.5 - reach - 0.04
+    duty = beyond_trim(parameters_for("tt"), frequency)
     results, rtl, twin = await begin(dut, "duty_beyond_trim", "tt", frequency, duty)
 
     async def steps(driver):
@@ -614,11 +826,24 @@ async def pretrim_ripple(dut):
     results.end()
 
 
+# CLOCK MONITOR
+def long_gap(reg_clk):
+    return LONG_GAP_SHARE * STOP_LIMIT / reg_clk
+
+
+def short_gap(reg_clk, frequency):
+    """A gap that keeps the monitor's silence, one toggle interval and the gap, well under its limit."""
+    return SHORT_GAP_SHARE * (STOP_LIMIT / reg_clk - TOGGLE_CYCLES * model.DIVIDE / frequency)
+
+
 @cocotb.test()
-async def gap_long(dut):
+@cocotb.parametrize(reg_clk=HOST_CLOCKS, frequency=MONITOR_FREQUENCIES)
+async def gap_long(dut, reg_clk, frequency):
     """ck_div stops for far longer than the monitor's limit (R11): locked clears, lol sets, the sequence restarts."""
-    results, rtl, twin = await begin(dut, "gap_long", "tt", 4.0e9)
+    results, rtl, twin = await begin(dut, monitor_case("gap_long", reg_clk, frequency), "tt", frequency,
+                                     reg_clk=reg_clk)
     await lock_and_check(results, rtl, twin, "before: ")
+    seconds = long_gap(reg_clk)
     seen = {}
 
     async def probe():
@@ -628,37 +853,44 @@ async def gap_long(dut):
 
     async def steps(driver):
         start = driver.now
-        await driver.gap(LONG_GAP, probe if driver is rtl else None)
+        await driver.gap(seconds, probe if driver is rtl else None)
         await driver.until(lambda cycle: cycle.state == BIAS, EVENT_CYCLES)
         return start, driver.first(lambda cycle: cycle.state == BIAS, start)
 
     (start, restart), (twin_start, model_restart) = await on_both(rtl, twin, steps)
     results.check("during the gap", seen.get("locked") == 0 and seen.get("lol") == 1
-                  and seen.get("status", 0) >> STOPPED_BIT & 1 and seen.get("losses") == 1, str(seen))
+                  and seen.get("status", 0) >> STOPPED_BIT & 1 and seen.get("losses") == 1,
+                  f"{seconds * 1e9:.0f} ns gap: {seen}")
     results.check("restart from step 1", restart is not None, f"step 1 {None if restart is None else restart - start} "
                   "cycles after the clock returned")
-    await settle_restart(results, rtl, twin, restart, model_restart, start, twin_start)
+    results.check("model restart", model_restart is not None, f"step 1 at {model_restart}")
+    await settle_restart(results, rtl, twin, restart, model_restart, start, twin_start, seconds)
     status = await rtl.read(STATUS)
-    results.check("status after relock", status & 0b10011 == 0b00001, f"status {status:08b}")
+    results.check("status after relock", status & 0b11111 == 0b00001, f"status {status:08b}")
     results.end()
 
 
-async def settle_restart(results, rtl, twin, restart, model_restart, start, twin_start):
-    """Relock after a restart, counted from the restart in each copy; the specification's time from start."""
+async def settle_restart(results, rtl, twin, restart, model_restart, start, twin_start, gap):
+    """Relock after a restart, counted from the restart in each copy; the specification's time from
+    the clock's return, which is gap seconds after start."""
     restart = start if restart is None else restart
     model_restart = twin_start if model_restart is None else model_restart
     index = await lock_and_check(results, rtl, twin, "after: ", restart, model_restart)
     if index is not None:
-        lock_time = since(rtl, start, rtl.first(lambda cycle: cycle.locked, start))
-        results.check("relock time from the clock's return", lock_time <= LOCK_LIMIT, f"{lock_time * 1e9:.0f} ns")
+        shown = rtl.first(lambda cycle: cycle.locked, start)
+        lock_time = since(rtl, start, shown) - gap if shown is not None else None
+        results.check("relock time from the clock's return", shown is not None and lock_time <= LOCK_LIMIT,
+                      f"{lock_time * 1e9:.0f} ns" if shown is not None else "locked output never rose")
 
 
 @cocotb.test()
-async def gap_short(dut):
+@cocotb.parametrize(reg_clk=HOST_CLOCKS, frequency=MONITOR_FREQUENCIES)
+async def gap_short(dut, reg_clk, frequency):
     """A gap too short for the monitor still moves vctrl, and the window check in lock catches it."""
-    results, rtl, twin = await begin(dut, "gap_short", "tt", 4.0e9)
+    results, rtl, twin = await begin(dut, monitor_case("gap_short", reg_clk, frequency), "tt", frequency,
+                                     reg_clk=reg_clk)
     await lock_and_check(results, rtl, twin, "before: ")
-    seconds = SHORT_GAP_SHARE * STOP_LIMIT * REG_CLK_PS * 1e-12
+    seconds = short_gap(reg_clk, frequency)
 
     async def steps(driver):
         start = driver.now
@@ -670,13 +902,75 @@ async def gap_short(dut):
     (start, vctrl, lost), (twin_start, _, _) = await on_both(rtl, twin, steps)
     results.check("gap moves vctrl out of the window", vctrl < WINDOW[0] * rtl.parameters.vdd,
                   f"{seconds * 1e9:.1f} ns gap, vctrl {vctrl:.3f} V after it")
-    results.check("lol from the window check", lost, f"{rtl.now - 1 - start} cycles after the gap")
+    for driver, begin_at in ((rtl, start), (twin, twin_start)):
+        loss = first_loss(driver, begin_at)
+        check = driver.trace[loss].check if loss is not None else None
+        results.check(f"{'RTL' if driver is rtl else 'model'} lol from the window check",
+                      lost and check in ("window low", "window high"),
+                      f"loss {None if loss is None else loss - begin_at} cycles after the gap, {check} check")
     pretrim = rtl.first(lambda cycle: cycle.state == PRETRIM, start)
     bias = rtl.first(lambda cycle: cycle.state == BIAS, start)
     results.check("back to the pre-trim", pretrim is not None and bias is None, f"pre-trim at {pretrim}, step 1 at {bias}")
-    await lock_and_check(results, rtl, twin, "after: ", start, twin_start)
-    losses = await rtl.read(LOSSES)
-    results.check("one loss, none from the monitor", losses == 1, f"loss-of-lock count {losses}")
+    await lock_and_check(results, rtl, twin, "after: ", start, twin_start, seconds)
+    count = await rtl.read(LOSSES)
+    results.check("one loss, none from the monitor", count == 1, f"loss-of-lock count {count}")
+    results.end()
+
+
+@cocotb.test()
+@cocotb.parametrize(reg_clk=HOST_CLOCKS, frequency=MONITOR_FREQUENCIES)
+async def steady_clock(dut, reg_clk, frequency):
+    """ck_div runs without a gap at the slowest and the fastest host clock, and the monitor never reports a stop."""
+    results, rtl, twin = await begin(dut, monitor_case("steady_clock", reg_clk, frequency), "tt", frequency,
+                                     reg_clk=reg_clk)
+    await lock_and_check(results, rtl, twin)
+    start = rtl.now
+
+    async def steps(driver):
+        await driver.cycles(STEADY_CYCLES)
+
+    await on_both(rtl, twin, steps)
+    results.check("no lol from reset release", rtl.first(lambda cycle: cycle.lol) is None,
+                  f"first lol at {rtl.first(lambda cycle: cycle.lol)} of {rtl.now} cycles")
+    results.check("lock held", all(cycle.locked for cycle in rtl.trace[start:]),
+                  f"{rtl.now - start} cycles after lock, {flags(rtl.last)}")
+    status, count = await rtl.read(STATUS), await rtl.read(LOSSES)
+    results.check("monitor running", not status >> STOPPED_BIT & 1 and count == 0,
+                  f"status {status:08b}, loss-of-lock count {count}")
+    results.check("model flags", state_flags(rtl.last) == state_flags(twin.last),
+                  f"RTL {flags(rtl.last)}, model {flags(twin.last)}")
+    results.end()
+
+
+@cocotb.test()
+async def restart_flags(dut):
+    """Every restart, from the host or from the clock monitor, clears search_fail and cal_fail."""
+    parameters = parameters_for("tt")
+    low = below_range(parameters)
+    results, rtl, twin = await begin(dut, "restart_flags", "tt", low)
+    stages = (("search_fail", low, 0.5), ("cal_fail", 4.0e9, beyond_trim(parameters, 4.0e9)))
+    for flag, frequency, duty in stages:
+        for driver in (rtl, twin):
+            driver.set_frequency(frequency)
+            driver.set_duty(duty)
+        for source in ("host", "monitor"):
+            async def steps(driver):
+                raised = await driver.until(lambda cycle: cycle[flag], ATTEMPT_CYCLES)
+                start = driver.now
+                if source == "host":
+                    await driver.write(CONTROL, RESTART)
+                else:
+                    await driver.gap(long_gap(driver.reg_clk))
+                await driver.until(lambda cycle: cycle.state == BIAS, EVENT_CYCLES)
+                return raised, driver.first(lambda cycle: cycle.state == BIAS, start)
+
+            for driver, (raised, restart) in zip((rtl, twin), await on_both(rtl, twin, steps)):
+                copy = "RTL" if driver is rtl else "model"
+                cleared = restart is not None and not (driver.trace[restart].search_fail
+                                                       or driver.trace[restart].cal_fail)
+                results.check(f"{copy} {flag} cleared by the {source}", raised and cleared,
+                              f"raised {raised}, step 1 at {restart}, "
+                              f"{flags(driver.trace[restart]) if restart is not None else flags(driver.last)}")
     results.end()
 
 

@@ -5,7 +5,7 @@ module reset_tb;
 
   localparam int OUTPUT_BITS = 28;
   localparam real CK_DIV_HALF = 1.25;   // 400 MHz, the slowest ck_div
-  localparam real REG_CLK_HALF = 0.7;
+  localparam real REG_CLK_HALF = 2.5;    // 200 MHz, the fastest host clock
 
   logic       clk = 1'b0;
   logic       reg_clk = 1'b0;

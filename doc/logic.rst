@@ -183,6 +183,16 @@ logic to restart from step 1 through a four-phase handshake. A gap too short for
 still moves vctrl, because dn stays set without ref edges, and the window check of step 7 catches
 it.
 
+Harmonic lock
+-------------
+
+At D = 2T every tap edge falls on a half period of the sampler's clock, so at 50% duty the phase
+samples sit on edges and the phase check can read a harmonic as valid (the model reads s0 low and
+s180 high for D from 2.0055 T to 2.0235 T at 5 GHz). The phase check is therefore not what keeps
+the loop off a harmonic. The search is: it starts near D = T from the fastest band, and a band's
+window spans a delay ratio under 2, so D = 2T lies outside the window of any band that holds T
+and the window check of step 7 rejects it. Only a band forced by the host can hold a harmonic.
+
 Registers
 ---------
 
@@ -233,4 +243,6 @@ and codes cross back through a request and acknowledge handshake that copies a s
      - read only
      - 7:0 saturating count, cleared by reset
 
-lol stays high from a loss of lock until locked rises again.
+lol stays high from a loss of lock until locked rises again. The host must wait two reg_clk
+cycles after reset release before it uses the register port, for the reset synchroniser, and the
+locked output follows the sequence's own lock by one status handshake (up to 7 reg_clk cycles).

@@ -20,7 +20,8 @@ SAMPLES = 3
 LOCK_WAIT = 60
 PRESET_WAIT = 16
 RETRY_WAIT = 1024
-STOP_LIMIT = 8                      # reg_clk cycles
+TOGGLE_CYCLES = 16                  # ck_div cycles between the clock monitor's toggles
+STOP_LIMIT = 16                     # reg_clk cycles
 TRIM_BIT = BLANK + VOTES + 1        # a reading that follows a new dtrim code
 WINDOW_READING = BLANK + VOTES      # a reading that follows a new mon_sel alone
 BAND_STEP = SETTLE + SAMPLES + 1
@@ -455,6 +456,7 @@ class Sequence:
 
     def reset(self):
         self.controls = Controls()
+        self._output = Controls()
         self._pipeline = [Observations(), Observations()]
         self.cycles = 0
         self.last_failure = None
@@ -462,11 +464,19 @@ class Sequence:
         self._restart_pending = False
         self._begin_bias()
 
-    def gap(self, seconds):
-        """ck_div stopped for a time. Returns whether the clock monitor saw it."""
+    def gap(self, seconds, clock_period):
+        """ck_div (period clock_period) stopped for a time. Returns whether the clock monitor saw it.
+
+        The gap stretches one interval of the monitor's toggle, so reg_clk sees no change for
+        TOGGLE_CYCLES ck_div cycles plus the gap. Whether a silence between STOP_LIMIT and
+        STOP_LIMIT + 1 reg_clk cycles is seen depends on the phase of reg_clk, and here it counts
+        as seen only from STOP_LIMIT + 1 cycles, where the monitor stops at any phase.
+        """
         if not (math.isfinite(seconds) and seconds >= 0):
             raise ModelError(f"gap must be a finite time, got {seconds!r}")
-        if seconds < (STOP_LIMIT + 2) * self.reg_clk_period:
+        if not (math.isfinite(clock_period) and clock_period > 0):
+            raise ModelError(f"ck_div period must be positive, got {clock_period!r}")
+        if TOGGLE_CYCLES * clock_period + seconds < (STOP_LIMIT + 1) * self.reg_clk_period:
             return False
         self._lose("clock")
         self._restart_pending = True
@@ -486,11 +496,26 @@ class Sequence:
         else:
             self.count += 1
             self._phase(seen)
+
+        # Forced codes replace the sequence's own at the outputs. A forced code that changes
+        # in the middle of a reading or a wait starts its count again, as the sequence's own
+        # changes do.
+        output = replace(self.controls)
         if registers.force_band:
-            self.controls.band = registers.forced_band
+            output.band = registers.forced_band
         if registers.force_dtrim:
-            self.controls.dtrim = registers.forced_dtrim
-        return replace(self.controls)
+            output.dtrim = registers.forced_dtrim
+        moved = (output.band, output.dtrim) != (self._output.band, self._output.dtrim)
+        if moved and output.state not in (Step.RETRY, Step.CAL_FAIL):
+            self.count = 0
+            self._votes = []
+        self._output = output
+        return replace(output)
+
+    @property
+    def outputs(self):
+        """The outputs of the last step, forced codes included."""
+        return replace(self._output)
 
     # HELPERS
     @property
@@ -640,9 +665,6 @@ class Sequence:
 
     # 7 LOCKED
     def _enter_locked(self):
-        self.controls.locked = 1
-        self.controls.lol = 0
-        self.controls.search_fail = 0
         self._enter(self._check_low, Step.LOCKED, mon_sel=WINDOW_LOW, comp_en=1)
 
     def _check_low(self, seen):
@@ -666,7 +688,13 @@ class Sequence:
             return
         if not self._majority():
             self._lose("phase")
-        elif self._calibrating:
+            return
+        # locked rises at the end of the first full round, so that a band held on a harmonic
+        # never reads as locked
+        self.controls.locked = 1
+        self.controls.lol = 0
+        self.controls.search_fail = 0
+        if self._calibrating:
             self._enter(self._track, Step.LOCKED, mon_sel=DUTY_A)
         else:
             self._enter(self._check_low, Step.LOCKED, mon_sel=WINDOW_LOW)
@@ -689,8 +717,7 @@ class Sequence:
         if self._calibrating:
             self._begin_pretrim()
         elif self.registers.force_band:
-            self._enter(self._preset_wait, Step.SEARCH, band=self.registers.forced_band, preset=1, cp_en=0,
-                        comp_en=0)
+            self._enter(self._preset_wait, Step.STUCK_CHECK, preset=1, cp_en=0, comp_en=0)
         else:
             self._begin_search()
 
@@ -700,7 +727,7 @@ def run_to_lock(parameters, frequency, duty=0.5, registers=None, offset_index=No
     """Plant and sequence from reset release until locked rises, returning the cycle count, plant and sequence."""
     plant = Plant(parameters, frequency=frequency, duty=duty, offset_index=offset_index)
     sequence = Sequence(registers=registers)
-    controls = sequence.controls
+    controls = sequence.outputs
     for cycle in range(1, cycle_limit + 1):
         observed = plant.cycle(controls)
         controls = sequence.step(observed)

@@ -2,7 +2,8 @@
 `timescale 1ns / 1ps
 
 module gq_clock_monitor #(
-  parameter int STOP_LIMIT = 8
+  parameter int TOGGLE_CYCLES = 16,     // ck_div cycles between toggles
+  parameter int STOP_LIMIT    = 16      // reg_clk cycles without a change
 ) (
   input  logic clk,
   input  logic clk_rst_n,
@@ -12,6 +13,7 @@ module gq_clock_monitor #(
   output logic stop_event
 );
 
+  logic [$clog2(TOGGLE_CYCLES)-1:0] divide;
   logic toggle;
   logic toggle_sync;
   logic toggle_last;
@@ -20,9 +22,20 @@ module gq_clock_monitor #(
   logic [$clog2(STOP_LIMIT + 1)-1:0] idle;
 
   // CK_DIV SIDE
+  // The flop toggles only every TOGGLE_CYCLES cycles. Toggling every cycle would alias to a
+  // steady level in a slower reg_clk and read as a stopped clock.
   always_ff @(posedge clk or negedge clk_rst_n) begin
-    if (!clk_rst_n) toggle <= 1'b0;
-    else toggle <= !toggle;
+    if (!clk_rst_n) begin
+      divide <= '0;
+      toggle <= 1'b0;
+    end else begin
+      if (divide == ($bits(divide))'(TOGGLE_CYCLES - 1)) begin
+        divide <= '0;
+        toggle <= !toggle;
+      end else begin
+        divide <= divide + 1'b1;
+      end
+    end
   end
 
   // REG_CLK SIDE

@@ -106,7 +106,9 @@ module gq_registers #(
       state           <= 4'd1;
       snapshot_losses <= 3'd0;
     end else if (restart_event) begin
-      locked <= 1'b0;
+      locked      <= 1'b0;
+      cal_fail    <= 1'b0;
+      search_fail <= 1'b0;
       if (stop_event) lol <= 1'b1;
     end else if (copy) begin
       locked          <= snap_locked;

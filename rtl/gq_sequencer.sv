@@ -246,12 +246,14 @@ module gq_sequencer #(
               votes_next = '0;
               if (!phase_majority) begin
                 go = calibrate ? PRETRIM : SEARCH;
-              end else if (calibrate) begin
-                check_next   = 2'd3;
-                mon_sel_next = DUTY_A;
               end else begin
-                check_next   = 2'd0;
-                mon_sel_next = WINDOW_LOW;
+                // locked rises only at the end of a first full round, so that a forced band
+                // held on a harmonic never reads as locked
+                locked_next      = 1'b1;
+                lol_next         = 1'b0;
+                search_fail_next = 1'b0;
+                check_next       = calibrate ? 2'd3 : 2'd0;
+                mon_sel_next     = calibrate ? DUTY_A : WINDOW_LOW;
               end
             end
           end
@@ -372,14 +374,11 @@ module gq_sequencer #(
         mon_sel_next = DUTY_B_SEL;
       end
       LOCKED: begin
-        count_next       = '0;
-        votes_next       = '0;
-        check_next       = 2'd0;
-        comp_en_next     = 1'b1;
-        mon_sel_next     = WINDOW_LOW;
-        locked_next      = 1'b1;
-        lol_next         = 1'b0;
-        search_fail_next = 1'b0;
+        count_next   = '0;
+        votes_next   = '0;
+        check_next   = 2'd0;
+        comp_en_next = 1'b1;
+        mon_sel_next = WINDOW_LOW;
       end
       CAL_FAIL: begin
         count_next    = '0;

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import sys
 
@@ -26,7 +27,7 @@ def results(tmp_path, monkeypatch):
 
 def driver_with(parameters, flags, step=2e-9):
     """A driver whose trace holds one cycle a flag value, 2 ns apart."""
-    driver = logic_cases.Driver(parameters, 4e9, 0.5, None, 1)
+    driver = logic_cases.Driver(parameters, 4e9, 0.5, None, 1, logic_cases.REG_CLK)
     for index, flag in enumerate(flags):
         driver.trace.append(logic_cases.Cycle(locked=flag, sequence_locked=flag, elapsed=(index + 1) * step,
                                               band=5, dtrim=119, state=7 if flag else 4, lol=0, cal_fail=0,
@@ -124,3 +125,90 @@ def test_missing_parameter_file_fails(monkeypatch):
     monkeypatch.setenv("LOGIC_PARAMETERS_TT", str(ROOT / "tests" / "cases" / "absent.json"))
     with pytest.raises(Exception, match="not found"):
         logic_cases.parameters_for("tt")
+
+
+# HARMONIC CASES
+def test_harmonic_setup_picks_a_band_reaching_two_periods_inside_the_window(parameters):
+    frequency, band, vctrl = logic_cases.harmonic_setup(parameters)
+    assert frequency == 5.0e9 and band == 7
+    points = np.asarray(parameters.vctrl)
+    row = model.delay_table(parameters, frequency)[band]
+    assert model.line_delay(points, row, vctrl) == pytest.approx(2 / frequency)
+    margin = logic_cases.HARMONIC_MARGIN
+    assert (0.2 + margin) * parameters.vdd <= vctrl <= (0.8 - margin) * parameters.vdd
+
+
+def test_harmonic_setup_without_a_band_fails(parameters):
+    fast = dataclasses.replace(parameters, delay={key: (np.asarray(table) * 0.3).tolist()
+                                                  for key, table in parameters.delay.items()})
+    assert logic_cases.harmonic_setup(fast) == (None, None, None)
+
+
+def test_phase_samples_pass_at_one_period_and_fail_at_two(parameters):
+    plant = model.Plant(parameters, frequency=4e9)
+    assert logic_cases.phase_samples(plant, logic_cases.Cycle(delay=250e-12, dtrim=128)) == (0, 1)
+    assert logic_cases.phase_samples(plant, logic_cases.Cycle(delay=500e-12, dtrim=128)) != (0, 1)
+
+
+def traced(parameters, states, checks=None, delays=None, locked=None):
+    driver = logic_cases.Driver(parameters, 5e9, 0.5, None, 1, logic_cases.REG_CLK)
+    for index, state in enumerate(states):
+        flag = bool(locked[index]) if locked else False
+        driver.trace.append(logic_cases.Cycle(
+            state=state, check=(checks or {}).get(index, "window low"), delay=(delays or {}).get(index, 400e-12),
+            dtrim=119, locked=flag, sequence_locked=flag, lol=index >= 3, cal_fail=False, search_fail=False))
+    return driver
+
+
+def test_losses_leave_out_restarts(parameters):
+    driver = traced(parameters, [7, 7, 5, 5, 4, 7, 7, 1, 1, 7, 2])
+    assert logic_cases.losses(driver) == [2, 10]
+    assert logic_cases.losses(driver, 3) == [10]
+
+
+@pytest.mark.parametrize("check, passed", [("phase", True), ("window low", False), ("window high", False)])
+def test_harmonic_loss_must_come_from_the_phase_check(parameters, results, check, passed):
+    rtl = traced(parameters, [7, 7, 5, 5], checks={2: check})
+    twin = traced(parameters, [7, 7, 5, 5], checks={2: "phase"})
+    logic_cases.check_harmonic_loss(results, rtl, twin, 2, 2, 0, 0)
+    checks = {record["check"]: record["passed"] for record in records(results) if record["event"] == "check"}
+    assert checks["RTL lol from the phase check"] is passed
+    assert checks["model lol from the phase check"] and checks["RTL never locked on the harmonic"]
+
+
+def test_locked_on_the_harmonic_fails(parameters, results):
+    rtl = traced(parameters, [7, 7, 5, 5, 7], checks={2: "phase"}, locked=[0, 0, 0, 0, 1])
+    twin = traced(parameters, [7, 7, 5, 5, 7], checks={2: "phase"}, locked=[0, 0, 0, 0, 1], delays={4: 200e-12})
+    logic_cases.check_harmonic_loss(results, rtl, twin, 2, 2, 0, 0)
+    checks = {record["check"]: record["passed"] for record in records(results) if record["event"] == "check"}
+    assert checks["RTL never locked on the harmonic"] is False
+    assert checks["model never locked on the harmonic"] is True
+
+
+def test_a_missing_harmonic_loss_fails(parameters, results):
+    rtl, twin = traced(parameters, [7, 7, 7]), traced(parameters, [7, 7, 7])
+    logic_cases.check_harmonic_loss(results, rtl, twin, None, None, 0, 0)
+    checks = {record["check"]: record["passed"] for record in records(results) if record["event"] == "check"}
+    assert not checks["RTL lol from the phase check"] and not checks["model lol from the phase check"]
+
+
+# CLOCK MONITOR CASES
+def test_gap_lengths():
+    assert logic_cases.long_gap(25e6) == pytest.approx(3 * 16 * 40e-9)
+    assert logic_cases.short_gap(200e6, 5e9) == pytest.approx(0.6 * (80e-9 - 25.6e-9))
+    assert logic_cases.short_gap(200e6, 3.2e9) == pytest.approx(0.6 * (80e-9 - 40e-9))
+
+
+@pytest.mark.parametrize("reg_clk, frequency", logic_cases.MONITOR_PAIRS)
+def test_model_monitor_misses_the_short_gap_and_sees_the_long_one(reg_clk, frequency):
+    period = model.DIVIDE / frequency
+    assert not model.Sequence(reg_clk_period=1 / reg_clk).gap(logic_cases.short_gap(reg_clk, frequency), period)
+    assert model.Sequence(reg_clk_period=1 / reg_clk).gap(logic_cases.long_gap(reg_clk), period)
+
+
+def test_monitor_cases_cover_both_host_clocks_and_both_ends_of_ck_div():
+    assert set(logic_cases.MONITOR_PAIRS) == {(25e6, 3.2e9), (25e6, 5.0e9), (200e6, 3.2e9), (200e6, 5.0e9)}
+    for name in ("gap_long", "gap_short", "steady_clock"):
+        assert {case for case in logic_cases.CASES if case.startswith(name)} == {
+            f"{name}_25mhz_3.2ghz", f"{name}_25mhz_5.0ghz", f"{name}_200mhz_3.2ghz", f"{name}_200mhz_5.0ghz"}
+    assert len(set(logic_cases.CASES)) == len(logic_cases.CASES) == 34

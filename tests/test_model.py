@@ -64,7 +64,7 @@ def closed_form_power(gain, period, low, high):
 
 
 def run(plant, sequence, cycles, stop=None):
-    controls = sequence.controls
+    controls = sequence.outputs
     history = []
     for _ in range(cycles):
         controls = sequence.step(plant.cycle(controls))
@@ -308,7 +308,7 @@ def test_worst_offset_is_the_largest_magnitude_in_either_order():
 
 # SEQUENCE
 def plain_lock_cycles(k):
-    return 16 + 128 + 12 * (k + 1) + 60 + 30 + 112 + 16
+    return 16 + 128 + 12 * (k + 1) + 60 + 30 + 112 + 16 + 33
 
 
 @pytest.mark.parametrize("frequency, first_high, band", [(4e9, 6, 5), (5e9, 5, 4), (3.2e9, 7, 7)])
@@ -321,7 +321,7 @@ def test_plain_lock_takes_the_note_cycle_count(synthetic, frequency, first_high,
     assert plant.band == band
     assert abs(plant.phase_error) < 1e-12 and plant.pairing == 1
     assert all(0.48 <= duty <= 0.52 for duty in plant.output_duties())
-    assert plain_lock_cycles(7) == 458
+    assert plain_lock_cycles(7) == 491
 
 
 @pytest.mark.parametrize("duty", [0.4, 0.6])
@@ -332,7 +332,7 @@ def test_duty_calibration_reaches_50_percent(synthetic, duty):
 
 
 def test_lock_time_is_cycles_of_ck_div(synthetic):
-    assert model.lock_time(synthetic, 3.2e9, 0.4) == near(458 * 8 / 3.2e9, rel=1e-12)
+    assert model.lock_time(synthetic, 3.2e9, 0.4) == near(491 * 8 / 3.2e9, rel=1e-12)
 
 
 def scripted(controls, crossing=100, s90_band=3, trim_high=False):
@@ -428,8 +428,32 @@ def test_forced_codes_replace_search_and_trims(synthetic):
     registers = Registers(force_band=True, forced_band=5, force_dtrim=True, forced_dtrim=77)
     plant = Plant(synthetic, frequency=FREQUENCY)
     history = run(plant, Sequence(registers), 400, stop=lambda c: c.locked)
-    assert history[-1].locked and len(history) == 16 + 60 + 30
+    # The forced codes replace the reset codes at the first step, which starts the bias wait again.
+    assert history[-1].locked and len(history) == 1 + 16 + 60 + 30 + 33
     assert all(c.band == 5 and c.dtrim == 77 for c in history)
+
+
+def test_a_forced_band_changed_in_the_lock_wait_starts_it_again(synthetic):
+    registers = Registers(force_band=True, forced_band=5, skip_calibration=True)
+    plant = Plant(synthetic, frequency=FREQUENCY)
+    sequence = Sequence(registers)
+    run(plant, sequence, 100, stop=lambda c: c.state == Step.LOCK)
+    run(plant, sequence, 30)
+    registers.forced_band = 6
+    after = run(plant, sequence, 100, stop=lambda c: c.state == Step.STUCK_CHECK)
+    assert after[0].band == 6 and after[0].state == Step.LOCK
+    assert len(after) == model.LOCK_WAIT + 1
+
+
+def test_a_forced_band_changed_in_the_retry_wait_leaves_it_alone(synthetic):
+    registers = Registers(force_band=True, forced_band=0, skip_calibration=True)
+    plant = Plant(synthetic, frequency=FREQUENCY)
+    sequence = Sequence(registers)
+    run(plant, sequence, 400, stop=lambda c: c.state == Step.RETRY)
+    run(plant, sequence, 100)
+    registers.forced_band = 3
+    after = run(plant, sequence, 2 * model.RETRY_WAIT, stop=lambda c: c.state == Step.BIAS)
+    assert after[0].band == 3 and len(after) == model.RETRY_WAIT - 100
 
 
 def test_harmonic_start_locks_at_one_period(synthetic):
@@ -449,12 +473,25 @@ def test_harmonic_lock_is_rejected_by_the_phase_check(synthetic):
     history = run(plant, sequence, 1000, stop=lambda c: c.loss_count == 3)
     assert history[-1].loss_count == 3 and sequence.last_failure == "phase"
     assert plant.pairing == 2 and abs(plant.delay - 2 / 6e9) < 1e-12
-    stretch = longest = 0
-    for controls in history:
-        stretch = stretch + 1 if controls.locked else 0
-        longest = max(longest, stretch)
-    assert 0 < longest <= 2 * model.WINDOW_READING + model.SAMPLES
-    assert not history[-1].locked
+    assert not any(c.locked for c in history)
+
+    # Every loss ends the first round of step 7, two window readings and the phase samples in
+    entries = [index for index, c in enumerate(history)
+               if c.state == Step.LOCKED and history[index - 1].state != Step.LOCKED]
+    losses = [index for index, c in enumerate(history) if c.loss_count > history[index - 1].loss_count]
+    assert len(entries) == 3
+    assert [loss - entry for entry, loss in zip(entries, losses)] == [2 * model.WINDOW_READING + model.SAMPLES] * 3
+
+
+def test_loss_in_a_forced_band_presets_then_locks_again(synthetic):
+    registers = Registers(force_band=True, forced_band=7, skip_calibration=True)
+    plant = Plant(synthetic, frequency=6e9)
+    history = run(plant, Sequence(registers), 1000, stop=lambda c: c.loss_count == 2)
+    loss = next(index for index, c in enumerate(history) if c.loss_count)
+    wait = history[loss:loss + model.PRESET_WAIT]
+    assert all(c.state == Step.STUCK_CHECK and c.preset and not c.cp_en and c.band == 7 for c in wait)
+    relock = history[loss + model.PRESET_WAIT]
+    assert relock.state == Step.LOCK and not relock.preset and relock.cp_en and relock.lol
 
 
 def test_stuck_band_is_left_by_the_stuck_check(synthetic):
@@ -465,7 +502,7 @@ def test_stuck_band_is_left_by_the_stuck_check(synthetic):
     history = run(plant, sequence, 800, stop=lambda c: c.locked)
     assert history[-1].locked and plant.band == 5
     assert sequence.tried == {5, 6}
-    assert len(history) == 16 + 12 * 8 + 60 + 30 + 16 + 60 + 30
+    assert len(history) == 16 + 12 * 8 + 60 + 30 + 16 + 60 + 30 + 33
     assert abs(plant.phase_error) < 1e-12
 
 
@@ -507,27 +544,51 @@ def test_short_gap_is_caught_by_the_window_and_a_long_one_by_the_monitor(synthet
     sequence = Sequence()
     run(plant, sequence, 600, stop=lambda c: c.locked)
     plant.gap(20e-9)
-    assert not sequence.gap(20e-9)
+    assert not sequence.gap(20e-9, 8 / FREQUENCY)
     run(plant, sequence, 600, stop=lambda c: c.lol)
     assert sequence.last_failure == "window low"
 
     run(plant, sequence, 600, stop=lambda c: c.locked)
     plant.gap(1e-6)
-    assert sequence.gap(1e-6)
+    assert sequence.gap(1e-6, 8 / FREQUENCY)
     assert sequence.controls.lol and not sequence.controls.locked
     history = run(plant, sequence, 2)
     assert history[0].state == Step.BIAS and sequence.last_failure == "clock"
     assert history[-1].loss_count == 2
 
 
-def test_restart_register_clears_cal_fail(synthetic):
+@pytest.mark.parametrize("reg_clk_period, clock_period, longest_unseen", [
+    (5e-9, 2.5e-9, 45e-9),          # 17 cycles of 5 ns less 16 cycles of 2.5 ns
+    (5e-9, 1.6e-9, 59.4e-9),
+    (40e-9, 2.5e-9, 640e-9),
+])
+def test_monitor_sees_a_gap_from_one_reg_clk_cycle_over_its_limit(reg_clk_period, clock_period, longest_unseen):
+    assert not Sequence(reg_clk_period=reg_clk_period).gap(longest_unseen * 0.99, clock_period)
+    assert Sequence(reg_clk_period=reg_clk_period).gap(longest_unseen * 1.01, clock_period)
+
+
+@pytest.mark.parametrize("period", [0.0, -1e-9, math.nan])
+def test_gap_needs_a_clock_period(period):
+    with pytest.raises(ModelError, match="ck_div period"):
+        Sequence().gap(1e-6, period)
+
+
+@pytest.mark.parametrize("frequency, duty, flag", [(FREQUENCY, 0.25, "cal_fail"), (1.5e9, 0.5, "search_fail")])
+@pytest.mark.parametrize("source", ["register", "monitor"])
+def test_every_restart_clears_cal_fail_and_search_fail(synthetic, frequency, duty, flag, source):
     registers = Registers()
-    plant = Plant(synthetic, frequency=FREQUENCY, duty=0.25)
+    plant = Plant(synthetic, frequency=frequency, duty=duty)
     sequence = Sequence(registers)
-    run(plant, sequence, 900)
-    registers.restart = True
-    controls = sequence.step(plant.cycle(sequence.controls))
-    assert controls.state == Step.BIAS and controls.cal_fail == 0 and not registers.restart
+    history = run(plant, sequence, 1500, stop=lambda c: getattr(c, flag))
+    assert getattr(history[-1], flag)
+    if source == "register":
+        registers.restart = True
+    else:
+        assert sequence.gap(1e-6, 8 / frequency)
+    controls = sequence.step(plant.cycle(history[-1]))
+    assert controls.state == Step.BIAS and not registers.restart
+    assert controls.cal_fail == 0 and controls.search_fail == 0
+    assert controls.lol == (source == "monitor")
 
 
 # RANDOM JITTER ESTIMATE
@@ -580,7 +641,7 @@ def test_figures_on_the_synthetic_set(synthetic):
     result = model.figures(synthetic)
     assert 10 <= result["bandwidth_min_mhz"] <= result["bandwidth_max_mhz"] <= 40
     assert 0 < result["rj_rms_ps"] < 2.5
-    assert result["lock_time_ns"] == near(458 * 2.5, rel=1e-12)
+    assert result["lock_time_ns"] == near(491 * 2.5, rel=1e-12)
     assert set(result["parts"]) == {"3.2", "4.0", "5.0"}
     assert any("estimate" in line for line in model.summary(result))
 
