@@ -21,10 +21,15 @@ xb3 tap3 out270 outb270 vdd vss gq_out_buffer
 xb4 tap4 out_dummy outb_dummy vdd vss gq_out_buffer
 
 * PHASE DETECTOR AND TAP DUMMIES
+* Taps 1 to 3 carry what a PFD input puts on tap0 and tap4: an edge pulse converter and
+* the enable flop's clock load.
 xpfd tap0 tap4 cp_en up upb dn dnb vdd vss gq_pfd
 xep1 tap1 pulse1 vdd vss gq_edge_pulse
 xep2 tap2 pulse2 vdd vss gq_edge_pulse
 xep3 tap3 pulse3 vdd vss gq_edge_pulse
+xcd1 tap1 vdd vss gq_clock_dummy
+xcd2 tap2 vdd vss gq_clock_dummy
+xcd3 tap3 vdd vss gq_clock_dummy
 
 * CHARGE PUMP AND BIAS
 xcp up upb dn dnb cp_en band2 band1 band0 vctrl vbuf cp_bias vdd vss gq_charge_pump
