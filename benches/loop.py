@@ -14,6 +14,8 @@ from gelid_quad.spice import SimulationError, corner_value, read_wrdata, run, ru
 DEFAULT_FREQUENCY = 4e9  # CI's loop rows are at 4 GHz; make loop-range sets fin_ghz
 START_FRACTION = 0.9  # D at the start, share of the period
 SETTLE_TARGET = 0.1e-12
+SETTLE_MARGIN = 1.1  # the transistors slewed about 10% slower than the model in a first run at ss
+SETTLE_CYCLE_LIMIT = 2000
 HOLD_CYCLES = 100
 ENABLE_AT = 3e-9
 FIRST_EDGE = 50e-12
@@ -48,10 +50,19 @@ def start_state(parameters, model, frequency):
     volts, delays = volts[usable], delays[usable]
     if volts.size < 3 or np.any(np.diff(delays) >= 0):
         raise SimulationError(f"band {band} at {key} GHz has no falling delay curve: {delays}")
-    if not (delays[-1] < START_FRACTION * period and period < delays[0]):
-        raise SimulationError(f"band {band} does not reach {START_FRACTION} T and T: {delays}")
+    if not (delays[-1] < period < delays[0]):
+        raise SimulationError(f"band {band} does not reach one period: {delays}")
     v_lock = float(np.interp(period, delays[::-1], volts[::-1]))
-    v_start = float(np.interp(START_FRACTION * period, delays[::-1], volts[::-1]))
+    # A band whose fast end is slower than START_FRACTION T starts halfway between
+    # the lock point and that end, because Kdl near the end is a fraction of its
+    # value at lock and the slew from there would outlast the run's time limit.
+    if delays[-1] < START_FRACTION * period:
+        v_start = float(np.interp(START_FRACTION * period, delays[::-1], volts[::-1]))
+    else:
+        v_start = (v_lock + volts[-1]) / 2
+    start_delay = float(np.interp(v_start, volts, delays))
+    if period - start_delay < 10 * SETTLE_TARGET:
+        raise SimulationError(f"band {band} starts only {(period - start_delay) * 1e12:.2f} ps from lock")
     k = int(np.clip(np.searchsorted(volts, v_lock), 1, volts.size - 1))
     kdl = -(delays[k] - delays[k - 1]) / (volts[k] - volts[k - 1])
     up = float(np.interp(v_lock, parameters.vctrl, parameters.pump_up[band]))
@@ -60,8 +71,29 @@ def start_state(parameters, model, frequency):
     gain = icp * kdl * parameters.pfd_gain / parameters.vctrl_capacitance
     if not 0 < gain < 1:
         raise SimulationError(f"gain a cycle of {gain:.4f} leaves the first-order loop")
-    return {"band": band, "dtrim": dtrim, "v_lock": v_lock, "v_start": v_start, "kdl": kdl, "icp": icp,
-            "gain": gain, "tau": period / gain, "period": period}
+    return {"band": band, "dtrim": dtrim, "v_lock": v_lock, "v_start": v_start, "start_error": period - start_delay,
+            "kdl": kdl, "icp": icp, "gain": gain, "tau": period / gain, "period": period}
+
+
+def model_settle_time(parameters, model, state, frequency):
+    """Time from the pump's enable until the model's line is within SETTLE_TARGET of its lock.
+
+    The start lies on the flat fast end of the band's curve, where Kdl is a
+    fraction of its value at lock, so a single time constant at the lock point
+    would stop the run while the loop still slews.
+    """
+    band, period = state["band"], state["period"]
+    points = np.asarray(parameters.vctrl, dtype=float)
+    row = model.delay_table(parameters, frequency)[band]
+    target = model.line_delay(points, row, model.lock_point(parameters, frequency, band))
+    plant = model.Plant(parameters, frequency=frequency)
+    plant.start(band=band, vctrl=state["v_start"])
+    controls = model.Controls(band=band, preset=0, cp_en=1)
+    for cycle in range(1, SETTLE_CYCLE_LIMIT + 1):
+        plant.reference_cycle(controls)
+        if abs(plant.delay - target) < SETTLE_TARGET:
+            return cycle * period
+    raise SimulationError(f"the model does not settle within {SETTLE_CYCLE_LIMIT} cycles from {state['v_start']:.3f} V")
 
 
 def calibrated_codes(parameters, model, frequency):
@@ -192,7 +224,10 @@ def model_main():
     figures = model.figures(parameters)
     for line in model.summary(figures):
         print(line)
-    spice.print_figures({name: figures[name] for name in MODEL_FIGURES})
+    given = {name: figures[name] for name in MODEL_FIGURES if name in figures}
+    spice.print_figures(given)
+    if not given:
+        raise SimulationError("the model gave no figure: " + "; ".join(figures["failures"]))
 
 
 def loop_main():
@@ -203,7 +238,7 @@ def loop_main():
     state = start_state(parameters, model, frequency)
     period = state["period"]
 
-    settle = math.log((1 - START_FRACTION) * period / SETTLE_TARGET) * state["tau"]
+    settle = SETTLE_MARGIN * model_settle_time(parameters, model, state, frequency)
     hold_stop = ENABLE_AT + settle + (HOLD_CYCLES + 2) * period
     step_at = hold_stop + period / 4
     # rounded as the deck writes it, so the last sample is the stop time
@@ -216,6 +251,7 @@ def loop_main():
     print(f"dtrim = {state['dtrim']}")
     print(f"vctrl_lock_v = {state['v_lock']:.4f}")
     print(f"vctrl_start_v = {state['v_start']:.4f}")
+    print(f"start_error_ps = {state['start_error'] * 1e12:.2f}")
     print(f"kdl_ps_per_v = {state['kdl'] * 1e12:.1f}")
     print(f"icp_ua = {state['icp'] * 1e6:.3f}")
     print(f"vctrl_capacitance_pf = {parameters.vctrl_capacitance * 1e12:.4f}")

@@ -1,3 +1,5 @@
+import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -7,18 +9,23 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from gelid_quad import measure, pfd_measure, spice  # noqa: E402
+from gelid_quad import measure, pfd_measure, pump, spice  # noqa: E402
 from gelid_quad.measure import MeasurementError  # noqa: E402
 
 PS = 1e-12
 PERIOD = 250 * PS
-RAMP = 20 * PS
-FIRST_EDGE = 100 * PS
-SETTLE_CYCLES = 4
+# The line stages and the bias start from zero and pass no edge for about 0.9 ns at ss, since
+# the bias's decoupling recovers slowly from their first currents, so the clocks start later.
+FIRST = 1000 * PS
+BAND = 0
+SHARE = 0.5  # the line passes 4 GHz here with taps as sharp as in lock
+KIT = ["AND2x2_ASAP7_75t_R", "BUFx2_ASAP7_75t_R"]
+WAVES = ["ref", "fb", "up", "upb", "dn", "dnb", "supply", "ictrl"]
+WORKERS = 2
 
 # Offsets are fb behind ref. 25 ps is 0.1 T, where only up should pulse.
 SWEEP_OFFSETS_PS = [0, 1, -1, 5, -5, 10, -10, 20, -20, 25]
-CYCLES_PER_OFFSET = 5
+SWEEP_CYCLES = 6
 MEASURED_CYCLES = 3
 GAIN_SPAN_PS = 20
 OFFSET_SPAN_PS = 5
@@ -26,226 +33,234 @@ BLIND_ZONE_OFFSET_PS = 25
 
 ENABLE_PHASES = 8
 ENABLE_OFFSET = 0.1 * PERIOD
-CYCLES_PER_CASE = 5
-RELEASE_CYCLE = 2
-DISABLE_AT = 4.6
+ENABLE_FIRST = 2.5 * PERIOD  # first release, after the clock's first rise
+ENABLE_HIGH = 1.75 * PERIOD  # en high, enough for the release and one comparison
+ENABLE_EVERY = 3.625 * PERIOD  # five eighths of a period on, so eight releases take every eighth
+HOLD_SETTLES = 0.375 * PERIOD  # enable flop and reset after a fall of ref, before the next rise
 
-KIT = ["BUFx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R"]
-WAVES = ["ref", "fb", "up", "upb", "dn", "dnb", "supply"]
-
-STIMULUS = """
-* TAP DRIVER STAND-IN
-.subckt tap_driver source tap vdd vss
-Xbuffer vss vdd source buffered BUFx2_ASAP7_75t_R
-Xfirst vss vdd buffered middle INVx1_ASAP7_75t_R
-Xsecond vss vdd middle tap INVx1_ASAP7_75t_R
-.ends tap_driver
-
-"""
+WITHHELD_AFTER = 3.5  # cycles, fb's gate falls here
+HELD_REF_EDGES = 4
 
 
-def pwl(points):
-    return "PWL(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
+def top_deck(title, params, start):
+    """Corner, cells, parents, the bench deck, this run's parameters and start values."""
+    parents = [ROOT / "spice" / f"{name}.sp" for name in ("gq_delay_stage", "gq_pfd", "gq_charge_pump")]
+    return "\n".join([
+        f"* {title}",
+        spice.corner_includes(),
+        *(f".include {path}" for path in parents),
+        ".include kit_cells.sp",
+        f".include {ROOT / 'benches' / 'pfd.sp'}",
+        ".param " + " ".join(f"{name}={value}" for name, value in params.items()),
+        start,
+        ".end",
+    ]) + "\n"
 
 
-def clock_points(rises, vdd):
-    points = [(0.0, 0.0)]
-    for rise in rises:
-        points += [(rise, 0.0), (rise + RAMP, vdd), (rise + PERIOD / 2, vdd), (rise + PERIOD / 2 + RAMP, 0.0)]
-    return points
+def start_values(folder, vdd):
+    """.ic lines for the bias and pump nodes, from the pump and bias at their operating point.
+
+    The deck starts from uic, since the enable flop's nodes leave its own operating
+    point unsolved. The bias and the pump's servo would need hundreds of nanoseconds
+    to settle from zero, so their nodes start where a DC run puts them.
+    """
+    nodes, _ = pump.operating_point(folder, BAND, SHARE * vdd, "idle", "pfd_op")
+    return "\n".join(f".ic v({node})={value:.6f}" for node, value in sorted(nodes.items()))
 
 
-def level_points(changes, vdd):
-    """Steps of a logic level, given as (time, high) pairs in order."""
-    points = [(0.0, vdd if changes[0][1] else 0.0)]
-    for time, high in changes[1:]:
-        before = points[-1][1]
-        points += [(time, before), (time + RAMP, vdd if high else 0.0)]
-    return points
-
-
-def deck(title, ref_rises, fb_rises, enable_changes, stop, vdd):
-    return f"""{title}
-{spice.corner_includes()}
-.include {ROOT / "spice" / "gq_pfd.sp"}
-.include {ROOT / "spice" / "gq_charge_pump.sp"}
-.include kit_cells.sp
-{STIMULUS}
-* SUPPLIES
-Vdd vdd 0 {vdd}
-Vsupply vdd_pfd 0 {vdd}
-Vvctrl vctrl 0 {vdd / 2}
-
-* CLOCKS AND ENABLE
-Vref ref_source 0 {pwl(clock_points(ref_rises, vdd))}
-Vfb fb_source 0 {pwl(clock_points(fb_rises, vdd))}
-Ven en_source 0 {pwl(level_points(enable_changes, vdd))}
-Xref_driver ref_source ref vdd 0 tap_driver
-Xfb_driver fb_source fb vdd 0 tap_driver
-Xen_buffer 0 vdd en_source en BUFx2_ASAP7_75t_R
-
-* DETECTOR AND ITS PUMP
-Xpfd ref fb en up upb dn dnb vdd_pfd 0 gq_pfd
-Xpump up upb dn dnb vdd vss vdd vdd vctrl vbuf cp_bias vdd 0 gq_charge_pump
-Xbias vctrl vdd vbn vbp cp_bias vdd 0 gq_replica_bias
-Vss vss 0 0
-
-* The operating point does not converge at ff with the flop's floating nodes, so the
-* run starts from zero and the first cycles are left out.
-.options method=trap
-.tran 0.5p {stop:.6e} 0 1p uic
-.control
-run
-wrdata waves.txt v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) i(vsupply)
-.endc
-.end
-"""
-
-
-def simulate(folder, name, text):
+def simulate(folder, name, params, start):
     folder.mkdir(parents=True, exist_ok=True)
     spice.kit_cells(folder, KIT)
-    spice.run(folder, name, text)
-    time, waves = spice.read_wrdata(folder / "waves.txt", WAVES)
-    return time, waves
+    spice.run(folder, name, top_deck(f"phase detector, {name}", params, start))
+    return spice.read_wrdata(folder / "waves.txt", WAVES)
 
 
-def cycle_of(edges):
-    """Index of the source cycle that each tap edge belongs to."""
-    lag = np.median(np.mod(edges - FIRST_EDGE, PERIOD))
-    return np.round((edges - FIRST_EDGE - lag) / PERIOD).astype(int)
+def params(**values):
+    base = {"band": BAND, "share": SHARE, "period": f"{PERIOD:.4e}", "first": f"{FIRST:.4e}"}
+    base.update({name: f"{value:.6e}" if isinstance(value, float) else value for name, value in values.items()})
+    return base
 
 
-def window(time, waves, start, stop):
-    keep = (time >= start) & (time <= stop)
-    return time[keep], {name: wave[keep] for name, wave in waves.items()}
+def rising(time, waves, name, vdd):
+    return measure.edges(time, waves[name], vdd / 2)
 
 
 # OFFSET SWEEP
 
-def sweep_stimulus():
-    cycles = SETTLE_CYCLES + CYCLES_PER_OFFSET * len(SWEEP_OFFSETS_PS) + 1
-    ref_rises = FIRST_EDGE + PERIOD * np.arange(cycles)
-    offsets = np.zeros(cycles)
-    for segment, offset in enumerate(SWEEP_OFFSETS_PS):
-        first = SETTLE_CYCLES + segment * CYCLES_PER_OFFSET
-        offsets[first:first + CYCLES_PER_OFFSET] = offset * PS
-    return ref_rises, ref_rises + offsets
+def sweep_run(folder, offset_ps, start):
+    stop = FIRST + SWEEP_CYCLES * PERIOD + PERIOD / 2
+    return simulate(folder / f"sweep_{offset_ps:+d}", "sweep", params(shift=offset_ps * PS, stop=stop), start)
 
 
-def sweep_figures(time, waves, vdd):
+def measured_edges(time, waves, vdd):
+    """The last MEASURED_CYCLES ref edges, each with a full period after it."""
+    ref = rising(time, waves, "ref", vdd)
+    ref = ref[ref < time[-1] - PERIOD]
+    if ref.size < MEASURED_CYCLES + 2:
+        raise MeasurementError(f"only {ref.size} whole ref cycles")
+    return ref[-MEASURED_CYCLES:], ref
+
+
+def sweep_figures(runs, vdd, icp):
     half = vdd / 2
-    ref_edges = measure.edges(time, waves["ref"], half)
-    fb_edges = measure.edges(time, waves["fb"], half)
-    cycles = cycle_of(ref_edges)
-    up_steer = pfd_measure.steering_intervals(time, waves["up"], waves["upb"])
-    dn_steer = pfd_measure.steering_intervals(time, waves["dn"], waves["dnb"])
-    up_high = pfd_measure.high_intervals(time, waves["up"], half)
-    dn_high = pfd_measure.high_intervals(time, waves["dn"], half)
-    no_pulse = np.empty((0, 2))
+    nets, charges, extra = {}, {}, 0
+    for offset, (time, waves) in runs.items():
+        chosen, ref = measured_edges(time, waves, vdd)
+        up = pfd_measure.steering_intervals(time, waves["up"], waves["upb"])
+        dn = pfd_measure.steering_intervals(time, waves["dn"], waves["dnb"])
+        nets[offset] = np.mean(pfd_measure.cycle_net_widths(up, dn, chosen))
+        # The pump's current into vctrl flows into the forcing source.
+        window = np.append(chosen, chosen[-1] + PERIOD) - PERIOD / 2
+        charges[offset] = np.mean(pfd_measure.charge_per_cycle(time, waves["ictrl"], window))
 
-    nets, segments = {}, {}
-    for segment, offset in enumerate(SWEEP_OFFSETS_PS):
-        last = SETTLE_CYCLES + (segment + 1) * CYCLES_PER_OFFSET - 1
-        chosen = ref_edges[(cycles > last - MEASURED_CYCLES) & (cycles <= last)]
-        if chosen.size != MEASURED_CYCLES:
-            raise MeasurementError(f"{chosen.size} ref edges at offset {offset} ps")
-        segments[offset] = chosen
-        nets[offset] = np.mean(pfd_measure.cycle_net_widths(up_steer, dn_steer, chosen))
+        # Sets counted over every comparison after the enable flop released the latches.
+        fb = rising(time, waves, "fb", vdd)
+        counted = ref[1:]
+        extra += pfd_measure.extra_sets(pfd_measure.pulses_per_edge(up, counted))
+        extra += pfd_measure.extra_sets(pfd_measure.pulses_per_edge(dn, fb[(fb >= counted[0] - PERIOD / 2)]))
 
     figures = {}
-    zero = segments[0]
+    time, waves = runs[0]
+    zero, _ = measured_edges(time, waves, vdd)
     start, stop = zero[0] - PERIOD / 2, zero[-1] + PERIOD / 2
-    overlap = pfd_measure.overlaps(up_high[(up_high[:, 0] > start) & (up_high[:, 1] < stop)],
-                                   dn_high[(dn_high[:, 0] > start) & (dn_high[:, 1] < stop)])
+    up_high = pfd_measure.high_intervals(time, waves["up"], half)
+    dn_high = pfd_measure.high_intervals(time, waves["dn"], half)
+    inside = lambda pulses: pulses[(pulses[:, 0] > start) & (pulses[:, 1] < stop)]  # noqa: E731
+    overlap = pfd_measure.overlaps(inside(up_high), inside(dn_high))
     if overlap.size != MEASURED_CYCLES:
         raise MeasurementError(f"{overlap.size} up and dn overlaps in {MEASURED_CYCLES} cycles at zero offset")
     figures["reset_pulse_ps"] = np.mean(overlap) / PS
 
-    blind = segments[BLIND_ZONE_OFFSET_PS]
-    figures["blind_zone_ps"] = -np.mean(pfd_measure.cycle_net_widths(no_pulse, dn_high, blind)) / PS
+    time, waves = runs[BLIND_ZONE_OFFSET_PS]
+    blind, _ = measured_edges(time, waves, vdd)
+    dn_high = pfd_measure.high_intervals(time, waves["dn"], half)
+    figures["blind_zone_ps"] = -np.mean(pfd_measure.cycle_net_widths(np.empty((0, 2)), dn_high, blind)) / PS
 
     span = [offset for offset in SWEEP_OFFSETS_PS if abs(offset) <= GAIN_SPAN_PS]
     figures["gain_ps_per_ps"], _ = pfd_measure.gain_and_offset(span, [nets[offset] / PS for offset in span])
     near = [offset for offset in SWEEP_OFFSETS_PS if abs(offset) <= OFFSET_SPAN_PS]
     _, figures["offset_ps"] = pfd_measure.gain_and_offset(near, [nets[offset] / PS for offset in near])
+    _, figures["charge_offset_ps"] = pfd_measure.gain_and_offset(
+        near, [charges[offset] / icp / PS for offset in near])
     figures["small_offset_gain"] = (nets[1] - nets[-1]) / (2 * PS)
+    figures["double_sets"] = extra
 
-    zero_time, zero_waves = window(time, waves, start, stop)
-    figures["complement_skew_ps"] = max(
-        (pfd_measure.worst_complement_skew(zero_time, zero_waves[signal], zero_waves[complement], half)
-         for signal, complement in (("up", "upb"), ("dn", "dnb"))), key=abs) / PS
-    fb_zero = np.array([fb_edges[np.argmin(np.abs(fb_edges - edge))] for edge in zero])
+    time, waves = runs[0]
+    inside = (time >= start) & (time <= stop)
+    window = time[inside], {name: wave[inside] for name, wave in waves.items()}
+    skews = [pfd_measure.worst_complement_skew(*window[:1], window[1][signal], window[1][complement], half)
+             for signal, complement in (("up", "upb"), ("dn", "dnb"))]
+    figures["complement_skew_ps"] = max(skews, key=abs) / PS
+    fb = rising(time, waves, "fb", vdd)
+    fb_zero = np.array([fb[np.argmin(np.abs(fb - edge))] for edge in zero])
     figures["input_skew_ps"] = np.mean(fb_zero - zero) / PS
+    slopes = pfd_measure.slope_at(time, waves["ref"], zero)
+    figures["input_slope_mv_per_ps"] = np.mean(slopes) * PS / 1e-3
     figures["power_uw"] = measure.supply_power(time, waves["supply"], vdd, zero[0], zero[-1]) / 1e-6
-    return figures
+    return figures, np.mean(slopes)
 
 
 # ENABLE RELEASE
 
-def enable_cases():
-    """en is released at each phase of ref with fb behind and ahead, and dropped again after the comparison."""
-    cases = []
-    for phase in range(ENABLE_PHASES):
-        for sign in (1, -1):
-            start = FIRST_EDGE + PERIOD * (SETTLE_CYCLES + CYCLES_PER_CASE * len(cases))
-            release = start + PERIOD * (RELEASE_CYCLE + phase / ENABLE_PHASES)
-            cases.append({"start": start, "sign": sign, "release": release, "disable": start + DISABLE_AT * PERIOD})
-    return cases
+def enable_cases(sign):
+    """Release times of en, one every ENABLE_EVERY, each at a different eighth of a ref period."""
+    return [{"sign": sign, "release": FIRST + ENABLE_FIRST + case * ENABLE_EVERY} for case in range(ENABLE_PHASES)]
 
 
-def enable_stimulus(cases):
-    cycles = SETTLE_CYCLES + CYCLES_PER_CASE * len(cases) + 1
-    ref_rises = FIRST_EDGE + PERIOD * np.arange(cycles)
-    offsets = np.full(cycles, cases[0]["sign"] * ENABLE_OFFSET)
-    changes = [(0.0, False)]
-    for index, case in enumerate(cases):
-        first = SETTLE_CYCLES + CYCLES_PER_CASE * index
-        offsets[first:first + CYCLES_PER_CASE] = case["sign"] * ENABLE_OFFSET
-        changes += [(case["release"], True), (case["disable"], False)]
-    return ref_rises, ref_rises + offsets, changes
+def enable_run(folder, sign, start):
+    cases = enable_cases(sign)
+    stop = cases[-1]["release"] + ENABLE_HIGH + PERIOD
+    run = params(shift=sign * ENABLE_OFFSET, en_at=FIRST + ENABLE_FIRST, en_high=ENABLE_HIGH,
+                 en_every=ENABLE_EVERY, stop=stop)
+    return cases, simulate(folder / f"enable_{'behind' if sign > 0 else 'ahead'}", "enable", run, start)
 
 
-def enable_figures(time, waves, vdd, cases):
-    up = pfd_measure.steering_intervals(time, waves["up"], waves["upb"])
-    dn = pfd_measure.steering_intervals(time, waves["dn"], waves["dnb"])
-    up_high = pfd_measure.high_intervals(time, waves["up"], vdd / 2)
-    dn_high = pfd_measure.high_intervals(time, waves["dn"], vdd / 2)
-    wrong, held, peak = 0, 0, 0.0
-    held_from = FIRST_EDGE + 2 * PERIOD
-    for case in cases:
-        first, net = pfd_measure.first_comparison(up, dn, case["release"], PERIOD)
-        late = first > case["release"] + 2.5 * PERIOD
-        if late or net * case["sign"] <= 0:
-            wrong += 1
-        held += pfd_measure.pulses_within(up_high, held_from, case["release"])
-        held += pfd_measure.pulses_within(dn_high, held_from, case["release"])
-        inside = (time > held_from) & (time < case["release"])
-        peak = max(peak, np.max(waves["up"][inside]), np.max(waves["dn"][inside]))
-        held_from = case["disable"] + PERIOD
-    return {"enable_wrong_pairs": wrong, "enable_cases": len(cases), "held_pulses": held,
+def enable_figures(runs, vdd):
+    wrong, held, peak, count = 0, 0, 0.0, 0
+    for cases, (time, waves) in runs:
+        up = pfd_measure.steering_intervals(time, waves["up"], waves["upb"])
+        dn = pfd_measure.steering_intervals(time, waves["dn"], waves["dnb"])
+        up_high = pfd_measure.high_intervals(time, waves["up"], vdd / 2)
+        dn_high = pfd_measure.high_intervals(time, waves["dn"], vdd / 2)
+        falls = measure.edges(time, waves["ref"], vdd / 2, rising=False)
+        disabled = 0.0  # en is low from the start
+        for case in cases:
+            count += 1
+            first, net = pfd_measure.first_comparison(up, dn, case["release"], PERIOD)
+            if first > case["release"] + ENABLE_HIGH or net * case["sign"] <= 0:
+                wrong += 1
+
+            # Held from the first fall of ref after en has surely fallen, where the enable flop
+            # samples it low.
+            later = falls[falls > disabled]
+            if later.size == 0 or not later[0] + HOLD_SETTLES < case["release"]:
+                raise MeasurementError("ref does not fall between en falling and its release")
+            held_from = later[0] + HOLD_SETTLES
+            held += pfd_measure.pulses_within(up_high, held_from, case["release"])
+            held += pfd_measure.pulses_within(dn_high, held_from, case["release"])
+            inside = (time > held_from) & (time < case["release"])
+            peak = max(peak, np.max(waves["up"][inside]), np.max(waves["dn"][inside]))
+            disabled = case["release"] + ENABLE_HIGH + PERIOD / 4
+    return {"enable_wrong_pairs": wrong, "enable_cases": count, "held_pulses": held,
             "held_peak_pct": 100 * peak / vdd}
+
+
+# FB WITHHELD
+
+def withheld_run(folder, start):
+    fb_stop = FIRST + WITHHELD_AFTER * PERIOD
+    stop = fb_stop + (HELD_REF_EDGES + 2.5) * PERIOD
+    return simulate(folder / "withheld", "withheld", params(fb_stop=fb_stop, stop=stop), start)
+
+
+def withheld_figures(time, waves, vdd):
+    """1 when up is asserted from the first ref edge after fb's last edge through four ref edges."""
+    fb = rising(time, waves, "fb", vdd)
+    ref = rising(time, waves, "ref", vdd)
+    after = ref[ref > fb[-1] + PERIOD / 2]
+    if after.size < HELD_REF_EDGES:
+        raise MeasurementError(f"only {after.size} ref edges after fb's last edge")
+    held = pfd_measure.held_high(time, waves["up"], waves["upb"], after[0] + PERIOD / 4,
+                                 after[HELD_REF_EDGES - 1] + PERIOD / 4)
+    return {"up_held_without_fb": int(held)}
+
+
+# INPUT STAGE
+
+def input_sigma(slope):
+    """Offset sigma between ref and fb from the edge pulse's input devices at the measured slope."""
+    netlist = Path(os.environ.get("SIGNOFF_NETLIST", ""))
+    if not netlist.is_file():
+        raise MeasurementError("SIGNOFF_NETLIST names no file")
+    cells = [Path(match.group(1)) for match in
+             re.finditer(r"(?im)^\s*\.include\s+['\"]?([^'\"\s]+)", netlist.read_text())
+             if Path(match.group(1)).name == "gq_edge_pulse.sp"]
+    if len(cells) != 1 or not cells[0].is_file():
+        raise MeasurementError("the edge pulse cell is not in the netlist")
+    devices = pfd_measure.gate_devices(cells[0].read_text(), "gq_edge_pulse", "in")
+    return pfd_measure.input_offset_sigma(devices, slope)
 
 
 def main():
     folder = spice.run_folder()
     vdd = spice.corner_value("vdd")
+    start = start_values(folder, vdd)
+    up, down = pump.pump_currents(folder, BAND, SHARE * vdd, "pfd_pump")
+    icp = (up + down) / 2
 
-    ref_rises, fb_rises = sweep_stimulus()
-    sweep_deck = deck("* phase detector offset sweep", ref_rises, fb_rises, [(0.0, True)],
-                      ref_rises[-1], vdd)
-    cases = enable_cases()
-    ref_case, fb_case, changes = enable_stimulus(cases)
-    enable_deck = deck("* phase detector enable release", ref_case, fb_case, changes, ref_case[-1], vdd)
+    # The two enable runs are the longest, so they go first.
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        enables = [pool.submit(enable_run, folder, sign, start) for sign in (1, -1)]
+        sweeps = {offset: pool.submit(sweep_run, folder, offset, start) for offset in SWEEP_OFFSETS_PS}
+        withheld = pool.submit(withheld_run, folder, start)
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        sweep = pool.submit(simulate, folder / "sweep", "sweep", sweep_deck)
-        enable = pool.submit(simulate, folder / "enable", "enable", enable_deck)
-        figures = sweep_figures(*sweep.result(), vdd)
-        figures.update(enable_figures(*enable.result(), vdd, cases))
+        figures, slope = sweep_figures({offset: job.result() for offset, job in sweeps.items()}, vdd, icp)
+        figures.update(withheld_figures(*withheld.result(), vdd))
+        figures.update(enable_figures([job.result() for job in enables], vdd))
 
+    figures["icp_ua"] = icp / 1e-6
+    figures["input_offset_sigma_ps"] = input_sigma(slope) / PS
     spice.print_figures(figures)
-    return 0
 
 
 if __name__ == "__main__":

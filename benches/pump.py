@@ -5,234 +5,119 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from gelid_quad import measure, pump_measure, spice  # noqa: E402
+from gelid_quad import measure, pump, pump_measure, spice  # noqa: E402
+from gelid_quad.spice import SimulationError  # noqa: E402
 
 PS = 1e-12
-PERIOD = 250 * PS
-RAMP = 20 * PS
-OVERLAP = 40 * PS  # reset pulse of the PFD in lock
-CYCLES = 8
-SETTLE = 0.5e-9
-STEP = 0.01  # vctrl step for the settling check, share of VDD
+BANDS = range(8)
+LEVELS = {"02": 0.2, "05": 0.5, "08": 0.8}
+IDLE_LEVELS = ("015", "02", "035", "05", "065", "08", "085")
+IDLE_BANDS = (0, 7)  # largest and smallest parked currents
+PULSE_BAND = 3
+# The switches' charge is much the same in every band, so the offset in time is largest where
+# the current is least, in band 7.
+OFFSET_BANDS = (3, 7)
+PULSE_CYCLES = 8
+STEP = 0.01  # share of vdd
 STEP_AT = 20e-9
-STEP_RAMP = 1e-9  # near the fastest vctrl slew in acquisition
-STEP_STOP = 1e-6  # the servo is slowest at ss and 0.2 VDD
 STEP_FINAL = 50e-9  # averaged at the end for the final level
 SETTLED = 0.1  # settling band, share of the step
-
-LEVELS = {"02": 0.2, "05": 0.5, "08": 0.8}
-MISMATCH_BAND = 3
-SWEEP_LOW = 0.15
-SWEEP_HIGH = 0.85
-SWEEP_POINTS = 71
-
-KIT = ["BUFx2_ASAP7_75t_R"]
 WORKERS = 2
 
-
-def header(title, vdd, vctrl_source, force="0"):
-    return f"""{title}
-{spice.corner_includes()}
-.include {ROOT / "spice" / "gq_charge_pump.sp"}
-.include kit_cells.sp
-
-* The servo loop needs more Newton iterations than the default to find its
-* operating point at ff and -40 C.
-.options itl1=500 itl2=200
-
-* SUPPLIES
-Vdd vdd 0 {vdd}
-Vpump vdd_pump 0 {vdd}
-Vforce vctrl {force} {vctrl_source}
-
-* REPLICA BIAS
-Xbias vctrl vdd vbn vbp cp_bias vdd 0 gq_replica_bias
-
-* PUMP
-Xpump up upb dn dnb en band2 band1 band0 vctrl vbuf cp_bias vdd_pump 0 gq_charge_pump
-"""
+# The idle and disabled currents are leakage figures of a fraction of a nanoampere at
+# ff, so their runs use a 100 Gohm shunt, which adds at most 0.02 nA through the nodes on
+# vctrl. The plain solver takes minutes there, and fails for some bands.
+SHUNTED = (pump.SHUNT,) + pump.SOLVER_OPTIONS
+LIGHTLY_SHUNTED = ("rshunt=1e11",) + pump.SOLVER_OPTIONS
 
 
-def drivers(sources):
-    """Kit buffers between each source and its pump input, where the PFD would be."""
-    lines = ["* SWITCH DRIVERS"]
-    for name, source in sources.items():
-        lines.append(f"V{name}_source {name}_source 0 {source}")
-        lines.append(f"X{name}_buffer 0 vdd {name}_source {name} BUFx2_ASAP7_75t_R")
-    return "\n".join(lines)
-
-
-def band_sources(band, vdd):
-    return "\n".join(f"Vband{bit} band{bit} 0 {vdd * ((band >> bit) & 1)}" for bit in (2, 1, 0))
-
-
-def pwl(points):
-    return "PWL(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
-
-
-# STATIC CURRENTS AND VBUF
-
-# Every static state is a point of one DC sweep, and the inputs ramp between
-# neighbouring points. Each point then starts from the last solution, because
-# separate operating points of the pump fail to converge now and then at ff.
-STATES = [(band, key, label) for key in LEVELS for band in range(8) for label in ("up", "dn", "idle")]
-DISABLED = len(STATES) + 1
-SWEEP_START = DISABLED + 1
-SWEEP_STOP = SWEEP_START + SWEEP_POINTS - 1
-SWEEP_STEP = 0.1
-HOLD = 0.3  # each level holds this far either side of its point, then ramps
-
-
-def sweep_pwl(levels):
-    """Table of the sweep variable: levels[k] held around point k, ramped between."""
-    points = []
-    for k, level in enumerate(levels):
-        points += [(k - HOLD, level), (k + HOLD, level)]
-    return "V = pwl(v(sweep), " + ", ".join(f"{x:g}, {y:.6g}" for x, y in points) + ")"
-
-
-def static_deck(vdd):
-    # Point 0 repeats the first state, then the states, the pump off, and the vbuf sweep.
-    rows = [STATES[0]] + STATES
-    state = {"up": [], "dn": [], "en": [], "vctrl": [], 2: [], 1: [], 0: []}
-    for band, key, label in rows:
-        state["up"].append(vdd if label == "up" else 0.0)
-        state["dn"].append(vdd if label == "dn" else 0.0)
-        state["en"].append(vdd)
-        state["vctrl"].append(LEVELS[key] * vdd)
-        for bit in (2, 1, 0):
-            state[bit].append(vdd * ((band >> bit) & 1))
-
-    # Pump off with up held high.
-    for name, value in (("up", vdd), ("dn", 0.0), ("en", 0.0), ("vctrl", 0.5 * vdd)):
-        state[name].append(value)
-    for bit in (2, 1, 0):
-        state[bit].append(vdd * ((MISMATCH_BAND >> bit) & 1))
-
-    # vbuf sweep with both currents parked on vbuf.
-    for point in range(SWEEP_POINTS):
-        fraction = SWEEP_LOW + (SWEEP_HIGH - SWEEP_LOW) * point / (SWEEP_POINTS - 1)
-        for name, value in (("up", 0.0), ("dn", 0.0), ("en", vdd), ("vctrl", fraction * vdd)):
-            state[name].append(value)
-        for bit in (2, 1, 0):
-            state[bit].append(vdd * ((MISMATCH_BAND >> bit) & 1))
-
-    complement = {name: [vdd - level for level in state[name]] for name in ("up", "dn")}
-    # At DC a kit buffer only passes its rail, and in the ramps its gain stalls the
-    # solver, so this sweep drives the gates directly. The pulsed decks use the buffers.
-    inputs = {
-        "up": state["up"], "upb": complement["up"], "dn": state["dn"], "dnb": complement["dn"],
-        "en": state["en"], "band2": state[2], "band1": state[1], "band0": state[0],
-    }
-    lines = [
-        "* SWEEP",
-        "Vsweep sweep 0 dc 0",
-        f"Bforce force 0 {sweep_pwl(state['vctrl'])}",
-        *(f"B{name} {name} 0 {sweep_pwl(levels)}" for name, levels in inputs.items()),
-        ".control",
-        f"dc vsweep 0 {SWEEP_STOP} {SWEEP_STEP}",
-    ]
-    for point, (band, key, label) in enumerate(STATES, start=1):
-        lines.append(f"meas dc {label}_{band}_{key} find i(vforce) at={point}")
-    lines += [
-        f"meas dc disabled find i(vforce) at={DISABLED}",
-        "let vbuf_offset = abs(v(vbuf) - v(vctrl))",
-        f"meas dc vbuf_error max vbuf_offset from={SWEEP_START} to={SWEEP_STOP}",
-        ".endc",
-    ]
+def top_deck(title, deck, params, solver="", start=""):
     return "\n".join([
-        header("* pump static currents and vbuf tracking", vdd, "0", force="force"),
-        *lines,
+        f"* {title}",
+        spice.corner_includes(),
+        f".include {ROOT / 'spice' / 'gq_charge_pump.sp'}",
+        ".include kit_cells.sp",
+        f".options itl1=500 itl2=200 {solver}",
+        f".include {ROOT / 'benches' / deck}",
+        ".param " + " ".join(f"{name}={value}" for name, value in params.items()),
+        start,
         ".end",
     ]) + "\n"
 
 
-STATIC_NAMES = [f"{label}_{band}_{key}" for band, key, label in STATES]
+def simulate(folder, name, title, deck, params, measures=(), solvers=("",), start=""):
+    """Runs one deck, trying each solver option set until one converges."""
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.kit_cells(folder, pump.KIT)
+    failures = []
+    for solver in solvers:
+        try:
+            return spice.run(folder, name, top_deck(title, deck, params, solver, start), measures)
+        except SimulationError as error:
+            failures.append(f"[{solver}] {error}")
+    raise SimulationError(f"{name}: failed with every solver option set: " + "; ".join(failures))
 
 
-def static_figures(values):
+# STATIC CURRENTS AND VBUF
+
+def currents(folder, band):
+    names = [f"{kind}_{level}" for kind in ("up", "dn") for level in LEVELS]
+    values = simulate(folder / f"band{band}", "static", f"pump currents, band {band}", "pump_static.sp",
+                      {"band": band, "currents": 1, "idle": 0}, names, SHUNTED)
+    return pump_measure.band_currents(values, LEVELS)
+
+
+def idle(folder, band):
+    names = [f"{kind}_{level}" for kind in ("idle", "vbuf") for level in IDLE_LEVELS] + ["disabled"]
+    return simulate(folder / f"idle{band}", "static", f"pump idle and vbuf, band {band}", "pump_static.sp",
+                    {"band": band, "currents": 0, "idle": 1}, names, LIGHTLY_SHUNTED)
+
+
+def static_figures(by_band, idle_by_band):
     figures = {}
-    worst_band = 0.0
-    for band in range(8):
-        for key in LEVELS:
-            up = values[f"up_{band}_{key}"]
-            down = -values[f"dn_{band}_{key}"]
-            if up <= 0 or down <= 0:
-                raise spice.SimulationError(f"band {band} at {key}: up {up:.3e} A, down {down:.3e} A")
-            mismatch = abs(up - down) / ((up + down) / 2) * 100
-            worst_band = max(worst_band, mismatch)
-            if band == MISMATCH_BAND:
-                figures[f"mismatch_pct_at_{key}"] = mismatch
-                figures[f"iup_ua_at_{key}"] = up / 1e-6
-                figures[f"idn_ua_at_{key}"] = down / 1e-6
-            if key == "05":
-                figures[f"icp_band{band}_ua"] = (up + down) / 2 / 1e-6
-    figures["mismatch_pct"] = max(figures[f"mismatch_pct_at_{key}"] for key in LEVELS)
-    figures["mismatch_all_bands_pct"] = worst_band
-    figures["icp_ua"] = figures[f"icp_band{MISMATCH_BAND}_ua"]
-    figures["band_ratio"] = figures["icp_band0_ua"] / figures["icp_band7_ua"]
-    figures["idle_na"] = max(abs(values[f"idle_{band}_{key}"]) for band in range(8) for key in LEVELS) / 1e-9
-    figures["disabled_na"] = abs(values["disabled"]) / 1e-9
-    figures["vbuf_error_mv"] = values["vbuf_error"] / 1e-3
+    for key in LEVELS:
+        figures[f"mismatch_pct_at_{key}"] = pump_measure.worst_magnitude(
+            pump_measure.mismatch_pct(*by_band[band][key]) for band in BANDS)
+    figures["mismatch_pct"] = max(abs(figures[f"mismatch_pct_at_{key}"]) for key in LEVELS)
+    for band in BANDS:
+        up, down = by_band[band]["05"]
+        figures[f"icp_band{band}_ua"] = (up + down) / 2 / 1e-6
+    for key in LEVELS:
+        up, down = by_band[PULSE_BAND][key]
+        figures[f"iup_ua_at_{key}"] = up / 1e-6
+        figures[f"idn_ua_at_{key}"] = down / 1e-6
+    figures["icp_ua"] = figures[f"icp_band{PULSE_BAND}_ua"]
+    figures["band_ratio"] = figures["icp_band0_ua"] / figures[f"icp_band{BANDS[-1]}_ua"]
+    values = list(idle_by_band.values())
+    figures["idle_na"] = max(abs(v[f"idle_{key}"]) for v in values for key in IDLE_LEVELS) / 1e-9
+    figures["disabled_na"] = max(abs(v["disabled"]) for v in values) / 1e-9
+    figures["vbuf_error_mv"] = max(abs(v[f"vbuf_{key}"]) for v in values for key in IDLE_LEVELS) / 1e-3
     return figures
 
 
-# PULSES AND STEP
+# PULSES
 
-def pulse_train(starts, vdd, invert=False):
-    """CYCLES pulses of width OVERLAP from each start, one every PERIOD."""
-    low, high = (vdd, 0.0) if invert else (0.0, vdd)
-    points = [(0.0, low)]
-    for start in starts:
-        for cycle in range(CYCLES):
-            rise = start + cycle * PERIOD
-            points += [(rise, low), (rise + RAMP, high), (rise + RAMP + OVERLAP, high),
-                       (rise + 2 * RAMP + OVERLAP, low)]
-    return pwl(points)
+def start_values(folder, vctrl, band=PULSE_BAND):
+    """.ic lines of every node at the operating point, for the transients, which start from uic.
+
+    The transients' own operating point fails at ff in the input buffers, and from
+    zero the buffers stall the time step and the servo needs hundreds of nanoseconds.
+    """
+    nodes, _ = pump.operating_point(folder, band, vctrl, "idle", "start", every_node=True)
+    return "\n".join(f".ic v({node})={value:.6f}" for node, value in sorted(nodes.items()))
 
 
-def pulsed_deck(vdd, level):
-    # Three windows of CYCLES each: up and dn together as in lock, up alone, dn alone.
-    windows = {"both": SETTLE, "up": SETTLE + CYCLES * PERIOD, "dn": SETTLE + 2 * CYCLES * PERIOD}
-    stop = SETTLE + 3 * CYCLES * PERIOD
-    sources = {
-        "up": pulse_train([windows["both"], windows["up"]], vdd),
-        "upb": pulse_train([windows["both"], windows["up"]], vdd, invert=True),
-        "dn": pulse_train([windows["both"], windows["dn"]], vdd),
-        "dnb": pulse_train([windows["both"], windows["dn"]], vdd, invert=True),
-        "en": f"dc {vdd}",
-    }
-    lines = [".options method=trap", f".tran 0.5p {stop:.6e} 0 1p", ".control", "run"]
-    for name, start in windows.items():
-        # The first cycle of each window is left out, where the servo sees the new pattern.
-        lines.append(f"meas tran charge_{name} integ i(vforce) from={start + PERIOD:.6e} "
-                     f"to={start + CYCLES * PERIOD:.6e}")
-    lines.append(f"meas tran supply_current avg i(vpump) from={windows['both'] + PERIOD:.6e} "
-                 f"to={windows['up']:.6e}")
-    lines += [".endc", ".end"]
-    return "\n".join([
-        header(f"* pump pulsed at 4 GHz, vctrl at {level} VDD", vdd, level * vdd),
-        drivers(sources),
-        band_sources(MISMATCH_BAND, vdd),
-        *lines,
-    ]) + "\n"
+def pulsed(folder, key, vdd, band):
+    params = {"band": band, "level": f"{LEVELS[key] * vdd:.6f}", "cycles": PULSE_CYCLES}
+    run_folder = folder / f"pulsed_{key}_band{band}"
+    run_folder.mkdir(parents=True, exist_ok=True)
+    return simulate(run_folder, "pulsed", f"pump pulsed at {LEVELS[key]} VDD, band {band}", "pump_pulsed.sp",
+                    params, ["charge", "supply_current"], start=start_values(run_folder, LEVELS[key] * vdd, band))
 
 
-PULSED_NAMES = ["charge_both", "charge_up", "charge_dn", "supply_current"]
-
-
-def pulsed_figures(values, vdd, key, icp):
-    cycles = CYCLES - 1
-    charge = {name: values[f"charge_{name}"] / cycles for name in ("both", "up", "dn")}
-    if charge["up"] <= 0 or charge["dn"] >= 0:
-        raise spice.SimulationError(f"pulsed charges at {key} have the wrong sign: {charge}")
-    figures = {
-        f"pulse_up_fc_at_{key}": charge["up"] / 1e-15,
-        f"pulse_dn_fc_at_{key}": -charge["dn"] / 1e-15,
-        # Net charge per cycle with equal up and dn pulses, in picoseconds of Icp.
-        f"pulse_offset_ps_at_{key}": charge["both"] / icp / PS,
-    }
-    if key == "05":
+def pulsed_figures(values, vdd, key, band, icp):
+    figures = {f"pulse_offset_ps_band{band}_at_{key}": values["charge"] / (PULSE_CYCLES - 1) / icp / PS}
+    if key == "05" and band == PULSE_BAND:
         figures["power_uw"] = -values["supply_current"] * vdd / 1e-6
     return figures
 
@@ -242,22 +127,13 @@ def pulsed_figures(values, vdd, key, icp):
 STEP_WAVES = ["vctrl", "vbuf", "replica"]
 
 
-def step_deck(vdd, level):
-    low, high = level * vdd, (level + STEP) * vdd
-    vctrl = pwl([(0.0, low), (STEP_AT, low), (STEP_AT + STEP_RAMP, high)])
-    sources = {"up": "dc 0", "upb": f"dc {vdd}", "dn": "dc 0", "dnb": f"dc {vdd}", "en": f"dc {vdd}"}
-    return "\n".join([
-        header(f"* pump servo and follower after a vctrl step at {level} VDD", vdd, vctrl),
-        drivers(sources),
-        band_sources(MISMATCH_BAND, vdd),
-        ".options method=trap",
-        f".tran 10p {STEP_STOP:.6e} 0 200p",
-        ".control",
-        "run",
-        "wrdata step.txt v(vctrl) v(vbuf) v(xpump.replica)",
-        ".endc",
-        ".end",
-    ]) + "\n"
+def step(folder, key, vdd):
+    params = {"band": PULSE_BAND, "level": f"{LEVELS[key] * vdd:.6f}", "step": STEP, "at": STEP_AT}
+    run_folder = folder / f"step_{key}"
+    run_folder.mkdir(parents=True, exist_ok=True)
+    simulate(run_folder, "step", f"pump servo after a step at {LEVELS[key]} VDD", "pump_step.sp", params,
+             start=start_values(run_folder, LEVELS[key] * vdd))
+    return spice.read_wrdata(run_folder / "step.txt", STEP_WAVES)
 
 
 def step_figures(time, waves, vdd, key):
@@ -274,13 +150,29 @@ def step_figures(time, waves, vdd, key):
     return figures
 
 
-def simulate(folder, name, text, measures=(), waves=None):
-    folder.mkdir(parents=True, exist_ok=True)
-    spice.kit_cells(folder, KIT)
-    values = spice.run(folder, name, text, measures)
-    if waves is None:
-        return values
-    return spice.read_wrdata(folder / "step.txt", waves)
+# PRESET
+
+PRESET_AT = 1e-9
+PRESET_WAIT = 40e-9  # the logic's 16-cycle bias wait at 3.2 GHz
+PRESET_SETTLED = 0.01  # share of the final level
+
+
+def preset(folder):
+    run_folder = folder / "preset"
+    params = {"band": PULSE_BAND, "preset_at": f"{PRESET_AT:.4e}", "wait": f"{PRESET_WAIT:.4e}"}
+    run_folder.mkdir(parents=True, exist_ok=True)
+    values = simulate(run_folder, "preset", "vctrl preset from power-up", "pump_preset.sp", params,
+                      ["level_at_wait", "level_final"], start=start_values(run_folder, 0.0))
+    time, waves = spice.read_wrdata(run_folder / "preset.txt", ["vctrl"])
+    return values, time, waves["vctrl"]
+
+
+def preset_figures(values, time, vctrl, vdd):
+    final = values["level_final"]
+    settle = pump_measure.settling_time(time, vctrl, PRESET_AT, final, PRESET_SETTLED * final)
+    return {"preset_level_pct": 100 * final / vdd,
+            "preset_error_at_wait_mv": (values["level_at_wait"] - final) / 1e-3,
+            "preset_settle_ns": settle / 1e-9}
 
 
 def main():
@@ -288,23 +180,26 @@ def main():
     vdd = spice.corner_value("vdd")
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        static = pool.submit(simulate, folder / "static", "static", static_deck(vdd),
-                             STATIC_NAMES + ["disabled", "vbuf_error"])
-        pulsed = {key: pool.submit(simulate, folder / f"pulsed_{key}", "pulsed", pulsed_deck(vdd, level),
-                                   PULSED_NAMES)
-                  for key, level in LEVELS.items()}
-        steps = {key: pool.submit(simulate, folder / f"step_{key}", "step", step_deck(vdd, level),
-                                  waves=STEP_WAVES)
-                 for key, level in LEVELS.items()}
-        figures = static_figures(static.result())
-        for key, job in pulsed.items():
-            icp = (figures[f"iup_ua_at_{key}"] + figures[f"idn_ua_at_{key}"]) / 2 * 1e-6
-            figures.update(pulsed_figures(job.result(), vdd, key, icp))
+        by_band = {band: pool.submit(currents, folder, band) for band in BANDS}
+        idle_by_band = {band: pool.submit(idle, folder, band) for band in IDLE_BANDS}
+        pulses = {(key, band): pool.submit(pulsed, folder, key, vdd, band) for key in LEVELS for band in OFFSET_BANDS}
+        steps = {key: pool.submit(step, folder, key, vdd) for key in LEVELS}
+        presetting = pool.submit(preset, folder)
+
+        by_band = {band: job.result() for band, job in by_band.items()}
+        figures = static_figures(by_band, {band: job.result() for band, job in idle_by_band.items()})
+        for (key, band), job in pulses.items():
+            up, down = by_band[band][key]
+            figures.update(pulsed_figures(job.result(), vdd, key, band, (up + down) / 2))
         for key, job in steps.items():
             time, waves = job.result()
             figures.update(step_figures(time, waves, vdd, key))
+        figures.update(preset_figures(*presetting.result(), vdd))
 
-    figures["pulse_offset_ps"] = max((figures[f"pulse_offset_ps_at_{key}"] for key in LEVELS), key=abs)
+    for key in LEVELS:
+        figures[f"pulse_offset_ps_at_{key}"] = pump_measure.worst_magnitude(
+            figures[f"pulse_offset_ps_band{band}_at_{key}"] for band in OFFSET_BANDS)
+    figures["pulse_offset_ps"] = pump_measure.worst_magnitude(figures[f"pulse_offset_ps_at_{key}"] for key in LEVELS)
     for label in ("vbuf", "servo"):
         figures[f"{label}_overshoot_pct"] = max(figures[f"{label}_overshoot_pct_at_{key}"] for key in LEVELS)
         figures[f"{label}_settle_ns"] = max(figures[f"{label}_settle_ns_at_{key}"] for key in LEVELS)

@@ -4,8 +4,9 @@ Design review
 The plan of gelid-quad was reviewed before design work by reviewers who saw only the
 specification, the plan and the locked limits, and who reported only faults that they could show
 with a concrete case. The plan was fixed for each finding and no limit was eased. A second reading
-of the plan and the specification added findings Q1 to Q3, which were worked from the text alone
-and are held here until the runs that cover them exist.
+of the plan and the specification added findings Q1 to Q3, worked from the text alone. The first
+closed loop was then read block by block, with its benches and measurement code (L1 to L13), and
+the plan revised after it was read once more by a reviewer new to it (P1 to P5).
 
 The table gives the failing case, its severity, the fix, and the test or run that covers it. Where
 that run comes with later work it says "not covered yet".
@@ -28,8 +29,8 @@ Findings
      - blocks lock
      - Duty pre-trim to 50% before the search. Open-loop search from band 0 upward with s90 as the
        sign bit, and a stuck check that moves to the neighbouring band.
-     - Not covered yet (logic bench cases at 3.2 and 5.0 GHz, ss and ff). The loop run covers
-       lock from a preset band only.
+     - Logic bench cases lock_tt_3.2 to lock_ff_5.0 and stuck_band, closed around the model with
+       each corner's measured parameter set. The loop run covers lock from a preset band only.
    * - R2
      - A pump enable released between an fb edge and the next ref edge pairs ref(n) with fb(n)
        and drives D the wrong way, and every retry repeats it because cp_en is timed from ck_in/8.
@@ -43,7 +44,8 @@ Findings
      - blocks lock at ss and 5 GHz
      - The search starts at the fastest band and steps about 15% a band through a window that spans
        1.86 to 1, so it meets the window before any harmonic image.
-     - Not covered yet (logic bench case started with the model at D = 2 T).
+     - Logic bench cases harmonic_start, harmonic_forced and harmonic_jump (model started or held
+       at D = 2 T).
    * - R4
      - The duty adjust drove tap0 and carried every extra load, giving 1.0 to 1.9 ps on one spacing
        and unequal slews at the PFD.
@@ -85,22 +87,23 @@ Findings
      - false lock
      - Complementary input pair, vbuf within 10 mV of vctrl over 0.15 to 0.85 VDD, and the monitor
        compares (vbuf + VDD)/2 with 0.6 and 0.9 VDD.
-     - pump bench (vbuf_error_mv). The logic bench's stuck-band case is not covered yet.
+     - pump bench (vbuf_error_mv), logic bench case stuck_band.
    * - R10
      - A pump current that tracks the starving current spreads the loop bandwidth by 3.6 of the 4
        allowed.
      - degrades margin
      - The pump's mirror ratio follows band[2:0] inversely to the band capacitance. The vbp pole
        stays above 10 f_bw and is part of the model.
-     - Pump ratio built and printed by the pump bench per band. The model bench
-       (bandwidth_min_mhz, bandwidth_max_mhz) is not covered yet.
+     - Pump ratio built and printed by the pump bench per band, model bench (bandwidth_min_mhz,
+       bandwidth_max_mhz) with the pole in the model.
    * - R11
      - When the input clock stops, the logic clock stops with it, so locked stays high and the
        registers cannot be reached.
      - blocks loss-of-lock detection
      - Registers on the host's reg_clk, a ck_div activity counter there that clears locked and sets
        lol, and a restart when ck_div returns.
-     - Not covered yet (logic bench case with the input clock stopping and resuming).
+     - Logic bench cases gap_long, gap_short and steady_clock at reg_clk of 25 and 200 MHz, and
+       the reset bench (every output bit known after reset).
    * - R12
      - CI took about 2.5 times the plan.
      - misses the 30-minute aim
@@ -117,7 +120,8 @@ Findings
      - blocks duty calibration
      - Step 6 becomes a full 8-bit search in lock, where the ripple cancels, at 40 ns a bit (lock time
        about 1.1 us). The pre-trim stays as a coarse start for the band search.
-     - Not covered yet: the logic is not built. Held on the pending list.
+     - Logic bench case pretrim_ripple (ff parameters, 3.2 GHz, the model's detector ripple at
+       the comparator's fixed phase). The duty bench is not built yet.
    * - Q2
      - The duty trim is kept after loss of lock, although the correction depends on the period. A
        lock at 5.0 GHz with a 40% input (dtrim adds 20 ps) that moves to 3.2 GHz (31 ps needed) ends
@@ -126,8 +130,8 @@ Findings
      - blocks duty rows after a frequency change
      - After loss of lock the logic returns to the pre-trim (step 2), and in lock it trims duty
        periodically by one code at a time.
-     - Not covered yet: the logic is not built. Held on the pending list, with a frequency-jump
-       case at a 40% input for the logic bench.
+     - Logic bench cases jump_40 and jump_60, and the logic fault logic_lol_keeps_trim (loss of
+       lock that keeps the old duty code), which the logic bench must catch.
    * - Q3
      - The quadrature row names no frequency and the loop runs at 4 GHz. Threshold-mismatch delay
        error grows with stage delay and gm/I, by at least 1.25 from 4.0 to 3.2 GHz, so a seed with
@@ -137,6 +141,168 @@ Findings
      - The quadrature bench runs all 30 seeds at 3.2 GHz, repeats the worst few at 5.0 GHz, and
        reports the worst. The mismatch budget is held at 3.2 GHz.
      - Not covered yet: the quadrature bench is not built. Held on the pending list.
+
+Review of the first loop
+------------------------
+
+The first loop locked at tt, ss and ff at 4 GHz on first-cut transistors. Figures marked simulated
+come from short schematic runs of the first-cut netlists, the rest are estimates from them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The line amplified duty error and stopped near the slow end of a band. Simulated at ss,
+       4 GHz, band 2: a 58.8% input gave 60.4% at tap0 and 75.6% at tap4, and tap4 stuck at
+       3.2 GHz in band 3 and at 5.0 GHz in band 1, so the loop bench could not tune at ss.
+     - blocks duty, quadrature and lock over the range
+     - The stage is two starved inverters of opposite sense, each restored to full swing, so the
+       n and p errors cancel in the duty. The band bank sits on the starved nodes only, and the
+       starving devices stay in strong inversion.
+     - line bench (swing_min_pct, walk_pct, growth_ratio, stopped_taps) at every corner, range
+       bench at every corner and at doubled wire loads. The quadrature and duty benches are not
+       built yet.
+   * - L2
+     - Quadrature spacing predicted near 4 ps at ss and 3.2 GHz from stage sigma (0.8 ps at
+       4 GHz), slow tap ramps into small buffer and edge-pulse inverters, static error and
+       unequal tap loads (tap0 carried the PFD enable flop).
+     - blocks quadrature spacing
+     - Larger starving area, buffer and edge-pulse input inverters of 16 fins identical on every
+       tap, and a clock-load dummy (gq_clock_dummy) on taps 1 to 3 matching the enable flop.
+     - Tap loads built into gq_core and the line benches. Stage sigma is an estimate, not a
+       mismatch run of the line. The quadrature bench is not built yet.
+   * - L3
+     - Static phase error of 2.11 ps at ss and 1.87 ps at ff. The up switch was driven from upb
+       directly and the dn switch through an assist and an inverter, with a one-fin skew tuned at
+       tt.
+     - degrades quadrature spacing
+     - All four pump gates go through identical buffers of the same polarity.
+     - pfd bench (complement_skew_ps), loop run at every corner (static_phase_error_ps against
+       the stretch row static_phase_budget).
+   * - L4
+     - The duty adjust carried about +20 ps of its own at mid code at ss, so a 60% input at
+       3.2 GHz needed more than code 0 gives, and duty A cannot see a walk along the line.
+     - blocks duty rows
+     - The duty adjust centred with spare range at every corner, the walk bounded to 0.2% a
+       stage, duty B read after the trim.
+     - line bench (walk_pct), model bench (the measured duty adjust curve, where a case beyond
+       reach ends in cal_fail). The duty bench is not built yet.
+   * - L5
+     - The pump's up trim railed at the slow end of the window at ss (2.6% mismatch at 0.2 VDD).
+     - blocks the 1% match
+     - A smaller fixed up share with a trim both ways.
+     - pump bench (mismatch_pct, worst over every band at 0.2, 0.5 and 0.8 VDD), stretch row
+       pump_mismatch_budget.
+   * - L6
+     - Loop bandwidth about 11 MHz at ss and 4 GHz, lower at 3.2 GHz.
+     - blocks bandwidth_low
+     - The pump's legs re-centred on the measured Kdl, Icp, C and PFD gain to 15 to 35 MHz over
+       corners and frequencies, at least 18 MHz at ss and 4 GHz.
+     - model bench (bandwidth_min_mhz, bandwidth_max_mhz), loop run's measured gain.
+   * - L7
+     - Comparator kickback of about 95 mV into dd_a, whose source impedance differs from
+       dd_ref's, about 1.4% of duty. The block bench held the comparator in reset.
+     - blocks duty rows
+     - Equal source impedance on both inputs and isolation of the kick, benches with the
+       comparator clocked.
+     - The loop run's hold clocks the comparator. Not covered yet for duty: the duty bench is
+       not built, and the detector and comparator are not changed yet.
+   * - L8
+     - The PFD could set twice on one edge at ss (a 20 to 30 ps set pulse against an 18.5 ps
+       reset).
+     - degrades static phase error
+     - The latch re-arms only after the set pulse ends.
+     - pfd bench (double_sets per edge, 0 at every corner; once outside CI on fast devices at
+       0.665 V and 125 C).
+   * - L9
+     - Ripple jitter of 0.82 ps at ss is not pump ripple (estimated 0.035 ps); the hold ran with
+       the comparator idle and the mux fixed.
+     - degrades ripple jitter
+     - The hold clocks the comparator through a kit buffer as the logic does and steps mon_sel,
+       and the run prints the three largest tones of the edge deviations.
+     - loop run at every corner (ripple_jitter_ps and its tones). The trace is in Design
+       failures, section Loop bench.
+   * - L10
+     - The lock figure passed a loop still settling: a hold decaying from -4 ps gave locked = 1.
+     - blocks trust in every loop row
+     - locked also needs the two half-holds' means within 0.1 ps, the signed error is printed,
+       tau uses the measured PFD gain and the sign of the small-signal current at vctrl is
+       checked.
+     - Unit tests with synthetic decaying holds, loop run.
+   * - L11
+     - Stand-ins in the block benches: B-sources on the pump's switches, vbuf unloaded, band 3
+       only, and the PFD driven through kit inverters.
+     - weakens pump and pfd rows
+     - Real edges through kit buffers, the monitor mux on vbuf, every band, and ref and fb
+       through delay stages on the replica bias.
+     - pump and pfd benches.
+   * - L12
+     - CI took 33 to 35 minutes, with tuning runs one after another and one deck simulated
+       twice.
+     - misses the 30-minute aim
+     - Tuning runs side by side, no deck simulated twice.
+     - CI's wall time in the README.
+   * - L13
+     - At 3.2 GHz at ff the loop settled at +5.9 ps with locked = 0, and at ss the bench could
+       not tune at 3.2 or 5.0 GHz.
+     - blocks static phase error over the range
+     - Fast tap edges from the new line and identical PFD paths. The loop run at 3.2 and
+       5.0 GHz at every corner is a make target outside CI (make loop-range).
+     - Not covered yet: make loop-range runs the loop at 3.2 and 5.0 GHz at every corner outside CI,
+       and has not been run on the new line.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Passing a 40% tap0 at 3.2 GHz with D = 1.4 T at ff needed about 45 ps of fixed delay a
+       stage, leaving band 0 at ss almost no tuning for 5.0 GHz.
+     - blocks range_high or the line rows
+     - Pre-trim with vctrl at the fast end of the window, a 7-bit trim in lock centred on the
+       pre-trim code, line duty cases of 40 to 60% up to D = T and 44 to 56% up to 1.3 T, and up
+       held while fb edges are missing.
+     - line bench, pfd bench (up_held_without_fb), logic bench cases.
+   * - P2
+     - The duty budget summed to 2.2% against 2%.
+     - blocks duty rows
+     - A trim step of at most 0.6 ps, kickback at most 0.5 mV, fixed terms added and mismatch
+       terms as a root-sum-square (about 1.9%).
+     - Not covered yet: the duty bench is not built.
+   * - P3
+     - 16-fin PFD inputs on slow taps give more offset than the quadrature split assumed.
+     - degrades quadrature spacing
+     - The PFD input stage sized for 0.2 ps sigma at the measured tap slope, the overlap under
+       30 ps at ss.
+     - pfd bench (input_offset_sigma_ps, an estimate from device area at the measured slope,
+       and reset_pulse_ps). The quadrature bench is not built yet.
+   * - P4
+     - One comparator serves the window checks and the duty tracker with no settling rule, so
+       the tracker dithers over 2 to 3 codes.
+     - degrades duty rows in lock
+     - Decisions are discarded for five detector time constants after every mux or dtrim
+       change, one code per blanking time, majority vote.
+     - Logic bench case tracking (mux stepping for at least 20 updates, the detector's settling
+       in the model).
+   * - P5
+     - CI could not meet its own 30-minute target, and the period step lengthens the ss run.
+     - misses the 30-minute aim
+     - At least 18 MHz at ss, the closed-loop deck at most 120 ns at any corner.
+     - The loop bench's own check of its simulated time, CI's wall time in the README.
 
 What held
 ---------

@@ -22,10 +22,39 @@ Simulation and measurement
 - NaN or unsorted edge times passed silently through the edge-pairing functions. Fix: they are
   checked and raise.
 - Resource lines of the ngspice log ("Stack = 0 bytes.") were read as measures. Fix: stricter parsing.
+- Tests of picosecond figures passed with the wrong answer: pytest.approx with no tolerance takes an
+  absolute tolerance of 1e-12 besides the relative one, so any value under a picosecond in seconds
+  matched any other. Fix: the test configuration makes approx relative only when no tolerance is
+  given, and figures in seconds are compared with a stated tolerance.
 
 Delay line and phase detector
 -----------------------------
 
+- The first stage amplified duty error until a tap stopped (L1 of the design review). Two stages
+  were compared on one short bench at ss with an ideal bias: a single starved inverter with a
+  restoring inverter walked +0.55% a stage in band 2 and took a 51.3% tap0 to 80.4% at tap4 in
+  band 7, while two starved inverters of opposite sense, each restored to full swing, walked
+  -0.12% a stage with no growth, and +0.01 to +0.03% once the two halves' input edges were
+  matched. The pair was chosen because a rising input falls one half on an n device and raises
+  the other on a p device, so the n and p errors cancel in the duty. The pseudo-differential
+  stage with weak cross-coupling was not simulated.
+- The first line stage walked -0.34% in duty at ss with 40 fF on vbn and vbp. Cause: each starving
+  device that switches kicks the shared bias lines, and the ripple moves the edges of stages in
+  mid-ramp by different amounts at each position. Fix so far: 200 fF on each line, for -0.14% in
+  steady state and 0.243% worst in the line bench, still over 0.2%. The larger decoupling lowers
+  vbn's pole to 336 MHz at ss and 0.5 VDD, so a stronger replica diode is the next step.
+- Some range and line decks stopped with "timestep too small" at the kit buffer's input, and at ff
+  every estimate deck did during power-up. 1 Ohm straps on the buffer did not help. Fix: such a
+  deck runs once more with chgtol=1e-16, at about twice the time.
+- The range bench failed with "D moved" at tt. Cause: the bias with its larger decoupling needs
+  about 2 ns of running clock to settle. Fix: D is the mean of 4 edges after 2 ns of clock, and
+  the run fails if the two halves differ by more than 0.1%.
+- The range bench's "out of interval" error came from an aborted transient that the edge counts
+  hid. Fix: edges are read from the waveforms and paired stage by stage, and a clocked run fails
+  unless every tap passes exactly one rise for each clock edge.
+- Duty steps of two cycles overstated the line's walk (0.52% against 0.19% in steady state at tt),
+  because the next step's pulse shared the line with the judged one. Fix: steps of three cycles,
+  the middle one judged.
 - The pfd bench found no operating point at ff, with the enable flop's dynamic nodes floating.
   Fix: it starts from uic and leaves out the first cycles.
 - The range deck found no operating point either. Fix: its supplies ramp from zero under uic, and
@@ -68,6 +97,18 @@ Charge pump and closed loop
 - Line tuning at 0.2 VDD in band 4 found no edge on tap4: the slowest point of a band swallows a
   4 GHz clock. Fix: the loop bench leaves out tuning points where the line does not pass the clock,
   as long as the others bracket one period.
+- The pulsed pump gave an offset of 8.2 ps at ss and 0.2 VDD. Cause: at the low end of the window
+  only the n steering switches conduct, and their channel charge reaches vctrl with the same sign
+  from the up and the dn path (up alone delivered 34.3 ps worth of charge against dn's 26.0 for
+  35 ps pulses). Fix: 2-fin n and 2x2-fin p switches, 10 fF on each switch source node and 100 fF
+  on vbuf, for a worst of 1.5 ps in the pump bench and 0.15 to 0.36 ps with the real PFD.
+- With the smaller switches the quarter-size replica mismatched by 3.0% at tt, 0.2 VDD and band 0,
+  because it cannot copy a 2-fin switch's drop with whole fins. Fix: a half-size replica (0.13%).
+- vbuf settled in 191 ns at tt and 580 ns at ff at 0.8 VDD. Cause: the follower's rvt p input pair
+  cuts off above about 0.75 VDD and the output creeps through the starved drive node. Fix: an lvt
+  p pair, for 24 ns at tt and 114 ns at ff.
+- The pfd bench missed its first ref edges at ss, because the stages on the replica bias pass no
+  edge for about 0.9 ns after start-up. Fix: the clocks start at 1 ns.
 
 Comparator, sampler and divider
 -------------------------------
@@ -102,10 +143,51 @@ Duty adjust, detector and monitor mux
   devices (20 fins), for 1.08 ps, still over the 1 ps aim and listed.
 - Every transmission gate of the monitor mux had gate and source swapped, giving 349 mV of error.
   Fixed.
-- The comparator clocked at 500 MHz kicks about 95 mV into dd_a through the mux. Not fixed: the
-  block bench holds the comparator in reset and says so, and the case is on the pending list.
+- The comparator clocked at 500 MHz kicks about 95 mV into dd_a through the mux, and the kick
+  settled unequally on the two inputs (dd_a through 10 kOhm, 80 fF and two gates, dd_ref through
+  20 kOhm, 50 fF and one), so the comparator read a balance of +45 to +80 mV (scratch runs at tt
+  and ss, clocked at ck_div rate). Fix: dd_ref comes from a 20 kOhm / 20 kOhm divider with 80 fF,
+  matching pair A, and passes a copy of the duty-select gates, for a balance within 0.25 mV of
+  zero at tt, ss and ff. The comparator still carries about 1.4 mV of its last decision into the
+  next, so decisions within 1 mV of the balance alternate. Isolating the kick is not built.
+- The duty adjust is non-monotonic when its bits are driven from a kit cell, as the logic drives
+  them: 127 to 128 drops 13 ps at tt and 21 ps at ss. Cause: the bit-7 trim capacitor draws its
+  channel charge through the driver's output resistance while the ramp runs, so it counts for
+  about half its weight. The block bench drove dtrim from ideal sources and did not see it. Not
+  fixed: local drivers a quarter of each capacitor's fins made the carries monotonic but left a
+  0.78 ps step at ss and short reach at 60% and 3.2 GHz.
 - The dca bench's monitor deck found no operating point at ff ("timestep too small" in a kit
   buffer). Fix: it starts from uic like the trim deck.
+
+Logic
+-----
+
+- Register writes made right after reset were lost in the logic bench, because the register
+  block's reset is released through a synchroniser on reg_clk. Fix: the host waits two reg_clk
+  cycles after reset, as the sequence note says, and the bench does the same.
+- The model's copy of the sequence and the RTL drifted apart where the register domain sees
+  locked, so lock times in the two disagreed. Fix: the model passes comp_q and the phase samples
+  through two-flop synchronisers as the RTL does, and the logic bench runs the model beside the
+  RTL in every case and compares them.
+
+Phase-domain model and characterisation
+---------------------------------------
+
+- At exactly 4 GHz the model blended the unused 3.2 GHz curve with a weight of zero, and a NaN
+  point times zero is NaN, so the line read as stopped and the model ended in search_fail. Fix: a
+  curve measured at the frequency itself is used alone.
+- The preset level sat 2 mV under the top point of the band curves, so the two delays were equal
+  and the 4 GHz band looked non-monotonic. Fix: the top point lies 3% of VDD above the preset.
+- The mux time-constant fit at ss failed with three decisions a selection ("readings do not
+  settle"). Fix: five decisions a selection.
+- Every 40% input case of the model ended in cal_fail at tt and ss. Cause: comparator kickback
+  leaves a balance of about +52 mV between its inputs with dd_a and dd_ref equal (dd_a comes
+  through 10 kOhm, 80 fF and two pass gates, dd_ref through 20 kOhm, 50 fF and one), so the trim
+  settles with the duties about 7.5% high. At ss, 3.2 GHz and 40% the duty adjust also falls
+  0.7 ps short even with an ideal comparator, because its own fall-less-rise of -11.9 ps at code
+  128 uses up range.
+- The characterisation's line decks found no operating point at ff with the two-half stage and its
+  snap devices, under every solver option set.
 
 Loop bench
 ----------
@@ -118,3 +200,14 @@ Loop bench
   as too slow.
 - Tuning runs at ff stopped with "timestep too small" in the kit buffer that drives ck_in. Fix: a
   maximum step of 1 ps (was 2 ps) and a 40 ps ramp on the bench buffers' supply.
+- The first loop's 0.82 ps of ripple jitter at ss was not a periodic source. That hold's two
+  halves differed by 0.38 ps, so the loop was still settling, and the peak-to-peak figure carried
+  the tail. A scratch run at ss with the clocked comparator and the stepping mux, started from a
+  parameter set of an older line, ended its hold with halves 0.46 ps apart and its three largest
+  spectral lines at 40, 80 and 120 MHz, the lowest bins of a 100-cycle hold, which is again a
+  settling tail. The same bench at tt, settled (halves 0.02 ps apart), gave 0.11 ps with its
+  largest line 0.019 ps near 500 MHz, the comparator's clock. Fix: lock needs the two halves
+  within 0.1 ps, and the settling time comes from the model's own run from the start point
+  rather than from one time constant at the lock point.
+- The loop bench could not start at ss, because the lock band's fast end was slower than 0.9 T
+  (226 ps at 4 GHz). Fix: such a band starts halfway between the lock point and its fast end.

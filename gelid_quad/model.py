@@ -103,9 +103,13 @@ def delay_table(parameters, frequency):
 
     Curves are interpolated linearly in frequency between 3.2, 4.0 and 5.0 GHz,
     and the nearest curve serves outside that span. A NaN on either side stays
-    NaN.
+    NaN. At a curve's own frequency that curve serves alone, so that a point
+    measured at that frequency only is not lost.
     """
     tables = [np.asarray(parameters.delay[key], dtype=float) for key in FREQUENCIES]
+    for curve_frequency, table in zip(CURVE_FREQUENCIES, tables):
+        if abs(frequency - curve_frequency) <= 1e-9 * curve_frequency:
+            return table
     if frequency <= CURVE_FREQUENCIES[0]:
         return tables[0]
     if frequency >= CURVE_FREQUENCIES[-1]:
@@ -943,17 +947,17 @@ def random_jitter(parameters, frequency, low=1e6, high=100e6):
 
 
 # BENCH FIGURES
-def figures(parameters):
-    """The model bench's four figures and, under "parts", what each frequency gave."""
-    parts = {}
-    for frequency in FIGURE_FREQUENCIES:
+def figure_part(parameters, frequency, failures):
+    """What one frequency gives; a case that fails is named in failures and its entries left out."""
+    key = f"{frequency / 1e9:.1f}"
+    part = {"lock_time_ns": {}}
+    try:
         band, vctrl = lock_band(parameters, frequency)
         gain, pole, kdl, icp = loop_constants(parameters, frequency, band, vctrl)
         loop_bandwidth = three_db(gain, pole, 1 / frequency)
-        worst, rms, shares = worst_output(jitter_variances(parameters, frequency, band, vctrl))
         points = np.asarray(parameters.vctrl, dtype=float)
         static = line_delay(points, delay_table(parameters, frequency)[band], vctrl) - 1 / frequency
-        parts[f"{frequency / 1e9:.1f}"] = {
+        part.update({
             "band": band,
             "vctrl_lock_v": vctrl,
             "kdl_ps_per_v": kdl * 1e12,
@@ -963,35 +967,62 @@ def figures(parameters):
             "vbp_pole_over_bandwidth": parameters.vbp_pole / loop_bandwidth,
             "peaking_db": peaking_db(gain, pole, 1 / frequency),
             "static_phase_error_ps": static * 1e12,
-            "rj_rms_ps": rms * 1e12,
-            "rj_worst_output": OUTPUTS[worst],
-            "rj_shares": shares,
-            "lock_time_ns": {f"{duty * 100:.0f}": lock_time(parameters, frequency, duty) * 1e9
-                             for duty in FIGURE_DUTIES},
-        }
-    bandwidths = [part["bandwidth_mhz"] for part in parts.values()]
-    return {
-        "bandwidth_min_mhz": min(bandwidths),
-        "bandwidth_max_mhz": max(bandwidths),
-        "rj_rms_ps": max(part["rj_rms_ps"] for part in parts.values()),
-        "lock_time_ns": max(max(part["lock_time_ns"].values()) for part in parts.values()),
-        "parts": parts,
-    }
+        })
+        worst, rms, shares = worst_output(jitter_variances(parameters, frequency, band, vctrl))
+        part.update({"rj_rms_ps": rms * 1e12, "rj_worst_output": OUTPUTS[worst], "rj_shares": shares})
+    except ModelError as error:
+        failures.append(f"{key} GHz, 50% input: {error}")
+    for duty in FIGURE_DUTIES:
+        try:
+            part["lock_time_ns"][f"{duty * 100:.0f}"] = lock_time(parameters, frequency, duty) * 1e9
+        except ModelError as error:
+            failures.append(f"{key} GHz, {duty * 100:.0f}% input: {error}")
+    return part
+
+
+def figures(parameters):
+    """The model bench's figures and, under "parts", what each frequency gave.
+
+    A figure is given only when every case it is taken over was computed. The cases that
+    failed are listed under "failures".
+    """
+    failures = []
+    parts = {f"{frequency / 1e9:.1f}": figure_part(parameters, frequency, failures)
+             for frequency in FIGURE_FREQUENCIES}
+    result = {"parts": parts, "failures": failures}
+    bandwidths = [part.get("bandwidth_mhz") for part in parts.values()]
+    if None not in bandwidths:
+        result["bandwidth_min_mhz"] = min(bandwidths)
+        result["bandwidth_max_mhz"] = max(bandwidths)
+    jitters = [part.get("rj_rms_ps") for part in parts.values()]
+    if None not in jitters:
+        result["rj_rms_ps"] = max(jitters)
+    locks = [part["lock_time_ns"] for part in parts.values()]
+    if all(len(times) == len(FIGURE_DUTIES) for times in locks):
+        result["lock_time_ns"] = max(max(times.values()) for times in locks)
+    return result
 
 
 def summary(result):
     """Log lines for the figures' parts. The jitter is an estimate from device noise and simulated sensitivities."""
     lines = []
     for key, part in result["parts"].items():
-        shares = ", ".join(f"{name} {share * 100:.0f}%" for name, share in part["rj_shares"].items())
-        locks = ", ".join(f"{duty}% {time:.0f} ns" for duty, time in part["lock_time_ns"].items())
-        lines += [
-            f"{key} GHz: band {part['band']}, vctrl at lock {part['vctrl_lock_v']:.3f} V, "
-            f"Kdl {part['kdl_ps_per_v']:.0f} ps/V, Icp {part['icp_ua']:.2f} uA, g {part['gain_per_cycle']:.4f}",
-            f"{key} GHz: model bandwidth {part['bandwidth_mhz']:.1f} MHz, vbp pole "
-            f"{part['vbp_pole_over_bandwidth']:.0f} times higher, peaking {part['peaking_db']:.2f} dB, "
-            f"static error {part['static_phase_error_ps']:.2f} ps",
-            f"{key} GHz: random jitter estimate {part['rj_rms_ps']:.3f} ps rms at {part['rj_worst_output']} ({shares})",
-            f"{key} GHz: model lock time at {locks} input duty",
-        ]
+        if "bandwidth_mhz" in part:
+            lines += [
+                f"{key} GHz: band {part['band']}, vctrl at lock {part['vctrl_lock_v']:.3f} V, "
+                f"Kdl {part['kdl_ps_per_v']:.0f} ps/V, Icp {part['icp_ua']:.2f} uA, g {part['gain_per_cycle']:.4f}",
+                f"{key} GHz: model bandwidth {part['bandwidth_mhz']:.1f} MHz, vbp pole "
+                f"{part['vbp_pole_over_bandwidth']:.0f} times higher, peaking {part['peaking_db']:.2f} dB, "
+                f"static error {part['static_phase_error_ps']:.2f} ps",
+            ]
+        if "rj_rms_ps" in part:
+            largest = sorted(part["rj_shares"].items(), key=lambda item: -item[1])
+            shares = ", ".join(f"{name} {share * 100:.0f}%" for name, share in largest if share >= 0.01)
+            lines.append(f"{key} GHz: random jitter estimate {part['rj_rms_ps']:.3f} ps rms at "
+                         f"{part['rj_worst_output']} (shares of 1% and more: {shares})")
+        if part["lock_time_ns"]:
+            locks = ", ".join(f"{duty}% {time:.0f} ns" for duty, time in part["lock_time_ns"].items())
+            lines.append(f"{key} GHz: model lock time at {locks} input duty")
+    for failure in result.get("failures", []):
+        lines.append(f"Case failed, its figures are not given: {failure}")
     return lines

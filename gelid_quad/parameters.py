@@ -50,7 +50,7 @@ class Parameters:
 
     # LINE
     vctrl: list                      # V, ascending, the points of every curve below
-    delay: dict                      # FREQUENCIES key -> [band][point], tap0 to tap4 (s), NaN where no clock passes
+    delay: dict                      # FREQUENCIES key -> [band][point], tap0 to tap4 (s), NaN where no clock passes or the point was not run
     head_delay: float                # duty adjust output to tap0 (s)
     walk_per_stage: float            # duty change a stage, as a fraction of the period
     vbp_pole: float                  # Hz

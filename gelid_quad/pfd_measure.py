@@ -1,6 +1,8 @@
+import re
+
 import numpy as np
 
-from .measure import MeasurementError, edges
+from .measure import MeasurementError, average, checked, edges
 
 
 def high_intervals(time, value, threshold):
@@ -134,3 +136,129 @@ def worst_complement_skew(time, signal, complement, threshold):
             skews.append(edge - nearest)
     skews = np.array(skews)
     return float(skews[np.argmax(np.abs(skews))])
+
+
+def pulses_per_edge(pulses, input_edges):
+    """Pulses that start in each interval between one input edge and the next.
+
+    A latch set by an input edge gives one pulse, so a count above one in an
+    interval is a latch that set again on the same edge.
+    """
+    pulses = _intervals(pulses)
+    input_edges = np.asarray(input_edges, dtype=float)
+    if input_edges.ndim != 1 or input_edges.size < 2:
+        raise MeasurementError("at least two input edges are needed")
+    if not np.all(np.isfinite(input_edges)) or np.any(np.diff(input_edges) <= 0):
+        raise MeasurementError("input edges must be finite and increasing")
+    starts = pulses[:, 0]
+    return np.array([np.count_nonzero((starts >= first) & (starts < second))
+                     for first, second in zip(input_edges[:-1], input_edges[1:])])
+
+
+def extra_sets(counts):
+    """Pulses beyond one per input edge, summed."""
+    counts = np.asarray(counts)
+    if counts.ndim != 1 or counts.size == 0 or np.any(counts < 0):
+        raise MeasurementError("counts must be a non-empty list of non-negative numbers")
+    return int(np.sum(np.maximum(counts - 1, 0)))
+
+
+def held_high(time, signal, complement, start, stop):
+    """True if signal stays above its complement at every sample from start to stop."""
+    time, signal = checked(time, signal)
+    _, complement = checked(time, complement)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError("the hold window lies outside the record")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError("fewer than two samples in the hold window")
+    return bool(np.all(signal[inside] > complement[inside]))
+
+
+def charge_per_cycle(time, current, edges):
+    """Charge carried by current between each edge and the next."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise MeasurementError("at least two increasing edges are needed")
+    return np.array([average(time, current, first, second) * (second - first)
+                     for first, second in zip(edges[:-1], edges[1:])])
+
+
+def slope_at(time, value, instants):
+    """Slope of value at each instant, from the two samples that straddle it."""
+    time, value = checked(time, value)
+    instants = np.asarray(instants, dtype=float)
+    if instants.size == 0 or np.any(instants <= time[0]) or np.any(instants >= time[-1]):
+        raise MeasurementError("an instant lies outside the record")
+    index = np.searchsorted(time, instants)
+    return (value[index] - value[index - 1]) / (time[index] - time[index - 1])
+
+
+# INPUT OFFSET FROM DEVICE AREA
+
+SIGMA_AT_MINIMUM = 15e-3  # V, threshold sigma of a one-fin, 20 nm device
+MINIMUM_LENGTH = 20e-9
+
+
+def _number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)", text.strip())
+    if not match:
+        raise MeasurementError(f"not a number: {text!r}")
+    return float(match.group(1)) * scale.get(match.group(2).lower(), 1.0)
+
+
+def gate_devices(netlist, subcircuit, port):
+    """(kind, fins, fingers, length) of each device in subcircuit whose gate is port.
+
+    kind is "n" or "p", from the device's model name.
+    """
+    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(subcircuit)}\s+(.*?)$(.*?)^\.ends", netlist)
+    if not body:
+        raise MeasurementError(f"subcircuit {subcircuit} not found")
+    if port.lower() not in body.group(1).lower().split():
+        raise MeasurementError(f"{subcircuit} has no port {port}")
+    devices = []
+    for line in body.group(2).splitlines():
+        words = line.split("$")[0].split()
+        if len(words) < 6 or not words[0].lower().startswith("n"):
+            continue
+        if words[2].lower() != port.lower():
+            continue
+        model = words[5].lower()
+        kind = "n" if model.startswith("nmos") else "p" if model.startswith("pmos") else None
+        if kind is None:
+            raise MeasurementError(f"{words[0]}: model {model} is neither n nor p")
+        values = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+        if "l" not in values or "nfin" not in values:
+            raise MeasurementError(f"{words[0]}: length or fins missing")
+        devices.append((kind, _number(values["nfin"]), _number(values.get("nf", "1")), _number(values["l"])))
+    if not devices:
+        raise MeasurementError(f"no device of {subcircuit} has its gate on {port}")
+    return devices
+
+
+def threshold_sigma(area):
+    """Threshold sigma of a device of area fins x fingers x length."""
+    if not area > 0:
+        raise MeasurementError("device area must be positive")
+    return SIGMA_AT_MINIMUM / np.sqrt(area / MINIMUM_LENGTH)
+
+
+def input_offset_sigma(devices, slope):
+    """Sigma of the time offset between two inputs built from these gate devices.
+
+    The input inverter switches where its n and p currents balance, so each
+    side's threshold error moves the switching point by half of it. The two
+    inputs differ by the root-sum-square of two such errors, read at the input
+    slope (V/s).
+    """
+    if not slope > 0:
+        raise MeasurementError("the input slope must be positive")
+    areas = {"n": 0.0, "p": 0.0}
+    for kind, fins, fingers, length in devices:
+        areas[kind] += fins * fingers * length
+    if not (areas["n"] > 0 and areas["p"] > 0):
+        raise MeasurementError("the input needs both n and p gate devices")
+    point = 0.5 * np.hypot(threshold_sigma(areas["n"]), threshold_sigma(areas["p"]))
+    return np.sqrt(2) * point / slope

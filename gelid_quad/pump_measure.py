@@ -54,3 +54,36 @@ def settling_time(time, value, start, final, tolerance):
     d0, d1 = deviation[last], deviation[last + 1]
     crossing = t0 + (d0 - tolerance) * (t1 - t0) / (d0 - d1)
     return float(crossing - start)
+
+
+def mismatch_pct(up, down):
+    """Up current less down current, in percent of their mean; both must be positive."""
+    up, down = float(up), float(down)
+    if not (np.isfinite(up) and np.isfinite(down)) or up <= 0 or down <= 0:
+        raise MeasurementError(f"currents must be positive and finite: up {up!r}, down {down!r}")
+    return 100.0 * (up - down) / ((up + down) / 2)
+
+
+def band_currents(values, levels):
+    """(up, down) at each level of one band, both positive.
+
+    values holds up_<level> and dn_<level>, the currents into a source that
+    forces vctrl: up flows into it and dn out of it, so dn is negative.
+    """
+    currents = {}
+    for level in levels:
+        try:
+            up, down = values[f"up_{level}"], -values[f"dn_{level}"]
+        except KeyError as error:
+            raise MeasurementError(f"no current {error} in the results") from error
+        mismatch_pct(up, down)
+        currents[level] = (up, down)
+    return currents
+
+
+def worst_magnitude(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(list(values), dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasurementError("values must be a non-empty list of finite numbers")
+    return float(values[np.argmax(np.abs(values))])

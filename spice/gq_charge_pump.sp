@@ -9,9 +9,9 @@ Npbias_diode pbias pbias vdd vdd pmos_rvt l=40n nfin=8       $ reference of eigh
 * Switches sit at the sources, where they see the full supply, so rvt keeps the
 * off legs from leaking at 125 C. Four fins a unit hold their drop near 2 mV.
 Nsel_base leg_base vss vdd vdd pmos_rvt l=20n nfin=16        $ always on, matches the switched legs
-Nsel_band2 leg_band2 band2 vdd vdd pmos_rvt l=20n nfin=16
-Nsel_band1 leg_band1 band1 vdd vdd pmos_rvt l=20n nfin=8
-Nsel_band0 leg_band0 band0 vdd vdd pmos_rvt l=20n nfin=4
+Nsel_band2 leg_band2 band2 vdd vdd pmos_rvt l=20n nfin=16      $ four fins a leg unit
+Nsel_band1 leg_band1 band1 vdd vdd pmos_rvt l=20n nfin=8       $ four fins a leg unit
+Nsel_band0 leg_band0 band0 vdd vdd pmos_rvt l=20n nfin=4       $ four fins a leg unit
 Nleg_base sink_ref pbias leg_base vdd pmos_rvt l=40n nfin=4  $ weight 4, always on
 Nleg_band2 sink_ref pbias leg_band2 vdd pmos_rvt l=40n nfin=4 $ weight 4
 Nleg_band1 sink_ref pbias leg_band1 vdd pmos_rvt l=40n nfin=2 $ weight 2
@@ -24,33 +24,48 @@ Nsink_ref sink_ref sink_ref vss vss nmos_rvt l=40n nfin=24   $ half of the down 
 * current lags the bias while vctrl slews in acquisition and starves the up path.
 Nsource_mirror source_ref sink_ref vss vss nmos_rvt l=40n nfin=24 $ copies the sink reference 1:1
 Nsource_diode source_ref source_ref vdd vdd pmos_rvt l=40n nfin=24 $ p reference for the up source
-Nsource_up up_node source_ref vdd vdd pmos_rvt l=40n nfin=20 nf=2 $ 5/6 of the down sink, the trim adds the rest
-Ntrim_up up_node up_gate vdd vdd pmos_rvt l=40n nfin=8 nf=2 $ about a third of the down sink, covers -17 to +20% at the window ends
+Nsource_up up_node source_ref vdd vdd pmos_rvt l=40n nfin=16 nf=2 $ 2/3 of the down sink, so the trim can also take away
+Ntrim_up up_node up_gate vdd vdd pmos_rvt l=40n nfin=12 nf=2 $ covers -33 to over +20% of the mirror share
 Nsink_down down_node sink_ref vss vss nmos_rvt l=40n nfin=24 nf=2 $ twice the reference, weak inversion
 
 * UP STEERING
-Nup_on up_steer upb up_node vdd pmos_slvt l=20n nfin=2 nf=2  $ largest gate load the PFD drives
-Nup_enable vctrl en_b up_steer vdd pmos_slvt l=20n nfin=32   $ wide, its drop is copied below
-Nup_off up_park up up_node vdd pmos_slvt l=20n nfin=2 nf=2
-Nup_match vbuf vss up_park vdd pmos_slvt l=20n nfin=32        $ copies the enable drop
-Nup_bypass vbuf en up_node vdd pmos_slvt l=20n nfin=2        $ pump off
+* Each switch is a transmission gate, and the up and dn paths use the same pair of gates, so
+* up, upb, dn and dnb each drive one n and one p gate. One device of each gate conducts
+* through the handover at every vctrl level, where a single n or p switch would leave both
+* sides of its pair off near one end of the window.
+* The n side carries the small currents of the low end, so it is kept small, since its
+* channel charge lands on vctrl with the same sign in both paths. The p side is sized for
+* the largest current at the high end.
+Nup_on_n up_steer up up_node vss nmos_slvt l=20n nfin=2 $ small, its channel charge sets the offset at 0.2 VDD
+Nup_on_p up_steer upb up_node vdd pmos_slvt l=20n nfin=2 nf=2 $ carries 47 uA at 0.8 VDD at ff
+Nup_enable vctrl en_b up_steer vdd pmos_slvt l=20n nfin=32 $ wide, its drop is copied below
+Nup_off_n up_park upb up_node vss nmos_slvt l=20n nfin=2 $ as the on gate
+Nup_off_p up_park up up_node vdd pmos_slvt l=20n nfin=2 nf=2 $ as the on gate
+Nup_match vbuf vss up_park vdd pmos_slvt l=20n nfin=32 $ copies the enable drop
+Nup_bypass vbuf en up_node vdd pmos_slvt l=20n nfin=2 $ pump off
 
 * DOWN STEERING
-Ndn_on down_steer dn down_node vss nmos_slvt l=20n nfin=2 nf=2 $ largest gate load the PFD drives
-Ndn_enable vctrl en down_steer vss nmos_slvt l=20n nfin=32   $ wide, its drop is copied below
-Ndn_off down_park dnb down_node vss nmos_slvt l=20n nfin=2 nf=2
-Ndn_match vbuf vdd down_park vss nmos_slvt l=20n nfin=32      $ copies the enable drop
-Ndn_bypass vbuf en_b down_node vss nmos_slvt l=20n nfin=2    $ pump off
+Ndn_on_n down_steer dn down_node vss nmos_slvt l=20n nfin=2 $ as the up path
+Ndn_on_p down_steer dnb down_node vdd pmos_slvt l=20n nfin=2 nf=2 $ as the up path
+Ndn_enable vctrl en down_steer vss nmos_slvt l=20n nfin=32 $ wide, its drop is copied below
+Ndn_off_n down_park dnb down_node vss nmos_slvt l=20n nfin=2 $ as the up path
+Ndn_off_p down_park dn down_node vdd pmos_slvt l=20n nfin=2 nf=2 $ as the up path
+Ndn_match vbuf vdd down_park vss nmos_slvt l=20n nfin=32 $ copies the enable drop
+Ndn_bypass vbuf en_b down_node vss nmos_slvt l=20n nfin=2 $ pump off
 
 * REPLICA BRANCH
-* Quarter-size copy of one steered path, always on, with its middle node at replica.
-Nreplica_up replica_up source_ref vdd vdd pmos_rvt l=40n nfin=10 $ quarter of the up source
-Nreplica_trim replica_up up_gate vdd vdd pmos_rvt l=40n nfin=4 $ quarter of the trim
-Nreplica_up_on replica_up_steer vss replica_up vdd pmos_slvt l=20n nfin=1
-Nreplica_up_enable replica vss replica_up_steer vdd pmos_slvt l=20n nfin=8
-Nreplica_dn_enable replica vdd replica_dn_steer vss nmos_slvt l=20n nfin=8
-Nreplica_dn_on replica_dn_steer vdd replica_down vss nmos_slvt l=20n nfin=1
-Nreplica_down replica_down sink_ref vss vss nmos_rvt l=40n nfin=12 $ quarter of the down sink
+* Half-size copy of one steered path, always on, with its middle node at replica. At half the
+* current a one-fin n switch drops what the two-fin switch of the path drops, which a quarter
+* copy cannot do with whole fins.
+Nreplica_up replica_up source_ref vdd vdd pmos_rvt l=40n nfin=16 $ half of the up source
+Nreplica_trim replica_up up_gate vdd vdd pmos_rvt l=40n nfin=12 $ half of the trim
+Nreplica_up_on_n replica_up_steer vdd replica_up vss nmos_slvt l=20n nfin=1 $ half of the on gate
+Nreplica_up_on_p replica_up_steer vss replica_up vdd pmos_slvt l=20n nfin=2 $ half of the on gate
+Nreplica_up_enable replica vss replica_up_steer vdd pmos_slvt l=20n nfin=16 $ half of the enable
+Nreplica_dn_enable replica vdd replica_dn_steer vss nmos_slvt l=20n nfin=16 $ half of the enable
+Nreplica_dn_on_n replica_dn_steer vdd replica_down vss nmos_slvt l=20n nfin=1 $ half of the on gate
+Nreplica_dn_on_p replica_dn_steer vss replica_down vdd pmos_slvt l=20n nfin=2 $ half of the on gate
+Nreplica_down replica_down sink_ref vss vss nmos_rvt l=40n nfin=24 $ half of the down sink
 
 * SERVO COMPENSATION
 * The replica node alone has a gain near 50 at mid-window and under 1 at the
@@ -61,12 +76,21 @@ Rservo_zero replica servo_zero {30k*res_scale}
 Cservo_zero servo_zero vbuf {8p*cap_scale}
 
 * ENABLE
-Nen_p en_b en vdd vdd pmos_rvt l=20n nfin=2
-Nen_n en_b en vss vss nmos_rvt l=20n nfin=2
+Nen_p en_b en vdd vdd pmos_rvt l=20n nfin=2 $ drives the two enable gates
+Nen_n en_b en vss vss nmos_rvt l=20n nfin=2 $ drives the two enable gates
 
 * SERVO AND FOLLOWER
 Xservo replica vctrl up_gate bias pbias vdd vss gq_cp_amp cc=1p rz=9.5k
 Xfollower vctrl vbuf vbuf bias pbias vdd vss gq_cp_amp cc=100f
+
+* SWITCH NODE CAPACITORS
+* Near either end of the window both gates of a pair are nearly off through the handover, and
+* the node between the source and its switches would move far enough to change the current
+* it carries. The hold capacitors keep that node still. The vbuf capacitor makes the parking
+* side as stiff as vctrl at the switching edges, so each switch shares its charge alike on both.
+Cup_hold up_node vss {10f*cap_scale}
+Cdown_hold down_node vss {10f*cap_scale}
+Cvbuf vbuf vss {100f*cap_scale}
 
 * LOOP CAPACITOR
 Cloop vctrl vss {250f*cap_scale} $ per-cycle gain near 0.03 at tt and 4 GHz, about 20 MHz

@@ -13,9 +13,11 @@ Rb270 o270 dd_b {20k*res_scale}
 Cb dd_b vss {80f*cap_scale}
 
 * HALF SUPPLY REFERENCE
-Rref_top vdd dd_ref {40k*res_scale}
-Rref_bottom dd_ref vss {40k*res_scale}
-Cref dd_ref vss {50f*cap_scale}
+* The reference copies pair A's source resistance and capacitance, so the comparator's
+* kickback settles alike on both inputs.
+Rref_top vdd dd_ref {20k*res_scale}
+Rref_bottom dd_ref vss {20k*res_scale}
+Cref dd_ref vss {80f*cap_scale}
 
 * WIRE LOADS
 Cwdd_a dd_a vss {0.15f*wire_scale}

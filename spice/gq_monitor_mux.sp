@@ -2,10 +2,10 @@
 .subckt gq_monitor_mux mon_sel1 mon_sel0 dd_a dd_b dd_ref vbuf inp inn vdd vss
 
 * SELECT INVERTERS
-Nsel1p sel1_b mon_sel1 vdd vdd pmos_rvt l=20n nfin=1 $ drives two gates only
-Nsel1n sel1_b mon_sel1 vss vss nmos_rvt l=20n nfin=1 $ drives two gates only
-Nsel0p sel0_b mon_sel0 vdd vdd pmos_rvt l=20n nfin=1 $ drives two gates only
-Nsel0n sel0_b mon_sel0 vss vss nmos_rvt l=20n nfin=1 $ drives two gates only
+Nsel1p sel1_b mon_sel1 vdd vdd pmos_rvt l=20n nfin=1 $ drives four gates only
+Nsel1n sel1_b mon_sel1 vss vss nmos_rvt l=20n nfin=1 $ drives four gates only
+Nsel0p sel0_b mon_sel0 vdd vdd pmos_rvt l=20n nfin=1 $ static select, drives six gates
+Nsel0n sel0_b mon_sel0 vss vss nmos_rvt l=20n nfin=1 $ static select, drives six gates
 
 * WINDOW LEVELS
 * The divider draws at most 1.5 uA from vbuf, a small share of the follower's output current.
@@ -27,6 +27,15 @@ Nwindow_lowp window mon_sel0 ref60 vdd pmos_rvt l=20n nfin=2 $ same as the duty 
 Nwindow_highn window mon_sel0 ref90 vss nmos_rvt l=20n nfin=2 $ p device passes 0.9 VDD
 Nwindow_highp window sel0_b ref90 vdd pmos_rvt l=20n nfin=2 $ p device passes 0.9 VDD
 
+* REFERENCE LEVEL
+* dd_ref passes a copy of the duty select, one gate of each pair on, so both comparator
+* inputs see two gates in series and the same junctions while duty is read. The
+* kickback then splits alike and cancels at the comparator.
+Nref_an ref sel0_b dd_ref vss nmos_rvt l=20n nfin=2 $ copy of the duty gates
+Nref_ap ref mon_sel0 dd_ref vdd pmos_rvt l=20n nfin=2 $ copy of the duty gates
+Nref_bn ref mon_sel0 dd_ref vss nmos_rvt l=20n nfin=2 $ copy of the duty gates
+Nref_bp ref sel0_b dd_ref vdd pmos_rvt l=20n nfin=2 $ copy of the duty gates
+
 * POSITIVE INPUT
 Ninp_dutyn inp sel1_b duty vss nmos_rvt l=20n nfin=2 $ same as the first level
 Ninp_dutyp inp mon_sel1 duty vdd pmos_rvt l=20n nfin=2 $ same as the first level
@@ -34,8 +43,8 @@ Ninp_midn inp mon_sel1 vmid vss nmos_rvt l=20n nfin=2 $ same as the first level
 Ninp_midp inp sel1_b vmid vdd pmos_rvt l=20n nfin=2 $ same as the first level
 
 * NEGATIVE INPUT
-Ninn_refn inn sel1_b dd_ref vss nmos_rvt l=20n nfin=2 $ same as the first level
-Ninn_refp inn mon_sel1 dd_ref vdd pmos_rvt l=20n nfin=2 $ same as the first level
+Ninn_refn inn sel1_b ref vss nmos_rvt l=20n nfin=2 $ same as the first level
+Ninn_refp inn mon_sel1 ref vdd pmos_rvt l=20n nfin=2 $ same as the first level
 Ninn_windown inn mon_sel1 window vss nmos_rvt l=20n nfin=2 $ same as the first level
 Ninn_windowp inn sel1_b window vdd pmos_rvt l=20n nfin=2 $ same as the first level
 
@@ -47,6 +56,7 @@ Cwref90 ref90 vss {0.15f*wire_scale}
 Cwref60 ref60 vss {0.15f*wire_scale}
 Cwduty duty vss {0.15f*wire_scale}
 Cwwindow window vss {0.15f*wire_scale}
+Cwref ref vss {0.15f*wire_scale}
 Cwinp inp vss {0.15f*wire_scale}
 Cwinn inn vss {0.15f*wire_scale}
 .ends gq_monitor_mux

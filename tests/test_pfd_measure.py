@@ -191,3 +191,128 @@ def test_garbled_waves_are_refused():
         pfd_measure.high_intervals(time[::-1], up, VDD / 2)
     with pytest.raises(MeasurementError):
         pfd_measure.high_intervals(np.array([]), np.array([]), VDD / 2)
+
+
+# SETS PER EDGE
+
+def test_pulses_per_edge_count_starts_between_edges():
+    edges = np.array([0, 250, 500, 750]) * PS
+    pulses = np.array([[20, 40], [260, 270], [300, 320], [520, 540]]) * PS
+    assert pfd_measure.pulses_per_edge(pulses, edges).tolist() == [1, 2, 1]
+    assert pfd_measure.extra_sets(pfd_measure.pulses_per_edge(pulses, edges)) == 1
+
+
+def test_pulses_per_edge_need_increasing_edges():
+    pulses = np.array([[20, 40]]) * PS
+    with pytest.raises(MeasurementError):
+        pfd_measure.pulses_per_edge(pulses, np.array([0.0]))
+    with pytest.raises(MeasurementError):
+        pfd_measure.pulses_per_edge(pulses, np.array([250, 0]) * PS)
+    with pytest.raises(MeasurementError):
+        pfd_measure.pulses_per_edge(pulses, np.array([0, np.nan]))
+
+
+def test_extra_sets_count_only_beyond_one():
+    assert pfd_measure.extra_sets([1, 3, 0, 2]) == 3
+    assert pfd_measure.extra_sets([2, 1]) == pfd_measure.extra_sets([1, 2]) == 1
+    assert pfd_measure.extra_sets([1, 1, 0]) == 0
+    with pytest.raises(MeasurementError):
+        pfd_measure.extra_sets([])
+    with pytest.raises(MeasurementError):
+        pfd_measure.extra_sets([1, -1])
+
+
+# HELD HIGH
+
+def test_held_high_sees_a_dip_of_one_sample():
+    time = np.arange(0.0, 1000 * PS, PS)
+    up = np.full_like(time, VDD)
+    upb = np.zeros_like(time)
+    assert pfd_measure.held_high(time, up, upb, 100 * PS, 900 * PS)
+    up[500] = 0.2 * VDD
+    upb[500] = 0.8 * VDD
+    assert not pfd_measure.held_high(time, up, upb, 100 * PS, 900 * PS)
+    assert pfd_measure.held_high(time, up, upb, 600 * PS, 900 * PS)
+
+
+def test_held_high_refuses_a_window_outside_the_record():
+    time = np.arange(0.0, 1000 * PS, PS)
+    up, upb = np.full_like(time, VDD), np.zeros_like(time)
+    with pytest.raises(MeasurementError):
+        pfd_measure.held_high(time, up, upb, 500 * PS, 1500 * PS)
+    with pytest.raises(MeasurementError):
+        pfd_measure.held_high(time, up, upb, 600 * PS, 500 * PS)
+    broken = up.copy()
+    broken[10] = np.nan
+    with pytest.raises(MeasurementError):
+        pfd_measure.held_high(time, broken, upb, 100 * PS, 900 * PS)
+
+
+# CHARGE PER CYCLE
+
+def test_charge_per_cycle_integrates_each_window():
+    time = np.arange(0.0, 1000 * PS, 0.5 * PS)
+    current = np.where((time % PERIOD) < 20 * PS, 10e-6, 0.0)
+    edges = np.array([0, 250, 500, 750]) * PS
+    charges = pfd_measure.charge_per_cycle(time, current, edges)
+    assert charges == pytest.approx(np.full(3, 10e-6 * 20 * PS), rel=0.03)
+    doubled = pfd_measure.charge_per_cycle(time, 2 * current, edges)
+    assert doubled == pytest.approx(2 * charges)
+    with pytest.raises(MeasurementError):
+        pfd_measure.charge_per_cycle(time, current, np.array([250, 0]) * PS)
+
+
+# SLOPE
+
+def test_slope_at_reads_a_ramp_and_its_sign():
+    time = np.arange(0.0, 100 * PS, 0.5 * PS)
+    ramp = 35e-3 / PS * time
+    assert pfd_measure.slope_at(time, ramp, [50 * PS]) == pytest.approx([35e-3 / PS])
+    assert pfd_measure.slope_at(time, -ramp, [50 * PS]) == pytest.approx([-35e-3 / PS])
+    with pytest.raises(MeasurementError):
+        pfd_measure.slope_at(time, ramp, [200 * PS])
+
+
+# INPUT OFFSET FROM DEVICE AREA
+
+def test_gate_devices_find_the_input_devices(cases):
+    text = (cases / "edge_pulse_input.sp").read_text()
+    devices = pfd_measure.gate_devices(text, "gq_edge_pulse", "in")
+    assert sorted(devices) == sorted([("p", 16, 1, 20e-9), ("n", 8, 1, 20e-9), ("n", 2, 2, 40e-9)])
+
+
+def test_gate_devices_refuse_a_missing_cell_port_or_model(cases):
+    text = (cases / "edge_pulse_input.sp").read_text()
+    with pytest.raises(MeasurementError):
+        pfd_measure.gate_devices(text, "gq_missing", "in")
+    with pytest.raises(MeasurementError):
+        pfd_measure.gate_devices(text, "gq_edge_pulse", "clk")
+    with pytest.raises(MeasurementError):
+        pfd_measure.gate_devices(text, "gq_no_input", "b")
+    with pytest.raises(MeasurementError):
+        pfd_measure.gate_devices(text, "gq_odd_model", "in")
+
+
+def test_threshold_sigma_follows_device_area():
+    assert pfd_measure.threshold_sigma(20e-9) == pytest.approx(15e-3)
+    assert pfd_measure.threshold_sigma(16 * 20e-9) == pytest.approx(3.75e-3)
+    assert pfd_measure.threshold_sigma(4 * 40e-9) == pytest.approx(15e-3 / np.sqrt(8))
+    with pytest.raises(MeasurementError):
+        pfd_measure.threshold_sigma(0.0)
+
+
+def test_input_offset_sigma_of_a_16_fin_inverter():
+    devices = [("n", 16, 1, 20e-9), ("p", 16, 1, 20e-9)]
+    slope = 100e-3 / PS
+    # Each side 3.75 mV, half of each at the switching point, sqrt(2) for two inputs.
+    assert pfd_measure.input_offset_sigma(devices, slope) / PS == pytest.approx(0.0375)
+    assert pfd_measure.input_offset_sigma(devices, slope / 2) / PS == pytest.approx(0.075)
+    quarter = [("n", 4, 1, 20e-9), ("p", 4, 1, 20e-9)]
+    assert pfd_measure.input_offset_sigma(quarter, slope) / PS == pytest.approx(0.075)
+
+
+def test_input_offset_sigma_needs_both_sides_and_a_rising_slope():
+    with pytest.raises(MeasurementError):
+        pfd_measure.input_offset_sigma([("n", 16, 1, 20e-9)], 100e-3 / PS)
+    with pytest.raises(MeasurementError):
+        pfd_measure.input_offset_sigma([("n", 16, 1, 20e-9), ("p", 16, 1, 20e-9)], 0.0)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from gelid_quad.measure import MeasurementError
-from gelid_quad.pump_measure import overshoot, settling_time
+from gelid_quad.pump_measure import band_currents, mismatch_pct, overshoot, settling_time, worst_magnitude
 
 NS = 1e-9
 START = 20 * NS
@@ -135,3 +135,44 @@ def test_bad_input_raises():
         settling_time(time, value[:-1], START, final, 0.1 * STEP)
     with pytest.raises(MeasurementError):
         overshoot([], [], START, 0.35, final)
+
+
+# MISMATCH
+
+def test_mismatch_has_the_sign_of_up_less_down():
+    assert mismatch_pct(10.1e-6, 9.9e-6) == pytest.approx(2.0)
+    assert mismatch_pct(9.9e-6, 10.1e-6) == pytest.approx(-2.0)
+    assert mismatch_pct(20e-6, 10e-6) == pytest.approx(200.0 / 3)
+
+
+def test_mismatch_refuses_currents_that_are_not_positive():
+    with pytest.raises(MeasurementError):
+        mismatch_pct(10e-6, -10e-6)
+    with pytest.raises(MeasurementError):
+        mismatch_pct(0.0, 10e-6)
+    with pytest.raises(MeasurementError):
+        mismatch_pct(float("nan"), 10e-6)
+
+
+def test_band_currents_turn_the_down_current_positive():
+    values = {"up_02": 5e-6, "dn_02": -4.9e-6, "up_08": 20e-6, "dn_08": -20.2e-6}
+    currents = band_currents(values, ("02", "08"))
+    assert currents["02"] == pytest.approx((5e-6, 4.9e-6))
+    assert currents["08"] == pytest.approx((20e-6, 20.2e-6))
+
+
+def test_band_currents_refuse_a_missing_or_reversed_current():
+    with pytest.raises(MeasurementError):
+        band_currents({"up_02": 5e-6}, ("02",))
+    with pytest.raises(MeasurementError):
+        band_currents({"up_02": 5e-6, "dn_02": 4.9e-6}, ("02",))
+
+
+def test_worst_magnitude_keeps_the_sign_in_either_order():
+    assert worst_magnitude([1.0, -3.0, 2.0]) == -3.0
+    assert worst_magnitude([-1.0, 3.0, -2.0]) == 3.0
+    assert worst_magnitude([2.0, -0.5]) == worst_magnitude([-0.5, 2.0]) == 2.0
+    with pytest.raises(MeasurementError):
+        worst_magnitude([])
+    with pytest.raises(MeasurementError):
+        worst_magnitude([1.0, float("nan")])

@@ -1,0 +1,1771 @@
+import math
+import os
+import re
+import resource
+import time as clock
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import characterise_measure as cm
+from . import decks, duty_measure, measure
+from .measure import MeasurementError
+from .parameters import BANDS, FREQUENCIES, NoiseSource, Parameters
+from .spice import FAILURE_PATTERNS, ROOT, SimulationError, corner_value, run
+
+DECKS = ROOT / "benches" / "model"
+PS = 1e-12
+NS = 1e-9
+
+# The band curves are taken on VCTRL_SHARES of vdd and at the preset level, where the
+# band search reads the line. The pump and bias are swept on SWEEP_SHARES and read there.
+VCTRL_SHARES = (0.2, 0.35, 0.5, 0.65, 0.8)
+SWEEP_SHARES = tuple(0.2 + 0.05 * k for k in range(13))
+PRESET_APART = 0.01  # share of vdd within which the preset level takes the place of a point
+# A preset level just under the window's top would leave two points whose delays differ
+# by less than the run's accuracy, so the top point then moves this far above the preset.
+TOP_GAP = 0.03  # share of vdd
+LOCK_MARGIN = 0.03  # the point below the lock point must be slower than the period by this share
+MODEL_ROUNDS = 4
+LOCK_FREQUENCY = 4e9
+STEPS = (2e-12, 1.25e-12)  # at 4 ps, trap rings on the line input and the run stops
+# Source stepping alone finds the operating points fastest; the other sets are fallbacks
+# for the scattered points where it fails, and change how the solver gets there only.
+SOLVER_OPTIONS = ("noopiter gminsteps=0", "itl1=500 itl2=200", "itl1=500 itl2=200 gmin=1e-15", "noopiter")
+EDGE = decks.EDGE_S
+FIRST_RISE = 50e-12
+# The delay stage has no operating point that the solver finds at ff, so a deck holding
+# the line that fails there starts from zero under uic instead. Its supplies and levels
+# ramp over RAMP, and every waveform of its setup is held back by COLD_SETTLE while the
+# bias and the band plates settle; the measurements drop that time.
+COLD_DECKS = ("line", "dca", "pfd", "noise_line", "noise_head")
+RAMP = 100e-12
+COLD_SETTLE = 2.5e-9
+# A cold deck whose time step stalls at the kit buffer of its clock runs once more with
+# this charge tolerance.
+TIGHT = "chgtol=1e-16"
+
+# LINE
+# The line starts from its operating point, so the first segment gets a cycle more to
+# settle, and 4.0 GHz comes last, where the bias has had longest, for the loop's lock point.
+SEGMENTS = ((5.0e9, 3), (3.2e9, 2), (4.0e9, 2))  # clock frequency and cycles, in this order
+LOCK_KEY = "4.0"
+MEASURED_EDGES = 2  # last edges of each segment
+LINE_TAIL = 0.5e-9  # after the last segment, for its edges to cross the line; doubled when short
+TAP_NODES = tuple(f"tap{k}" for k in range(5))
+STAGES_IN_D = 4
+REACH = 0.9  # a stage output later than this share of the period is not the same edge
+PAIRING_LIMIT = 0.2  # share of D by which two measured edges may differ before their pairing is in doubt
+
+# PUMP AND BIAS
+PROBE_FREQUENCY = 100e6  # well above the loop bandwidth, far below the servo poles
+
+# DUTY ADJUST
+DCA_CODES = (0, 64, 128, 192, 255)
+MID_CODE = 128
+DCA_SETTLE_CYCLES = 4
+DCA_CYCLES_PER_CODE = 2
+CODE_CHANGE = 0.3  # share of the period after a rising input edge, while the input is high
+SAMPLER_CLOCK = "clock"  # the phase sampler's internal clock node
+
+# PHASE DETECTOR
+PFD_SETTLE_CYCLES = 2
+PFD_OFFSETS = (0.0, 5 * PS, -5 * PS, 15 * PS, -15 * PS)
+PFD_CYCLES_PER_OFFSET = 2
+GAIN_SPAN = 16 * PS  # fits the gain over the offsets up to 15 ps as measured at the detector
+OFFSET_SPAN = 6 * PS  # and the offset over those up to 5 ps
+BLIND_ZONE_SHARE = 0.1  # fb behind ref by this share of the period, where only up should pulse
+
+# DETECTOR AND MUX
+DETECTOR_STEP_AT = 2.125 * NS  # midway between clock edges, so the first changed cycle is plain
+DETECTOR_AFTER = 8 * NS
+DETECTOR_DUTY = 0.53  # out0 and out180 after the step
+LEVEL_WINDOW = 1 * NS
+MUX_CLOCK_DIVIDE = 8  # the comparator runs on ck_div
+MUX_SELECTS = (0b00, 0b11, 0b00)  # to the window's high edge through its divider, and back to duty A
+MUX_CYCLES_PER_SELECT = 5
+MUX_CHANGE_DELAY = 100e-12  # the logic changes mon_sel this long after its clock edge
+DECISION_LEAD = 5e-12  # inputs are read this long before the comparator's clock crosses mid-rail
+
+# COMPARATOR
+SEEDS = tuple(range(1, 31))
+# Seeds that share a deck ran slower than apart here (four seeds took 75 s against about
+# 5 s each alone, and their operating point needed the transient fallback), so each seed
+# keeps its own deck.
+SEEDS_PER_DECK = 1
+SEARCH_SPAN = 160e-3  # first row of inputs either side of zero, narrowed each round
+SEARCH_LEVELS = 9
+SEARCH_ROUNDS = 3
+# Each seed is read over a row about the balance without mismatch, wide enough for several
+# sigma and close enough that the kickback leaves the latch near linear between neighbours.
+OFFSET_LEVELS = 4
+OFFSET_SPACING = 1.5e-3
+OFFSET_MOVES = 4
+COMPARATOR_STOP = 600e-12  # the clock rises at 50 ps
+LATCH_NODES = ("latch_p", "latch_n")
+READING_LEVEL = 0.05  # latch difference, share of vdd, at which both chains are read
+
+# NOISE
+KICKS = 20  # per source, spread over KICK_CYCLES cycles
+KICK_CYCLES = 1
+KICK_WIDTH = 8e-12
+LINE_CHARGE = 0.05e-15
+BIAS_CHARGE = 0.2e-15
+VCTRL_CHARGE = 0.05e-15
+NOISE_SETTLE_CYCLES = 2
+RECOVER_TAUS = 2  # bias pole time constants after bias or vctrl kicks, the rest taken as geometric
+TAPS = 5
+
+RAILS = {"vdd", "vss", "0"}
+
+
+# RECORDS
+@dataclass
+class Costs:
+    runs: list = field(default_factory=list)
+    cold: bool = False  # a deck of the line needed the cold start in this run
+    started: float = field(default_factory=clock.monotonic)
+    children: float = field(default_factory=lambda: child_seconds())
+
+    def cpu(self):
+        """CPU seconds of the child processes that ended since the start."""
+        return child_seconds() - self.children
+
+    def wall(self):
+        return clock.monotonic() - self.started
+
+    def add(self, name, seconds):
+        self.runs.append((name, seconds))
+
+    def table(self):
+        parts = {}
+        for name, seconds in self.runs:
+            part = name.split("_")[0]
+            parts[part] = parts.get(part, 0.0) + seconds
+        return parts
+
+
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# NETLISTS
+@dataclass
+class Device:
+    name: str
+    kind: str  # "n", "p" or "r"
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    line: str
+
+
+def subckt_text(name):
+    """The text of a subcircuit from the corner's cell list or from spice/."""
+    paths = []
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist and Path(netlist).is_file():
+        text = Path(netlist).read_text()
+        paths += [Path(match) for match in re.findall(r'(?im)^\.include\s+"?([^"\s]+)"?', text)]
+    paths.append(ROOT / "spice" / f"{name}.sp")
+    for path in paths:
+        if not path.is_file():
+            continue
+        block = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\b.*?^\.ends", path.read_text())
+        if block:
+            return re.sub(r"\n\s*\+", " ", block.group(0))
+    raise SimulationError(f"subcircuit {name} not found in the cell list or spice/")
+
+
+def subckt_ports(text):
+    return text.splitlines()[0].split()[2:]
+
+
+def subckt_elements(text):
+    """Transistors and resistors of a subcircuit, and the nodes of its own level."""
+    elements, nodes = [], set()
+    for raw in text.splitlines()[1:]:
+        line = raw.split("$")[0].strip()
+        words = line.split()
+        if not words or words[0].startswith((".", "*")):
+            continue
+        kind = words[0][0].lower()
+        if kind == "n":
+            drain, gate, source, bulk, model = (word.lower() for word in words[1:6])
+            polarity = "p" if model.startswith("pmos") else "n"
+            elements.append(Device(words[0].lower(), polarity, drain, gate, source, bulk, line))
+            nodes.update((drain, gate, source, bulk))
+        elif kind == "r":
+            elements.append(Device(words[0].lower(), "r", words[1].lower(), "", words[2].lower(), "", line))
+            nodes.update((words[1].lower(), words[2].lower()))
+        elif kind == "c":
+            nodes.update((words[1].lower(), words[2].lower()))
+        elif kind == "x":
+            nodes.update(word.lower() for word in [word for word in words[1:] if "=" not in word][:-1])
+    return elements, nodes
+
+
+def inner_nodes(text):
+    _, nodes = subckt_elements(text)
+    ports = {port.lower() for port in subckt_ports(text)}
+    return sorted(nodes - ports - RAILS)
+
+
+def subckt_loads(text, node, skip):
+    """Subcircuit names of the instances on a node, except those named in skip."""
+    loads = []
+    for raw in text.splitlines()[1:]:
+        words = raw.split("$")[0].split()
+        if words and words[0][0].lower() == "x" and node in (w.lower() for w in words[1:-1]):
+            cell = next(word for word in reversed(words[1:]) if "=" not in word).lower()
+            if cell not in skip:
+                loads.append(cell)
+    return sorted(loads)
+
+
+def check_tap_load():
+    """The decks' tap load must hold what a tap of the core carries besides its next stage."""
+    core = subckt_text("gq_core")
+    deck = (DECKS / "line.sp").read_text()
+    block = re.search(r"(?ims)^\.subckt\s+tap_load\b.*?^\.ends", deck)
+    if not block:
+        raise SimulationError("benches/model/line.sp has no tap_load subcircuit")
+    own = subckt_loads(block.group(0), "tap", ())
+    wanted = subckt_loads(core, "tap1", ("gq_delay_stage",))
+    if own != wanted:
+        raise SimulationError(f"the decks' tap load {own} differs from a core tap's {wanted}")
+
+
+def rising_path(elements, crossings, level, rails):
+    """Nodes to kick and devices that conduct on the way to a rising output.
+
+    crossings maps each node that crossed mid-rail before the output did to its direction
+    (True for rising) and moment; the output is "out". The walk goes back from the output:
+    a rising node is pulled by p devices whose gate is low and a falling one by n devices
+    whose gate is high, level(node, moment) giving a voltage as a share of vdd, and by any
+    resistor. The far channel terminal of each, unless a rail, is a node of the same stack,
+    and its gate, if it crossed mid-rail first, is a node of the path in its own direction.
+    Each node keeps the moment of the crossing that it serves, and so does each device.
+    """
+    nodes = {"out": crossings["out"]}
+    devices = []
+    pending = ["out"]
+    while pending:
+        node = pending.pop(0)
+        rising, moment = nodes[node]
+        for element in elements:
+            if node not in (element.drain, element.source):
+                continue
+            if element.kind != "r":
+                if element.kind != ("p" if rising else "n"):
+                    continue
+                gate = level(element.gate, moment)
+                if (gate >= 0.5) if rising else (gate <= 0.5):
+                    continue
+            if element.name not in [device.name for device, _ in devices]:
+                devices.append((element, moment))
+            other = element.source if element.drain == node else element.drain
+            if other not in rails and other not in nodes:
+                nodes[other] = (rising, moment)
+                pending.append(other)
+            gate = element.gate
+            if gate in crossings and gate not in nodes and crossings[gate][1] <= moment:
+                nodes[gate] = crossings[gate]
+                pending.append(gate)
+    return nodes, sorted(devices, key=lambda pair: pair[0].name)
+
+
+# DECK PLUMBING
+def pwl(name, node, points):
+    """A PWL source whose levels are shares of vdd."""
+    text = " ".join(f"{t:.6e} {{{level:g}*vdd}}" for t, level in points)
+    return f"v{name} {node} 0 pwl({text})"
+
+
+def clock_points(rises, duties, edge=EDGE):
+    points = [(0.0, 0)]
+    for index, rise in enumerate(rises[:-1]):
+        fall = rise + duties[index] * (rises[index + 1] - rise)
+        points += [(rise, 0), (rise + edge, 1), (fall, 1), (fall + edge, 0)]
+    return points
+
+
+def level_points(changes, start_level, edge=EDGE):
+    points = [(0.0, start_level)]
+    level = start_level
+    for when, new in changes:
+        if new != level:
+            points += [(when, level), (when + edge, new)]
+            level = new
+    return points
+
+
+def setup_text(folder, parents, params, lines=()):
+    text = [decks.includes(folder, parents)]
+    text += [f".param {name}={value:.6g}" if isinstance(value, float) else f".param {name}={value}"
+             for name, value in params.items()]
+    return "\n".join(text + list(lines)) + "\n"
+
+
+def run_deck(folder, deck, name, setup, costs):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{deck}_setup.inc").write_text(setup(folder))
+    text = (DECKS / f"{deck}.sp").read_text()
+    started = clock.monotonic()
+    try:
+        run(folder, name, text)
+    except SimulationError:
+        if not stepped_through_singular(folder / f"{name}.log"):
+            raise
+    finally:
+        costs.add(name, clock.monotonic() - started)
+
+
+def stepped_through_singular(path):
+    """Whether the only fault in a log is a singular matrix that the operating point stepped past.
+
+    The clock load's devices have drain, source and bulk on one node, and while source
+    stepping starts from zero supply their inner nodes can leave the matrix singular for a
+    step. That is accepted when every such warning comes before the stepping completes,
+    the transient then starts, and the log holds no other fault.
+    """
+    text = path.read_text(errors="replace") if path.is_file() else ""
+    lines = [line for line in text.splitlines() if not line.startswith("Circuit:")]
+    singular = [k for k, line in enumerate(lines) if re.search(r"(?i)singular matrix", line)]
+    completed = [k for k, line in enumerate(lines) if re.search(r"(?i)stepping completed", line)]
+    started = [k for k, line in enumerate(lines) if line.strip() == "Initial Transient Solution"]
+    if not singular or not completed or not started:
+        return False
+    if not singular[-1] < completed[-1] < started[0]:
+        return False
+    rest = "\n".join(line for k, line in enumerate(lines) if k not in singular)
+    return not any(re.search(pattern, rest) for pattern in FAILURE_PATTERNS)
+
+
+def run_transient(folder, deck, name, setup, costs, cold_lines=()):
+    """Runs a transient deck; setup takes folder and step. Returns the cold start's delay, or zero.
+
+    A run whose operating point fails is tried with the next solver option set, and one
+    whose time step collapses with the next, shorter step. A deck of COLD_DECKS whose
+    operating point fails starts cold at once, with cold_lines added to its setup and
+    TIGHT as a last resort, and every later run of those decks does too: a failed operating point there costs more
+    than the cold start's settling, which moves D by less than 0.05 ps at tt.
+    """
+    attempts = [(options, 0.0) for options in SOLVER_OPTIONS]
+    if deck in COLD_DECKS:
+        cold = [(SOLVER_OPTIONS[0], COLD_SETTLE), (f"{SOLVER_OPTIONS[0]} {TIGHT}", COLD_SETTLE)]
+        attempts = cold if costs.cold else [attempts[0], *cold]
+    failures = []
+    for options, delay in attempts:
+        for step in STEPS:
+            def text(path, step=step, options=options, delay=delay):
+                lines = setup(path, step)
+                if deck in COLD_DECKS:
+                    lines = cold_start(lines, delay) + "".join(f"{line}\n" for line in cold_lines if delay)
+                return lines + f".options {options}\n"
+
+            try:
+                run_deck(folder, deck, name, text, costs)
+                if delay:
+                    costs.cold = True
+                return delay
+            except SimulationError as error:
+                failures.append(f"[{options}{', cold' if delay else ''}, {step / PS:g} ps] {error}")
+                message = str(error).lower()
+                if "op failed" in message or "operating point" in message or "timestep too small" not in message:
+                    break
+    raise SimulationError(f"{name}: no run completes: " + "; ".join(failures))
+
+
+def cold_start(text, delay):
+    """Setup text with the start parameters, its PWL waveforms held back by delay when cold.
+
+    A voltage source takes the delay as td; a current source does not accept td, so the
+    times of its points move instead, its first level held from zero.
+    """
+    if delay:
+        text = re.sub(r"(?im)^(v\S*\s+\S+\s+\S+\s+pwl\(.*\))[ \t]*$", rf"\1 td={delay:.6e}", text)
+        text = re.sub(r"(?im)^(i\S*\s+\S+\s+\S+\s+pwl\()([^)]*)(\))[ \t]*$",
+                      lambda match: match.group(1) + held_points(match.group(2), delay) + match.group(3), text)
+    return text + f".param cold_start={int(delay > 0)} start_delay={delay:.6e} ramp={RAMP:.6e}\n"
+
+
+def held_points(points, delay):
+    """PWL points of plain numbers moved later by delay, the first level held from zero."""
+    words = points.split()
+    if len(words) < 2 or len(words) % 2:
+        raise SimulationError(f"PWL points come in pairs: {points[:60]}")
+    pairs = [(float(words[k]) + delay, words[k + 1]) for k in range(0, len(words), 2)]
+    return " ".join([f"0 {pairs[0][1]}"] + [f"{time:.6e} {level}" for time, level in pairs])
+
+
+def read_run(path, columns, delay):
+    """A run's table with the cold start's settling dropped and the time moved back by delay."""
+    time, waves = cm.read_table(path, columns)
+    kept = time >= delay
+    if np.count_nonzero(kept) < 2:
+        raise MeasurementError(f"{path}: the run ends before its waveforms start")
+    return time[kept] - delay, {name: wave[kept] for name, wave in waves.items()}
+
+
+def run_solved(folder, deck, name, setup, costs):
+    """Runs a DC, AC or noise deck with each solver option set until one converges.
+
+    The deck echoes its figures into DECK.txt, away from the solver's notes in the log,
+    and the text of that file is returned.
+    """
+    failures = []
+    echoed = folder / f"{deck}.txt"
+    for options in SOLVER_OPTIONS:
+        echoed.unlink(missing_ok=True)
+        try:
+            run_deck(folder, deck, name, lambda path: setup(path, options), costs)
+        except SimulationError as error:
+            failures.append(f"[{options}] {error}")
+            continue
+        if not echoed.is_file():
+            raise SimulationError(f"{name}: {echoed.name} was not written")
+        return echoed.read_text(errors="replace")
+    raise SimulationError(f"{name}: no operating point with any solver option: " + "; ".join(failures))
+
+
+def band_params(band):
+    return {f"band{bit}": band >> bit & 1 for bit in (2, 1, 0)}
+
+
+def saves(instance, nodes):
+    return ".save " + " ".join(f"v({instance}.{node})" for node in nodes)
+
+
+# BIAS
+def sweep_params(vdd):
+    sweep = [share * vdd for share in SWEEP_SHARES]
+    return sweep, {"vctrl_low": sweep[0], "vctrl_step": sweep[1] - sweep[0], "vctrl_points": len(sweep)}
+
+
+def bias_job(folder, vdd, points, costs):
+    sweep, params = sweep_params(vdd)
+
+    def setup(path, options):
+        return setup_text(path, ("gq_delay_stage", "gq_charge_pump"), params, [f".options {options}"])
+
+    text = run_solved(folder / "bias", "bias", "bias", setup, costs)
+    rows = cm.tagged_rows(text, "bias_ac", 8)
+    poles, capacitance = [], []
+    for k in range(len(sweep)):
+        ac = rows[rows[:, 0] == k]
+        if ac.shape[0] < 3:
+            raise MeasurementError(f"bias: no AC sweep at vctrl point {k}")
+        poles.append((cm.pole(ac[:, 1], ac[:, 2] + 1j * ac[:, 3]), cm.pole(ac[:, 1], ac[:, 4] + 1j * ac[:, 5])))
+        probe = int(np.argmin(np.abs(np.log(ac[:, 1] / PROBE_FREQUENCY))))
+        capacitance.append(cm.capacitance(ac[probe, 6], ac[probe, 7], ac[probe, 1]))
+    return {"poles": poles, "sweep": sweep, "capacitance": np.interp(points, sweep, capacitance).tolist()}
+
+
+def preset_job(folder, costs):
+    def setup(path, options):
+        return setup_text(path, ("gq_charge_pump",), {}, [f".options {options}"])
+
+    text = run_solved(folder / "preset", "preset", "preset", setup, costs)
+    return float(cm.tagged_rows(text, "preset_level", 1)[0, 0])
+
+
+# PUMP
+def pump_job(folder, vdd, points, band, costs):
+    sweep, params = sweep_params(vdd)
+    params.update(band_params(band))
+
+    def setup(path, options):
+        return setup_text(path, ("gq_charge_pump",), params, [f".options {options}"])
+
+    text = run_solved(folder / f"pump_b{band}", "pump", f"pump_b{band}", setup, costs)
+    up = cm.tagged_rows(text, "pump_up", 3)
+    down = cm.tagged_rows(text, "pump_down", 3)
+    for rows, label in ((up, "up"), (down, "down")):
+        if rows.shape[0] != len(sweep) or not np.allclose(rows[:, 1], sweep, atol=1e-4):
+            raise MeasurementError(f"pump band {band}: {label} rows do not sit at the sweep points")
+    currents_up, currents_down = np.interp(points, sweep, up[:, 2]), -np.interp(points, sweep, down[:, 2])
+    if np.any(currents_up <= 0) or np.any(currents_down <= 0):
+        raise MeasurementError(f"pump band {band}: currents have the wrong sign: up {currents_up}, "
+                               f"down {currents_down}")
+    return {"up": currents_up.tolist(), "down": currents_down.tolist()}
+
+
+# LINE
+def frequency_key(frequency):
+    return f"{frequency / 1e9:.1f}"
+
+
+def line_segments(keys):
+    """SEGMENTS for the given frequency keys, in their order, the first with a cycle more to settle."""
+    chosen = [(frequency, cycles) for frequency, cycles in SEGMENTS if frequency_key(frequency) in keys]
+    if not chosen:
+        raise SimulationError(f"no line segment at {sorted(keys)} GHz")
+    first, cycles = chosen[0]
+    return ((first, max(cycles, SEGMENTS[0][1])),) + tuple(chosen[1:])
+
+
+def line_schedule(tail, segments=None):
+    """Rising edges of the line's clock, the segment of each, and the stop time.
+
+    After the last segment the clock goes on at its frequency for tail, so that the
+    segment's edges can cross the line.
+    """
+    segments = SEGMENTS if segments is None else segments
+    rises, segment_of = [], []
+    time = FIRST_RISE
+    for index, (frequency, cycles) in enumerate(segments):
+        extra = math.ceil(tail * frequency) if index == len(segments) - 1 else 0
+        for cycle in range(cycles + extra):
+            rises.append(time)
+            segment_of.append(index if cycle < cycles else len(segments))
+            time += 1 / frequency
+    return np.array(rises), np.array(segment_of), time
+
+
+def line_job(folder, vdd, name, band, vctrl, keys, costs, tail=LINE_TAIL):
+    """D and the duty walk a stage at one vctrl in one band, at the frequencies of keys."""
+    segments = line_segments(keys)
+    rises, segment_of, stop = line_schedule(tail, segments)
+
+    def setup(path, step):
+        return setup_text(path, ("gq_delay_stage", "gq_charge_pump"),
+                          {**band_params(band), "vctrl": vctrl, "stop": float(stop), "step": step},
+                          [pwl("clock", "clock", clock_points(list(rises) + [stop], [0.5] * len(rises)))])
+
+    delay = run_transient(folder / name, "line", name, setup, costs)
+    time, waves = read_run(folder / name / "line.dat", ("ck_in",) + TAP_NODES, delay)
+    result = line_delays(time, waves, rises, segment_of, vdd, segments)
+    if result is None:
+        if tail >= 4 * LINE_TAIL:
+            raise SimulationError(f"{name}: the line's last edges do not reach tap4 within the run")
+        return line_job(folder, vdd, name, band, vctrl, keys, costs, 2 * tail)
+    ordered = [frequency_key(frequency) for frequency, _ in segments]
+    return {"delay": dict(zip(ordered, result["delay"].tolist())),
+            "walk": dict(zip(ordered, result["walk"].tolist())), "settle": result["settle"]}
+
+
+def line_delays(time, waves, rises, segment_of, vdd, segments=None):
+    """D and the duty walk a stage at each frequency; None if the run ended too early.
+
+    D is followed from tap0 to tap4 on the last MEASURED_EDGES edges of each segment and
+    taken from the last of them. Their largest difference, a share of D, is returned as
+    the settling, and a difference beyond PAIRING_LIMIT means edges were paired wrongly.
+    A line that loses an edge on the way, or whose taps do not swing rail to rail, gets NaN.
+    """
+    segments = SEGMENTS if segments is None else segments
+    half = vdd / 2
+    tap_edges = [measure.edges(time, waves[node], half) for node in TAP_NODES]
+    inputs = measure.edges(time, waves["ck_in"], half)
+    delays = np.full(len(segments), np.nan)
+    walks = np.full(len(segments), np.nan)
+    settle = 0.0
+    for index, (frequency, _) in enumerate(segments):
+        period = 1 / frequency
+        followed = []
+        for source in rises[np.nonzero(segment_of == index)[0][-MEASURED_EDGES:]]:
+            found = inputs[(inputs > source) & (inputs < source + period / 2)]
+            if found.size == 0:
+                raise MeasurementError(f"no clock edge at the line input near {source:.4e} s")
+            path = cm.follow_edge(found[0], tap_edges, REACH * period)
+            if len(path) < len(TAP_NODES) and (path[-1] if path else found[0]) + REACH * period > time[-1]:
+                return None
+            followed.append(path)
+        if any(len(path) < len(TAP_NODES) for path in followed):
+            continue
+        first, last = followed[0], followed[-1]
+        passed = True
+        for tap, node in enumerate(TAP_NODES):
+            window = (time > first[tap] - period) & (time < last[tap])
+            count = np.count_nonzero((tap_edges[tap] > first[tap] - period / 2)
+                                     & (tap_edges[tap] < last[tap] + period / 2))
+            passed &= count == len(followed) and cm.full_swing(waves[node][window], vdd)
+        if not passed:
+            continue
+        lengths = [path[-1] - path[0] for path in followed]
+        settle = max(settle, (max(lengths) - min(lengths)) / np.mean(lengths))
+        if settle > PAIRING_LIMIT:
+            raise MeasurementError(f"D at {frequency / 1e9:.1f} GHz differs between edges by more than a stage "
+                                   f"would drift: {[round(d / PS, 2) for d in lengths]} ps")
+        delays[index] = float(lengths[-1])
+        # The first measured edge's cycle lies wholly in the segment.
+        walks[index] = (cm.high_share(time, waves[TAP_NODES[-1]], half, first[-1])
+                        - cm.high_share(time, waves[TAP_NODES[0]], half, first[0])) / STAGES_IN_D
+    return {"delay": delays, "walk": walks, "settle": settle}
+
+
+def curve_points(vdd, preset):
+    """The vctrl points of the band curves and the index of the preset level among them."""
+    points = [share * vdd for share in VCTRL_SHARES]
+    if preset > points[-1] - TOP_GAP * vdd:
+        points[-1] = max(points[-1], preset + TOP_GAP * vdd)
+    near = [k for k, volts in enumerate(points) if abs(volts - preset) <= PRESET_APART * vdd]
+    # The window's ends stay points of their own.
+    if near and 0 < near[0] < len(points) - 1:
+        points[near[0]] = preset
+        return points, near[0]
+    points = sorted(points + [preset])
+    return points, points.index(preset)
+
+
+def search_start(curves, top, period):
+    """Band in which the logic's search starts the lock: below the first band slower than the period at the preset.
+
+    A band where the line does not pass the clock at the preset counts as slower, and
+    with no slower band the search ends in the last band.
+    """
+    slower = [band for band in range(BANDS) if not curves[band][top] < period]
+    return max(slower[0] - 1, 0) if slower else BANDS - 1
+
+
+def bracket(points, delays, period):
+    """vctrl where the curve gives the period and Kdl there, or None when its finite points do not span it.
+
+    1/D is close to linear in vctrl, where D is not, so the curve is interpolated in 1/D.
+    """
+    points, delays = np.asarray(points, dtype=float), np.asarray(delays, dtype=float)
+    usable = np.isfinite(delays)
+    volts, rates = points[usable], 1 / delays[usable]
+    if rates.size >= 2 and np.all(np.diff(rates) > 0) and rates[0] < 1 / period < rates[-1]:
+        vctrl = float(np.interp(1 / period, rates, volts))
+        k = int(np.clip(np.searchsorted(volts, vctrl), 1, volts.size - 1))
+        slope = (rates[k] - rates[k - 1]) / (volts[k] - volts[k - 1])
+        return vctrl, float(slope * period ** 2)
+    return None
+
+
+def lock_point(points, curves, period, top=-1):
+    """Band and vctrl where D equals the period, and Kdl there, as the logic would lock.
+
+    The search reads each band at the point top and starts in the band below the first
+    one slower than the period; should that band not reach the period, the nearest band
+    that does is taken, as the stuck check would move there. A point where the line does
+    not pass the clock counts as too slow.
+    """
+    start = search_start([np.asarray(curve, dtype=float) for curve in curves], top, period)
+    for band in sorted(range(BANDS), key=lambda other: (abs(other - start), other)):
+        found = bracket(points, curves[band], period)
+        if found:
+            return band, found[0], found[1]
+    raise SimulationError(f"no band reaches {period / PS:.1f} ps within the vctrl window")
+
+
+def band_needs(points, top, measured, band, key, period):
+    """Points of one band still to measure at one frequency before its lock point is known.
+
+    The band is measured from the preset level down, two points in the first round and
+    one a round after that, until a point is slower than the period by LOCK_MARGIN or
+    the line stops there, and its top point once. Returns the indices to measure, and
+    whether the band spans the period once they are known (None while that is open).
+    """
+    edge = len(points) - 1
+
+    def known(k):
+        return key in measured.get((band, k), {}).get("delay", {})
+
+    if not known(top):
+        return [top], None
+    row = line_table(points, measured, key)[band]
+    lowest = top
+    while lowest > 0 and known(lowest - 1):
+        lowest -= 1
+    reached = not math.isfinite(row[lowest]) or row[lowest] > period * (1 + LOCK_MARGIN)
+    if reached or lowest == 0:
+        spans = bracket(points, row, period) is not None
+        return ([] if known(edge) or not spans else [edge]), spans
+    wanted = [lowest - 1, lowest - 2] if lowest == top else [lowest - 1]
+    return [k for k in wanted + [edge] if k >= 0 and not known(k)], None
+
+
+def line_needs(points, top, measured):
+    """Band points still to measure so that the search's lock band is known at every frequency.
+
+    measured maps (band, point) to a line result. At each frequency the bands are taken
+    in the order lock_point tries them, each measured as band_needs asks, and a band
+    that stays faster than the period down to the lowest point hands over to the next.
+    Returns {(band, point): set of frequency keys}, empty when every frequency is done.
+    """
+    needs = {}
+    for frequency, _ in SEGMENTS:
+        key, period = frequency_key(frequency), 1 / frequency
+        start = search_start(line_table(points, measured, key), top, period)
+        for band in sorted(range(BANDS), key=lambda other: (abs(other - start), other)):
+            wanted, spans = band_needs(points, top, measured, band, key, period)
+            for k in wanted:
+                needs.setdefault((band, k), set()).add(key)
+            if wanted or spans:
+                break
+        else:
+            raise SimulationError(f"no band reaches {period / PS:.1f} ps within the vctrl window at {key} GHz")
+    return needs
+
+
+def model_bands(parameters):
+    """(band, frequency key) pairs in which the model's sequence runs the loop, over the bench's cases."""
+    from . import model
+
+    used = set()
+    for frequency in model.FIGURE_FREQUENCIES:
+        for duty in (0.5,) + tuple(model.FIGURE_DUTIES):
+            plant = model.Plant(parameters, frequency=frequency, duty=duty)
+            sequence = model.Sequence()
+            controls = sequence.outputs
+            for _ in range(model.LOCK_CYCLE_LIMIT):
+                if controls.cp_en and not controls.preset:
+                    used.add((int(controls.band), frequency_key(frequency)))
+                controls = sequence.step(plant.cycle(controls))
+                if controls.locked:
+                    break
+    return used
+
+
+def model_needs(points, top, measured, used):
+    """Band points still to measure for the bands in which the model runs the loop."""
+    needs = {}
+    for band, key in sorted(used):
+        wanted, _ = band_needs(points, top, measured, band, key, 1 / (float(key) * 1e9))
+        for k in wanted:
+            needs.setdefault((band, k), set()).add(key)
+    return needs
+
+
+def line_table(points, measured, key):
+    return [[measured.get((band, k), {}).get("delay", {}).get(key, math.nan) for k in range(len(points))]
+            for band in range(BANDS)]
+
+
+# DUTY ADJUST, HEAD STAGE AND SAMPLER
+def dca_schedule(period):
+    cycles = DCA_SETTLE_CYCLES + DCA_CYCLES_PER_CODE * len(DCA_CODES)
+    rises = FIRST_RISE + period * np.arange(cycles + 2)
+    changes, windows = [], {}
+    for index, code in enumerate(DCA_CODES):
+        first = DCA_SETTLE_CYCLES + index * DCA_CYCLES_PER_CODE
+        changes.append((rises[first] + CODE_CHANGE * period, code))
+        last = first + DCA_CYCLES_PER_CODE - 1
+        windows[code] = (rises[last] - period / 4, rises[last + 1] - period / 4)
+    return rises, changes, windows, float(rises[-1])
+
+
+def port_map(text, connections, levels):
+    """Parent node or fixed level of each port of an instance."""
+    ports = [port.lower() for port in subckt_ports(text)]
+    if len(ports) != len(connections):
+        raise SimulationError(f"{text.split()[1]} has {len(ports)} ports, the decks connect {len(connections)}")
+    mapped = {}
+    for port, node in zip(ports, connections):
+        mapped[port] = levels[node] if node in levels else node
+    return mapped
+
+
+def dca_job(folder, vdd, band, vctrl, costs):
+    period = 1 / LOCK_FREQUENCY
+    rises, changes, windows, stop = dca_schedule(period)
+    adjust, stage = subckt_text("gq_duty_adjust"), subckt_text("gq_delay_stage")
+    sampler = subckt_text("gq_phase_sampler")
+    _, sampler_nodes = subckt_elements(sampler)
+    if SAMPLER_CLOCK not in sampler_nodes:
+        raise SimulationError(f"gq_phase_sampler has no node {SAMPLER_CLOCK} to time its clock")
+    adjust_nodes, stage_nodes = inner_nodes(adjust), inner_nodes(stage)
+    bits = []
+    for bit in range(8):
+        start = MID_CODE >> bit & 1
+        bits.append(pwl(f"trim{bit}", f"trim{bit}",
+                        level_points([(when, code >> bit & 1) for when, code in changes], start)))
+
+    def setup(path, step):
+        return setup_text(path, ("gq_delay_stage", "gq_charge_pump", "gq_divider", "gq_phase_sampler"),
+                          {**band_params(band), "vctrl": vctrl, "stop": stop, "step": step},
+                          [pwl("clock", "clock", clock_points(list(rises), [0.5] * (len(rises) - 1))),
+                           *bits, saves("xdca", adjust_nodes), saves("xs1", stage_nodes)])
+
+    delay = run_transient(folder / "dca", "dca", "dca", setup, costs)
+    columns = ("ck_in", "dca", "tap0", "tap1", f"xsmp.{SAMPLER_CLOCK}", "vbn", "vbp")
+    time, waves = read_run(folder / "dca" / "dca.dat", columns, delay)
+    half = vdd / 2
+    reach = 0.8 * period
+    fall, rise = {}, {}
+    for code, (start, end) in windows.items():
+        fall[code] = duty_measure.window_delay(time, waves["ck_in"], waves["dca"], half, start, end, reach, False)
+        rise[code] = duty_measure.window_delay(time, waves["ck_in"], waves["dca"], half, start, end, reach, True)
+    start, end = windows[MID_CODE]
+    head = duty_measure.window_delay(time, waves["dca"], waves["tap0"], half, start, end, reach, True)
+    lead = duty_measure.window_delay(time, waves["dca"], waves[f"xsmp.{SAMPLER_CLOCK}"], half, start, end,
+                                     reach, True)
+
+    # rising paths of the duty adjust and S1, last cycle at mid code
+    t_in = measure.edges_between(time, waves["ck_in"], half, start, end)[-1]
+    t_dca = cm.follow_edge(t_in, [measure.edges(time, waves[name], half) for name in ("dca", "tap0", "tap1")],
+                           reach)
+    if len(t_dca) != 3:
+        raise MeasurementError("the mid-code edge does not reach tap1")
+    levels = {"vdd": vdd, "vss": 0.0, "high": vdd}
+    code_levels = {f"dtrim{bit}": vdd * (MID_CODE >> bit & 1) for bit in range(8)}
+    band_levels = {f"band{bit}": vdd * (band >> bit & 1) for bit in range(3)}
+    paths = {
+        "dca": rising_nodes(time, waves, "xdca", adjust, half, t_in, t_dca[0], vdd,
+                            port_map(adjust, ["ck_in", "dca"] + [f"dtrim{b}" for b in range(7, -1, -1)]
+                                     + ["vdd", "vss"], {**levels, **code_levels})),
+        "stage": rising_nodes(time, waves, "xs1", stage, half, t_dca[1], t_dca[2], vdd,
+                              port_map(stage, ["tap0", "tap1", "vbn", "vbp", "band2", "band1", "band0", "vdd",
+                                               "vss"], {**levels, **band_levels})),
+    }
+    return {"fall": fall, "rise": rise, "head": head, "lead": lead, "paths": paths}
+
+
+def rising_nodes(time, waves, instance, text, half, start, stop, vdd, ports):
+    """Kick nodes, conducting devices and their bias points on an instance's rising path."""
+    elements, _ = subckt_elements(text)
+    crossings = {}
+    for node in inner_nodes(text) + ["out"]:
+        wave = node_wave(waves, instance, node, ports)
+        if wave is None:
+            continue
+        up = measure.edges_between(time, wave, half, start, stop, rising=True)
+        down = measure.edges_between(time, wave, half, start, stop, rising=False)
+        if up.size + down.size:
+            last_up = up[-1] if up.size else -math.inf
+            last_down = down[-1] if down.size else -math.inf
+            crossings[node] = (bool(last_up > last_down), float(max(last_up, last_down)))
+    if "out" not in crossings or not crossings["out"][0]:
+        raise MeasurementError(f"{instance}: the output does not rise in the window")
+
+    def voltage(node, moment):
+        wave = node_wave(waves, instance, node, ports)
+        if wave is not None:
+            return float(np.interp(moment, time, wave))
+        if node in ports and not isinstance(ports[node], str):
+            return float(ports[node])
+        if node == "vdd":
+            return vdd
+        if node in ("vss", "0"):
+            return 0.0
+        raise MeasurementError(f"{instance}: no waveform or level for {node}")
+
+    rails = {port for port, parent in ports.items() if not isinstance(parent, str)} | RAILS
+    nodes, devices = rising_path(elements, crossings, lambda node, moment: voltage(node, moment) / vdd, rails)
+    bias = [(device, {terminal: voltage(getattr(device, terminal), moment)
+                      for terminal in ("drain", "gate", "source", "bulk") if getattr(device, terminal)})
+            for device, moment in devices]
+    kicks = {node: ports.get(node, f"{instance}.{node}") for node in nodes}
+    return {"kicks": kicks, "devices": bias, "instance": instance}
+
+
+def node_wave(waves, instance, node, ports):
+    if node in ports:
+        parent = ports[node]
+        return waves.get(parent) if isinstance(parent, str) else None
+    return waves.get(f"{instance}.{node}")
+
+
+# PHASE DETECTOR
+def pfd_schedule(period):
+    offsets = [0.0] * PFD_SETTLE_CYCLES
+    segments = []
+    blind = BLIND_ZONE_SHARE * period
+    for offset in PFD_OFFSETS + (blind,):
+        first = len(offsets)
+        offsets += [offset] * PFD_CYCLES_PER_OFFSET
+        segments.append((offset, list(range(first + 1, len(offsets)))))
+    rises = FIRST_RISE + period * np.arange(len(offsets) + 2)
+    return rises, np.array(offsets + [0.0, 0.0]), segments, float(rises[-1])
+
+
+def pfd_job(folder, vdd, band, vctrl, costs):
+    period = 1 / LOCK_FREQUENCY
+    rises, offsets, segments, stop = pfd_schedule(period)
+
+    def setup(path, step):
+        return setup_text(path, ("gq_delay_stage", "gq_pfd", "gq_charge_pump"),
+                          {**band_params(band), "vctrl": vctrl, "stop": stop, "step": step},
+                          [pwl("ref_clock", "ref_clock", clock_points(list(rises), [0.5] * (len(rises) - 1))),
+                           pwl("fb_clock", "fb_clock", clock_points(list(rises + offsets),
+                                                                    [0.5] * (len(rises) - 1)))])
+
+    delay = run_transient(folder / "pfd", "pfd", "pfd", setup, costs)
+    time, waves = read_run(folder / "pfd" / "pfd.dat", ("ref", "fb", "up", "upb", "dn", "dnb"), delay)
+    return pfd_figures(time, waves, rises, offsets, segments, period, vdd)
+
+
+def pfd_figures(time, waves, rises, offsets, segments, period, vdd):
+    half = vdd / 2
+    ref_edges = measure.edges(time, waves["ref"], half)
+    fb_edges = measure.edges(time, waves["fb"], half)
+    up = cm.steering_intervals(time, waves["up"], waves["upb"])
+    dn = cm.steering_intervals(time, waves["dn"], waves["dnb"])
+    seen, nets, overlaps, blinds = [], [], [], []
+    for offset, cycles in segments:
+        for cycle in cycles:
+            ref = ref_edges[(ref_edges > rises[cycle]) & (ref_edges < rises[cycle] + period)]
+            fb = fb_edges[(fb_edges > rises[cycle] + offsets[cycle])
+                          & (fb_edges < rises[cycle] + offsets[cycle] + period)]
+            if ref.size == 0 or fb.size == 0:
+                raise MeasurementError(f"ref or fb misses its edge in cycle {cycle}")
+            start, stop = ref[0] - period / 2, ref[0] + period / 2
+            net = cm.width_within(up, start, stop) - cm.width_within(dn, start, stop)
+            if offset == segments[-1][0]:
+                blinds.append(cm.width_within(dn, start, stop))
+                continue
+            seen.append(fb[0] - ref[0])
+            nets.append(net)
+            if offset == 0.0:
+                overlaps.append(cm.overlap_within(up, dn, start, stop))
+    seen, nets = np.array(seen), np.array(nets)
+    span = np.abs(seen) <= GAIN_SPAN
+    near = np.abs(seen) <= OFFSET_SPAN
+    gain, _ = cm.gain_and_offset(seen[span], nets[span])
+    _, offset = cm.gain_and_offset(seen[near], nets[near])
+    if not overlaps or not blinds:
+        raise MeasurementError("no reset or blind-zone cycles measured")
+    return {"gain": gain, "offset": offset, "reset": float(np.mean(overlaps)), "blind": float(np.mean(blinds))}
+
+
+# DUTY DETECTOR
+def phase_points(delay, period, duty, stop, edge=EDGE):
+    """PWL points of a clock delayed by delay, already running at time zero.
+
+    duty gives the duty of the cycle that starts at each rising edge. Starting mid-run
+    puts the detector's operating point where its inputs average out, so it needs no
+    settling.
+    """
+    rise = delay - period * math.ceil(delay / period)
+    level = 1 if -rise < duty(rise) * period else 0
+    points = [(0.0, level)]
+    while rise < stop:
+        fall = rise + duty(rise) * period
+        for when, new in ((rise, 1), (fall, 0)):
+            if when > 0 and new != level:
+                points += [(when, level), (when + edge, new)]
+                level = new
+        rise += period
+    return points
+
+
+def detector_job(folder, vdd, costs):
+    period = 1 / LOCK_FREQUENCY
+    stop = DETECTOR_STEP_AT + DETECTOR_AFTER
+    waveforms = []
+    for phase, name in enumerate(("phase0", "phase90", "phase180", "phase270")):
+        def duty(rise, phase=phase):
+            return DETECTOR_DUTY if phase % 2 == 0 and rise > DETECTOR_STEP_AT else 0.5
+        waveforms.append(pwl(name, name, phase_points(phase * period / 4, period, duty, stop)))
+
+    def setup(path, step):
+        return setup_text(path, (), {"stop": stop, "step": step}, waveforms)
+
+    run_transient(folder / "detector", "detector", "detector", setup, costs)
+    time, waves = cm.read_table(folder / "detector" / "detector.dat", ("out0", "out180", "dd_a", "dd_ref"))
+    return detector_figures(time, waves, DETECTOR_STEP_AT, period, vdd)
+
+
+def detector_figures(time, waves, step_after, period, vdd):
+    """Gain and time constant of the detector from a duty step of out0 and out180 after step_after."""
+    half = vdd / 2
+    # The first longer high time of out0 starts the step in the detector's input.
+    rises = measure.edges(time, waves["out0"], half)
+    falls = measure.edges(time, waves["out0"], half, rising=False)
+    rises = rises[rises > step_after]
+    if rises.size == 0 or not np.any(falls > rises[0]):
+        raise MeasurementError("out0 has no whole cycle after the duty step")
+    step_at = float(falls[falls > rises[0]][0])
+    before, after = step_at - period, time[-1] - period
+    levels, sums = [], []
+    for end in (before, after):
+        difference = waves["dd_a"] - waves["dd_ref"]
+        levels.append(measure.average(time, difference, end - LEVEL_WINDOW, end))
+        duties = [np.mean(measure.duty_cycles(time, waves[name], half, end - LEVEL_WINDOW, end))
+                  for name in ("out0", "out180")]
+        sums.append(sum(duties) - 1)
+    gain = cm.detector_gain(levels, sums)
+    # The running mean over one period lags a smooth response by half a period.
+    smooth_time, smooth = duty_measure.running_mean(time, waves["dd_a"], period)
+    initial = measure.average(time, waves["dd_a"], before - LEVEL_WINDOW, before)
+    final = measure.average(time, waves["dd_a"], after - LEVEL_WINDOW, after)
+    tau = duty_measure.step_time_constant(smooth_time, smooth, step_at, initial, final) - period / 2
+    if tau <= 0:
+        raise MeasurementError(f"detector time constant {tau:.3e} s is not positive")
+    return {"gain": gain, "tau": tau}
+
+
+# MONITOR MUX
+def mux_job(folder, vdd, vctrl, costs):
+    period = MUX_CLOCK_DIVIDE / LOCK_FREQUENCY
+    cycles = MUX_CYCLES_PER_SELECT * len(MUX_SELECTS) + 1
+    rises = FIRST_RISE + period * np.arange(cycles + 1)
+    changes = [(rises[index * MUX_CYCLES_PER_SELECT] + MUX_CHANGE_DELAY, select)
+               for index, select in enumerate(MUX_SELECTS)][1:]
+    stop = float(rises[-1])
+    selects = [pwl(f"select{bit}", f"select{bit}",
+                   level_points([(when, select >> bit & 1) for when, select in changes], MUX_SELECTS[0] >> bit & 1))
+               for bit in (1, 0)]
+
+    def setup(path, step):
+        return setup_text(path, ("gq_charge_pump",), {"vctrl": vctrl, "stop": stop, "step": step},
+                          [pwl("comparator_clock", "comparator_clock",
+                               clock_points(list(rises), [0.5] * (len(rises) - 1))),
+                           *selects])
+
+    run_transient(folder / "mux", "mux", "mux", setup, costs)
+    time, waves = cm.read_table(folder / "mux" / "mux.dat", ("inp", "inn", "comp_clk", "mon_sel1", "mon_sel0"))
+    taus = mux_taus(time, waves, [when for when, _ in changes], period, vdd)
+    return {"tau": max(taus), "taus": taus}
+
+
+def mux_taus(time, waves, changes, period, vdd):
+    """Time constant of inp - inn as the comparator sees it after each mon_sel change near changes.
+
+    The decisions come at even steps, so the differences between successive readings
+    fall by one ratio a step for a single pole, and no settled level is needed. A change
+    that is over by the first decision gives an upper bound instead.
+    """
+    half = vdd / 2
+    difference = waves["inp"] - waves["inn"]
+    decisions = measure.edges(time, waves["comp_clk"], half) - DECISION_LEAD
+    selected = [measure.edges(time, waves[f"mon_sel{bit}"], half, rising=rising)
+                for bit in (1, 0) for rising in (True, False)]
+    taus = []
+    for index, when in enumerate(changes):
+        moved = np.concatenate([edge[(edge > when) & (edge < when + period / 2)] for edge in selected])
+        if moved.size == 0:
+            raise MeasurementError(f"mon_sel does not change near {when:.4e} s")
+        change = float(moved.min())
+        end = changes[index + 1] if index + 1 < len(changes) else time[-1]
+        instants = decisions[(decisions > change) & (decisions < end)]
+        if instants.size < 3:
+            raise MeasurementError(f"fewer than three decisions after the mon_sel change at {change:.4e} s")
+        values = np.interp(instants, time, difference)
+        initial = float(np.interp(change, time, difference))
+        try:
+            taus.append(cm.stepped_time_constant(instants, values, change, initial))
+        except MeasurementError as error:
+            # A mux that settles within one comparator cycle leaves only the comparator's
+            # alternating kickback in the readings, so its bound is taken instead.
+            if "single pole" not in str(error):
+                raise
+            taus.append(cm.settled_bound(instants, values, change, initial))
+    return taus
+
+
+# COMPARATOR
+def mismatched_comparator(text, name, shifts):
+    """A copy of the comparator with a threshold shift on every device.
+
+    delvtrand lowers the threshold's magnitude (checked on one n and one p device at
+    tt), so each drawn shift is applied with its sign reversed.
+    """
+    lines = []
+    for raw in text.splitlines():
+        words = raw.split("$")[0].split()
+        if words and words[0].lower() == ".subckt":
+            lines.append(f".subckt {name} " + " ".join(words[2:]))
+        elif words and words[0][0].lower() == "n":
+            lines.append(" ".join(words) + f" delvtrand={-shifts[words[0].lower()]:.6e}")
+        else:
+            lines.append(raw)
+    return "\n".join(lines)
+
+
+def comparator_shifts(text, seed):
+    """Threshold shift of every comparator device for one seed, sigma from its area."""
+    generator = np.random.default_rng(seed)
+    elements, _ = subckt_elements(text)
+    shifts = {}
+    for device in elements:
+        if device.kind == "r":
+            continue
+        params = dict(word.lower().split("=", 1) for word in device.line.split()[6:] if "=" in word)
+        sigma = cm.device_sigma(int(params.get("nfin", 1)), int(params.get("nf", 1)), si_value(params.get("l", "20n")))
+        shifts[device.name] = sigma * float(generator.standard_normal())
+    return shifts
+
+
+def comparator_decisions(folder, vdd, name, groups, costs):
+    """Input, latch difference and clock edge of the comparator at each input level, for each group.
+
+    groups holds (shifts, levels): every group gets its own mismatched copy of the
+    comparator and one chain a level, all in one deck. The latch difference is latch_n
+    less latch_p; its sign at the end is the decision.
+    """
+    text = subckt_text("gq_comparator")
+    lines, probes, chains = [], [], []
+    for group, (shifts, levels) in enumerate(groups):
+        lines.append(mismatched_comparator(text, f"gq_comparator_copy{group}", shifts))
+        for level in levels:
+            index = len(chains)
+            chains.append(index)
+            lines += [f"xchain{index} clock vdd vss vdd_bench inp{index} inn{index} clk{index} offset_chain "
+                      f"level={level:.6e}",
+                      f"xcmp{index} inp{index} inn{index} clk{index} q{index} vdd vss gq_comparator_copy{group}",
+                      f"xload{index} q{index} vdd vss decision_load"]
+            probes += [f"inp{index}", f"inn{index}", f"clk{index}"] + [f"xcmp{index}.{latch}" for latch in LATCH_NODES]
+
+    def setup(path, step):
+        return setup_text(path, (), {"stop": COMPARATOR_STOP, "step": step},
+                          [*lines, ".save " + " ".join(f"v({probe})" for probe in probes)])
+
+    run_transient(folder / name, "comparator", name, setup, costs)
+    time, waves = cm.read_table(folder / name / "comparator.dat", probes)
+    inputs, differences, clocks = [], [], []
+    for index in chains:
+        rising = measure.edges(time, waves[f"clk{index}"], vdd / 2)
+        if rising.size == 0:
+            raise MeasurementError(f"{name}: chain {index} gets no clock edge")
+        clocks.append(float(rising[0]))
+        differences.append(waves[f"xcmp{index}.{LATCH_NODES[1]}"] - waves[f"xcmp{index}.{LATCH_NODES[0]}"])
+        inputs.append(float(np.interp(clocks[-1], time, waves[f"inp{index}"] - waves[f"inn{index}"])))
+    results, first = [], 0
+    for _, levels in groups:
+        last = first + len(levels)
+        results.append((time, np.array(inputs[first:last]), differences[first:last], min(clocks)))
+        first = last
+    return results
+
+
+def read_balance(time, inputs, differences, start, vdd):
+    """Input difference at which the decision flips over a rising row of levels.
+
+    Between the two levels where the decision flips, the latch differences are read when
+    the larger first reaches READING_LEVEL, while both are still near linear, and the
+    balance is interpolated there. The kickback moves the inputs through the first few
+    hundred picoseconds of the decision, so an earlier reading would not find the flip.
+    The decisions bound the balance, which the kickback can push the reading past.
+    """
+    k = cm.decision_flip(inputs, [difference[-1] for difference in differences])
+    when = cm.reading_time(time, differences[k:k + 2], start, READING_LEVEL * vdd)
+    read = [float(np.interp(when, time, difference)) for difference in differences[k:k + 2]]
+    return float(np.clip(cm.balance_input(inputs[k:k + 2], read), inputs[k], inputs[k + 1]))
+
+
+def comparator_centre(folder, vdd, costs):
+    """Balance of the comparator without mismatch, found over narrowing rows of levels.
+
+    The kickback into the detector and mux is not the same on both inputs, so the
+    balance can lie tens of millivolts from zero; each seed is then read about it.
+    """
+    text = subckt_text("gq_comparator")
+    _, nodes = subckt_elements(text)
+    if not all(node in nodes for node in LATCH_NODES):
+        raise SimulationError(f"gq_comparator has no latch nodes {LATCH_NODES}")
+    shifts = {name: 0.0 for name in comparator_shifts(text, 0)}
+    centre, span = 0.0, SEARCH_SPAN
+    for index in range(SEARCH_ROUNDS - 1):
+        levels = centre + np.linspace(-span, span, SEARCH_LEVELS)
+        _, inputs, differences, _ = comparator_decisions(folder, vdd, f"comparator_search{index}",
+                                                         [(shifts, levels)], costs)[0]
+        k = cm.decision_flip(inputs, [difference[-1] for difference in differences])
+        centre, span = float((levels[k] + levels[k + 1]) / 2), float(levels[1] - levels[0])
+    levels = centre + np.linspace(-span, span, SEARCH_LEVELS)
+    decisions = comparator_decisions(folder, vdd, f"comparator_search{SEARCH_ROUNDS - 1}", [(shifts, levels)], costs)
+    return read_balance(*decisions[0], vdd)
+
+
+def comparator_batch(folder, vdd, seeds, centre, costs, label):
+    """Input offsets of several seeds, with comp_q high when inp + offset > inn, from shared decks.
+
+    Each seed's row of inputs starts about the balance without mismatch; a seed whose
+    balance lies outside it moves its row towards the flip, keeping two levels in common
+    so that the flip falls inside one row, a few times at most. The seeds still moving
+    share the next deck.
+    """
+    text = subckt_text("gq_comparator")
+    shifts = {seed: comparator_shifts(text, seed) for seed in seeds}
+    centres = {seed: centre for seed in seeds}
+    row = OFFSET_SPACING * (np.arange(OFFSET_LEVELS) - (OFFSET_LEVELS - 1) / 2)
+    offsets, pending = {}, list(seeds)
+    for attempt in range(OFFSET_MOVES + 1):
+        name = f"comparator_{label}" + (f"_{attempt}" if attempt else "")
+        decisions = comparator_decisions(folder, vdd, name, [(shifts[seed], centres[seed] + row) for seed in pending],
+                                         costs)
+        moving = []
+        for seed, (time, inputs, differences, start) in zip(pending, decisions):
+            finals = np.array([difference[-1] for difference in differences])
+            if np.all(finals > 0):
+                centres[seed] -= (OFFSET_LEVELS - 2) * OFFSET_SPACING
+                moving.append(seed)
+            elif np.all(finals < 0):
+                centres[seed] += (OFFSET_LEVELS - 2) * OFFSET_SPACING
+                moving.append(seed)
+            else:
+                offsets[seed] = -read_balance(time, inputs, differences, start, vdd)
+        if not moving:
+            return offsets
+        pending = moving
+    raise MeasurementError(f"comparator seeds {pending}: no flip within {OFFSET_MOVES} moves of the row")
+
+
+# IMPULSE SENSITIVITY
+def kick_points(cycle_starts, period, charge):
+    """Triangular kicks of one charge at KICKS phases spread over one period.
+
+    The phases take the cycles of cycle_starts in turn, so that together they cover the
+    period once.
+    """
+    peak = 2 * charge / KICK_WIDTH
+    starts = sorted(cycle_starts[phase % len(cycle_starts)] + (phase + 0.5) * period / KICKS - KICK_WIDTH / 2
+                    for phase in range(KICKS))
+    points = [(0.0, 0.0)]
+    for start in starts:
+        points += [(start, 0.0), (start + KICK_WIDTH / 2, peak), (start + KICK_WIDTH, 0.0)]
+    return points
+
+
+def current_pwl(name, node, points):
+    text = " ".join(f"{t:.6e} {value:.6e}" for t, value in points)
+    return f"i{name} 0 {node} pwl({text})"
+
+
+@dataclass
+class Block:
+    name: str
+    node: str
+    copy: str
+    charge: float
+    kind: str
+    first: int      # first kick cycle
+    length: int     # cycles whose edges the kicks may move
+
+
+def noise_blocks(sources, recover):
+    """Cycle blocks of the kick schedule after the settling cycles.
+
+    sources holds (name, node, copy, charge, kind). In each copy the blocks follow one
+    another: the kick cycles and the recovery, one cycle for a line node and recover
+    cycles for a bias node or vctrl. The number of cycles is returned too.
+    """
+    blocks, next_cycle = [], {}
+    for name, node, copy, charge, kind in sources:
+        first = next_cycle.get(copy, NOISE_SETTLE_CYCLES)
+        length = KICK_CYCLES + (1 if kind == "line" else recover)
+        blocks.append(Block(name, node, copy, charge, kind, first, length))
+        next_cycle[copy] = first + length
+    return blocks, max(next_cycle.values()) + 1
+
+
+def kick_sources(blocks, rises, period):
+    lines = []
+    for index, block in enumerate(blocks):
+        starts = tuple(rises[block.first:block.first + KICK_CYCLES])
+        lines.append(current_pwl(f"kick{index}", f"{block.copy}.{block.node}",
+                                 kick_points(starts, period, block.charge)))
+    return lines
+
+
+def followed_edges(time, waves, names, rises, period, vdd):
+    """Rising edge of each node for each clock cycle, NaN where it does not follow."""
+    half = vdd / 2
+    node_edges = [measure.edges(time, waves[name], half) for name in names]
+    table = np.full((len(rises), len(names)), np.nan)
+    for cycle, rise in enumerate(rises):
+        path = cm.follow_edge(rise, node_edges, period)
+        table[cycle, :len(path)] = path
+    return table
+
+
+def copy_shifts(time, waves, copy, names, rises, period, vdd):
+    """Edge of each named node in a kicked copy less the same edge in copy xref, per cycle."""
+    kicked = followed_edges(time, waves, [f"{copy}.{name}" for name in names], rises, period, vdd)
+    reference = followed_edges(time, waves, [f"xref.{name}" for name in names], rises, period, vdd)
+    return kicked - reference, reference
+
+
+def block_sensitivity(shifts, block, period, ratio):
+    """Edge shift of each column per ampere held over a cycle, from one block of kicks.
+
+    The shifts are taken from the cycle before the block, since the copies' operating
+    points agree only to the solver's tolerance. A line or bias source's kicks add up
+    over the cycles that follow them, and what a bias node's slow return leaves beyond
+    the block is added as a geometric tail at the bias pole's ratio a cycle. A kick on
+    vctrl stays, so that source's shift is the settled one, reached at the same ratio;
+    a current held over one cycle leaves the same charge.
+    """
+    total = KICKS * block.charge
+    window = shifts[block.first - 1:block.first + block.length]
+    if block.first < 1 or not np.all(np.isfinite(window)):
+        raise MeasurementError(f"{block.name}: an edge is missing in the kick block")
+    window = window[1:] - window[0]
+    if block.kind == "vctrl":
+        settled = window[-1] + cm.geometric_tail(window[-1] - window[-2], ratio)
+        return period * settled / total
+    tail = cm.geometric_tail(window[-1], ratio) if block.kind == "bias" else 0.0
+    return period * (np.sum(window, axis=0) + tail) / total
+
+
+def kick_split(line_nodes, recover):
+    """Line nodes kicked in xkick_bias ahead of its bias blocks, and the copy that takes vctrl last.
+
+    The two kicked copies are made to end as close together as they can, so that the
+    run is shortest. A line node's kick is over within its block, while a bias kick
+    leaves a slow tail, so line blocks always come before the bias blocks of a copy.
+    """
+    line, bias = KICK_CYCLES + 1, KICK_CYCLES + recover
+    best = None
+    for shared in range(line_nodes + 1):
+        ends = {"xkick": (line_nodes - shared) * line, "xkick_bias": shared * line + 2 * bias}
+        holder = min(ends, key=lambda copy: (ends[copy], copy))
+        ends[holder] += bias
+        if best is None or max(ends.values()) < best[0]:
+            best = (max(ends.values()), shared, holder)
+    return best[1], best[2]
+
+
+def noise_line_job(folder, vdd, band, vctrl, stage_path, pole, costs):
+    period = 1 / LOCK_FREQUENCY
+    ratio = math.exp(-2 * math.pi * pole * period)
+    recover = math.ceil(RECOVER_TAUS / (2 * math.pi * pole) / period)
+    nodes = sorted(stage_path["kicks"].items())
+    shared, holder = kick_split(len(nodes), recover)
+    sources = [(f"xs1.{node}", parent, "xkick_bias" if index < shared else "xkick", LINE_CHARGE, "line")
+               for index, (node, parent) in enumerate(nodes)]
+    sources += [("vbn", "vbn", "xkick_bias", BIAS_CHARGE, "bias"), ("vbp", "vbp", "xkick_bias", BIAS_CHARGE, "bias"),
+                ("vctrl", "vctrl", holder, VCTRL_CHARGE, "vctrl")]
+    blocks, cycles = noise_blocks(sources, recover)
+    rises = FIRST_RISE + period * np.arange(cycles + 1)
+    stop = float(rises[-1] + period)
+
+    def setup(path, step):
+        return setup_text(path, ("gq_delay_stage", "gq_charge_pump"),
+                          {**band_params(band), "vctrl": vctrl, "stop": stop, "step": step},
+                          [pwl("clock", "clock", clock_points(list(rises) + [stop], [0.5] * len(rises))),
+                           *kick_sources(blocks, rises, period)])
+
+    # A cold start leaves the loop node on its capacitor at the lock point.
+    held = ".ic " + " ".join(f"v({copy}.vctrl)={vctrl:.6f}" for copy in ("xkick", "xkick_bias", "xref"))
+    delay = run_transient(folder / "noise_line", "noise_line", "noise_line", setup, costs, [held])
+    names = tuple(f"tap{k}" for k in range(TAPS + 1))
+    copies = ("xkick", "xkick_bias", "xref")
+    time, waves = read_run(folder / "noise_line" / "noise_line.dat",
+                           [f"{copy}.{name}" for copy in copies for name in names], delay)
+    shifts = {copy: copy_shifts(time, waves, copy, names, rises[:-1], period, vdd)[0] for copy in copies[:-1]}
+    results = {block.name: block_sensitivity(shifts[block.copy], block, period, ratio) for block in blocks}
+    reference = followed_edges(time, waves, [f"xref.{name}" for name in names], rises[:-1], period, vdd)
+    full = reference[NOISE_SETTLE_CYCLES:cycles - 1, 4] - reference[NOISE_SETTLE_CYCLES:cycles - 1, 0]
+    floor = max(np.abs(shift[:NOISE_SETTLE_CYCLES]).max(initial=0.0) for shift in shifts.values())
+    return {"sensitivity": results, "full_line_delay": float(np.nanmean(full)), "floor": floor}
+
+
+def noise_head_job(folder, vdd, band, vctrl, dca_path, costs):
+    period = 1 / LOCK_FREQUENCY
+    sources = [(f"xdca.{node}", parent, "xkick", LINE_CHARGE, "line")
+               for node, parent in sorted(dca_path["kicks"].items())]
+    blocks, cycles = noise_blocks(sources, 0)
+    rises = FIRST_RISE + period * np.arange(cycles + 1)
+    stop = float(rises[-1] + period)
+
+    def setup(path, step):
+        return setup_text(path, ("gq_delay_stage", "gq_charge_pump", "gq_divider", "gq_phase_sampler"),
+                          {**band_params(band), "vctrl": vctrl, "stop": stop, "step": step},
+                          [pwl("clock", "clock", clock_points(list(rises) + [stop], [0.5] * len(rises))),
+                           *kick_sources(blocks, rises, period)])
+
+    delay = run_transient(folder / "noise_head", "noise_head", "noise_head", setup, costs)
+    names = ("dca", "tap0", "tap1")
+    time, waves = read_run(folder / "noise_head" / "noise_head.dat",
+                           [f"{copy}.{name}" for copy in ("xkick", "xref") for name in names], delay)
+    shifts, _ = copy_shifts(time, waves, "xkick", names, rises[:-1], period, vdd)
+    return {"sensitivity": {block.name: block_sensitivity(shifts, block, period, 0.0) for block in blocks}}
+
+
+# NOISE DENSITIES
+def si_value(text):
+    """A SPICE number such as 40n or 2e-08."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?", text.lower())
+    if not match:
+        raise SimulationError(f"cannot read the value {text}")
+    scale = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    return float(match.group(1)) * scale[match.group(2)]
+
+
+def fixture_lines(index, device, terminals):
+    """A copy of one device at its bias point, its drain held through an inductor."""
+    words = device.line.split()
+    lines = [f"vsource{index} source{index} 0 {terminals['source']:.6f}",
+             f"vfeed{index} feed{index} 0 {terminals['drain']:.6f}",
+             f"lfeed{index} feed{index} drain{index} 1",
+             f"iprobe{index} 0 drain{index} dc 0 ac 1"]
+    if device.kind == "r":
+        lines.append(f"rfixture{index} drain{index} source{index} {words[3]}")
+        return lines
+    params = [word for word in words[6:] if "=" in word]
+    if any("{" in word for word in params):
+        raise SimulationError(f"{device.name}: a size given by an expression cannot be copied to a fixture")
+    lines += [f"vgate{index} gate{index} 0 {terminals['gate']:.6f}",
+              f"vbulk{index} bulk{index} 0 {terminals['bulk']:.6f}",
+              f"nfixture{index} drain{index} gate{index} source{index} bulk{index} {words[5]} " + " ".join(params)]
+    return lines
+
+
+def density_rows(text, names):
+    """Densities echoed as density NAME HZ ROOT, as (frequencies, {name: density})."""
+    rows = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == "density":
+            try:
+                rows.setdefault(words[1], []).append((float(words[2]), float(words[3])))
+            except ValueError as error:
+                raise MeasurementError(f"density row is not numeric: {line.strip()}") from error
+    missing = [name for name in names if name not in rows]
+    if missing:
+        raise MeasurementError(f"noise densities missing: {missing}")
+    frequencies = np.array([row[0] for row in rows[names[0]]])
+    result = {}
+    for name in names:
+        table = np.array(rows[name])
+        if table.shape[0] != frequencies.size or not np.allclose(table[:, 0], frequencies, rtol=1e-4):
+            raise MeasurementError(f"{name}: densities at other frequencies")
+        result[name] = cm.density(table[:, 1])
+    return frequencies, result
+
+
+def loop_density_job(folder, vctrl, costs):
+    def setup(path, options):
+        return setup_text(path, ("gq_charge_pump",), {"vctrl": vctrl}, [f".options {options}"])
+
+    text = run_solved(folder / "noise_density", "noise_density", "noise_density", setup, costs)
+    frequencies, densities = density_rows(text, ["vbp", "vbn", "vctrl_idle", "vctrl_on"])
+    return {"frequency": frequencies, "density": densities}
+
+
+def fixture_job(folder, devices, costs):
+    fixtures = []
+    for index, (device, terminals) in enumerate(devices, start=1):
+        fixtures += fixture_lines(index, device, terminals)
+
+    def setup(path, options):
+        return setup_text(path, (), {"fixtures": len(devices)}, [f".options {options}", *fixtures])
+
+    text = run_solved(folder / "noise_fixture", "noise_fixture", "noise_fixture", setup, costs)
+    frequencies, densities = density_rows(text, [f"fixture{k}" for k in range(1, len(devices) + 1)])
+    return {"frequency": frequencies, "density": densities}
+
+
+# SCHEDULE
+@dataclass
+class Spawn:
+    """A job's result that adds jobs to the schedule, ahead of those waiting."""
+    value: object
+    jobs: dict
+
+
+def run_graph(jobs, order, workers):
+    """Runs jobs (name -> (dependencies, function of the results so far)) at most workers at a time.
+
+    Ready jobs start in the given order of priority, and the first failure stops the rest.
+    A job may depend on one that a Spawn adds later.
+    """
+    jobs, order = dict(jobs), list(order)
+    results, running = {}, {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        while len(results) < len(jobs):
+            ready = [name for name in order if name not in results and name not in running.values()
+                     and all(dependency in results for dependency in jobs[name][0])]
+            while ready and len(running) < workers:
+                name = ready.pop(0)
+                running[pool.submit(jobs[name][1], dict(results))] = name
+            if not running:
+                raise SimulationError("characterisation jobs wait on each other")
+            done, _ = wait(list(running), return_when=FIRST_COMPLETED)
+            for future in done:
+                name = running.pop(future)
+                try:
+                    result = future.result()
+                except Exception:
+                    for other in running:
+                        other.cancel()
+                    raise
+                if isinstance(result, Spawn):
+                    clash = [new for new in result.jobs if new in jobs]
+                    if clash:
+                        raise SimulationError(f"{name} adds jobs that exist already: {clash}")
+                    jobs.update(result.jobs)
+                    order[:0] = list(result.jobs)
+                    result = result.value
+                results[name] = result
+    return results
+
+
+# ASSEMBLY
+def device_sensitivity(isf, device):
+    """Edge shift per ampere of a device's noise current, which leaves its drain and enters its source."""
+    zero = np.zeros_like(next(iter(isf.values())))
+    return isf.get(device.drain, zero) - isf.get(device.source, zero)
+
+
+def stage_vector(values, stage):
+    """Tap0 to tap4 shifts for a device in stage S<stage>, from the same device kicked in S1."""
+    return [float(values[tap - stage + 1]) if tap >= stage else 0.0 for tap in range(TAPS)]
+
+
+def noise_sources(paths, line_noise, head_noise, loop_densities, fixture_densities, reset_pulse):
+    if not np.allclose(loop_densities["frequency"], fixture_densities["frequency"], rtol=1e-4):
+        raise MeasurementError("the loop and device densities are at different frequencies")
+    frequency = loop_densities["frequency"].tolist()
+    density = {**loop_densities["density"], **fixture_densities["density"]}
+    period = 1 / LOCK_FREQUENCY
+    stage_isf = {node: line_noise["sensitivity"][f"xs1.{node}"] for node in paths["stage"]["kicks"]}
+    dca_isf = {node: head_noise["sensitivity"][f"xdca.{node}"] for node in paths["dca"]["kicks"]}
+    # A shift at tap1 carries on to the later taps as the strongest kick in S1 shows.
+    strongest = max(stage_isf.values(), key=lambda values: abs(values[1]))
+    if abs(strongest[1]) <= 0:
+        raise MeasurementError("the kicks in S1 moved tap1 by nothing, so no propagation gain exists")
+    gains = strongest / strongest[1]
+    sources = []
+    devices = paths["stage"]["devices"] + paths["dca"]["devices"]
+    for index, (device, _) in enumerate(devices, start=1):
+        psd = density[f"fixture{index}"].tolist()
+        if index <= len(paths["stage"]["devices"]):
+            values = device_sensitivity(stage_isf, device)
+            for stage in range(TAPS):
+                label = "head" if stage == 0 else "line"
+                sources.append(NoiseSource(f"{label}_s{stage}_{device.name}", f"xs{stage}.{device.drain}", "line",
+                                           frequency, psd, stage_vector(values, stage)))
+        else:
+            values = device_sensitivity(dca_isf, device)
+            vector = [float(values[1]), float(values[2])] + [float(values[2] * gains[tap]) for tap in (2, 3, 4)]
+            sources.append(NoiseSource(f"dca_{device.name}", f"xdca.{device.drain}", "line", frequency, psd, vector))
+    for name in ("vbn", "vbp"):
+        sources.append(NoiseSource(f"bias_{name}", name, "control", frequency, density[name].tolist(),
+                                   [float(value) for value in line_noise["sensitivity"][name][:TAPS]]))
+    duty = reset_pulse / period
+    loop = (1 - duty) * density["vctrl_idle"] + duty * density["vctrl_on"]
+    sources.append(NoiseSource("loop_vctrl", "vctrl", "control", frequency, loop.tolist(),
+                               [float(value) for value in line_noise["sensitivity"]["vctrl"][:TAPS]]))
+    return sources
+
+
+def line_jobs(folder, vdd, points, top, measured, costs, round_index):
+    """The next round of line runs and the job that reads them, or the finished curves."""
+    needs = line_needs(points, top, measured)
+    if not needs:
+        return Spawn(None, {"curves": ((), lambda r: dict(measured))})
+    jobs = {}
+    for (band, k), keys in sorted(needs.items()):
+        name = f"line_b{band}_p{k}" + (f"_r{round_index}" if (band, k) in measured else "")
+        jobs[name] = ((), lambda r, name=name, band=band, vctrl=points[k], keys=keys: line_job(
+            folder, vdd, name, band, vctrl, keys, costs))
+    runs = {name: tuple(int(part[1:]) for part in name.split("_")[1:3]) for name in jobs}
+
+    def read(results):
+        for name, (band, k) in runs.items():
+            merge_line(measured, band, k, results[name])
+        return line_jobs(folder, vdd, points, top, measured, costs, round_index + 1)
+
+    jobs[f"line_round{round_index}"] = (tuple(runs), read)
+    return Spawn(None, jobs)
+
+
+def merge_line(measured, band, k, result):
+    entry = measured.setdefault((band, k), {"delay": {}, "walk": {}, "settle": 0.0})
+    entry["delay"].update(result["delay"])
+    entry["walk"].update(result["walk"])
+    entry["settle"] = max(entry["settle"], result["settle"])
+
+
+def characterise(folder, workers=3):
+    """Every figure of the model's parameter set at the corner of $SIGNOFF_HEADER, from runs made here.
+
+    The band curves are measured where the model uses them: every band at the preset
+    level, where the search reads the line, and the band that the search and the stuck
+    check lock in at each frequency over the whole window. The other points are NaN. The
+    noise sources are an estimate from simulated impulse sensitivities and device noise
+    densities, since ngspice's devices are silent in a transient.
+    """
+    folder = Path(folder) / "model"
+    vdd = corner_value("vdd")
+    check_tap_load()
+    costs = Costs()
+    measured = {}
+    keys = {frequency_key(frequency) for frequency, _ in SEGMENTS}
+    batches = {f"comparator_b{first}": SEEDS[first:first + SEEDS_PER_DECK]
+               for first in range(0, len(SEEDS), SEEDS_PER_DECK)}
+
+    def grid(results):
+        points, top = curve_points(vdd, results["preset"])
+        jobs = {f"line_b{band}_p{top}": ((), lambda r, band=band: line_job(
+            folder, vdd, f"line_b{band}_p{top}", band, points[top], keys, costs)) for band in range(BANDS)}
+
+        def first_round(r):
+            for band in range(BANDS):
+                merge_line(measured, band, top, r[f"line_b{band}_p{top}"])
+            return line_jobs(folder, vdd, points, top, measured, costs, 1)
+
+        jobs["line_round0"] = (tuple(jobs), first_round)
+        return Spawn({"points": points, "top": top}, jobs)
+
+    def lock(results):
+        points, top = results["grid"]["points"], results["grid"]["top"]
+        table = line_table(points, results["curves"], LOCK_KEY)
+        band, vctrl, kdl = lock_point(points, table, 1 / LOCK_FREQUENCY, top)
+        return {"band": band, "vctrl": vctrl, "kdl": kdl}
+
+    def at_lock(job, *extra):
+        return lambda r: job(folder, vdd, r["lock"]["band"], r["lock"]["vctrl"], *(e(r) for e in extra), costs)
+
+    def fixtures(results):
+        paths = results["dca"]["paths"]
+        return fixture_job(folder, paths["stage"]["devices"] + paths["dca"]["devices"], costs)
+
+    def lock_pole(results):
+        poles = [min(pair) for pair in results["bias"]["poles"]]
+        return float(np.interp(results["lock"]["vctrl"], results["bias"]["sweep"], poles))
+
+    jobs = {
+        "preset": ((), lambda r: preset_job(folder, costs)),
+        "grid": (("preset",), grid),
+        "bias": (("grid",), lambda r: bias_job(folder, vdd, r["grid"]["points"], costs)),
+        "lock": (("curves", "grid"), lock),
+        "dca": (("lock",), at_lock(dca_job)),
+        "pfd": (("lock",), at_lock(pfd_job)),
+        "noise_line": (("dca", "bias"), at_lock(noise_line_job, lambda r: r["dca"]["paths"]["stage"], lock_pole)),
+        "noise_head": (("dca",), at_lock(noise_head_job, lambda r: r["dca"]["paths"]["dca"])),
+        "noise_density": (("lock",), lambda r: loop_density_job(folder, r["lock"]["vctrl"], costs)),
+        "noise_fixture": (("dca",), fixtures),
+        "mux": ((), lambda r: mux_job(folder, vdd, 0.5 * vdd, costs)),
+        "detector": ((), lambda r: detector_job(folder, vdd, costs)),
+        "comparator_centre": ((), lambda r: comparator_centre(folder, vdd, costs)),
+        "comparator": (tuple(batches), lambda r: {"centre": r["comparator_centre"],
+                                                   "offsets": {seed: value for name in batches
+                                                               for seed, value in r[name].items()}}),
+    }
+    for name, seeds in batches.items():
+        jobs[name] = (("comparator_centre",), lambda r, name=name, seeds=seeds: comparator_batch(
+            folder, vdd, seeds, r["comparator_centre"], costs, name.split("_")[1]))
+    for band in range(BANDS):
+        jobs[f"pump_b{band}"] = (("grid",), lambda r, band=band: pump_job(folder, vdd, r["grid"]["points"], band,
+                                                                           costs))
+    order = (["preset", "grid", "lock", "dca", "noise_line", "noise_head", "noise_fixture", "pfd", "noise_density",
+              "bias", "comparator_centre", *batches, "comparator"] + [f"pump_b{band}" for band in range(BANDS)] + ["mux", "detector"])
+    results = run_graph(jobs, order, workers)
+    points, top = results["grid"]["points"], results["grid"]["top"]
+    measured = dict(results["curves"])
+    # The model may run the loop in a band next to the one the search rule gives, where
+    # the preset level lies within the samplers' reach of one period, so such bands are
+    # measured as well.
+    for round_index in range(MODEL_ROUNDS):
+        results["curves"] = measured
+        needs = model_needs(points, top, measured, model_bands(assemble(results, vdd)))
+        if not needs:
+            break
+        jobs = {}
+        for (band, k), keys in sorted(needs.items()):
+            name = f"line_b{band}_p{k}" + (f"_m{round_index}" if (band, k) in measured else "")
+            jobs[name] = ((), lambda r, name=name, band=band, vctrl=points[k], keys=keys: line_job(
+                folder, vdd, name, band, vctrl, keys, costs))
+        for name, result in run_graph(jobs, list(jobs), workers).items():
+            band, k = (int(part[1:]) for part in name.split("_")[1:3])
+            merge_line(measured, band, k, result)
+    else:
+        raise SimulationError(f"the model still runs the loop in bands not measured after {MODEL_ROUNDS} rounds")
+    parameters = assemble(results, vdd)
+    report(parameters, results, points, costs)
+    return parameters
+
+
+def assemble(results, vdd):
+    lock, dca, pfd = results["lock"], results["dca"], results["pfd"]
+    points, measured = results["grid"]["points"], results["curves"]
+    delay = {key: line_table(points, measured, key) for key in FREQUENCIES}
+    walk_curve = [measured.get((lock["band"], k), {}).get("walk", {}).get(LOCK_KEY, math.nan)
+                  for k in range(len(points))]
+    walk = float(np.interp(lock["vctrl"], points, walk_curve))
+    pump_up = [results[f"pump_b{band}"]["up"] for band in range(BANDS)]
+    pump_down = [results[f"pump_b{band}"]["down"] for band in range(BANDS)]
+    capacitance = float(np.interp(lock["vctrl"], points, results["bias"]["capacitance"]))
+    poles = results["bias"]["poles"]
+    fall = dca["fall"]
+    sources = noise_sources(dca["paths"], results["noise_line"], results["noise_head"], results["noise_density"],
+                            results["noise_fixture"], pfd["reset"])
+    offsets = results["comparator"]
+    parameters = Parameters(
+        corner=os.environ.get("SIGNOFF_CORNER", ""),
+        vdd=vdd,
+        temperature=corner_value("temp"),
+        source={"command": "gelid_quad.characterise", "corner": os.environ.get("SIGNOFF_CORNER", "")},
+        vctrl=list(points),
+        delay=delay,
+        head_delay=float(dca["head"]),
+        walk_per_stage=walk,
+        vbp_pole=float(min(min(pair) for pair in poles)),
+        pump_up=pump_up,
+        pump_down=pump_down,
+        vctrl_capacitance=capacitance,
+        preset_level=results["preset"],
+        pfd_gain=pfd["gain"],
+        pfd_offset=pfd["offset"],
+        pfd_blind_zone=pfd["blind"],
+        pfd_reset_pulse=pfd["reset"],
+        dca_codes=list(DCA_CODES),
+        dca_fall_shift=[float(fall[code] - fall[MID_CODE]) for code in DCA_CODES],
+        dca_mid_duty_shift=float(fall[MID_CODE] - dca["rise"][MID_CODE]),
+        detector_gain=results["detector"]["gain"],
+        detector_tau=results["detector"]["tau"],
+        mux_tau=results["mux"]["tau"],
+        comparator_offsets=[offsets["offsets"][seed] for seed in SEEDS],
+        sampler_lead=float(dca["lead"]),
+        noise=sources,
+    ).check()
+    return parameters
+
+
+# LOG
+def report(parameters, results, points, costs):
+    """A short table of the measured figures for the log; no line looks like a bench figure."""
+    lock = results["lock"]
+    period = 1 / LOCK_FREQUENCY
+    measured = results["curves"]
+    lines = [f"Characterisation at corner {parameters.corner or '?'} (schematic, simulations of this run)"]
+    for key in FREQUENCIES:
+        lines.append(f"Line delay D at {key} GHz (ps), bands down, vctrl across "
+                     "(stop: no clock passes, dot: not run): " + " ".join(f"{volts:.3f}" for volts in points))
+        for band, row in enumerate(parameters.delay[key]):
+            cells = []
+            for k, value in enumerate(row):
+                if math.isfinite(value):
+                    cells.append(f"{value / PS:6.1f}")
+                else:
+                    cells.append("  stop" if key in measured.get((band, k), {}).get("delay", {}) else "     .")
+            lines.append(f"  band {band}: " + " ".join(cells))
+    up = float(np.interp(lock["vctrl"], points, parameters.pump_up[lock["band"]]))
+    down = float(np.interp(lock["vctrl"], points, parameters.pump_down[lock["band"]]))
+    offsets = np.array(parameters.comparator_offsets)
+    settle = max(entry["settle"] for entry in measured.values())
+    lines += [
+        f"Largest change of D between the last two edges of a segment: {settle * 100:.2f} % of D",
+        f"Lock at 4.0 GHz: band {lock['band']}, vctrl {lock['vctrl']:.4f} V, Kdl {lock['kdl'] / PS:.0f} ps/V",
+        f"Full line S0 to S5 at that point: D {results['noise_line']['full_line_delay'] / PS:.2f} ps "
+        f"against a period of {period / PS:.2f} ps",
+        f"Pump at lock: up {up * 1e6:.3f} uA, down {down * 1e6:.3f} uA; vctrl capacitance "
+        f"{parameters.vctrl_capacitance * 1e12:.4f} pF; preset level {parameters.preset_level:.4f} V",
+        f"Bias pole, lowest over the window: {parameters.vbp_pole / 1e6:.0f} MHz",
+        f"PFD: gain {parameters.pfd_gain:.4f}, offset {parameters.pfd_offset / PS:.3f} ps, reset pulse "
+        f"{parameters.pfd_reset_pulse / PS:.2f} ps, blind zone {parameters.pfd_blind_zone / PS:.2f} ps",
+        f"Duty adjust: fall shift {parameters.dca_fall_shift[0] / PS:.2f} ps at code 0 and "
+        f"{parameters.dca_fall_shift[-1] / PS:.2f} ps at 255, fall less rise {parameters.dca_mid_duty_shift / PS:.2f}"
+        f" ps at 128; head stage {parameters.head_delay / PS:.2f} ps; sampler clock {parameters.sampler_lead / PS:.2f}"
+        f" ps after the duty adjust; walk {parameters.walk_per_stage * 100:.3f} % a stage",
+        f"Detector: {parameters.detector_gain * 1e3:.1f} mV per unit of d0 + d180 - 1, tau "
+        f"{parameters.detector_tau / NS:.3f} ns; monitor mux tau " +
+        ", ".join(f"{tau / NS:.3f}" for tau in results["mux"]["taus"]) + " ns after each mon_sel change",
+        f"Comparator offsets over {offsets.size} seeds: sigma {np.std(offsets) * 1e3:.3f} mV, worst "
+        f"{offsets[np.argmax(np.abs(offsets))] * 1e3:.3f} mV",
+        f"Comparator balance without mismatch: {results['comparator']['centre'] * 1e3:.3f} mV",
+        "Noise sources, an estimate from simulated impulse sensitivities and device noise: root density at 10 MHz"
+        " and edge shift of tap0 to tap4 per current held over a cycle (ps/uA)",
+    ]
+    for source in parameters.noise:
+        if source.name.startswith("line_s") and not source.name.startswith("line_s1_"):
+            continue
+        root = math.sqrt(float(np.interp(math.log(1e7), np.log(source.psd_frequency), source.psd)))
+        lines.append(f"  {source.name:28s} {root * 1e12:9.4f} pA/rtHz  "
+                     + " ".join(f"{value * 1e6:9.4f}" for value in source.sensitivity))
+    lines.append("  (line sources of S2 to S4 are S1's, moved along the taps; copies differ by up to "
+                 f"{results['noise_line']['floor'] / PS:.2f} ps before any kick)")
+    lines.append("Run seconds by part, wall time of each ngspice run: " + ", ".join(
+        f"{part} {seconds:.0f}" for part, seconds in sorted(costs.table().items())))
+    lines.append(f"Run seconds in all: {sum(costs.table().values()):.0f}; CPU seconds of every ngspice run: "
+                 f"{costs.cpu():.0f}; wall time {costs.wall():.0f} s")
+    print("\n".join(lines), flush=True)
