@@ -26,7 +26,7 @@ TAPS = line_measure.TAPS
 TUNE_START = 2.6e-9  # vbn is within 5 mV of its level at ss by then, enough to aim the cases
 CASE_START = 2.8e-9  # bias and its decoupling settled before the warm step ends
 TUNE_STEP = 2e-12
-TIGHT = ".options chgtol=1e-16"  # a deck that stalls on its time step runs once more with this
+FINE_STEP = 0.5e-12  # a deck that stalls on its time step runs once more with this largest step
 CASE_STEP = 2e-12  # 100 steps a cycle at 5 GHz
 TUNE_PERIOD = 4e-9  # one lone pulse, so a slow line pairs its edges without doubt
 TUNE_WIDTH = 0.6e-9
@@ -49,7 +49,7 @@ def parent_includes():
     return [f".include {ROOT / 'spice' / f'{parent}.sp'}" for parent in PARENTS if f"/{parent}.sp" not in listed]
 
 
-def parameter_file(slots, stop, step):
+def parameter_file(slots, stop, step, largest=None):
     """The .param lines of the slots and the transient.
 
     ngspice evaluates the parameters of every instance line before it drops those under a
@@ -62,7 +62,8 @@ def parameter_file(slots, stop, step):
         values.update({f"d{step}": duty for step, duty in enumerate(duties)})
         values.update({f"b{bit}": slot["band"] >> bit & 1 for bit in (2, 1, 0)})
         lines.append(".param " + " ".join(f"{name}_{number}={value:.6g}" for name, value in values.items()))
-    lines.append(f".tran {step:.3g} {stop:.6g} uic")
+    limit = f" 0 {largest:.3g}" if largest else ""
+    lines.append(f".tran {step:.3g} {stop:.6g}{limit} uic")
     return "\n".join(lines)
 
 
@@ -87,12 +88,15 @@ def simulate(folder, name, slots, stop, step):
     try:
         run(folder, name, deck)
     except SimulationError:
-        # A few decks stop with a time step too small at the kit buffer's input and run
-        # through with a tighter charge tolerance, at twice the time.
+        # A few decks stop with a time step too small at the kit buffer's input, at ff
+        # during power-up, and run through with a smaller largest step.
         log = Path(folder) / f"{name}.log"
         if not log.is_file() or "timestep too small" not in log.read_text(errors="replace").lower():
             raise
-        run(folder, f"{name}_tight", deck.replace(f".include {DECK}", f"{TIGHT}\n.include {DECK}"))
+        fine = deck.replace(parameter_file(slots, stop, step), parameter_file(slots, stop, step, FINE_STEP))
+        if fine == deck:
+            raise
+        run(folder, f"{name}_fine", fine)
     out = []
     for path in waves:
         time, values = read_wrdata(path, [f"tap{tap}" for tap in range(TAPS)])

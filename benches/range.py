@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -29,7 +30,7 @@ JUDGED = 4  # edges judged, after which one more edge follows, as in lock
 SETTLED = 1e-3  # largest change of D from the first to the second half of the judged edges, as a share of D
 TAPS = 5
 PAIRING = 0.25  # D in the clocked run may differ from its estimate by this share
-TIGHT = "chgtol=1e-16"  # a deck that stalls on its time step runs once more with this charge tolerance
+FINE_STEP = 0.5e-12  # a deck that stalls on its time step runs once more with this largest step
 DECK_COPIES = 2  # every copy adds its own edges to the time steps of the others
 WORKERS = 2
 
@@ -77,10 +78,11 @@ def clock(start, period, edges):
 
 
 def run_deck(folder, name, text, names=()):
-    """Runs a deck, and once more with a tighter charge tolerance if ngspice stalls.
+    """Runs a deck, and once more with a smaller largest step if ngspice stalls.
 
-    A few decks with a fast clock stop with a time step too small at the kit buffer's
-    input, and the same deck then runs through with TIGHT at twice the time.
+    A few decks stop with a time step too small at the kit buffer's input, at ff during
+    power-up in every estimate deck. A tighter charge tolerance did not help there, and
+    the same deck runs through with FINE_STEP at about four times the time.
     """
     try:
         return run(folder, name, text, names)
@@ -88,7 +90,10 @@ def run_deck(folder, name, text, names=()):
         log = Path(folder) / f"{name}.log"
         if not log.is_file() or "timestep too small" not in log.read_text(errors="replace").lower():
             raise
-    return run(folder, f"{name}_tight", text.replace(".options method=trap", f".options method=trap {TIGHT}"), names)
+    fine = re.sub(r"^tran (\S+) (\S+) uic$", rf"tran \1 \2 0 {FINE_STEP:.3g} uic", text, flags=re.MULTILINE)
+    if fine == text:
+        raise SimulationError(f"{name}: no tran line to rerun with a finer step")
+    return run(folder, f"{name}_fine", fine, names)
 
 
 def deck(title, copies, stop, measures):

@@ -1046,7 +1046,10 @@ def mux_taus(time, waves, changes, period, vdd):
             # alternating kickback in the readings, so its bound is taken instead.
             if "single pole" not in str(error):
                 raise
-            taus.append(cm.settled_bound(instants, values, change, initial))
+            try:
+                taus.append(cm.settled_bound(instants, values, change, initial))
+            except MeasurementError:
+                taus.append(cm.first_reading_time_constant(instants, values, change, initial))
     return taus
 
 

@@ -311,6 +311,32 @@ def settled_bound(times, values, change, initial):
     return float((times[0] - change) / math.log(abs(steps[0]) / floor))
 
 
+def first_reading_time_constant(times, values, change, initial):
+    """Single-pole time constant from the first reading, over an alternating floor.
+
+    The comparator carries part of its last decision into the next, so settled
+    readings alternate about the final level. The final level is the mean of the last
+    four readings, which cancels the alternation, and the first reading must stand
+    clear of the alternation by twice its size. The kick on the first reading stays in
+    the estimate, so it is good to about a third.
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape or times.size < 5:
+        raise MeasurementError("five readings or more are needed")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))) or not math.isfinite(initial):
+        raise MeasurementError("a reading is not finite")
+    if times[0] <= change:
+        raise MeasurementError("readings must follow the change")
+    final = float(np.mean(values[-4:]))
+    floor = float(np.max(np.abs(values[2:] - final)))
+    first = abs(values[0] - final)
+    start = abs(initial - final)
+    if not (first > 2 * floor and start > first):
+        raise MeasurementError("the first reading does not stand clear of the settled readings")
+    return float((times[0] - change) / math.log(start / first))
+
+
 def balance_input(inputs, differences):
     """Input at which the latch difference at one instant is zero, from two inputs.
 

@@ -291,3 +291,43 @@ def test_a_bound_needs_a_settling_well_above_the_floor():
         cm.settled_bound(times[:2], [1e-3, 0.0], 0.0, 0.0)
     with pytest.raises(MeasurementError, match="follow"):
         cm.settled_bound(times, [1e-3, 0.0, 1e-4], 3 * NS, 0.0)
+
+
+# FIRST READING OVER AN ALTERNATING FLOOR
+def alternating_readings(tau, kick=1.4e-3, step=-14e-3, spacing=2e-9, first=1.5e-9, count=6):
+    times = first + spacing * np.arange(count)
+    settle = step * np.exp(-times / tau)
+    alternation = kick * (-1.0) ** np.arange(count)
+    return times, -settle + step + alternation
+
+
+def test_first_reading_time_constant_recovers_the_pole():
+    times, values = alternating_readings(1.2e-9, kick=0.0)
+    assert cm.first_reading_time_constant(times, values, 0.0, 0.0) == pytest.approx(1.2e-9, rel=0.01)
+
+
+def test_first_reading_time_constant_carries_the_kick_on_the_first_reading():
+    # the first reading holds one kick of 1.4 mV over 4.0 mV of settling error
+    times, values = alternating_readings(1.2e-9)
+    assert cm.first_reading_time_constant(times, values, 0.0, 0.0) == pytest.approx(1.2e-9, rel=0.35)
+
+
+def test_first_reading_time_constant_tells_a_slow_pole_from_a_fast_one():
+    slow = cm.first_reading_time_constant(*alternating_readings(1.6e-9), 0.0, 0.0)
+    fast = cm.first_reading_time_constant(*alternating_readings(0.8e-9), 0.0, 0.0)
+    assert slow > 1.5 * fast
+
+
+def test_first_reading_time_constant_fails_inside_the_floor():
+    times, values = alternating_readings(0.3e-9)
+    with pytest.raises(MeasurementError):
+        cm.first_reading_time_constant(times, values, 0.0, 0.0)
+
+
+def test_first_reading_time_constant_fails_on_garbled_input():
+    times, values = alternating_readings(1.2e-9)
+    with pytest.raises(MeasurementError):
+        cm.first_reading_time_constant(times[:4], values[:4], 0.0, 0.0)
+    values[2] = np.nan
+    with pytest.raises(MeasurementError):
+        cm.first_reading_time_constant(times, values, 0.0, 0.0)
