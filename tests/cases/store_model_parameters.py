@@ -18,7 +18,7 @@ def commit():
     return head.stdout.strip(), bool(changed.stdout.strip())
 
 
-def main(runs):
+def main(runs, command=None):
     runs = Path(runs)
     head, changed = commit()
     for corner in CORNERS:
@@ -28,7 +28,7 @@ def main(runs):
         parameters = Parameters.from_json(found[0])
         parameters.source = {
             "generator": "tests/cases/store_model_parameters.py, from the model bench by make model-params",
-            "command": f"signoff sim signoff/gelid_quad.toml model --corner {corner}",
+            "command": command or f"signoff sim signoff/gelid_quad.toml model --corner {corner}",
             "commit": head,
             "uncommitted_changes": changed,
             "corner": corner,
@@ -39,6 +39,6 @@ def main(runs):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: store_model_parameters.py RUN_FOLDER")
-    main(sys.argv[1])
+    if len(sys.argv) not in (2, 3):
+        sys.exit("usage: store_model_parameters.py RUN_FOLDER [COMMAND]")
+    main(*sys.argv[1:])
