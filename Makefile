@@ -14,11 +14,9 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Four benches at a time: the model and loop benches run three ngspice workers each, and
-# more jobs than that push the long benches past their time-outs.
 signoff:
 	@status=0; for config in $(CONFIGS); do \
-	  signoff run -j 4 $$config || status=1; \
+	  signoff run $$config || status=1; \
 	done; exit $$status
 
 # One bench at one corner while designing: make sim BENCH=range CORNER=ss

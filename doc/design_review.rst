@@ -192,7 +192,9 @@ come from short schematic runs of the first-cut netlists, the rest are estimates
      - The duty adjust centred with spare range at every corner, the walk bounded to 0.2% a
        stage, duty B read after the trim.
      - line bench (walk_pct), model bench (the measured duty adjust curve, where a case beyond
-       reach ends in cal_fail). The duty bench is not built yet.
+       reach ends in cal_fail). Not fixed: at ss, 3.2 GHz and 40% input the duty adjust falls
+       0.7 ps short, and driven from cells it is non-monotonic at its carries. The duty bench is
+       not built yet.
    * - L5
      - The pump's up trim railed at the slow end of the window at ss (2.6% mismatch at 0.2 VDD).
      - blocks the 1% match
@@ -211,8 +213,11 @@ come from short schematic runs of the first-cut netlists, the rest are estimates
      - blocks duty rows
      - Equal source impedance on both inputs and isolation of the kick, benches with the
        comparator clocked.
-     - The loop run's hold clocks the comparator. Not covered yet for duty: the duty bench is
-       not built, and the detector and comparator are not changed yet.
+     - dd_ref now copies pair A's RC and passes a copy of the duty-select gates, for a balance
+       within 0.25 mV at tt, ss and ff in scratch runs with the comparator clocked. The model
+       bench measures the comparator as clocked in lock, and the loop run's hold clocks it. Not
+       covered yet for duty: the duty bench is not built, and the comparator's memory of about
+       1.4 mV of its last decision is not isolated.
    * - L8
      - The PFD could set twice on one edge at ss (a 20 to 30 ps set pulse against an 18.5 ps
        reset).

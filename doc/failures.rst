@@ -55,6 +55,9 @@ Delay line and phase detector
 - Duty steps of two cycles overstated the line's walk (0.52% against 0.19% in steady state at tt),
   because the next step's pulse shared the line with the judged one. Fix: steps of three cycles,
   the middle one judged.
+- The range bench stopped at ss in CI on repeated time points in one clocked deck's waveform file
+  (11 rows at 9.238 ns), which the waveform check refuses as time that does not increase. Not
+  fixed yet: the reader should keep the last of rows that share a time.
 - The pfd bench found no operating point at ff, with the enable flop's dynamic nodes floating.
   Fix: it starts from uic and leaves out the first cycles.
 - The range deck found no operating point either. Fix: its supplies ramp from zero under uic, and
@@ -187,7 +190,20 @@ Phase-domain model and characterisation
   0.7 ps short even with an ideal comparator, because its own fall-less-rise of -11.9 ps at code
   128 uses up range.
 - The characterisation's line decks found no operating point at ff with the two-half stage and its
-  snap devices, under every solver option set.
+  snap devices, under every solver option set. Fix: after a failed operating point the decks that
+  hold the line start from zero under uic with ramped supplies, and the first 2.5 ns are left out.
+  At tt, band 3, the two starts agreed within 0.04 ps of D.
+- The model bench stopped at tt after the mux change, because the readings after a return to
+  duty A neither settled as a single pole nor were settled by the first decision: the comparator
+  carries part of its last decision into the next, so settled readings alternate by about
+  1.4 mV. Fix: the time constant comes from the first reading over the alternating floor, with
+  the final level the mean of the last four readings.
+- The range decks at ff stalled at power-up with a time step too small at the kit buffer that
+  drives the line, with chgtol=1e-16, gear integration, rshunt or a separate ramped supply for the
+  buffer alike. Fix: a stalled deck runs once more with a largest step of 0.5 ps.
+- A CI run limited to four benches at a time queued the loop benches behind the six range runs and
+  would have taken over two hours. Fix: CI runs every bench at once, with time-outs set for a
+  fully loaded machine.
 
 Loop bench
 ----------
