@@ -125,7 +125,7 @@ def trim_run(folder, codes, vdd):
     folder.mkdir(parents=True, exist_ok=True)
     names = ["charge_dca"] + [f"charge_trim{bit}" for bit in range(BITS)]
     values = spice.run(folder, "trim", trim_deck(folder, codes, vdd), names)
-    time, waves = unique_samples(*spice.read_wrdata(folder / "trim.txt", ["ck_in", "dca"]))
+    time, waves = spice.read_wrdata(folder / "trim.txt", ["ck_in", "dca"])
     half = vdd / 2
     times = change_times(codes)
     fall, rise = {}, {}
@@ -210,12 +210,6 @@ def monitor_deck(folder, vdd):
     return "\n".join(lines)
 
 
-def unique_samples(time, waves):
-    """Drops repeated time points, which ngspice writes at source breakpoints."""
-    keep = np.concatenate(([True], np.diff(time) > 0))
-    return time[keep], {name: wave[keep] for name, wave in waves.items()}
-
-
 def level(time, wave, stop):
     return measure.average(time, wave, stop - LEVEL_WINDOW, stop)
 
@@ -228,7 +222,7 @@ def pair_duty(time, waves, names, stop, vdd):
 def monitor_run(folder, vdd):
     folder.mkdir(parents=True, exist_ok=True)
     spice.run(folder, "monitor", monitor_deck(folder, vdd))
-    time, waves = unique_samples(*spice.read_wrdata(folder / "monitor.txt", MONITOR_WAVES))
+    time, waves = spice.read_wrdata(folder / "monitor.txt", MONITOR_WAVES)
     ends = segment_starts()[1:]
     step_at = ends[0]
     figures = {}

@@ -56,8 +56,9 @@ Delay line and phase detector
   because the next step's pulse shared the line with the judged one. Fix: steps of three cycles,
   the middle one judged.
 - The range bench stopped at ss in CI on repeated time points in one clocked deck's waveform file
-  (11 rows at 9.238 ns), which the waveform check refuses as time that does not increase. Not
-  fixed yet: the reader should keep the last of rows that share a time.
+  (11 rows at 9.238 ns), which the waveform check refuses as time that does not increase. Fix:
+  the reader keeps the last of rows that share a time, the solution the simulator went on
+  from, and still refuses time that runs backwards.
 - The pfd bench found no operating point at ff, with the enable flop's dynamic nodes floating.
   Fix: it starts from uic and leaves out the first cycles.
 - The range deck found no operating point either. Fix: its supplies ramp from zero under uic, and
@@ -227,3 +228,11 @@ Loop bench
   rather than from one time constant at the lock point.
 - The loop bench could not start at ss, because the lock band's fast end was slower than 0.9 T
   (226 ps at 4 GHz). Fix: such a band starts halfway between the lock point and its fast end.
+- The characterisation at ff took over 45 minutes. Its bias deck alone ran 13 minutes, every
+  vctrl point failing gmin and source stepping and falling back to a transient operating point,
+  and each line deck first failed its operating point and then started cold. The preset's
+  divider between its two off switches and the band plates are islands held only by
+  femtoampere leakage at -40 C. Fix: the first solver option set carries the pump bench's
+  10 Gohm shunt on every node (under 0.1 nA into any node), which finds the bias deck's points in
+  22 s and a line deck's in one source-stepping pass. The bias deck also holds its line's band
+  switches on, because the plates do not touch vbn or vbp.

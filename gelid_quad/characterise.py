@@ -13,6 +13,7 @@ from . import characterise_measure as cm
 from . import decks, duty_measure, measure
 from .measure import MeasurementError
 from .parameters import BANDS, FREQUENCIES, NoiseSource, Parameters
+from .pump import SHUNT
 from .spice import FAILURE_PATTERNS, ROOT, SimulationError, corner_value, run
 
 DECKS = ROOT / "benches" / "model"
@@ -33,11 +34,16 @@ LOCK_FREQUENCY = 4e9
 STEPS = (2e-12, 1.25e-12)  # at 4 ps, trap rings on the line input and the run stops
 # Source stepping alone finds the operating points fastest; the other sets are fallbacks
 # for the scattered points where it fails, and change how the solver gets there only.
-SOLVER_OPTIONS = ("noopiter gminsteps=0", "itl1=500 itl2=200", "itl1=500 itl2=200 gmin=1e-15", "noopiter")
+# At ff and -40 C the preset's divider between its two off switches, and the band plates,
+# are islands held only by femtoampere leakage, and the operating point failed at one
+# point after another (13 minutes for the bias deck). The pump's 10 Gohm shunt on every
+# node finds them in seconds and adds under 0.1 nA to any current.
+SOLVER_OPTIONS = (f"noopiter gminsteps=0 {SHUNT}", "noopiter gminsteps=0", "itl1=500 itl2=200",
+                  "itl1=500 itl2=200 gmin=1e-15", "noopiter")
 EDGE = decks.EDGE_S
 FIRST_RISE = 50e-12
-# The delay stage has no operating point that the solver finds at ff, so a deck holding
-# the line that fails there starts from zero under uic instead. Its supplies and levels
+# A deck holding the line whose operating point fails even so starts from zero under uic
+# instead. Its supplies and levels
 # ramp over RAMP, and every waveform of its setup is held back by COLD_SETTLE while the
 # bias and the band plates settle; the measurements drop that time.
 COLD_DECKS = ("line", "dca", "pfd", "noise_line", "noise_head")

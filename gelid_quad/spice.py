@@ -197,7 +197,13 @@ def read_wrdata(path, columns):
     time = data[:, 0]
     if not all(np.array_equal(data[:, 2 * k], time) for k in range(len(columns))):
         raise SimulationError(f"{path}: the vectors do not share one time axis")
-    return time, {name: data[:, 2 * k + 1] for k, name in enumerate(columns)}
+    steps = np.diff(time)
+    if np.any(steps < 0):
+        raise SimulationError(f"{path}: time runs backwards at row {int(np.argmax(steps < 0)) + 1}")
+    # Steps below the file's printed precision, and source breakpoints, leave rows that
+    # share a time; the last of them is the solution the simulator went on from.
+    keep = np.append(steps > 0, True)
+    return time[keep], {name: data[keep, 2 * k + 1] for k, name in enumerate(columns)}
 
 
 def print_figures(figures):

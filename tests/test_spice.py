@@ -216,7 +216,17 @@ def test_read_wrdata_splits_pairs(tmp_path):
     assert waves["down"] == pytest.approx(-time)
 
 
-@pytest.mark.parametrize("case", ["missing", "empty", "columns", "text", "ragged", "nan", "axes", "one row"])
+def test_read_wrdata_keeps_the_last_of_rows_sharing_a_time(tmp_path):
+    time = np.array([0.0, 1e-12, 2e-12, 2e-12, 2e-12, 3e-12])
+    value = np.array([0.0, 0.1, 0.2, 0.25, 0.3, 0.4])
+    write_table(tmp_path / "wave.txt", np.column_stack([time, value]))
+    read_time, waves = spice.read_wrdata(tmp_path / "wave.txt", ["v"])
+    assert read_time == pytest.approx([0.0, 1e-12, 2e-12, 3e-12])
+    assert waves["v"] == pytest.approx([0.0, 0.1, 0.3, 0.4])
+
+
+@pytest.mark.parametrize("case", ["missing", "empty", "columns", "text", "ragged", "nan", "axes", "one row",
+                                  "backwards"])
 def test_read_wrdata_rejects_garbled_files(tmp_path, case):
     path = tmp_path / "wave.txt"
     time = np.linspace(0.0, 1e-9, 5)
@@ -237,6 +247,9 @@ def test_read_wrdata_rejects_garbled_files(tmp_path, case):
         write_table(path, table)
     elif case == "one row":
         write_table(path, table[:1])
+    elif case == "backwards":
+        table[3, 0] = table[3, 2] = table[1, 0]
+        write_table(path, table)
     with pytest.raises(SimulationError):
         spice.read_wrdata(path, ["up", "down"])
 

@@ -22,16 +22,18 @@ iprobe 0 vctrl dc 0 ac 1
 
 * BIAS AND ITS LOADS
 * The pump is idle in band 0, as in lock between comparisons, the line's six stages sit
-* on vbn and vbp, held still, and the monitor mux loads vbuf.
+* on vbn and vbp, held still, and the monitor mux loads vbuf. The stages' band switches
+* are on, because an off switch leaves its plate floating, and at ff the operating point
+* then fails at one vctrl point after another. The plates do not touch vbn or vbp.
 xbias vctrl vdd vbn vbp cp_bias vdd vss gq_replica_bias
 xpump up upb dn dnb en vss vss vss vctrl vbuf cp_bias vdd vss gq_charge_pump
 xpreset vctrl preset vdd vss gq_vctrl_preset
-xs0 vss tap0 vbn vbp vss vss vss vdd vss gq_delay_stage
-xs1 tap0 tap1 vbn vbp vss vss vss vdd vss gq_delay_stage
-xs2 tap1 tap2 vbn vbp vss vss vss vdd vss gq_delay_stage
-xs3 tap2 tap3 vbn vbp vss vss vss vdd vss gq_delay_stage
-xs4 tap3 tap4 vbn vbp vss vss vss vdd vss gq_delay_stage
-xs5 tap4 tap5 vbn vbp vss vss vss vdd vss gq_delay_stage
+xs0 vss tap0 vbn vbp vdd vdd vdd vdd vss gq_delay_stage
+xs1 tap0 tap1 vbn vbp vdd vdd vdd vdd vss gq_delay_stage
+xs2 tap1 tap2 vbn vbp vdd vdd vdd vdd vss gq_delay_stage
+xs3 tap2 tap3 vbn vbp vdd vdd vdd vdd vss gq_delay_stage
+xs4 tap3 tap4 vbn vbp vdd vdd vdd vdd vss gq_delay_stage
+xs5 tap4 tap5 vbn vbp vdd vdd vdd vdd vss gq_delay_stage
 vmid mid 0 {vdd/2}
 xmux vss vss mid mid mid vbuf inp inn vdd vss gq_monitor_mux
 

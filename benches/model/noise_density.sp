@@ -11,10 +11,17 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 ven en 0 {vdd}
 vpreset preset 0 0
-vup up 0 0
-vupb upb 0 {vdd}
-vdn dn 0 0
-vdnb dnb 0 {vdd}
+
+* PUMP SWITCHES
+* Static logic levels through kit buffers, as the PFD's buffers hold them.
+vup up_src 0 0
+vupb upb_src 0 {vdd}
+vdn dn_src 0 0
+vdnb dnb_src 0 {vdd}
+xup_buffer vss vdd up_src up BUFx2_ASAP7_75t_R
+xupb_buffer vss vdd upb_src upb BUFx2_ASAP7_75t_R
+xdn_buffer vss vdd dn_src dn BUFx2_ASAP7_75t_R
+xdnb_buffer vss vdd dnb_src dnb BUFx2_ASAP7_75t_R
 
 * LOOP NODE AND BIAS
 * The line's stages put only gates on vbn and vbp, which add no noise, so they are

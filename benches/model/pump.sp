@@ -13,11 +13,15 @@ ven en 0 {vdd}
 vpreset preset 0 0
 
 * PUMP SWITCHES
-* Static logic levels, as the PFD's buffers hold them between edges.
-vup up 0 0
-vupb upb 0 {vdd}
-vdn dn 0 0
-vdnb dnb 0 {vdd}
+* Static logic levels through kit buffers, as the PFD's buffers hold them between edges.
+vup up_src 0 0
+vupb upb_src 0 {vdd}
+vdn dn_src 0 0
+vdnb dnb_src 0 {vdd}
+xup_buffer vss vdd up_src up BUFx2_ASAP7_75t_R
+xupb_buffer vss vdd upb_src upb BUFx2_ASAP7_75t_R
+xdn_buffer vss vdd dn_src dn BUFx2_ASAP7_75t_R
+xdnb_buffer vss vdd dnb_src dnb BUFx2_ASAP7_75t_R
 
 * LOOP NODE
 * vctrl is forced, and the current into the pump and every gate on the node flows
