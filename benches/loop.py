@@ -308,4 +308,6 @@ if __name__ == "__main__":
     mode = sys.argv[1] if len(sys.argv) > 1 else "loop"
     if mode not in ("model", "loop"):
         sys.exit(f"unknown mode {mode}: model or loop")
-    spice.run_bench(model_main if mode == "model" else loop_main, mode)
+    from gelid_quad.model import ModelError
+
+    spice.run_bench(model_main if mode == "model" else loop_main, mode, ModelError)

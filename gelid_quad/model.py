@@ -218,12 +218,13 @@ class Plant:
         self._settle_monitor()
 
     # INPUT CLOCK
-    def set_frequency(self, hz):
+    def set_frequency(self, hz, curves_at=None):
+        """New input frequency; curves_at keeps the band curves of another frequency."""
         if not (isinstance(hz, (int, float)) and math.isfinite(hz) and hz > 0):
             raise ModelError(f"frequency must be positive and finite, got {hz!r}")
         self.frequency = float(hz)
         self.period = 1 / self.frequency
-        self._delays = delay_table(self.parameters, self.frequency)
+        self._delays = delay_table(self.parameters, curves_at or self.frequency)
         self._pole_factor = math.exp(-2 * math.pi * self.parameters.vbp_pole * self.period)
 
     def set_duty(self, fraction):
@@ -865,7 +866,10 @@ def step_response(parameters, band, vctrl_lock, period, step_fraction, cycles):
         raise ModelError(f"cycles must be a positive count, got {cycles!r}")
     plant = Plant(parameters, frequency=1 / period)
     plant.start(band=band, vctrl=vctrl_lock)
-    plant.set_frequency(1 / (period * (1 + step_fraction)))
+    # The curves stay those of the start frequency. A step of a few percent moves them far
+    # less than they differ between 3.2 and 4.0 GHz, and the 3.2 GHz curve is measured only
+    # where the search reads it, so a blend of the two is NaN over most of the window.
+    plant.set_frequency(1 / (period * (1 + step_fraction)), curves_at=1 / period)
     controls = Controls(band=band, preset=0, cp_en=1)
     errors = np.array([plant.reference_cycle(controls) for _ in range(cycles)])
     if not np.all(np.isfinite(errors)):

@@ -83,6 +83,14 @@ def test_period_step_decays_as_the_exact_exponential(linear):
     assert np.allclose(errors, expected, rtol=1e-7, atol=1e-20)
 
 
+def test_period_step_keeps_the_curves_of_the_start_frequency(linear):
+    # The 3.2 GHz curves are measured only where the search reads them.
+    vctrl = lock_vctrl(linear)
+    expected = model.step_response(linear, 5, vctrl, PERIOD, 0.01, 50)
+    linear.delay["3.2"] = [[math.nan] * len(linear.vctrl) for _ in range(8)]
+    assert model.step_response(linear, 5, vctrl, PERIOD, 0.01, 50) == pytest.approx(expected, rel=1e-12, abs=0)
+
+
 def test_longer_period_gives_negative_error_and_vctrl_falls(linear):
     plant = Plant(linear, frequency=FREQUENCY)
     plant.start(band=5, vctrl=lock_vctrl(linear))
