@@ -332,22 +332,25 @@ def run_deck(folder, deck, name, setup, costs):
 
 
 def stepped_through_singular(path):
-    """Whether the only fault in a log is a singular matrix that the operating point stepped past.
+    """Whether the only fault in a log is a singular matrix that an operating point stepped past.
 
     The clock load's devices have drain, source and bulk on one node, and while source
     stepping starts from zero supply their inner nodes can leave the matrix singular for a
-    step. That is accepted when every such warning comes before the stepping completes,
-    the transient then starts, and the log holds no other fault.
+    step. In a DC sweep the preset's off gates do the same at a point's first try, and source
+    stepping then solves it. That is accepted when every such warning is followed by completed
+    stepping, before any transient starts after it, and the log holds no other fault.
     """
     text = path.read_text(errors="replace") if path.is_file() else ""
     lines = [line for line in text.splitlines() if not line.startswith("Circuit:")]
     singular = [k for k, line in enumerate(lines) if re.search(r"(?i)singular matrix", line)]
     completed = [k for k, line in enumerate(lines) if re.search(r"(?i)stepping completed", line)]
     started = [k for k, line in enumerate(lines) if line.strip() == "Initial Transient Solution"]
-    if not singular or not completed or not started:
+    if not singular:
         return False
-    if not singular[-1] < completed[-1] < started[0]:
-        return False
+    for warning in singular:
+        after = [k for k in completed if k > warning]
+        if not after or any(warning < k < after[0] for k in started):
+            return False
     rest = "\n".join(line for k, line in enumerate(lines) if k not in singular)
     return not any(re.search(pattern, rest) for pattern in FAILURE_PATTERNS)
 

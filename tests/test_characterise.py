@@ -405,6 +405,15 @@ def test_a_singular_step_inside_source_stepping_is_accepted(cases):
     assert ch.stepped_through_singular(cases / "characterise_singular_stepped.log")
 
 
+def test_a_singular_first_try_of_a_dc_point_solved_by_stepping_is_accepted(tmp_path):
+    log = tmp_path / "pump.log"
+    log.write_text("Note: Starting source stepping\nNote: Source stepping completed\n"
+                   "Warning: singular matrix:  check nodes n.xpreset.ngatep#di and vpreset#branch\n"
+                   "Note: Starting source stepping\nNote: Source stepping completed\n"
+                   "Note: Simulation executed from .control section\n")
+    assert ch.stepped_through_singular(log)
+
+
 def test_a_singular_matrix_elsewhere_or_a_failed_run_is_not(cases, tmp_path):
     text = (cases / "characterise_singular_stepped.log").read_text()
     late = tmp_path / "late.log"
