@@ -1,5 +1,6 @@
 import os
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -27,6 +28,9 @@ TUNE_START = 2.6e-9  # vbn is within 5 mV of its level at ss by then, enough to 
 CASE_START = 2.8e-9  # bias and its decoupling settled before the warm step ends
 TUNE_STEP = 2e-12
 FINE_STEP = 0.5e-12  # a deck that stalls on its time step runs once more with this largest step
+STALLS = []  # names of the decks that stalled in this run
+STALLS_BEFORE_FINE = 2
+STALLS_LOCK = threading.Lock()
 CASE_STEP = 2e-12  # 100 steps a cycle at 5 GHz
 TUNE_PERIOD = 4e-9  # one lone pulse, so a slow line pairs its edges without doubt
 TUNE_WIDTH = 0.6e-9
@@ -85,17 +89,23 @@ def simulate(folder, name, slots, stop, step):
     waves = [Path(folder) / f"line_case{slot}.txt" for slot in range(1, len(slots) + 1)]
     for path in waves:
         path.unlink(missing_ok=True)
-    try:
-        run(folder, name, deck)
-    except SimulationError:
-        # A few decks stop with a time step too small at the kit buffer's input, at ff
-        # during power-up, and run through with a smaller largest step.
-        log = Path(folder) / f"{name}.log"
-        if not log.is_file() or "timestep too small" not in log.read_text(errors="replace").lower():
-            raise
-        fine = deck.replace(parameter_file(slots, stop, step), parameter_file(slots, stop, step, FINE_STEP))
-        if fine == deck:
-            raise
+    # A few decks stop with a time step too small at the kit buffer's input, at ff during
+    # power-up, and run through with a smaller largest step. Once two decks have stalled,
+    # the later ones start with it.
+    fine = deck.replace(parameter_file(slots, stop, step), parameter_file(slots, stop, step, FINE_STEP))
+    if fine == deck:
+        raise LineError(f"{name}: no transient line to rerun with a finer step")
+    if len(STALLS) < STALLS_BEFORE_FINE:
+        try:
+            run(folder, name, deck)
+            fine = None
+        except SimulationError:
+            log = Path(folder) / f"{name}.log"
+            if not log.is_file() or "timestep too small" not in log.read_text(errors="replace").lower():
+                raise
+            with STALLS_LOCK:
+                STALLS.append(name)
+    if fine is not None:
         run(folder, f"{name}_fine", fine)
     out = []
     for path in waves:

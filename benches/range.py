@@ -2,6 +2,7 @@ import math
 import os
 import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -33,6 +34,9 @@ PAIRING = 0.25  # D in the clocked run may differ from its estimate by this shar
 FINE_STEP = 0.5e-12  # a deck that stalls on its time step runs once more with this largest step
 DECK_COPIES = 2  # every copy adds its own edges to the time steps of the others
 WORKERS = 2
+STALLS = []  # names of the decks that stalled in this run
+STALLS_BEFORE_FINE = 2
+STALLS_LOCK = threading.Lock()
 
 
 def parent_includes():
@@ -80,19 +84,23 @@ def clock(start, period, edges):
 def run_deck(folder, name, text, names=()):
     """Runs a deck, and once more with a smaller largest step if ngspice stalls.
 
-    A few decks stop with a time step too small at the kit buffer's input, at ff during
-    power-up in every estimate deck. A tighter charge tolerance did not help there, and
-    the same deck runs through with FINE_STEP at about four times the time.
+    A few decks stop with a time step too small at the kit buffer's input, at ff in every
+    deck, at power-up or at the first clock edge. A tighter charge tolerance, gear and an
+    operating point start did not help there, and the same deck runs through with FINE_STEP
+    at about four times the time. Once two decks have stalled, the later ones start with it.
     """
-    try:
-        return run(folder, name, text, names)
-    except SimulationError:
-        log = Path(folder) / f"{name}.log"
-        if not log.is_file() or "timestep too small" not in log.read_text(errors="replace").lower():
-            raise
     fine = re.sub(r"^tran (\S+) (\S+) uic$", rf"tran \1 \2 0 {FINE_STEP:.3g} uic", text, flags=re.MULTILINE)
     if fine == text:
         raise SimulationError(f"{name}: no tran line to rerun with a finer step")
+    if len(STALLS) < STALLS_BEFORE_FINE:
+        try:
+            return run(folder, name, text, names)
+        except SimulationError:
+            log = Path(folder) / f"{name}.log"
+            if not log.is_file() or "timestep too small" not in log.read_text(errors="replace").lower():
+                raise
+        with STALLS_LOCK:
+            STALLS.append(name)
     return run(folder, f"{name}_fine", fine, names)
 
 
