@@ -236,3 +236,15 @@ Loop bench
   10 Gohm shunt on every node (under 0.1 nA into any node), which finds the bias deck's points in
   22 s and a line deck's in one source-stepping pass. The bias deck also holds its line's band
   switches on, because the plates do not touch vbn or vbp.
+- The loop bench at tt stopped after its whole transistor run, in the model's step response: after
+  the 1% period step the model blended the band curves of 3.2 and 4.0 GHz, and the 3.2 GHz curve
+  is measured only where the search reads it, so the blend was NaN at the lock point. Fix: the
+  model keeps the start frequency's curves through the step, and a model error ends the bench
+  with one line instead of a traceback.
+- Every clocked range deck at ff stalled on its time step and ran again with the finer step,
+  so each deck cost its stalled part on top of the rerun. Fix: once two decks of a bench have
+  stalled, the later ones start with the finer step; the line bench does the same.
+- The model bench at ff gave 40.7 MHz at 5 GHz (band 6, Icp 26 uA) against the 40 MHz limit,
+  with 12.5 MHz at ss and 4 GHz at the other end. Fix: the loop capacitor goes from 250 to
+  280 fF, which in the model on the same parameter sets puts the bandwidth at 11.2 MHz (ss) to
+  36.3 MHz (ff), about 10% inside each limit. It lengthens the loop run at ss further.

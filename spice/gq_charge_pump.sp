@@ -93,7 +93,7 @@ Cdown_hold down_node vss {10f*cap_scale}
 Cvbuf vbuf vss {100f*cap_scale}
 
 * LOOP CAPACITOR
-Cloop vctrl vss {250f*cap_scale} $ per-cycle gain near 0.03 at tt and 4 GHz, about 20 MHz
+Cloop vctrl vss {280f*cap_scale} $ centres the bandwidth, 11 MHz at ss and 36 MHz at ff, 10% inside each limit
 
 * WIRE LOADS
 Cwpbias pbias vss {0.15f*wire_scale}
