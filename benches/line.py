@@ -27,7 +27,7 @@ TAPS = line_measure.TAPS
 TUNE_START = 2.6e-9  # vbn is within 5 mV of its level at ss by then, enough to aim the cases
 CASE_START = 2.8e-9  # bias and its decoupling settled before the warm step ends
 TUNE_STEP = 2e-12
-FINE_STEP = 0.5e-12  # a deck that stalls on its time step runs once more with this largest step
+FINE_STEPS = (1e-12, 0.5e-12)  # largest steps for a deck that stalls on its time step
 STALLS = []  # names of the decks that stalled in this run
 STALLS_BEFORE_FINE = 2
 STALLS_LOCK = threading.Lock()
@@ -89,24 +89,28 @@ def simulate(folder, name, slots, stop, step):
     waves = [Path(folder) / f"line_case{slot}.txt" for slot in range(1, len(slots) + 1)]
     for path in waves:
         path.unlink(missing_ok=True)
-    # A few decks stop with a time step too small at the kit buffer's input, at ff during
-    # power-up, and run through with a smaller largest step. Once two decks have stalled,
-    # the later ones start with it.
-    fine = deck.replace(parameter_file(slots, stop, step), parameter_file(slots, stop, step, FINE_STEP))
-    if fine == deck:
-        raise LineError(f"{name}: no transient line to rerun with a finer step")
-    if len(STALLS) < STALLS_BEFORE_FINE:
+    # Decks stop with a time step too small at the kit buffer's input, at ff during power-up,
+    # and run through with a largest step of 1 ps, or 0.5 ps. Once two decks have stalled,
+    # the later ones start at 1 ps.
+    attempts = [(name, deck)]
+    for largest in FINE_STEPS:
+        fine = deck.replace(parameter_file(slots, stop, step), parameter_file(slots, stop, step, largest))
+        if fine == deck:
+            raise LineError(f"{name}: no transient line to rerun with a finer step")
+        attempts.append((f"{name}_fine{largest * 1e15:.0f}fs", fine))
+    if len(STALLS) >= STALLS_BEFORE_FINE:
+        attempts = attempts[1:]
+    for attempt, text in attempts:
         try:
-            run(folder, name, deck)
-            fine = None
+            run(folder, attempt, text)
+            break
         except SimulationError:
-            log = Path(folder) / f"{name}.log"
-            if not log.is_file() or "timestep too small" not in log.read_text(errors="replace").lower():
+            log = Path(folder) / f"{attempt}.log"
+            stalled = log.is_file() and "timestep too small" in log.read_text(errors="replace").lower()
+            if not stalled or attempt == attempts[-1][0]:
                 raise
             with STALLS_LOCK:
-                STALLS.append(name)
-    if fine is not None:
-        run(folder, f"{name}_fine", fine)
+                STALLS.append(attempt)
     out = []
     for path in waves:
         time, values = read_wrdata(path, [f"tap{tap}" for tap in range(TAPS)])

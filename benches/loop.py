@@ -23,6 +23,7 @@ LOCK_LIMIT = 5e-12
 STEP_FRACTION = 0.01
 STEP_TAUS = 4
 LONGEST_RUN = 120e-9
+LARGEST_STEPS = (1.25e-12, 1e-12)  # 200 steps a cycle at 4 GHz, and a retry for a stalled run
 LOGIC_CYCLES_PER_SELECT = 4
 # Window low, window high and duty A, as the logic reads them in lock. Each is held
 # four ck_div cycles, about four times as often as the logic changes it, so that
@@ -129,12 +130,12 @@ def select_points(bit, period, start, stop):
     return points
 
 
-def setup(folder, state, stop, step_at, vdd):
+def setup(folder, state, stop, step_at, vdd, largest_step):
     period = state["period"]
     lines = [
         "* corner, blocks and kit buffer",
         decks.includes(folder),
-        f".param stop={stop:.4e}",
+        f".param stop={stop:.4e} largest_step={largest_step:.3g}",
         *(f".param band{bit}={state['band'] >> bit & 1}" for bit in (2, 1, 0)),
         *(f".param dtrim{bit}={state['dtrim'] >> bit & 1}" for bit in range(8)),
         "* clock with its period step, pump enable and monitor selects",
@@ -161,9 +162,23 @@ def initial_conditions(folder, band, vctrl):
 
 # CLOSED LOOP
 def closed_loop(folder, state, stop, step_at, vdd):
-    setup(folder, state, stop, step_at, vdd)
+    """Runs the whole deck, once more with LARGEST_STEPS[1] if the first run stalls.
+
+    At ff the run stalls at power-up, at 0.27 ns, with a largest step of 1.25 ps, and runs
+    through with 1 ps.
+    """
     deck = (ROOT / "benches" / "loop.sp").read_text()
-    run(folder, "loop", deck)
+    for attempt, largest_step in enumerate(LARGEST_STEPS):
+        setup(folder, state, stop, step_at, vdd, largest_step)
+        name = "loop" if attempt == 0 else "loop_fine"
+        try:
+            run(folder, name, deck)
+            break
+        except SimulationError:
+            log = Path(folder) / f"{name}.log"
+            stalled = log.is_file() and "timestep too small" in log.read_text(errors="replace").lower()
+            if not stalled or attempt == len(LARGEST_STEPS) - 1:
+                raise
     names = ["tap0", "tap4", "out0", "out90", "out180", "out270", "vctrl", "ivdd"]
     return read_wrdata(Path(folder) / "loop.dat", names)
 

@@ -50,7 +50,7 @@ clogic_s270 s270 vss 0.6f
 * The whole core finds no operating point, so the run starts from uic with vctrl
 * and the pump's servo nodes set by .ic in loop_setup.inc.
 .options method=trap
-.tran 1p {stop} 0 1.25p uic
+.tran 1p {stop} 0 {largest_step} uic
 
 .control
 save v(xcore.tap0) v(xcore.tap4) v(out0) v(out90) v(out180) v(out270) v(xcore.vctrl) i(vdd)

@@ -31,7 +31,7 @@ JUDGED = 4  # edges judged, after which one more edge follows, as in lock
 SETTLED = 1e-3  # largest change of D from the first to the second half of the judged edges, as a share of D
 TAPS = 5
 PAIRING = 0.25  # D in the clocked run may differ from its estimate by this share
-FINE_STEP = 0.5e-12  # a deck that stalls on its time step runs once more with this largest step
+FINE_STEPS = (1e-12, 0.5e-12)  # largest steps for a deck that stalls on its time step
 DECK_COPIES = 2  # every copy adds its own edges to the time steps of the others
 WORKERS = 2
 STALLS = []  # names of the decks that stalled in this run
@@ -82,26 +82,33 @@ def clock(start, period, edges):
 
 
 def run_deck(folder, name, text, names=()):
-    """Runs a deck, and once more with a smaller largest step if ngspice stalls.
+    """Runs a deck, and again with a smaller largest step each time ngspice stalls.
 
-    A few decks stop with a time step too small at the kit buffer's input, at ff in every
-    deck, at power-up or at the first clock edge. A tighter charge tolerance, gear and an
-    operating point start did not help there, and the same deck runs through with FINE_STEP
-    at about four times the time. Once two decks have stalled, the later ones start with it.
+    Decks stop with a time step too small at the kit buffer or the line's input, at ff in
+    every deck, at power-up or at the first clock edge, and at tt now and then. A tighter
+    charge tolerance, gear and an operating point start did not help there, and the same
+    deck runs through with a largest step of 1 ps, or 0.5 ps. Once two decks have stalled,
+    the later ones start at 1 ps.
     """
-    fine = re.sub(r"^tran (\S+) (\S+) uic$", rf"tran \1 \2 0 {FINE_STEP:.3g} uic", text, flags=re.MULTILINE)
-    if fine == text:
-        raise SimulationError(f"{name}: no tran line to rerun with a finer step")
-    if len(STALLS) < STALLS_BEFORE_FINE:
+    attempts = [(name, text)]
+    for step in FINE_STEPS:
+        fine = re.sub(r"^tran (\S+) (\S+) uic$", rf"tran \1 \2 0 {step:.3g} uic", text, flags=re.MULTILINE)
+        if fine == text:
+            raise SimulationError(f"{name}: no tran line to rerun with a finer step")
+        attempts.append((f"{name}_fine{step * 1e15:.0f}fs", fine))
+    if len(STALLS) >= STALLS_BEFORE_FINE:
+        attempts = attempts[1:]
+    for attempt, deck_text in attempts[:-1]:
         try:
-            return run(folder, name, text, names)
+            return run(folder, attempt, deck_text, names)
         except SimulationError:
-            log = Path(folder) / f"{name}.log"
+            log = Path(folder) / f"{attempt}.log"
             if not log.is_file() or "timestep too small" not in log.read_text(errors="replace").lower():
                 raise
-        with STALLS_LOCK:
-            STALLS.append(name)
-    return run(folder, f"{name}_fine", fine, names)
+            with STALLS_LOCK:
+                STALLS.append(attempt)
+    attempt, deck_text = attempts[-1]
+    return run(folder, attempt, deck_text, names)
 
 
 def deck(title, copies, stop, measures):
