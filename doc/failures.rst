@@ -248,3 +248,12 @@ Loop bench
   with 12.5 MHz at ss and 4 GHz at the other end. Fix: the loop capacitor goes from 250 to
   280 fF, which in the model on the same parameter sets puts the bandwidth at 11.2 MHz (ss) to
   36.3 MHz (ff), about 10% inside each limit. It lengthens the loop run at ss further.
+- The loop bench at ff stalled at power-up (0.27 ns, at a kit buffer) with its 1.25 ps largest
+  step, after its whole characterisation, in the CI run of commit 0f8bbdc. The same deck runs
+  through power-up with 1 ps. Fix: a stalled loop run is run once more with 1 ps, and the range
+  and line decks step down through 1 ps before 0.5 ps, which halves the cost of a stalled range
+  deck at ff.
+- CI took over 120 minutes. The range bench at ff ran every deck at the finer step, four lines of
+  sixteen done after 47 minutes on a loaded machine, and the model bench ran three more times for
+  the circuit fault. Fix: the finer steps above, the longest benches first, and the circuit fault
+  kept out of CI.

@@ -136,20 +136,28 @@ with each corner's parameter set, harmonic starts at D = 2 T, a stuck band, a fr
 range (search_fail), a duty beyond the trim's reach (cal_fail), frequency jumps with 40% and 60%
 input, the pre-trim ripple case at ff and 3.2 GHz, clock gaps long and short at reg_clk of 25 and
 200 MHz, tracking with the mux stepping, reset mid-sequence, forced codes and flag clearing on
-restart. It reads the three parameter sets from tests/cases, which `make model-params` writes; the
-sets of the current circuits are not made yet, so the logic rows stand open in signoff/pending.
-On a synthetic parameter set (tests/cases/model_synthetic.json) the bench gave 0 failures of 34
-cases, and the logic fault (loss of lock that keeps the old duty code) gave 13 failures.
+restart. It reads the three parameter sets from tests/cases, which `make model-params` writes.
 
-The reset test (benches/reset.py) checks 28 output bits after reset and finds no unknown one, in
-the CI run of commit cdab93b.
+The sets of the current circuits are not committed, because the model bench at ff in
+`make model-params` timed out while it shared the machine with a CI run, so the logic rows stand
+open in signoff/pending and CI's logic bench stops on the missing files. A scratch run of the
+bench with the tt and ss sets of commit 0f8bbdc (the tt set standing in for ff) gave 29 failed
+checks over the 34 cases. Their setups assume the synthetic curves: the harmonic and stuck cases
+find no band that fits the measured curves, short clock gaps are not seen as a loss of lock, and
+a 60% frequency jump does not relock within 2000 cycles. On the synthetic parameter set
+(tests/cases/model_synthetic.json) the bench gave 0 failures of 34 cases in an earlier run, and
+the logic fault (loss of lock that keeps the old duty code) gave 13 failures.
+
+The reset test (benches/reset.py) checks 28 output bits after reset and finds no unknown one.
 
 ### Open items and stand-ins
 
 Everything not met or not built stands in signoff/pending with its reason and best figure:
-quadrature spacing, duty after calibration, lock time, the logic's rows with the current
-parameter sets, the logic's flow, the loop at ss, the line's walk at ss, the range bench at ss,
-the crossings, the doubled-wire margin report and the circuit faults among them.
+quadrature spacing, duty after calibration, lock time at ss, the logic's rows with the current
+parameter sets, the logic's flow, the loop at ss, the line's walk, the crossings, the
+doubled-wire margin report and the circuit faults among them. The circuit fault for the model
+(tests/faults/loop_capacitor_slip.patch, the loop capacitor entered as 28 fF) is written but not
+entered in CI, because its three model runs put CI over its time limit.
 
 The block benches keep these stand-ins. The duty adjust's bench (make blocks) drives dtrim from
 ideal sources, where the logic drives it from cells, and so misses the duty adjust's
