@@ -30,29 +30,23 @@ gelid_quad/model.py is the loop's phase-domain model with a copy of that sequenc
 ## Results
 
 The figures below are schematic figures with estimated wire loads, unless a row says it comes
-from the model. No figure is from an extracted layout. This change set has no complete CI run
-behind it yet: each table names the run that made its figures.
+from the model. No figure is from an extracted layout. Unless a table says otherwise, they come
+from the CI run (`bash .ci/run`, which calls `make test`) of commit 978e693 on a clean clone with
+an empty HOME. That run ended SIGNOFF FAIL on the logic fault alone, described under Tools.
 
 ### Range
 
-From the range bench in a CI run (`make test`) of commit cdab93b, stopped before its end, so
-with no verdict. ss at normal wire loads stopped on a waveform check (see signoff/pending), and
-ff at doubled wire loads had not finished.
-
 | Row | Specification's limit | tt | ss | ff |
 |---|---|---|---|---|
-| range_low, fmin (GHz) | at most 3.2 | 1.60 | not measured | 2.79 |
-| range_high, fmax (GHz) | at least 5.0 | 8.26 | not measured | 11.24 |
-| band_overlap (%) | at least 10 | 51.0 | not measured | 63.8 |
-| range_low_wire2, fmin at doubled wires (GHz) | at most 3.2 | 1.59 | 0.96 | not finished |
-| range_high_wire2, fmax at doubled wires (GHz) | at least 5.0 | 7.50 | 5.19 | not finished |
-| band_overlap_wire2 (%) | at least 10 | 58.5 | 43.3 | not finished |
-| widest band span, D at 0.2 VDD over D at 0.8 VDD (under 2 for the logic) | | 1.80 | 1.73 (doubled wires) | 1.80 |
+| range_low, fmin (GHz) | at most 3.2 | 1.60 | 0.96 | 2.79 |
+| range_high, fmax (GHz) | at least 5.0 | 8.25 | 5.73 | 11.20 |
+| band_overlap (%) | at least 10 | 50.9 | 32.7 | 63.7 |
+| range_low_wire2, fmin at doubled wires (GHz) | at most 3.2 | 1.59 | 0.96 | 2.77 |
+| range_high_wire2, fmax at doubled wires (GHz) | at least 5.0 | 7.50 | 5.19 | 10.39 |
+| band_overlap_wire2 (%) | at least 10 | 58.5 | 43.3 | 70.1 |
+| widest band span, D at 0.2 VDD over D at 0.8 VDD (under 2 for the logic) | | 1.80 | 1.73 | 1.80 |
 
 ### Phase detector and charge pump
-
-From `signoff sim` runs of the pfd and pump benches at each corner on the tree that became
-commit a3a365a, before its duty detector and monitor mux change (schematic).
 
 | Row or figure | Limit or aim | tt | ss | ff |
 |---|---|---|---|---|
@@ -64,63 +58,57 @@ commit a3a365a, before its duty detector and monitor mux change (schematic).
 | PFD and pump offset with the real PFD (ps) | | 0.15 | 0.36 | -0.17 |
 | pump_mismatch_budget, stretch, worst over bands and 0.2, 0.5, 0.8 VDD (%) | at most 1 | 0.53 | 0.57 | 0.95 |
 | vbuf_tracking_budget, stretch (mV) | at most 10 | 1.66 | 0.86 | 2.89 |
-| pulsed pump offset, worst over the window (ps) | 0.6 aim | 1.49 | -1.20 | 1.21 |
+| pulsed pump offset, worst over the window (ps) | 0.6 aim | 1.48 | -1.19 | 1.20 |
+| pump servo settling after a 1% step, worst (ns) | | 88 | 107 | 388 |
 
 ### Line
-
-From a hand run of the line bench's script at ss on the tree that became commit a3a365a
-(schematic); the tt and ff figures come from `signoff sim` runs of commit cdab93b.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | line_swing, worst tap rail reach (%) | at least 95 | 100.0 | 100.0 | 100.0 |
-| line_walk, worst walk a stage with tap0 at 48 to 52% (%) | at most 0.2 | 0.278 | 0.243 | 0.277 |
-| line_growth, worst tap4 to tap0 duty error | at most 1.5 | 1.21 | 1.16 | 1.26 |
+| line_walk, worst walk a stage with tap0 at 48 to 52% (%) | at most 0.2 | 0.262 | 0.230 | 0.277 |
+| line_growth, worst tap4 to tap0 duty error | at most 1.5 | 1.20 | 1.16 | 1.26 |
 | line_stopped, taps that stop | 0 | 0 | 0 | 0 |
 
-The walk misses by 0.04 to 0.08%. In steady-state scratch runs at ss it came from the ripple
+The walk misses by 0.03 to 0.08%. In steady-state scratch runs at ss it came from the ripple
 each switching starving device puts on the shared vbn and vbp, and 200 fF of decoupling on each
 halved it. Stage delay sigma at 3.2 GHz was estimated at 0.50 ps from sensitivities and
 0.54 ps from ten delvtrand seeds on an earlier variant of the stage, against 0.3 ps.
 
 ### Phase-domain model
 
-The model bench measures every block at the corner and runs gelid_quad/model.py. tt and ss come
-from `signoff sim` runs on the tree that became commit a3a365a, before the duty detector, mux and
-pump changes of that commit. At ff the bench did not finish within 45 minutes in a `signoff sim`
-run of commit cdab93b. Figures from the model, with parameters from schematic block runs.
+The model bench measures every block at the corner and runs gelid_quad/model.py, with the 280 fF
+loop capacitor. Figures from the model, with parameters from schematic block runs of the same CI
+run.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth at 3.2, 4.0 and 5.0 GHz (MHz) | 10 to 40 | 22.5, 23.7, 30.3 | 14.0, 12.5, 20.6 | not finished |
-| lock band at 3.2, 4.0 and 5.0 GHz | | 5, 3, 2 | 2, 1, 0 | not finished |
-| random jitter, 1 to 100 MHz, worst frequency (ps rms) | at most 2.5 | 0.124 | 0.196 | not finished |
-| lock time, reset to locked, worst case (ns) | at most 2000 | not given | not given | not finished |
+| bandwidth at 3.2, 4.0 and 5.0 GHz (MHz) | 10 to 40 | 20.1, 21.1, 26.9 | 12.2, 11.1, 18.8 | 26.6, 21.2, 36.3 |
+| lock band at 3.2, 4.0 and 5.0 GHz | | 5, 3, 2 | 2, 1, 0 | 7, 7, 6 |
+| random jitter, 1 to 100 MHz, worst frequency (ps rms) | at most 2.5 | 0.127 | 0.135 | 0.182 |
+| lock time, reset to locked, worst case (ns) | at most 2000 | 1492.5 | not given | 1227.5 |
 
-vctrl's own noise (the pump and bias currents into the loop capacitor) is 60 to 75% of the random
-jitter estimate, the duty adjust's delay resistor 8 to 12% and vbp 4 to 9%. The lock time is not
-given at tt and ss because 40% input cases ended in cal_fail in those runs, at tt from the
-comparator's kickback balance (about +52 mV, since fixed in the duty detector and mux) and at ss
-also from the duty adjust's reach (0.7 ps short at 3.2 GHz). At 60% input the model locked in
-1168, 910 and 709 ns at tt and 1108, 862 and 670 ns at ss (3.2, 4.0, 5.0 GHz).
+vctrl's own noise (the pump and bias currents into the loop capacitor) is 44 to 57% of the random
+jitter estimate at ss, and the duty adjust's delay resistor 12 to 16%. At ss the case at 3.2 GHz
+and 60% input ends in cal_fail, because the duty adjust runs out of reach, so no lock time is
+given there; the other ss cases locked in 859 to 1108 ns.
 
 ### Closed loop
 
-From a scratch run of the loop deck at tt with the parameter set of the tt model run above, on
-the tree of about an hour before commit a3a365a (schematic). In CI the loop bench at ss stops
-before simulating, because its run would need 157 ns against the 120 ns limit.
+The loop bench at 4 GHz, in the same CI run. At ss the bench stops before simulating, because its
+run would need 172 ns against the 120 ns limit. At ff the first run stalled at power-up with its 1.25 ps step and the second, at 1 ps, ran through; the bench took about 80 minutes there on the loaded machine, close to its time-out.
 
-| Row or figure | Limit | tt |
-|---|---|---|
-| locked (half-hold means -0.150 and -0.131 ps) | 1 | 1 |
-| static phase error, signed (ps) | at most 3 (0.6 budget) | -0.14 |
-| ripple jitter, worst of four phases (ps pk-pk) | at most 1 | 0.11 |
-| model agreement after a 1% period step (%) | at most 20 | 16.3 |
-| power at 4 GHz (mW) | at most 6 | 1.48 |
-| largest tones of the edge deviations | | 0.019 ps near 500 MHz (the comparator's clock), 0.017 ps at 40 MHz |
-| band, dtrim, vctrl at lock | | 3, 192, 0.379 V |
-| Kdl, Icp, C at vctrl, gain a cycle, tau | | 331 ps/V, 22.1 uA, 0.261 pF, 0.035, 7.1 ns |
-| simulated time, transistors | at most 120 ns | 96.9 ns, 599 |
+| Row or figure | Limit | tt | ff |
+|---|---|---|---|
+| locked (half-hold means -0.154 and -0.134 ps at tt, -0.030 and -0.021 ps at ff) | 1 | 1 | 1 |
+| static phase error, signed (ps) | at most 3 (0.6 budget) | -0.144 | -0.026 |
+| ripple jitter, worst of four phases (ps pk-pk) | at most 1 | 0.105 | 0.117 |
+| model agreement after a 1% period step (%) | at most 20 | 15.7 | 21.3 (missed) |
+| power at 4 GHz (mW) | at most 6 (tt) | 1.48 | 2.10 |
+| largest tones of the edge deviations | | 0.017 ps at 480 MHz, 0.016 ps at 40 MHz | 0.025 ps at 480 MHz, 0.024 ps at 520 MHz |
+| band, dtrim, vctrl at lock | | 3, 140, 0.379 V | 7, 135, 0.371 V |
+| Kdl, Icp, C at vctrl, gain a cycle, tau | | 331 ps/V, 22.1 uA, 0.291 pF, 0.0315, 7.9 ns | 369 ps/V, 16.9 uA, 0.235 pF, 0.0323, 7.7 ns |
+| simulated time, transistors | at most 120 ns | 105.1 ns, 599 | 103.8 ns, 599 |
 
 The run starts at D = 0.9 T (or halfway between the lock point and the band's fast end, where
 that end is slower), settles for 1.1 times the model's own settling time from there, holds 100
@@ -205,10 +193,12 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 signoff/pending, which CI prints.
 
 .ci/run installs the system and Python packages, checks that ngspice, signoff, Icarus and Yosys
-are on the path, and calls `make test`. CI's wall time on this change set has not been measured
-in a complete run. A run of commit cdab93b limited to four benches at a time was stopped after
-40 minutes with only the range benches done, and the time-outs are now set for a machine with
-every bench running at once.
+are on the path, and calls `make test`. On this machine (8 cores) the CI run of commit 978e693
+took about 95 minutes, and its `signoff run` ended SIGNOFF FAIL on the logic fault alone
+(the logic bench fails without it, having no parameter sets), which now stands in the pending list;
+every other failure was on that list. The loop bench took 14 minutes of characterisation and 46 of closed-loop run
+at tt, about 80 minutes in all at ff (where the first run stalled and the second ran at 1 ps),
+and 8 minutes at ss, where it stops before simulating. CI is well over its 30-minute aim.
 
 ## Layout
 
