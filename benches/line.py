@@ -105,9 +105,7 @@ def simulate(folder, name, slots, stop, step):
             run(folder, attempt, text)
             break
         except SimulationError:
-            log = Path(folder) / f"{attempt}.log"
-            stalled = log.is_file() and "timestep too small" in log.read_text(errors="replace").lower()
-            if not stalled or attempt == attempts[-1][0]:
+            if not spice.stalled(folder, attempt) or attempt == attempts[-1][0]:
                 raise
             with STALLS_LOCK:
                 STALLS.append(attempt)

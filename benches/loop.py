@@ -175,9 +175,7 @@ def closed_loop(folder, state, stop, step_at, vdd):
             run(folder, name, deck)
             break
         except SimulationError:
-            log = Path(folder) / f"{name}.log"
-            stalled = log.is_file() and "timestep too small" in log.read_text(errors="replace").lower()
-            if not stalled or attempt == len(LARGEST_STEPS) - 1:
+            if not spice.stalled(folder, name) or attempt == len(LARGEST_STEPS) - 1:
                 raise
     names = ["tap0", "tap4", "out0", "out90", "out180", "out270", "vctrl", "ivdd"]
     return read_wrdata(Path(folder) / "loop.dat", names)

@@ -102,8 +102,7 @@ def run_deck(folder, name, text, names=()):
         try:
             return run(folder, attempt, deck_text, names)
         except SimulationError:
-            log = Path(folder) / f"{attempt}.log"
-            if not log.is_file() or "timestep too small" not in log.read_text(errors="replace").lower():
+            if not spice.stalled(folder, attempt):
                 raise
             with STALLS_LOCK:
                 STALLS.append(attempt)

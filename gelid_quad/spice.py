@@ -175,6 +175,12 @@ def parse_measures(text):
     return values
 
 
+def stalled(folder, name):
+    """Whether run NAME in folder stopped on a time step too small, by its log."""
+    log = Path(folder) / f"{name}.log"
+    return log.is_file() and "timestep too small" in log.read_text(errors="replace").lower()
+
+
 def read_wrdata(path, columns):
     """Reads a wrdata file: pairs of (time, value) columns, one pair per vector."""
     import numpy as np

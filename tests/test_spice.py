@@ -281,3 +281,11 @@ def test_kit_cells_rejects_unset_pdk_root(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(SimulationError):
         spice.kit_cells(tmp_path, [KIT_BUFFER])
+
+
+def test_stalled_reads_the_runs_own_log(tmp_path):
+    (tmp_path / "deck.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 2.7e-10\n")
+    (tmp_path / "other.log").write_text("Error: the operating point could not be simulated\n")
+    assert spice.stalled(tmp_path, "deck")
+    assert not spice.stalled(tmp_path, "other")
+    assert not spice.stalled(tmp_path, "missing")
