@@ -10,10 +10,12 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, Timer
 
 from gelid_quad import model
-from gelid_quad.parameters import Parameters
+from gelid_quad.parameters import BANDS, Parameters
+from gelid_quad.spice import ROOT
 
 CORNERS = ("tt", "ss", "ff")
 FREQUENCIES = (3.2e9, 4.0e9, 5.0e9)
+SYNTHETIC = ROOT / "tests" / "cases" / "model_synthetic.json"
 LOCK_CASES = [f"lock_{corner}_{frequency / 1e9:.1f}" for corner in CORNERS for frequency in FREQUENCIES]
 # Host clocks at both ends of the 25 to 200 MHz range, each with ck_div at 400 and 625 MHz
 HOST_CLOCKS = (25e6, 200e6)
@@ -64,8 +66,8 @@ PHASE_LIMIT = 0.05           # |D - T| / T once locked, far from any harmonic
 CYCLE_TOLERANCE = 4          # lock time of the RTL against the model's sequence
 CODE_TOLERANCE = 1           # dtrim of the RTL against the model's sequence
 EVENT_CYCLES = 400           # count limit for a flag to follow an event
-SAMPLER_SKEW = 15e-12        # stuck band: the sampler clock this much late
 STUCK_MARGIN = 8e-12         # stuck band: preset delay of the first band tried above T
+OUT_OF_RANGE_SHARE = 1.15    # band 0 at the preset against the period of the out-of-range case
 TRACK_UPDATES = 24
 TRACK_DRIFT = 0.01           # input duty drift over the tracking case
 LONG_GAP_SHARE = 3           # long gap against the monitor's limit
@@ -467,23 +469,62 @@ async def lock(dut, corner, frequency):
 @cocotb.test()
 async def harmonic_start(dut):
     """The line starts at D = 2 T (design review R3), and the loop must lock at D = T."""
-    frequency = 5.0e9
-    results, rtl, twin = await begin(dut, "harmonic_start", "ss", frequency)
-    try:
-        for driver in (rtl, twin):
-            driver.plant.start(delay=2 / frequency)
-    except model.ModelError as error:
-        results.check("start at 2T", False, error)
-    else:
-        results.check("start at 2T", abs(rtl.plant.delay * frequency - 2) < 0.01,
-                      f"D = {rtl.plant.delay * 1e12:.1f} ps in band {rtl.plant.band}")
+    name, parameters, frequency, band, vctrl, note = harmonic_setup()
+    results, rtl, twin = await begin(dut, "harmonic_start", name, frequency or 5.0e9, parameters=parameters)
+    if not harmonic_checked(results, frequency, band, vctrl, note):
+        results.end()
+        return
+    for driver in (rtl, twin):
+        driver.plant.start(band=band, vctrl=vctrl)
+    results.check("start at 2T", abs(rtl.plant.delay * frequency - 2) < 0.01 and rtl.plant.pairing == 2,
+                  f"D = {rtl.plant.delay * 1e12:.1f} ps in band {rtl.plant.band}, pairing {rtl.plant.pairing}")
     await lock_and_check(results, rtl, twin)
     never = rtl.first(lambda cycle: cycle.locked and abs(cycle.delay * frequency - 2) < 0.5)
     results.check("never locked near 2T", never is None, f"first such cycle {never}")
     results.end()
 
 
-def harmonic_setup(parameters):
+def longest_delay(parameters):
+    """Largest D / T over the measured points inside the vctrl window, with the frequency and band."""
+    points = np.asarray(parameters.vctrl, dtype=float)
+    inside = [k for k, volts in enumerate(points) if in_window(parameters, volts)]
+    found = [(row[k] * frequency, frequency, band)
+             for frequency in FREQUENCIES for band, row in enumerate(model.delay_table(parameters, frequency))
+             for k in inside if np.isfinite(row[k])]
+    return max(found)
+
+
+def harmonic_setup():
+    """The parameter set, frequency, band and vctrl at which the harmonic cases hold the line at 2 T.
+
+    The measured sets come first. Where none of them reaches 2 T with the clock passing, a
+    harmonic cannot occur on the measured line, and the synthetic curves serve so that the
+    logic's answer to one is still tested. Returns (name, parameters, frequency, band, vctrl,
+    note), with frequency None if no set fits.
+    """
+    longest = []
+    for corner in CORNERS:
+        parameters = parameters_for(corner)
+        frequency, band, vctrl = harmonic_point(parameters)
+        if frequency is not None:
+            return corner, parameters, frequency, band, vctrl, f"{corner} set"
+        longest.append(longest_delay(parameters) + (corner,))
+    ratio, frequency, band, corner = max(longest)
+    note = (f"no measured set reaches 2 T with the clock passing (at most {ratio:.2f} T, {corner} at "
+            f"{frequency / 1e9:.1f} GHz in band {band}), so the synthetic set serves")
+    synthetic = Parameters.from_json(SYNTHETIC)
+    return ("synthetic", synthetic) + harmonic_point(synthetic) + (note,)
+
+
+def harmonic_checked(results, frequency, band, vctrl, note):
+    """Records the harmonic setup; returns whether there is one."""
+    results.check("harmonic setup", frequency is not None,
+                  f"band {band} reaches 2 T at {vctrl:.3f} V, {frequency / 1e9:.1f} GHz; {note}" if frequency
+                  else f"no band reaches 2 T inside the window; {note}")
+    return frequency is not None
+
+
+def harmonic_point(parameters):
     """The first frequency with a band that reaches 2 T well inside the vctrl window, the band
     whose vctrl there lies nearest the middle, and that vctrl; (None, None, None) if none does."""
     points = np.asarray(parameters.vctrl, dtype=float)
@@ -562,13 +603,9 @@ def check_harmonic_loss(results, rtl, twin, loss, twin_loss, start, twin_start):
 @cocotb.test()
 async def harmonic_forced(dut):
     """A forced band held on the harmonic through the lock wait never shows as locked: the phase check raises lol."""
-    parameters = parameters_for("tt")
-    frequency, band, vctrl = harmonic_setup(parameters)
-    results, rtl, twin = await begin(dut, "harmonic_forced", "tt", frequency or 5.0e9)
-    results.check("harmonic setup", frequency is not None,
-                  f"band {band} reaches 2 T at {vctrl:.3f} V, {frequency / 1e9:.1f} GHz" if frequency
-                  else "no band reaches 2 T inside the window")
-    if frequency is None:
+    name, parameters, frequency, band, vctrl, note = harmonic_setup()
+    results, rtl, twin = await begin(dut, "harmonic_forced", name, frequency or 5.0e9, parameters=parameters)
+    if not harmonic_checked(results, frequency, band, vctrl, note):
         results.end()
         return
 
@@ -621,13 +658,9 @@ async def harmonic_forced(dut):
 @cocotb.test()
 async def harmonic_jump(dut):
     """The plant jumps onto the harmonic in lock, in a band forced to hold it there: the phase check raises lol."""
-    parameters = parameters_for("tt")
-    frequency, band, vctrl = harmonic_setup(parameters)
-    results, rtl, twin = await begin(dut, "harmonic_jump", "tt", frequency or 5.0e9)
-    results.check("harmonic setup", frequency is not None,
-                  f"band {band} reaches 2 T at {vctrl:.3f} V, {frequency / 1e9:.1f} GHz" if frequency
-                  else "no band reaches 2 T inside the window")
-    if frequency is None:
+    name, parameters, frequency, band, vctrl, note = harmonic_setup()
+    results, rtl, twin = await begin(dut, "harmonic_jump", name, frequency or 5.0e9, parameters=parameters)
+    if not harmonic_checked(results, frequency, band, vctrl, note):
         results.end()
         return
     await lock_and_check(results, rtl, twin, "before: ")
@@ -654,16 +687,27 @@ async def harmonic_jump(dut):
 
 
 def stuck_setup(parameters):
-    """A sampler clock late by SAMPLER_SKEW, and a frequency at which the band the search
-    starts in sits STUCK_MARGIN above T at the preset, so that it cannot reach T in the window."""
-    skewed = dataclasses.replace(parameters, sampler_lead=parameters.sampler_lead + SAMPLER_SKEW)
-    for band in (4, 5, 3, 6, 2, 7, 1):
-        frequency = 4.0e9
-        for _ in range(20):
-            frequency = 1 / (preset_delay(parameters, frequency, band) - STUCK_MARGIN)
-        if 3.2e9 <= frequency <= 5.0e9 and reachable(parameters, frequency, band - 1):
-            return skewed, frequency, band
-    return skewed, None, None
+    """A frequency and a band whose fast end lies at least STUCK_MARGIN above T while the band
+    below reaches T in the window, and a sampler clock moved so that s90 flips halfway between
+    that band and the next at 50% duty, so that the search starts in the band that cannot reach T.
+
+    Only the curve frequencies serve, since the measured curves run over the window in the lock
+    bands alone. The band with the widest margin is taken; (parameters, None, None) if none fits.
+    """
+    found = []
+    for frequency in FREQUENCIES:
+        period = 1 / frequency
+        for band in range(1, BANDS - 1):
+            slow, slower = (preset_delay(parameters, frequency, other) for other in (band, band + 1))
+            if slow - period >= STUCK_MARGIN and slower > slow and reachable(parameters, frequency, band - 1):
+                found.append((slow - period, frequency, band, (slow + slower) / 2))
+    if not found:
+        return parameters, None, None
+    _, frequency, band, flip = max(found)
+    # s90 reads high once out90, rising at rises[1] after the duty adjust edge, rose more than
+    # half a period before the sampler clock's edge, which lags that edge by sampler_lead.
+    lead = model.Plant(parameters, frequency=frequency).rises(flip)[1] - 0.5 / frequency
+    return dataclasses.replace(parameters, sampler_lead=lead), frequency, band
 
 
 @cocotb.test()
@@ -672,7 +716,8 @@ async def stuck_band(dut):
     skewed, frequency, band = stuck_setup(parameters_for("tt"))
     results, rtl, twin = await begin(dut, "stuck_band", "tt", frequency or 4.0e9, parameters=skewed)
     results.check("stuck setup", frequency is not None,
-                  f"{frequency / 1e9:.3f} GHz, band {band}" if frequency else "no band fits")
+                  f"{frequency / 1e9:.3f} GHz, band {band}, sampler lead {skewed.sampler_lead * 1e12:.1f} ps"
+                  if frequency else "no band fits")
     await lock_and_check(results, rtl, twin)
     first = rtl.first(lambda cycle: cycle.state == LOCK)
     final = rtl.first(lambda cycle: cycle.sequence_locked)
@@ -683,11 +728,13 @@ async def stuck_band(dut):
     results.end()
 
 
-def below_range(parameters):
-    """A frequency whose period is longer than the slowest band reaches."""
-    points = np.asarray(parameters.vctrl, dtype=float)
-    slowest = model.line_delay(points, model.delay_table(parameters, 3.2e9)[7], WINDOW[0] * parameters.vdd)
-    return 0.8 / slowest
+def above_range(parameters):
+    """A frequency whose period is shorter than band 0 reaches at the fast end of the window.
+
+    The measured curves hold the slow bands at the preset level alone, so a period beyond the
+    slowest band's reach at the slow end of the window cannot be set up from them.
+    """
+    return OUT_OF_RANGE_SHARE / preset_delay(parameters, FREQUENCIES[-1], 0)
 
 
 def beyond_trim(parameters, frequency):
@@ -698,8 +745,8 @@ def beyond_trim(parameters, frequency):
 
 @cocotb.test()
 async def out_of_range(dut):
-    """A period longer than the slowest band reaches: search_fail, the retry, and a lock once the frequency is back."""
-    results, rtl, twin = await begin(dut, "out_of_range", "tt", below_range(parameters_for("tt")))
+    """A period shorter than the fastest band reaches: search_fail, the retry, and a lock once the frequency is back."""
+    results, rtl, twin = await begin(dut, "out_of_range", "tt", above_range(parameters_for("tt")))
 
     async def steps(driver):
         failed = await driver.until(lambda cycle: cycle.search_fail, ATTEMPT_CYCLES)
@@ -886,7 +933,11 @@ async def settle_restart(results, rtl, twin, restart, model_restart, start, twin
 @cocotb.test()
 @cocotb.parametrize(reg_clk=HOST_CLOCKS, frequency=MONITOR_FREQUENCIES)
 async def gap_short(dut, reg_clk, frequency):
-    """A gap too short for the monitor still moves vctrl, and the window check in lock catches it."""
+    """A gap too short for the monitor still moves vctrl, and the checks in lock catch it.
+
+    On the measured loop the pump brings vctrl back into the window within two or three
+    cycles, before a window reading ends, so it is the phase watch that sees the line stopped.
+    """
     results, rtl, twin = await begin(dut, monitor_case("gap_short", reg_clk, frequency), "tt", frequency,
                                      reg_clk=reg_clk)
     await lock_and_check(results, rtl, twin, "before: ")
@@ -905,8 +956,8 @@ async def gap_short(dut, reg_clk, frequency):
     for driver, begin_at in ((rtl, start), (twin, twin_start)):
         loss = first_loss(driver, begin_at)
         check = driver.trace[loss].check if loss is not None else None
-        results.check(f"{'RTL' if driver is rtl else 'model'} lol from the window check",
-                      lost and check in ("window low", "window high"),
+        results.check(f"{'RTL' if driver is rtl else 'model'} lol from the window or phase check",
+                      lost and check in ("window low", "window high", "phase"),
                       f"loss {None if loss is None else loss - begin_at} cycles after the gap, {check} check")
     pretrim = rtl.first(lambda cycle: cycle.state == PRETRIM, start)
     bias = rtl.first(lambda cycle: cycle.state == BIAS, start)
@@ -946,9 +997,9 @@ async def steady_clock(dut, reg_clk, frequency):
 async def restart_flags(dut):
     """Every restart, from the host or from the clock monitor, clears search_fail and cal_fail."""
     parameters = parameters_for("tt")
-    low = below_range(parameters)
-    results, rtl, twin = await begin(dut, "restart_flags", "tt", low)
-    stages = (("search_fail", low, 0.5), ("cal_fail", 4.0e9, beyond_trim(parameters, 4.0e9)))
+    high = above_range(parameters)
+    results, rtl, twin = await begin(dut, "restart_flags", "tt", high)
+    stages = (("search_fail", high, 0.5), ("cal_fail", 4.0e9, beyond_trim(parameters, 4.0e9)))
     for flag, frequency, duty in stages:
         for driver in (rtl, twin):
             driver.set_frequency(frequency)

@@ -173,6 +173,21 @@ Logic
   locked, so lock times in the two disagreed. Fix: the model passes comp_q and the phase samples
   through two-flop synchronisers as the RTL does, and the logic bench runs the model beside the
   RTL in every case and compares them.
+- On the measured parameter sets no short clock gap raised lol. Cause: after the gap the line
+  passes no edges and the PFD holds up, so the pump brings vctrl back into the window within two
+  or three cycles, before a window reading of 15 cycles can see it. Fix: s0 and s180 are watched
+  in every cycle of step 7, and two cycles out of the lock pattern among the last three are a
+  loss of lock, in the RTL and in the model's sequence.
+- After a long clock gap at 3.2 GHz with a 25 MHz reg_clk, locked rose 2023 ns after the clock
+  returned. Cause: the restart travelled in a status round, which waited about 90 ck_div cycles
+  for the round the stop had left in flight, on top of a lock with one stuck retry (1.49 us) and
+  the status handshake back. Fix: the sequencer restarts from the stopped flag synchronised to
+  ck_div, two cycles after the clock returns, for 1783 ns.
+- The RTL and the model's sequence ended the trim in lock 4 codes apart on the ss set at 5 GHz
+  and 40% input. Cause: after a new dtrim or band the RTL discarded 8 comparator decisions, not
+  the 9 of the sequence note, and at ss the comparator's inputs were still settling at the
+  ninth, so one bit read differently. Fix: the RTL votes over the same cycles as the model after
+  a code change, in the trims, the duty B reading and the band search.
 
 Phase-domain model and characterisation
 ---------------------------------------
@@ -180,6 +195,10 @@ Phase-domain model and characterisation
 - At exactly 4 GHz the model blended the unused 3.2 GHz curve with a weight of zero, and a NaN
   point times zero is NaN, so the line read as stopped and the model ended in search_fail. Fix: a
   curve measured at the frequency itself is used alone.
+- After a frequency jump from lock the model's pre-trim and search saw a stopped line in every band
+  measured at the preset level alone, and the 60% jump case ended in search_fail. Cause: the vbp
+  pole left the line's control a few ulp from the preset, and a point next to a NaN interpolates
+  to NaN. Fix: the line's control is taken as settled within 1 nV of vctrl.
 - The preset level sat 2 mV under the top point of the band curves, so the two delays were equal
   and the 4 GHz band looked non-monotonic. Fix: the top point lies 3% of VDD above the preset.
 - The mux time-constant fit at ss failed with three decisions a selection ("readings do not

@@ -118,9 +118,11 @@ return of ck_div after it stopped.
    samples (one majority over SAMPLES cycles of s0 low and s180 high; s90 and s270 sit on edges in
    lock), and one duty A reading of 15 cycles that moves dtrim by one code within 0 to 255. locked
    rises when the first window and phase checks have passed, so that a band held on a harmonic
-   (possible only when the band is forced) never shows as locked. A failed window or phase check
-   raises lol, counts a loss of lock, clears locked and returns to step 2, because the duty
-   correction depends on the period.
+   (possible only when the band is forced) never shows as locked. Besides the round, s0 and s180
+   are watched in every cycle of step 7, and two cycles out of the lock pattern among the last
+   three count as a failed phase check. A failed window or phase check raises lol, counts a loss
+   of lock, clears locked and returns to step 2, because the duty correction depends on the
+   period.
 
 A search_fail waits RETRY_WAIT cycles and starts again at step 1, and stays high until locked
 rises. A cal_fail holds, with the loop locked and the comparator's clock gated off, until a
@@ -178,10 +180,17 @@ samples it through a two-flop synchroniser. The toggle is kept this slow because
 every cycle, sampled by a slower reg_clk, can alias to a level that never changes and read as a
 stopped clock. When the sample has not changed for STOP_LIMIT = 16 reg_clk cycles (80 ns at
 200 MHz, more than one 40 ns half period), the monitor takes ck_div as stopped: locked is cleared,
-lol is set and a loss of lock is counted. When ck_div toggles again, the monitor asks the control
-logic to restart from step 1 through a four-phase handshake. A gap too short for the monitor
-still moves vctrl, because dn stays set without ref edges, and the window check of step 7 catches
-it.
+lol is set and a loss of lock is counted. The stopped flag also crosses into the ck_div domain
+through a two-flop synchroniser, and the control logic restarts from step 1 at its rising edge,
+two cycles after ck_div returns. A restart carried by the status handshake would first wait for
+the round that the stop left in flight, about 90 ck_div cycles at a 25 MHz reg_clk, so only the
+host's restart goes that way. Status rounds started before ck_div was seen again are dropped.
+
+A gap too short for the monitor still moves vctrl, because dn stays set without ref edges. On the
+measured loop a gap of 10 ns takes vctrl below the window. Once the clock returns, the line
+passes no edges and the PFD holds up while fb edges are missing, so vctrl is back in the window
+within two or three cycles. A window reading, 15 cycles long, cannot see that, and it is the
+phase watch of step 7 that catches the gap while the line is stopped.
 
 Harmonic lock
 -------------
@@ -192,6 +201,8 @@ s180 high for D from 2.0055 T to 2.0235 T at 5 GHz). The phase check is therefor
 the loop off a harmonic. The search is: it starts near D = T from the fastest band, and a band's
 window spans a delay ratio under 2, so D = 2T lies outside the window of any band that holds T
 and the window check of step 7 rejects it. Only a band forced by the host can hold a harmonic.
+On the measured band curves the line stops passing the clock before D reaches 2T, so the logic
+bench holds a harmonic on the synthetic curves while no measured set reaches it.
 
 Registers
 ---------

@@ -38,6 +38,7 @@ DUTY_A, DUTY_B, WINDOW_LOW, WINDOW_HIGH = 0, 1, 2, 3
 DIVIDE = 8
 WINDOW = (0.2, 0.8)                 # of VDD
 LOCK_LIMIT = 5e-12
+SETTLED = 1e-9                      # V, vbp within this of vctrl is settled
 # head_delay is taken with the line locked at 4 GHz, where S0 adds T/4. S0 is
 # a line stage, so away from that point it follows D/4 like the others.
 HEAD_PERIOD = 250e-12
@@ -250,8 +251,7 @@ class Plant:
             for _ in range(steps):
                 down = float(np.interp(self.vctrl, self._points, self._down[self.band]))
                 self.vctrl = max(0.0, self.vctrl - down * seconds / steps / parameters.vctrl_capacitance)
-        decay = math.exp(-2 * math.pi * parameters.vbp_pole * seconds)
-        self._line_control = self.vctrl + (self._line_control - self.vctrl) * decay
+        self._follow(math.exp(-2 * math.pi * parameters.vbp_pole * seconds))
         self._pairing = 1 if pumping else None
 
         stopped = math.exp(-seconds / parameters.detector_tau)
@@ -351,8 +351,19 @@ class Plant:
         else:
             charge, error = self._pump_charge(self.delay)
             self.vctrl = min(max(self.vctrl + charge / self.parameters.vctrl_capacitance, 0.0), self.vdd)
-        self._line_control = self._pole_factor * self._line_control + (1 - self._pole_factor) * self.vctrl
+        self._follow(self._pole_factor)
         return error
+
+    def _follow(self, factor):
+        """The line's control (vbp) moves toward vctrl by the pole's factor.
+
+        A band measured at the preset level alone has NaN on both sides of that point, so a
+        residue of a few ulp left by the pole would read as a stopped line. The control is
+        therefore taken as settled within SETTLED of vctrl.
+        """
+        self._line_control = self.vctrl + (self._line_control - self.vctrl) * factor
+        if abs(self._line_control - self.vctrl) < SETTLED:
+            self._line_control = self.vctrl
 
     def comparator_level(self, mon_sel):
         """inp - inn at the comparator's instant, before its offset."""
@@ -467,6 +478,7 @@ class Sequence:
         self.last_failure = None
         self.pretrim_code = MID_CODE
         self._restart_pending = False
+        self._recent = []
         self._begin_bias()
 
     def gap(self, seconds, clock_period):
@@ -492,6 +504,7 @@ class Sequence:
         self._pipeline = [replace(observed), self._pipeline[0]]
         self.cycles += 1
         registers = self.registers
+        watching = self.controls.state == Step.LOCKED
         if registers.restart or self._restart_pending:
             registers.restart = False
             self._restart_pending = False
@@ -501,6 +514,10 @@ class Sequence:
         else:
             self.count += 1
             self._phase(seen)
+        if watching:
+            self._watch(seen)
+        else:
+            self._recent = []
 
         # Forced codes replace the sequence's own at the outputs. A forced code that changes
         # in the middle of a reading or a wait starts its count again, as the sequence's own
@@ -710,6 +727,20 @@ class Sequence:
         move = -1 if self._majority() else 1
         self.controls.dtrim = min(max(self.controls.dtrim + move, 0), TOP_CODE)
         self._enter(self._check_low, Step.LOCKED, mon_sel=WINDOW_LOW)
+
+    def _watch(self, seen):
+        """s0 and s180 every cycle of step 7, a majority of the last SAMPLES.
+
+        After a gap too short for the clock monitor the pump brings vctrl back into the window
+        within two or three cycles, before a window reading can see it, but the line passes no
+        edges while vctrl is low.
+        """
+        self._recent = self._recent[-(SAMPLES - 1):] + [0 if (seen.s0 == 0 and seen.s180 == 1) else 1]
+        if self.controls.state != Step.LOCKED:
+            self._recent = []
+        elif 2 * sum(self._recent) > SAMPLES:
+            self._recent = []
+            self._lose("phase")
 
     def _lose(self, reason):
         """Raises lol, counts the loss and goes back to the pre-trim, as the duty correction depends on the period."""

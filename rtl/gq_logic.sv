@@ -40,9 +40,10 @@ module gq_logic (
   logic [2:0] forced_band_sync;
   logic [7:0] forced_dtrim_sync;
 
-  logic       req, round_restart, ack, restart;
+  logic       req, round_restart, ack, requested_restart, restart;
   logic [SNAPSHOT-1:0] snapshot, hold;
   logic       stopped, stop_event;
+  logic       stopped_sync, stopped_seen, resumed;
 
   logic       seq_locked, seq_lol, seq_cal_fail, seq_search_fail, seq_duty_b;
   logic [3:0] seq_state;
@@ -86,8 +87,24 @@ module gq_logic (
 
   gq_snapshot #(.WIDTH(SNAPSHOT)) status_snapshot (
     .clk(clk), .rst_n(clk_rst_n), .req(req), .round_restart(round_restart),
-    .data(snapshot), .restart(restart), .ack(ack), .hold(hold)
+    .data(snapshot), .restart(requested_restart), .ack(ack), .hold(hold)
   );
+
+  // CLOCK RETURN
+  // The monitor's stopped flag is still high when ck_div returns, and its rising edge seen on
+  // ck_div restarts the sequence at once. A restart carried by a status round would first wait
+  // for the round that the stop left in flight, about 90 ck_div cycles at a 25 MHz reg_clk.
+  gq_sync #(.RESET_VALUE(1'b1)) stopped_sync_flops (
+    .clk(clk), .rst_n(clk_rst_n), .in(stopped), .out(stopped_sync)
+  );
+
+  always_ff @(posedge clk or negedge clk_rst_n) begin
+    if (!clk_rst_n) stopped_seen <= 1'b1;
+    else stopped_seen <= stopped_sync;
+  end
+
+  assign resumed = stopped_sync && !stopped_seen;
+  assign restart = requested_restart || resumed;
 
   // REG_CLK DOMAIN
   gq_clock_monitor monitor (

@@ -43,8 +43,10 @@ module gq_registers #(
   localparam logic [3:0] LOSSES       = 4'd7;
 
   logic       ack_sync;
+  logic       host_restart;
   logic       restart_pending;
   logic       restart_event;
+  logic       stale;
   logic       start_round;
   logic       copy;
   logic       duty_b_high;
@@ -73,23 +75,29 @@ module gq_registers #(
 
   // HANDSHAKE
   // A round that was in flight when a restart was asked for may carry stale status, so it
-  // is dropped and only the round carrying the restart is copied.
-  assign restart_event = (reg_we && reg_addr == CONTROL && reg_wdata[3]) || stop_event;
+  // is dropped and only the round carrying the restart is copied. The clock monitor's restart
+  // reaches the sequencer on ck_div directly, and every round started before ck_div was seen
+  // again is dropped.
+  assign host_restart  = reg_we && reg_addr == CONTROL && reg_wdata[3];
+  assign restart_event = host_restart || stop_event;
   assign start_round   = !req && !ack_sync;
-  assign copy          = req && ack_sync && !restart_pending && !restart_event && !stopped;
+  assign copy          = req && ack_sync && !restart_pending && !restart_event && !stopped && !stale;
 
   always_ff @(posedge reg_clk or negedge rst_n) begin
     if (!rst_n) begin
       req             <= 1'b0;
       round_restart   <= 1'b0;
       restart_pending <= 1'b0;
+      stale           <= 1'b0;
     end else if (start_round) begin
       req             <= 1'b1;
       round_restart   <= restart_pending;
-      restart_pending <= restart_event;
+      restart_pending <= host_restart;
+      stale           <= stopped || stop_event;
     end else begin
       if (req && ack_sync) req <= 1'b0;
-      restart_pending <= restart_pending || restart_event;
+      restart_pending <= restart_pending || host_restart;
+      if (stop_event) stale <= 1'b1;
     end
   end
 

@@ -69,7 +69,6 @@ module gq_sequencer #(
   logic [7:0] pretrim, pretrim_next;
   logic [7:0] base, base_next;
   logic [2:0] votes, votes_next;
-  logic       decision, decision_next;
   logic [1:0] check, check_next;        // reading within the stuck check or the locked loop
   logic [7:0] tried, tried_next;
   logic [2:0] band_r, band_r_next;
@@ -78,12 +77,15 @@ module gq_sequencer #(
   logic [1:0] mon_sel_next;
   logic       locked_next, lol_next, cal_fail_next, search_fail_next, duty_b_high_next;
   logic [2:0] losses_next;
+  logic [1:0] watch, watch_next;        // phase watch, the last two cycles out of the lock pattern
 
   logic       calibrate;
   logic [3:0] go;                       // state entered at the next edge
   logic [2:0] lock_target;
   logic [2:0] vote_sum;                 // at most VOTES, so three bits hold it
   logic       majority, sample_majority, phase_majority;
+  logic       phase_ok, watch_fail;
+  logic       lost;                     // a check of step 7 failed in this cycle
   logic [7:0] kept;
   logic [7:0] trim_base;
   logic [2:0] band_out;
@@ -98,8 +100,10 @@ module gq_sequencer #(
     vote_sum          = votes + {2'b00, comp};
     majority          = vote_sum > 3'(VOTES / 2);
     sample_majority   = votes + {2'b00, s90} > 3'(SAMPLES / 2);
-    phase_majority    = votes + {2'b00, !s0 && s180} > 3'(SAMPLES / 2);
-    kept              = decision ? code : code | (8'd1 << bit_index);
+    phase_ok          = !s0 && s180;
+    phase_majority    = votes + {2'b00, phase_ok} > 3'(SAMPLES / 2);
+    watch_fail        = {1'b0, watch[0]} + {1'b0, watch[1]} + {1'b0, !phase_ok} >= 2'd2;
+    kept              = majority ? code : code | (8'd1 << bit_index);
     trim_base         = pretrim < 8'd64 ? 8'd0 : (pretrim > 8'd192 ? 8'd128 : pretrim - 8'd64);
   end
 
@@ -112,7 +116,6 @@ module gq_sequencer #(
     pretrim_next     = pretrim;
     base_next        = base;
     votes_next       = votes;
-    decision_next    = decision;
     check_next       = check;
     tried_next       = tried;
     band_r_next      = band_r;
@@ -127,6 +130,8 @@ module gq_sequencer #(
     search_fail_next = search_fail;
     duty_b_high_next = duty_b_high;
     losses_next      = losses;
+    watch_next       = '0;
+    lost             = 1'b0;
     go               = NONE;
     lock_target      = band_r;
 
@@ -135,9 +140,10 @@ module gq_sequencer #(
         if (count == COUNT_BITS'(BIAS_WAIT - 1)) go = PRETRIM;
       end
 
+      // A new dtrim or band code reaches the line a cycle after a new mon_sel would reach the
+      // comparator, so these readings discard one decision more than a window reading.
       PRETRIM, TRIM: begin
-        if (count >= COUNT_BITS'(BLANK) && count < COUNT_BITS'(READ)) votes_next = vote_sum;
-        if (count == COUNT_BITS'(READ - 1)) decision_next = majority;
+        if (count > COUNT_BITS'(BLANK)) votes_next = vote_sum;
         if (count == COUNT_BITS'(READ)) begin
           // comp low reads duty A below 50%, so the trial bit is kept
           code_next  = kept;
@@ -158,12 +164,10 @@ module gq_sequencer #(
       end
 
       SEARCH: begin
-        if (count >= COUNT_BITS'(SETTLE) && count < COUNT_BITS'(SETTLE + SAMPLES))
-          votes_next = votes + {2'b00, s90};
-        if (count == COUNT_BITS'(SETTLE + SAMPLES - 1)) decision_next = sample_majority;
+        if (count > COUNT_BITS'(SETTLE)) votes_next = votes + {2'b00, s90};
         if (count == COUNT_BITS'(SETTLE + SAMPLES)) begin
           // The first band with D beyond T is one too slow, so the lock starts below it.
-          if (decision) begin
+          if (sample_majority) begin
             go          = LOCK;
             lock_target = band_r == 3'd0 ? 3'd0 : band_r - 1'b1;
           end else if (band_r == 3'd7) begin
@@ -215,10 +219,9 @@ module gq_sequencer #(
       end
 
       DUTY_B: begin
-        if (count >= COUNT_BITS'(BLANK) && count < COUNT_BITS'(READ)) votes_next = vote_sum;
-        if (count == COUNT_BITS'(READ - 1)) decision_next = majority;
+        if (count > COUNT_BITS'(BLANK)) votes_next = vote_sum;
         if (count == COUNT_BITS'(READ)) begin
-          duty_b_high_next = decision;
+          duty_b_high_next = majority;
           go               = LOCKED;
         end
       end
@@ -231,7 +234,7 @@ module gq_sequencer #(
               count_next   = '0;
               votes_next   = '0;
               if (check == 2'd0 ? !majority : majority) begin
-                go = calibrate ? PRETRIM : SEARCH;
+                lost = 1'b1;
               end else begin
                 check_next = check + 1'b1;
                 if (check == 2'd0) mon_sel_next = WINDOW_HIGH;
@@ -240,12 +243,12 @@ module gq_sequencer #(
           end
 
           2'd2: begin
-            votes_next = votes + {2'b00, !s0 && s180};
+            votes_next = votes + {2'b00, phase_ok};
             if (count == COUNT_BITS'(SAMPLES - 1)) begin
               count_next = '0;
               votes_next = '0;
               if (!phase_majority) begin
-                go = calibrate ? PRETRIM : SEARCH;
+                lost = 1'b1;
               end else begin
                 // locked rises only at the end of a first full round, so that a forced band
                 // held on a harmonic never reads as locked
@@ -272,7 +275,21 @@ module gq_sequencer #(
           end
         endcase
 
-        if (go != NONE) begin
+        // PHASE WATCH
+        // s0 and s180 are also watched every cycle, a majority of the last three. After a gap
+        // too short for the clock monitor the pump brings vctrl back into the window within
+        // two or three cycles, before a window reading can see it, but the line passes no
+        // edges while vctrl is low.
+        watch_next = {watch[0], !phase_ok};
+        if (!lost && watch_fail) begin
+          lost       = 1'b1;
+          check_next = 2'd2;
+        end
+
+        // A loss returns to the pre-trim, because the duty correction depends on the period.
+        if (lost) begin
+          go          = calibrate ? PRETRIM : SEARCH;
+          watch_next  = '0;
           locked_next = 1'b0;
           lol_next    = 1'b1;
           losses_next = losses + 1'b1;
@@ -421,7 +438,6 @@ module gq_sequencer #(
       pretrim     <= 8'd128;
       base        <= 8'd64;
       votes       <= '0;
-      decision    <= 1'b0;
       check       <= 2'd0;
       tried       <= 8'd0;
       band_r      <= 3'd0;
@@ -438,6 +454,7 @@ module gq_sequencer #(
       search_fail <= 1'b0;
       duty_b_high <= 1'b0;
       losses      <= '0;
+      watch       <= '0;
     end else begin
       state       <= state_next;
       step        <= state_next == PRESET ? STUCK : (state_next == DUTY_B ? TRIM : state_next);
@@ -447,7 +464,6 @@ module gq_sequencer #(
       pretrim     <= pretrim_next;
       base        <= base_next;
       votes       <= votes_next;
-      decision    <= decision_next;
       check       <= check_next;
       tried       <= tried_next;
       band_r      <= band_r_next;
@@ -464,6 +480,7 @@ module gq_sequencer #(
       search_fail <= search_fail_next;
       duty_b_high <= duty_b_high_next;
       losses      <= losses_next;
+      watch       <= watch_next;
     end
   end
 

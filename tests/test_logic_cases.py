@@ -1,5 +1,6 @@
 import dataclasses
 import json
+import math
 import sys
 
 import numpy as np
@@ -17,6 +18,17 @@ import logic_cases  # noqa: E402
 @pytest.fixture
 def parameters(cases):
     return Parameters.from_json(cases / "model_synthetic.json")
+
+
+@pytest.fixture
+def sparse(parameters):
+    """The synthetic set measured as the characterisation does: every band at the preset level,
+    and over the window only in the lock bands, band 7 at 3.2 GHz, 5 at 4.0 GHz and 4 at 5.0 GHz."""
+    preset = parameters.vctrl.index(parameters.preset_level)
+    kept = {"3.2": 7, "4.0": 5, "5.0": 4}
+    delay = {key: [[value if k == preset or band == kept[key] else math.nan for k, value in enumerate(row)]
+                   for band, row in enumerate(table)] for key, table in parameters.delay.items()}
+    return dataclasses.replace(parameters, delay=delay).check()
 
 
 @pytest.fixture
@@ -95,14 +107,53 @@ def test_a_failed_check_fails_the_case_and_is_recorded(results):
 
 
 # CASE SET-UPS
-def test_stuck_setup_puts_the_first_band_tried_above_the_period(parameters):
-    skewed, frequency, band = logic_cases.stuck_setup(parameters)
-    assert 3.2e9 <= frequency <= 5.0e9
-    assert skewed.sampler_lead == pytest.approx(parameters.sampler_lead + logic_cases.SAMPLER_SKEW)
+def s90_at_preset(parameters, frequency, band):
+    plant = model.Plant(parameters, frequency=frequency)
     delay = logic_cases.preset_delay(parameters, frequency, band)
-    assert delay - 1 / frequency == pytest.approx(logic_cases.STUCK_MARGIN, rel=1e-3)
+    lags = [rise - parameters.sampler_lead for rise in plant.rises(delay)]
+    return model.sample_levels(lags, [0.5] * 4, 1 / frequency)[1]
+
+
+@pytest.mark.parametrize("set_name", ["parameters", "sparse"])
+def test_stuck_setup_starts_the_search_in_a_band_that_cannot_reach_the_period(request, set_name):
+    parameters = request.getfixturevalue(set_name)
+    skewed, frequency, band = logic_cases.stuck_setup(parameters)
+    assert frequency in logic_cases.FREQUENCIES
+    delay = logic_cases.preset_delay(parameters, frequency, band)
+    assert delay - 1 / frequency >= logic_cases.STUCK_MARGIN
     assert not logic_cases.reachable(parameters, frequency, band)
     assert logic_cases.reachable(parameters, frequency, band - 1)
+    assert [s90_at_preset(skewed, frequency, other) for other in (band, band + 1)] == [0, 1]
+    assert skewed.delay == parameters.delay
+
+
+def test_stuck_setup_takes_the_widest_margin(sparse):
+    # Above the lock bands, band 6 at 4 GHz starts 1.036 T at the preset and band 5 at 5 GHz
+    # 1.115 T; band 7 is the lock band at 3.2 GHz and has none above it.
+    _, frequency, band = logic_cases.stuck_setup(sparse)
+    assert (frequency, band) == (5.0e9, 5)
+
+
+def test_stuck_setup_without_a_band_below_fails(sparse):
+    delay = {key: [[math.nan if k != sparse.vctrl.index(sparse.preset_level) else value
+                    for k, value in enumerate(row)] for row in table] for key, table in sparse.delay.items()}
+    assert logic_cases.stuck_setup(dataclasses.replace(sparse, delay=delay))[1:] == (None, None)
+
+
+@pytest.mark.parametrize("set_name", ["parameters", "sparse"])
+def test_out_of_range_ends_in_search_fail(request, set_name):
+    parameters = request.getfixturevalue(set_name)
+    frequency = logic_cases.above_range(parameters)
+    fastest = logic_cases.preset_delay(parameters, 5.0e9, 0)
+    assert fastest * frequency == pytest.approx(logic_cases.OUT_OF_RANGE_SHARE)
+    plant, sequence = model.Plant(parameters, frequency=frequency), model.Sequence()
+    controls = sequence.outputs
+    for _ in range(1500):
+        controls = sequence.step(plant.cycle(controls))
+        assert not controls.locked
+        if controls.search_fail:
+            break
+    assert controls.search_fail and controls.state == model.Step.RETRY and sequence.tried == {0}
 
 
 def test_jump_pair_leaves_the_lock_band(parameters):
@@ -128,8 +179,8 @@ def test_missing_parameter_file_fails(monkeypatch):
 
 
 # HARMONIC CASES
-def test_harmonic_setup_picks_a_band_reaching_two_periods_inside_the_window(parameters):
-    frequency, band, vctrl = logic_cases.harmonic_setup(parameters)
+def test_harmonic_point_picks_a_band_reaching_two_periods_inside_the_window(parameters):
+    frequency, band, vctrl = logic_cases.harmonic_point(parameters)
     assert frequency == 5.0e9 and band == 7
     points = np.asarray(parameters.vctrl)
     row = model.delay_table(parameters, frequency)[band]
@@ -138,10 +189,39 @@ def test_harmonic_setup_picks_a_band_reaching_two_periods_inside_the_window(para
     assert (0.2 + margin) * parameters.vdd <= vctrl <= (0.8 - margin) * parameters.vdd
 
 
-def test_harmonic_setup_without_a_band_fails(parameters):
+def test_harmonic_point_without_a_band_fails(parameters):
     fast = dataclasses.replace(parameters, delay={key: (np.asarray(table) * 0.3).tolist()
                                                   for key, table in parameters.delay.items()})
-    assert logic_cases.harmonic_setup(fast) == (None, None, None)
+    assert logic_cases.harmonic_point(fast) == (None, None, None)
+
+
+def use_sets(monkeypatch, tmp_path, parameters):
+    path = tmp_path / "set.json"
+    parameters.to_json(path)
+    for corner in logic_cases.CORNERS:
+        monkeypatch.setenv(f"LOGIC_PARAMETERS_{corner.upper()}", str(path))
+
+
+def test_harmonic_setup_takes_a_measured_set_that_reaches_two_periods(monkeypatch, tmp_path, parameters):
+    use_sets(monkeypatch, tmp_path, parameters)
+    name, _, frequency, band, _, note = logic_cases.harmonic_setup()
+    assert (name, frequency, band, note) == ("tt", 5.0e9, 7, "tt set")
+
+
+def test_harmonic_setup_falls_back_to_the_synthetic_set(monkeypatch, tmp_path, sparse):
+    use_sets(monkeypatch, tmp_path, sparse)
+    name, parameters, frequency, band, _, note = logic_cases.harmonic_setup()
+    assert (name, frequency, band) == ("synthetic", 5.0e9, 7)
+    assert parameters.delay == Parameters.from_json(logic_cases.SYNTHETIC).delay
+    assert "at most 1.80 T, tt at 5.0 GHz in band 4" in note
+
+
+def test_longest_delay_keeps_to_the_window(sparse):
+    # The lock band at 5 GHz runs slowest at 0.2 VDD; its point at 0.1 VDD lies outside the window.
+    ratio, frequency, band = logic_cases.longest_delay(sparse)
+    row = sparse.delay["5.0"][4]
+    assert (frequency, band) == (5.0e9, 4) and ratio == pytest.approx(row[1] * 5e9)
+    assert row[0] > row[1]
 
 
 def test_phase_samples_pass_at_one_period_and_fail_at_two(parameters):

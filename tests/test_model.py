@@ -204,6 +204,22 @@ def test_preset_holds_vctrl(synthetic):
     assert plant.pairing is None
 
 
+def test_preset_reaches_a_band_measured_at_the_preset_alone(synthetic):
+    # The vbp pole leaves a residue of a few ulp, which next to a NaN point would read as a
+    # stopped line.
+    preset = synthetic.vctrl.index(synthetic.preset_level)
+    delay = {key: [[value if k == preset else math.nan for k, value in enumerate(row)] for row in table]
+             for key, table in synthetic.delay.items()}
+    parameters = copy.deepcopy(synthetic)
+    parameters.delay = delay
+    plant = Plant(parameters.check(), frequency=FREQUENCY)
+    plant.start(band=2, vctrl=0.7)
+    assert math.isnan(plant.delay)
+    for _ in range(4):
+        plant.cycle(Controls(band=2, preset=1))
+    assert plant.delay == delay["4.0"][2][preset]
+
+
 # SAMPLERS AND DETECTOR
 @pytest.mark.parametrize("duty", [0.46, 0.5, 0.54])
 def test_phase_window_and_s90_flip(duty):
@@ -483,12 +499,13 @@ def test_harmonic_lock_is_rejected_by_the_phase_check(synthetic):
     assert plant.pairing == 2 and abs(plant.delay - 2 / 6e9) < 1e-12
     assert not any(c.locked for c in history)
 
-    # Every loss ends the first round of step 7, two window readings and the phase samples in
+    # The phase watch ends every stay in step 7 at its second cycle out of the lock pattern,
+    # before the first round of readings is over
     entries = [index for index, c in enumerate(history)
                if c.state == Step.LOCKED and history[index - 1].state != Step.LOCKED]
     losses = [index for index, c in enumerate(history) if c.loss_count > history[index - 1].loss_count]
     assert len(entries) == 3
-    assert [loss - entry for entry, loss in zip(entries, losses)] == [2 * model.WINDOW_READING + model.SAMPLES] * 3
+    assert [loss - entry for entry, loss in zip(entries, losses)] == [2] * 3
 
 
 def test_loss_in_a_forced_band_presets_then_locks_again(synthetic):
@@ -542,19 +559,19 @@ def test_frequency_jump_raises_lol_and_returns_to_pretrim(synthetic):
     history = run(plant, sequence, 1000)
     lost = next(index for index, c in enumerate(history) if c.lol)
     assert history[lost].state == Step.PRETRIM and not history[lost].locked
-    assert sequence.last_failure == "window high" and history[-1].loss_count == 1
+    assert sequence.last_failure == "phase" and history[-1].loss_count == 1
     assert history[-1].locked and history[-1].lol == 0 and plant.band == 4
     assert all(0.48 <= duty <= 0.52 for duty in plant.output_duties())
 
 
-def test_short_gap_is_caught_by_the_window_and_a_long_one_by_the_monitor(synthetic):
+def test_short_gap_is_caught_in_lock_and_a_long_one_by_the_monitor(synthetic):
     plant = Plant(synthetic, frequency=FREQUENCY)
     sequence = Sequence()
     run(plant, sequence, 600, stop=lambda c: c.locked)
     plant.gap(20e-9)
     assert not sequence.gap(20e-9, 8 / FREQUENCY)
     run(plant, sequence, 600, stop=lambda c: c.lol)
-    assert sequence.last_failure == "window low"
+    assert sequence.last_failure == "phase"
 
     run(plant, sequence, 600, stop=lambda c: c.locked)
     plant.gap(1e-6)
@@ -563,6 +580,27 @@ def test_short_gap_is_caught_by_the_window_and_a_long_one_by_the_monitor(synthet
     history = run(plant, sequence, 2)
     assert history[0].state == Step.BIAS and sequence.last_failure == "clock"
     assert history[-1].loss_count == 2
+
+
+def test_short_gap_is_caught_by_the_phase_watch_when_vctrl_returns_at_once(synthetic):
+    # A line that stops below 0.35 V, as the measured curves read outside the points run. The
+    # pump holds up while the line passes no edges and brings vctrl back into the window
+    # within two cycles, before any window reading could end.
+    parameters = copy.deepcopy(synthetic)
+    points = np.asarray(parameters.vctrl)
+    parameters.delay = {key: np.where(points < 0.35, np.nan, np.asarray(table)).tolist()
+                        for key, table in parameters.delay.items()}
+    plant = Plant(parameters.check(), frequency=FREQUENCY)
+    sequence = Sequence()
+    run(plant, sequence, 600, stop=lambda c: c.locked)
+    run(plant, sequence, 40)
+    plant.gap(20e-9)
+    assert plant.vctrl < 0.2 * synthetic.vdd and not sequence.gap(20e-9, 8 / FREQUENCY)
+    low = 0.2 * synthetic.vdd
+    levels = []
+    history = run(plant, sequence, 40, stop=lambda c: levels.append(plant.vctrl) or c.lol)
+    assert history[-1].lol and history[-1].state == Step.PRETRIM and sequence.last_failure == "phase"
+    assert len(history) <= 6 and all(level >= low for level in levels[2:])
 
 
 @pytest.mark.parametrize("reg_clk_period, clock_period, longest_unseen", [
