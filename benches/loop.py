@@ -45,27 +45,29 @@ def start_state(parameters, model, frequency):
     period = 1 / frequency
     band, dtrim = calibrated_codes(parameters, model, frequency)
     key = min(parameters.delay, key=lambda name: abs(float(name) * 1e9 - frequency))
-    volts = np.asarray(parameters.vctrl, dtype=float)
-    delays = np.asarray(parameters.delay[key][band], dtype=float)
-    usable = np.isfinite(delays)
-    volts, delays = volts[usable], delays[usable]
+    points = np.asarray(parameters.vctrl, dtype=float)
+    row = np.asarray(parameters.delay[key][band], dtype=float)
+    usable = np.isfinite(row)
+    volts, delays = points[usable], row[usable]
     if volts.size < 3 or np.any(np.diff(delays) >= 0):
         raise SimulationError(f"band {band} at {key} GHz has no falling delay curve: {delays}")
     if not (delays[-1] < period < delays[0]):
         raise SimulationError(f"band {band} does not reach one period: {delays}")
-    v_lock = float(np.interp(period, delays[::-1], volts[::-1]))
-    # A band whose fast end is slower than START_FRACTION T starts halfway between
-    # the lock point and that end, because Kdl near the end is a fraction of its
-    # value at lock and the slew from there would outlast the run's time limit.
-    if delays[-1] < START_FRACTION * period:
-        v_start = float(np.interp(START_FRACTION * period, delays[::-1], volts[::-1]))
-    else:
-        v_start = (v_lock + volts[-1]) / 2
-    start_delay = float(np.interp(v_start, volts, delays))
+    try:
+        v_lock = model.solve_control(points, row, period)
+        # A band whose fast end is slower than START_FRACTION T starts halfway between
+        # the lock point and that end, because Kdl near the end is a fraction of its
+        # value at lock and the slew from there would outlast the run's time limit.
+        if delays[-1] < START_FRACTION * period:
+            v_start = model.solve_control(points, row, START_FRACTION * period)
+        else:
+            v_start = (v_lock + volts[-1]) / 2
+    except model.ModelError as error:
+        raise SimulationError(f"band {band} at {key} GHz: {error}") from error
+    start_delay = model.line_delay(points, row, v_start)
     if period - start_delay < 10 * SETTLE_TARGET:
         raise SimulationError(f"band {band} starts only {(period - start_delay) * 1e12:.2f} ps from lock")
-    k = int(np.clip(np.searchsorted(volts, v_lock), 1, volts.size - 1))
-    kdl = -(delays[k] - delays[k - 1]) / (volts[k] - volts[k - 1])
+    kdl = model.line_gain(points, row, v_lock)
     up = float(np.interp(v_lock, parameters.vctrl, parameters.pump_up[band]))
     down = float(np.interp(v_lock, parameters.vctrl, parameters.pump_down[band]))
     icp = (up + down) / 2

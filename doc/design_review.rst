@@ -45,7 +45,8 @@ Findings
      - The search starts at the fastest band and steps about 15% a band through a window that spans
        1.86 to 1, so it meets the window before any harmonic image.
      - Logic bench cases harmonic_start, harmonic_forced and harmonic_jump (model started or held
-       at D = 2 T).
+       at D = 2 T). No measured parameter set reaches 2 T while the line still passes the clock
+       (at most 1.83 T, ss at 4 GHz), so these cases hold the harmonic on the synthetic curves.
    * - R4
      - The duty adjust drove tap0 and carried every extra load, giving 1.0 to 1.9 ps on one spacing
        and unequal slews at the PFD.
@@ -101,7 +102,8 @@ Findings
        registers cannot be reached.
      - blocks loss-of-lock detection
      - Registers on the host's reg_clk, a ck_div activity counter there that clears locked and sets
-       lol, and a restart when ck_div returns.
+       lol, and a restart when ck_div returns. A gap too short for the counter is caught by the
+       phase watch in lock (s0 and s180 every cycle).
      - Logic bench cases gap_long, gap_short and steady_clock at reg_clk of 25 and 200 MHz, and
        the reset bench (every output bit known after reset).
    * - R12

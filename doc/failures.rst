@@ -192,6 +192,16 @@ Logic
 Phase-domain model and characterisation
 ---------------------------------------
 
+- The model's loop gain was about two thirds of the transistors'. In the CI run of commit
+  978e693 the phase error after the 1% period step decayed at 0.048 to 0.065 a cycle on
+  transistors at tt and 0.033 in the model, and the model's rate at ff jumped from 0.033 to 0.060
+  as vctrl crossed a curve point, which gave the 21.3% step error at ff. Cause: the band curves
+  were straight between points 0.1 V apart, so Kdl at lock was the secant of one segment of a
+  convex curve (331 ps/V at tt and 4 GHz). Fix: the curves are monotone cubics in 1/D through the
+  measured points, in the model, the loop bench's start state and the characterisation's lock
+  point. On the committed tt and ff parameter sets (model) Kdl becomes 427 and 473 ps/V, and
+  against the step records of that run the step error falls to 8.0% at tt and 16.9% at ff. The
+  bandwidth moves with it, to 10.8 to 14.0 MHz at ss and 24.9 to 33.2 MHz at ff.
 - At exactly 4 GHz the model blended the unused 3.2 GHz curve with a weight of zero, and a NaN
   point times zero is NaN, so the line read as stopped and the model ended in search_fail. Fix: a
   curve measured at the frequency itself is used alone.

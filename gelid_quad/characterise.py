@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import characterise_measure as cm
-from . import decks, duty_measure, measure
+from . import curves, decks, duty_measure, measure
 from .measure import MeasurementError
 from .parameters import BANDS, FREQUENCIES, NoiseSource, Parameters
 from .pump import SHUNT
@@ -634,16 +634,15 @@ def search_start(curves, top, period):
 def bracket(points, delays, period):
     """vctrl where the curve gives the period and Kdl there, or None when its finite points do not span it.
 
-    1/D is close to linear in vctrl, where D is not, so the curve is interpolated in 1/D.
+    The curve is the model's, a monotone cubic in 1/D over one unbroken run of points.
     """
     points, delays = np.asarray(points, dtype=float), np.asarray(delays, dtype=float)
-    usable = np.isfinite(delays)
-    volts, rates = points[usable], 1 / delays[usable]
-    if rates.size >= 2 and np.all(np.diff(rates) > 0) and rates[0] < 1 / period < rates[-1]:
-        vctrl = float(np.interp(1 / period, rates, volts))
-        k = int(np.clip(np.searchsorted(volts, vctrl), 1, volts.size - 1))
-        slope = (rates[k] - rates[k - 1]) / (volts[k] - volts[k - 1])
-        return vctrl, float(slope * period ** 2)
+    usable = np.nonzero(np.isfinite(delays))[0]
+    rates = 1 / delays[usable]
+    if (rates.size >= 2 and np.all(np.diff(usable) == 1) and np.all(np.diff(rates) > 0)
+            and rates[0] < 1 / period < rates[-1]):
+        vctrl = curves.control(points, delays, period)
+        return vctrl, curves.gain(points, delays, vctrl)
     return None
 
 

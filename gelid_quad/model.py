@@ -4,6 +4,7 @@ from enum import IntEnum
 
 import numpy as np
 
+from . import curves
 from .parameters import BANDS, FREQUENCIES, Parameters
 
 
@@ -122,27 +123,21 @@ def delay_table(parameters, frequency):
 
 
 def line_delay(points, row, vctrl):
-    """D at one vctrl, linear between points and held at the ends."""
-    return float(np.interp(vctrl, points, row))
+    """D at one vctrl, on the band curve of curves.delay."""
+    return curves.delay(points, row, vctrl)
 
 
 def line_gain(points, row, vctrl, step=1e-4):
     """Kdl = -dD/dvctrl (s/V) at one vctrl."""
-    return -(line_delay(points, row, vctrl + step) - line_delay(points, row, vctrl - step)) / (2 * step)
+    return curves.gain(points, row, vctrl, step)
 
 
 def solve_control(points, row, delay):
     """vctrl at which the curve gives the delay, or None when the band cannot reach it."""
-    finite = np.isfinite(row)
-    if finite.sum() < 2:
-        return None
-    volts, delays = points[finite], row[finite]
-    indices = np.nonzero(finite)[0]
-    if np.any(np.diff(indices) != 1) or np.any(np.diff(delays) >= 0):
-        raise ModelError("a band curve must fall with vctrl over one unbroken run of points")
-    if not delays.min() <= delay <= delays.max():
-        return None
-    return float(np.interp(delay, delays[::-1], volts[::-1]))
+    try:
+        return curves.control(points, row, delay)
+    except curves.CurveError as error:
+        raise ModelError(str(error)) from error
 
 
 def worst_offset_index(offsets):

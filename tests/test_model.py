@@ -25,9 +25,14 @@ def synthetic():
 
 @pytest.fixture
 def linear(synthetic):
-    """A first-order loop with straight band curves, equal constant pump currents, no vbp pole and no offset."""
+    """A first-order loop with straight band curves, equal constant pump currents, no vbp pole and no offset.
+
+    The band curves are interpolated as cubics in 1/D, which on points 5 mV apart follow a
+    straight D within 3e-7 in band 5, where the cases run.
+    """
     parameters = copy.deepcopy(synthetic)
-    points = np.asarray(parameters.vctrl)
+    points = np.linspace(parameters.vctrl[0], parameters.vctrl[-1], 1 + round((parameters.vctrl[-1] - parameters.vctrl[0]) / 5e-3))
+    parameters.vctrl = points.tolist()
     table = [(112e-12 * 1.15 ** band + KDL * (0.8 * parameters.vdd - points)).tolist() for band in range(8)]
     parameters.delay = {key: copy.deepcopy(table) for key in parameters.delay}
     parameters.pump_up = [[ICP] * points.size for _ in range(8)]
@@ -739,8 +744,9 @@ def test_curve_that_does_not_fall_with_vctrl_fails(synthetic):
     row = np.asarray(synthetic.delay["4.0"][5])
     above, below = row[5], row[6]
     assert below < PERIOD < above
-    expected = points[5] + (above - PERIOD) / (above - below) * (points[6] - points[5])
-    assert model.solve_control(points, row, PERIOD) == near(expected, rel=1e-12)
+    control = model.solve_control(points, row, PERIOD)
+    assert points[5] < control < points[6]
+    assert model.line_delay(points, row, control) == near(PERIOD, rel=1e-12)
     assert model.solve_control(points, row, 1e-9) is None
     for broken in (row[::-1], np.where(np.arange(row.size) == 4, math.nan, row)):
         with pytest.raises(ModelError, match="fall with vctrl"):
