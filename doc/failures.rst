@@ -202,6 +202,13 @@ Phase-domain model and characterisation
   point. On the committed tt and ff parameter sets (model) Kdl becomes 427 and 473 ps/V, and
   against the step records of that run the step error falls to 8.0% at tt and 16.9% at ff. The
   bandwidth moves with it, to 10.8 to 14.0 MHz at ss and 24.9 to 33.2 MHz at ff.
+  What remains was read from the per-cycle phase error and vctrl of the same run, over the
+  cycles with errors of 0.2 to 8 ps before the step: the transistors give Kdl 469 ps/V at tt and
+  622 ps/V at ff, and a vctrl change a cycle of 1.01e8 and 1.05e8 V per second of error, where
+  the model has 427 ps/V and 0.93e8 V/s at tt. The transistor loop's gain near lock is therefore
+  about 1.2 times the model's, and its bandwidth higher by as much. The curve points now lie
+  0.075 VDD apart instead of 0.15 VDD, which adds six line runs at tt, and the model bench at tt
+  (signoff sim on this grid, in the change that brought it) gives Kdl 458 ps/V at 4 GHz against the loop's 469 ps/V.
 - At exactly 4 GHz the model blended the unused 3.2 GHz curve with a weight of zero, and a NaN
   point times zero is NaN, so the line read as stopped and the model ended in search_fail. Fix: a
   curve measured at the frequency itself is used alone.

@@ -22,7 +22,9 @@ NS = 1e-9
 
 # The band curves are taken on VCTRL_SHARES of vdd and at the preset level, where the
 # band search reads the line. The pump and bias are swept on SWEEP_SHARES and read there.
-VCTRL_SHARES = (0.2, 0.35, 0.5, 0.65, 0.8)
+# At 0.15 VDD apart the curve's slope at lock came out 9% under the closed loop's at tt and
+# 24% under at ff, so the points lie half as far apart.
+VCTRL_SHARES = (0.2, 0.275, 0.35, 0.425, 0.5, 0.575, 0.65, 0.725, 0.8)
 SWEEP_SHARES = tuple(0.2 + 0.05 * k for k in range(13))
 PRESET_APART = 0.01  # share of vdd within which the preset level takes the place of a point
 # A preset level just under the window's top would leave two points whose delays differ
