@@ -208,9 +208,10 @@ come from short schematic runs of the first-cut netlists, the rest are estimates
      - blocks bandwidth_low
      - The pump's legs re-centred on the measured Kdl, Icp, C and PFD gain to 15 to 35 MHz over
        corners and frequencies, at least 18 MHz at ss and 4 GHz. Not reached: with the pump
-       following the band the model gives 11.1 to 36 MHz, and the loop capacitor (280 fF) now
-       centres that spread within the specification's 10 to 40 MHz. The capacitor's 20% spread
-       alone is a factor of 1.5 between ss and ff.
+       following the band the model gives 10.1 to 31.8 MHz (13.8 MHz at ss and 4 GHz), and the
+       loop capacitor (280 fF) holds that spread within the specification's 10 to 40 MHz. The
+       capacitor's 20% spread alone is a factor of 1.5 between ss and ff, and at ss Kdl at lock
+       is 0.69 of tt's.
      - model bench (bandwidth_min_mhz, bandwidth_max_mhz), loop run's measured gain.
    * - L7
      - Comparator kickback of about 95 mV into dd_a, whose source impedance differs from
@@ -313,7 +314,8 @@ Review of the revised plan
      - CI could not meet its own 30-minute target, and the period step lengthens the ss run.
      - misses the 30-minute aim
      - At least 18 MHz at ss, the closed-loop deck at most 120 ns at any corner. Not reached at
-       ss: about 11 MHz there asks for a 172 ns run, so the bench stops before simulating.
+       ss: 13.8 MHz there asks for a 155 ns run, so the bench stops before simulating. CI took
+       83 minutes.
      - The loop bench's own check of its simulated time, CI's wall time in the README.
 
 What held

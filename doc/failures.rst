@@ -208,7 +208,8 @@ Phase-domain model and characterisation
   the model has 427 ps/V and 0.93e8 V/s at tt. The transistor loop's gain near lock is therefore
   about 1.2 times the model's, and its bandwidth higher by as much. The curve points now lie
   0.075 VDD apart instead of 0.15 VDD, which adds six line runs at tt, and the model bench at tt
-  (signoff sim on this grid, in the change that brought it) gives Kdl 458 ps/V at 4 GHz against the loop's 469 ps/V.
+  (signoff sim on this grid, in the change that brought it) gives Kdl 458 ps/V at 4 GHz against
+  the loop's 469 ps/V.
 - At exactly 4 GHz the model blended the unused 3.2 GHz curve with a weight of zero, and a NaN
   point times zero is NaN, so the line read as stopped and the model ended in search_fail. Fix: a
   curve measured at the frequency itself is used alone.

@@ -31,8 +31,8 @@ gelid_quad/model.py is the loop's phase-domain model with a copy of that sequenc
 
 The figures below are schematic figures with estimated wire loads, unless a row says it comes
 from the model. No figure is from an extracted layout. Unless a table says otherwise, they come
-from the CI run (`bash .ci/run`, which calls `make test`) of commit 978e693 on a clean clone with
-an empty HOME. That run ended SIGNOFF FAIL on the logic fault alone, described under Tools.
+from the CI run (`bash .ci/run`, which calls `make test`) of commit b7b1cbe on a clean clone with
+an empty HOME, which ended SIGNOFF OPEN.
 
 ### Range
 
@@ -79,73 +79,78 @@ halved it. Stage delay sigma at 3.2 GHz was estimated at 0.50 ps from sensitivit
 
 The model bench measures every block at the corner and runs gelid_quad/model.py, with the 280 fF
 loop capacitor. Figures from the model, with parameters from schematic block runs of the same CI
-run.
+run. The band curves are taken on vctrl points 0.075 VDD apart and read as monotone cubics in 1/D,
+which puts the model's Kdl at lock within 2 to 3% of the closed loop's at tt (Design failures,
+Phase-domain model).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth at 3.2, 4.0 and 5.0 GHz (MHz) | 10 to 40 | 20.1, 21.1, 26.9 | 12.2, 11.1, 18.8 | 26.6, 21.2, 36.3 |
+| bandwidth at 3.2, 4.0 and 5.0 GHz (MHz) | 10 to 40 | 16.4, 29.0, 23.2 | 10.1, 13.8, 15.6 | 26.9, 31.8, 24.5 |
 | lock band at 3.2, 4.0 and 5.0 GHz | | 5, 3, 2 | 2, 1, 0 | 7, 7, 6 |
-| random jitter, 1 to 100 MHz, worst frequency (ps rms) | at most 2.5 | 0.127 | 0.135 | 0.182 |
+| random jitter, 1 to 100 MHz, worst frequency (ps rms) | at most 2.5 | 0.142 | 0.147 | 0.224 |
 | lock time, reset to locked, worst case (ns) | at most 2000 | 1492.5 | not given | 1227.5 |
 
-vctrl's own noise (the pump and bias currents into the loop capacitor) is 44 to 57% of the random
-jitter estimate at ss, and the duty adjust's delay resistor 12 to 16%. At ss the case at 3.2 GHz
-and 60% input ends in cal_fail, because the duty adjust runs out of reach, so no lock time is
-given there; the other ss cases locked in 859 to 1108 ns.
+vctrl's own noise (the pump and bias currents into the loop capacitor) is 49 to 61% of the random
+jitter estimate at ss and up to 94% at ff, and the duty adjust's delay resistor 11 to 14% at ss.
+At ss the case at 3.2 GHz and 60% input ends in cal_fail, because the duty adjust runs out of
+reach, so no lock time is given there; the other ss cases locked in 859 to 1108 ns. The
+bandwidth at ss and 3.2 GHz is 1.5% above the specification's 10 MHz, and its spread over
+corners and frequency is 3.1 against the plan's 2.5.
 
 ### Closed loop
 
 The loop bench at 4 GHz, in the same CI run. At ss the bench stops before simulating, because its
-run would need 172 ns against the 120 ns limit. At ff the first run stalled at power-up with its 1.25 ps step and the second, at 1 ps, ran through; the bench took about 80 minutes there on the loaded machine, close to its time-out.
+run would need 155 ns against the 120 ns limit. At ff the first run stalled at power-up with its
+1.25 ps step and the second, at 1 ps, ran through.
 
 | Row or figure | Limit | tt | ff |
 |---|---|---|---|
-| locked (half-hold means -0.154 and -0.134 ps at tt, -0.030 and -0.021 ps at ff) | 1 | 1 | 1 |
-| static phase error, signed (ps) | at most 3 (0.6 budget) | -0.144 | -0.026 |
-| ripple jitter, worst of four phases (ps pk-pk) | at most 1 | 0.105 | 0.117 |
-| model agreement after a 1% period step (%) | at most 20 | 15.7 | 21.3 (missed) |
+| locked (half-hold means -0.165 and -0.141 ps at tt, -0.025 and -0.029 ps at ff) | 1 | 1 | 1 |
+| static phase error, signed (ps) | at most 3 (0.6 budget) | -0.153 | -0.027 |
+| ripple jitter, worst of four phases (ps pk-pk) | at most 1 | 0.109 | 0.114 |
+| model agreement after a 1% period step (%) | at most 20 | 4.9 | 11.9 |
 | power at 4 GHz (mW) | at most 6 (tt) | 1.48 | 2.10 |
-| largest tones of the edge deviations | | 0.017 ps at 480 MHz, 0.016 ps at 40 MHz | 0.025 ps at 480 MHz, 0.024 ps at 520 MHz |
-| band, dtrim, vctrl at lock | | 3, 140, 0.379 V | 7, 135, 0.371 V |
-| Kdl, Icp, C at vctrl, gain a cycle, tau | | 331 ps/V, 22.1 uA, 0.291 pF, 0.0315, 7.9 ns | 369 ps/V, 16.9 uA, 0.235 pF, 0.0323, 7.7 ns |
-| simulated time, transistors | at most 120 ns | 105.1 ns, 599 | 103.8 ns, 599 |
+| largest tones of the edge deviations | | 0.015 ps at 480 MHz, 0.014 ps at 40 MHz | 0.020 ps at 440 MHz, 0.018 ps at 560 MHz |
+| band, dtrim, vctrl at lock | | 3, 140, 0.369 V | 7, 135, 0.370 V |
+| Kdl, Icp, C at vctrl, gain a cycle, tau | | 458 ps/V, 21.7 uA, 0.291 pF, 0.0426, 5.9 ns | 546 ps/V, 16.9 uA, 0.235 pF, 0.0476, 5.3 ns |
+| simulated time, transistors | at most 120 ns | 90.3 ns, 599 | 81.2 ns, 599 |
 
 The run starts at D = 0.9 T (or halfway between the lock point and the band's fast end, where
 that end is slower), settles for 1.1 times the model's own settling time from there, holds 100
 reference cycles and then steps the period by 1% for four time constants. During the hold the
 comparator is clocked from ck_div through a kit buffer and mon_sel steps through the window and
-duty selections every four ck_div cycles.
+duty selections every four ck_div cycles. The loop at 3.2 and 5.0 GHz is in doc/loop_range.rst.
 
 ### Logic
 
 The logic bench (benches/logic.py) synthesises rtl/ with Yosys (read_slang) and runs 34 cases in
-cocotb on Icarus, each closing the loop around gelid_quad/model.py: lock at 3.2, 4.0 and 5.0 GHz
-with each corner's parameter set, harmonic starts at D = 2 T, a stuck band, a frequency below the
-range (search_fail), a duty beyond the trim's reach (cal_fail), frequency jumps with 40% and 60%
-input, the pre-trim ripple case at ff and 3.2 GHz, clock gaps long and short at reg_clk of 25 and
+cocotb on Icarus, each closing the loop around gelid_quad/model.py and running the model's own
+copy of the sequence beside the RTL: lock at 3.2, 4.0 and 5.0 GHz with each corner's parameter
+set, harmonic starts and a band forced onto a harmonic, a stuck band, a frequency above the range
+(search_fail), a duty beyond the trim's reach (cal_fail), frequency jumps with 40% and 60% input,
+the pre-trim ripple case at ff and 3.2 GHz, clock gaps long and short at reg_clk of 25 and
 200 MHz, tracking with the mux stepping, reset mid-sequence, forced codes and flag clearing on
-restart. It reads the three parameter sets from tests/cases, which `make model-params` writes.
+restart. It reads the three parameter sets in tests/cases, which `make model-params` wrote from
+the model bench on commit 87f329a (the circuits of this change set, with the band curves taken on
+points 0.15 VDD apart).
 
-The sets of the current circuits are not committed, because the model bench at ff in
-`make model-params` timed out while it shared the machine with a CI run, so the logic rows stand
-open in signoff/pending and CI's logic bench stops on the missing files. A scratch run of the
-bench with the tt and ss sets of commit 0f8bbdc (the tt set standing in for ff) gave 29 failed
-checks over the 34 cases. Their setups assume the synthetic curves: the harmonic and stuck cases
-find no band that fits the measured curves, short clock gaps are not seen as a loss of lock, and
-a 60% frequency jump does not relock within 2000 cycles. On the synthetic parameter set
-(tests/cases/model_synthetic.json) the bench gave 0 failures of 34 cases in an earlier run, and
-the logic fault (loss of lock that keeps the old duty code) gave 13 failures.
+In the CI run the bench gave 0 failures over 34 cases, and the logic fault (a loss of lock that
+returns to the band search with the old duty code, tests/faults/logic_lol_keeps_trim.patch) was
+caught by the bench. The reset test found no unknown bit among 28.
 
-The reset test (benches/reset.py) checks 28 output bits after reset and finds no unknown one.
+No measured set reaches D = 2 T while the line still passes the clock (at most 1.83 T, ss at
+4 GHz), so the harmonic cases hold the harmonic on the synthetic curves
+(tests/cases/model_synthetic.json). A clock gap too short for the clock monitor is caught by the
+phase watch in lock, which reads s0 and s180 every ck_div cycle.
 
 ### Open items and stand-ins
 
 Everything not met or not built stands in signoff/pending with its reason and best figure:
-quadrature spacing, duty after calibration, lock time at ss, the logic's rows with the current
-parameter sets, the logic's flow, the loop at ss, the line's walk, the crossings, the
-doubled-wire margin report and the circuit faults among them. The circuit fault for the model
-(tests/faults/loop_capacitor_slip.patch, the loop capacitor entered as 28 fF) is written but not
-entered in CI, because its three model runs put CI over its time limit.
+quadrature spacing, duty after calibration, lock time at ss, the logic's flow, the loop at ss,
+the line's walk, the crossings, the doubled-wire margin report and the circuit faults among them.
+The circuit fault for the model (tests/faults/loop_capacitor_slip.patch, the loop capacitor
+entered as 28 fF) is written but not entered in CI, because its three model runs would follow
+the last bench and take CI from about 83 to about 107 minutes.
 
 The block benches keep these stand-ins. The duty adjust's bench (make blocks) drives dtrim from
 ideal sources, where the logic drives it from cells, and so misses the duty adjust's
@@ -157,8 +162,8 @@ in place of the logic. The range and line benches set vctrl from an ideal source
 
 ![Lock transient](doc/lock.png)
 
-The two plots were drawn by doc/plots.py from the CI run of commit fbbccd1, on the first line,
-and are not yet redrawn for the line of this change set.
+The two plots were drawn by `python doc/plots.py --corners tt ss ff` from the CI run of commit
+b7b1cbe (schematic).
 
 ## Commands
 
@@ -193,12 +198,12 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 signoff/pending, which CI prints.
 
 .ci/run installs the system and Python packages, checks that ngspice, signoff, Icarus and Yosys
-are on the path, and calls `make test`. On this machine (8 cores) the CI run of commit 978e693
-took about 95 minutes, and its `signoff run` ended SIGNOFF FAIL on the logic fault alone
-(the logic bench fails without it, having no parameter sets), which now stands in the pending list;
-every other failure was on that list. The loop bench took 14 minutes of characterisation and 46 of closed-loop run
-at tt, about 80 minutes in all at ff (where the first run stalled and the second ran at 1 ps),
-and 8 minutes at ss, where it stops before simulating. CI is well over its 30-minute aim.
+are on the path, and calls `make test`. On this machine (8 cores) the CI run of commit b7b1cbe
+took 4968 s (83 minutes), and its `signoff run` ended SIGNOFF OPEN: everything that failed is on
+the pending list. The loop bench took 48 minutes at tt, 68 minutes at ff (where the first run
+stalled and the second ran at 1 ps) and 7.5 minutes at ss, where it stops before simulating. The
+range bench at its six configurations runs at low priority beside the rest and ends by 72 minutes.
+CI is well over its 30-minute aim.
 
 ## Layout
 
