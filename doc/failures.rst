@@ -123,6 +123,11 @@ Comparator, sampler and divider
   0.45 mV over the corners.
 - A decision ramp with 0.1 mV steps read the p latch's sensitivity as 0.2 when it was nearer 0.05.
   Fix: sensitivities are read from the latch's differential voltage while it is still linear.
+- On the measured parameter sets the logic bench's locks at tt at 3.2 and 5.0 GHz each took a
+  stuck retry (1557 ns at 3.2 GHz against about 1.23 us without one). Cause: the phase sampler's
+  clock lags tap0 by about 10.7 ps, so s90 changes about 21 ps above T at 5 GHz, outside the
+  plan's T ± 8%, and the search can start one band too slow. Fix: not built yet; the lock time
+  still meets the specification's 2 us, and the skew stands in signoff/pending.
 - The sampler check counted a kit buffer's settling edge near time zero as a clock edge. Fix: clock
   edges before the first planned one are skipped.
 

@@ -67,9 +67,10 @@ Notes
 - The first loop settled at +5.9 ps with locked = 0 at ff and 3.2 GHz, and could not be tuned at
   ss at either end. At ff and 3.2 GHz the loop now locks at +0.15 ps. Both ff runs stalled at power-up with
   the 1.25 ps step and ran through at 1 ps.
-- At ss and at 3.2 GHz the loop's gain a cycle is lowest (0.020 at ss and 3.2 GHz in the model),
-  so settling from 0.9 T and four time constants after the step take longer than the bench
-  allows. These runs stay open in signoff/pending, with the loop's bandwidth at ss.
+- At ss and at 3.2 GHz the loop's gain a cycle is lowest, so settling from 0.9 T and four time
+  constants after the step take longer than the bench allows. These runs stop before they print
+  their gain; the model of commit 0af01e8 on the committed ss parameter set (commit 87f329a)
+  gives 0.020 at ss and 3.2 GHz. These runs stay open in signoff/pending, with the loop's bandwidth at ss.
 - At tt and 5.0 GHz the largest tones of the edge deviations are 0.038 ps at 50 MHz and 0.025 ps
   at 100 MHz. The 100-cycle hold lasts 20 ns there, so these are the spectrum's first two bins,
   and the hold's residual settling lands in them.
