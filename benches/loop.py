@@ -68,10 +68,9 @@ def start_state(parameters, model, frequency):
     if period - start_delay < 10 * SETTLE_TARGET:
         raise SimulationError(f"band {band} starts only {(period - start_delay) * 1e12:.2f} ps from lock")
     kdl = model.line_gain(points, row, v_lock)
-    up = float(np.interp(v_lock, parameters.vctrl, parameters.pump_up[band]))
-    down = float(np.interp(v_lock, parameters.vctrl, parameters.pump_down[band]))
+    up, down = model.pump_currents(parameters, band, v_lock)
     icp = (up + down) / 2
-    gain = icp * kdl * parameters.pfd_gain / parameters.vctrl_capacitance
+    gain = icp * kdl * parameters.pfd_gain / model.capacitance(parameters, v_lock)
     if not 0 < gain < 1:
         raise SimulationError(f"gain a cycle of {gain:.4f} leaves the first-order loop")
     return {"band": band, "dtrim": dtrim, "v_lock": v_lock, "v_start": v_start, "start_error": period - start_delay,
@@ -269,7 +268,7 @@ def loop_main():
     print(f"start_error_ps = {state['start_error'] * 1e12:.2f}")
     print(f"kdl_ps_per_v = {state['kdl'] * 1e12:.1f}")
     print(f"icp_ua = {state['icp'] * 1e6:.3f}")
-    print(f"vctrl_capacitance_pf = {parameters.vctrl_capacitance * 1e12:.4f}")
+    print(f"vctrl_capacitance_pf = {model.capacitance(parameters, state['v_lock']) * 1e12:.4f}")
     print(f"pfd_gain = {parameters.pfd_gain:.4f}")
     print(f"gain_per_cycle = {state['gain']:.4f}")
     print(f"tau_ns = {state['tau'] * 1e9:.3f}")

@@ -206,13 +206,17 @@ come from short schematic runs of the first-cut netlists, the rest are estimates
    * - L6
      - Loop bandwidth about 11 MHz at ss and 4 GHz, lower at 3.2 GHz.
      - blocks bandwidth_low
-     - The pump's legs re-centred on the measured Kdl, Icp, C and PFD gain to 15 to 35 MHz over
-       corners and frequencies, at least 18 MHz at ss and 4 GHz. Not reached: with the pump
-       following the band the model gives 10.1 to 31.8 MHz (13.8 MHz at ss and 4 GHz), and the
-       loop capacitor (280 fF) holds that spread within the specification's 10 to 40 MHz. The
-       capacitor's 20% spread alone is a factor of 1.5 between ss and ff, and at ss Kdl at lock
-       is 0.69 of tt's.
-     - model bench (bandwidth_min_mhz, bandwidth_max_mhz), loop run's measured gain.
+     - The pump follows the band, and the loop capacitor is a gate capacitor (eight 85-fin
+       nmos_slvt) in place of the plan's ideal one. With the ideal capacitor the model gave 10.1
+       to 31.8 MHz, because its 20% spread made C largest at ss, where Icp Kdl is 0.58 of tt's.
+       The kit's gate capacitance is about 0.75 of tt's at ss and 1.4 times it at ff, so it now
+       follows the loop gain: 14.0 to 32.8 MHz, 25.7 MHz at ss and 4 GHz, spread 2.34. Not
+       reached: ff at 5 GHz is 14.0 MHz, under the 15 MHz design range, and the vbp pole at ss
+       and 5 GHz is 8.0 times the bandwidth against 10. The compensation rests on the kit's
+       corners pairing thin oxide with fast devices, and passives against transistors no longer
+       move the loop capacitor.
+     - model bench (bandwidth_min_mhz, bandwidth_max_mhz, C over vctrl), loop bench at tt, ss and
+       ff (run length, measured gain).
    * - L7
      - Comparator kickback of about 95 mV into dd_a, whose source impedance differs from
        dd_ref's, about 1.4% of duty. The block bench held the comparator in reset.

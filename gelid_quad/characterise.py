@@ -49,6 +49,10 @@ FIRST_RISE = 50e-12
 # ramp over RAMP, and every waveform of its setup is held back by COLD_SETTLE while the
 # bias and the band plates settle; the measurements drop that time.
 COLD_DECKS = ("line", "dca", "pfd", "noise_line", "noise_head")
+# Under uic, noopiter drops the .ic level of a node that only a device's charge holds, such
+# as vctrl on the loop capacitor's gates (0.37 V became 3 mV), so a cold deck with .ic
+# states runs without it.
+HELD_COLD_OPTIONS = f"gminsteps=0 {SHUNT}"
 RAMP = 100e-12
 COLD_SETTLE = 2.5e-9
 # A cold deck whose time step stalls at the kit buffer of its clock runs once more with
@@ -368,7 +372,8 @@ def run_transient(folder, deck, name, setup, costs, cold_lines=()):
     """
     attempts = [(options, 0.0) for options in SOLVER_OPTIONS]
     if deck in COLD_DECKS:
-        cold = [(SOLVER_OPTIONS[0], COLD_SETTLE), (f"{SOLVER_OPTIONS[0]} {TIGHT}", COLD_SETTLE)]
+        start = HELD_COLD_OPTIONS if cold_lines else SOLVER_OPTIONS[0]
+        cold = [(start, COLD_SETTLE), (f"{start} {TIGHT}", COLD_SETTLE)]
         attempts = cold if costs.cold else [attempts[0], *cold]
     failures = []
     for options, delay in attempts:
@@ -1687,7 +1692,7 @@ def assemble(results, vdd):
     walk = float(np.interp(lock["vctrl"], points, walk_curve))
     pump_up = [results[f"pump_b{band}"]["up"] for band in range(BANDS)]
     pump_down = [results[f"pump_b{band}"]["down"] for band in range(BANDS)]
-    capacitance = float(np.interp(lock["vctrl"], points, results["bias"]["capacitance"]))
+    capacitance = [float(value) for value in results["bias"]["capacitance"]]
     poles = results["bias"]["poles"]
     fall = dca["fall"]
     sources = noise_sources(dca["paths"], results["noise_line"], results["noise_head"], results["noise_density"],
@@ -1752,7 +1757,9 @@ def report(parameters, results, points, costs):
         f"Full line S0 to S5 at that point: D {results['noise_line']['full_line_delay'] / PS:.2f} ps "
         f"against a period of {period / PS:.2f} ps",
         f"Pump at lock: up {up * 1e6:.3f} uA, down {down * 1e6:.3f} uA; vctrl capacitance "
-        f"{parameters.vctrl_capacitance * 1e12:.4f} pF; preset level {parameters.preset_level:.4f} V",
+        f"{np.interp(lock['vctrl'], points, parameters.vctrl_capacitance) * 1e12:.4f} pF; preset level {parameters.preset_level:.4f} V",
+        "vctrl capacitance (fF) at the points: " + " ".join(f"{value * 1e15:.1f}"
+                                                           for value in parameters.vctrl_capacitance),
         f"Bias pole, lowest over the window: {parameters.vbp_pole / 1e6:.0f} MHz",
         f"PFD: gain {parameters.pfd_gain:.4f}, offset {parameters.pfd_offset / PS:.3f} ps, reset pulse "
         f"{parameters.pfd_reset_pulse / PS:.2f} ps, blind zone {parameters.pfd_blind_zone / PS:.2f} ps",

@@ -245,7 +245,7 @@ class Plant:
             steps = 64
             for _ in range(steps):
                 down = float(np.interp(self.vctrl, self._points, self._down[self.band]))
-                self.vctrl = max(0.0, self.vctrl - down * seconds / steps / parameters.vctrl_capacitance)
+                self.vctrl = max(0.0, self.vctrl - down * seconds / steps / capacitance(parameters, self.vctrl))
         self._follow(math.exp(-2 * math.pi * parameters.vbp_pole * seconds))
         self._pairing = 1 if pumping else None
 
@@ -345,7 +345,7 @@ class Plant:
             self._pairing = None
         else:
             charge, error = self._pump_charge(self.delay)
-            self.vctrl = min(max(self.vctrl + charge / self.parameters.vctrl_capacitance, 0.0), self.vdd)
+            self.vctrl = min(max(self.vctrl + charge / capacitance(self.parameters, self.vctrl), 0.0), self.vdd)
         self._follow(self._pole_factor)
         return error
 
@@ -784,6 +784,11 @@ def pump_currents(parameters, band, vctrl):
     return up, down
 
 
+def capacitance(parameters, vctrl):
+    """Capacitance on vctrl (F), which follows vctrl because the loop capacitor is a gate."""
+    return float(np.interp(vctrl, parameters.vctrl, parameters.vctrl_capacitance))
+
+
 def lock_point(parameters, frequency, band):
     """vctrl at which the pump's net charge a cycle is zero in one band, the static error included."""
     points = np.asarray(parameters.vctrl, dtype=float)
@@ -827,7 +832,7 @@ def loop_constants(parameters, frequency, band, vctrl):
     kdl = line_gain(points, delay_table(parameters, frequency)[band], vctrl)
     up, down = pump_currents(parameters, band, vctrl)
     icp = (up + down) / 2
-    gain = icp * kdl * parameters.pfd_gain / parameters.vctrl_capacitance
+    gain = icp * kdl * parameters.pfd_gain / capacitance(parameters, vctrl)
     pole = math.exp(-2 * math.pi * parameters.vbp_pole / frequency)
     if not (math.isfinite(gain) and gain > 0):
         raise ModelError(f"loop gain {gain!r} in band {band} at {vctrl:.3f} V is not positive")

@@ -58,7 +58,7 @@ class Parameters:
     # PUMP AND LOOP NODE
     pump_up: list                    # [band][point] A, at the vctrl points
     pump_down: list                  # [band][point] A, positive
-    vctrl_capacitance: float         # F, loop capacitor with every gate and junction on vctrl
+    vctrl_capacitance: list          # F at the vctrl points, loop capacitor with every gate and junction on vctrl
     preset_level: float              # V on vctrl while preset is high
 
     # PHASE DETECTOR
@@ -94,7 +94,10 @@ class Parameters:
             table = self._table(getattr(self, name), name)
             if np.any(table <= 0):
                 raise ParameterError(f"{name} holds a current that is not positive")
-        positive = ("vdd", "vctrl_capacitance", "pfd_gain", "detector_gain", "detector_tau", "mux_tau",
+        capacitance = np.asarray(self.vctrl_capacitance, dtype=float)
+        if capacitance.shape != points.shape or not np.all(np.isfinite(capacitance)) or np.any(capacitance <= 0):
+            raise ParameterError("vctrl_capacitance needs one positive, finite value at each vctrl point")
+        positive = ("vdd", "pfd_gain", "detector_gain", "detector_tau", "mux_tau",
                     "vbp_pole", "head_delay")
         for name in positive:
             value = getattr(self, name)

@@ -37,6 +37,7 @@ def linear(synthetic):
     parameters.delay = {key: copy.deepcopy(table) for key in parameters.delay}
     parameters.pump_up = [[ICP] * points.size for _ in range(8)]
     parameters.pump_down = copy.deepcopy(parameters.pump_up)
+    parameters.vctrl_capacitance = [parameters.vctrl_capacitance[0]] * points.size
     parameters.vbp_pole = 1e15
     parameters.pfd_offset = 0.0
     parameters.noise = []
@@ -104,6 +105,26 @@ def test_longer_period_gives_negative_error_and_vctrl_falls(linear):
     error = plant.reference_cycle(Controls(band=5, preset=0, cp_en=1))
     assert error < 0 and plant.vctrl < before
     assert plant.vctrl - before == near(ICP * 0.95 * error / 0.26e-12, rel=1e-9)
+
+
+def test_vctrl_moves_by_the_capacitance_at_its_level(linear):
+    points = np.asarray(linear.vctrl)
+    linear.vctrl_capacitance = np.where(points < 0.4, 0.13e-12, 0.52e-12).tolist()
+    steps = []
+    for start in (0.35, 0.45):
+        plant = Plant(linear, frequency=FREQUENCY)
+        plant.start(band=5, vctrl=start)
+        plant.set_frequency(1 / (PERIOD * 1.01))
+        error = plant.reference_cycle(Controls(band=5, preset=0, cp_en=1))
+        steps.append((plant.vctrl - start) / (ICP * 0.95 * error))
+    assert steps == [near(1 / 0.13e-12, rel=1e-9), near(1 / 0.52e-12, rel=1e-9)]
+
+
+def test_loop_gain_uses_the_capacitance_at_lock(linear):
+    points = np.asarray(linear.vctrl)
+    low = model.loop_constants(linear, FREQUENCY, 5, 0.4)[0]
+    linear.vctrl_capacitance = (0.26e-12 * (1 + points)).tolist()
+    assert model.loop_constants(linear, FREQUENCY, 5, 0.4)[0] == near(low / 1.4, rel=1e-9)
 
 
 def test_gain_and_bandwidth_of_the_first_order_loop(linear):

@@ -81,7 +81,7 @@ def build():
         vbp_pole=500e6,
         pump_up=pump(0.0),
         pump_down=pump(0.01),
-        vctrl_capacitance=0.26e-12,
+        vctrl_capacitance=[0.26e-12] * len(POINTS),
         preset_level=0.8 * VDD,
         pfd_gain=0.95,
         pfd_offset=0.3e-12,
