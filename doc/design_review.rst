@@ -6,7 +6,8 @@ specification, the plan and the locked limits, and who reported only faults that
 with a concrete case. The plan was fixed for each finding and no limit was eased. A second reading
 of the plan and the specification added findings Q1 to Q3, worked from the text alone. The first
 closed loop was then read block by block, with its benches and measurement code (L1 to L13), and
-the plan revised after it was read once more by a reviewer new to it (P1 to P5).
+the plan revised after it was read once more by a reviewer new to it (P1 to P5). A review of a
+gate loop capacitor, which changed the plan's Loop section, added P6 and P7.
 
 The table gives the failing case, its severity, the fix, and the test or run that covers it. Where
 that run comes with later work it says "not covered yet".
@@ -206,17 +207,14 @@ come from short schematic runs of the first-cut netlists, the rest are estimates
    * - L6
      - Loop bandwidth about 11 MHz at ss and 4 GHz, lower at 3.2 GHz.
      - blocks bandwidth_low
-     - The pump follows the band, and the loop capacitor is a gate capacitor (eight 85-fin
-       nmos_slvt) in place of the plan's ideal one. With the ideal capacitor the model gave 10.1
-       to 31.8 MHz, because its 20% spread made C largest at ss, where Icp Kdl is 0.58 of tt's.
-       The kit's gate capacitance is about 0.75 of tt's at ss and 1.4 times it at ff, so it now
-       follows the loop gain: 14.0 to 32.8 MHz, 25.7 MHz at ss and 4 GHz, spread 2.34. Not
-       reached: ff at 5 GHz is 14.0 MHz, under the 15 MHz design range, and the vbp pole at ss
-       and 5 GHz is 8.0 times the bandwidth against 10. The compensation rests on the kit's
-       corners pairing thin oxide with fast devices, and passives against transistors no longer
-       move the loop capacitor.
-     - model bench (bandwidth_min_mhz, bandwidth_max_mhz, C over vctrl), loop bench at tt, ss and
-       ff (run length, measured gain).
+     - The pump's legs re-centred on the measured Kdl, Icp, C and PFD gain to 15 to 35 MHz over
+       corners and frequencies, at least 18 MHz at ss and 4 GHz. Not reached: with the pump
+       following the band the model gives 10.1 to 31.8 MHz (13.8 MHz at ss and 4 GHz), and the
+       loop capacitor (280 fF) holds that spread within the specification's 10 to 40 MHz. The
+       capacitor's 20% spread alone is a factor of 1.5 between ss and ff, and at ss Kdl at lock
+       is 0.69 of tt's. A gate capacitor that follows the kit's oxide corner was tried and
+       withdrawn after P6.
+     - model bench (bandwidth_min_mhz, bandwidth_max_mhz), loop run's measured gain.
    * - L7
      - Comparator kickback of about 95 mV into dd_a, whose source impedance differs from
        dd_ref's, about 1.4% of duty. The block bench held the comparator in reset.
@@ -321,6 +319,22 @@ Review of the revised plan
        ss: 13.8 MHz there asks for a 155 ns run, so the bench stops before simulating. CI took
        83 minutes.
      - The loop bench's own check of its simulated time, CI's wall time in the README.
+   * - P6
+     - A gate loop capacitor (eight 85-fin nmos_slvt) lifts ss to 25.7 MHz at 4 GHz, but its
+       capacitance rises with vctrl where Kdl falls. At ff the sequence locks band 7 at 0.67 to
+       0.72 VDD between the rows' frequencies, 5.4 MHz at 4.9 GHz (10.0 MHz with the ideal
+       capacitor), and fast devices at 125 C and 0.665 V with passives 20% low give 5.0 MHz at
+       4 GHz (8.1 MHz ideal).
+     - blocks bandwidth at every corner
+     - Withdrawn. The ideal capacitor stays, and the model takes vctrl's capacitance as a table.
+     - Model on the loop bench's scratch parameter sets and on block runs at the crossing.
+   * - P7
+     - The rows judge the bandwidth at 3.2, 4.0 and 5.0 GHz only. With the ideal capacitor a lock
+       high in band 7 at ff and 4.9 GHz gives 10.0 MHz, at the specification's limit, and the
+       crossing of fast devices, 125 C, 0.665 V and low passives gives 8.1 MHz at 4 GHz.
+     - blocks bandwidth at every corner
+     - Not fixed. A lock high in the window needs more Icp or a band whose lock lies lower.
+     - Not covered yet: a model sweep from 3.2 to 5.0 GHz in 0.1 GHz steps, and the crossings.
 
 What held
 ---------

@@ -113,27 +113,24 @@ Charge pump and closed loop
   p pair, for 24 ns at tt and 114 ns at ff.
 - The pfd bench missed its first ref edges at ss, because the stages on the replica bias pass no
   edge for about 0.9 ns after start-up. Fix: the clocks start at 1 ns.
-- With the ideal 280 fF capacitor the model's bandwidth ran from 10.1 MHz (ss, 3.2 GHz) to
-  31.8 MHz (ff, 4 GHz), 13.8 MHz at ss and 4 GHz, and the loop run at ss needed 155 ns against
-  its 120 ns (CI run of commit b7b1cbe). Cause: at 4 GHz the product Icp Kdl at ss is 0.58 of
-  tt's and at ff 0.93 of it, while cap_scale made the capacitor 1.2 times larger at ss and 0.8 at
-  ff, so the capacitor widened the spread it should have narrowed. The kit's corner cards give
-  the gate oxide an eot of 1.25 nm at ss and 0.75 nm at ff, and an 85-fin l=200n nmos_slvt has
-  23.3 fF at ss, 31.2 fF at tt and 44.4 fF at ff at 0.37 V (scratch runs). Fix: the loop
-  capacitor is eight such gates, which in the model with parameters from the loop bench's own
-  characterisation (schematic) gives 14.0 to 32.8 MHz and 25.7 MHz at ss and 4 GHz, a spread of
-  2.34, and loop runs of 84, 100 and 112 ns at tt, ss and ff. The gate capacitance falls to a
-  fifth near 0.2 VDD, so the model now takes the capacitance on vctrl as a table over the vctrl
-  points. The vbp pole at ss is then 8.0 times the bandwidth at 5 GHz, under the plan's 10, with
-  no peaking in the model.
-- With the gate loop capacitor the loop run at ss fits in 99.6 ns and tracks the model after the
-  period step within 6.1%, but its two half-holds read -0.310 and -0.167 ps, so it is not
-  locked by the bench's rule (scratch run of the loop bench at ss on this change). Cause: from the
-  same start the transistors reach 0.5 ps of error about 10 ns after the model does. Their
-  start lies 19 mV above the .ic level once the supply has come up, and near lock their
-  per-cycle correction is about 0.7 of the model's, so the run's settling time of 1.1 times the
-  model's ends while the error still falls toward its static -0.12 to -0.15 ps. A longer settle
-  would put the ff run over 120 ns. Not fixed.
+- The model's bandwidth runs from 10.1 MHz (ss, 3.2 GHz) to 31.8 MHz (ff, 4 GHz), 13.8 MHz at
+  ss and 4 GHz, and the loop run at ss needs 155 ns against its 120 ns (CI run of commit
+  b7b1cbe). Cause: at 4 GHz Icp Kdl at ss is 0.58 of tt's and at ff 0.93 of it, while cap_scale
+  makes the loop capacitor 1.2 times larger at ss and 0.8 at ff. Tried and withdrawn: the loop
+  capacitor as eight 85-fin l=200n nmos_slvt gates, whose capacitance follows the kit's gate
+  oxide (eot 1.25 nm at ss, 0.75 nm at ff, so 23.3, 31.2 and 44.4 fF a device at 0.37 V at ss,
+  tt and ff in scratch runs). With parameters from the loop bench's own characterisation
+  (schematic) the model gave 14.0 to 32.8 MHz and 25.7 MHz at ss and 4 GHz, and the loop runs
+  took 84, 100 and 112 ns at tt, ss and ff. The ss run tracked the model within 6.1% after the
+  period step but was not locked by the bench's rule, its half-holds reading -0.310 and
+  -0.167 ps while the error still fell toward -0.12 ps, because the transistors reached 0.5 ps
+  about 10 ns after the model. A design review of the change then showed cases it made worse,
+  because the gate capacitance rises with vctrl where Kdl falls: at ff between the rows'
+  frequencies the sequence locks band 7 at 0.67 to 0.72 VDD, and the model gave 5.4 MHz at
+  4.9 GHz against 10.0 MHz with the ideal capacitor, and fast devices at 125 C and 0.665 V with
+  passives 20% low gave 5.0 MHz at 4 GHz against 8.1 MHz. The ideal capacitor stays. The model
+  now takes the capacitance on vctrl as a table over the vctrl points, which a capacitor that
+  varies with vctrl needs.
 
 Comparator, sampler and divider
 -------------------------------
@@ -236,13 +233,14 @@ Phase-domain model and characterisation
   0.075 VDD apart instead of 0.15 VDD, which adds six line runs at tt, and the model bench at tt
   (signoff sim on this grid, in the change that brought it) gives Kdl 458 ps/V at 4 GHz against
   the loop's 469 ps/V.
-- With the gate loop capacitor the model's random jitter estimate doubled at tt (0.116 to 0.211 ps
-  at 4 GHz) in a scratch model bench, because the line's impulse sensitivities did. Cause: the
-  impulse deck starts cold under uic with vctrl set by .ic, and with noopiter among its options
-  ngspice dropped that level on a node that only device charge holds (0.37 V became 3 mV, and D
-  ran at 358 ps against 250). A capacitor element keeps the level. Fix: cold decks with .ic
-  states run without noopiter, for D within 6 ps of the period and shifts within 20% of the
-  ideal-capacitor deck's at tt.
+- With the gate loop capacitor above, the model's random jitter estimate doubled at tt (0.116 to
+  0.211 ps at 4 GHz) in a scratch model bench, because the line's impulse sensitivities did.
+  Cause: the impulse deck starts cold under uic with vctrl set by .ic, and with noopiter among
+  its options ngspice dropped that level on a node that only device charge holds (0.37 V became
+  3 mV, and D ran at 358 ps against 250). A capacitor element keeps the level. Fix: cold decks
+  with .ic states run without noopiter (D within 6 ps of the period, shifts within 20% of the
+  ideal-capacitor deck's at tt), and the impulse deck fails where its line runs more than 4% of
+  the period away from it.
 - At exactly 4 GHz the model blended the unused 3.2 GHz curve with a weight of zero, and a NaN
   point times zero is NaN, so the line read as stopped and the model ended in search_fail. Fix: a
   curve measured at the frequency itself is used alone.

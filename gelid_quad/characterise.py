@@ -54,6 +54,7 @@ COLD_DECKS = ("line", "dca", "pfd", "noise_line", "noise_head")
 # states runs without it.
 HELD_COLD_OPTIONS = f"gminsteps=0 {SHUNT}"
 RAMP = 100e-12
+LOCK_POINT_SHARE = 0.04  # the impulse deck's line must run within this share of T
 COLD_SETTLE = 2.5e-9
 # A cold deck whose time step stalls at the kit buffer of its clock runs once more with
 # this charge tolerance.
@@ -1362,7 +1363,22 @@ def noise_line_job(folder, vdd, band, vctrl, stage_path, pole, costs):
     reference = followed_edges(time, waves, [f"xref.{name}" for name in names], rises[:-1], period, vdd)
     full = reference[NOISE_SETTLE_CYCLES:cycles - 1, 4] - reference[NOISE_SETTLE_CYCLES:cycles - 1, 0]
     floor = max(np.abs(shift[:NOISE_SETTLE_CYCLES]).max(initial=0.0) for shift in shifts.values())
-    return {"sensitivity": results, "full_line_delay": float(np.nanmean(full)), "floor": floor}
+    full_delay = at_lock_point(full, period)
+    return {"sensitivity": results, "full_line_delay": full_delay, "floor": floor}
+
+
+def at_lock_point(full, period):
+    """Mean tap0 to tap4 delay of the reference copy, which must lie within LOCK_POINT_SHARE of T.
+
+    Sensitivities taken away from the lock point describe another bias, so such a run fails.
+    """
+    delay = float(np.nanmean(full)) if np.size(full) and np.any(np.isfinite(full)) else math.nan
+    if not math.isfinite(delay):
+        raise MeasurementError("noise_line: the reference copy gives no tap0 to tap4 delay")
+    if abs(delay - period) > LOCK_POINT_SHARE * period:
+        raise MeasurementError(f"noise_line: the line runs at {delay / PS:.1f} ps against a period of "
+                               f"{period / PS:.1f} ps, away from the lock point")
+    return delay
 
 
 def noise_head_job(folder, vdd, band, vctrl, dca_path, costs):

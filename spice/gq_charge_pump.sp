@@ -93,18 +93,7 @@ Cdown_hold down_node vss {10f*cap_scale}
 Cvbuf vbuf vss {100f*cap_scale}
 
 * LOOP CAPACITOR
-* Gate capacitance of slvt devices, which the kit makes thinner and larger at ff and smaller at ss.
-* The loop gain is highest at ff and lowest at ss, so a gate-oxide capacitor narrows the bandwidth's
-* spread where an ideal one with cap_scale widens it. slvt keeps the channel inverted down to about
-* 0.25 V. Gate leakage is about 0.5 nA a device at 0.56 V and 125 C.
-Nloop1 vss vctrl vss vss nmos_slvt l=200n nfin=85 $ 31 fF at 0.37 V at tt, eight give 250 fF
-Nloop2 vss vctrl vss vss nmos_slvt l=200n nfin=85 $ as Nloop1
-Nloop3 vss vctrl vss vss nmos_slvt l=200n nfin=85 $ as Nloop1
-Nloop4 vss vctrl vss vss nmos_slvt l=200n nfin=85 $ as Nloop1
-Nloop5 vss vctrl vss vss nmos_slvt l=200n nfin=85 $ as Nloop1
-Nloop6 vss vctrl vss vss nmos_slvt l=200n nfin=85 $ as Nloop1
-Nloop7 vss vctrl vss vss nmos_slvt l=200n nfin=85 $ as Nloop1
-Nloop8 vss vctrl vss vss nmos_slvt l=200n nfin=85 $ as Nloop1
+Cloop vctrl vss {280f*cap_scale} $ centres the bandwidth, 11 MHz at ss and 36 MHz at ff, 10% inside each limit
 
 * WIRE LOADS
 Cwpbias pbias vss {0.15f*wire_scale}

@@ -515,3 +515,22 @@ def test_a_cold_deck_that_stalls_runs_with_a_tighter_charge_tolerance(monkeypatc
     costs = ch.Costs(cold=True)
     assert ch.run_transient(tmp_path, "line", "line_b1", lambda path, step: "", costs) == ch.COLD_SETTLE
     assert len(texts) == len(ch.STEPS) + 1 and all("cold_start=1" in text for text in texts)
+
+
+def test_impulse_deck_at_the_lock_point_gives_its_delay():
+    full = np.array([249.0e-12, 251.0e-12, math.nan, 250.0e-12])
+    assert ch.at_lock_point(full, 250e-12) == pytest.approx(250.0e-12, rel=1e-12, abs=0)
+
+
+def test_impulse_deck_away_from_the_lock_point_fails():
+    with pytest.raises(MeasurementError, match="away from the lock point"):
+        ch.at_lock_point(np.array([358e-12, 360e-12]), 250e-12)
+    with pytest.raises(MeasurementError, match="away from the lock point"):
+        ch.at_lock_point(np.array([230e-12, 231e-12]), 250e-12)
+
+
+def test_impulse_deck_without_a_delay_fails():
+    with pytest.raises(MeasurementError, match="no tap0 to tap4 delay"):
+        ch.at_lock_point(np.array([math.nan, math.nan]), 250e-12)
+    with pytest.raises(MeasurementError, match="no tap0 to tap4 delay"):
+        ch.at_lock_point(np.array([]), 250e-12)
