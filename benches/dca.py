@@ -19,13 +19,28 @@ BIT_EDGE = 10 * PS
 # TRIM SWEEP
 BITS = 8
 MID_CODE = 128
+TOP_CODE = 2 ** BITS - 1
 SETTLE_CYCLES = 4
 POWER_CYCLES = (1, 4)  # full cycles at the mid code, after the first
 CYCLES_PER_CODE = 2
-# Codes change while the input is high and the ramp is held empty.
-CODE_CHANGE = 0.45 * PERIOD
-REACH = 0.8 * PERIOD  # longest delay from an input edge to its output edge
-SWEEPS = {"low": [MID_CODE] + list(range(MID_CODE)), "high": [MID_CODE] + list(range(MID_CODE, 2 ** BITS))}
+# Codes change while the input is high and the ramp is held empty, at this share of the high time.
+CODE_CHANGE = 0.9
+REACH = 0.8  # longest delay from an input edge to its output edge, in periods
+CARRIES = [(15, 16), (31, 32), (63, 64), (127, 128), (191, 192)]
+SWEEPS = {
+    "low": [MID_CODE] + list(range(MID_CODE)),
+    "high": [MID_CODE] + list(range(MID_CODE, 2 ** BITS)),
+    "carries": [MID_CODE] + [code for pair in CARRIES for code in pair],
+}
+
+# REACH CASES
+# The end codes at the duty calibration's extremes, where a 40% input needs the largest delay
+# and a 60% input the smallest. (name, period, input duty, code)
+REACH_CASES = [
+    ("high_3g2", 1 / 3.2e9, 0.4, TOP_CODE),
+    ("low_3g2", 1 / 3.2e9, 0.6, 0),
+    ("high_5g0", 1 / 5.0e9, 0.4, TOP_CODE),
+]
 
 # DETECTOR AND MUX
 SEGMENTS = [  # (length, duty of out0 and out180, duty of out90 and out270, mon_sel)
@@ -46,10 +61,6 @@ KIT = [decks.CLOCK_BUFFER]
 WORKERS = 2
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
-
-
 def corner_header(title, folder):
     spice.kit_cells(folder, KIT)
     lines = [title, spice.corner_includes()]
@@ -61,30 +72,32 @@ def corner_header(title, folder):
 
 # TRIM SWEEP
 
-def change_times(codes):
+def change_times(codes, period=PERIOD, duty=0.5):
     """Time of each code change, the first being the settled mid code."""
-    first = FIRST_RISE + SETTLE_CYCLES * PERIOD + CODE_CHANGE
-    return [FIRST_RISE + CODE_CHANGE] + [first + index * CYCLES_PER_CODE * PERIOD for index in range(1, len(codes))]
+    change = CODE_CHANGE * duty * period
+    first = FIRST_RISE + SETTLE_CYCLES * period + change
+    return [FIRST_RISE + change] + [first + index * CYCLES_PER_CODE * period for index in range(1, len(codes))]
 
 
-def bit_points(codes, bit, vdd):
-    times = change_times(codes)
-    level = vdd if codes[0] >> bit & 1 else 0.0
+def bit_points(codes, bit, period=PERIOD, duty=0.5):
+    """PWL levels (0 and 1) of one bit's buffer input."""
+    times = change_times(codes, period, duty)
+    level = codes[0] >> bit & 1
     points = [(0.0, level)]
     for time, code in zip(times[1:], codes[1:]):
-        new = vdd if code >> bit & 1 else 0.0
+        new = code >> bit & 1
         if new != level:
             points += [(time, level), (time + BIT_EDGE, new)]
             level = new
     return points
 
 
-def trim_deck(folder, codes, vdd):
-    times = change_times(codes)
-    stop = times[-1] + (CYCLES_PER_CODE + 1) * PERIOD
-    cycles = int(np.ceil((stop - FIRST_RISE) / PERIOD)) + 1
-    power_start = FIRST_RISE + POWER_CYCLES[0] * PERIOD
-    power_stop = FIRST_RISE + POWER_CYCLES[1] * PERIOD
+def trim_deck(folder, codes, vdd, period=PERIOD, duty=0.5):
+    times = change_times(codes, period, duty)
+    stop = times[-1] + (CYCLES_PER_CODE + 1) * period
+    cycles = int(np.ceil((stop - FIRST_RISE) / period)) + 1
+    power_start = FIRST_RISE + POWER_CYCLES[0] * period
+    power_stop = FIRST_RISE + POWER_CYCLES[1] * period
     trims = " ".join(f"dtrim{bit}" for bit in reversed(range(BITS)))
     lines = [
         corner_header("* duty adjust trim sweep", folder),
@@ -92,14 +105,16 @@ def trim_deck(folder, codes, vdd):
         "* SUPPLIES",
         decks.supplies(),
         "vdca vdd_dca 0 {vdd}",
+        "vbits vdd_bits 0 pwl(0 0 40p {vdd})",
         f"vbn vbn 0 {0.6 * vdd:.4f}",
         f"vbp vbp 0 {0.4 * vdd:.4f}",
         "",
         "* CLOCK AND CODE",
-        decks.buffered_source("ck", "ck_in", decks.clock_pwl(PERIOD, cycles, FIRST_RISE)),
+        "* Each bit comes through a kit buffer, as from the logic, on a supply of its own.",
+        decks.buffered_source("ck", "ck_in", decks.clock_pwl(period, cycles, FIRST_RISE, duty)),
     ]
-    for bit in range(BITS):
-        lines.append(f"vtrim{bit} dtrim{bit} 0 {pwl(bit_points(codes, bit, vdd))}")
+    lines += [decks.buffered_source(f"trim{bit}", f"dtrim{bit}", bit_points(codes, bit, period, duty), "vdd_bits")
+              for bit in range(BITS)]
     lines += [
         "",
         "* DUTY ADJUST AND ITS LOADS",
@@ -114,33 +129,45 @@ def trim_deck(folder, codes, vdd):
         ".control",
         "run",
         f"meas tran charge_dca integ i(vdca) from={power_start:.6e} to={power_stop:.6e}",
+        f"meas tran charge_bits integ i(vbits) from={power_start:.6e} to={power_stop:.6e}",
+        "wrdata trim.txt v(ck_in) v(dca)",
+        ".endc",
+        ".end",
+        "",
     ]
-    lines += [f"meas tran charge_trim{bit} integ i(vtrim{bit}) from={power_start:.6e} to={power_stop:.6e}"
-              for bit in range(BITS)]
-    lines += ["wrdata trim.txt v(ck_in) v(dca)", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def trim_run(folder, codes, vdd):
+def trim_run(folder, codes, vdd, period=PERIOD, duty=0.5):
     folder.mkdir(parents=True, exist_ok=True)
-    names = ["charge_dca"] + [f"charge_trim{bit}" for bit in range(BITS)]
-    values = spice.run(folder, "trim", trim_deck(folder, codes, vdd), names)
+    values = spice.run(folder, "trim", trim_deck(folder, codes, vdd, period, duty), ["charge_dca", "charge_bits"])
     time, waves = spice.read_wrdata(folder / "trim.txt", ["ck_in", "dca"])
     half = vdd / 2
-    times = change_times(codes)
+    times = change_times(codes, period, duty)
     fall, rise = {}, {}
     for index, code in enumerate(codes[1:], start=1):
-        start, stop = times[index], times[index] + CYCLES_PER_CODE * PERIOD
-        fall[code] = duty_measure.window_delay(time, waves["ck_in"], waves["dca"], half, start, stop, REACH,
-                                               rising=False)
-        rise[code] = duty_measure.window_delay(time, waves["ck_in"], waves["dca"], half, start, stop, REACH,
-                                               rising=True)
+        start, stop = times[index], times[index] + CYCLES_PER_CODE * period
+        for edges, rising in ((fall, False), (rise, True)):
+            edges[code] = duty_measure.window_delay(time, waves["ck_in"], waves["dca"], half, start, stop,
+                                                    REACH * period, rising=rising)
 
-    # Only bits at vdd deliver power at the mid code.
-    charge = values["charge_dca"] + sum(
-        values[f"charge_trim{bit}"] for bit in range(BITS) if MID_CODE >> bit & 1)
-    span = (POWER_CYCLES[1] - POWER_CYCLES[0]) * PERIOD
+    # The bit lines' charge comes through the trim buffers, so their supply counts too.
+    charge = values["charge_dca"] + values["charge_bits"]
+    span = (POWER_CYCLES[1] - POWER_CYCLES[0]) * period
     return fall, rise, -vdd * charge / span
+
+
+def reach_run(folder, period, duty, code, vdd):
+    """Fall less rise delay at one code, for an input of the given period and duty.
+
+    The output must fall before its next rise, or the cycle has lost its low phase.
+    """
+    fall, rise, _ = trim_run(folder, [MID_CODE, code], vdd, period, duty)
+    shift = fall[code] - rise[code]
+    if shift >= (1 - duty) * period:
+        raise MeasurementError(f"code {code} at {1e-9 / period:.1f} GHz and {duty:.0%} input: the fall trails "
+                               f"the rise by {shift / PS:.1f} ps, which leaves the output no low phase")
+    return shift
 
 
 # DETECTOR AND MUX
@@ -269,9 +296,13 @@ def main():
     vdd = spice.corner_value("vdd")
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         sweeps = {name: pool.submit(trim_run, folder / name, codes, vdd) for name, codes in SWEEPS.items()}
+        reaches = {name: pool.submit(reach_run, folder / name, period, duty, code, vdd)
+                   for name, period, duty, code in REACH_CASES}
         monitor = pool.submit(monitor_run, folder / "monitor", vdd)
         low_fall, low_rise, power = sweeps["low"].result()
         high_fall, high_rise, _ = sweeps["high"].result()
+        carry_fall, carry_rise, _ = sweeps["carries"].result()
+        shifts = {name: future.result() for name, future in reaches.items()}
         figures = monitor.result()
 
     fall = {**low_fall, **high_fall}
@@ -281,16 +312,26 @@ def main():
     if missing:
         raise MeasurementError(f"codes not measured: {missing}")
     curve = duty_measure.trim_curve(codes, [fall[code] for code in codes], [rise[code] for code in codes])
+    rises = list(rise.values()) + list(carry_rise.values())
+    lsb = (curve["high"] - curve["low"]) / TOP_CODE
+    if lsb <= 0:
+        raise MeasurementError("the largest code does not delay the fall past the smallest")
+
+    # The carries run steps through each carry in one run, so no run-to-run offset enters.
+    carry_steps = [carry_fall[upper] - carry_fall[lower] for lower, upper in CARRIES]
     trim = {
         "dca_trim_low_ps": curve["low"] / PS,
         "dca_trim_high_ps": curve["high"] / PS,
         "dca_step_max_ps": curve["step_max"] / PS,
-        "dca_monotonic": int(curve["monotonic"]),
-        "dca_rise_shift_ps": curve["rise_shift"] / PS,
+        "dca_step_max_lsb": curve["step_max"] / lsb,
+        "dca_carry_step_min_ps": min(carry_steps) / PS,
+        "dca_monotonic": int(curve["monotonic"] and min(carry_steps) > 0),
+        "dca_rise_shift_ps": np.ptp(rises) / PS,
         "dca_power_mw": power / 1e-3,
         "dca_fall_delay_mid_ps": fall[MID_CODE] / PS,
-        "dca_rise_delay_ps": np.mean(list(rise.values())) / PS,
+        "dca_rise_delay_ps": np.mean(rises) / PS,
     }
+    trim.update({f"dca_shift_{name}_ps": shift / PS for name, shift in shifts.items()})
     spice.print_figures({**trim, **figures})
     return 0
 

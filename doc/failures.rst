@@ -178,11 +178,28 @@ Duty adjust, detector and monitor mux
   zero at tt, ss and ff. The comparator still carries about 1.4 mV of its last decision into the
   next, so decisions within 1 mV of the balance alternate. Isolating the kick is not built.
 - The duty adjust is non-monotonic when its bits are driven from a kit cell, as the logic drives
-  them: 127 to 128 drops 13 ps at tt and 21 ps at ss. Cause: the bit-7 trim capacitor draws its
-  channel charge through the driver's output resistance while the ramp runs, so it counts for
-  about half its weight. The block bench drove dtrim from ideal sources and did not see it. Not
-  fixed: local drivers a quarter of each capacitor's fins made the carries monotonic but left a
-  0.78 ps step at ss and short reach at 60% and 3.2 GHz.
+  them: 127 to 128 drops 13 ps at tt and 21 ps at ss, and at ss 63 to 64 drops 4.1 ps, 191 to
+  192 1.8 ps and 31 to 32 0.4 ps. Cause: each trim capacitor draws its channel charge through
+  the driver's output resistance while the ramp runs, so it counts for only part of its weight.
+  The block bench drove dtrim from ideal sources and did not see it. At 5 GHz and 40% input its
+  largest code gave -4.9 ps at ss, because the bit lines did not recover between cycles. Fix:
+  each bit has a driver of its own in the block, with a pull-up fin for each capacitor fin, and
+  the block bench drives every bit through a kit buffer and steps through the carries. With cell
+  drive the steps are 0.39 to 0.48 ps (at most 1.17 LSB) at tt, ss and ff (make blocks, scratch
+  runs on this block).
+- Local drivers with a pull-up fin for every two 80n capacitor fins made every carry monotonic
+  but left code 0 at -30.4 ps at ss, short of the 60% case at 3.2 GHz. Cause: the overlap of
+  the 255 off capacitor fins was most of the ramp's fixed load, and the kit's gate charge at ss
+  is about 0.78 of tt's. Fix: 160n gates with half the fins (the charge of two 80n fins for the
+  overlap of one), Rramp 3.4 kOhm and Rdelay 22 kOhm, for a falling-less-rising span of -42.3 to
+  +48.7 ps at ss, -47.6 to +52.8 ps at tt and -53.0 to +57.5 ps at ff at 3.2 GHz, and +26.1 ps at
+  ss with the largest code at 5 GHz and 40% input.
+- Trim capacitors at l=320n with a quarter of the fins moved the code 0 crossing ahead of set_b's
+  release at ss and ff, and the first steps fell to 0.08 ps at ss. With nqsmod=1 a 320n gate also
+  lost 2.7% of its charge on an 80 ps ramp, against 0.6% at 160n. Kept at 160n.
+- With Rdelay at 22 kOhm and a faster set_b release, the output sagged 65 mV at ss, 5 GHz and
+  40% input once set_b rose, because out_b was still at half swing and the clear pair
+  conducted. Fix: a 4-fin out_b pull-down pair, for a 29 mV sag.
 - The dca bench's monitor deck found no operating point at ff ("timestep too small" in a kit
   buffer). Fix: it starts from uic like the trim deck.
 
