@@ -195,9 +195,9 @@ come from short schematic runs of the first-cut netlists, the rest are estimates
      - The duty adjust centred with spare range at every corner, the walk bounded to 0.2% a
        stage, duty B read after the trim.
      - line bench (walk_pct), model bench (the measured duty adjust curve, where a case beyond
-       reach ends in cal_fail). Not fixed: at ss, 3.2 GHz and 40% input the duty adjust falls
-       0.7 ps short, and driven from cells it is non-monotonic at its carries. The duty bench is
-       not built yet.
+       reach ends in cal_fail), duty adjust bench with the bits driven through kit buffers
+       (monotonic at every carry, -42.3 to +48.7 ps at ss and 3.2 GHz). The duty bench is not
+       built yet.
    * - L5
      - The pump's up trim railed at the slow end of the window at ss (2.6% mismatch at 0.2 VDD).
      - blocks the 1% match

@@ -152,9 +152,8 @@ The circuit fault for the model (tests/faults/loop_capacitor_slip.patch, the loo
 entered as 28 fF) is written but not entered in CI, because its three model runs would follow
 the last bench and take CI from about 83 to about 107 minutes.
 
-The block benches keep these stand-ins. The duty adjust's bench (make blocks) drives dtrim from
-ideal sources, where the logic drives it from cells, and so misses the duty adjust's
-non-monotonic carry. The monitor mux check in the cells bench holds the comparator in reset. The
+The block benches keep these stand-ins. The monitor mux check in the cells bench holds the
+comparator in reset. The
 loop bench holds the codes on ideal sources and steps mon_sel from PWL sources through kit buffers
 in place of the logic. The range and line benches set vctrl from an ideal source.
 
