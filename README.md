@@ -31,7 +31,7 @@ gelid_quad/model.py is the loop's phase-domain model with a copy of that sequenc
 
 The figures below are schematic figures with estimated wire loads, unless a row says it comes
 from the model. No figure is from an extracted layout. Unless a table says otherwise, they come
-from the CI run (`bash .ci/run`, which calls `make test`) of commit b7b1cbe on a clean clone with
+from the CI run (`bash .ci/run`, which calls `make test`) of commit 926fd61 on a clean clone with
 an empty HOME, which ended SIGNOFF OPEN.
 
 ### Range
@@ -85,17 +85,17 @@ Phase-domain model).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth at 3.2, 4.0 and 5.0 GHz (MHz) | 10 to 40 | 16.4, 29.0, 23.2 | 10.1, 13.8, 15.6 | 26.9, 31.8, 24.5 |
+| bandwidth at 3.2, 4.0 and 5.0 GHz (MHz) | 10 to 40 | 16.4, 29.0, 23.2 | 10.1, 13.8, 15.6 | 27.0, 31.8, 24.4 |
 | lock band at 3.2, 4.0 and 5.0 GHz | | 5, 3, 2 | 2, 1, 0 | 7, 7, 6 |
-| random jitter, 1 to 100 MHz, worst frequency (ps rms) | at most 2.5 | 0.142 | 0.147 | 0.224 |
-| lock time, reset to locked, worst case (ns) | at most 2000 | 1492.5 | not given | 1227.5 |
+| random jitter, 1 to 100 MHz, worst frequency (ps rms) | at most 2.5 | 0.112 | 0.151 | 0.160 |
+| lock time, reset to locked, worst case (ns) | at most 2000 | 1492.5 | 1107.5 | 1227.5 |
 
-vctrl's own noise (the pump and bias currents into the loop capacitor) is 49 to 61% of the random
-jitter estimate at ss and up to 94% at ff, and the duty adjust's delay resistor 11 to 14% at ss.
-At ss the case at 3.2 GHz and 60% input ends in cal_fail, because the duty adjust runs out of
-reach, so no lock time is given there; the other ss cases locked in 859 to 1108 ns. The
-bandwidth at ss and 3.2 GHz is 1.5% above the specification's 10 MHz, and its spread over
-corners and frequency is 3.1 against the plan's 2.5.
+vctrl's own noise (the pump and bias currents into the loop capacitor) is 43 to 60% of the random
+jitter estimate at tt and up to 89% at ff, and the duty adjust's delay resistor 14 to 20% at tt and
+ss. Every lock-time case locks at every corner, the longest at 3.2 GHz. The bandwidth at ss and
+3.2 GHz is 1.5% above the specification's 10 MHz, and its spread over corners and frequency is
+3.1 against the plan's 2.5. A gate loop capacitor that narrowed the spread was tried and
+withdrawn (Design failures, Charge pump and closed loop).
 
 ### Closed loop
 
@@ -105,15 +105,15 @@ run would need 155 ns against the 120 ns limit. At ff the first run stalled at p
 
 | Row or figure | Limit | tt | ff |
 |---|---|---|---|
-| locked (half-hold means -0.165 and -0.141 ps at tt, -0.025 and -0.029 ps at ff) | 1 | 1 | 1 |
-| static phase error, signed (ps) | at most 3 (0.6 budget) | -0.153 | -0.027 |
-| ripple jitter, worst of four phases (ps pk-pk) | at most 1 | 0.109 | 0.114 |
-| model agreement after a 1% period step (%) | at most 20 | 4.9 | 11.9 |
+| locked (half-hold means -0.159 and -0.141 ps at tt, -0.025 and -0.028 ps at ff) | 1 | 1 | 1 |
+| static phase error, signed (ps) | at most 3 (0.6 budget) | -0.150 | -0.027 |
+| ripple jitter, worst of four phases (ps pk-pk) | at most 1 | 0.108 | 0.099 |
+| model agreement after a 1% period step (%) | at most 20 | 2.8 | 9.8 |
 | power at 4 GHz (mW) | at most 6 (tt) | 1.48 | 2.10 |
-| largest tones of the edge deviations | | 0.015 ps at 480 MHz, 0.014 ps at 40 MHz | 0.020 ps at 440 MHz, 0.018 ps at 560 MHz |
-| band, dtrim, vctrl at lock | | 3, 140, 0.369 V | 7, 135, 0.370 V |
+| largest tones of the edge deviations | | 0.017 ps at 480 MHz, 0.015 ps at 520 MHz | 0.018 ps at 440 MHz, 0.016 ps at 560 MHz |
+| band, dtrim, vctrl at lock | | 3, 115, 0.369 V | 7, 116, 0.370 V |
 | Kdl, Icp, C at vctrl, gain a cycle, tau | | 458 ps/V, 21.7 uA, 0.291 pF, 0.0426, 5.9 ns | 546 ps/V, 16.9 uA, 0.235 pF, 0.0476, 5.3 ns |
-| simulated time, transistors | at most 120 ns | 90.3 ns, 599 | 81.2 ns, 599 |
+| simulated time, transistors | at most 120 ns | 90.3 ns, 631 | 81.2 ns, 631 |
 
 The run starts at D = 0.9 T (or halfway between the lock point and the band's fast end, where
 that end is slower), settles for 1.1 times the model's own settling time from there, holds 100
@@ -131,8 +131,7 @@ set, harmonic starts and a band forced onto a harmonic, a stuck band, a frequenc
 the pre-trim ripple case at ff and 3.2 GHz, clock gaps long and short at reg_clk of 25 and
 200 MHz, tracking with the mux stepping, reset mid-sequence, forced codes and flag clearing on
 restart. It reads the three parameter sets in tests/cases, which `make model-params` wrote from
-the model bench on commit 87f329a (the circuits of this change set, with the band curves taken on
-points 0.15 VDD apart).
+the model bench on commit 51149f6 (the circuits of this change set).
 
 In the CI run the bench gave 0 failures over 34 cases, and the logic fault (a loss of lock that
 returns to the band search with the old duty code, tests/faults/logic_lol_keeps_trim.patch) was
@@ -146,15 +145,14 @@ phase watch in lock, which reads s0 and s180 every ck_div cycle.
 ### Open items and stand-ins
 
 Everything not met or not built stands in signoff/pending with its reason and best figure:
-quadrature spacing, duty after calibration, lock time at ss, the logic's flow, the loop at ss,
+quadrature spacing, duty after calibration, the logic's flow, the loop at ss,
 the line's walk, the crossings, the doubled-wire margin report and the circuit faults among them.
 The circuit fault for the model (tests/faults/loop_capacitor_slip.patch, the loop capacitor
 entered as 28 fF) is written but not entered in CI, because its three model runs would follow
-the last bench and take CI from about 83 to about 107 minutes.
+the last bench and take CI from about 73 to about 97 minutes, too near its 120-minute limit.
 
 The block benches keep these stand-ins. The monitor mux check in the cells bench holds the
-comparator in reset. The
-loop bench holds the codes on ideal sources and steps mon_sel from PWL sources through kit buffers
+comparator in reset. The loop bench holds the codes on ideal sources and steps mon_sel from PWL sources through kit buffers
 in place of the logic. The range and line benches set vctrl from an ideal source.
 
 ![Line tuning](doc/tuning.png)
@@ -162,7 +160,7 @@ in place of the logic. The range and line benches set vctrl from an ideal source
 ![Lock transient](doc/lock.png)
 
 The two plots were drawn by `python doc/plots.py --corners tt ss ff` from the CI run of commit
-b7b1cbe (schematic).
+926fd61 (schematic).
 
 ## Commands
 
@@ -197,11 +195,12 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 signoff/pending, which CI prints.
 
 .ci/run installs the system and Python packages, checks that ngspice, signoff, Icarus and Yosys
-are on the path, and calls `make test`. On this machine (8 cores) the CI run of commit b7b1cbe
-took 4968 s (83 minutes), and its `signoff run` ended SIGNOFF OPEN: everything that failed is on
-the pending list. The loop bench took 48 minutes at tt, 68 minutes at ff (where the first run
-stalled and the second ran at 1 ps) and 7.5 minutes at ss, where it stops before simulating. The
-range bench at its six configurations runs at low priority beside the rest and ends by 72 minutes.
+are on the path, and calls `make test`. On this machine (8 cores) the CI run of commit 926fd61
+took 4353 s (73 minutes), and its `signoff run` ended SIGNOFF OPEN: everything that failed is on
+the pending list. The loop bench ended 43 minutes after the start of `signoff run` at tt and 67 at
+ff (where the first run stalled and the second ran at 1 ps), and stopped before simulating at ss.
+The range bench at its six configurations runs at low priority beside the rest and ended by 62
+minutes, and the line bench at tt last, at 71 minutes.
 CI is well over its 30-minute aim.
 
 ## Layout
