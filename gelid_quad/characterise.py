@@ -49,9 +49,9 @@ FIRST_RISE = 50e-12
 # ramp over RAMP, and every waveform of its setup is held back by COLD_SETTLE while the
 # bias and the band plates settle; the measurements drop that time.
 COLD_DECKS = ("line", "dca", "pfd", "noise_line", "noise_head")
-# Under uic, noopiter drops the .ic level of a node that only a device's charge holds, such
-# as vctrl on the loop capacitor's gates (0.37 V became 3 mV), so a cold deck with .ic
-# states runs without it.
+# Under uic, noopiter drops the .ic level of a node that only a device's charge holds (vctrl
+# went from 0.37 V to 3 mV with a gate loop capacitor), so a cold deck with .ic states runs
+# without it.
 HELD_COLD_OPTIONS = f"gminsteps=0 {SHUNT}"
 RAMP = 100e-12
 LOCK_POINT_SHARE = 0.04  # the impulse deck's line must run within this share of T

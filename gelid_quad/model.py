@@ -785,7 +785,7 @@ def pump_currents(parameters, band, vctrl):
 
 
 def capacitance(parameters, vctrl):
-    """Capacitance on vctrl (F), which follows vctrl because the loop capacitor is a gate."""
+    """Capacitance on vctrl (F) at its level, from the table taken over the vctrl points."""
     return float(np.interp(vctrl, parameters.vctrl, parameters.vctrl_capacitance))
 
 
