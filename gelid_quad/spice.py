@@ -1,7 +1,14 @@
+import fcntl
+import itertools
 import os
 import re
+import resource
 import subprocess
 import sys
+import tempfile
+import threading
+import time
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +16,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = "asap7sc7p5t_28_R.sp"
 MIN_RESISTOR = 1e-3
+# Outside the project, because a fault runs in a copy of it
+SLOT_FOLDER = Path(tempfile.gettempdir()) / "gelid_quad_ngspice_slots"
+SLOTS_VARIABLE = "GELID_QUAD_NGSPICE_SLOTS"
+SLOT_POLL_S = 0.05
+_waiter_numbers = itertools.count()
 
 
 class SimulationError(RuntimeError):
@@ -110,6 +122,96 @@ FAILURE_PATTERNS = (
 )
 
 
+# SIMULATOR SLOTS
+def slot_count():
+    """os.cpu_count() slots, or fewer where $GELID_QUAD_NGSPICE_SLOTS sets them on a shared machine."""
+    value = os.environ.get(SLOTS_VARIABLE)
+    if not value:
+        return os.cpu_count() or 1
+    try:
+        count = int(value)
+    except ValueError:
+        raise SimulationError(f"{SLOTS_VARIABLE} is not a count: {value!r}") from None
+    if count < 1:
+        raise SimulationError(f"{SLOTS_VARIABLE} must be at least 1, not {count}")
+    return count
+
+
+def _locked_by_another(path):
+    """Whether a live process holds path's flock; a file nobody holds is removed."""
+    try:
+        handle = os.open(path, os.O_RDONLY)
+    except FileNotFoundError:
+        return False
+    try:
+        fcntl.flock(handle, fcntl.LOCK_SH | fcntl.LOCK_NB)
+    except BlockingIOError:
+        return True
+    finally:
+        os.close(handle)
+    path.unlink(missing_ok=True)
+    return False
+
+
+def _served_first(waiting, niceness):
+    """Whether a live waiter of lower nice value than ours is queued."""
+    for path in waiting.iterdir():
+        nice, _, _ = path.name.partition("_")
+        try:
+            theirs = int(nice)
+        except ValueError:
+            continue
+        if theirs < niceness and _locked_by_another(path):
+            return True
+    return False
+
+
+@contextmanager
+def simulator_slot(folder=None, count=None):
+    """Holds one of count machine-wide slots, as an open file with its flock, while the block runs.
+
+    Waiters register under their nice value, and a waiter stands aside while one of
+    lower nice value waits, so unniced benches get their cores first. A slot or a
+    registration held by a process that died frees itself with its flock.
+    """
+    folder = Path(folder or SLOT_FOLDER)
+    count = count or slot_count()
+    waiting = folder / "waiting"
+    waiting.mkdir(parents=True, exist_ok=True)
+    niceness = os.nice(0)
+    unique = f"{os.getpid()}_{threading.get_ident()}_{next(_waiter_numbers)}"
+
+    # Locked before it takes its name, so that no reader finds it unlocked and removes it
+    draft = waiting / f"draft_{unique}"
+    registration = os.open(draft, os.O_CREAT | os.O_RDWR, 0o666)
+    fcntl.flock(registration, fcntl.LOCK_EX)
+    entry = waiting / f"{niceness}_{unique}"
+    os.rename(draft, entry)
+
+    slot = None
+    try:
+        while slot is None:
+            if not _served_first(waiting, niceness):
+                for number in range(count):
+                    handle = os.open(folder / f"slot{number}", os.O_CREAT | os.O_RDWR, 0o666)
+                    try:
+                        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    except BlockingIOError:
+                        os.close(handle)
+                        continue
+                    slot = handle
+                    break
+            if slot is None:
+                time.sleep(SLOT_POLL_S)
+    finally:
+        entry.unlink(missing_ok=True)
+        os.close(registration)
+    try:
+        yield slot
+    finally:
+        os.close(slot)
+
+
 def run(folder, name, deck, measures=()):
     """Writes and runs one deck in folder; returns the .meas and print values.
 
@@ -121,10 +223,12 @@ def run(folder, name, deck, measures=()):
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(_single_run(deck))
-    with open(log_path, "w") as log:
+    # The simulator inherits the slot's file, so the slot stays taken while it runs
+    # even if this process dies first.
+    with open(log_path, "w") as log, simulator_slot() as slot:
         result = subprocess.run(
             ["ngspice", "-b", deck_path.name],
-            cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+            cwd=folder, stdout=log, stderr=subprocess.STDOUT, pass_fds=(slot,),
         )
     text = log_path.read_text(errors="replace")
     if result.returncode != 0:
@@ -181,8 +285,12 @@ def stalled(folder, name):
     return log.is_file() and "timestep too small" in log.read_text(errors="replace").lower()
 
 
-def read_wrdata(path, columns):
-    """Reads a wrdata file: pairs of (time, value) columns, one pair per vector."""
+def read_wrdata(path, columns, stop=None, largest_step=None):
+    """Reads a wrdata file: pairs of (time, value) columns, one pair per vector.
+
+    Given the run's stop time and largest step, a file that ends more than one
+    step short of the stop time fails, since a run can end early and still exit 0.
+    """
     import numpy as np
 
     path = Path(path)
@@ -203,6 +311,8 @@ def read_wrdata(path, columns):
     time = data[:, 0]
     if not all(np.array_equal(data[:, 2 * k], time) for k in range(len(columns))):
         raise SimulationError(f"{path}: the vectors do not share one time axis")
+    if stop is not None and time[-1] < stop - largest_step:
+        raise SimulationError(f"{path}: the waveform ends at {time[-1]:.4e} s, short of the stop time {stop:.4e} s")
     steps = np.diff(time)
     if np.any(steps < 0):
         raise SimulationError(f"{path}: time runs backwards at row {int(np.argmax(steps < 0)) + 1}")
@@ -221,12 +331,26 @@ def print_figures(figures):
             print(f"{name} = {float(value):.6g}")
 
 
+def cpu_seconds():
+    """User and system CPU of this process and its waited-for children."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def run_bench(main, name, *errors):
-    """Runs a bench; a failed simulation or measurement prints one line and exits 1."""
+    """Runs a bench; a failed simulation or measurement prints one line and exits 1.
+
+    The bench's CPU and wall seconds are printed last either way, for the record of CI's time.
+    """
     from .measure import MeasurementError
 
+    start = time.monotonic()
     try:
         main()
     except (SimulationError, MeasurementError, FileNotFoundError, *errors) as error:
         print(f"{name} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print(f"cpu_s = {cpu_seconds():.1f}")
+        print(f"wall_s = {time.monotonic() - start:.1f}", flush=True)

@@ -225,6 +225,16 @@ def test_read_wrdata_keeps_the_last_of_rows_sharing_a_time(tmp_path):
     assert waves["v"] == pytest.approx([0.0, 0.1, 0.3, 0.4])
 
 
+def test_read_wrdata_rejects_a_run_that_ended_early(cases):
+    # The file stops at 6.25 ps, four steps of 1.25 ps short of a 11.25 ps stop time.
+    with pytest.raises(SimulationError, match="short of the stop time"):
+        spice.read_wrdata(cases / "loop_truncated.dat", ["tap0", "vctrl"], 11.25e-12, 1.25e-12)
+    with pytest.raises(SimulationError, match="short of the stop time"):
+        spice.read_wrdata(cases / "loop_truncated.dat", ["tap0", "vctrl"], 7.6e-12, 1.25e-12)
+    time, _ = spice.read_wrdata(cases / "loop_truncated.dat", ["tap0", "vctrl"], 7.5e-12, 1.25e-12)
+    assert time[-1] == pytest.approx(6.25e-12)
+
+
 @pytest.mark.parametrize("case", ["missing", "empty", "columns", "text", "ragged", "nan", "axes", "one row",
                                   "backwards"])
 def test_read_wrdata_rejects_garbled_files(tmp_path, case):
