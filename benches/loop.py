@@ -1,3 +1,4 @@
+import inspect
 import math
 import os
 import sys
@@ -22,15 +23,14 @@ FIRST_EDGE = 50e-12
 LOCK_LIMIT = 5e-12
 STEP_FRACTION = 0.01
 STEP_TAUS = 4
-LONGEST_RUN = 120e-9
-LARGEST_STEPS = (1.25e-12, 1e-12)  # 200 steps a cycle at 4 GHz, and a retry for a stalled run
+LARGEST_STEP = 1.25e-12  # 200 steps a cycle at 4 GHz
 LOGIC_CYCLES_PER_SELECT = 4
 # Window low, window high and duty A, as the logic reads them in lock. Each is held
 # four ck_div cycles, about four times as often as the logic changes it, so that
 # the hold sees several changes.
 SELECTS = (0b10, 0b11, 0b00)
 MODEL_FIGURES = ("bandwidth_min_mhz", "bandwidth_max_mhz", "rj_rms_ps", "lock_time_ns")
-WAVES = ("tap0", "tap4", "out0", "out90", "out180", "out270", "vctrl", "ivdd")
+WAVES = ("ck_in", "tap0", "tap4", "out0", "out90", "out180", "out270", "vctrl", "ivdd")
 
 
 # LOOP SET-UP FROM THE MODEL
@@ -140,7 +140,11 @@ def setup(folder, state, stop, step_at, vdd, largest_step):
         *(f".param band{bit}={state['band'] >> bit & 1}" for bit in (2, 1, 0)),
         *(f".param dtrim{bit}={state['dtrim'] >> bit & 1}" for bit in range(8)),
         "* clock with its period step, pump enable and monitor selects",
-        decks.buffered_source("ck", "ck_in", clock_points(period, FIRST_EDGE, step_at, STEP_FRACTION, stop)),
+        # ck_in's buffer takes its input from a second kit buffer, not from the ideal source.
+        # Tied to the source, the extracted RC of its input rings from step to step under trap
+        # when the core kicks ck_in, and at ff the time step collapsed there (Design failures, Loop bench).
+        decks.buffered_source("ck", "ck_in", clock_points(period, FIRST_EDGE, step_at, STEP_FRACTION, stop),
+                              stages=2),
         decks.buffered_source("en", "cp_en", decks.step_pwl(ENABLE_AT)),
         *(decks.buffered_source(f"sel{bit}", f"mon_sel{bit}", select_points(bit, period, ENABLE_AT, stop))
           for bit in (1, 0)),
@@ -163,23 +167,9 @@ def initial_conditions(folder, band, vctrl):
 
 # CLOSED LOOP
 def closed_loop(folder, state, stop, step_at, vdd):
-    """Runs the whole deck, once more with LARGEST_STEPS[1] if the first run stalls.
-
-    At ff the run stalls at power-up, at 0.27 ns, with a largest step of 1.25 ps, and runs
-    through with 1 ps.
-    """
-    deck = (ROOT / "benches" / "loop.sp").read_text()
-    for attempt, largest_step in enumerate(LARGEST_STEPS):
-        setup(folder, state, stop, step_at, vdd, largest_step)
-        name = "loop" if attempt == 0 else "loop_fine"
-        try:
-            run(folder, name, deck)
-            break
-        except SimulationError:
-            if not spice.stalled(folder, name) or attempt == len(LARGEST_STEPS) - 1:
-                raise
-    names = ["tap0", "tap4", "out0", "out90", "out180", "out270", "vctrl", "ivdd"]
-    return read_wrdata(Path(folder) / "loop.dat", names)
+    setup(folder, state, stop, step_at, vdd, LARGEST_STEP)
+    run(folder, "loop", (ROOT / "benches" / "loop.sp").read_text())
+    return read_wrdata(Path(folder) / "loop.dat", WAVES, stop, LARGEST_STEP)
 
 
 def hold_figures(time, waves, state, hold_stop, vdd):
@@ -201,12 +191,17 @@ def hold_figures(time, waves, state, hold_stop, vdd):
     return result
 
 
-def step_errors(time, waves, state, step_at, stop, vdd):
-    """Phase error a reference cycle from the first cycle of the new period."""
+def step_errors(time, waves, state, step_at, vdd):
+    """Phase error a reference cycle from the first cycle of the new period, over STEP_TAUS time constants."""
     threshold = vdd / 2
-    ref = measure.edges_between(time, waves["tap0"], threshold, step_at, stop)
-    fb = measure.edges_between(time, waves["tap4"], threshold, step_at - state["period"], stop + state["period"])
-    return lock.next_edge_errors(ref[:-1], fb)
+    period = state["period"]
+    start, end = step_at - 2 * period, time[-1]
+    clock = measure.edges_between(time, waves["ck_in"], threshold, start, end)
+    # The last tap0 edge whose fb edge surely lies inside the run
+    ref = measure.edges_between(time, waves["tap0"], threshold, start, end - period)
+    fb = measure.edges_between(time, waves["tap4"], threshold, start, end)
+    cycles = math.floor(STEP_TAUS * state["tau"] / (period * (1 + STEP_FRACTION)))
+    return lock.step_cycle_errors(clock, ref, fb, step_at, cycles)
 
 
 def transient_record(folder, time, waves, vdd):
@@ -222,10 +217,13 @@ def transient_record(folder, time, waves, vdd):
                 out.write(f"{second:.6e},{nearest - second:.6e},{vctrl:.6e}\n")
 
 
-def characterised(folder):
+def characterised(folder, purpose):
     from gelid_quad import characterise, model
 
-    parameters = characterise.characterise(folder)
+    if "purpose" in inspect.signature(characterise.characterise).parameters:
+        parameters = characterise.characterise(folder, purpose=purpose)
+    else:
+        parameters = characterise.characterise(folder)
     parameters.source = {"command": " ".join(["benches/loop.py", *sys.argv[1:]]),
                          "corner": os.environ.get("SIGNOFF_CORNER", "")}
     parameters.to_json(Path(folder) / "parameters.json")
@@ -234,7 +232,7 @@ def characterised(folder):
 
 # BENCHES
 def model_main():
-    parameters, model = characterised(run_folder())
+    parameters, model = characterised(run_folder(), "model")
     figures = model.figures(parameters)
     for line in model.summary(figures):
         print(line)
@@ -248,17 +246,18 @@ def loop_main():
     folder = run_folder()
     vdd = corner_value("vdd")
     frequency = float(os.environ.get("SIGNOFF_FIN_GHZ") or DEFAULT_FREQUENCY / 1e9) * 1e9
-    parameters, model = characterised(folder)
+    parameters, model = characterised(folder, "loop")
     state = start_state(parameters, model, frequency)
     period = state["period"]
 
     settle = SETTLE_MARGIN * model_settle_time(parameters, model, state, frequency)
     hold_stop = ENABLE_AT + settle + (HOLD_CYCLES + 2) * period
-    step_at = hold_stop + period / 4
-    # rounded as the deck writes it, so the last sample is the stop time
-    stop = float(f"{step_at + STEP_TAUS * state['tau']:.4e}")
-    if stop > LONGEST_RUN:
-        raise SimulationError(f"the closed-loop run would need {stop * 1e9:.0f} ns, over {LONGEST_RUN * 1e9:.0f} ns")
+    # The step falls halfway between two ck_in edges, so that every ck_in edge lies
+    # clearly on one side of it.
+    step_at = FIRST_EDGE + (math.ceil((hold_stop - FIRST_EDGE) / period) + 0.5) * period
+    # Three cycles beyond the time constants leave the last reference edge its fb edge, and
+    # the rounding is the deck's, so the last sample is the stop time.
+    stop = float(f"{step_at + STEP_TAUS * state['tau'] * (1 + STEP_FRACTION) + 3 * period:.4e}")
 
     print(f"fin_ghz = {frequency / 1e9:.3f}")
     print(f"band = {state['band']}")
@@ -287,7 +286,7 @@ def loop_main():
     transient_record(folder, time, waves, vdd)
     hold = hold_figures(time, waves, state, hold_stop, vdd)
 
-    measured = step_errors(time, waves, state, step_at, stop, vdd) - hold["signed_phase_error"]
+    measured = step_errors(time, waves, state, step_at, vdd) - hold["signed_phase_error"]
     # The model's own static error is taken out as the hold's is from the transistors,
     # so that both give the response to the step alone.
     v_model = model.lock_point(parameters, frequency, state["band"])

@@ -53,8 +53,8 @@ clogic_s270 s270 vss 0.6f
 .tran 1p {stop} 0 {largest_step} uic
 
 .control
-save v(xcore.tap0) v(xcore.tap4) v(out0) v(out90) v(out180) v(out270) v(xcore.vctrl) i(vdd)
+save v(ck_in) v(xcore.tap0) v(xcore.tap4) v(out0) v(out90) v(out180) v(out270) v(xcore.vctrl) i(vdd)
 run
-wrdata loop.dat v(xcore.tap0) v(xcore.tap4) v(out0) v(out90) v(out180) v(out270) v(xcore.vctrl) i(vdd)
+wrdata loop.dat v(ck_in) v(xcore.tap0) v(xcore.tap4) v(out0) v(out90) v(out180) v(out270) v(xcore.vctrl) i(vdd)
 .endc
 .end

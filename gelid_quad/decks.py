@@ -35,13 +35,15 @@ def step_pwl(time, rising=True, edge=EDGE_S):
     return [(0.0, low), (time, low), (time + edge, high)]
 
 
-def buffered_source(name, net, points, supply="vdd_bench"):
-    """A PWL source (levels 0 and 1 scaled by vdd) through a kit buffer onto net."""
+def buffered_source(name, net, points, supply="vdd_bench", stages=1):
+    """A PWL source (levels 0 and 1 scaled by vdd) through stages kit buffers in a row onto net."""
     text = " ".join(f"{t:.6e} {{{level}*vdd}}" for t, level in points)
-    return (
-        f"v{name} {name}_src 0 pwl({text})\n"
-        f"x{name}_buffer 0 {supply} {name}_src {net} {CLOCK_BUFFER}"
-    )
+    nets = [f"{name}_src", *(f"{name}_pre{stage}" for stage in range(1, stages)), net]
+    lines = [f"v{name} {nets[0]} 0 pwl({text})"]
+    for stage, (source, drain) in enumerate(zip(nets[:-1], nets[1:]), start=1):
+        label = "buffer" if drain == net else f"pre{stage}"
+        lines.append(f"x{name}_{label} 0 {supply} {source} {drain} {CLOCK_BUFFER}")
+    return "\n".join(lines)
 
 
 def bits(value, width):

@@ -26,6 +26,35 @@ def next_edge_errors(ref_edges, fb_edges):
     return np.array(errors)
 
 
+def step_cycle_errors(clock_edges, ref_edges, fb_edges, step_at, cycles):
+    """Phase error of each reference cycle from the first cycle of the new period.
+
+    clock_edges are the rising edges at the core's ck_in and ref_edges those of
+    tap0. Each tap0 edge is paired with the ck_in edge that launched it by index,
+    so the lag through the input path may fall on either side of step_at. step_at
+    must lie between two ck_in edges, and the first ck_in edge after it starts the
+    first cycle of the new period. Fewer than cycles errors fail.
+    """
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    first = int(np.searchsorted(clock_edges, step_at))
+    if first < 1 or first >= clock_edges.size:
+        raise MeasurementError("the step does not fall between two ck_in edges")
+    period = float(clock_edges[first] - clock_edges[first - 1])
+    launched = int(np.searchsorted(ref_edges, clock_edges[first]))
+    count = min(clock_edges.size - first, ref_edges.size - launched)
+    if count < 2:
+        raise MeasurementError("no tap0 edge follows the step")
+    lags = ref_edges[launched:launched + count] - clock_edges[first:first + count]
+    # A missed or extra tap0 edge shifts every later pairing by one period.
+    if np.any(lags <= 0) or np.any(lags >= period) or np.ptp(lags) > period / 4:
+        raise MeasurementError(f"tap0 does not follow ck_in edge for edge: lags {lags.min():.4e} to {lags.max():.4e} s")
+    errors = next_edge_errors(ref_edges[launched:launched + count], fb_edges)
+    if errors.size < cycles:
+        raise MeasurementError(f"{errors.size} cycles after the step, {cycles} needed")
+    return errors
+
+
 def lock_figures(ref_edges, fb_edges, output_edges, period, vctrl_range, window, limit=5e-12,
                  agreement=0.1e-12):
     """locked, static phase error and ripple jitter over a hold interval.

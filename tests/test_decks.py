@@ -32,3 +32,14 @@ def test_missing_include_fails(tmp_path):
     deck.write_text("* deck\n.include absent.sp\nx1 a b absent\n.end\n")
     with pytest.raises(FileNotFoundError):
         decks.deck_transistors(deck)
+
+
+def test_buffered_source_chains_its_buffers_onto_the_net():
+    points = [(0.0, 0), (1e-10, 1)]
+    single = decks.buffered_source("ck", "ck_in", points).splitlines()
+    assert single[1].split()[3:5] == ["ck_src", "ck_in"]
+    chained = decks.buffered_source("ck", "ck_in", points, stages=2).splitlines()
+    assert len(chained) == 3
+    assert chained[1].split()[3:5] == ["ck_src", "ck_pre1"]
+    assert chained[2].split()[3:5] == ["ck_pre1", "ck_in"]
+    assert all(line.split()[-1] == decks.CLOCK_BUFFER for line in chained[1:])

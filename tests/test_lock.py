@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from gelid_quad.lock import lock_figures, next_edge_errors, step_error_pct
+from gelid_quad.lock import lock_figures, next_edge_errors, step_cycle_errors, step_error_pct
 from gelid_quad.measure import MeasurementError
 
 PERIOD = 250e-12
@@ -178,3 +178,61 @@ def test_step_error_is_symmetric_in_sign():
 def test_step_error_rejects_garbled_input(measured, predicted, step):
     with pytest.raises(MeasurementError):
         step_error_pct(measured, predicted, step)
+
+
+# CYCLES AFTER THE STEP
+STEP = 0.01 * PERIOD
+GAIN = 0.05
+
+
+def stepped_loop(lag, count=120, before=20):
+    """ck_in, tap0 and tap4 edges of a first-order loop whose period steps by 1% after ck_in edge before.
+
+    The step falls halfway between ck_in edges before - 1 and before.
+    """
+    periods = np.where(np.arange(count) < before, PERIOD, PERIOD + STEP)
+    clock = np.concatenate(([0.0], np.cumsum(periods)))
+    ref = clock + lag * PERIOD
+    delay = np.full(clock.size, PERIOD)
+    for edge in range(before, clock.size - 1):
+        delay[edge + 1] = delay[edge] + GAIN * (PERIOD + STEP - delay[edge])
+    return clock, ref, ref + delay, clock[before - 1] + PERIOD / 2
+
+
+def expected_errors(cycles):
+    return -STEP * (1 - GAIN) ** np.arange(cycles)
+
+
+@pytest.mark.parametrize("lag", [0.3, 0.7])
+def test_step_cycles_pair_tap0_with_its_clock_edge(lag):
+    clock, ref, fb, step_at = stepped_loop(lag)
+    errors = step_cycle_errors(clock, ref, fb, step_at, 64)
+    assert errors[:64] == pytest.approx(expected_errors(64), rel=1e-9, abs=1e-18)
+
+
+def test_step_cycles_one_cycle_behind_the_model_read_as_a_large_error():
+    # The step placed a period early pairs the first cycle with the old period.
+    clock, ref, fb, step_at = stepped_loop(0.7)
+    measured = step_cycle_errors(clock, ref, fb, step_at - PERIOD, 64)[:64]
+    assert measured[0] == pytest.approx(0.0, abs=1e-18)
+    error = step_error_pct(measured, expected_errors(64), STEP)
+    assert error == pytest.approx(100 * (1 - GAIN) ** 7 / 8, rel=1e-6)
+    assert error > 8
+
+
+def test_step_cycles_fail_short_of_the_cycles_needed():
+    clock, ref, fb, step_at = stepped_loop(0.3)
+    with pytest.raises(MeasurementError, match="needed"):
+        step_cycle_errors(clock, ref, fb, step_at, 120)
+
+
+def test_step_cycles_fail_on_a_missing_tap0_edge():
+    clock, ref, fb, step_at = stepped_loop(0.3)
+    with pytest.raises(MeasurementError, match="tap0"):
+        step_cycle_errors(clock, np.delete(ref, 40), fb, step_at, 64)
+
+
+def test_step_cycles_fail_with_the_step_outside_the_clock():
+    clock, ref, fb, _ = stepped_loop(0.3)
+    with pytest.raises(MeasurementError, match="between"):
+        step_cycle_errors(clock, ref, fb, clock[-1] + PERIOD, 64)
