@@ -1,12 +1,15 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+FIN ?= 4.0
+AT ?=
 
 .PHONY: loop test unit signoff sim blocks plots clean model-params loop-range
 
-# Closed loop at 4 GHz on the default corner, printing its lock figures
+# Closed loop at one corner and input frequency, printing its lock figures, with the
+# corner's values overridden for a crossing: make loop CORNER=ff FIN=5.0 AT="vdd=0.665 temp=125"
 loop:
-	signoff sim signoff/gelid_quad.toml loop --corner $(CORNER)
+	signoff sim signoff/gelid_quad.toml loop --corner $(CORNER) --at fin_ghz=$(FIN) $(addprefix --at ,$(AT))
 
 # Unit tests and every signoff configuration
 test: unit signoff
