@@ -26,6 +26,10 @@ Simulation and measurement
   absolute tolerance of 1e-12 besides the relative one, so any value under a picosecond in seconds
   matched any other. Fix: the test configuration makes approx relative only when no tolerance is
   given, and figures in seconds are compared with a stated tolerance.
+- CI of the second landing took 73 minutes on 8 cores with up to 20 ngspice processes at once, so
+  the niced short benches took cores from the loop runs that set CI's length. Fix: every ngspice
+  run holds one of as many machine-wide slots as there are cores, taken by flock on files under the
+  system's temporary folder, and a waiting run stands aside while one of lower nice value waits.
 
 Delay line and phase detector
 -----------------------------
@@ -342,3 +346,14 @@ Loop bench
   sixteen done after 47 minutes on a loaded machine, and the model bench ran three more times for
   the circuit fault. Fix: the finer steps above, the longest benches first, and the circuit fault
   kept out of CI.
+- The closed-loop deck at ff stalled with its 1.25 ps largest step and was run again at 1 ps. Runs
+  of the first 1 to 2 ns of the same deck at the stored ff parameter set (band 7, dtrim 116,
+  start at 0.578 VDD) stalled at 0.66 ns at the input gate of the kit buffer that drives ck_in, at
+  0.72 ns with the first clock edge moved to 150 ps, and at 0.93 ns with every supply and code
+  ramped from zero over 100 ps, so power-up was not the cause. The clock source's current changed
+  sign at every time step: the buffer's extracted input RC, tied to the ideal PWL source, rings
+  under trap, and the core's kicks on ck_in reach it through the buffer. A damped trapezoidal rule
+  (xmu 0.45 and 0.49) only moved the stall to 1.07 and 1.57 ns, while gear ran through. Fix: a
+  second kit buffer drives ck_in's buffer, so the input tied to the source sees no kick. The same
+  2 ns runs then ran through with trap at 1.25 ps at tt, ss and ff (two start points and two
+  first edges at ff), and the loop deck runs once at every corner.
