@@ -1,4 +1,6 @@
 import re
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -272,6 +274,33 @@ def test_run_bench_exits_1_on_a_failed_simulation(capsys):
         spice.run_bench(main, "probe")
     assert stop.value.code == 1
     assert "probe bench failed: no edge" in capsys.readouterr().err
+
+
+def test_cpu_seconds_count_a_finished_child():
+    before = spice.cpu_seconds()
+    subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.3\n"
+                    "while time.process_time() < end: pass"], check=True)
+    assert spice.cpu_seconds() - before >= 0.3
+
+
+def test_run_bench_prints_its_cpu_and_wall_seconds_last(capsys):
+    def main():
+        print("figure = 1")
+
+    spice.run_bench(main, "probe")
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "figure = 1"
+    values = spice.parse_measures("\n".join(lines[1:]))
+    assert list(values) == ["cpu_s", "wall_s"]
+    assert values["cpu_s"] > 0
+    assert 0 <= values["wall_s"] < 60
+
+    def failing():
+        raise spice.SimulationError("no edge")
+
+    with pytest.raises(SystemExit):
+        spice.run_bench(failing, "probe")
+    assert list(spice.parse_measures(capsys.readouterr().out)) == ["cpu_s", "wall_s"]
 
 
 def test_run_bench_lets_an_unlisted_error_through():
