@@ -3,7 +3,7 @@
 
 module reset_tb;
 
-  localparam int OUTPUT_BITS = 28;
+  localparam int OUTPUT_BITS = 29;
   localparam real CK_DIV_HALF = 1.25;   // 400 MHz, the slowest ck_div
   localparam real REG_CLK_HALF = 2.5;    // 200 MHz, the fastest host clock
 
@@ -19,7 +19,7 @@ module reset_tb;
   logic [2:0] band;
   logic [7:0] dtrim;
   logic       cp_en, preset, comp_en;
-  logic [1:0] mon_sel;
+  logic [2:0] mon_sel;
   logic       locked, lol, cal_fail, search_fail;
   logic [7:0] reg_rdata;
 

@@ -33,11 +33,14 @@ TRIM_BITS = 7
 TRIM_SPAN = 1 << TRIM_BITS
 
 # MONITOR SELECTIONS
-DUTY_A, DUTY_B, WINDOW_LOW, WINDOW_HIGH = 0, 1, 2, 3
+# mon_sel[1] = 0 selects a duty (mon_sel[0] picks A or B, mon_sel[2] is ignored); otherwise
+# {mon_sel[2], mon_sel[0]} picks the level that (vbuf + VDD)/2 is compared with.
+DUTY_A, DUTY_B, LOSS_LOW, LOSS_HIGH, ACQUISITION_LOW, ACQUISITION_HIGH = 0, 1, 2, 3, 6, 7
 
 # PLANT AND FIGURES
 DIVIDE = 8
 WINDOW = (0.2, 0.8)                 # of VDD
+ACQUISITION = (0.25, 0.55)          # of VDD, read by the stuck check; WINDOW by the checks in lock
 LOCK_LIMIT = 5e-12
 SETTLED = 1e-9                      # V, vbp within this of vctrl is settled
 # head_delay is taken with the line locked at 4 GHz, where S0 adds T/4. S0 is
@@ -178,6 +181,11 @@ def square_ripple(rise, duty, period, tau, at):
     return value - duty
 
 
+def duty_selection(mon_sel):
+    """The mux's reading of a 3-bit mon_sel: DUTY_A or DUTY_B whatever mon_sel[2], else the code itself."""
+    return mon_sel & 1 if not mon_sel & 2 else mon_sel
+
+
 # PLANT
 class Plant:
     def __init__(self, parameters, frequency=4e9, duty=0.5, offset_index=None, seed=1, comparator_noise=0.0):
@@ -312,8 +320,8 @@ class Plant:
         self._check_band(controls.band)
         if not 0 <= controls.dtrim <= TOP_CODE:
             raise ModelError(f"dtrim {controls.dtrim} outside 0 to {TOP_CODE}")
-        if controls.mon_sel not in (DUTY_A, DUTY_B, WINDOW_LOW, WINDOW_HIGH):
-            raise ModelError(f"mon_sel {controls.mon_sel} is not a selection")
+        if controls.mon_sel not in range(8):
+            raise ModelError(f"mon_sel {controls.mon_sel} is not a 3-bit selection")
         self.band = controls.band
         self.dtrim = controls.dtrim
         self._last = replace(controls)
@@ -410,15 +418,20 @@ class Plant:
         return duties[0] + duties[2] - 1, duties[1] + duties[3] - 1
 
     def _monitor_level(self, mon_sel):
-        """inp - inn that the mux settles to for one selection."""
-        buffered = (self.vctrl + self.vdd) / 2
-        if mon_sel == DUTY_A:
+        """inp - inn that the mux settles to for one selection.
+
+        The ladder level for a vctrl edge e is (1 + e)/2 of VDD, so 0.6 and 0.9 VDD for the loss
+        pair and 0.625 and 0.775 VDD for the acquisition pair.
+        """
+        selection = duty_selection(mon_sel)
+        if selection == DUTY_A:
             return self.parameters.detector_gain * self._duty_a
-        if mon_sel == DUTY_B:
+        if selection == DUTY_B:
             return self.parameters.detector_gain * self._duty_b
-        if mon_sel == WINDOW_LOW:
-            return buffered - 0.6 * self.vdd
-        return buffered - 0.9 * self.vdd
+        edge = {LOSS_LOW: WINDOW[0], LOSS_HIGH: WINDOW[1],
+                ACQUISITION_LOW: ACQUISITION[0], ACQUISITION_HIGH: ACQUISITION[1]}[selection]
+        buffered = (self.vctrl + self.vdd) / 2
+        return buffered - (1 + edge) / 2 * self.vdd
 
     def _ripple(self, mon_sel):
         """Detector ripple at the comparator's instant, the ck_div edge at a duty adjust output edge.
@@ -427,9 +440,10 @@ class Plant:
         does not cancel, and a comparator clocked at exactly f/8 sees the same
         phase of it every time.
         """
-        if mon_sel not in (DUTY_A, DUTY_B) or not math.isfinite(self.delay):
+        selection = duty_selection(mon_sel)
+        if selection not in (DUTY_A, DUTY_B) or not math.isfinite(self.delay):
             return 0.0
-        pair = (0, 2) if mon_sel == DUTY_A else (1, 3)
+        pair = (0, 2) if selection == DUTY_A else (1, 3)
         rises, duties = self.rises(), self.output_duties()
         tau = self.parameters.detector_tau
         total = sum(square_ripple(rises[k], duties[k], self.period, tau, 0.0) for k in pair)
@@ -645,17 +659,17 @@ class Sequence:
 
     def _lock(self, seen):
         if self.count == LOCK_WAIT:
-            self._enter(self._window_low, Step.STUCK_CHECK, mon_sel=WINDOW_LOW, comp_en=1)
+            self._enter(self._acquisition_low, Step.STUCK_CHECK, mon_sel=ACQUISITION_LOW, comp_en=1)
 
-    def _window_low(self, seen):
+    def _acquisition_low(self, seen):
         if not self._vote(seen.comp_q, WINDOW_READING, VOTES):
             return
         if self._majority():
-            self._enter(self._window_high, Step.STUCK_CHECK, mon_sel=WINDOW_HIGH)
+            self._enter(self._acquisition_high, Step.STUCK_CHECK, mon_sel=ACQUISITION_HIGH)
         else:
             self._stuck(self.controls.band + 1)
 
-    def _window_high(self, seen):
+    def _acquisition_high(self, seen):
         if not self._vote(seen.comp_q, WINDOW_READING, VOTES):
             return
         if self._majority():
@@ -682,13 +696,13 @@ class Sequence:
 
     # 7 LOCKED
     def _enter_locked(self):
-        self._enter(self._check_low, Step.LOCKED, mon_sel=WINDOW_LOW, comp_en=1)
+        self._enter(self._check_low, Step.LOCKED, mon_sel=LOSS_LOW, comp_en=1)
 
     def _check_low(self, seen):
         if not self._vote(seen.comp_q, WINDOW_READING, VOTES):
             return
         if self._majority():
-            self._enter(self._check_high, Step.LOCKED, mon_sel=WINDOW_HIGH)
+            self._enter(self._check_high, Step.LOCKED, mon_sel=LOSS_HIGH)
         else:
             self._lose("window low")
 
@@ -714,14 +728,14 @@ class Sequence:
         if self._calibrating:
             self._enter(self._track, Step.LOCKED, mon_sel=DUTY_A)
         else:
-            self._enter(self._check_low, Step.LOCKED, mon_sel=WINDOW_LOW)
+            self._enter(self._check_low, Step.LOCKED, mon_sel=LOSS_LOW)
 
     def _track(self, seen):
         if not self._vote(seen.comp_q, WINDOW_READING, VOTES):
             return
         move = -1 if self._majority() else 1
         self.controls.dtrim = min(max(self.controls.dtrim + move, 0), TOP_CODE)
-        self._enter(self._check_low, Step.LOCKED, mon_sel=WINDOW_LOW)
+        self._enter(self._check_low, Step.LOCKED, mon_sel=LOSS_LOW)
 
     def _watch(self, seen):
         """s0 and s180 every cycle of step 7, a majority of the last SAMPLES.

@@ -14,7 +14,7 @@ module gq_logic (
   output logic       cp_en,
   output logic       preset,
   output logic       comp_en,
-  output logic [1:0] mon_sel,
+  output logic [2:0] mon_sel,
   output logic       locked,
   output logic       lol,
   output logic       cal_fail,

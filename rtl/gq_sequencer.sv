@@ -28,7 +28,7 @@ module gq_sequencer #(
   output logic       cp_en,
   output logic       preset,
   output logic       comp_en,
-  output logic [1:0] mon_sel,
+  output logic [2:0] mon_sel,
   output logic       locked,
   output logic       lol,
   output logic       cal_fail,
@@ -57,10 +57,15 @@ module gq_sequencer #(
   localparam int READ = BLANK + VOTES;  // cycles of one comparator reading
   localparam int COUNT_BITS = $clog2(RETRY_WAIT + 1);
 
-  localparam logic [1:0] DUTY_A      = 2'b00;
-  localparam logic [1:0] DUTY_B_SEL  = 2'b01;
-  localparam logic [1:0] WINDOW_LOW  = 2'b10;
-  localparam logic [1:0] WINDOW_HIGH = 2'b11;
+  // MONITOR SELECTIONS
+  // The stuck check reads the acquisition pair (vctrl at 0.25 and 0.55 VDD), the checks in
+  // lock the loss pair (vctrl at 0.2 and 0.8 VDD).
+  localparam logic [2:0] DUTY_A           = 3'b000;
+  localparam logic [2:0] DUTY_B_SEL       = 3'b001;
+  localparam logic [2:0] LOSS_LOW         = 3'b010;
+  localparam logic [2:0] LOSS_HIGH        = 3'b011;
+  localparam logic [2:0] ACQUISITION_LOW  = 3'b110;
+  localparam logic [2:0] ACQUISITION_HIGH = 3'b111;
 
   logic [COUNT_BITS-1:0] count, count_next;
   logic [3:0] state, state_next;
@@ -74,7 +79,7 @@ module gq_sequencer #(
   logic [2:0] band_r, band_r_next;
   logic [7:0] dtrim_r, dtrim_r_next;
   logic       cp_en_next, preset_next, comp_en_next;
-  logic [1:0] mon_sel_next;
+  logic [2:0] mon_sel_next;
   logic       locked_next, lol_next, cal_fail_next, search_fail_next, duty_b_high_next;
   logic [2:0] losses_next;
   logic [1:0] watch, watch_next;        // phase watch, the last two cycles out of the lock pattern
@@ -196,19 +201,20 @@ module gq_sequencer #(
           votes_next = '0;
           if (check == 2'd0 && majority) begin
             check_next   = 2'd1;
-            mon_sel_next = WINDOW_HIGH;
+            mon_sel_next = ACQUISITION_HIGH;
           end else if (check != 2'd0 && !majority) begin
             go = calibrate ? TRIM : LOCKED;
           end else if (force_band) begin
             go = RETRY;
           end else if (check == 2'd0) begin
-            // vctrl under the window: the band is too fast, try the slower one above
+            // vctrl under the acquisition window: the band is too fast, try the slower one above
             if (band_r == 3'd7 || tried[band_r + 1'b1]) go = RETRY;
             else begin
               band_r_next = band_r + 1'b1;
               go          = PRESET;
             end
           end else begin
+            // vctrl over the acquisition window: the band is too slow, try the faster one below
             if (band_r == 3'd0 || tried[band_r - 1'b1]) go = RETRY;
             else begin
               band_r_next = band_r - 1'b1;
@@ -237,7 +243,7 @@ module gq_sequencer #(
                 lost = 1'b1;
               end else begin
                 check_next = check + 1'b1;
-                if (check == 2'd0) mon_sel_next = WINDOW_HIGH;
+                if (check == 2'd0) mon_sel_next = LOSS_HIGH;
               end
             end
           end
@@ -256,7 +262,7 @@ module gq_sequencer #(
                 lol_next         = 1'b0;
                 search_fail_next = 1'b0;
                 check_next       = calibrate ? 2'd3 : 2'd0;
-                mon_sel_next     = calibrate ? DUTY_A : WINDOW_LOW;
+                mon_sel_next     = calibrate ? DUTY_A : LOSS_LOW;
               end
             end
           end
@@ -270,7 +276,7 @@ module gq_sequencer #(
               count_next   = '0;
               votes_next   = '0;
               check_next   = 2'd0;
-              mon_sel_next = WINDOW_LOW;
+              mon_sel_next = LOSS_LOW;
             end
           end
         endcase
@@ -366,7 +372,7 @@ module gq_sequencer #(
         votes_next   = '0;
         check_next   = 2'd0;
         comp_en_next = 1'b1;
-        mon_sel_next = WINDOW_LOW;
+        mon_sel_next = ACQUISITION_LOW;
       end
       PRESET: begin
         count_next   = '0;
@@ -395,7 +401,7 @@ module gq_sequencer #(
         votes_next   = '0;
         check_next   = 2'd0;
         comp_en_next = 1'b1;
-        mon_sel_next = WINDOW_LOW;
+        mon_sel_next = LOSS_LOW;
       end
       CAL_FAIL: begin
         count_next    = '0;

@@ -128,9 +128,11 @@ def test_loop_gain_uses_the_capacitance_at_lock(linear):
 
 
 def test_gain_and_bandwidth_of_the_first_order_loop(linear):
+    # The search lands in band 5 at 0.71 VDD and band 4 at 0.61 VDD, so the stuck check moves
+    # twice, to band 3 at 0.52 VDD.
     band, vctrl = model.lock_band(linear, FREQUENCY)
-    assert band == 5
-    assert vctrl == near(0.8 * linear.vdd - (PERIOD - 112e-12 * 1.15 ** 5) / KDL, rel=1e-8)
+    assert band == 3
+    assert vctrl == near(0.8 * linear.vdd - (PERIOD - 112e-12 * 1.15 ** 3) / KDL, rel=1e-8)
     gain, pole, kdl, icp = model.loop_constants(linear, FREQUENCY, band, vctrl)
     assert gain == near(LINEAR_GAIN, rel=1e-6)
     assert pole < 1e-12
@@ -330,22 +332,52 @@ def test_comparator_reads_duty_a(synthetic, duty, high):
     assert observed.comp_q == high
 
 
-def test_window_selections_read_vctrl(synthetic):
-    plant = locked_plant(synthetic, 0.5)
+WINDOW_SELECTIONS = (model.LOSS_LOW, model.ACQUISITION_LOW, model.ACQUISITION_HIGH, model.LOSS_HIGH)
+
+
+@pytest.mark.parametrize("share, highs", [
+    (0.19, [0, 0, 0, 0]), (0.21, [1, 0, 0, 0]), (0.26, [1, 1, 0, 0]), (0.54, [1, 1, 0, 0]),
+    (0.56, [1, 1, 1, 0]), (0.79, [1, 1, 1, 0]), (0.81, [1, 1, 1, 1]),
+])
+def test_window_selections_read_vctrl_against_their_edges(synthetic, share, highs):
+    plant = Plant(synthetic, frequency=FREQUENCY, offset_index=0)
+    plant.start(band=5, vctrl=share * synthetic.vdd)
     readings = []
-    for selection in (model.WINDOW_LOW, model.WINDOW_HIGH):
-        controls = Controls(band=5, preset=0, cp_en=1, comp_en=1, mon_sel=selection)
+    for selection in WINDOW_SELECTIONS:
+        controls = Controls(band=5, preset=0, cp_en=0, comp_en=1, mon_sel=selection)
         for _ in range(10):
             observed = plant.cycle(controls)
         readings.append(observed.comp_q)
-    assert readings == [1, 0]
+    assert readings == highs
+
+
+def test_window_levels_are_the_ladder_taps(synthetic):
+    # (vbuf + VDD)/2 against 0.6, 0.625, 0.775 and 0.9 VDD
+    vdd, vctrl = synthetic.vdd, 0.4 * synthetic.vdd
+    plant = Plant(synthetic, frequency=FREQUENCY)
+    plant.start(band=5, vctrl=vctrl)
+    for selection, level in zip(WINDOW_SELECTIONS, (0.6, 0.625, 0.775, 0.9)):
+        for _ in range(30):
+            plant.cycle(Controls(band=5, preset=0, cp_en=0, mon_sel=selection))
+        assert plant.comparator_level(selection) == near((vctrl + vdd) / 2 - level * vdd, rel=1e-6)
+
+
+@pytest.mark.parametrize("selection, duty", [(4, model.DUTY_A), (5, model.DUTY_B)])
+def test_duty_selections_ignore_the_top_bit(synthetic, selection, duty):
+    plants = [locked_plant(synthetic, 0.47), locked_plant(synthetic, 0.47)]
+    for _ in range(30):
+        for plant, choice in zip(plants, (duty, selection)):
+            plant.cycle(Controls(band=5, preset=0, cp_en=1, mon_sel=choice))
+    assert plants[1].comparator_level(selection) == plants[0].comparator_level(duty) != 0
+    with pytest.raises(ModelError, match="3-bit"):
+        plants[0].cycle(Controls(band=5, mon_sel=8))
 
 
 def test_mux_starts_from_the_previous_selection(synthetic):
     plant = locked_plant(synthetic, 0.5)
     plant.set_duty(0.51 - (synthetic.dca_mid_duty_shift / PERIOD))
     for _ in range(10):
-        plant.cycle(Controls(band=5, preset=0, cp_en=1, comp_en=1, mon_sel=model.WINDOW_HIGH))
+        plant.cycle(Controls(band=5, preset=0, cp_en=1, comp_en=1, mon_sel=model.LOSS_HIGH))
     duty_a = Controls(band=5, preset=0, cp_en=1, comp_en=1, mon_sel=model.DUTY_A)
     decisions = [plant.cycle(duty_a).comp_q for _ in range(4)]
     assert decisions == [0, 1, 1, 1]
@@ -357,21 +389,29 @@ def test_worst_offset_is_the_largest_magnitude_in_either_order():
 
 
 # SEQUENCE
-def plain_lock_cycles(k):
-    return 16 + 128 + 12 * (k + 1) + 60 + 30 + 112 + 16 + 33
+STUCK_MOVE = 30 + 16 + 60           # a stuck check failed at its high edge, the preset wait and the lock
 
 
-@pytest.mark.parametrize("frequency, first_high, band", [(4e9, 6, 5), (5e9, 5, 4), (3.2e9, 7, 7)])
-def test_plain_lock_takes_the_note_cycle_count(synthetic, frequency, first_high, band):
+def plain_lock_cycles(k, moves=0):
+    return 16 + 128 + 12 * (k + 1) + 60 + 30 + 112 + 16 + 33 + moves * STUCK_MOVE
+
+
+@pytest.mark.parametrize("frequency, first_high, band, tried", [
+    (4e9, 6, 4, {4, 5}), (5e9, 5, 2, {2, 3, 4}), (3.2e9, 7, 5, {5, 6, 7}),
+])
+def test_plain_lock_takes_the_note_cycle_count(synthetic, frequency, first_high, band, tried):
     # The bands' fast ends at 4 GHz are 112 ps times 1.15 a band, so band 6 (259 ps) is the first
     # slower than 250 ps and band 5 (225 ps) the first slower than 200 ps. At 3.2 GHz none is,
-    # and the search ends in band 7 after eight bands, like k = 7.
+    # and the search ends in band 7 after eight bands, like k = 7. The search's band locks above
+    # 0.55 VDD at every frequency, so the stuck check moves to faster bands, once at 4 GHz and
+    # twice at 3.2 and 5 GHz.
     cycles, plant, sequence = model.run_to_lock(synthetic, frequency, 0.5)
-    assert cycles == plain_lock_cycles(first_high)
-    assert plant.band == band
+    assert cycles == plain_lock_cycles(first_high, len(tried) - 1)
+    assert plant.band == band and sequence.tried == tried
+    assert model.ACQUISITION[0] * synthetic.vdd < plant.vctrl < model.ACQUISITION[1] * synthetic.vdd
     assert abs(plant.phase_error) < 1e-12 and plant.pairing == 1
     assert all(0.48 <= duty <= 0.52 for duty in plant.output_duties())
-    assert plain_lock_cycles(7) == 491
+    assert plain_lock_cycles(7) == 491 and plain_lock_cycles(7, 2) == 703
 
 
 @pytest.mark.parametrize("duty", [0.4, 0.6])
@@ -382,7 +422,7 @@ def test_duty_calibration_reaches_50_percent(synthetic, duty):
 
 
 def test_lock_time_is_cycles_of_ck_div(synthetic):
-    assert model.lock_time(synthetic, 3.2e9, 0.4) == near(491 * 8 / 3.2e9, rel=1e-12)
+    assert model.lock_time(synthetic, 3.2e9, 0.4) == near(703 * 8 / 3.2e9, rel=1e-12)
 
 
 def scripted(controls, crossing=100, s90_band=3, trim_high=False):
@@ -390,7 +430,7 @@ def scripted(controls, crossing=100, s90_band=3, trim_high=False):
     if controls.mon_sel == model.DUTY_A:
         high = 1 if (trim_high and controls.state == Step.TRIM) else (1 if controls.dtrim > crossing else 0)
     else:
-        high = 1 if controls.mon_sel == model.WINDOW_LOW else 0
+        high = 1 if controls.mon_sel in (model.LOSS_LOW, model.ACQUISITION_LOW) else 0
     return Observations(comp_q=high, s90=1 if controls.band >= s90_band else 0, s180=1)
 
 
@@ -436,18 +476,18 @@ def test_window_reading_is_a_majority_after_blanking(high_cycles, stuck):
             since["selection"], since["cycles"] = controls.mon_sel, 0
         since["cycles"] += 1
         observed = scripted(controls)
-        if controls.state == Step.STUCK_CHECK and controls.mon_sel == model.WINDOW_LOW:
+        if controls.state == Step.STUCK_CHECK and controls.mon_sel == model.ACQUISITION_LOW:
             observed.comp_q = 1 if since["cycles"] in high_cycles else 0
         return observed
 
     sequence = Sequence()
-    controls = run_scripted(sequence, observe, 600, stop=lambda c: c.mon_sel == model.WINDOW_HIGH or c.preset
+    controls = run_scripted(sequence, observe, 600, stop=lambda c: c.mon_sel == model.ACQUISITION_HIGH or c.preset
                             and c.state == Step.STUCK_CHECK)
     assert controls.state == Step.STUCK_CHECK
     if stuck:
         assert controls.preset and controls.band == 3
     else:
-        assert controls.mon_sel == model.WINDOW_HIGH and controls.band == 2
+        assert controls.mon_sel == model.ACQUISITION_HIGH and controls.band == 2
 
 
 @pytest.mark.parametrize("s0, s180", [(0, 0), (1, 1), (1, 0)])
@@ -475,12 +515,22 @@ def test_synchroniser_delays_observations_by_two_steps():
 
 
 def test_forced_codes_replace_search_and_trims(synthetic):
-    registers = Registers(force_band=True, forced_band=5, force_dtrim=True, forced_dtrim=77)
+    registers = Registers(force_band=True, forced_band=4, force_dtrim=True, forced_dtrim=77)
     plant = Plant(synthetic, frequency=FREQUENCY)
     history = run(plant, Sequence(registers), 400, stop=lambda c: c.locked)
     # The forced codes replace the reset codes at the first step, which starts the bias wait again.
     assert history[-1].locked and len(history) == 1 + 16 + 60 + 30 + 33
-    assert all(c.band == 5 and c.dtrim == 77 for c in history)
+    assert all(c.band == 4 and c.dtrim == 77 for c in history)
+
+
+def test_a_forced_band_locking_above_the_acquisition_window_is_search_fail(synthetic):
+    # Band 5 locks at 0.67 VDD at 4 GHz, inside the loss window but over the acquisition top.
+    registers = Registers(force_band=True, forced_band=5, skip_calibration=True)
+    plant = Plant(synthetic, frequency=FREQUENCY)
+    history = run(plant, Sequence(registers), 400, stop=lambda c: c.search_fail)
+    assert history[-1].search_fail and history[-1].state == Step.RETRY
+    assert len(history) == 1 + 16 + 60 + 30
+    assert not any(c.locked for c in history)
 
 
 def test_a_forced_band_changed_in_the_lock_wait_starts_it_again(synthetic):
@@ -515,14 +565,18 @@ def test_harmonic_start_locks_at_one_period(synthetic):
     assert plant.pairing == 1 and abs(plant.phase_error) < 1e-12
 
 
+HARMONIC_FREQUENCY = 5.25e9
+
+
 def test_harmonic_lock_is_rejected_by_the_phase_check(synthetic):
-    # Band 7 at 6 GHz starts near 1.8 T, so the PFD pairs edges two periods apart.
+    # Band 7 at 5.25 GHz starts near 1.55 T, so the PFD pairs edges two periods apart, and D = 2 T
+    # lies at 0.51 VDD, where the stuck check passes it.
     registers = Registers(force_band=True, forced_band=7, skip_calibration=True)
-    plant = Plant(synthetic, frequency=6e9)
+    plant = Plant(synthetic, frequency=HARMONIC_FREQUENCY)
     sequence = Sequence(registers)
     history = run(plant, sequence, 1000, stop=lambda c: c.loss_count == 3)
     assert history[-1].loss_count == 3 and sequence.last_failure == "phase"
-    assert plant.pairing == 2 and abs(plant.delay - 2 / 6e9) < 1e-12
+    assert plant.pairing == 2 and abs(plant.delay - 2 / HARMONIC_FREQUENCY) < 1e-12
     assert not any(c.locked for c in history)
 
     # The phase watch ends every stay in step 7 at its second cycle out of the lock pattern,
@@ -536,7 +590,7 @@ def test_harmonic_lock_is_rejected_by_the_phase_check(synthetic):
 
 def test_loss_in_a_forced_band_presets_then_locks_again(synthetic):
     registers = Registers(force_band=True, forced_band=7, skip_calibration=True)
-    plant = Plant(synthetic, frequency=6e9)
+    plant = Plant(synthetic, frequency=HARMONIC_FREQUENCY)
     history = run(plant, Sequence(registers), 1000, stop=lambda c: c.loss_count == 2)
     loss = next(index for index, c in enumerate(history) if c.loss_count)
     wait = history[loss:loss + model.PRESET_WAIT]
@@ -547,13 +601,14 @@ def test_loss_in_a_forced_band_presets_then_locks_again(synthetic):
 
 def test_stuck_band_is_left_by_the_stuck_check(synthetic):
     # At 44% duty s90 flips near 1.09 T, so the search starts in band 6, whose fast end
-    # (259 ps) cannot reach 250 ps. The high window edge moves the lock to band 5.
+    # (259 ps) cannot reach 250 ps. The acquisition window's high edge moves the lock to band 5,
+    # which locks at 0.67 VDD, and from there to band 4.
     plant = Plant(synthetic, frequency=FREQUENCY, duty=0.44)
     sequence = Sequence(Registers(skip_calibration=True))
     history = run(plant, sequence, 800, stop=lambda c: c.locked)
-    assert history[-1].locked and plant.band == 5
-    assert sequence.tried == {5, 6}
-    assert len(history) == 16 + 12 * 8 + 60 + 30 + 16 + 60 + 30 + 33
+    assert history[-1].locked and plant.band == 4
+    assert sequence.tried == {4, 5, 6}
+    assert len(history) == 16 + 12 * 8 + 60 + 30 + 2 * STUCK_MOVE + 33
     assert abs(plant.phase_error) < 1e-12
 
 
@@ -578,15 +633,18 @@ def test_search_fail_out_of_range(synthetic, frequency):
 
 
 def test_frequency_jump_raises_lol_and_returns_to_pretrim(synthetic):
+    # Band 5, locked at 3.2 GHz, is 3% slower than 5 GHz at its fast end, so vctrl runs over the
+    # loss window's high edge.
     plant = Plant(synthetic, frequency=3.2e9, duty=0.4)
     sequence = Sequence()
-    run(plant, sequence, 600, stop=lambda c: c.locked)
+    run(plant, sequence, 800, stop=lambda c: c.locked)
+    assert sequence.controls.locked and plant.band == 5
     plant.set_frequency(5e9)
     history = run(plant, sequence, 1000)
     lost = next(index for index, c in enumerate(history) if c.lol)
     assert history[lost].state == Step.PRETRIM and not history[lost].locked
-    assert sequence.last_failure == "phase" and history[-1].loss_count == 1
-    assert history[-1].locked and history[-1].lol == 0 and plant.band == 4
+    assert sequence.last_failure == "window high" and history[-1].loss_count == 1
+    assert history[-1].locked and history[-1].lol == 0 and plant.band == 2
     assert all(0.48 <= duty <= 0.52 for duty in plant.output_duties())
 
 
@@ -713,7 +771,7 @@ def test_figures_on_the_synthetic_set(synthetic):
     result = model.figures(synthetic)
     assert 10 <= result["bandwidth_min_mhz"] <= result["bandwidth_max_mhz"] <= 40
     assert 0 < result["rj_rms_ps"] < 2.5
-    assert result["lock_time_ns"] == near(491 * 2.5, rel=1e-12)
+    assert result["lock_time_ns"] == near(703 * 2.5, rel=1e-12)
     assert set(result["parts"]) == {"3.2", "4.0", "5.0"}
     assert any("estimate" in line for line in model.summary(result))
 
