@@ -30,7 +30,7 @@ def monitor_case(name, reg_clk, frequency):
 MONITOR_CASES = [monitor_case(name, reg_clk, frequency)
                  for name in ("gap_long", "gap_short", "steady_clock") for reg_clk, frequency in MONITOR_PAIRS]
 CASES = LOCK_CASES + [
-    "harmonic_start", "harmonic_forced", "harmonic_jump", "stuck_band", "out_of_range", "duty_beyond_trim",
+    "harmonic_start", "harmonic_forced", "harmonic_jump", "stuck_band", "high_lock", "out_of_range", "duty_beyond_trim",
     "jump_40", "jump_60", "pretrim_ripple", "tracking", "reset_midway", "forced_codes", "restart_flags",
 ] + MONITOR_CASES
 
@@ -61,7 +61,11 @@ ATTEMPT_CYCLES = 2000        # count limit for one lock attempt, above the retry
 HOLD_CYCLES = 300            # held after lock, longer than the status handshake at 25 MHz
 DUTY_RANGE = (0.48, 0.52)
 PRETRIM_RANGE = 0.04         # duty error that the search tolerates after pre-trim
-WINDOW = (0.2, 0.8)          # vctrl as a share of VDD
+WINDOW = (0.2, 0.8)          # vctrl as a share of VDD, the checks in lock
+ACQUISITION = (0.25, 0.55)   # vctrl as a share of VDD, the stuck check
+SETUP_MARGIN = 0.02          # share of VDD kept from a window edge by a case's lock points
+S90_MARGIN = 0.03            # preset delay kept this share of T from the s90 flip
+HIGH_LOCK_STEP = 0.05e9      # frequency step of the high lock's search on the synthetic curves
 PHASE_LIMIT = 0.05           # |D - T| / T once locked, far from any harmonic
 CYCLE_TOLERANCE = 4          # lock time of the RTL against the model's sequence
 CODE_TOLERANCE = 1           # dtrim of the RTL against the model's sequence
@@ -340,8 +344,17 @@ def state_flags(cycle):
     return bool(cycle.sequence_locked), cycle.state == CAL_FAIL, cycle.state == RETRY
 
 
-def in_window(parameters, vctrl):
-    return WINDOW[0] * parameters.vdd <= vctrl <= WINDOW[1] * parameters.vdd
+def in_window(parameters, vctrl, window=WINDOW, margin=0.0):
+    """Whether vctrl lies inside a window, given as shares of VDD, widened by margin volts at each end."""
+    return window[0] * parameters.vdd - margin <= vctrl <= window[1] * parameters.vdd + margin
+
+
+def in_acquisition(plant, vctrl):
+    """Whether vctrl lies inside the acquisition window as the plant's comparator reads it.
+
+    (vbuf + VDD)/2 is compared, so an offset moves each edge by twice the offset in vctrl.
+    """
+    return in_window(plant.parameters, vctrl, ACQUISITION, 2 * abs(plant.offset))
 
 
 def lock_index(driver, start=0):
@@ -383,8 +396,8 @@ async def lock_and_check(results, rtl, twin, label="", start=0, twin_start=None,
         results.check(f"{label}lock time", shown is not None and lock_time <= LOCK_LIMIT,
                       f"{lock_time * 1e9:.0f} ns" if shown is not None else "locked output never rose")
         at_lock = rtl.trace[index]
-        results.check(f"{label}lock vctrl in window", in_window(parameters, at_lock.vctrl),
-                      f"{at_lock.vctrl:.3f} V in band {at_lock.band}")
+        results.check(f"{label}lock vctrl in the acquisition window", in_acquisition(rtl.plant, at_lock.vctrl),
+                      f"{at_lock.vctrl / parameters.vdd:.3f} VDD ({at_lock.vctrl:.3f} V) in band {at_lock.band}")
         period = 1 / rtl.frequency
         error = abs(rtl.plant.delay - period) / period
         results.check(f"{label}delay at the period", error <= PHASE_LIMIT and rtl.plant.pairing == 1,
@@ -455,6 +468,43 @@ def reachable(parameters, frequency, band):
     points = np.asarray(parameters.vctrl, dtype=float)
     vctrl = model.solve_control(points, model.delay_table(parameters, frequency)[band], 1 / frequency)
     return vctrl is not None and in_window(parameters, vctrl)
+
+
+def lock_share(parameters, frequency, band):
+    """The band's lock point as a share of VDD, or None where its curve does not reach the period."""
+    try:
+        return model.lock_point(parameters, frequency, band) / parameters.vdd
+    except model.ModelError:
+        return None
+
+
+def edge_margin(parameters):
+    """SETUP_MARGIN and the worst comparator offset's shift of a window edge, as a share of VDD."""
+    return SETUP_MARGIN + 2 * max(abs(offset) for offset in parameters.comparator_offsets) / parameters.vdd
+
+
+def descent(parameters, frequency, band):
+    """Bands that the stuck check tries from band downward, each too slow until one locks inside
+    the acquisition window by edge_margin; None if a band's curve cannot tell or a lock falls
+    within edge_margin of the top."""
+    margin = edge_margin(parameters)
+    bands = [band]
+    for lower in range(band - 1, -1, -1):
+        share = lock_share(parameters, frequency, lower)
+        if share is None:
+            return None
+        bands.append(lower)
+        if ACQUISITION[0] + margin <= share <= ACQUISITION[1] - margin:
+            return bands
+        if share < ACQUISITION[1] + margin:
+            return None
+    return None
+
+
+def attempts(driver, start=0):
+    """Band and index of every entry into step 4 from start."""
+    return [(driver.trace[index].band, index) for index in range(max(start, 1), driver.now)
+            if driver.trace[index].state == LOCK and driver.trace[index - 1].state != LOCK]
 
 
 # CASES
@@ -687,44 +737,140 @@ async def harmonic_jump(dut):
 
 
 def stuck_setup(parameters):
-    """A frequency and a band whose fast end lies at least STUCK_MARGIN above T while the band
-    below reaches T in the window, and a sampler clock moved so that s90 flips halfway between
-    that band and the next at 50% duty, so that the search starts in the band that cannot reach T.
+    """A frequency and a band whose fast end lies at least STUCK_MARGIN above T while the bands
+    below lead to a lock inside the acquisition window, and a sampler clock moved so that s90
+    flips halfway between that band and the next at 50% duty, so that the search starts in the
+    band that cannot reach T.
 
     Only the curve frequencies serve, since the measured curves run over the window in the lock
-    bands alone. The band with the widest margin is taken; (parameters, None, None) if none fits.
+    bands alone. The band with the widest margin is taken. Returns the skewed parameters, the
+    frequency and the bands that the stuck check tries, or (parameters, None, None).
     """
     found = []
     for frequency in FREQUENCIES:
         period = 1 / frequency
         for band in range(1, BANDS - 1):
             slow, slower = (preset_delay(parameters, frequency, other) for other in (band, band + 1))
-            if slow - period >= STUCK_MARGIN and slower > slow and reachable(parameters, frequency, band - 1):
-                found.append((slow - period, frequency, band, (slow + slower) / 2))
+            if slow - period >= STUCK_MARGIN and slower > slow:
+                bands = descent(parameters, frequency, band)
+                if bands is not None:
+                    found.append((slow - period, frequency, bands, (slow + slower) / 2))
     if not found:
         return parameters, None, None
-    _, frequency, band, flip = max(found)
+    _, frequency, bands, flip = max(found)
     # s90 reads high once out90, rising at rises[1] after the duty adjust edge, rose more than
     # half a period before the sampler clock's edge, which lags that edge by sampler_lead.
     lead = model.Plant(parameters, frequency=frequency).rises(flip)[1] - 0.5 / frequency
-    return dataclasses.replace(parameters, sampler_lead=lead), frequency, band
+    return dataclasses.replace(parameters, sampler_lead=lead), frequency, bands
+
+
+def stuck_choice():
+    """The tt set's stuck setup, or the synthetic set's where tt's curves cannot show the bands below
+    locking; returns (name, parameters, frequency, bands, note)."""
+    skewed, frequency, bands = stuck_setup(parameters_for("tt"))
+    if frequency is not None:
+        return "tt", skewed, frequency, bands, "tt set"
+    note = "the tt set has no curve of a band below the stuck one inside the acquisition window, so the synthetic set serves"
+    return ("synthetic",) + stuck_setup(Parameters.from_json(SYNTHETIC)) + (note,)
+
+
+def moved_as_expected(results, driver, bands, label="stuck check moved the band"):
+    """The bands of the lock attempts are exactly bands, and the lock is in the last of them."""
+    tried = [band for band, _ in attempts(driver)]
+    final = driver.first(lambda cycle: cycle.sequence_locked)
+    locked_band = driver.trace[final].band if final is not None else None
+    results.check(label, tried == bands and locked_band == bands[-1],
+                  f"lock attempts in bands {tried}, locked in band {locked_band}, expected {bands}")
 
 
 @cocotb.test()
 async def stuck_band(dut):
-    """The band that the search starts in cannot reach T, and the stuck check moves to the one below."""
-    skewed, frequency, band = stuck_setup(parameters_for("tt"))
-    results, rtl, twin = await begin(dut, "stuck_band", "tt", frequency or 4.0e9, parameters=skewed)
+    """The band that the search starts in cannot reach T, and the stuck check moves down a band at a
+    time to the first that locks inside the acquisition window."""
+    name, skewed, frequency, bands, note = stuck_choice()
+    results, rtl, twin = await begin(dut, "stuck_band", name, frequency or 4.0e9, parameters=skewed)
     results.check("stuck setup", frequency is not None,
-                  f"{frequency / 1e9:.3f} GHz, band {band}, sampler lead {skewed.sampler_lead * 1e12:.1f} ps"
-                  if frequency else "no band fits")
+                  f"{frequency / 1e9:.3f} GHz, bands {bands}, sampler lead {skewed.sampler_lead * 1e12:.1f} ps; {note}"
+                  if frequency else f"no band fits; {note}")
     await lock_and_check(results, rtl, twin)
-    first = rtl.first(lambda cycle: cycle.state == LOCK)
-    final = rtl.first(lambda cycle: cycle.sequence_locked)
-    if first is not None and final is not None:
-        results.check("stuck check moved the band",
-                      rtl.trace[first].band == band and rtl.trace[final].band == band - 1,
-                      f"first lock attempt in band {rtl.trace[first].band}, locked in band {rtl.trace[final].band}")
+    if frequency is not None:
+        moved_as_expected(results, rtl, bands)
+    results.end()
+
+
+def high_lock_point(parameters, frequencies):
+    """A frequency at which the search's own band locks between the acquisition window's top and
+    the loss window's, and the bands that the stuck check then tries; (None, None) if none fits.
+
+    The search's band is the one below the first whose preset delay exceeds T, with every preset
+    delay kept S90_MARGIN of T from T. A single move to the faster band is preferred, then the
+    widest margin of the lock points from the window edges.
+    """
+    found = []
+    margin = edge_margin(parameters)
+    for frequency in frequencies:
+        period = 1 / frequency
+        delays = np.array([preset_delay(parameters, frequency, band) for band in range(BANDS)])
+        if not np.all(np.isfinite(delays)) or np.any(np.abs(delays / period - 1) < S90_MARGIN):
+            continue
+        slower = np.flatnonzero(delays > period)
+        band = int(slower[0]) - 1 if slower.size else BANDS - 1
+        share = lock_share(parameters, frequency, band) if band >= 1 else None
+        if share is None or not ACQUISITION[1] + margin <= share <= WINDOW[1] - margin:
+            continue
+        bands = descent(parameters, frequency, band)
+        if bands is not None:
+            final = lock_share(parameters, frequency, bands[-1])
+            room = min(share - ACQUISITION[1], WINDOW[1] - share, final - ACQUISITION[0], ACQUISITION[1] - final)
+            found.append((len(bands), -room, frequency, bands))
+    if not found:
+        return None, None
+    _, _, frequency, bands = min(found)
+    return frequency, bands
+
+
+def high_lock_setup():
+    """The measured sets at the curve frequencies first, then the synthetic curves over the range;
+    returns (name, parameters, frequency, bands, note), with frequency None if no set fits."""
+    for corner in CORNERS:
+        parameters = parameters_for(corner)
+        frequency, bands = high_lock_point(parameters, FREQUENCIES)
+        if frequency is not None:
+            return corner, parameters, frequency, bands, f"{corner} set"
+    note = ("no measured set has a curve of the band below a high lock inside the acquisition window, "
+            "so the synthetic set serves")
+    synthetic = Parameters.from_json(SYNTHETIC)
+    frequencies = np.arange(FREQUENCIES[0], FREQUENCIES[-1] + HIGH_LOCK_STEP / 2, HIGH_LOCK_STEP)
+    return ("synthetic", synthetic) + high_lock_point(synthetic, frequencies) + (note,)
+
+
+@cocotb.test()
+async def high_lock(dut):
+    """The search's band locks above the acquisition window and inside the loss window (design
+    review T1): the stuck check moves to the faster band, which locks inside the acquisition window."""
+    name, parameters, frequency, bands, note = high_lock_setup()
+    results, rtl, twin = await begin(dut, "high_lock", name, frequency or 4.0e9, parameters=parameters)
+    results.check("high lock setup", frequency is not None,
+                  f"{frequency / 1e9:.2f} GHz, bands {bands}; {note}" if frequency else f"no set fits; {note}")
+    if frequency is None:
+        results.end()
+        return
+    index = await lock_and_check(results, rtl, twin)
+    vdd = parameters.vdd
+    tried = attempts(rtl)
+    checked = rtl.first(lambda cycle: cycle.state == STUCK, tried[0][1]) if tried else None
+    if checked is None:
+        results.check("first lock high in the window", False, f"lock attempts {tried}, no stuck check after the first")
+    else:
+        vctrl = rtl.trace[checked].vctrl
+        results.check("first lock high in the window",
+                      tried[0][0] == bands[0] and ACQUISITION[1] * vdd < vctrl < WINDOW[1] * vdd,
+                      f"band {tried[0][0]} at {vctrl / vdd:.3f} VDD when the stuck check starts")
+    moved_as_expected(results, rtl, bands, "moved to the faster band")
+    final = rtl.trace[index] if index is not None else None
+    results.check("locked inside the acquisition window",
+                  final is not None and final.band == bands[-1] and in_acquisition(rtl.plant, final.vctrl),
+                  f"band {final.band} at {final.vctrl / vdd:.3f} VDD" if final is not None else "no lock")
     results.end()
 
 
@@ -806,9 +952,13 @@ async def duty_beyond_trim(dut):
 
 
 def jump_pair(parameters):
-    """The first pair of frequencies whose lock band at the first cannot reach the second."""
+    """The first pair of frequencies whose lock band at the first cannot reach the second, leaving
+    out a first frequency at which the model does not lock."""
     for first, second in JUMP_PAIRS:
-        band, _ = model.lock_band(parameters, first)
+        try:
+            band, _ = model.lock_band(parameters, first)
+        except model.ModelError:
+            continue
         if not reachable(parameters, second, band):
             return first, second
     return None

@@ -114,30 +114,99 @@ def s90_at_preset(parameters, frequency, band):
     return model.sample_levels(lags, [0.5] * 4, 1 / frequency)[1]
 
 
-@pytest.mark.parametrize("set_name", ["parameters", "sparse"])
-def test_stuck_setup_starts_the_search_in_a_band_that_cannot_reach_the_period(request, set_name):
-    parameters = request.getfixturevalue(set_name)
-    skewed, frequency, band = logic_cases.stuck_setup(parameters)
+def test_stuck_setup_starts_the_search_in_a_band_that_cannot_reach_the_period(parameters):
+    skewed, frequency, bands = logic_cases.stuck_setup(parameters)
+    band = bands[0]
     assert frequency in logic_cases.FREQUENCIES
     delay = logic_cases.preset_delay(parameters, frequency, band)
     assert delay - 1 / frequency >= logic_cases.STUCK_MARGIN
     assert not logic_cases.reachable(parameters, frequency, band)
-    assert logic_cases.reachable(parameters, frequency, band - 1)
+    assert bands == list(range(band, band - len(bands), -1))
+    shares = [logic_cases.lock_share(parameters, frequency, other) for other in bands[1:]]
+    assert all(share > 0.55 for share in shares[:-1]) and 0.25 < shares[-1] < 0.55
     assert [s90_at_preset(skewed, frequency, other) for other in (band, band + 1)] == [0, 1]
     assert skewed.delay == parameters.delay
 
 
-def test_stuck_setup_takes_the_widest_margin(sparse):
-    # Above the lock bands, band 6 at 4 GHz starts 1.036 T at the preset and band 5 at 5 GHz
-    # 1.115 T; band 7 is the lock band at 3.2 GHz and has none above it.
-    _, frequency, band = logic_cases.stuck_setup(sparse)
-    assert (frequency, band) == (5.0e9, 5)
+def test_stuck_setup_takes_the_widest_margin(parameters):
+    # Band 5 at 5 GHz starts 1.115 T at the preset and band 6 at 4 GHz 1.036 T. Below band 5 the
+    # locks lie at 0.76 VDD (band 4), 0.60 VDD (band 3) and 0.45 VDD (band 2).
+    _, frequency, bands = logic_cases.stuck_setup(parameters)
+    assert (frequency, bands) == (5.0e9, [5, 4, 3, 2])
 
 
 def test_stuck_setup_without_a_band_below_fails(sparse):
+    # The sparse set holds one band over the window at each frequency, so no band below a stuck
+    # one can show its lock point.
+    assert logic_cases.stuck_setup(sparse)[1:] == (None, None)
     delay = {key: [[math.nan if k != sparse.vctrl.index(sparse.preset_level) else value
                     for k, value in enumerate(row)] for row in table] for key, table in sparse.delay.items()}
     assert logic_cases.stuck_setup(dataclasses.replace(sparse, delay=delay))[1:] == (None, None)
+
+
+def test_stuck_choice_falls_back_to_the_synthetic_set(monkeypatch, tmp_path, sparse, parameters):
+    use_sets(monkeypatch, tmp_path, sparse)
+    name, _, frequency, bands, note = logic_cases.stuck_choice()
+    assert (name, frequency, bands) == ("synthetic", 5.0e9, [5, 4, 3, 2]) and "synthetic" in note
+    use_sets(monkeypatch, tmp_path, parameters)
+    assert logic_cases.stuck_choice()[0] == "tt"
+
+
+# HIGH LOCK CASE
+@pytest.mark.parametrize("frequency, bands", [(4.0e9, [5, 4]), (3.2e9, [7, 6, 5]), (5.0e9, [4, 3, 2]),
+                                              (4.6e9, [4, 3])])
+def test_descent_steps_down_to_a_lock_inside_the_acquisition_window(parameters, frequency, bands):
+    # Bands 15% apart lock at 0.67 VDD (band 5) and 0.52 VDD (band 4) at 4 GHz.
+    assert logic_cases.descent(parameters, frequency, bands[0]) == bands
+
+
+def test_descent_needs_the_curves_below(sparse, parameters):
+    assert logic_cases.descent(sparse, 4.0e9, 5) is None
+    # Band 0 at 5 GHz locks at 0.22 VDD, under the acquisition window
+    assert logic_cases.descent(parameters, 5.0e9, 1) is None
+
+
+def test_high_lock_point_prefers_one_move(parameters):
+    assert logic_cases.high_lock_point(parameters, logic_cases.FREQUENCIES) == (4.0e9, [5, 4])
+    # Two moves at both, from 0.751 VDD at 3.2 GHz and 0.759 VDD at 5 GHz
+    assert logic_cases.high_lock_point(parameters, [5.0e9, 3.2e9]) == (3.2e9, [7, 6, 5])
+    assert logic_cases.high_lock_point(parameters, [5.0e9]) == (5.0e9, [4, 3, 2])
+    assert logic_cases.high_lock_point(parameters, [3.3e9]) == (None, None)
+
+
+def test_high_lock_point_is_where_the_search_lands(parameters):
+    frequency, bands = logic_cases.high_lock_point(parameters, logic_cases.FREQUENCIES)
+    plant, sequence = model.Plant(parameters, frequency=frequency), model.Sequence()
+    controls = sequence.outputs
+    tried = []
+    for _ in range(1500):
+        controls = sequence.step(plant.cycle(controls))
+        if controls.state == model.Step.LOCK and (not tried or tried[-1] != controls.band):
+            tried.append(controls.band)
+        if controls.locked:
+            break
+    assert controls.locked and tried == bands
+
+
+def test_high_lock_setup_takes_a_measured_set_first(monkeypatch, tmp_path, parameters, sparse):
+    use_sets(monkeypatch, tmp_path, parameters)
+    name, _, frequency, bands, note = logic_cases.high_lock_setup()
+    assert (name, frequency, bands, note) == ("tt", 4.0e9, [5, 4], "tt set")
+    use_sets(monkeypatch, tmp_path, sparse)
+    name, chosen, frequency, bands, note = logic_cases.high_lock_setup()
+    assert (name, frequency, bands) == ("synthetic", 4.6e9, [4, 3]) and "synthetic set serves" in note
+    assert chosen.delay == parameters.delay
+
+
+def test_attempts_and_the_expected_moves(parameters, results):
+    driver = traced(parameters, [3, 4, 4, 5, 5, 4, 4, 5, 7], locked=[0] * 8 + [1])
+    for index, band in enumerate([0, 5, 5, 5, 4, 4, 4, 4, 4]):
+        driver.trace[index]["band"] = band
+    assert logic_cases.attempts(driver) == [(5, 1), (4, 5)]
+    logic_cases.moved_as_expected(results, driver, [5, 4])
+    logic_cases.moved_as_expected(results, driver, [5, 4, 3])
+    logic_cases.moved_as_expected(results, driver, [4])
+    assert [record["passed"] for record in records(results) if record["event"] == "check"] == [True, False, False]
 
 
 @pytest.mark.parametrize("set_name", ["parameters", "sparse"])
@@ -162,11 +231,38 @@ def test_jump_pair_leaves_the_lock_band(parameters):
     assert not logic_cases.reachable(parameters, second, band)
 
 
+def test_jump_pair_passes_over_a_frequency_without_lock(parameters, monkeypatch):
+    lock_band = model.lock_band
+
+    def no_lock_at_5ghz(chosen, frequency):
+        if frequency == 5.0e9:
+            raise model.ModelError("no lock")
+        return lock_band(chosen, frequency)
+
+    monkeypatch.setattr(logic_cases.model, "lock_band", no_lock_at_5ghz)
+    assert logic_cases.jump_pair(parameters)[0] != 5.0e9
+
+
 def test_window_edges(parameters):
     low, high = 0.2 * parameters.vdd, 0.8 * parameters.vdd
     assert logic_cases.in_window(parameters, low) and logic_cases.in_window(parameters, high)
     assert not logic_cases.in_window(parameters, np.nextafter(low, 0))
     assert not logic_cases.in_window(parameters, np.nextafter(high, 1))
+    top = 0.55 * parameters.vdd
+    assert logic_cases.in_window(parameters, top, logic_cases.ACQUISITION)
+    assert not logic_cases.in_window(parameters, top + 1e-3, logic_cases.ACQUISITION)
+    assert logic_cases.in_window(parameters, top + 1e-3, logic_cases.ACQUISITION, 1.1e-3)
+    assert not logic_cases.in_window(parameters, 0.25 * parameters.vdd - 1e-3, logic_cases.ACQUISITION, 0.9e-3)
+
+
+@pytest.mark.parametrize("offset_index", [0, 3])
+def test_acquisition_edges_move_by_twice_the_offset(parameters, offset_index):
+    # offsets 0.2 mV and -1.1 mV; either sign widens the window by twice its size
+    plant = model.Plant(parameters, offset_index=offset_index)
+    shift = 2 * abs(plant.offset)
+    top = 0.55 * parameters.vdd
+    assert logic_cases.in_acquisition(plant, top + 0.99 * shift)
+    assert not logic_cases.in_acquisition(plant, top + 1.01 * shift)
 
 
 def test_missing_parameter_file_fails(monkeypatch):
@@ -291,4 +387,4 @@ def test_monitor_cases_cover_both_host_clocks_and_both_ends_of_ck_div():
     for name in ("gap_long", "gap_short", "steady_clock"):
         assert {case for case in logic_cases.CASES if case.startswith(name)} == {
             f"{name}_25mhz_3.2ghz", f"{name}_25mhz_5.0ghz", f"{name}_200mhz_3.2ghz", f"{name}_200mhz_5.0ghz"}
-    assert len(set(logic_cases.CASES)) == len(logic_cases.CASES) == 34
+    assert len(set(logic_cases.CASES)) == len(logic_cases.CASES) == 35
