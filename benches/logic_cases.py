@@ -1,6 +1,7 @@
 import dataclasses
 import json
 import logging
+import math
 import os
 from pathlib import Path
 
@@ -798,24 +799,40 @@ async def stuck_band(dut):
     results.end()
 
 
+def s90_high(parameters, frequency, delay):
+    """Whether the samplers read s90 high for a line delay at 50% duty, their clock's lag included."""
+    plant = model.Plant(parameters, frequency=frequency)
+    lags = [rise - parameters.sampler_lead for rise in plant.rises(delay)]
+    return model.sample_levels(lags, [0.5] * 4, 1 / frequency)[1] == 1
+
+
+def search_band(parameters, frequency):
+    """The band that the search starts the lock in, or None where a preset delay lies within
+    S90_MARGIN of the s90 flip or the band is 0."""
+    for band in range(BANDS):
+        delay = preset_delay(parameters, frequency, band)
+        if not math.isfinite(delay):
+            return None
+        reads = {s90_high(parameters, frequency, delay * (1 + sign * S90_MARGIN)) for sign in (-1, 1)}
+        if len(reads) > 1:
+            return None
+        if reads.pop():
+            return band - 1 if band > 1 else None
+    return BANDS - 1
+
+
 def high_lock_point(parameters, frequencies):
     """A frequency at which the search's own band locks between the acquisition window's top and
     the loss window's, and the bands that the stuck check then tries; (None, None) if none fits.
 
-    The search's band is the one below the first whose preset delay exceeds T, with every preset
-    delay kept S90_MARGIN of T from T. A single move to the faster band is preferred, then the
-    widest margin of the lock points from the window edges.
+    A single move to the faster band is preferred, then the widest margin of the lock points from
+    the window edges.
     """
     found = []
     margin = edge_margin(parameters)
     for frequency in frequencies:
-        period = 1 / frequency
-        delays = np.array([preset_delay(parameters, frequency, band) for band in range(BANDS)])
-        if not np.all(np.isfinite(delays)) or np.any(np.abs(delays / period - 1) < S90_MARGIN):
-            continue
-        slower = np.flatnonzero(delays > period)
-        band = int(slower[0]) - 1 if slower.size else BANDS - 1
-        share = lock_share(parameters, frequency, band) if band >= 1 else None
+        band = search_band(parameters, frequency)
+        share = lock_share(parameters, frequency, band) if band is not None else None
         if share is None or not ACQUISITION[1] + margin <= share <= WINDOW[1] - margin:
             continue
         bands = descent(parameters, frequency, band)

@@ -166,16 +166,24 @@ def test_descent_needs_the_curves_below(sparse, parameters):
     assert logic_cases.descent(parameters, 5.0e9, 1) is None
 
 
+@pytest.mark.parametrize("frequency, band", [(3.2e9, 7), (5.0e9, 4), (4.65e9, 4), (4.0e9, None)])
+def test_search_band_follows_the_s90_flip(parameters, frequency, band):
+    # Band 6 at 4 GHz starts 1.036 T at the preset, too near the flip to tell.
+    assert logic_cases.search_band(parameters, frequency) == band
+
+
 def test_high_lock_point_prefers_one_move(parameters):
-    assert logic_cases.high_lock_point(parameters, logic_cases.FREQUENCIES) == (4.0e9, [5, 4])
-    # Two moves at both, from 0.751 VDD at 3.2 GHz and 0.759 VDD at 5 GHz
+    # Band 4 at 4.65 GHz locks at 0.68 VDD and band 3 at 0.52 VDD. Two moves at 3.2 and 5 GHz,
+    # from 0.751 and 0.759 VDD.
+    assert logic_cases.high_lock_point(parameters, [5.0e9, 3.2e9, 4.65e9]) == (4.65e9, [4, 3])
     assert logic_cases.high_lock_point(parameters, [5.0e9, 3.2e9]) == (3.2e9, [7, 6, 5])
     assert logic_cases.high_lock_point(parameters, [5.0e9]) == (5.0e9, [4, 3, 2])
-    assert logic_cases.high_lock_point(parameters, [3.3e9]) == (None, None)
+    assert logic_cases.high_lock_point(parameters, [3.3e9, 4.0e9]) == (None, None)
 
 
-def test_high_lock_point_is_where_the_search_lands(parameters):
-    frequency, bands = logic_cases.high_lock_point(parameters, logic_cases.FREQUENCIES)
+@pytest.mark.parametrize("frequency", [3.2e9, 4.65e9, 5.0e9])
+def test_high_lock_point_is_where_the_search_lands(parameters, frequency):
+    _, bands = logic_cases.high_lock_point(parameters, [frequency])
     plant, sequence = model.Plant(parameters, frequency=frequency), model.Sequence()
     controls = sequence.outputs
     tried = []
@@ -191,10 +199,10 @@ def test_high_lock_point_is_where_the_search_lands(parameters):
 def test_high_lock_setup_takes_a_measured_set_first(monkeypatch, tmp_path, parameters, sparse):
     use_sets(monkeypatch, tmp_path, parameters)
     name, _, frequency, bands, note = logic_cases.high_lock_setup()
-    assert (name, frequency, bands, note) == ("tt", 4.0e9, [5, 4], "tt set")
+    assert (name, frequency, bands, note) == ("tt", 3.2e9, [7, 6, 5], "tt set")
     use_sets(monkeypatch, tmp_path, sparse)
     name, chosen, frequency, bands, note = logic_cases.high_lock_setup()
-    assert (name, frequency, bands) == ("synthetic", 4.6e9, [4, 3]) and "synthetic set serves" in note
+    assert (name, frequency, bands) == ("synthetic", pytest.approx(4.65e9), [4, 3]) and "synthetic set serves" in note
     assert chosen.delay == parameters.delay
 
 
