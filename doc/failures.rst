@@ -228,6 +228,21 @@ Logic
   the 9 of the sequence note, and at ss the comparator's inputs were still settling at the
   ninth, so one bit read differently. Fix: the RTL votes over the same cycles as the model after
   a code change, in the trims, the duty B reading and the band search.
+- The stuck check passed any lock between 0.2 and 0.8 VDD, so a lock at 0.717 VDD in band 1 at ss
+  and 4.35 GHz (Kdl 94 ps/V, about 5 MHz of bandwidth) was kept. Cause: the monitor mux offered
+  only the two loss levels, and moving them would have put a 3.3 GHz lock at ss 2.7 mV inside
+  the loss edge. Fix: two more ladder levels and a third select bit, mon_sel[2:0]. The stuck check
+  reads the acquisition pair (0.25 and 0.55 VDD) and moves a lock above it to the faster band,
+  and the checks in lock keep the loss pair. The logic bench's high lock case fails on the
+  sequencer without it (locked in band 4 at 0.675 VDD on the synthetic curves at 4.65 GHz).
+- With the acquisition window the logic bench fails 19 of its 35 cases on the model parameter sets
+  stored from commit 51149f6 (lock at tt 3.2 and 5.0 GHz, ss 3.2 and 4.0 GHz, ff 5.0 GHz, the
+  frequency jumps and the clock monitor cases, which run at tt at 3.2 and 5.0 GHz). Cause: those
+  sets hold a band over the window only where it was the lock band, and every other band at the
+  preset level alone, so the faster band that the stuck check moves to has no curve below 0.8 VDD
+  (0.65 VDD at ff and 5 GHz), and the sequence ends in search_fail. At ss and 4 GHz band 1 locks
+  at 0.542 VDD, under the top edge but above it once the worst comparator offset (3.5 mV, 7 mV of
+  vctrl) is counted. Fix: the characterisation takes every band over the whole window.
 
 Phase-domain model and characterisation
 ---------------------------------------

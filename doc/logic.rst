@@ -44,7 +44,7 @@ Ports
    * - comp_en
      - out
      - clock gate enable of the comparator (comp_clk is ck_div gated by comp_en)
-   * - mon_sel[1:0]
+   * - mon_sel[2:0]
      - out
      - monitor selection, see below
    * - locked, lol, cal_fail, search_fail
@@ -67,18 +67,29 @@ Monitor selections and decisions
    * - mon_sel
      - Comparator inputs
      - comp_q high means
-   * - 00
+   * - 000
      - duty A (out0 and out180 averaged) against VDD/2
      - duty A above 50%, so dtrim must fall
-   * - 01
+   * - 001
      - duty B (out90 and out270 averaged) against VDD/2
      - duty B above 50%
-   * - 10
+   * - 010
      - (vbuf + VDD)/2 against 0.6 VDD
-     - vctrl above the slow end of the window (0.2 VDD)
-   * - 11
+     - vctrl above the loss window's low edge (0.2 VDD)
+   * - 011
      - (vbuf + VDD)/2 against 0.9 VDD
-     - vctrl above the fast end of the window (0.8 VDD)
+     - vctrl above the loss window's high edge (0.8 VDD)
+   * - 110
+     - (vbuf + VDD)/2 against 0.625 VDD
+     - vctrl above the acquisition window's low edge (0.25 VDD)
+   * - 111
+     - (vbuf + VDD)/2 against 0.775 VDD
+     - vctrl above the acquisition window's high edge (0.55 VDD)
+
+mon_sel[2] is ignored while mon_sel[1] is low, so 100 and 101 read the duties as 000 and 001 do,
+and the logic never drives them. The stuck check reads the acquisition pair and the checks in lock
+read the loss pair. Because the comparator sees (vbuf + VDD)/2, its offset moves each vctrl edge by
+twice as much (7 mV for the worst ss seed of 3.5 mV).
 
 Every reading is a majority of VOTES decisions taken after BLANK cycles. The blanking starts again
 at every change of mon_sel, dtrim or band, and the decisions made during it are discarded, because
@@ -102,26 +113,31 @@ return of ck_div after it stopped.
    slower than one period. Its neighbour k − 1 then reaches T inside its window, and the lock
    starts there. k = 0 starts in band 0, and no band with s90 high starts in band 7. Because D
    grows by about 15% a band, the search meets D = T before any harmonic image (D near 2T).
+   The band found this way holds T within about 15% of its fast end, so its lock point usually
+   lies above the acquisition window, and the stuck check then moves the lock to a faster band.
 4. Lock. preset falls and cp_en rises, and the loop settles for LOCK_WAIT cycles. The PFD starts
    at a falling edge of ref, and D starts near T, so only D = T can be reached.
-5. Stuck check. The window is read with mon_sel 10 and, if vctrl is above its low edge, with 11.
-   vctrl below 0.2 VDD moves to the band above (slower), vctrl above 0.8 VDD to the band below
-   (faster), and the sequence returns to step 4 with vctrl preset for PRESET_WAIT cycles. A band
-   outside 0 to 7, or one in which lock was already tried since the search began, ends in
-   search_fail.
+5. Stuck check. The acquisition window is read with mon_sel 110 and, if vctrl is above its low
+   edge, with 111. vctrl below 0.25 VDD moves to the band above (slower), vctrl above 0.55 VDD to
+   the band below (faster), and the sequence returns to step 4 with vctrl preset for PRESET_WAIT
+   cycles. A band outside 0 to 7, or one in which lock was already tried since the search began,
+   ends in search_fail. The acquisition window is narrower than the loss window because the
+   line's gain falls fast above 0.55 VDD (to about 40% of its peak by 0.65 VDD), which would take
+   the loop bandwidth under its limit, while a lock inside it still leaves 8 to 18% of delay room
+   to the loss window's edges.
 6. Trim in lock. A 7-bit successive approximation on duty A over the 128 codes from
    base = min(max(pre-trim code - 64, 0), 128), so it is centred on the pre-trim code. In lock
    out0 and out180 are T/2 apart and the ripple cancels. A result at either end of the 128 codes
    (every decision alike) is cal_fail, and locked stays low. Duty B is then read once and kept in
    the status register, because duty A is blind to a duty walk along the line.
-7. Locked. The logic repeats four checks: the window low edge, the window high edge, the phase
-   samples (one majority over SAMPLES cycles of s0 low and s180 high; s90 and s270 sit on edges in
-   lock), and one duty A reading of 15 cycles that moves dtrim by one code within 0 to 255. locked
-   rises when the first window and phase checks have passed, so that a band held on a harmonic
-   (possible only when the band is forced) never shows as locked. Besides the round, s0 and s180
-   are watched in every cycle of step 7, and two cycles out of the lock pattern among the last
-   three count as a failed phase check. A failed window or phase check raises lol, counts a loss
-   of lock, clears locked and returns to step 2, because the duty correction depends on the
+7. Locked. The logic repeats four checks: the loss window's low edge (mon_sel 010), its high edge
+   (011), the phase samples (one majority over SAMPLES cycles of s0 low and s180 high; s90 and s270
+   sit on edges in lock), and one duty A reading of 15 cycles that moves dtrim by one code within 0
+   to 255. locked rises when the first window and phase checks have passed, so that a band held on
+   a harmonic (possible only when the band is forced) never shows as locked. Besides the round, s0
+   and s180 are watched in every cycle of step 7, and two cycles out of the lock pattern among the
+   last three count as a failed phase check. A failed window or phase check raises lol, counts a
+   loss of lock, clears locked and returns to step 2, because the duty correction depends on the
    period.
 
 A search_fail waits RETRY_WAIT cycles and starts again at step 1, and stays high until locked
@@ -129,7 +145,8 @@ rises. A cal_fail holds, with the loop locked and the comparator's clock gated o
 restart. Every restart, from the host or from the clock monitor, clears cal_fail and search_fail.
 
 A forced band (see Registers) replaces the search: pre-trim runs in the forced band and the lock
-starts there, and a stuck forced band ends in search_fail. A forced dtrim or skipped duty
+starts there, and a stuck forced band, or one that locks outside the acquisition window, ends
+in search_fail. A forced dtrim or skipped duty
 calibration leaves out the pre-trim, the trim in lock, the duty B reading and the tracking, and
 a loss of lock then returns to the band search, or to the lock in a forced band.
 
@@ -169,8 +186,10 @@ mon_sel alone, because the new code reaches the line a cycle later. A bit of eit
 duty B reading therefore take 16 cycles (9 discarded, 7 votes), a band of the search 12 (9
 discarded, 3 samples) and a window or tracking reading 15 (8 discarded, 7 votes). From reset
 release to locked without a stuck retry this is 16 + 128 + 12·(k + 1) + 60 + 30 + 112 + 16 + 33
-cycles, at most 491 cycles (1.23 us at 3.2 GHz), and 597 cycles (1.49 us) with a stuck retry from
-the high edge in band 7.
+cycles, at most 491 cycles (1.23 us at 3.2 GHz). Each move from the acquisition window's high
+edge adds 30 + 16 + 60 = 106 cycles (265 ns at 3.2 GHz), and one from its low edge 91. Two
+moves from band 7 take 703 cycles (1.76 us), and a third would pass the specification's 2 us at
+3.2 GHz.
 
 Clock monitor
 -------------
