@@ -116,5 +116,5 @@ Cwservo_zero servo_zero vss {0.15f*wire_scale}
 Cwreplica_dn_steer replica_dn_steer vss {0.15f*wire_scale}
 Cwreplica_down replica_down vss {0.15f*wire_scale}
 Cwen_b en_b vss {0.15f*wire_scale}
-Cwvctrl vctrl vss {0.15f*wire_scale}
+Cwup_gate up_gate vss {0.15f*wire_scale}
 .ends gq_charge_pump

@@ -38,6 +38,5 @@ Cwlatch_p latch_p vss {0.15f*wire_scale}
 Cwlatch_n latch_n vss {0.15f*wire_scale}
 Cwset_mid set_mid vss {0.15f*wire_scale}
 Cwclear_mid clear_mid vss {0.15f*wire_scale}
-Cwq q vss {0.15f*wire_scale}
 Cwqb qb vss {0.15f*wire_scale}
 .ends gq_comparator

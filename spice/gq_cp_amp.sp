@@ -37,5 +37,4 @@ Cwdrive_p drive_p vss {0.15f*wire_scale}
 Cwdrive_n drive_n vss {0.15f*wire_scale}
 Cwzero_p zero_p vss {0.15f*wire_scale}
 Cwzero_n zero_n vss {0.15f*wire_scale}
-Cwout out vss {0.15f*wire_scale}
 .ends gq_cp_amp

@@ -12,6 +12,10 @@ Xstage2 stage2_qb stage1_q stage2_q stage2_qb vdd vss gq_tspc_dff
 Xstage3 stage3_qb stage2_q out stage3_qb vdd vss gq_tspc_dff
 
 * WIRE LOADS
-* Flop outputs carry their wire loads inside gq_tspc_dff.
 Cwclock clock vss {0.15f*wire_scale}
+Cwstage1_q stage1_q vss {0.15f*wire_scale}
+Cwstage1_qb stage1_qb vss {0.15f*wire_scale}
+Cwstage2_q stage2_q vss {0.15f*wire_scale}
+Cwstage2_qb stage2_qb vss {0.15f*wire_scale}
+Cwstage3_qb stage3_qb vss {0.15f*wire_scale}
 .ends gq_divider

@@ -125,7 +125,6 @@ Cwramp_b ramp_b vss {0.15f*wire_scale}
 Cwout_b out_b vss {0.15f*wire_scale}
 Cwout_stack out_stack vss {0.15f*wire_scale}
 Cwkeep_stack keep_stack vss {0.15f*wire_scale}
-Cwout out vss {0.15f*wire_scale}
 Cwbit7_b bit7_b vss {0.15f*wire_scale}
 Cwbit7 bit7 vss {0.15f*wire_scale}
 Cwbit6_b bit6_b vss {0.15f*wire_scale}

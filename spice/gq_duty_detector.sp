@@ -18,9 +18,4 @@ Cb dd_b vss {80f*cap_scale}
 Rref_top vdd dd_ref {20k*res_scale}
 Rref_bottom dd_ref vss {20k*res_scale}
 Cref dd_ref vss {80f*cap_scale}
-
-* WIRE LOADS
-Cwdd_a dd_a vss {0.15f*wire_scale}
-Cwdd_b dd_b vss {0.15f*wire_scale}
-Cwdd_ref dd_ref vss {0.15f*wire_scale}
 .ends gq_duty_detector

@@ -19,5 +19,4 @@ Nnor_end out late vss vss nmos_slvt l=20n nfin=3 $ ends the pulse
 Cwinb inb vss {0.15f*wire_scale}
 Cwlate late vss {0.15f*wire_scale}
 Cwpulse_mid pulse_mid vss {0.15f*wire_scale}
-Cwout out vss {0.15f*wire_scale}
 .ends gq_edge_pulse

@@ -12,6 +12,4 @@ Nlastn out outb vss vss nmos_rvt l=20n nfin=32 $ as the p side
 * WIRE LOADS
 Cwfirst first vss {0.15f*wire_scale}
 Cwsecond second vss {0.15f*wire_scale}
-Cwoutb outb vss {0.15f*wire_scale}
-Cwout out vss {0.15f*wire_scale}
 .ends gq_out_buffer

@@ -147,8 +147,4 @@ Cwup_pre up_pre vss {0.15f*wire_scale}
 Cwupb_pre upb_pre vss {0.15f*wire_scale}
 Cwdn_pre dn_pre vss {0.15f*wire_scale}
 Cwdnb_pre dnb_pre vss {0.15f*wire_scale}
-Cwup up vss {0.15f*wire_scale}
-Cwupb upb vss {0.15f*wire_scale}
-Cwdn dn vss {0.15f*wire_scale}
-Cwdnb dnb vss {0.15f*wire_scale}
 .ends gq_pfd

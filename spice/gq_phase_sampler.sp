@@ -15,7 +15,10 @@ Xflop2 d2 clock s2 sample_bar2 vdd vss gq_tspc_dff
 Xflop3 d3 clock s3 sample_bar3 vdd vss gq_tspc_dff
 
 * WIRE LOADS
-* Flop nets carry their wire loads inside gq_tspc_dff.
 Cwclock_bar clock_bar vss {0.15f*wire_scale}
 Cwclock clock vss {0.15f*wire_scale}
+Cwsample_bar0 sample_bar0 vss {0.15f*wire_scale}
+Cwsample_bar1 sample_bar1 vss {0.15f*wire_scale}
+Cwsample_bar2 sample_bar2 vss {0.15f*wire_scale}
+Cwsample_bar3 sample_bar3 vss {0.15f*wire_scale}
 .ends gq_phase_sampler

@@ -38,9 +38,6 @@ Nsensen kick vbn vss vss nmos_rvt l=20n nfin=2 $ strong against the weak p side
 Nkick vbp kick tail vss nmos_rvt l=20n nfin=2 $ pulls vbp down until current flows
 
 * WIRE LOADS
-Cwvbp vbp vss {0.15f*wire_scale}
-Cwvbn vbn vss {0.15f*wire_scale}
 Cwtail tail vss {0.15f*wire_scale}
 Cwkick kick vss {0.15f*wire_scale}
-Cwcp_bias cp_bias vss {0.15f*wire_scale}
 .ends gq_replica_bias

@@ -26,6 +26,4 @@ Cwinput_latch input_latch vss {0.15f*wire_scale}
 Cwprecharge precharge vss {0.15f*wire_scale}
 Cwprecharge_stack precharge_stack vss {0.15f*wire_scale}
 Cwoutput_stack output_stack vss {0.15f*wire_scale}
-Cwqb qb vss {0.15f*wire_scale}
-Cwq q vss {0.15f*wire_scale}
 .ends gq_tspc_dff
