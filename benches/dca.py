@@ -223,7 +223,7 @@ def monitor_deck(folder, vdd):
         "",
         "* MONITOR",
         "xdd out0 out90 out180 out270 dd_a dd_b dd_ref vdd vss gq_duty_detector",
-        "xmux mon_sel1 mon_sel0 dd_a dd_b dd_ref vbuf inp inn vdd vss gq_monitor_mux",
+        "xmux vss mon_sel1 mon_sel0 dd_a dd_b dd_ref vbuf inp inn vdd vss gq_monitor_mux",
         "xcmp inp inn vss comp_q vdd vss gq_comparator",
         "",
         f".tran 1p {stop:.6e} 0 1p uic",

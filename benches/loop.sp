@@ -26,7 +26,7 @@ vpreset preset 0 0
 
 * CORE
 xcore ck_in band2 band1 band0 dtrim7 dtrim6 dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0
-+ cp_en preset vdd comp_clk mon_sel1 mon_sel0
++ cp_en preset vdd comp_clk vss mon_sel1 mon_sel0
 + out0 out90 out180 out270 ck_div comp_q s0 s90 s180 s270 vdd vss gq_core
 
 * COMPARATOR CLOCK

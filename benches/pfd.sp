@@ -63,7 +63,7 @@ xcp up upb dn dnb en band2 band1 band0 vctrl vbuf cp_bias vdd vss gq_charge_pump
 
 * MONITOR MUX
 * vbuf's own load, set to the window check. The duty inputs are tied low.
-xmux vdd vss vss vss vss vbuf mux_p mux_n vdd vss gq_monitor_mux
+xmux vss vdd vss vss vss vss vbuf mux_p mux_n vdd vss gq_monitor_mux
 
 .csparam stop_time={stop}
 .options method=trap

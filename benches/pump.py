@@ -6,6 +6,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from gelid_quad import measure, pump, pump_measure, spice  # noqa: E402
+from gelid_quad.measure import MeasurementError  # noqa: E402
 from gelid_quad.spice import SimulationError  # noqa: E402
 
 PS = 1e-12
@@ -23,6 +24,8 @@ STEP_AT = 20e-9
 STEP_FINAL = 50e-9  # averaged at the end for the final level
 SETTLED = 0.1  # settling band, share of the step
 WORKERS = 2
+WINDOW_LEVELS = {"loss_low": 0.2, "loss_high": 0.8, "acquire_low": 0.25, "acquire_high": 0.55}  # vctrl, share of vdd
+WINDOW_SPREAD = 0.05  # share of vdd either side of each level
 
 # The idle and disabled currents are leakage figures of a fraction of a nanoampere at
 # ff, so their runs use a 100 Gohm shunt, which adds at most 0.02 nA through the nodes on
@@ -92,6 +95,35 @@ def static_figures(by_band, idle_by_band):
     figures["idle_na"] = max(abs(v[f"idle_{key}"]) for v in values for key in IDLE_LEVELS) / 1e-9
     figures["disabled_na"] = max(abs(v["disabled"]) for v in values) / 1e-9
     figures["vbuf_error_mv"] = max(abs(v[f"vbuf_{key}"]) for v in values for key in IDLE_LEVELS) / 1e-3
+    return figures
+
+
+# WINDOW LEVELS
+
+def window(folder):
+    names = [f"{key}_{side}" for key in WINDOW_LEVELS for side in ("below", "above")]
+    return simulate(folder / "window", "window", "monitor mux window levels", "pump_window.sp",
+                    {"band": PULSE_BAND, "spread": WINDOW_SPREAD}, names, SHUNTED)
+
+
+def window_crossing(below, above, low, high):
+    """vctrl at which inp - inn, read at vctrl = low and high, crosses zero on the line through them.
+
+    inp rises with vctrl, so inp - inn must be negative at low and positive at high.
+    """
+    if not below < 0 < above:
+        raise MeasurementError(f"inp - inn is {below:.4g} V at {low:.4f} V and {above:.4g} V at {high:.4f} V, "
+                               "not rising through zero")
+    return low + (high - low) * -below / (above - below)
+
+
+def window_figures(values, vdd):
+    figures = {}
+    for key, share in WINDOW_LEVELS.items():
+        crossing = window_crossing(values[f"{key}_below"], values[f"{key}_above"],
+                                   (share - WINDOW_SPREAD) * vdd, (share + WINDOW_SPREAD) * vdd)
+        figures[f"window_{key}_error_pct"] = 100 * (crossing - share * vdd) / vdd
+    figures["window_level_error_pct"] = max(abs(figures[f"window_{key}_error_pct"]) for key in WINDOW_LEVELS)
     return figures
 
 
@@ -185,6 +217,7 @@ def main():
         pulses = {(key, band): pool.submit(pulsed, folder, key, vdd, band) for key in LEVELS for band in OFFSET_BANDS}
         steps = {key: pool.submit(step, folder, key, vdd) for key in LEVELS}
         presetting = pool.submit(preset, folder)
+        windows = pool.submit(window, folder)
 
         by_band = {band: job.result() for band, job in by_band.items()}
         figures = static_figures(by_band, {band: job.result() for band, job in idle_by_band.items()})
@@ -195,6 +228,7 @@ def main():
             time, waves = job.result()
             figures.update(step_figures(time, waves, vdd, key))
         figures.update(preset_figures(*presetting.result(), vdd))
+        figures.update(window_figures(windows.result(), vdd))
 
     for key in LEVELS:
         figures[f"pulse_offset_ps_at_{key}"] = pump_measure.worst_magnitude(

@@ -31,6 +31,8 @@ Rband0_input band0_source band0_input {1k*res_scale}
 Xband0_driver vss vdd band0_input band0 BUFx2_ASAP7_75t_R
 Rpreset_input preset_source preset_input {1k*res_scale}
 Xpreset_driver vss vdd preset_input preset BUFx2_ASAP7_75t_R
+Rmon2_input mon2_source mon2_input {1k*res_scale}
+Xmon2_driver vss vdd mon2_input mon_sel2 BUFx2_ASAP7_75t_R
 Rmon1_input mon1_source mon1_input {1k*res_scale}
 Xmon1_driver vss vdd mon1_input mon_sel1 BUFx2_ASAP7_75t_R
 Rmon0_input mon0_source mon0_input {1k*res_scale}
@@ -44,4 +46,26 @@ xpreset vctrl preset vdd vss gq_vctrl_preset
 * MONITOR MUX
 * The mux selects the window check, which joins vbuf's divider to the comparator input.
 * The duty inputs are tied low, since only the vbuf side is under test.
-xmux mon_sel1 mon_sel0 vss vss vss vbuf mux_p mux_n vdd vss gq_monitor_mux
+xmux mon_sel2 mon_sel1 mon_sel0 vss vss vss vbuf mux_p mux_n vdd vss gq_monitor_mux
+
+* WIRE LOADS
+* The nets the core joins between these blocks carry the loads they carry there.
+Cwup up vss {0.15f*wire_scale}
+Cwupb upb vss {0.15f*wire_scale}
+Cwdn dn vss {0.15f*wire_scale}
+Cwdnb dnb vss {0.15f*wire_scale}
+Cwen en vss {0.15f*wire_scale}
+Cwband2 band2 vss {0.15f*wire_scale}
+Cwband1 band1 vss {0.15f*wire_scale}
+Cwband0 band0 vss {0.15f*wire_scale}
+Cwpreset preset vss {0.15f*wire_scale}
+Cwmon_sel2 mon_sel2 vss {0.15f*wire_scale}
+Cwmon_sel1 mon_sel1 vss {0.15f*wire_scale}
+Cwmon_sel0 mon_sel0 vss {0.15f*wire_scale}
+Cwvctrl vctrl vss {0.15f*wire_scale}
+Cwvbuf vbuf vss {0.15f*wire_scale}
+Cwcp_bias cp_bias vss {0.15f*wire_scale}
+Cwvbn vbn vss {0.15f*wire_scale}
+Cwvbp vbp vss {0.15f*wire_scale}
+Cwmux_p mux_p vss {0.15f*wire_scale}
+Cwmux_n mux_n vss {0.15f*wire_scale}

@@ -20,6 +20,7 @@ Vband2_source band2_source 0 {floor(band/4)*vdd}
 Vband1_source band1_source 0 {(floor(band/2)-2*floor(band/4))*vdd}
 Vband0_source band0_source 0 {(band-2*floor(band/2))*vdd}
 Vpreset_source preset_source 0 PWL(0 0 {preset_at} 0 {preset_at+20p} {vdd})
+Vmon2_source mon2_source 0 0
 Vmon1_source mon1_source 0 {vdd}
 Vmon0_source mon0_source 0 0
 

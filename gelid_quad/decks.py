@@ -53,7 +53,7 @@ def bits(value, width):
 
 def core_instance(band, dtrim, mon_sel=0):
     return (
-        f"xcore ck_in {bits(band, 3)} {bits(dtrim, 8)} cp_en preset vdd comp_clk {bits(mon_sel, 2)}\n"
+        f"xcore ck_in {bits(band, 3)} {bits(dtrim, 8)} cp_en preset vdd comp_clk {bits(mon_sel, 3)}\n"
         "+ out0 out90 out180 out270 ck_div comp_q s0 s90 s180 s270 vdd vss gq_core"
     )
 

@@ -35,7 +35,7 @@ xs3 tap2 tap3 vbn vbp vdd vdd vdd vdd vss gq_delay_stage
 xs4 tap3 tap4 vbn vbp vdd vdd vdd vdd vss gq_delay_stage
 xs5 tap4 tap5 vbn vbp vdd vdd vdd vdd vss gq_delay_stage
 vmid mid 0 {vdd/2}
-xmux vss vss mid mid mid vbuf inp inn vdd vss gq_monitor_mux
+xmux vss vss vss mid mid mid vbuf inp inn vdd vss gq_monitor_mux
 
 .csparam vctrl_low={vctrl_low}
 .csparam vctrl_step={vctrl_step}

@@ -12,7 +12,7 @@
 vpair o0 vss {vdd/2+level}
 vother o90 vss {vdd/2}
 xdd o0 o90 o0 o90 dd_a dd_b dd_ref vdd vss gq_duty_detector
-xmux vss vss dd_a dd_b dd_ref vdd inp inn vdd vss gq_monitor_mux
+xmux vss vss vss dd_a dd_b dd_ref vdd inp inn vdd vss gq_monitor_mux
 xclock vss vdd_bench clock clk BUFx2_ASAP7_75t_R
 .ends offset_chain
 

@@ -27,7 +27,7 @@ cload270 out270 vss 10f
 * duty A is selected, so vbuf is left to the mux's divider. The comparator is held in
 * reset, so its kickback is left out.
 xdd out0 out90 out180 out270 dd_a dd_b dd_ref vdd vss gq_duty_detector
-xmux vss vss dd_a dd_b dd_ref vbuf inp inn vdd vss gq_monitor_mux
+xmux vss vss vss dd_a dd_b dd_ref vbuf inp inn vdd vss gq_monitor_mux
 xcmp inp inn vss comp_q vdd vss gq_comparator
 
 .save v(out0) v(out180) v(dd_a) v(dd_ref)

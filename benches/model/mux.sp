@@ -23,7 +23,7 @@ xpump vss vdd vss vdd vdd vss vss vss vctrl vbuf cp_bias vdd vss gq_charge_pump
 xsel1 vss vdd_bench select1 mon_sel1 BUFx2_ASAP7_75t_R
 xsel0 vss vdd_bench select0 mon_sel0 BUFx2_ASAP7_75t_R
 xclock vss vdd_bench comparator_clock comp_clk BUFx2_ASAP7_75t_R
-xmux mon_sel1 mon_sel0 dd_a dd_b dd_ref vbuf inp inn vdd vss gq_monitor_mux
+xmux vss mon_sel1 mon_sel0 dd_a dd_b dd_ref vbuf inp inn vdd vss gq_monitor_mux
 xcmp inp inn comp_clk comp_q vdd vss gq_comparator
 xlogic vss vdd comp_q logic_input BUFx2_ASAP7_75t_R
 

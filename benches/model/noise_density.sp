@@ -34,7 +34,7 @@ xbias vctrl vdd vbn vbp cp_bias vdd vss gq_replica_bias
 xpump up upb dn dnb en vss vss vss vctrl vbuf cp_bias vdd vss gq_charge_pump
 xpreset vctrl preset vdd vss gq_vctrl_preset
 vmid mid 0 {vdd/2}
-xmux vss vss mid mid mid vbuf inp inn vdd vss gq_monitor_mux
+xmux vss vss vss mid mid mid vbuf inp inn vdd vss gq_monitor_mux
 
 * VBN SIDE ALONE
 * A second bias whose vbp is grounded at the noise frequencies, so that only the devices

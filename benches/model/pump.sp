@@ -35,7 +35,7 @@ xpreset vctrl preset vdd vss gq_vctrl_preset
 * The monitor mux on vbuf. The line's stages only put gates on vbn and vbp, which
 * draw no current, so they are left out.
 vmid mid 0 {vdd/2}
-xmux vss vss mid mid mid vbuf inp inn vdd vss gq_monitor_mux
+xmux vss vss vss mid mid mid vbuf inp inn vdd vss gq_monitor_mux
 
 .csparam vctrl_low={vctrl_low}
 .csparam vctrl_step={vctrl_step}
