@@ -14,11 +14,20 @@ Nsel0n sel0_b mon_sel0 vss vss nmos_rvt l=20n nfin=1 $ static select, drives twe
 * The ladder draws 3.5 uA from vdd and nothing from vbuf.
 Rmid_bottom vbuf vmid {200k*res_scale}
 Rmid_top vdd vmid {200k*res_scale}
-Rladder_top vdd loss_high {20k*res_scale} $ 0.1 VDD below the rail
-Rladder_upper loss_high acquire_high {25k*res_scale} $ 0.125 VDD step to 0.775 VDD
-Rladder_middle acquire_high acquire_low {30k*res_scale} $ 0.15 VDD step to 0.625 VDD
-Rladder_lower acquire_low loss_low {5k*res_scale} $ 0.025 VDD step to 0.6 VDD
-Rladder_bottom loss_low vss {120k*res_scale} $ 0.6 VDD above ground
+Rladder_top vdd tap_loss_high {20k*res_scale} $ 0.1 VDD below the rail
+Rladder_upper tap_loss_high tap_acquire_high {25k*res_scale} $ 0.125 VDD step to 0.775 VDD
+Rladder_middle tap_acquire_high tap_acquire_low {30k*res_scale} $ 0.15 VDD step to 0.625 VDD
+Rladder_lower tap_acquire_low tap_loss_low {5k*res_scale} $ 0.025 VDD step to 0.6 VDD
+Rladder_bottom tap_loss_low vss {120k*res_scale} $ 0.6 VDD above ground
+
+* LEVEL SOURCE RESISTANCE
+* Each level reaches its gates through the resistance that brings its source to vmid's 100 kohm.
+* The comparator's kickback then settles alike on both inputs. With the bare taps (18 to 48 kohm)
+* the clocked comparator read the loss levels tens of millivolts off.
+Rloss_high tap_loss_high loss_high {82k*res_scale} $ 100 kohm less 20k parallel 180k
+Racquire_high tap_acquire_high acquire_high {65k*res_scale} $ 100 kohm less 45k parallel 155k
+Racquire_low tap_acquire_low acquire_low {53k*res_scale} $ 100 kohm less 75k parallel 125k
+Rloss_low tap_loss_low loss_low {52k*res_scale} $ 100 kohm less 80k parallel 120k
 
 * DUTY PAIR SELECT
 Nduty_an duty sel0_b dd_a vss nmos_rvt l=20n nfin=2 $ passes levels near VDD/2 with the p device
@@ -83,6 +92,10 @@ Cwsel2_b sel2_b vss {0.15f*wire_scale}
 Cwsel1_b sel1_b vss {0.15f*wire_scale}
 Cwsel0_b sel0_b vss {0.15f*wire_scale}
 Cwvmid vmid vss {0.15f*wire_scale}
+Cwtap_loss_high tap_loss_high vss {0.15f*wire_scale}
+Cwtap_acquire_high tap_acquire_high vss {0.15f*wire_scale}
+Cwtap_acquire_low tap_acquire_low vss {0.15f*wire_scale}
+Cwtap_loss_low tap_loss_low vss {0.15f*wire_scale}
 Cwloss_high loss_high vss {0.15f*wire_scale}
 Cwacquire_high acquire_high vss {0.15f*wire_scale}
 Cwacquire_low acquire_low vss {0.15f*wire_scale}
