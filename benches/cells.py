@@ -35,6 +35,12 @@ LINEAR_LEVEL = 0.1                # latch difference, fraction of vdd, at which 
 SIGMA_MIN_DEVICE = 15e-3
 MATCHED_PAIRS = ("input_p", "latch_np", "latch_pp")
 
+WINDOW_SELECTS = {  # mon_sel2, mon_sel0 and the vctrl share at which vmid meets the level
+    "loss_low": (0, 0, 0.2), "loss_high": (0, 1, 0.8), "acquire_low": (1, 0, 0.25), "acquire_high": (1, 1, 0.55)}
+WINDOW_SPAN = 30e-3               # vbuf ramps this far either side of the level
+WINDOW_HOLD = 20e-9               # settling from uic before the ramp
+WINDOW_CYCLES = 60                # decisions on each leg of the ramp, 1 mV of vbuf apart
+
 SAMPLER_FREQUENCIES = (3.2e9, 5.0e9)
 SAMPLER_LEADS = (-20e-12, 20e-12, -20e-12, 20e-12)   # data edge to clk edge, by channel
 LEAD_TOLERANCE = 3e-12            # kit buffer skew allowed on the leads
@@ -233,6 +239,84 @@ def common_mode_inputs(vdd):
     return positive, negative, planned, stop
 
 
+# MONITOR MUX
+
+def window_ramp(vdd, share):
+    """vbuf held below the level, ramped up through it, held, and ramped down, at the comparator clock."""
+    period = 1 / COMPARATOR_CLOCK
+    level = share * vdd
+    first = WINDOW_HOLD
+    top = first + WINDOW_CYCLES * period
+    points = [(0.0, level - WINDOW_SPAN), (first, level - WINDOW_SPAN), (top, level + WINDOW_SPAN),
+              (top + 2 * period, level + WINDOW_SPAN), (top + (WINDOW_CYCLES + 2) * period, level - WINDOW_SPAN)]
+    return np.array(points), points[-1][0] + 2 * period
+
+
+def window_deck(vdd, key):
+    """The mux on one window select with vbuf ramped across its level and the comparator clocked."""
+    high_select, low_select, share = WINDOW_SELECTS[key]
+    ramp, stop = window_ramp(vdd, share)
+    period = 1 / COMPARATOR_CLOCK
+    vmid = (share * vdd + vdd) / 2
+    body = f"""vbench vdd 0 {vdd}
+vclock source 0 {pwl(clock_points(COMPARATOR_FIRST, period, int(stop / period) + 1, vdd))}
+xsource 0 vdd source clk {KIT_BUFFER}
+vselect2 select2 0 {high_select * vdd}
+xselect2 0 vdd select2 mon_sel2 {KIT_BUFFER}
+vselect1 select1 0 {vdd}
+xselect1 0 vdd select1 mon_sel1 {KIT_BUFFER}
+vselect0 select0 0 {low_select * vdd}
+xselect0 0 vdd select0 mon_sel0 {KIT_BUFFER}
+* The follower holds vbuf in the core, so the ramp drives it directly.
+vvbuf vbuf 0 {pwl([(t, v) for t, v in ramp])}
+vduty duty 0 {vdd / 2}
+xmux mon_sel2 mon_sel1 mon_sel0 duty duty duty vbuf inp inn vdd 0 gq_monitor_mux
+xdut inp inn clk q vdd 0 gq_comparator
+xlogic 0 vdd q logic_input {KIT_BUFFER}
+cwinp inp 0 {{0.15f*wire_scale}}
+cwinn inn 0 {{0.15f*wire_scale}}
+.ic v(inp)={vmid:.4f} v(inn)={vmid:.4f} v(xmux.vmid)={vmid:.4f} v(xmux.mid_window)={vmid:.4f}"""
+    return deck(f"monitor mux at the {key.replace('_', ' ')} window level", body, stop, ["v(clk)", "v(q)", "v(vbuf)"])
+
+
+def balance(difference, high):
+    """Input difference that best splits one ramp leg into low decisions below and high above.
+
+    Decisions near the balance may alternate with the comparator's memory of its last one, so the
+    split is the one with the fewest decisions on the wrong side, the middle one of a tie.
+    """
+    difference = np.asarray(difference, dtype=float)
+    high = np.asarray(high, dtype=bool)
+    if difference.ndim != 1 or difference.shape != high.shape or difference.size < 2:
+        raise MeasurementError("one decision per input difference, at least two")
+    if not np.all(np.isfinite(difference)):
+        raise MeasurementError("input difference holds a NaN or infinity")
+    order = np.argsort(difference)
+    difference, high = difference[order], high[order]
+    if np.any(np.diff(difference) == 0):
+        raise MeasurementError("two decisions at the same input difference")
+    if high[0] or not high[-1]:
+        raise MeasurementError("the ramp does not reach both decisions")
+    # Split k puts decisions 0 to k-1 below and k onwards above.
+    wrong = np.array([np.sum(high[:k]) + np.sum(~high[k:]) for k in range(1, difference.size)])
+    best = np.nonzero(wrong == wrong.min())[0] + 1
+    k = best[len(best) // 2]
+    return float((difference[k - 1] + difference[k]) / 2)
+
+
+def window_trips(vdd, share, time, waves, ramp):
+    """vbuf at which the decisions flip on the rising and on the falling leg, less the design level."""
+    period = 1 / COMPARATOR_CLOCK
+    clock_rises, high = cells_measure.decisions(time, waves["clk"], waves["q"], vdd, 0.97 * period)
+    # The comparator samples at the clock edge, so vbuf is read there from the source's own ramp.
+    difference = np.interp(clock_rises, ramp[:, 0], ramp[:, 1]) - share * vdd
+    trips = []
+    for first, last in ((1, 2), (3, 4)):
+        inside = (clock_rises > ramp[first, 0]) & (clock_rises < ramp[last, 0])
+        trips.append(balance(difference[inside], high[inside]))
+    return trips
+
+
 # SAMPLER
 
 def sampler_deck(title, vdd, period, clock_first, data, stop):
@@ -339,6 +423,9 @@ def jobs(vdd):
     listed["comparator_modes"] = (comparator_deck("comparator at 1 mV over the common-mode range", vdd,
                                                   positive, negative, stop), ["clk", "q"])
 
+    for key in WINDOW_SELECTS:
+        listed[f"mux_{key}"] = (window_deck(vdd, key), ["clk", "q", "vbuf"])
+
     sampler_columns = ["clk"] + [f"d{k}" for k in range(4)] + [f"s{k}" for k in range(4)]
     for frequency in SAMPLER_FREQUENCIES:
         listed[f"sampler_{frequency / 1e9:.1f}"] = (sampler_window_deck(vdd, frequency), sampler_columns)
@@ -397,6 +484,16 @@ def figures(vdd, results, ramp, planned):
         tag = f"{round(fraction * 100):d}"
         found[f"comparator_wrong_at_1mv_cm{tag}"] = wrong
         found[f"comparator_delay_cm{tag}_ps"] = slowest * 1e12
+
+    errors, hysteresis = {}, []
+    for key, (_, _, share) in WINDOW_SELECTS.items():
+        time, waves = results[f"mux_{key}"]
+        up, down = window_trips(vdd, share, time, waves, window_ramp(vdd, share)[0])
+        errors[key] = 100 * (up + down) / 2 / vdd
+        found[f"mux_{key}_error_pct"] = errors[key]
+        hysteresis.append(abs(up - down))
+    found["mux_window_level_error_pct"] = max(abs(error) for error in errors.values())
+    found["mux_window_hysteresis_mv"] = max(hysteresis) * 1e3
 
     for frequency in SAMPLER_FREQUENCIES:
         time, waves = results[f"sampler_{frequency / 1e9:.1f}"]
