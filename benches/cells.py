@@ -38,7 +38,7 @@ MATCHED_PAIRS = ("input_p", "latch_np", "latch_pp")
 WINDOW_SELECTS = {  # mon_sel2, mon_sel0 and the vctrl share at which vmid meets the level
     "loss_low": (0, 0, 0.2), "loss_high": (0, 1, 0.8), "acquire_low": (1, 0, 0.25), "acquire_high": (1, 1, 0.55)}
 WINDOW_SPAN = 30e-3               # vbuf ramps this far either side of the level
-WINDOW_HOLD = 20e-9               # settling from uic before the ramp
+WINDOW_HOLD = 40e-9               # settling from uic before the ramp
 WINDOW_CYCLES = 60                # decisions on each leg of the ramp, 1 mV of vbuf apart
 
 SAMPLER_FREQUENCIES = (3.2e9, 5.0e9)
@@ -258,6 +258,17 @@ def window_deck(vdd, key):
     ramp, stop = window_ramp(vdd, share)
     period = 1 / COMPARATOR_CLOCK
     vmid = (share * vdd + vdd) / 2
+    # Both inputs settle through 100 kohm into the comparator's gates, about 15 ns, so every mux
+    # node starts at its level. At the design point vmid equals the selected level.
+    taps = {"loss_low": 0.6, "loss_high": 0.9, "acquire_low": 0.625, "acquire_high": 0.775}
+    pairs = {"loss": ("loss_low", "loss_high"), "acquisition": ("acquire_low", "acquire_high")}
+    starts = {"inp": vmid, "inn": vmid}
+    for tap, level in taps.items():
+        starts[f"xmux.{tap}"] = starts[f"xmux.tap_{tap}"] = level * vdd
+    for name, edges in pairs.items():
+        starts[f"xmux.{name}"] = taps[edges[low_select]] * vdd
+    for name in ("window", "vmid", "mid_loss", "mid_acquisition", "mid_window"):
+        starts[f"xmux.{name}"] = vmid
     body = f"""vbench vdd 0 {vdd}
 vclock source 0 {pwl(clock_points(COMPARATOR_FIRST, period, int(stop / period) + 1, vdd))}
 xsource 0 vdd source clk {KIT_BUFFER}
@@ -275,7 +286,7 @@ xdut inp inn clk q vdd 0 gq_comparator
 xlogic 0 vdd q logic_input {KIT_BUFFER}
 cwinp inp 0 {{0.15f*wire_scale}}
 cwinn inn 0 {{0.15f*wire_scale}}
-.ic v(inp)={vmid:.4f} v(inn)={vmid:.4f} v(xmux.vmid)={vmid:.4f} v(xmux.mid_window)={vmid:.4f}"""
+.ic {" ".join(f"v({node})={value:.4f}" for node, value in starts.items())}"""
     return deck(f"monitor mux at the {key.replace('_', ' ')} window level", body, stop, ["v(clk)", "v(q)", "v(vbuf)"])
 
 
