@@ -26,6 +26,13 @@ Simulation and measurement
   absolute tolerance of 1e-12 besides the relative one, so any value under a picosecond in seconds
   matched any other. Fix: the test configuration makes approx relative only when no tolerance is
   given, and figures in seconds are compared with a stated tolerance.
+- Nets joined in the core carried no wire load: tap0 to tap5, dca, up to dnb, vctrl, vbuf, the bias
+  and monitor nets, and the core's own ports, as well as up_gate in the pump and the flop nets
+  of the divider and sampler. Cause: each block loaded its own internal nets and some of its
+  ports, so a net carried a load only when the block that drives it happened to hold one, and
+  the core added none. Fix: every net carries 0.15 fF·wire_scale once, in the subcircuit where
+  it is defined, and a block never loads its own ports. The core is the top level of the IP, so
+  its ports are loaded there. A unit test reads spice/ and names each net that breaks either rule.
 
 Delay line and phase detector
 -----------------------------
@@ -202,6 +209,19 @@ Duty adjust, detector and monitor mux
   conducted. Fix: a 4-fin out_b pull-down pair, for a 29 mV sag.
 - The dca bench's monitor deck found no operating point at ff ("timestep too small" in a kit
   buffer). Fix: it starts from uic like the trim deck.
+- The stuck check had only the loss pair to read (vmid against 0.6 and 0.9 VDD), so a lock at
+  0.717 VDD in band 1 at ss and 4.35 GHz, with about 5 MHz of bandwidth, passed it. Moving the
+  two levels inward would have put a 3.3 GHz lock at ss 2.7 mV inside the loss edge. Fix: a third
+  select bit and two more ladder taps at 0.625 and 0.775 VDD, the acquisition pair for vctrl at
+  0.25 and 0.55 VDD. The edge is picked by a tree of two gates ahead of the input gate, and vmid
+  passes a copy of the tree, so both inputs see three gates and the same junctions.
+- With the comparator clocked at 625 MHz the window checks read far from their levels, with the
+  old mux and the new one alike. At the 0.9 VDD edge the comparator still read high with vbuf
+  60 mV below its level (scratch runs at tt, vbuf ramped through each level). Cause: vmid comes
+  from a 100 kOhm source and the ladder taps from 18 to 48 kOhm, so the kickback settled
+  unequally on the two inputs, which the DC levels and the dca bench (comparator held in reset)
+  do not show. Fix: a series resistor from each tap brings every level's source to 100 kOhm. It
+  carries no current, so the DC levels do not move.
 
 Logic
 -----
