@@ -20,8 +20,8 @@ DECKS = ROOT / "benches" / "model"
 PS = 1e-12
 NS = 1e-9
 
-# The band curves are taken on VCTRL_SHARES of vdd and at the preset level, where the
-# band search reads the line. The pump and bias are swept on SWEEP_SHARES and read there.
+# Every band is taken on VCTRL_SHARES of vdd and at the preset level, where the band
+# search reads the line. The pump and bias are swept on SWEEP_SHARES and read there.
 # At 0.15 VDD apart the curve's slope at lock came out 9% under the closed loop's at tt and
 # 24% under at ff, so the points lie half as far apart.
 VCTRL_SHARES = (0.2, 0.275, 0.35, 0.425, 0.5, 0.575, 0.65, 0.725, 0.8)
@@ -31,8 +31,9 @@ PRESET_APART = 0.01  # share of vdd within which the preset level takes the plac
 # by less than the run's accuracy, so the top point then moves this far above the preset.
 TOP_GAP = 0.03  # share of vdd
 LOCK_MARGIN = 0.03  # the point below the lock point must be slower than the period by this share
-MODEL_ROUNDS = 4
+LOOP_ROUNDS = 4
 LOCK_FREQUENCY = 4e9
+PURPOSES = ("model", "loop")
 STEPS = (2e-12, 1.25e-12)  # at 4 ps, trap rings on the line input and the run stops
 # Source stepping alone finds the operating points fastest; the other sets are fallbacks
 # for the scattered points where it fails, and change how the solver gets there only.
@@ -64,9 +65,15 @@ TIGHT = "chgtol=1e-16"
 # The line starts from its operating point, so the first segment gets a cycle more to
 # settle, and 4.0 GHz comes last, where the bias has had longest, for the loop's lock point.
 SEGMENTS = ((5.0e9, 3), (3.2e9, 2), (4.0e9, 2))  # clock frequency and cycles, in this order
-LOCK_KEY = "4.0"
 MEASURED_EDGES = 2  # last edges of each segment
-LINE_TAIL = 0.5e-9  # after the last segment, for its edges to cross the line; doubled when short
+# The clock runs on after the last segment for its edges to cross the line. A point is
+# run after the next faster point of its band, whose D sets the tail, and a tail found
+# short is doubled and run again. A flat 0.5 ns tail cost 11% more steps than 0.25 ns.
+LINE_TAIL = 0.25e-9
+LONGEST_TAIL = 2e-9
+TAIL_GROWTH = 1.35  # D at a point over D at the next faster point, at most
+HEAD_SHARE = 1.25  # ck_in to tap4 is D and the head stage's D/4
+TAIL_MARGIN = 60e-12
 TAP_NODES = tuple(f"tap{k}" for k in range(5))
 STAGES_IN_D = 4
 REACH = 0.9  # a stage output later than this share of the period is not the same edge
@@ -518,8 +525,13 @@ def frequency_key(frequency):
 
 
 def line_segments(keys):
-    """SEGMENTS for the given frequency keys, in their order, the first with a cycle more to settle."""
-    chosen = [(frequency, cycles) for frequency, cycles in SEGMENTS if frequency_key(frequency) in keys]
+    """Segments for the given frequency keys, the first with a cycle more to settle.
+
+    Keys of SEGMENTS keep its order, and any other frequency goes ahead of them.
+    """
+    known = {frequency_key(frequency) for frequency, _ in SEGMENTS}
+    chosen = [(float(key) * 1e9, SEGMENTS[-1][1]) for key in sorted(keys, key=float) if key not in known]
+    chosen += [(frequency, cycles) for frequency, cycles in SEGMENTS if frequency_key(frequency) in keys]
     if not chosen:
         raise SimulationError(f"no line segment at {sorted(keys)} GHz")
     first, cycles = chosen[0]
@@ -558,9 +570,9 @@ def line_job(folder, vdd, name, band, vctrl, keys, costs, tail=LINE_TAIL):
     time, waves = read_run(folder / name / "line.dat", ("ck_in",) + TAP_NODES, delay)
     result = line_delays(time, waves, rises, segment_of, vdd, segments)
     if result is None:
-        if tail >= 4 * LINE_TAIL:
+        if tail >= LONGEST_TAIL:
             raise SimulationError(f"{name}: the line's last edges do not reach tap4 within the run")
-        return line_job(folder, vdd, name, band, vctrl, keys, costs, 2 * tail)
+        return line_job(folder, vdd, name, band, vctrl, keys, costs, min(2 * tail, LONGEST_TAIL))
     ordered = [frequency_key(frequency) for frequency, _ in segments]
     return {"delay": dict(zip(ordered, result["delay"].tolist())),
             "walk": dict(zip(ordered, result["walk"].tolist())), "settle": result["settle"]}
@@ -670,83 +682,83 @@ def lock_point(points, curves, period, top=-1):
     raise SimulationError(f"no band reaches {period / PS:.1f} ps within the vctrl window")
 
 
-def band_needs(points, top, measured, band, key, period):
-    """Points of one band still to measure at one frequency before its lock point is known.
+def line_tail(neighbour, segments):
+    """Tail after the last segment for a point whose next faster point gave neighbour (or None)."""
+    frequency = segments[-1][0]
+    delay = (neighbour or {}).get("delay", {}).get(frequency_key(frequency), math.nan)
+    if not math.isfinite(delay):
+        return LINE_TAIL
+    return max(LINE_TAIL, HEAD_SHARE * TAIL_GROWTH * delay + TAIL_MARGIN - 1 / frequency)
 
-    The band is measured from the preset level down, two points in the first round and
-    one a round after that, until a point is slower than the period by LOCK_MARGIN or
-    the line stops there, and its top point once. Returns the indices to measure, and
-    whether the band spans the period once they are known (None while that is open).
+
+def window_jobs(folder, vdd, points, bands, keys, measured, costs):
+    """Line jobs for every point of the given bands not yet in measured, with one that merges them.
+
+    Each band is run from its fastest point down, every point after the one above it.
+    Below a point where no clock passes at any of the frequencies, a slower point
+    cannot pass one either, so it is not run and its delays stay NaN.
     """
-    edge = len(points) - 1
+    jobs = {}
+    segments = line_segments(keys)
+    for band in bands:
+        for k in range(len(points) - 1, -1, -1):
+            if (band, k) in measured:
+                continue
+            name = f"line_b{band}_p{k}"
+            above = f"line_b{band}_p{k + 1}"
+            waits = (above,) if above in jobs else ()
 
-    def known(k):
-        return key in measured.get((band, k), {}).get("delay", {})
+            def job(results, band=band, k=k, name=name, above=above):
+                neighbour = results.get(above, measured.get((band, k + 1)))
+                if stopped(neighbour, keys):
+                    return {"delay": {}, "walk": {}, "settle": 0.0, "stopped_above": True}
+                return line_job(folder, vdd, name, band, points[k], keys, costs, line_tail(neighbour, segments))
 
-    if not known(top):
-        return [top], None
-    row = line_table(points, measured, key)[band]
-    lowest = top
-    while lowest > 0 and known(lowest - 1):
-        lowest -= 1
-    reached = not math.isfinite(row[lowest]) or row[lowest] > period * (1 + LOCK_MARGIN)
-    if reached or lowest == 0:
-        spans = bracket(points, row, period) is not None
-        return ([] if known(edge) or not spans else [edge]), spans
-    wanted = [lowest - 1, lowest - 2] if lowest == top else [lowest - 1]
-    return [k for k in wanted + [edge] if k >= 0 and not known(k)], None
+            jobs[name] = (waits, job)
+    names = tuple(jobs)
+
+    def merge(results):
+        for name in names:
+            band, k = (int(part[1:]) for part in name.split("_")[1:3])
+            merge_line(measured, band, k, results[name])
+        return dict(measured)
+
+    return jobs, merge
 
 
-def line_needs(points, top, measured):
-    """Band points still to measure so that the search's lock band is known at every frequency.
+def stopped(result, keys):
+    """Whether a line result passes no clock at any of the keys, or was left out below such a point."""
+    if not result:
+        return False
+    if result.get("stopped_above"):
+        return True
+    delays = result.get("delay", {})
+    return all(key in delays and not math.isfinite(delays[key]) for key in keys)
 
-    measured maps (band, point) to a line result. At each frequency the bands are taken
-    in the order lock_point tries them, each measured as band_needs asks, and a band
-    that stays faster than the period down to the lowest point hands over to the next.
-    Returns {(band, point): set of frequency keys}, empty when every frequency is done.
+
+def loop_bands(parameters, frequency):
+    """Bands in which the model's sequence runs the loop at one frequency and a 50% input.
+
+    The band that the acquisition window leaves the lock in is added, should the
+    sequence still check its lock on the loss pair.
     """
-    needs = {}
-    for frequency, _ in SEGMENTS:
-        key, period = frequency_key(frequency), 1 / frequency
-        start = search_start(line_table(points, measured, key), top, period)
-        for band in sorted(range(BANDS), key=lambda other: (abs(other - start), other)):
-            wanted, spans = band_needs(points, top, measured, band, key, period)
-            for k in wanted:
-                needs.setdefault((band, k), set()).add(key)
-            if wanted or spans:
-                break
-        else:
-            raise SimulationError(f"no band reaches {period / PS:.1f} ps within the vctrl window at {key} GHz")
-    return needs
-
-
-def model_bands(parameters):
-    """(band, frequency key) pairs in which the model's sequence runs the loop, over the bench's cases."""
     from . import model
 
     used = set()
-    for frequency in model.FIGURE_FREQUENCIES:
-        for duty in (0.5,) + tuple(model.FIGURE_DUTIES):
-            plant = model.Plant(parameters, frequency=frequency, duty=duty)
-            sequence = model.Sequence()
-            controls = sequence.outputs
-            for _ in range(model.LOCK_CYCLE_LIMIT):
-                if controls.cp_en and not controls.preset:
-                    used.add((int(controls.band), frequency_key(frequency)))
-                controls = sequence.step(plant.cycle(controls))
-                if controls.locked:
-                    break
+    plant = model.Plant(parameters, frequency=frequency)
+    sequence = model.Sequence()
+    controls = sequence.outputs
+    for _ in range(model.LOCK_CYCLE_LIMIT):
+        if controls.cp_en and not controls.preset:
+            used.add(int(controls.band))
+        controls = sequence.step(plant.cycle(controls))
+        if controls.locked:
+            break
+    try:
+        used.update(model.acquired_lock(parameters, frequency)["visited"])
+    except model.ModelError:
+        pass
     return used
-
-
-def model_needs(points, top, measured, used):
-    """Band points still to measure for the bands in which the model runs the loop."""
-    needs = {}
-    for band, key in sorted(used):
-        wanted, _ = band_needs(points, top, measured, band, key, 1 / (float(key) * 1e9))
-        for k in wanted:
-            needs.setdefault((band, k), set()).add(key)
-    return needs
 
 
 def line_table(points, measured, key):
@@ -778,8 +790,8 @@ def port_map(text, connections, levels):
     return mapped
 
 
-def dca_job(folder, vdd, band, vctrl, costs):
-    period = 1 / LOCK_FREQUENCY
+def dca_job(folder, vdd, band, vctrl, costs, frequency=LOCK_FREQUENCY):
+    period = 1 / frequency
     rises, changes, windows, stop = dca_schedule(period)
     adjust, stage = subckt_text("gq_duty_adjust"), subckt_text("gq_delay_stage")
     sampler = subckt_text("gq_phase_sampler")
@@ -891,8 +903,8 @@ def pfd_schedule(period):
     return rises, np.array(offsets + [0.0, 0.0]), segments, float(rises[-1])
 
 
-def pfd_job(folder, vdd, band, vctrl, costs):
-    period = 1 / LOCK_FREQUENCY
+def pfd_job(folder, vdd, band, vctrl, costs, frequency=LOCK_FREQUENCY):
+    period = 1 / frequency
     rises, offsets, segments, stop = pfd_schedule(period)
 
     def setup(path, step):
@@ -1507,6 +1519,10 @@ def run_graph(jobs, order, workers):
                 name = running.pop(future)
                 try:
                     result = future.result()
+                except (SimulationError, MeasurementError) as error:
+                    for other in running:
+                        other.cancel()
+                    raise type(error)(f"characterisation stopped at {name}: {error}") from error
                 except Exception:
                     for other in running:
                         other.cancel()
@@ -1571,69 +1587,76 @@ def noise_sources(paths, line_noise, head_noise, loop_densities, fixture_densiti
     return sources
 
 
-def line_jobs(folder, vdd, points, top, measured, costs, round_index):
-    """The next round of line runs and the job that reads them, or the finished curves."""
-    needs = line_needs(points, top, measured)
-    if not needs:
-        return Spawn(None, {"curves": ((), lambda r: dict(measured))})
-    jobs = {}
-    for (band, k), keys in sorted(needs.items()):
-        name = f"line_b{band}_p{k}" + (f"_r{round_index}" if (band, k) in measured else "")
-        jobs[name] = ((), lambda r, name=name, band=band, vctrl=points[k], keys=keys: line_job(
-            folder, vdd, name, band, vctrl, keys, costs))
-    runs = {name: tuple(int(part[1:]) for part in name.split("_")[1:3]) for name in jobs}
-
-    def read(results):
-        for name, (band, k) in runs.items():
-            merge_line(measured, band, k, results[name])
-        return line_jobs(folder, vdd, points, top, measured, costs, round_index + 1)
-
-    jobs[f"line_round{round_index}"] = (tuple(runs), read)
-    return Spawn(None, jobs)
-
-
 def merge_line(measured, band, k, result):
     entry = measured.setdefault((band, k), {"delay": {}, "walk": {}, "settle": 0.0})
+    if result.get("stopped_above"):
+        entry["stopped_above"] = True
     entry["delay"].update(result["delay"])
     entry["walk"].update(result["walk"])
     entry["settle"] = max(entry["settle"], result["settle"])
 
 
-def characterise(folder, workers=3):
-    """Every figure of the model's parameter set at the corner of $SIGNOFF_HEADER, from runs made here.
+def loop_frequency():
+    """The loop bench's input frequency, SIGNOFF_FIN_GHZ or 4.0 GHz."""
+    text = os.environ.get("SIGNOFF_FIN_GHZ") or f"{LOCK_FREQUENCY / 1e9:g}"
+    try:
+        frequency = float(text) * 1e9
+    except ValueError as error:
+        raise SimulationError(f"SIGNOFF_FIN_GHZ={text!r} is not a frequency") from error
+    if not frequency > 0:
+        raise SimulationError(f"SIGNOFF_FIN_GHZ={text!r} is not a frequency")
+    return frequency
 
-    The band curves are measured where the model uses them: every band at the preset
-    level, where the search reads the line, and the band that the search and the stuck
-    check lock in at each frequency over the whole window. The other points are NaN. The
-    noise sources are an estimate from simulated impulse sensitivities and device noise
-    densities, since ngspice's devices are silent in a transient.
+
+def characterise(folder, workers=3, purpose="model"):
+    """The model's parameter set at the corner of $SIGNOFF_HEADER, from runs made here.
+
+    For the model every band is run over the whole vctrl window at 3.2, 4.0 and 5.0 GHz,
+    and the blocks at the 4.0 GHz lock point. The noise sources are an estimate from
+    simulated impulse sensitivities and device noise densities, since ngspice's devices
+    are silent in a transient.
+
+    For the loop bench only what its run and its comparison use is run, at the loop's
+    frequency: every band at the preset level, where the search reads the line, the whole
+    window of the bands that the model's sequence runs the loop in, and the blocks at
+    that lock point. The noise sources and the comparator's mismatch seeds are left out
+    and named in the set's unmeasured list; the comparator's balance without mismatch
+    serves the sequence's decisions.
     """
+    if purpose not in PURPOSES:
+        raise SimulationError(f"purpose {purpose!r} is not one of {PURPOSES}")
     folder = Path(folder) / "model"
     vdd = corner_value("vdd")
+    frequency = LOCK_FREQUENCY if purpose == "model" else loop_frequency()
+    keys = set(FREQUENCIES) if purpose == "model" else {frequency_key(frequency)}
+    lock_key = frequency_key(frequency)
     check_tap_load()
     costs = Costs()
     measured = {}
-    keys = {frequency_key(frequency) for frequency, _ in SEGMENTS}
-    batches = {f"comparator_b{first}": SEEDS[first:first + SEEDS_PER_DECK]
-               for first in range(0, len(SEEDS), SEEDS_PER_DECK)}
 
     def grid(results):
         points, top = curve_points(vdd, results["preset"])
+        if purpose == "model":
+            jobs, merge = window_jobs(folder, vdd, points, range(BANDS), keys, measured, costs)
+            return Spawn({"points": points, "top": top}, {**jobs, "curves": (tuple(jobs), merge)})
         jobs = {f"line_b{band}_p{top}": ((), lambda r, band=band: line_job(
             folder, vdd, f"line_b{band}_p{top}", band, points[top], keys, costs)) for band in range(BANDS)}
 
-        def first_round(r):
+        def around_start(r):
             for band in range(BANDS):
                 merge_line(measured, band, top, r[f"line_b{band}_p{top}"])
-            return line_jobs(folder, vdd, points, top, measured, costs, 1)
+            start = search_start(line_table(points, measured, lock_key), top, 1 / frequency)
+            bands = [band for band in (start - 1, start, start + 1) if 0 <= band < BANDS]
+            window, merge = window_jobs(folder, vdd, points, bands, keys, measured, costs)
+            return Spawn(None, {**window, "curves": (tuple(window), merge)})
 
-        jobs["line_round0"] = (tuple(jobs), first_round)
+        jobs["line_top"] = (tuple(jobs), around_start)
         return Spawn({"points": points, "top": top}, jobs)
 
     def lock(results):
         points, top = results["grid"]["points"], results["grid"]["top"]
-        table = line_table(points, results["curves"], LOCK_KEY)
-        band, vctrl, kdl = lock_point(points, table, 1 / LOCK_FREQUENCY, top)
+        table = line_table(points, results["curves"], lock_key)
+        band, vctrl, kdl = lock_point(points, table, 1 / frequency, top)
         return {"band": band, "vctrl": vctrl, "kdl": kdl}
 
     def at_lock(job, *extra):
@@ -1652,58 +1675,60 @@ def characterise(folder, workers=3):
         "grid": (("preset",), grid),
         "bias": (("grid",), lambda r: bias_job(folder, vdd, r["grid"]["points"], costs)),
         "lock": (("curves", "grid"), lock),
-        "dca": (("lock",), at_lock(dca_job)),
-        "pfd": (("lock",), at_lock(pfd_job)),
-        "noise_line": (("dca", "bias"), at_lock(noise_line_job, lambda r: r["dca"]["paths"]["stage"], lock_pole)),
-        "noise_head": (("dca",), at_lock(noise_head_job, lambda r: r["dca"]["paths"]["dca"])),
-        "noise_density": (("lock",), lambda r: loop_density_job(folder, r["lock"]["vctrl"], costs)),
-        "noise_fixture": (("dca",), fixtures),
+        "dca": (("lock",), lambda r: dca_job(folder, vdd, r["lock"]["band"], r["lock"]["vctrl"], costs, frequency)),
+        "pfd": (("lock",), lambda r: pfd_job(folder, vdd, r["lock"]["band"], r["lock"]["vctrl"], costs, frequency)),
         "mux": ((), lambda r: mux_job(folder, vdd, 0.5 * vdd, costs)),
         "detector": ((), lambda r: detector_job(folder, vdd, costs)),
         "comparator_centre": ((), lambda r: comparator_centre(folder, vdd, costs)),
-        "comparator": (tuple(batches), lambda r: {"centre": r["comparator_centre"],
-                                                   "offsets": {seed: value for name in batches
-                                                               for seed, value in r[name].items()}}),
     }
-    for name, seeds in batches.items():
-        jobs[name] = (("comparator_centre",), lambda r, name=name, seeds=seeds: comparator_batch(
-            folder, vdd, seeds, r["comparator_centre"], costs, name.split("_")[1]))
     for band in range(BANDS):
         jobs[f"pump_b{band}"] = (("grid",), lambda r, band=band: pump_job(folder, vdd, r["grid"]["points"], band,
                                                                            costs))
-    order = (["preset", "grid", "lock", "dca", "noise_line", "noise_head", "noise_fixture", "pfd", "noise_density",
-              "bias", "comparator_centre", *batches, "comparator"] + [f"pump_b{band}" for band in range(BANDS)] + ["mux", "detector"])
-    results = run_graph(jobs, order, workers)
-    points, top = results["grid"]["points"], results["grid"]["top"]
-    measured = dict(results["curves"])
-    # The model may run the loop in a band next to the one the search rule gives, where
-    # the preset level lies within the samplers' reach of one period, so such bands are
-    # measured as well.
-    for round_index in range(MODEL_ROUNDS):
-        results["curves"] = measured
-        needs = model_needs(points, top, measured, model_bands(assemble(results, vdd)))
-        if not needs:
+    first = ["preset", "grid", "lock", "dca", "pfd"]
+    last = [f"pump_b{band}" for band in range(BANDS)] + ["bias", "comparator_centre", "mux", "detector"]
+    if purpose == "model":
+        batches = {f"comparator_b{first}": SEEDS[first:first + SEEDS_PER_DECK]
+                   for first in range(0, len(SEEDS), SEEDS_PER_DECK)}
+        jobs.update({
+            "noise_line": (("dca", "bias"), at_lock(noise_line_job, lambda r: r["dca"]["paths"]["stage"], lock_pole)),
+            "noise_head": (("dca",), at_lock(noise_head_job, lambda r: r["dca"]["paths"]["dca"])),
+            "noise_density": (("lock",), lambda r: loop_density_job(folder, r["lock"]["vctrl"], costs)),
+            "noise_fixture": (("dca",), fixtures),
+            "comparator": (tuple(batches), lambda r: {"offsets": {seed: value for name in batches
+                                                                  for seed, value in r[name].items()}}),
+        })
+        for name, seeds in batches.items():
+            jobs[name] = (("comparator_centre",), lambda r, name=name, seeds=seeds: comparator_batch(
+                folder, vdd, seeds, r["comparator_centre"], costs, name.split("_")[1]))
+        first = ["preset", "grid", "lock", "dca", "noise_line", "noise_head", "noise_fixture", "pfd", "noise_density"]
+        last = ["bias", "comparator_centre", *batches, "comparator"] + last[:BANDS] + ["mux", "detector"]
+    results = run_graph(jobs, first + last, workers)
+    points = results["grid"]["points"]
+    # The model's sequence may run the loop in a band beyond the three about the search's
+    # start, and such a band is run over the window as well.
+    for _ in range(LOOP_ROUNDS if purpose == "loop" else 0):
+        results["curves"] = dict(measured)
+        used = loop_bands(assemble(results, vdd, purpose, frequency), frequency)
+        bands = sorted(band for band in used if any((band, k) not in measured for k in range(len(points))))
+        if not bands:
             break
-        jobs = {}
-        for (band, k), keys in sorted(needs.items()):
-            name = f"line_b{band}_p{k}" + (f"_m{round_index}" if (band, k) in measured else "")
-            jobs[name] = ((), lambda r, name=name, band=band, vctrl=points[k], keys=keys: line_job(
-                folder, vdd, name, band, vctrl, keys, costs))
-        for name, result in run_graph(jobs, list(jobs), workers).items():
-            band, k = (int(part[1:]) for part in name.split("_")[1:3])
-            merge_line(measured, band, k, result)
+        window, merge = window_jobs(folder, vdd, points, bands, keys, measured, costs)
+        merge(run_graph(window, list(window), workers))
     else:
-        raise SimulationError(f"the model still runs the loop in bands not measured after {MODEL_ROUNDS} rounds")
-    parameters = assemble(results, vdd)
+        if purpose == "loop":
+            raise SimulationError(f"the model still runs the loop in bands not run after {LOOP_ROUNDS} rounds")
+    results["curves"] = dict(measured)
+    parameters = assemble(results, vdd, purpose, frequency)
     report(parameters, results, points, costs)
     return parameters
 
 
-def assemble(results, vdd):
+def assemble(results, vdd, purpose="model", frequency=LOCK_FREQUENCY):
     lock, dca, pfd = results["lock"], results["dca"], results["pfd"]
     points, measured = results["grid"]["points"], results["curves"]
-    delay = {key: line_table(points, measured, key) for key in FREQUENCIES}
-    walk_curve = [measured.get((lock["band"], k), {}).get("walk", {}).get(LOCK_KEY, math.nan)
+    keys = FREQUENCIES if purpose == "model" else (frequency_key(frequency),)
+    delay = {key: line_table(points, measured, key) for key in keys}
+    walk_curve = [measured.get((lock["band"], k), {}).get("walk", {}).get(frequency_key(frequency), math.nan)
                   for k in range(len(points))]
     walk = float(np.interp(lock["vctrl"], points, walk_curve))
     pump_up = [results[f"pump_b{band}"]["up"] for band in range(BANDS)]
@@ -1711,14 +1736,20 @@ def assemble(results, vdd):
     capacitance = [float(value) for value in results["bias"]["capacitance"]]
     poles = results["bias"]["poles"]
     fall = dca["fall"]
-    sources = noise_sources(dca["paths"], results["noise_line"], results["noise_head"], results["noise_density"],
-                            results["noise_fixture"], pfd["reset"])
-    offsets = results["comparator"]
+    if purpose == "model":
+        sources = noise_sources(dca["paths"], results["noise_line"], results["noise_head"], results["noise_density"],
+                                results["noise_fixture"], pfd["reset"])
+        offsets = [results["comparator"]["offsets"][seed] for seed in SEEDS]
+        unmeasured = []
+    else:
+        sources, offsets = [], []
+        unmeasured = ["band_curves", "noise", "comparator_offsets"]
     parameters = Parameters(
         corner=os.environ.get("SIGNOFF_CORNER", ""),
         vdd=vdd,
         temperature=corner_value("temp"),
-        source={"command": "gelid_quad.characterise", "corner": os.environ.get("SIGNOFF_CORNER", "")},
+        source={"command": "gelid_quad.characterise", "corner": os.environ.get("SIGNOFF_CORNER", ""),
+                "purpose": purpose},
         vctrl=list(points),
         delay=delay,
         head_delay=float(dca["head"]),
@@ -1738,9 +1769,12 @@ def assemble(results, vdd):
         detector_gain=results["detector"]["gain"],
         detector_tau=results["detector"]["tau"],
         mux_tau=results["mux"]["tau"],
-        comparator_offsets=[offsets["offsets"][seed] for seed in SEEDS],
+        comparator_offsets=offsets,
         sampler_lead=float(dca["lead"]),
         noise=sources,
+        lock_frequency=frequency,
+        comparator_balance=float(results["comparator_centre"]),
+        unmeasured=unmeasured,
     ).check()
     return parameters
 
@@ -1749,12 +1783,15 @@ def assemble(results, vdd):
 def report(parameters, results, points, costs):
     """A short table of the measured figures for the log; no line looks like a bench figure."""
     lock = results["lock"]
-    period = 1 / LOCK_FREQUENCY
+    period = 1 / parameters.lock_frequency
     measured = results["curves"]
-    lines = [f"Characterisation at corner {parameters.corner or '?'} (schematic, simulations of this run)"]
-    for key in FREQUENCIES:
+    lines = [f"Characterisation at corner {parameters.corner or '?'} for the "
+             f"{parameters.source.get('purpose', 'model')} (schematic, simulations of this run)"]
+    if parameters.unmeasured:
+        lines.append("Not measured, so the model gives nothing that needs them: " + ", ".join(parameters.unmeasured))
+    for key in sorted(parameters.delay, key=float):
         lines.append(f"Line delay D at {key} GHz (ps), bands down, vctrl across "
-                     "(stop: no clock passes, dot: not run): " + " ".join(f"{volts:.3f}" for volts in points))
+                     "(stop: no clock passes, dot: not run, below a stop at every frequency): " + " ".join(f"{volts:.3f}" for volts in points))
         for band, row in enumerate(parameters.delay[key]):
             cells = []
             for k, value in enumerate(row):
@@ -1765,13 +1802,16 @@ def report(parameters, results, points, costs):
             lines.append(f"  band {band}: " + " ".join(cells))
     up = float(np.interp(lock["vctrl"], points, parameters.pump_up[lock["band"]]))
     down = float(np.interp(lock["vctrl"], points, parameters.pump_down[lock["band"]]))
-    offsets = np.array(parameters.comparator_offsets)
     settle = max(entry["settle"] for entry in measured.values())
     lines += [
         f"Largest change of D between the last two edges of a segment: {settle * 100:.2f} % of D",
-        f"Lock at 4.0 GHz: band {lock['band']}, vctrl {lock['vctrl']:.4f} V, Kdl {lock['kdl'] / PS:.0f} ps/V",
-        f"Full line S0 to S5 at that point: D {results['noise_line']['full_line_delay'] / PS:.2f} ps "
-        f"against a period of {period / PS:.2f} ps",
+        f"Lock at {parameters.lock_frequency / 1e9:.1f} GHz: band {lock['band']}, vctrl {lock['vctrl']:.4f} V, "
+        f"Kdl {lock['kdl'] / PS:.0f} ps/V",
+    ]
+    if "noise_line" in results:
+        lines.append(f"Full line S0 to S5 at that point: D {results['noise_line']['full_line_delay'] / PS:.2f} ps "
+                     f"against a period of {period / PS:.2f} ps")
+    lines += [
         f"Pump at lock: up {up * 1e6:.3f} uA, down {down * 1e6:.3f} uA; vctrl capacitance "
         f"{np.interp(lock['vctrl'], points, parameters.vctrl_capacitance) * 1e12:.4f} pF; preset level {parameters.preset_level:.4f} V",
         "vctrl capacitance (fF) at the points: " + " ".join(f"{value * 1e15:.1f}"
@@ -1786,20 +1826,23 @@ def report(parameters, results, points, costs):
         f"Detector: {parameters.detector_gain * 1e3:.1f} mV per unit of d0 + d180 - 1, tau "
         f"{parameters.detector_tau / NS:.3f} ns; monitor mux tau " +
         ", ".join(f"{tau / NS:.3f}" for tau in results["mux"]["taus"]) + " ns after each mon_sel change",
-        f"Comparator offsets over {offsets.size} seeds: sigma {np.std(offsets) * 1e3:.3f} mV, worst "
-        f"{offsets[np.argmax(np.abs(offsets))] * 1e3:.3f} mV",
-        f"Comparator balance without mismatch: {results['comparator']['centre'] * 1e3:.3f} mV",
-        "Noise sources, an estimate from simulated impulse sensitivities and device noise: root density at 10 MHz"
-        " and edge shift of tap0 to tap4 per current held over a cycle (ps/uA)",
+        f"Comparator balance without mismatch: {parameters.comparator_balance * 1e3:.3f} mV",
     ]
-    for source in parameters.noise:
-        if source.name.startswith("line_s") and not source.name.startswith("line_s1_"):
-            continue
-        root = math.sqrt(float(np.interp(math.log(1e7), np.log(source.psd_frequency), source.psd)))
-        lines.append(f"  {source.name:28s} {root * 1e12:9.4f} pA/rtHz  "
-                     + " ".join(f"{value * 1e6:9.4f}" for value in source.sensitivity))
-    lines.append("  (line sources of S2 to S4 are S1's, moved along the taps; copies differ by up to "
-                 f"{results['noise_line']['floor'] / PS:.2f} ps before any kick)")
+    if parameters.comparator_offsets:
+        offsets = np.array(parameters.comparator_offsets)
+        lines.append(f"Comparator offsets over {offsets.size} seeds: sigma {np.std(offsets) * 1e3:.3f} mV, worst "
+                     f"{offsets[np.argmax(np.abs(offsets))] * 1e3:.3f} mV")
+    if parameters.noise:
+        lines.append("Noise sources, an estimate from simulated impulse sensitivities and device noise: root density"
+                     " at 10 MHz and edge shift of tap0 to tap4 per current held over a cycle (ps/uA)")
+        for source in parameters.noise:
+            if source.name.startswith("line_s") and not source.name.startswith("line_s1_"):
+                continue
+            root = math.sqrt(float(np.interp(math.log(1e7), np.log(source.psd_frequency), source.psd)))
+            lines.append(f"  {source.name:28s} {root * 1e12:9.4f} pA/rtHz  "
+                         + " ".join(f"{value * 1e6:9.4f}" for value in source.sensitivity))
+        lines.append("  (line sources of S2 to S4 are S1's, moved along the taps; copies differ by up to "
+                     f"{results['noise_line']['floor'] / PS:.2f} ps before any kick)")
     lines.append("Run seconds by part, wall time of each ngspice run: " + ", ".join(
         f"{part} {seconds:.0f}" for part, seconds in sorted(costs.table().items())))
     lines.append(f"Run seconds in all: {sum(costs.table().values()):.0f}; CPU seconds of every ngspice run: "

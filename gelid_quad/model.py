@@ -5,7 +5,7 @@ from enum import IntEnum
 import numpy as np
 
 from . import curves
-from .parameters import BANDS, FREQUENCIES, Parameters
+from .parameters import BANDS, Parameters
 
 
 class ModelError(RuntimeError):
@@ -38,13 +38,11 @@ DUTY_A, DUTY_B, WINDOW_LOW, WINDOW_HIGH = 0, 1, 2, 3
 # PLANT AND FIGURES
 DIVIDE = 8
 WINDOW = (0.2, 0.8)                 # of VDD
+ACQUISITION = (0.25, 0.55)          # of VDD, where the stuck check accepts a fresh lock
 LOCK_LIMIT = 5e-12
 SETTLED = 1e-9                      # V, vbp within this of vctrl is settled
-# head_delay is taken with the line locked at 4 GHz, where S0 adds T/4. S0 is
-# a line stage, so away from that point it follows D/4 like the others.
-HEAD_PERIOD = 250e-12
-CURVE_FREQUENCIES = tuple(float(key) * 1e9 for key in FREQUENCIES)
 FIGURE_FREQUENCIES = (3.2e9, 4.0e9, 5.0e9)
+SWEEP_FREQUENCIES = tuple(round(3.2e9 + 0.1e9 * k, -6) for k in range(19))
 FIGURE_DUTIES = (0.4, 0.6)
 OUTPUTS = ("out0", "out90", "out180", "out270")
 LOCK_CYCLE_LIMIT = 4096
@@ -103,21 +101,26 @@ class Registers:
 def delay_table(parameters, frequency):
     """Band curves at one input frequency, [band][point] in seconds.
 
-    Curves are interpolated linearly in frequency between 3.2, 4.0 and 5.0 GHz,
-    and the nearest curve serves outside that span. A NaN on either side stays
-    NaN. At a curve's own frequency that curve serves alone, so that a point
-    measured at that frequency only is not lost.
+    Curves are interpolated linearly in frequency between the measured ones (3.2, 4.0
+    and 5.0 GHz), and the nearest curve serves outside that span. A NaN on either side
+    stays NaN. At a curve's own frequency that curve serves alone. A set taken at one
+    frequency only serves that frequency.
     """
-    tables = [np.asarray(parameters.delay[key], dtype=float) for key in FREQUENCIES]
-    for curve_frequency, table in zip(CURVE_FREQUENCIES, tables):
+    keys = sorted(parameters.delay, key=float)
+    frequencies = [float(key) * 1e9 for key in keys]
+    tables = [np.asarray(parameters.delay[key], dtype=float) for key in keys]
+    for curve_frequency, table in zip(frequencies, tables):
         if abs(frequency - curve_frequency) <= 1e-9 * curve_frequency:
             return table
-    if frequency <= CURVE_FREQUENCIES[0]:
+    if parameters.lacks("band_curves"):
+        raise ModelError(f"band curves at {frequency / 1e9:.3f} GHz were not measured (the set has "
+                         f"{', '.join(keys)} GHz only)")
+    if frequency <= frequencies[0]:
         return tables[0]
-    if frequency >= CURVE_FREQUENCIES[-1]:
+    if frequency >= frequencies[-1]:
         return tables[-1]
-    upper = int(np.searchsorted(CURVE_FREQUENCIES, frequency))
-    low, high = CURVE_FREQUENCIES[upper - 1], CURVE_FREQUENCIES[upper]
+    upper = int(np.searchsorted(frequencies, frequency))
+    low, high = frequencies[upper - 1], frequencies[upper]
     weight = (frequency - low) / (high - low)
     return (1 - weight) * tables[upper - 1] + weight * tables[upper]
 
@@ -192,11 +195,18 @@ class Plant:
         self._shifts = np.asarray(parameters.dca_fall_shift, dtype=float)
 
         offsets = parameters.comparator_offsets
-        if offset_index is None:
-            offset_index = worst_offset_index(offsets)
-        elif not 0 <= offset_index < len(offsets):
-            raise ModelError(f"offset index {offset_index} outside the {len(offsets)} comparator offsets")
-        self.offset = float(offsets[offset_index])
+        if parameters.lacks("comparator_offsets"):
+            # A set for the loop bench has no mismatch seeds, and the comparator decides
+            # at its balance without mismatch.
+            if offset_index is not None:
+                raise ModelError("comparator offsets were not measured, so no seed can be chosen")
+            self.offset = -parameters.comparator_balance
+        else:
+            if offset_index is None:
+                offset_index = worst_offset_index(offsets)
+            elif not 0 <= offset_index < len(offsets):
+                raise ModelError(f"offset index {offset_index} outside the {len(offsets)} comparator offsets")
+            self.offset = float(offsets[offset_index])
         if not (math.isfinite(comparator_noise) and comparator_noise >= 0):
             raise ModelError(f"comparator noise must be a finite rms, got {comparator_noise!r}")
         self.comparator_noise = comparator_noise
@@ -304,7 +314,9 @@ class Plant:
     def rises(self, delay=None):
         """Rising edges of out0..out270 after the duty adjust output edge."""
         line = self.delay if delay is None else delay
-        head = self.parameters.head_delay - HEAD_PERIOD / 4
+        # head_delay is taken with the line locked at lock_frequency, where S0 adds T/4. S0
+        # is a line stage, so away from that point it follows D/4 like the others.
+        head = self.parameters.head_delay - 1 / self.parameters.lock_frequency / 4
         return [head + (k + 1) * line / 4 for k in range(4)]
 
     # ONE CK_DIV CYCLE
@@ -770,6 +782,8 @@ def run_to_lock(parameters, frequency, duty=0.5, registers=None, offset_index=No
 
 def lock_time(parameters, frequency, duty, cycle_limit=LOCK_CYCLE_LIMIT):
     """Reset release to locked (s), with the line checked against the truth at that moment."""
+    if parameters.lacks("comparator_offsets"):
+        raise ModelError("the lock time is taken with the worst comparator seed, and the seeds were not measured")
     cycles, plant, _ = run_to_lock(parameters, frequency, duty, cycle_limit=cycle_limit)
     if plant.pairing != 1 or not abs(plant.phase_error) < LOCK_LIMIT:
         raise ModelError(f"locked rose at {frequency / 1e9:.3f} GHz with D - T = {plant.phase_error * 1e12:.1f} ps "
@@ -949,7 +963,7 @@ def source_transfer(source, gain, pole, frequencies, period):
 
 def jitter_variances(parameters, frequency, band, vctrl, low=1e6, high=100e6):
     """Variance (s^2) of the four outputs' edge times over low to high, by source name."""
-    if not parameters.noise:
+    if parameters.lacks("noise") or not parameters.noise:
         raise ModelError("the parameter set holds no noise source, so no jitter estimate can be made")
     if not 0 < low < high < frequency / 2:
         raise ModelError(f"jitter band {low:.3g} to {high:.3g} Hz does not fit below half the reference")
@@ -979,6 +993,60 @@ def random_jitter(parameters, frequency, low=1e6, high=100e6):
     band, vctrl = lock_band(parameters, frequency)
     _, rms, shares = worst_output(jitter_variances(parameters, frequency, band, vctrl, low, high))
     return rms, shares
+
+
+# SWEEP
+def acquired_lock(parameters, frequency):
+    """Band and lock vctrl after the stuck check on the acquisition window, and the bands visited.
+
+    The sequence's own lock is checked against ACQUISITION: a lock point above its top
+    means the band is too slow and the next faster band (lower code) is taken, one below
+    its bottom the next slower. A band visited twice, or none left, fails.
+    """
+    _, plant, _ = run_to_lock(parameters, frequency, 0.5)
+    band, visited = int(plant.band), [int(plant.band)]
+    low, high = (edge * parameters.vdd for edge in ACQUISITION)
+    while True:
+        vctrl = lock_point(parameters, frequency, band)
+        if low <= vctrl <= high:
+            return {"band": band, "vctrl": vctrl, "visited": visited}
+        band += -1 if vctrl > high else 1
+        if not 0 <= band < BANDS or band in visited:
+            raise ModelError(f"no band locks inside the acquisition window at {frequency / 1e9:.1f} GHz "
+                             f"(bands tried {visited}, last lock at {vctrl / parameters.vdd:.3f} VDD)")
+        visited.append(band)
+
+
+def sweep_part(parameters, frequency):
+    """Bandwidth, band and lock vctrl at one frequency of the sweep."""
+    lock = acquired_lock(parameters, frequency)
+    gain, pole, kdl, icp = loop_constants(parameters, frequency, lock["band"], lock["vctrl"])
+    return {"band": lock["band"], "vctrl_lock_v": lock["vctrl"], "kdl_ps_per_v": kdl * 1e12, "icp_ua": icp * 1e6,
+            "capacitance_ff": capacitance(parameters, lock["vctrl"]) * 1e15, "gain_per_cycle": gain,
+            "bandwidth_mhz": three_db(gain, pole, 1 / frequency) / 1e6}
+
+
+def sweep(parameters, frequencies=SWEEP_FREQUENCIES):
+    """The loop over 3.2 to 5.0 GHz: each frequency's part, the failures, and the lowest and highest bandwidth.
+
+    A frequency where the sequence does not lock inside the acquisition window, or the
+    loop is unstable, fails both figures.
+    """
+    if parameters.lacks("band_curves"):
+        raise ModelError("the sweep needs every band's curves at 3.2, 4.0 and 5.0 GHz, which were not measured")
+    parts, failures = {}, []
+    for frequency in frequencies:
+        key = f"{frequency / 1e9:.1f}"
+        try:
+            parts[key] = sweep_part(parameters, frequency)
+        except (ModelError, curves.CurveError) as error:
+            failures.append(f"sweep at {key} GHz: {error}")
+    result = {"parts": parts, "failures": failures}
+    if not failures and parts:
+        bandwidths = [part["bandwidth_mhz"] for part in parts.values()]
+        result["sweep_bandwidth_min_mhz"] = min(bandwidths)
+        result["sweep_bandwidth_max_mhz"] = max(bandwidths)
+    return result
 
 
 # BENCH FIGURES
@@ -1021,10 +1089,18 @@ def figures(parameters):
     A figure is given only when every case it is taken over was computed. The cases that
     failed are listed under "failures".
     """
+    if parameters.lacks("band_curves"):
+        raise ModelError("the model's figures need every band's curves at 3.2, 4.0 and 5.0 GHz, "
+                         "which were not measured")
     failures = []
     parts = {f"{frequency / 1e9:.1f}": figure_part(parameters, frequency, failures)
              for frequency in FIGURE_FREQUENCIES}
-    result = {"parts": parts, "failures": failures}
+    swept = sweep(parameters)
+    failures += swept["failures"]
+    result = {"parts": parts, "failures": failures, "sweep": swept["parts"]}
+    for name in ("sweep_bandwidth_min_mhz", "sweep_bandwidth_max_mhz"):
+        if name in swept:
+            result[name] = swept[name]
     bandwidths = [part.get("bandwidth_mhz") for part in parts.values()]
     if None not in bandwidths:
         result["bandwidth_min_mhz"] = min(bandwidths)
@@ -1058,6 +1134,11 @@ def summary(result):
         if part["lock_time_ns"]:
             locks = ", ".join(f"{duty}% {time:.0f} ns" for duty, time in part["lock_time_ns"].items())
             lines.append(f"{key} GHz: model lock time at {locks} input duty")
+    for key, part in result.get("sweep", {}).items():
+        lines.append(f"Sweep {key} GHz: band {part['band']}, vctrl at lock {part['vctrl_lock_v']:.3f} V, "
+                     f"Kdl {part['kdl_ps_per_v']:.0f} ps/V, Icp {part['icp_ua']:.2f} uA, "
+                     f"C {part['capacitance_ff']:.0f} fF, g {part['gain_per_cycle']:.4f}, "
+                     f"bandwidth {part['bandwidth_mhz']:.1f} MHz")
     for failure in result.get("failures", []):
         lines.append(f"Case failed, its figures are not given: {failure}")
     return lines

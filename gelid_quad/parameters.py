@@ -7,6 +7,9 @@ import numpy as np
 
 FREQUENCIES = ("3.2", "4.0", "5.0")  # GHz, the keys of the band curves
 BANDS = 8
+# Parts that a characterisation for the loop bench leaves out. A set that names one in
+# unmeasured holds no stand-in for it, and the model refuses what needs it.
+PARTS = ("band_curves", "noise", "comparator_offsets")
 
 
 class ParameterError(ValueError):
@@ -78,6 +81,9 @@ class Parameters:
     sampler_lead: float              # s, sampler clock edge after the duty adjust output edge
 
     noise: list = field(default_factory=list)   # NoiseSource entries
+    lock_frequency: float = 4e9      # Hz, where the duty adjust, head stage and PFD were run at lock
+    comparator_balance: float = math.nan  # V, inp - inn at which the comparator without mismatch flips
+    unmeasured: list = field(default_factory=list)  # PARTS not measured
 
     # CHECKS
     def check(self):
@@ -86,7 +92,17 @@ class Parameters:
             raise ParameterError("vctrl must hold at least three ascending points")
         if not (points[0] <= 0.2 * self.vdd + 1e-9 and points[-1] >= 0.8 * self.vdd - 1e-9):
             raise ParameterError("the vctrl points must span the window 0.2 to 0.8 VDD")
-        if sorted(self.delay) != sorted(FREQUENCIES):
+        unknown = [part for part in self.unmeasured if part not in PARTS]
+        if unknown:
+            raise ParameterError(f"unmeasured names parts that do not exist: {unknown}")
+        if not self.delay:
+            raise ParameterError("no band curve at any frequency")
+        for key in self.delay:
+            try:
+                float(key)
+            except (TypeError, ValueError) as error:
+                raise ParameterError(f"band curve key {key!r} is not a frequency in GHz") from error
+        if sorted(self.delay) != sorted(FREQUENCIES) and not self.lacks("band_curves"):
             raise ParameterError(f"band curves are needed at {FREQUENCIES} GHz, got {sorted(self.delay)}")
         for key, table in self.delay.items():
             self._table(table, f"delay at {key} GHz", allow_missing=True)
@@ -116,8 +132,15 @@ class Parameters:
         if codes[0] != 0 or codes[-1] != 255 or not np.all(np.isfinite(shifts)):
             raise ParameterError("the duty adjust curve must run from code 0 to 255 with finite shifts")
         offsets = np.asarray(self.comparator_offsets, dtype=float)
-        if offsets.ndim != 1 or offsets.size < 2 or not np.all(np.isfinite(offsets)):
+        if self.lacks("comparator_offsets"):
+            if offsets.size or not math.isfinite(self.comparator_balance):
+                raise ParameterError("a set without comparator offsets holds none and gives the balance")
+        elif offsets.ndim != 1 or offsets.size < 2 or not np.all(np.isfinite(offsets)):
             raise ParameterError("at least two finite comparator offsets are needed")
+        if self.lacks("noise") and self.noise:
+            raise ParameterError("a set without noise sources holds none")
+        if not (math.isfinite(self.lock_frequency) and self.lock_frequency > 0):
+            raise ParameterError(f"lock_frequency must be positive, got {self.lock_frequency!r}")
         for source in self.noise:
             if source.path not in ("line", "control"):
                 raise ParameterError(f"noise source {source.name}: path must be line or control")
@@ -128,6 +151,10 @@ class Parameters:
             if len(source.sensitivity) != 5 or not all(math.isfinite(value) for value in source.sensitivity):
                 raise ParameterError(f"noise source {source.name}: five finite tap sensitivities are needed")
         return self
+
+    def lacks(self, part):
+        """Whether the characterisation left a part out."""
+        return part in self.unmeasured
 
     def _table(self, table, name, allow_missing=False):
         array = np.asarray(table, dtype=float)

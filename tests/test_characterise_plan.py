@@ -70,61 +70,92 @@ def test_search_starts_below_the_first_band_slower_than_the_period():
     assert ch.search_start(stopped, TOP, 250 * PS) == 0
 
 
-def test_only_the_preset_points_ask_for_the_lock_bands():
-    measured = measured_lines(POINTS, CURVES, bands=set(range(8)))
-    measured = {(band, k): entry for (band, k), entry in measured.items() if k == TOP}
-    needs = ch.line_needs(POINTS, TOP, measured)
-    expected = {}
-    for key in ("3.2", "4.0", "5.0"):
-        band = ch.search_start(CURVES, TOP, 1 / (float(key) * 1e9))
-        for k in (TOP - 1, TOP - 2, len(POINTS) - 1):
-            expected.setdefault((band, k), set()).add(key)
-    assert needs == expected
-
-
-def test_a_band_is_measured_down_to_a_point_slower_than_the_period():
-    measured = {(band, TOP): {"delay": {key: CURVES[band][TOP] for key in ("3.2", "4.0", "5.0")},
-                              "walk": {}, "settle": 0.0} for band in range(8)}
-    # band 5 at 4 GHz: 248 ps at the preset, then 264 ps and 291 ps below
-    for k in (TOP - 1, len(POINTS) - 1):
-        measured[(5, k)] = {"delay": {"4.0": CURVES[5][k]}, "walk": {}, "settle": 0.0}
-    needs = {point: keys for point, keys in ch.line_needs(POINTS, TOP, measured).items() if "4.0" in keys}
-    assert CURVES[5][TOP - 1] > 250 * PS * (1 + ch.LOCK_MARGIN)
-    assert needs == {}
-    # were TOP - 1 faster than the period, the next point down would be asked for
-    measured[(5, TOP - 1)]["delay"]["4.0"] = 245 * PS
-    needs = {point: keys for point, keys in ch.line_needs(POINTS, TOP, measured).items() if "4.0" in keys}
-    assert needs == {(5, TOP - 2): {"4.0"}}
-
-
-def test_a_lock_band_that_spans_the_period_ends_the_plan():
-    measured = measured_lines(POINTS, CURVES)
-    assert ch.line_needs(POINTS, TOP, measured) == {}
+def test_a_lock_band_that_spans_the_period_is_taken():
     band, vctrl, kdl = ch.lock_point(POINTS, [row for row in CURVES], 250 * PS, TOP)
     assert band == 5
     assert 1 / np.interp(vctrl, POINTS, 1 / np.array(CURVES[5])) == pytest.approx(250 * PS, rel=1e-9)
     assert kdl > 0
 
 
-def test_a_band_that_cannot_reach_the_period_asks_for_its_neighbour():
+def test_a_band_that_cannot_reach_the_period_hands_over_to_its_neighbour():
     short = [list(row) for row in CURVES]
-    # band 5, where the search starts at 4 GHz, now stays faster than 250 ps over the window
     short[5] = [value * 0.3 for value in short[5]]
-    measured = measured_lines(POINTS, short, keys=("4.0",), bands={5})
-    for band in range(8):
-        measured.setdefault((band, TOP), {"delay": {}, "walk": {}, "settle": 0.0})
-        for key in ("3.2", "4.0", "5.0"):
-            measured[(band, TOP)]["delay"].setdefault(key, short[band][TOP])
-    assert ch.search_start(ch.line_table(POINTS, measured, "4.0"), TOP, 250 * PS) == 5
-    needs = ch.line_needs(POINTS, TOP, measured)
-    assert "4.0" in needs[(4, TOP - 1)] and "4.0" in needs[(4, TOP - 2)]
-    assert all(band != 5 for band, _ in needs)
+    short[5][TOP] = CURVES[5][TOP]
+    band, _, _ = ch.lock_point(POINTS, short, 250 * PS, TOP)
+    assert band == 4
 
 
 def test_no_band_at_the_period_anywhere_fails():
     fast = [[100 * PS] * len(POINTS) for _ in range(8)]
     with pytest.raises(SimulationError, match="no band"):
-        ch.line_needs(POINTS, TOP, measured_lines(POINTS, fast))
+        ch.lock_point(POINTS, fast, 250 * PS, TOP)
+
+
+# WHOLE-WINDOW JOBS
+def fake_line(calls, table):
+    """A line_job stand-in that records its calls and gives the table's delays at 3.2 to 5.0 GHz."""
+    def line_job(folder, vdd, name, band, vctrl, keys, costs, tail=ch.LINE_TAIL):
+        calls.append((name, band, vctrl, tail))
+        value = table[band][POINTS.index(vctrl)]
+        return {"delay": {key: value for key in keys}, "walk": {key: 0.0 for key in keys}, "settle": 0.001}
+    return line_job
+
+
+def test_every_point_of_a_band_runs_from_the_fastest_down(monkeypatch):
+    calls = []
+    monkeypatch.setattr(ch, "line_job", fake_line(calls, CURVES))
+    measured = {}
+    jobs, merge = ch.window_jobs(Path("unused"), VDD, POINTS, [2, 6], {"3.2", "4.0", "5.0"}, measured, None)
+    assert jobs["line_b2_p5"][0] == () and jobs["line_b2_p0"][0] == ("line_b2_p1",)
+    results = ch.run_graph(jobs, list(jobs), 1)
+    table = merge(results)
+    assert [name for name, *_ in calls if name.startswith("line_b6")] == [f"line_b6_p{k}" for k in range(5, -1, -1)]
+    assert ch.line_table(POINTS, table, "4.0")[6] == CURVES[6]
+    assert all(math.isnan(value) for value in ch.line_table(POINTS, table, "4.0")[3])
+
+
+def test_points_already_run_are_not_run_again(monkeypatch):
+    calls = []
+    monkeypatch.setattr(ch, "line_job", fake_line(calls, CURVES))
+    measured = measured_lines(POINTS, CURVES, keys=("4.0",), bands={1})
+    measured = {key: entry for key, entry in measured.items() if key[1] == TOP}
+    jobs, merge = ch.window_jobs(Path("unused"), VDD, POINTS, [1], {"4.0"}, measured, None)
+    assert "line_b1_p4" not in jobs and jobs["line_b1_p3"][0] == ()
+    merge(ch.run_graph(jobs, list(jobs), 1))
+    assert len(calls) == len(POINTS) - 1
+    # the point below the one already run takes its tail from it
+    assert dict((name, tail) for name, _, _, tail in calls)["line_b1_p3"] == ch.line_tail(
+        measured[(1, TOP)], ch.line_segments({"4.0"}))
+
+
+def test_a_point_below_a_stop_at_every_frequency_is_not_run(monkeypatch):
+    calls = []
+    table = [list(row) for row in CURVES]
+    table[7][2] = math.nan
+    table[7][1] = 400 * PS  # would pass, but lies below a stop
+    monkeypatch.setattr(ch, "line_job", fake_line(calls, table))
+    measured = {}
+    jobs, merge = ch.window_jobs(Path("unused"), VDD, POINTS, [7], {"3.2", "4.0", "5.0"}, measured, None)
+    merge(ch.run_graph(jobs, list(jobs), 1))
+    assert [name for name, *_ in calls] == [f"line_b7_p{k}" for k in range(5, 1, -1)]
+    row = ch.line_table(POINTS, measured, "4.0")[7]
+    assert all(math.isnan(value) for value in row[:3]) and row[3:] == CURVES[7][3:]
+    # a stop at one frequency alone leaves the next point to run
+    assert not ch.stopped({"delay": {"3.2": 300 * PS, "4.0": math.nan}}, {"3.2", "4.0"})
+    assert ch.stopped({"delay": {"3.2": math.nan, "4.0": math.nan}}, {"3.2", "4.0"})
+    assert not ch.stopped(None, {"4.0"})
+
+
+def test_the_tail_covers_a_slower_neighbour():
+    segments = ch.line_segments({"3.2", "4.0", "5.0"})
+    assert ch.line_tail(None, segments) == ch.LINE_TAIL
+    assert ch.line_tail({"delay": {"4.0": 200 * PS}}, segments) == ch.LINE_TAIL
+    assert ch.line_tail({"delay": {"4.0": math.nan}}, segments) == ch.LINE_TAIL
+    slow = 500 * PS
+    tail = ch.line_tail({"delay": {"4.0": slow}}, segments)
+    # the next point's edge, up to TAIL_GROWTH slower with the head stage ahead, reaches tap4 before the stop
+    assert 250 * PS + tail == pytest.approx(ch.HEAD_SHARE * ch.TAIL_GROWTH * slow + ch.TAIL_MARGIN)
+    assert tail > 2 * ch.LINE_TAIL
 
 
 def test_the_table_marks_points_not_run():
@@ -139,8 +170,10 @@ def test_segments_keep_their_order_and_settle_first():
     assert ch.line_segments({"4.0"}) == ((4.0e9, 3),)
     assert ch.line_segments({"4.0", "5.0"}) == ((5.0e9, 3), (4.0e9, 2))
     assert ch.line_segments({"3.2", "4.0", "5.0"}) == ch.SEGMENTS
+    assert ch.line_segments({"4.5"}) == ((4.5e9, 3),)
+    assert ch.line_segments({"4.5", "4.0"}) == ((4.5e9, 3), (4.0e9, 2))
     with pytest.raises(SimulationError):
-        ch.line_segments({"6.0"})
+        ch.line_segments(set())
 
 
 # SCHEDULE
@@ -157,6 +190,15 @@ def test_a_spawned_job_runs_before_those_waiting_and_feeds_its_dependants():
     assert seen == ["late", "other"]
     with pytest.raises(SimulationError, match="exist"):
         ch.run_graph({"a": ((), lambda r: ch.Spawn(0, {"a": ((), lambda r: 0)}))}, ["a"], 1)
+
+
+def test_a_failed_job_names_the_measurement_that_stopped_the_run():
+    def broken(results):
+        raise MeasurementError("no clock edge at the line input")
+
+    jobs = {"preset": ((), lambda r: 0.35), "line_b3_p2": (("preset",), broken), "after": (("line_b3_p2",), len)}
+    with pytest.raises(MeasurementError, match="stopped at line_b3_p2: no clock edge"):
+        ch.run_graph(jobs, list(jobs), 2)
 
 
 # MODEL FIGURES WITH A FAILING CASE
@@ -183,22 +225,27 @@ def test_every_figure_of_a_clean_set_is_given(synthetic):
     assert {"bandwidth_min_mhz", "bandwidth_max_mhz", "rj_rms_ps", "lock_time_ns"} <= set(result)
 
 
-def test_a_band_the_model_runs_the_loop_in_is_measured_down_from_the_preset():
-    measured = {(band, TOP): {"delay": {key: CURVES[band][TOP] for key in ("3.2", "4.0", "5.0")},
-                              "walk": {}, "settle": 0.0} for band in range(8)}
-    needs = ch.model_needs(POINTS, TOP, measured, {(4, "4.0"), (6, "3.2")})
-    assert needs == {(4, TOP - 1): {"4.0"}, (4, TOP - 2): {"4.0"}, (4, len(POINTS) - 1): {"4.0"},
-                     (6, TOP - 1): {"3.2"}, (6, TOP - 2): {"3.2"}, (6, len(POINTS) - 1): {"3.2"}}
-    done = measured_lines(POINTS, CURVES, keys=("4.0",), bands={4})
-    assert ch.model_needs(POINTS, TOP, done, {(4, "4.0")}) == {}
-
-
-def test_the_model_runs_the_loop_in_the_bands_of_a_clean_set(synthetic):
-    used = ch.model_bands(synthetic)
-    assert {key for _, key in used} == {"3.2", "4.0", "5.0"}
+def test_the_loop_bench_runs_the_bands_the_sequence_locks_in(synthetic):
     for frequency in (3.2e9, 4.0e9, 5.0e9):
         band, _ = model.lock_band(synthetic, frequency)
-        assert (band, f"{frequency / 1e9:.1f}") in used
+        used = ch.loop_bands(synthetic, frequency)
+        assert band in used
+        assert model.acquired_lock(synthetic, frequency)["band"] in used
+
+
+def test_the_loop_frequency_comes_from_the_corner(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_FIN_GHZ", raising=False)
+    assert ch.loop_frequency() == 4e9
+    monkeypatch.setenv("SIGNOFF_FIN_GHZ", "3.2")
+    assert ch.loop_frequency() == pytest.approx(3.2e9)
+    monkeypatch.setenv("SIGNOFF_FIN_GHZ", "fast")
+    with pytest.raises(SimulationError, match="not a frequency"):
+        ch.loop_frequency()
+
+
+def test_an_unknown_purpose_fails(tmp_path):
+    with pytest.raises(SimulationError, match="purpose"):
+        ch.characterise(tmp_path, purpose="range")
 
 
 def test_a_curve_measured_at_one_frequency_serves_there(synthetic):

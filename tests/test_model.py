@@ -781,3 +781,139 @@ def test_curves_interpolate_in_frequency_and_keep_nan(synthetic):
     fast = model.delay_table(synthetic, 4.9e9)
     assert np.isnan(fast[7][0]) and np.isfinite(fast[0][0])
     assert np.array_equal(model.delay_table(synthetic, 1e9), np.asarray(synthetic.delay["3.2"]))
+
+
+# SWEEP OVER THE RANGE
+def test_sweep_gives_every_frequency_and_its_extremes(synthetic):
+    result = model.sweep(synthetic)
+    assert list(result["parts"]) == [f"{3.2 + 0.1 * k:.1f}" for k in range(19)]
+    bandwidths = [part["bandwidth_mhz"] for part in result["parts"].values()]
+    assert result["sweep_bandwidth_min_mhz"] == min(bandwidths)
+    assert result["sweep_bandwidth_max_mhz"] == max(bandwidths)
+    assert min(bandwidths) < max(bandwidths)
+    low, high = (edge * synthetic.vdd for edge in model.ACQUISITION)
+    for key, part in result["parts"].items():
+        assert low <= part["vctrl_lock_v"] <= high
+        assert part["band"] == model.acquired_lock(synthetic, float(key) * 1e9)["band"]
+
+
+def test_sweep_bandwidth_is_the_first_order_loop_at_each_frequency(linear):
+    for frequency in (3.2e9, 4.0e9, 5.0e9):
+        part = model.sweep_part(linear, frequency)
+        assert part["gain_per_cycle"] == near(LINEAR_GAIN, rel=1e-3)
+        pole = math.exp(-2 * math.pi * linear.vbp_pole / frequency)
+        assert part["bandwidth_mhz"] * 1e6 == near(model.three_db(LINEAR_GAIN, pole, 1 / frequency), rel=1e-3)
+        # g / (2 pi T) for a small g, so a factor of 2 in the period or the gain shows
+        assert part["bandwidth_mhz"] * 1e6 == near(LINEAR_GAIN * frequency / (2 * math.pi), rel=0.05)
+
+
+def test_a_lock_above_the_acquisition_top_moves_to_faster_bands(synthetic):
+    band, vctrl = model.lock_band(synthetic, 3.6e9)
+    assert vctrl > model.ACQUISITION[1] * synthetic.vdd
+    lock = model.acquired_lock(synthetic, 3.6e9)
+    assert lock["visited"] == [band, band - 1, band - 2] and lock["band"] == band - 2
+
+
+def test_a_lock_below_the_acquisition_bottom_moves_to_a_slower_band(synthetic, monkeypatch):
+    low = model.ACQUISITION[0] * synthetic.vdd
+    lock = model.acquired_lock(synthetic, 4.0e9)
+    monkeypatch.setattr(model, "ACQUISITION", (lock["vctrl"] / synthetic.vdd + 0.01, 0.9))
+    moved = model.acquired_lock(synthetic, 4.0e9)
+    assert moved["band"] == lock["band"] + 1 and moved["vctrl"] > low
+
+
+def test_a_frequency_that_does_not_lock_fails_both_sweep_figures(synthetic):
+    result = model.sweep(synthetic, frequencies=(4.0e9, 9.0e9))
+    assert "4.0" in result["parts"] and "9.0" not in result["parts"]
+    assert "sweep_bandwidth_min_mhz" not in result and "sweep_bandwidth_max_mhz" not in result
+    assert any(failure.startswith("sweep at 9.0 GHz") for failure in result["failures"])
+
+
+def test_an_unstable_frequency_fails_both_sweep_figures(synthetic, monkeypatch):
+    constants = model.loop_constants
+
+    def unstable(parameters, frequency, band, vctrl):
+        gain, pole, kdl, icp = constants(parameters, frequency, band, vctrl)
+        return (10.0 if frequency > 4.5e9 else gain), pole, kdl, icp
+
+    monkeypatch.setattr(model, "loop_constants", unstable)
+    result = model.sweep(synthetic, frequencies=(3.2e9, 4.6e9))
+    assert "sweep_bandwidth_min_mhz" not in result
+    assert any("4.6 GHz" in failure and "unstable" in failure for failure in result["failures"])
+
+
+def test_the_model_figures_carry_the_sweep(synthetic):
+    result = model.figures(synthetic)
+    assert 10 <= result["sweep_bandwidth_min_mhz"] < result["sweep_bandwidth_max_mhz"] <= 40
+    assert result["sweep_bandwidth_max_mhz"] == max(part["bandwidth_mhz"] for part in result["sweep"].values())
+    lines = model.summary(result)
+    assert sum(line.startswith("Sweep ") for line in lines) == 19
+    assert any(line.startswith("Sweep 4.0 GHz: band") and "MHz" in line for line in lines)
+
+
+# A SET FOR THE LOOP BENCH
+@pytest.fixture
+def loop_set(synthetic):
+    parameters = copy.deepcopy(synthetic)
+    parameters.delay = {"4.0": parameters.delay["4.0"]}
+    parameters.noise = []
+    parameters.comparator_offsets = []
+    parameters.comparator_balance = 0.4e-3
+    parameters.unmeasured = ["band_curves", "noise", "comparator_offsets"]
+    return parameters.check()
+
+
+def test_a_loop_set_serves_its_own_frequency_only(loop_set, synthetic):
+    assert np.array_equal(model.delay_table(loop_set, 4.0e9), np.asarray(synthetic.delay["4.0"]))
+    with pytest.raises(ModelError, match="not measured"):
+        model.delay_table(loop_set, 3.2e9)
+    _, plant, _ = model.run_to_lock(loop_set, 4.0e9, 0.5)
+    assert abs(plant.phase_error) < 5e-12
+
+
+def test_a_loop_set_gives_no_figure_that_needs_a_part_it_lacks(loop_set):
+    with pytest.raises(ModelError, match="not measured"):
+        model.figures(loop_set)
+    with pytest.raises(ModelError, match="not measured"):
+        model.sweep(loop_set)
+    with pytest.raises(ModelError, match="seeds were not measured"):
+        model.lock_time(loop_set, 4.0e9, 0.4)
+    with pytest.raises(ModelError, match="no noise source"):
+        model.jitter_variances(loop_set, 4.0e9, 5, 0.33)
+    with pytest.raises(ModelError, match="no seed"):
+        Plant(loop_set, offset_index=0)
+
+
+def test_the_comparator_of_a_loop_set_decides_at_its_balance(loop_set):
+    assert Plant(loop_set).offset == -0.4e-3
+    loop_set.comparator_balance = -0.7e-3
+    assert Plant(loop_set).offset == 0.7e-3
+
+
+def test_a_set_must_name_what_it_left_out(loop_set, tmp_path):
+    path = tmp_path / "loop.json"
+    loop_set.to_json(path)
+    again = Parameters.from_json(path)
+    assert again.unmeasured == loop_set.unmeasured and again.comparator_balance == loop_set.comparator_balance
+    for part, change in (("band_curves", {}), ("comparator_offsets", {"comparator_balance": math.nan}),
+                         ("noise", {"noise": [white("n", "x", "line", 1e-22, [0, 1e-6, 0, 0, 0])]})):
+        broken = copy.deepcopy(loop_set)
+        if part != "band_curves":
+            for name, value in change.items():
+                setattr(broken, name, value)
+        else:
+            broken.unmeasured = [name for name in broken.unmeasured if name != part]
+        with pytest.raises(ParameterError):
+            broken.check()
+    broken = copy.deepcopy(loop_set)
+    broken.unmeasured.append("walk")
+    with pytest.raises(ParameterError, match="do not exist"):
+        broken.check()
+
+
+def test_the_head_stage_follows_the_frequency_of_its_run(synthetic):
+    other = copy.deepcopy(synthetic)
+    other.lock_frequency = 3.2e9
+    first, second = Plant(synthetic, frequency=4e9).rises(), Plant(other, frequency=4e9).rises()
+    for early, late in zip(first, second):
+        assert late - early == near(-(312.5e-12 - 250e-12) / 4, rel=1e-9)

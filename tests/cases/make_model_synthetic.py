@@ -94,6 +94,7 @@ def build():
         detector_tau=1.27e-9,
         mux_tau=1.5e-9,
         comparator_offsets=[0.2e-3, -0.4e-3, 0.9e-3, -1.1e-3, 0.5e-3],
+        comparator_balance=-0.3e-3,
         sampler_lead=11e-12,
         noise=noise(),
     ).check()

@@ -26,6 +26,9 @@ def main(runs, command=None):
         if len(found) != 1:
             sys.exit(f"expected one parameter set for {corner} under {runs}, found {len(found)}")
         parameters = Parameters.from_json(found[0])
+        if parameters.unmeasured:
+            sys.exit(f"{found[0]} leaves out {', '.join(parameters.unmeasured)}, so it is a loop bench's set, "
+                     "not the model's")
         parameters.source = {
             "generator": "tests/cases/store_model_parameters.py, from the model bench by make model-params",
             "command": command or f"signoff sim signoff/gelid_quad.toml model --corner {corner}",
