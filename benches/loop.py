@@ -29,7 +29,8 @@ LOGIC_CYCLES_PER_SELECT = 4
 # four ck_div cycles, about four times as often as the logic changes it, so that
 # the hold sees several changes.
 SELECTS = (0b10, 0b11, 0b00)
-MODEL_FIGURES = ("bandwidth_min_mhz", "bandwidth_max_mhz", "rj_rms_ps", "lock_time_ns")
+MODEL_FIGURES = ("bandwidth_min_mhz", "bandwidth_max_mhz", "rj_rms_ps", "lock_time_ns", "sweep_bandwidth_min_mhz",
+                 "sweep_bandwidth_max_mhz")
 WAVES = ("tap0", "tap4", "out0", "out90", "out180", "out270", "vctrl", "ivdd")
 
 
