@@ -1,6 +1,7 @@
 import argparse
 import csv
-import re
+import json
+import math
 import sys
 from pathlib import Path
 
@@ -12,6 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff"
 WINDOW = (0.2, 0.8)  # vctrl window, share of VDD
+ACQUISITION = (0.25, 0.55)  # where the stuck check accepts a lock, share of VDD
 FIGURE_SIZE = (6.0, 3.6)
 DPI = 100
 
@@ -25,18 +27,6 @@ def bench_folder(bench, corner):
     raise FileNotFoundError(f"no {bench} run at {corner} under {RUNS}")
 
 
-def printed_figures(folder):
-    log = folder / "command.log"
-    if not log.is_file():
-        raise FileNotFoundError(log)
-    figures = {}
-    for line in log.read_text().splitlines():
-        match = re.match(r"^(\w+) = ([-+0-9.eE]+)$", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
-
-
 def read_csv(path):
     if not path.is_file():
         raise FileNotFoundError(path)
@@ -45,24 +35,32 @@ def read_csv(path):
 
 
 # TUNING CURVES
-def tuning_plot(corners, vdd, out):
+def parameter_set(corner):
+    path = bench_folder("model", corner) / "parameters.json"
+    if not path.is_file():
+        raise FileNotFoundError(path)
+    return json.loads(path.read_text())
+
+
+def tuning_plot(corners, out, key="4.0"):
+    """Every band's measured 1/D over the whole window, from the model bench's parameter sets."""
     fig, axis = plt.subplots(figsize=FIGURE_SIZE)
     styles = {"tt": "-", "ss": "--", "ff": ":"}
     for corner in corners:
-        figures = printed_figures(bench_folder("range", corner))
-        for band in range(8):
-            # fmin at the slow end (0.2 VDD), fmax at the fast end (0.8 VDD)
-            ends = [figures[f"band{band}_fmin_ghz"], figures[f"band{band}_fmax_ghz"]]
-            axis.plot(WINDOW, ends, styles[corner], color=f"C{band}",
+        parameters = parameter_set(corner)
+        shares = [volts / parameters["vdd"] for volts in parameters["vctrl"]]
+        for band, row in enumerate(parameters["delay"][key]):
+            # a point where no clock passes is stored as null and leaves a gap
+            rates = [1e-9 / delay if delay else math.nan for delay in row]
+            axis.plot(shares, rates, styles[corner], marker=".", markersize=3, color=f"C{band}",
                       label=f"band {band}" if corner == corners[0] else None)
-    loop = read_csv(bench_folder("loop", "tt") / "loop_tuning.csv")
-    axis.plot([row["vctrl_v"] / vdd for row in loop], [1e-9 / row["delay_s"] for row in loop], "ko",
-              markersize=3, label=f"band {int(loop[0]['band'])}, loop bench")
-    axis.axhspan(3.2, 5.0, color="0.9", zorder=0)
-    axis.set_xlabel("vctrl / VDD")
-    axis.set_ylabel("lock frequency 1/D (GHz)")
+    axis.axvspan(*ACQUISITION, color="0.85", zorder=0)
+    axis.axhspan(3.2, 5.0, color="0.93", zorder=0)
+    axis.set_xlim(*WINDOW)
+    axis.set_xlabel("vctrl / VDD (acquisition window shaded)")
+    axis.set_ylabel(f"1/D at {key} GHz input (GHz)")
     names = {"tt": "tt solid", "ss": "ss dashed", "ff": "ff dotted"}
-    axis.set_title("Line tuning, " + ", ".join(names[corner] for corner in corners) + " (schematic)")
+    axis.set_title("Line tuning, " + ", ".join(names[corner] for corner in corners) + " (schematic, model bench)")
     axis.legend(fontsize=6, ncol=3)
     fig.tight_layout()
     fig.savefig(out, dpi=DPI)
@@ -89,9 +87,8 @@ def lock_plot(out):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corners", nargs="+", default=["tt"])
-    parser.add_argument("--vdd", type=float, default=0.7)
     args = parser.parse_args()
-    tuning_plot(args.corners, args.vdd, ROOT / "doc" / "tuning.png")
+    tuning_plot(args.corners, ROOT / "doc" / "tuning.png")
     lock_plot(ROOT / "doc" / "lock.png")
 
 
