@@ -253,3 +253,40 @@ def test_a_curve_measured_at_one_frequency_serves_there(synthetic):
     partial.delay["3.2"] = [[math.nan] * len(row) for row in partial.delay["3.2"]]
     assert np.array_equal(model.delay_table(partial, 4.0e9), np.asarray(synthetic.delay["4.0"]))
     assert np.all(np.isnan(model.delay_table(partial, 3.6e9)))
+
+
+# ASSEMBLY FOR EACH PURPOSE
+def block_results(keys):
+    points = POINTS
+    measured = measured_lines(points, CURVES, keys=keys)
+    for entry in measured.values():
+        entry["walk"] = {key: 0.001 for key in keys}
+    results = {
+        "grid": {"points": points, "top": TOP},
+        "curves": measured,
+        "lock": {"band": 5, "vctrl": 0.3, "kdl": 400 * PS},
+        "dca": {"fall": {code: (code - 128) * 0.3 * PS for code in ch.DCA_CODES}, "rise": {128: -2 * PS},
+                "head": 60 * PS, "lead": 11 * PS, "paths": {}},
+        "pfd": {"gain": 0.95, "offset": 0.3 * PS, "blind": 20 * PS, "reset": 18 * PS},
+        "bias": {"capacitance": [290e-15] * len(points), "poles": [(500e6, 600e6)] * len(points)},
+        "preset": points[TOP],
+        "detector": {"gain": 0.35, "tau": 1.2e-9},
+        "mux": {"tau": 1.5e-9, "taus": [1.5e-9]},
+        "comparator_centre": 2.5e-3,
+    }
+    for band in range(8):
+        results[f"pump_b{band}"] = {"up": [20e-6] * len(points), "down": [20e-6] * len(points)}
+    return results
+
+
+def test_a_loop_set_names_what_it_left_out(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    parameters = ch.assemble(block_results({"3.2"}), VDD, "loop", 3.2e9)
+    assert sorted(parameters.delay) == ["3.2"] and parameters.lock_frequency == 3.2e9
+    assert set(parameters.unmeasured) == {"band_curves", "noise", "comparator_offsets"}
+    assert parameters.noise == [] and parameters.comparator_offsets == []
+    assert parameters.comparator_balance == 2.5e-3 and parameters.source["purpose"] == "loop"
+    assert model.Plant(parameters, frequency=3.2e9).offset == -2.5e-3
+    with pytest.raises(model.ModelError, match="not measured"):
+        model.figures(parameters)
