@@ -34,7 +34,10 @@ LOCK_MARGIN = 0.03  # the point below the lock point must be slower than the per
 LOOP_ROUNDS = 4
 LOCK_FREQUENCY = 4e9
 PURPOSES = ("model", "loop")
-STEPS = (2e-12, 1.25e-12)  # at 4 ps, trap rings on the line input and the run stops
+# At 4 ps trap rings on the line input and the run stops. At ff a cold line deck at 0.5 VDD
+# in band 0 stalled at the kit buffer during power-up at 2 and 1.25 ps under every option
+# set, and ran through at 0.5 ps.
+STEPS = (2e-12, 1.25e-12, 0.5e-12)
 # Source stepping alone finds the operating points fastest; the other sets are fallbacks
 # for the scattered points where it fails, and change how the solver gets there only.
 # At ff and -40 C the preset's divider between its two off switches, and the band plates,
