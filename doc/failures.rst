@@ -290,6 +290,30 @@ Phase-domain model and characterisation
 - A CI run limited to four benches at a time queued the loop benches behind the six range runs and
   would have taken over two hours. Fix: CI runs every bench at once, with time-outs set for a
   fully loaded machine.
+- Running every band over the whole vctrl window at 3.2, 4.0 and 5.0 GHz took the characterisation
+  at tt from 791 to 1259 CPU seconds of ngspice (model bench, signoff sim at tt), 897 s of it in
+  the 80 line decks. A deck costs about 0.5 s before its first time step against 11 s in all, so
+  putting several points in one deck would save little, and the decks were shortened instead.
+  What did not work: two cycles in place of three in the first segment moved D at 5 GHz by 1.7 ps
+  (band 3, 0.5 VDD, tt), a largest step of 2.5 ps moved D by 0.4 ps, and a flat tail of 0.25 ns
+  made slow points run twice (band 6 at 0.4 VDD took 28 s instead of 9 s). Fix: the clock's tail
+  after the last segment is 0.25 ns unless the next faster point of the band asks for more, which
+  gives 11% fewer steps and the same delays, and a point below one where no clock passes at any
+  frequency is not run. The characterisation at tt then took 1094 CPU seconds.
+- At ff the new line decks of band 0 stalled at power-up, with a time step too small at the kit
+  buffer that drives ck_in, at 2 and 1.25 ps under every option set. Fix: a last try at 0.5 ps,
+  which runs through.
+- With the lock held inside the acquisition window, the model's sweep from 3.2 to 5.0 GHz spans
+  9.5 MHz (ss, 4.1 GHz) to 50.5 MHz (ff, 4.7 GHz) with the 280 fF loop capacitor, a spread of 5.3
+  against the 3.3 that a capacitor can centre (model benches at tt, ss and ff on the whole-window
+  curves). At ss band 0 and band 1 overlap by 3.5% inside the window, so from 4.1 GHz band 1 would
+  lock above 0.55 VDD and band 0 takes the lock at 0.29 VDD, where Kdl is 311 ps/V and Icp
+  12.5 uA. At ff band 5 carries 4.7 to 5.0 GHz with its larger pump share (24 to 26 uA) and gives
+  46 to 50 MHz. At 3.2, 4.0 and 5.0 GHz alone, ff at 5.0 GHz reads 45.9 MHz, over the
+  specification's 40 MHz. Fix, in part: the loop capacitor is 360 fF, which puts those three
+  frequencies at 11.0 to 35.5 MHz over the corners (the capacitance tables of the three
+  parameter sets moved by the capacitor's change times cap_scale). The sweep still reaches
+  7.4 MHz at ss between 4.1 and 4.3 GHz, which needs the bands re-spaced.
 
 Loop bench
 ----------
