@@ -742,8 +742,9 @@ def stopped(result, keys):
 def loop_bands(parameters, frequency):
     """Bands in which the model's sequence runs the loop at one frequency and a 50% input.
 
-    The band that the acquisition window leaves the lock in is added, should the
-    sequence still check its lock on the loss pair.
+    The bands that the acquisition window moves the lock through are added, should the
+    sequence still check its lock on the loss pair. Where no band locks inside that window
+    the sequence's own bands stand, and the model's sweep reports the failure.
     """
     from . import model
 
