@@ -1,4 +1,3 @@
-import inspect
 import math
 import os
 import sys
@@ -29,7 +28,8 @@ LOGIC_CYCLES_PER_SELECT = 4
 # four ck_div cycles, about four times as often as the logic changes it, so that
 # the hold sees several changes.
 SELECTS = (0b10, 0b11, 0b00)
-MODEL_FIGURES = ("bandwidth_min_mhz", "bandwidth_max_mhz", "rj_rms_ps", "lock_time_ns")
+MODEL_FIGURES = ("bandwidth_min_mhz", "bandwidth_max_mhz", "rj_rms_ps", "lock_time_ns", "sweep_bandwidth_min_mhz",
+                 "sweep_bandwidth_max_mhz")
 WAVES = ("ck_in", "tap0", "tap4", "out0", "out90", "out180", "out270", "vctrl", "ivdd")
 
 
@@ -220,10 +220,7 @@ def transient_record(folder, time, waves, vdd):
 def characterised(folder, purpose):
     from gelid_quad import characterise, model
 
-    if "purpose" in inspect.signature(characterise.characterise).parameters:
-        parameters = characterise.characterise(folder, purpose=purpose)
-    else:
-        parameters = characterise.characterise(folder)
+    parameters = characterise.characterise(folder, purpose=purpose)
     parameters.source = {"command": " ".join(["benches/loop.py", *sys.argv[1:]]),
                          "corner": os.environ.get("SIGNOFF_CORNER", "")}
     parameters.to_json(Path(folder) / "parameters.json")
