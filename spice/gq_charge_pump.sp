@@ -13,6 +13,11 @@ Nsel_band2 leg_band2 band2 vdd vdd pmos_rvt l=20n nfin=16      $ four fins a leg
 Nsel_band1 leg_band1 band1 vdd vdd pmos_rvt l=20n nfin=8       $ four fins a leg unit
 Nsel_band0 leg_band0 band0 vdd vdd pmos_rvt l=20n nfin=4       $ four fins a leg unit
 Nleg_base sink_ref pbias leg_base vdd pmos_rvt l=40n nfin=4  $ weight 4, always on
+* An off leg's source would float between two off devices, and at -40 C its leakage is too
+* small for the operating point to settle, so a small device holds it at vss instead.
+Npark_band2 leg_band2 band2 vss vss nmos_rvt l=20n nfin=1 $ rvt, so it leaks little into an on leg at 125 C
+Npark_band1 leg_band1 band1 vss vss nmos_rvt l=20n nfin=1 $ as above
+Npark_band0 leg_band0 band0 vss vss nmos_rvt l=20n nfin=1 $ as above
 Nleg_band2 sink_ref pbias leg_band2 vdd pmos_rvt l=40n nfin=4 $ weight 4
 Nleg_band1 sink_ref pbias leg_band1 vdd pmos_rvt l=40n nfin=2 $ weight 2
 Nleg_band0 sink_ref pbias leg_band0 vdd pmos_rvt l=40n nfin=1 $ weight 1
