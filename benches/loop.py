@@ -142,7 +142,8 @@ def setup(folder, state, stop, step_at, vdd, largest_step):
         "* clock with its period step, pump enable and monitor selects",
         # ck_in's buffer takes its input from a second kit buffer, not from the ideal source.
         # Tied to the source, the extracted RC of its input rings from step to step under trap
-        # when the core kicks ck_in, and at ff the time step collapsed there (Design failures, Loop bench).
+        # when the core kicks ck_in. At ff the time step still collapsed there at 1.34 ns, which
+        # the deck's trap damping mends (Design failures, Loop bench).
         decks.buffered_source("ck", "ck_in", clock_points(period, FIRST_EDGE, step_at, STEP_FRACTION, stop),
                               stages=2),
         decks.buffered_source("en", "cp_en", decks.step_pwl(ENABLE_AT)),

@@ -49,7 +49,10 @@ clogic_s270 s270 vss 0.6f
 
 * The whole core finds no operating point, so the run starts from uic with vctrl
 * and the pump's servo nodes set by .ic in loop_setup.inc.
-.options method=trap
+* Trap rings on the kit buffers' extracted input nets, whose time constants lie far below
+* the step, and at ff the ringing stopped Newton at 1.34 ns whatever drove ck_in. Gear damps
+* such stiff nodes, where a damped trap only moved the stall.
+.options method=gear
 .tran 1p {stop} 0 {largest_step} uic
 
 .control

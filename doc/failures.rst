@@ -416,3 +416,13 @@ Loop bench
   second kit buffer drives ck_in's buffer, so the input tied to the source sees no kick. The same
   2 ns runs then ran through with trap at 1.25 ps at tt, ss and ff (two start points and two
   first edges at ff), and the loop deck runs once at every corner.
+- The loop bench at ff stopped again in CI, this time in its characterisation: the pump deck of
+  band 7 found no operating point at -40 C with any solver option. With every band leg off, each
+  leg's source node hung between two off devices on femtoamperes of leakage. Fix: a one-fin
+  device holds each off leg's source at vss, and the deck then settles with the plain options.
+- With the pump mended the closed-loop deck at ff stalled at 1.34 ns at the input of the first
+  bench buffer on ck_in, and with a 200 ohm source resistor it stalled at the same instant on the
+  resistor's node, so the drive was not the cause. A damped trap (xmu 0.45) ran past that point,
+  but had only moved the stall in earlier runs. Fix: the closed-loop deck uses gear, which damps
+  the extracted buffer nets' stiff modes. Over 6 ns at ff it ran through at the same CPU cost a
+  nanosecond as trap (12.4 against 12.0 s).
