@@ -8,7 +8,9 @@ from pathlib import Path
 import cocotb
 import numpy as np
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, Timer
+from cocotb.handle import HierarchyObject
+from cocotb.triggers import FallingEdge, ReadWrite, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 from gelid_quad import model
 from gelid_quad.parameters import BANDS, Parameters
@@ -33,6 +35,7 @@ MONITOR_CASES = [monitor_case(name, reg_clk, frequency)
 CASES = LOCK_CASES + [
     "harmonic_start", "harmonic_forced", "harmonic_jump", "stuck_band", "high_lock", "out_of_range", "duty_beyond_trim",
     "jump_40", "jump_60", "pretrim_ripple", "tracking", "reset_midway", "forced_codes", "restart_flags",
+    "harmonic_search", "jump_far_code", "tracking_past_trim", "forced_write_sweep", "pin_lock_ss_3.2_25mhz",
 ] + MONITOR_CASES
 
 # SEQUENCE (doc/logic.rst)
@@ -68,7 +71,7 @@ SETUP_MARGIN = 0.02          # share of VDD kept from a window edge by a case's 
 S90_MARGIN = 0.03            # preset delay kept this share of T from the s90 flip
 HIGH_LOCK_STEP = 0.05e9      # frequency step of the high lock's search on the synthetic curves
 PHASE_LIMIT = 0.05           # |D - T| / T once locked, far from any harmonic
-CYCLE_TOLERANCE = 4          # lock time of the RTL against the model's sequence
+CYCLE_TOLERANCE = 0          # lock time of the RTL against the model's sequence
 CODE_TOLERANCE = 1           # dtrim of the RTL against the model's sequence
 EVENT_CYCLES = 400           # count limit for a flag to follow an event
 STUCK_MARGIN = 8e-12         # stuck band: preset delay of the first band tried above T
@@ -82,6 +85,18 @@ HARMONIC_FREQUENCIES = (5.0e9, 4.0e9, 3.2e9)
 HARMONIC_MARGIN = 0.05       # vctrl at 2 T this share of VDD inside the window
 HARMONIC_HOLD = 600          # cycles watched with the band forced onto the harmonic
 JUMP_PAIRS = ((5.0e9, 3.2e9), (3.2e9, 5.0e9), (4.0e9, 5.0e9), (4.0e9, 3.2e9), (5.0e9, 4.0e9), (3.2e9, 4.0e9))
+TRIM_HALF_SPAN = 64          # codes either side of the pre-trim code that the trim in lock reaches
+FAR_CODE_MARGIN = 8          # codes beyond TRIM_HALF_SPAN that the far jump's new code needs
+HARMONIC_SEARCH_SHARE = 1.95 # band 0's delay at the preset against T in the harmonic search case
+RAIL_READINGS = 4            # tracking readings in a row past a rail before cal_fail
+RAIL_DRIFT_CYCLES = 1500     # cycles over which the input duty drifts past the trim's reach
+RAIL_MARGIN = 0.02           # duty still missing at the trim's rail when the drift ends
+PIN_EDGES = 3                # reg_clk edges from the sequence's flag to its pin, at most
+PIN_REG_CLK = 25e6           # slowest host clock
+APERTURE_PS = 40             # a synchroniser's input that moves this close before its clock edge resolves at random
+SWEEP_WRITES = 48            # forced code writes across the ck_div period
+SWEEP_PHASES = 16            # parts of the ck_div period that the writes must each land in
+SWEEP_REG_CLK_PS = 10124     # reg_clk period, 124 ps past five ck_div periods at 4 GHz, so writes walk in phase
 
 LOG = logging.getLogger("logic_cases")
 
@@ -191,6 +206,7 @@ class Rtl(Driver):
         super().__init__(parameters, frequency, duty, offset_index, seed, reg_clk)
         self.dut = dut
         self.gap_seconds = None
+        self.last_rise_ps = None     # simulation time of ck_div's last rising edge
 
     async def start(self):
         dut = self.dut
@@ -232,6 +248,7 @@ class Rtl(Driver):
                 await Timer(round(seconds * 1e12), unit="ps")
             period = round(8e12 / self.frequency)
             dut.clk.value = 1
+            self.last_rise_ps = get_sim_time("ps")
             await Timer(period // 2, unit="ps")
             controls = self._controls()
             observed = self.plant.cycle(controls)
@@ -262,14 +279,18 @@ class Rtl(Driver):
             await FallingEdge(self.dut.reg_clk)
 
     async def write(self, address, value):
+        """Writes a register; returns the simulation time (ps) of the reg_clk edge that takes it."""
         dut = self.dut
         await self._registers_ready()
         await FallingEdge(dut.reg_clk)
         dut.reg_addr.value = address
         dut.reg_wdata.value = value
         dut.reg_we.value = 1
+        await RisingEdge(dut.reg_clk)
+        edge = get_sim_time("ps")
         await FallingEdge(dut.reg_clk)
         dut.reg_we.value = 0
+        return edge
 
     async def read(self, address):
         dut = self.dut
@@ -1304,4 +1325,318 @@ async def forced_codes(dut):
     start, twin_start = await restart_both(rtl, twin, 0)
     start, twin_start = start or rtl.now, twin_start or twin.now
     await lock_and_check(results, rtl, twin, "released: ", start, twin_start)
+    results.end()
+
+
+# HARMONIC AT THE SEARCH
+def slowed_line(parameters, frequency, share=HARMONIC_SEARCH_SHARE):
+    """The set with every band curve slowed by one factor, so that band 0 at the preset sits at share·T."""
+    scale = share / frequency / preset_delay(parameters, frequency, 0)
+    slowed = dataclasses.replace(parameters, delay={key: (np.asarray(table, dtype=float) * scale).tolist()
+                                                    for key, table in parameters.delay.items()})
+    return slowed.check()
+
+
+def harmonic_search_setup():
+    """The first set whose band 0, slowed to HARMONIC_SEARCH_SHARE·T at the preset at 5 GHz, reaches
+    2 T inside the loss window, so that the loop can hold the harmonic; the synthetic set serves
+    where no measured set does. Returns (name, parameters, vctrl of the 2 T point or None)."""
+    frequency = FREQUENCIES[-1]
+    for corner in CORNERS + ("synthetic",):
+        base = parameters_for(corner) if corner != "synthetic" else Parameters.from_json(SYNTHETIC)
+        if not math.isfinite(preset_delay(base, frequency, 0)):
+            continue
+        slowed = slowed_line(base, frequency)
+        points = np.asarray(slowed.vctrl, dtype=float)
+        vctrl = model.solve_control(points, model.delay_table(slowed, frequency)[0], 2 / frequency)
+        if vctrl is not None and in_window(slowed, vctrl):
+            return corner, slowed, vctrl
+    return "synthetic", slowed_line(Parameters.from_json(SYNTHETIC), frequency), None
+
+
+@cocotb.test()
+async def harmonic_search(dut):
+    """The search reads the samples with D near 2 T (design review R3, S13): band curves slowed so that
+    band 0's fast end lies at 1.95 T, so T is out of reach and the loop can only pull onto the harmonic.
+    The logic must never show locked, and ends in search_fail."""
+    name, parameters, vctrl = harmonic_search_setup()
+    frequency = FREQUENCIES[-1]
+    results, rtl, twin = await begin(dut, "harmonic_search", name, frequency, parameters=parameters)
+    results.check("harmonic search setup", vctrl is not None,
+                  f"{name} set slowed, band 0 reaches 2 T at {vctrl / parameters.vdd:.3f} VDD" if vctrl is not None
+                  else "no slowed set reaches 2 T inside the loss window")
+
+    async def steps(driver):
+        await driver.until(lambda cycle: cycle.search_fail, ATTEMPT_CYCLES)
+        await driver.cycles(EVENT_CYCLES)
+
+    await on_both(rtl, twin, steps)
+    read = [cycle.delay * frequency for cycle in rtl.trace if cycle.state == SEARCH and cycle.band == 0]
+    results.check("search reads near 2T", read and all(abs(ratio - 2) <= 0.1 for ratio in read),
+                  f"D from {min(read or [0]):.3f} T to {max(read or [0]):.3f} T while the search reads band 0")
+    pulled = rtl.first(lambda cycle: cycle.cp_en and not cycle.preset and on_harmonic(rtl, cycle)
+                       and abs(cycle.delay * frequency - 2) < 0.02)
+    results.check("loop pulled onto the harmonic", pulled is not None,
+                  f"D within 1% of 2 T from cycle {pulled}")
+    shown = rtl.first(lambda cycle: cycle.locked or cycle.sequence_locked)
+    results.check("never locked", shown is None,
+                  f"locked at {shown} with D = {rtl.trace[shown].delay * frequency:.3f} T" if shown is not None
+                  else flags(rtl.last))
+    failed = rtl.first(lambda cycle: cycle.state == RETRY)
+    model_failed = twin.first(lambda cycle: cycle.state == RETRY)
+    results.check("search_fail", failed is not None and rtl.first(lambda cycle: cycle.search_fail) is not None,
+                  f"step 8 at {failed}, search_fail at {rtl.first(lambda cycle: cycle.search_fail)}")
+    results.check("model search_fail", failed is not None and model_failed is not None
+                  and abs(failed - model_failed) <= CYCLE_TOLERANCE, f"RTL at {failed}, model at {model_failed}")
+    results.check("model flags", state_flags(rtl.last) == state_flags(twin.last),
+                  f"RTL {flags(rtl.last)}, model {flags(twin.last)}")
+    results.end()
+
+
+# FAR JUMP
+def needed_code(parameters, frequency, duty):
+    """The duty adjust code that brings an input duty to 50%, from the model's curve."""
+    need = (0.5 - duty) / frequency - parameters.dca_mid_duty_shift
+    return float(np.interp(need, np.asarray(parameters.dca_fall_shift, dtype=float),
+                           np.asarray(parameters.dca_codes, dtype=float)))
+
+
+def far_jump(parameters):
+    """The first frequency pair, with the input duty moving from 40 to 60% or back, whose first lock
+    band cannot reach the second frequency and whose new code lies more than TRIM_HALF_SPAN +
+    FAR_CODE_MARGIN codes from the model's pre-trim code at the first; None if none does.
+    Returns (first, duty, second, new duty, pre-trim code, needed code)."""
+    for first, second in JUMP_PAIRS:
+        for duty in model.FIGURE_DUTIES:
+            try:
+                _, plant, sequence = model.run_to_lock(parameters, first, duty)
+            except model.ModelError:
+                continue
+            if reachable(parameters, second, plant.band):
+                continue
+            code = needed_code(parameters, second, 1 - duty)
+            if abs(code - sequence.pretrim_code) > TRIM_HALF_SPAN + FAR_CODE_MARGIN:
+                return first, duty, second, 1 - duty, sequence.pretrim_code, code
+    return None
+
+
+@cocotb.test()
+async def jump_far_code(dut):
+    """A frequency jump with the input duty moving from one end of its range to the other, so that the
+    new code lies beyond the trim's reach from the old pre-trim code (S13): the pre-trim must run
+    again, and the duties after the relock show it."""
+    parameters = parameters_for("tt")
+    found = far_jump(parameters)
+    first, duty, second, new_duty, pretrim, code = found or (JUMP_PAIRS[0][0], 0.4, JUMP_PAIRS[0][1], 0.6, None, 0)
+    results, rtl, twin = await begin(dut, "jump_far_code", "tt", first, duty)
+    results.check("jump needs a far code", found is not None,
+                  f"{first / 1e9:.1f} GHz at {100 * duty:.0f}% to {second / 1e9:.1f} GHz at {100 * new_duty:.0f}%, "
+                  f"pre-trim code {pretrim}, code {code:.0f} needed" if found else "no pair fits")
+    await lock_and_check(results, rtl, twin, "before: ")
+
+    async def steps(driver):
+        driver.set_frequency(second)
+        driver.set_duty(new_duty)
+        start = driver.now
+        lost = await driver.until(lambda cycle: cycle.lol, EVENT_CYCLES)
+        return start, lost
+
+    (start, lost), (twin_start, _) = await on_both(rtl, twin, steps)
+    results.check("lol", lost, f"{rtl.now - 1 - start} cycles after the jump")
+    await lock_and_check(results, rtl, twin, "after: ", start, twin_start)
+    duties = rtl.plant.output_duties()
+    results.check("duties after the jump", all(DUTY_RANGE[0] <= value <= DUTY_RANGE[1] for value in duties),
+                  f"{percent(duties)} at dtrim {rtl.last.dtrim}, {flags(rtl.last)}")
+    results.end()
+
+
+# TRACKING PAST THE TRIM
+@cocotb.test()
+async def tracking_past_trim(dut):
+    """The input duty drifts in lock beyond what the trim's 128 codes reach (S12): the tracker follows
+    one code a reading up to the rail, and continued demand there raises cal_fail and leaves lock."""
+    frequency = 4.0e9
+    results, rtl, twin = await begin(dut, "tracking_past_trim", "tt", frequency)
+    await lock_and_check(results, rtl, twin, "lock: ")
+    parameters = rtl.parameters
+    base = int(rtl.dut.sequencer.base.value)
+    rail = base + 2 * TRIM_HALF_SPAN - 1
+    shift = float(np.interp(rail, parameters.dca_codes, parameters.dca_fall_shift)) + parameters.dca_mid_duty_shift
+    target = 0.5 - RAIL_MARGIN - shift * frequency
+    results.check("drift reaches past the rail", target > 0, f"rail code {rail}, input duty {100 * target:.1f}%")
+
+    async def steps(driver):
+        start = driver.now
+        for cycle in range(RAIL_DRIFT_CYCLES):
+            driver.set_duty(0.5 + (target - 0.5) * (cycle + 1) / RAIL_DRIFT_CYCLES)
+            await driver.cycles(1)
+        await driver.until(lambda cycle: cycle.cal_fail, 2 * TRIM_HALF_SPAN * 4 * READ)
+        await driver.cycles(EVENT_CYCLES)
+        return start
+
+    start, twin_start = await on_both(rtl, twin, steps)
+    codes = [cycle.dtrim for cycle in rtl.trace[start:]]
+    moves = {later - earlier for earlier, later in zip(codes, codes[1:])} - {0}
+    results.check("one code a reading", moves <= {-1, 1}, f"moves {sorted(moves)}")
+    failure = rtl.first(lambda cycle: cycle.state == CAL_FAIL, start)
+    model_failure = twin.first(lambda cycle: cycle.state == CAL_FAIL, twin_start)
+    at = rtl.trace[failure] if failure is not None else rtl.last
+    results.check("cal_fail at the rail", failure is not None and at.dtrim == rail and max(codes) == rail,
+                  f"step 9 at {failure}, dtrim {at.dtrim}, rail {rail}, highest code {max(codes)}")
+    results.check("pins leave lock", rtl.last.cal_fail and not rtl.last.locked and not rtl.last.lol, flags(rtl.last))
+    results.check("model cal_fail", failure is not None and model_failure is not None
+                  and abs((failure - start) - (model_failure - twin_start)) <= CYCLE_TOLERANCE
+                  and at.dtrim == twin.trace[model_failure].dtrim,
+                  f"RTL at {None if failure is None else failure - start}, model at "
+                  f"{None if model_failure is None else model_failure - twin_start} cycles from the drift's start")
+
+    for driver in (rtl, twin):
+        driver.set_duty(0.5)
+    start, twin_start = await restart_both(rtl, twin, 0)
+    await lock_and_check(results, rtl, twin, "after restart: ", start, twin_start)
+    results.end()
+
+
+# FORCED CODES WRITTEN ACROSS THE CK_DIV PHASE
+def synchronisers(handle):
+    """Every gq_sync instance below a handle."""
+    found = []
+    for child in handle:
+        if isinstance(child, HierarchyObject):
+            found += [child] if child._def_name == "gq_sync" else synchronisers(child)
+    return found
+
+
+class Aperture:
+    """A synchroniser's first flop, whose input moved less than APERTURE_PS before its clock edge,
+    takes each changed bit at random, old or new, as a flop in its metastable window may."""
+
+    def __init__(self, dut, seed=1):
+        self.random = np.random.default_rng(seed)
+        self.resolved = 0
+        self.flops = synchronisers(dut)
+        for sync in self.flops:
+            cocotb.start_soon(self._resolve(sync, Input(getattr(sync, "in"))))
+
+    async def _resolve(self, sync, source):
+        while True:
+            await RisingEdge(sync.clk)
+            edge = get_sim_time("ps")
+            await ReadWrite()
+            changed = source.before ^ source.now
+            if source.moved is None or not 0 <= edge - source.moved <= APERTURE_PS or not changed:
+                continue
+            picked = int(self.random.integers(0, 1 << source.width))
+            sync.first.value = (source.now & ~(changed & picked)) | (source.before & changed & picked)
+            self.resolved += 1
+
+
+class Input:
+    """A signal's value before its last change, its value now and the time of that change (ps)."""
+
+    def __init__(self, handle):
+        self.handle = handle
+        self.width = len(handle)
+        self.before = self.now = int(handle.value)
+        self.moved = None
+        cocotb.start_soon(self._follow())
+
+    async def _follow(self):
+        while True:
+            await self.handle.value_change
+            self.before, self.now = self.now, int(self.handle.value)
+            self.moved = get_sim_time("ps")
+
+
+async def aim(rtl, period, low, high, limit=4 * SWEEP_PHASES * APERTURE_PS):
+    """Waits until a write started now would be taken at a reg_clk edge whose phase after the last
+    ck_div rising edge lies in [low, high) ps. rtl.write takes the rising edge one and a half reg_clk
+    periods after the falling edge that ends this wait."""
+    for _ in range(limit):
+        await FallingEdge(rtl.dut.reg_clk)
+        edge = get_sim_time("ps") + 3 * SWEEP_REG_CLK_PS // 2
+        if low <= (edge - rtl.last_rise_ps) % period < high:
+            return
+
+
+@cocotb.test()
+async def forced_write_sweep(dut):
+    """Forced band and dtrim codes written while forced, at reg_clk edges that walk across the ck_div
+    period, with every synchroniser resolving at random near its edge (S10): every cycle's code is
+    the old one or the new one."""
+    frequency = 4.0e9
+    results, rtl, twin = await begin(dut, "forced_write_sweep", "tt", frequency, reg_clk=1e12 / SWEEP_REG_CLK_PS)
+    aperture = Aperture(dut)
+    pairs = {FORCED_DTRIM: (127, 128), FORCED_BAND: (3, 4)}
+    await rtl.write(FORCED_DTRIM, pairs[FORCED_DTRIM][0])
+    await rtl.write(FORCED_BAND, pairs[FORCED_BAND][0])
+    await rtl.write(CONTROL, FORCE_BAND | FORCE_DTRIM)
+    held = await rtl.until(lambda cycle: cycle.band == 3 and cycle.dtrim == 127, EVENT_CYCLES)
+    results.check("forced codes reach the line", held, f"band {rtl.last.band}, dtrim {rtl.last.dtrim}")
+    start = rtl.now
+    period = round(8e12 / frequency)
+    phases, inside, arrived, torn = set(), 0, 0, []
+    for write in range(SWEEP_WRITES):
+        address = FORCED_DTRIM if write % 2 else FORCED_BAND
+        old, new = pairs[address][(write // 2) % 2], pairs[address][(write // 2 + 1) % 2]
+        # Every fourth write aims inside the synchronisers' aperture before a ck_div edge, the
+        # others at each part of the period in turn.
+        if write % 4 == 3:
+            low, high = period - APERTURE_PS, period
+        else:
+            part = (write - write // 4) % SWEEP_PHASES
+            low, high = part * period // SWEEP_PHASES, (part + 1) * period // SWEEP_PHASES
+        await aim(rtl, period, low, high)
+        before = rtl.now
+        edge = await rtl.write(address, new)
+        phase = (edge - rtl.last_rise_ps) % period
+        phases.add(phase * SWEEP_PHASES // period)
+        inside += phase >= period - APERTURE_PS
+        name = "dtrim" if address == FORCED_DTRIM else "band"
+        arrived += await rtl.until(lambda cycle: cycle[name] == new, EVENT_CYCLES)
+        await rtl.cycles(4)
+        torn += [(index, rtl.trace[index][name]) for index in range(before, rtl.now)
+                 if rtl.trace[index][name] not in (old, new)]
+    codes = {(cycle.band, cycle.dtrim) for cycle in rtl.trace[start:]}
+    results.check("every cycle's code old or new", not torn
+                  and {band for band, _ in codes} <= set(pairs[FORCED_BAND])
+                  and {code for _, code in codes} <= set(pairs[FORCED_DTRIM]),
+                  f"{len(torn)} cycles with another code, first {torn[:3]}; bands and codes seen {sorted(codes)}")
+    results.check("every write reached the line", arrived == SWEEP_WRITES, f"{arrived} of {SWEEP_WRITES}")
+    results.check("writes across the ck_div period", len(phases) == SWEEP_PHASES and inside >= SWEEP_WRITES // 4,
+                  f"write edges in {len(phases)} of {SWEEP_PHASES} parts of the period, {inside} within "
+                  f"{APERTURE_PS} ps before a ck_div edge")
+    results.check("synchronisers resolved at random", aperture.resolved > 0 and len(aperture.flops) > 0,
+                  f"{aperture.resolved} resolutions on {len(aperture.flops)} synchronisers")
+    results.end()
+
+
+# PIN LOCK TIME
+@cocotb.test()
+async def pin_lock_ss_3_2_25mhz(dut):
+    """The locked pin at the slowest host clock and the slowest logic clock on ss parameters (S11): it
+    follows the sequence's own lock by at most PIN_EDGES reg_clk cycles, and within the
+    specification's 2 us of reset release, as the model's lock time says."""
+    frequency = 3.2e9
+    results, rtl, twin = await begin(dut, "pin_lock_ss_3.2_25mhz", "ss", frequency, reg_clk=PIN_REG_CLK)
+    await lock_and_check(results, rtl, twin)
+    index, shown = lock_index(rtl), rtl.rise("locked")
+    if index is None or shown is None:
+        results.check("pin lock time", False, f"sequence locked at {index}, pin at {shown}")
+        results.end()
+        return
+    pin, own = rtl.trace[shown].elapsed, rtl.trace[index].elapsed
+    cycle = 8 / frequency
+    results.check("pin lock time", pin <= LOCK_LIMIT, f"{pin * 1e9:.0f} ns from reset release")
+    results.check("pin follows the sequence", 0 < pin - own <= PIN_EDGES / PIN_REG_CLK + cycle,
+                  f"{(pin - own) * 1e9:.1f} ns behind the sequence's lock")
+    try:
+        figure = model.lock_time(rtl.parameters, frequency, 0.5, reg_clk=PIN_REG_CLK)
+    except model.ModelError as error:
+        results.check("model pin lock time", False, error)
+    else:
+        results.check("model pin lock time", 0 <= figure - pin <= 1 / PIN_REG_CLK + cycle,
+                      f"model {figure * 1e9:.0f} ns, RTL {pin * 1e9:.0f} ns")
+    lol = rtl.first(lambda cycle: cycle.lol)
+    results.check("no lol on the way", lol is None, f"lol at {lol}")
     results.end()

@@ -267,6 +267,26 @@ Logic
   (0.65 VDD at ff and 5 GHz), and the sequence ends in search_fail. At ss and 4 GHz band 1 locks
   at 0.542 VDD, under the top edge but above it once the worst comparator offset (3.5 mV, 7 mV of
   vctrl) is counted. Fix: the characterisation takes every band over the whole window.
+- Forced band and dtrim codes crossed from reg_clk to ck_div bit by bit, each bit on its own
+  two-flop synchroniser, so a write of 128 after 127 landing in a ck_div setup window could put
+  255 or 0 on the line for a cycle. A zero-delay simulation never shows it. Fix: the control
+  registers cross as a held bus loaded on the synchronised request of the register round, and
+  the logic bench's forced write sweep lets every synchroniser's first flop resolve at random near
+  its clock edge. On the bit-by-bit crossing that case gave 13 cycles with a code other than the
+  old or the new one in 48 writes, run on the RTL of commit 9e7c10a; on the held bus none.
+- The locked and lol pins were copied from a status round, up to about 9 reg_clk cycles (360 ns at
+  25 MHz) after the sequence's own flags, while the model's lock time stopped at the sequence.
+  Fix: the status pins follow synchronised copies of the sequence's flags, two to three reg_clk
+  edges behind, and the model's lock time is taken to the pin at a 25 MHz reg_clk with the reset
+  synchroniser's two cycles counted.
+- The duty tracker clamped at codes 0 and 255 with no flag, so an input duty drifting beyond the
+  trim's reach left locked high with every duty under 48%. Fix: the tracker keeps to the trim's
+  128 codes, and four readings in a row past either end raise cal_fail and leave lock, in the RTL
+  and in the model's sequence.
+- The model's copy of the sequence set the pre-trim code to mid code when the pre-trim was
+  skipped, where the RTL keeps its old one, and it had no reset synchroniser and restarted at once
+  on the clock's return, where the RTL takes two ck_div edges for each. Fix: the model follows
+  the RTL in all three, and the logic bench compares lock times with no cycle of tolerance.
 
 Phase-domain model and characterisation
 ---------------------------------------

@@ -49,7 +49,8 @@ Ports
      - monitor selection, see below
    * - locked, lol, cal_fail, search_fail
      - out
-     - status, driven from the reg_clk domain
+     - status, registered on reg_clk from synchronised copies of the sequence's flags (see
+       Registers)
    * - reg_clk, reg_addr[3:0], reg_wdata[7:0], reg_we
      - in
      - register port, written on the rising edge of reg_clk when reg_we is high; reg_clk runs at
@@ -132,17 +133,23 @@ return of ck_div after it stopped.
    the status register, because duty A is blind to a duty walk along the line.
 7. Locked. The logic repeats four checks: the loss window's low edge (mon_sel 010), its high edge
    (011), the phase samples (one majority over SAMPLES cycles of s0 low and s180 high; s90 and s270
-   sit on edges in lock), and one duty A reading of 15 cycles that moves dtrim by one code within 0
-   to 255. locked rises when the first window and phase checks have passed, so that a band held on
+   sit on edges in lock), and one duty A reading of 15 cycles that moves dtrim by one code. locked rises when the first window and phase checks have passed, so that a band held on
    a harmonic (possible only when the band is forced) never shows as locked. Besides the round, s0
    and s180 are watched in every cycle of step 7, and two cycles out of the lock pattern among the
    last three count as a failed phase check. A failed window or phase check raises lol, counts a
    loss of lock, clears locked and returns to step 2, because the duty correction depends on the
    period.
 
+The duty tracker of step 7 keeps to the 128 codes of the trim in lock, base to base + 127, so the
+line stays inside the duty cases that it was verified for. A reading that asks for a code beyond
+either end leaves dtrim where it is, and RAIL_READINGS such readings in a row (about 200 cycles)
+are a cal_fail: locked falls, lol stays as it was, and the sequence holds as after a failed trim.
+An input duty that drifts beyond what the trim reaches therefore never leaves locked high with the
+outputs outside 48 to 52%.
+
 A search_fail waits RETRY_WAIT cycles and starts again at step 1, and stays high until locked
-rises. A cal_fail holds, with the loop locked and the comparator's clock gated off, until a
-restart. Every restart, from the host or from the clock monitor, clears cal_fail and search_fail.
+rises. A cal_fail, from the trim in lock or from the tracker, holds with the loop locked and the
+comparator's clock gated off until a restart. Every restart, from the host or from the clock monitor, clears cal_fail and search_fail.
 
 A forced band (see Registers) replaces the search: pre-trim runs in the forced band and the lock
 starts there, and a stuck forced band, or one that locks outside the acquisition window, ends
@@ -180,16 +187,22 @@ a loss of lock then returns to the band search, or to the lock in a forced band.
    * - RETRY_WAIT
      - 1024
      - search_fail retry
+   * - RAIL_READINGS
+     - 4
+     - tracking readings in a row past a rail before cal_fail, so that one reading on comparator
+       noise at the rail is not a failure
 
 A reading after a change of dtrim or band discards one decision more than one after a change of
 mon_sel alone, because the new code reaches the line a cycle later. A bit of either trim and the
 duty B reading therefore take 16 cycles (9 discarded, 7 votes), a band of the search 12 (9
-discarded, 3 samples) and a window or tracking reading 15 (8 discarded, 7 votes). From reset
-release to locked without a stuck retry this is 16 + 128 + 12·(k + 1) + 60 + 30 + 112 + 16 + 33
-cycles, at most 491 cycles (1.23 us at 3.2 GHz). Each move from the acquisition window's high
-edge adds 30 + 16 + 60 = 106 cycles (265 ns at 3.2 GHz), and one from its low edge 91. Two
-moves from band 7 take 703 cycles (1.76 us), and a third would pass the specification's 2 us at
-3.2 GHz.
+discarded, 3 samples) and a window or tracking reading 15 (8 discarded, 7 votes). The reset
+synchroniser holds the sequence for the first two ck_div edges after reset release. From reset
+release to the sequence's locked without a stuck retry this is 2 + 16 + 128 + 12·(k + 1) + 60 +
+30 + 112 + 16 + 33 cycles, at most 493 cycles (1.23 us at 3.2 GHz). Each move from the
+acquisition window's high edge adds 30 + 16 + 60 = 106 cycles (265 ns at 3.2 GHz), and one from
+its low edge 91. The locked pin follows within three reg_clk edges (see Registers), 120 ns at a
+25 MHz reg_clk, and the lock time is taken at the pin. Two moves from band 7 take 705 cycles and
+the pin 120 ns, 1.88 us in all, and a third move would pass the specification's 2 us at 3.2 GHz.
 
 Clock monitor
 -------------
@@ -226,9 +239,31 @@ bench holds a harmonic on the synthetic curves while no measured set reaches it.
 Registers
 ---------
 
-Registers are 8 bits wide on reg_clk. Control values cross into the ck_div domain through
-two-flop synchronisers and are meant to be written while the matching force bit is low. Status
-and codes cross back through a request and acknowledge handshake that copies a stable snapshot.
+Registers are 8 bits wide on reg_clk. A multi-bit value crosses between reg_clk and ck_div only
+as a held bus with a synchronised request, never bit by bit. The request is a four-phase
+handshake that runs continuously. When reg_clk raises the request, it copies the control
+registers (force bits, skip bit, forced band and forced dtrim) into a held bus, which stays
+steady until the acknowledge has returned. ck_div sees the request through a two-flop
+synchroniser, loads the whole bus at once, applies a restart carried by the same round one cycle
+later, and one cycle after that captures a snapshot of the codes, the state and the loss count,
+which reg_clk copies on the acknowledge. A code written while its force bit is set therefore
+reaches the line whole, one round later (about 6 reg_clk cycles), and a control written before a
+restart is in force when the restart is taken.
+
+We chose the held bus over refusing writes while forced. Writing a forced code while forced is
+how a host steps the duty trim or the band by hand to characterise them, and a refused write
+would have to be reported to the host and checked by it. Bits that each crossed on their own
+synchroniser could instead put any code on the line for a cycle (a write of 128 after 127 that
+lands in a ck_div setup window gives 255 or 0), which the logic bench shows by letting every
+synchroniser's first flop resolve at random near its clock edge.
+
+The status pins do not wait for a round. locked, lol, cal_fail and search_fail each cross on a
+two-flop synchroniser and a pin flop on reg_clk, so a pin follows the sequence's own flag by two
+to three reg_clk edges (at most 120 ns at 25 MHz). locked is held low while lol is high, since the
+two flags cross on separate synchronisers and must never show high together, and it may lag lol
+by one reg_clk cycle. From a restart or a stop of ck_div until the first round copied after it,
+the synchronised flags still show the sequence before the restart, so locked, cal_fail and
+search_fail are held low until then. The status register reads the pins.
 
 .. list-table::
    :header-rows: 1
@@ -273,6 +308,6 @@ and codes cross back through a request and acknowledge handshake that copies a s
      - read only
      - 7:0 saturating count, cleared by reset
 
-lol stays high from a loss of lock until locked rises again. The host must wait two reg_clk
-cycles after reset release before it uses the register port, for the reset synchroniser, and the
-locked output follows the sequence's own lock by one status handshake (up to 7 reg_clk cycles).
+lol stays high from a loss of lock, or from a stop of ck_div, until locked rises again. The host
+must wait two reg_clk cycles after reset release before it uses the register port, for the reset
+synchroniser.

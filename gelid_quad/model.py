@@ -21,8 +21,12 @@ SAMPLES = 3
 LOCK_WAIT = 60
 PRESET_WAIT = 16
 RETRY_WAIT = 1024
+RAIL_READINGS = 4                   # tracking readings in a row past a rail of the trim
+RESET_SYNC = 2                      # ck_div edges of the reset synchroniser, also of the clock's return
 TOGGLE_CYCLES = 16                  # ck_div cycles between the clock monitor's toggles
 STOP_LIMIT = 16                     # reg_clk cycles
+PIN_EDGES = 3                       # reg_clk edges from the sequence's flag to its pin, at most
+SLOWEST_REG_CLK = 25e6
 TRIM_BIT = BLANK + VOTES + 1        # a reading that follows a new dtrim code
 WINDOW_READING = BLANK + VOTES      # a reading that follows a new mon_sel alone
 BAND_STEP = SETTLE + SAMPLES + 1
@@ -497,8 +501,10 @@ class Sequence:
         self.cycles = 0
         self.last_failure = None
         self.pretrim_code = MID_CODE
-        self._restart_pending = False
+        self._releasing = RESET_SYNC
+        self._restart_in = None
         self._recent = []
+        self._rail = 0
         self._begin_bias()
 
     def gap(self, seconds, clock_period):
@@ -516,18 +522,27 @@ class Sequence:
         if TOGGLE_CYCLES * clock_period + seconds < (STOP_LIMIT + 1) * self.reg_clk_period:
             return False
         self._lose("clock")
-        self._restart_pending = True
+        self._restart_in = RESET_SYNC
         return True
 
     def step(self, observed):
+        self.cycles += 1
+        if self._releasing:
+            # The reset synchroniser holds the sequence and the input synchronisers in reset
+            # for its first edges after the release.
+            self._releasing -= 1
+            return replace(self._output)
         seen = self._pipeline[1]
         self._pipeline = [replace(observed), self._pipeline[0]]
-        self.cycles += 1
         registers = self.registers
         watching = self.controls.state == Step.LOCKED
-        if registers.restart or self._restart_pending:
+        # The stopped flag reaches the sequence through a two-flop synchroniser, so the sequence
+        # runs on for RESET_SYNC edges after the clock's return before it restarts.
+        returned = self._restart_in == 0
+        if self._restart_in is not None:
+            self._restart_in = None if returned else self._restart_in - 1
+        if registers.restart or returned:
             registers.restart = False
-            self._restart_pending = False
             self.controls.cal_fail = 0
             self.controls.search_fail = 0
             self._begin_bias()
@@ -592,7 +607,6 @@ class Sequence:
             if self._calibrating:
                 self._begin_pretrim()
             else:
-                self.pretrim_code = MID_CODE
                 self._begin_search()
 
     # 2 PRE-TRIM AND 6 TRIM IN LOCK
@@ -707,6 +721,7 @@ class Sequence:
 
     # 7 LOCKED
     def _enter_locked(self):
+        self._rail = 0
         self._enter(self._check_low, Step.LOCKED, mon_sel=LOSS_LOW, comp_en=1)
 
     def _check_low(self, seen):
@@ -742,10 +757,23 @@ class Sequence:
             self._enter(self._check_low, Step.LOCKED, mon_sel=LOSS_LOW)
 
     def _track(self, seen):
+        """One code a reading within the trim's 128 codes; RAIL_READINGS readings in a row that
+        push past either end are a cal_fail, which leaves lock."""
         if not self._vote(seen.comp_q, WINDOW_READING, VOTES):
             return
         move = -1 if self._majority() else 1
-        self.controls.dtrim = min(max(self.controls.dtrim + move, 0), TOP_CODE)
+        rail = self._trim_base if move < 0 else self._trim_base + TRIM_SPAN - 1
+        if self.controls.dtrim == rail:
+            self._rail += 1
+            if self._rail == RAIL_READINGS:
+                self.last_failure = "rail"
+                self.controls.locked = 0
+                self.controls.cal_fail = 1
+                self._enter(self._hold, Step.CAL_FAIL, comp_en=0, mon_sel=LOSS_LOW)
+                return
+        else:
+            self._rail = 0
+            self.controls.dtrim += move
         self._enter(self._check_low, Step.LOCKED, mon_sel=LOSS_LOW)
 
     def _watch(self, seen):
@@ -793,15 +821,26 @@ def run_to_lock(parameters, frequency, duty=0.5, registers=None, offset_index=No
                      f"(state {controls.state}, search_fail {controls.search_fail}, cal_fail {controls.cal_fail})")
 
 
-def lock_time(parameters, frequency, duty, cycle_limit=LOCK_CYCLE_LIMIT):
-    """Reset release to locked (s), with the line checked against the truth at that moment."""
+def pin_delay(reg_clk=SLOWEST_REG_CLK):
+    """Longest time from the sequence's own flag to its pin, through the reg_clk synchroniser and pin flop."""
+    if not (math.isfinite(reg_clk) and reg_clk > 0):
+        raise ModelError(f"reg_clk must be a positive frequency, got {reg_clk!r}")
+    return PIN_EDGES / reg_clk
+
+
+def lock_time(parameters, frequency, duty, cycle_limit=LOCK_CYCLE_LIMIT, reg_clk=SLOWEST_REG_CLK):
+    """Reset release to the locked pin (s), with the line checked against the truth when the sequence locks.
+
+    The reset synchroniser's edges are among the sequence's cycles, and the pin's delay is taken
+    at its longest for the slowest host clock.
+    """
     if parameters.lacks("comparator_offsets"):
         raise ModelError("the lock time is taken with the worst comparator seed, and the seeds were not measured")
     cycles, plant, _ = run_to_lock(parameters, frequency, duty, cycle_limit=cycle_limit)
     if plant.pairing != 1 or not abs(plant.phase_error) < LOCK_LIMIT:
         raise ModelError(f"locked rose at {frequency / 1e9:.3f} GHz with D - T = {plant.phase_error * 1e12:.1f} ps "
                          f"and the PFD pairing edges {plant.pairing} periods apart")
-    return cycles * DIVIDE / frequency
+    return cycles * DIVIDE / frequency + pin_delay(reg_clk)
 
 
 def pump_currents(parameters, band, vctrl):

@@ -26,19 +26,18 @@ module gq_logic (
   output logic [7:0] reg_rdata
 );
 
-  localparam int SNAPSHOT = 23;
+  localparam int SNAPSHOT = 19;
+  localparam int CONTROLS = 14;
 
   logic clk_rst_n, reg_rst_n;
 
   logic comp_sync;
   logic [3:0] samples_sync;
 
+  logic [CONTROLS-1:0] carried, controls;
   logic       force_band, force_dtrim, skip_calibration;
   logic [2:0] forced_band;
   logic [7:0] forced_dtrim;
-  logic       force_band_sync, force_dtrim_sync, skip_calibration_sync;
-  logic [2:0] forced_band_sync;
-  logic [7:0] forced_dtrim_sync;
 
   logic       req, round_restart, ack, requested_restart, restart;
   logic [SNAPSHOT-1:0] snapshot, hold;
@@ -63,31 +62,27 @@ module gq_logic (
     .clk(clk), .rst_n(clk_rst_n), .in({s270, s180, s90, s0}), .out(samples_sync)
   );
 
-  gq_sync #(.WIDTH(14), .RESET_VALUE(14'b0_0_0_000_10000000)) control_sync_flops (
-    .clk(clk), .rst_n(clk_rst_n),
-    .in({force_band, force_dtrim, skip_calibration, forced_band, forced_dtrim}),
-    .out({force_band_sync, force_dtrim_sync, skip_calibration_sync, forced_band_sync, forced_dtrim_sync})
-  );
-
   // SEQUENCER
   gq_sequencer sequencer (
     .clk(clk), .rst_n(clk_rst_n), .restart(restart),
     .comp(comp_sync), .s0(samples_sync[0]), .s90(samples_sync[1]), .s180(samples_sync[2]),
-    .force_band(force_band_sync), .forced_band(forced_band_sync),
-    .force_dtrim(force_dtrim_sync), .forced_dtrim(forced_dtrim_sync),
-    .skip_calibration(skip_calibration_sync),
+    .force_band(force_band), .forced_band(forced_band),
+    .force_dtrim(force_dtrim), .forced_dtrim(forced_dtrim),
+    .skip_calibration(skip_calibration),
     .band(band), .dtrim(dtrim), .cp_en(cp_en), .preset(preset), .comp_en(comp_en), .mon_sel(mon_sel),
     .locked(seq_locked), .lol(seq_lol), .cal_fail(seq_cal_fail), .search_fail(seq_search_fail),
     .duty_b_high(seq_duty_b), .step(seq_state), .losses(seq_losses)
   );
 
-  // STATUS CROSSING
-  assign snapshot = {seq_losses, seq_state, dtrim, band,
-                     seq_duty_b, seq_search_fail, seq_cal_fail, seq_lol, seq_locked};
+  // REGISTER CROSSING
+  // The control bus and the status snapshot cross as held buses on one request, never bit by
+  // bit, so a code written while forced reaches the line whole.
+  assign snapshot = {seq_losses, seq_state, dtrim, band, seq_duty_b};
+  assign {force_band, force_dtrim, skip_calibration, forced_band, forced_dtrim} = controls;
 
-  gq_snapshot #(.WIDTH(SNAPSHOT)) status_snapshot (
-    .clk(clk), .rst_n(clk_rst_n), .req(req), .round_restart(round_restart),
-    .data(snapshot), .restart(requested_restart), .ack(ack), .hold(hold)
+  gq_snapshot #(.WIDTH(SNAPSHOT), .CONTROL_WIDTH(CONTROLS), .CONTROL_RESET(14'b0_0_0_000_10000000)) status_snapshot (
+    .clk(clk), .rst_n(clk_rst_n), .req(req), .round_restart(round_restart), .carried(carried),
+    .data(snapshot), .restart(requested_restart), .controls(controls), .ack(ack), .hold(hold)
   );
 
   // CLOCK RETURN
@@ -115,10 +110,10 @@ module gq_logic (
   gq_registers #(.WIDTH(SNAPSHOT)) registers (
     .reg_clk(reg_clk), .rst_n(reg_rst_n),
     .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
-    .force_band(force_band), .forced_band(forced_band),
-    .force_dtrim(force_dtrim), .forced_dtrim(forced_dtrim),
-    .skip_calibration(skip_calibration), .req(req), .round_restart(round_restart),
+    .carried(carried), .req(req), .round_restart(round_restart),
     .ack(ack), .hold(hold), .stopped(stopped), .stop_event(stop_event),
+    .sequence_locked(seq_locked), .sequence_lol(seq_lol),
+    .sequence_cal_fail(seq_cal_fail), .sequence_search_fail(seq_search_fail),
     .locked(locked), .lol(lol), .cal_fail(cal_fail), .search_fail(search_fail)
   );
 

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module gq_registers #(
-  parameter int WIDTH = 23
+  parameter int WIDTH = 19
 ) (
   input  logic             reg_clk,
   input  logic             rst_n,           // synchronised to reg_clk
@@ -12,11 +12,7 @@ module gq_registers #(
   output logic [7:0]       reg_rdata,
 
   // CONTROL TOWARDS CK_DIV
-  output logic             force_band,
-  output logic [2:0]       forced_band,
-  output logic             force_dtrim,
-  output logic [7:0]       forced_dtrim,
-  output logic             skip_calibration,
+  output logic [13:0]      carried,         // {force_band, force_dtrim, skip_calibration, forced_band, forced_dtrim}
   output logic             req,
   output logic             round_restart,
 
@@ -25,6 +21,10 @@ module gq_registers #(
   input  logic [WIDTH-1:0] hold,
   input  logic             stopped,
   input  logic             stop_event,
+  input  logic             sequence_locked,
+  input  logic             sequence_lol,
+  input  logic             sequence_cal_fail,
+  input  logic             sequence_search_fail,
 
   output logic             locked,
   output logic             lol,
@@ -42,7 +42,14 @@ module gq_registers #(
   localparam logic [3:0] STATE        = 4'd6;
   localparam logic [3:0] LOSSES       = 4'd7;
 
+  logic       force_band, force_dtrim, skip_calibration;
+  logic [2:0] forced_band;
+  logic [7:0] forced_dtrim;
   logic       ack_sync;
+  logic       locked_sync, lol_sync, cal_fail_sync, search_fail_sync;
+  logic       settling;
+  logic       held_lol;
+  logic       locked_next;
   logic       host_restart;
   logic       restart_pending;
   logic       restart_event;
@@ -60,17 +67,23 @@ module gq_registers #(
   logic [8:0] loss_sum;
 
   // Snapshot fields, in the order gq_logic packs them
-  logic       snap_locked, snap_lol, snap_cal_fail, snap_search_fail, snap_duty_b;
+  logic       snap_duty_b;
   logic [2:0] snap_band;
   logic [7:0] snap_dtrim;
   logic [3:0] snap_state;
   logic [2:0] snap_losses;
 
-  assign {snap_losses, snap_state, snap_dtrim, snap_band,
-          snap_duty_b, snap_search_fail, snap_cal_fail, snap_lol, snap_locked} = hold;
+  assign {snap_losses, snap_state, snap_dtrim, snap_band, snap_duty_b} = hold;
 
   gq_sync ack_sync_flops (
     .clk(reg_clk), .rst_n(rst_n), .in(ack), .out(ack_sync)
+  );
+
+  // Each flag is a level held for many ck_div cycles, so it crosses on its own synchroniser.
+  gq_sync #(.WIDTH(4)) flag_sync_flops (
+    .clk(reg_clk), .rst_n(rst_n),
+    .in({sequence_search_fail, sequence_cal_fail, sequence_lol, sequence_locked}),
+    .out({search_fail_sync, cal_fail_sync, lol_sync, locked_sync})
   );
 
   // HANDSHAKE
@@ -87,11 +100,13 @@ module gq_registers #(
     if (!rst_n) begin
       req             <= 1'b0;
       round_restart   <= 1'b0;
+      carried         <= {3'b000, 3'd0, 8'd128};
       restart_pending <= 1'b0;
       stale           <= 1'b0;
     end else if (start_round) begin
       req             <= 1'b1;
       round_restart   <= restart_pending;
+      carried         <= {force_band, force_dtrim, skip_calibration, forced_band, forced_dtrim};
       restart_pending <= host_restart;
       stale           <= stopped || stop_event;
     end else begin
@@ -101,28 +116,45 @@ module gq_registers #(
     end
   end
 
-  // STATUS
+  // STATUS PINS
+  // The pins follow the synchronised flags of the sequence, two or three reg_clk edges behind
+  // it. From a restart or a stop of ck_div until the first round copied after it, the flags
+  // still show the sequence before the restart, so locked, cal_fail and search_fail are held
+  // low. locked is also held low while lol is high, because the two flags cross on separate
+  // synchronisers and must never show high together.
+  assign locked_next = locked_sync && !lol_sync && !settling && !restart_event && !stopped;
+
   always_ff @(posedge reg_clk or negedge rst_n) begin
     if (!rst_n) begin
-      locked          <= 1'b0;
-      lol             <= 1'b0;
-      cal_fail        <= 1'b0;
-      search_fail     <= 1'b0;
+      settling    <= 1'b0;
+      held_lol    <= 1'b0;
+      locked      <= 1'b0;
+      lol         <= 1'b0;
+      cal_fail    <= 1'b0;
+      search_fail <= 1'b0;
+    end else begin
+      if (restart_event) settling <= 1'b1;
+      else if (copy) settling <= 1'b0;
+
+      if (stop_event) held_lol <= 1'b1;
+      else if (locked_next) held_lol <= 1'b0;
+
+      locked      <= locked_next;
+      lol         <= (lol_sync || held_lol || stop_event) && !locked_next;
+      cal_fail    <= cal_fail_sync && !settling && !restart_event;
+      search_fail <= search_fail_sync && !settling && !restart_event;
+    end
+  end
+
+  // CODES AND STATE
+  always_ff @(posedge reg_clk or negedge rst_n) begin
+    if (!rst_n) begin
       duty_b_high     <= 1'b0;
       band            <= 3'd0;
       dtrim           <= 8'd128;
       state           <= 4'd1;
       snapshot_losses <= 3'd0;
-    end else if (restart_event) begin
-      locked      <= 1'b0;
-      cal_fail    <= 1'b0;
-      search_fail <= 1'b0;
-      if (stop_event) lol <= 1'b1;
     end else if (copy) begin
-      locked          <= snap_locked;
-      lol             <= snap_lol || (lol && !snap_locked);
-      cal_fail        <= snap_cal_fail;
-      search_fail     <= snap_search_fail;
       duty_b_high     <= snap_duty_b;
       band            <= snap_band;
       dtrim           <= snap_dtrim;

@@ -9,7 +9,8 @@ module gq_sequencer #(
   parameter int SAMPLES     = 3,
   parameter int LOCK_WAIT   = 60,
   parameter int PRESET_WAIT = 16,
-  parameter int RETRY_WAIT  = 1024
+  parameter int RETRY_WAIT  = 1024,
+  parameter int RAIL_READINGS = 4
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -83,6 +84,7 @@ module gq_sequencer #(
   logic       locked_next, lol_next, cal_fail_next, search_fail_next, duty_b_high_next;
   logic [2:0] losses_next;
   logic [1:0] watch, watch_next;        // phase watch, the last two cycles out of the lock pattern
+  logic [$clog2(RAIL_READINGS)-1:0] rail, rail_next;   // tracking readings in a row that push past a rail
 
   logic       calibrate;
   logic [3:0] go;                       // state entered at the next edge
@@ -136,6 +138,7 @@ module gq_sequencer #(
     duty_b_high_next = duty_b_high;
     losses_next      = losses;
     watch_next       = '0;
+    rail_next        = rail;
     lost             = 1'b0;
     go               = NONE;
     lock_target      = band_r;
@@ -270,9 +273,16 @@ module gq_sequencer #(
           default: begin
             if (count >= COUNT_BITS'(BLANK)) votes_next = vote_sum;
             if (count == COUNT_BITS'(READ - 1)) begin
-              // one code a reading, so the tracker cannot outrun the detector
-              if (majority) dtrim_r_next = dtrim_r == 8'd0 ? 8'd0 : dtrim_r - 1'b1;
-              else dtrim_r_next = dtrim_r == 8'd255 ? 8'd255 : dtrim_r + 1'b1;
+              // One code a reading, so the tracker cannot outrun the detector. The tracker keeps
+              // to the trim's own 128 codes, and RAIL_READINGS readings in a row that push past
+              // either end are a cal_fail, as an end code is in the trim.
+              if (majority ? dtrim_r == base : dtrim_r == base + 8'd127) begin
+                rail_next = rail + 1'b1;
+                if (rail == ($bits(rail))'(RAIL_READINGS - 1)) go = CAL_FAIL;
+              end else begin
+                rail_next    = '0;
+                dtrim_r_next = majority ? dtrim_r - 1'b1 : dtrim_r + 1'b1;
+              end
               count_next   = '0;
               votes_next   = '0;
               check_next   = 2'd0;
@@ -400,12 +410,14 @@ module gq_sequencer #(
         count_next   = '0;
         votes_next   = '0;
         check_next   = 2'd0;
+        rail_next    = '0;
         comp_en_next = 1'b1;
         mon_sel_next = LOSS_LOW;
       end
       CAL_FAIL: begin
         count_next    = '0;
         comp_en_next  = 1'b0;
+        locked_next   = 1'b0;
         cal_fail_next = 1'b1;
       end
       RETRY: begin
@@ -461,6 +473,7 @@ module gq_sequencer #(
       duty_b_high <= 1'b0;
       losses      <= '0;
       watch       <= '0;
+      rail        <= '0;
     end else begin
       state       <= state_next;
       step        <= state_next == PRESET ? STUCK : (state_next == DUTY_B ? TRIM : state_next);
@@ -487,6 +500,7 @@ module gq_sequencer #(
       duty_b_high <= duty_b_high_next;
       losses      <= losses_next;
       watch       <= watch_next;
+      rail        <= rail_next;
     end
   end
 

@@ -71,10 +71,10 @@ def test_time_since_a_start(parameters):
 
 # COMPARISON WITH THE MODEL
 @pytest.mark.parametrize("ours, theirs, passed", [
-    ([0] * 10 + [1] * 5, [0] * 8 + [1] * 7, True),       # two cycles apart
-    ([0] * 8 + [1] * 7, [0] * 10 + [1] * 5, True),
-    ([0] * 13 + [1] * 2, [0] * 8 + [1] * 7, False),      # five cycles apart, either way round
-    ([0] * 8 + [1] * 7, [0] * 13 + [1] * 2, False),
+    ([0] * 10 + [1] * 5, [0] * 10 + [1] * 5, True),      # the same cycle
+    ([0] * 9 + [1] * 6, [0] * 8 + [1] * 7, False),       # one cycle apart, either way round
+    ([0] * 8 + [1] * 7, [0] * 9 + [1] * 6, False),
+    ([0] * 13 + [1] * 2, [0] * 8 + [1] * 7, False),
 ])
 def test_lock_time_against_the_model(parameters, results, ours, theirs, passed):
     logic_cases.compare(results, driver_with(parameters, ours), driver_with(parameters, theirs))
@@ -395,4 +395,64 @@ def test_monitor_cases_cover_both_host_clocks_and_both_ends_of_ck_div():
     for name in ("gap_long", "gap_short", "steady_clock"):
         assert {case for case in logic_cases.CASES if case.startswith(name)} == {
             f"{name}_25mhz_3.2ghz", f"{name}_25mhz_5.0ghz", f"{name}_200mhz_3.2ghz", f"{name}_200mhz_5.0ghz"}
-    assert len(set(logic_cases.CASES)) == len(logic_cases.CASES) == 35
+    assert len(set(logic_cases.CASES)) == len(logic_cases.CASES) == 40
+
+
+# HARMONIC AT THE SEARCH
+def test_slowed_line_puts_band_0_at_the_share_of_the_period(parameters):
+    slowed = logic_cases.slowed_line(parameters, 5e9, 1.95)
+    assert logic_cases.preset_delay(slowed, 5e9, 0) * 5e9 == pytest.approx(1.95, rel=1e-9)
+    ratio = logic_cases.preset_delay(slowed, 4e9, 3) / logic_cases.preset_delay(parameters, 4e9, 3)
+    assert ratio == pytest.approx(1.95 / 5e9 / logic_cases.preset_delay(parameters, 5e9, 0), rel=1e-9)
+
+
+def test_harmonic_search_setup_reaches_two_periods_in_band_0(monkeypatch, parameters):
+    monkeypatch.setattr(logic_cases, "parameters_for", lambda corner: parameters)
+    name, slowed, vctrl = logic_cases.harmonic_search_setup()
+    assert name == "tt" and vctrl is not None and logic_cases.in_window(slowed, vctrl)
+    row = model.delay_table(slowed, 5e9)[0]
+    assert model.line_delay(np.asarray(slowed.vctrl), row, vctrl) == pytest.approx(2 / 5e9, rel=1e-6)
+
+
+def test_search_on_the_slowed_line_never_locks(parameters):
+    # The model's own answer to the case: band 0 pulled onto 2 T, then search_fail.
+    slowed = logic_cases.slowed_line(parameters, 5e9)
+    plant = model.Plant(slowed, frequency=5e9)
+    sequence = model.Sequence()
+    controls = sequence.outputs
+    for _ in range(1500):
+        controls = sequence.step(plant.cycle(controls))
+        assert not controls.locked
+        if controls.search_fail:
+            break
+    assert controls.search_fail and sequence.tried == {0}
+
+
+# FAR JUMP
+@pytest.mark.parametrize("frequency, duty", [(3.2e9, 0.4), (5e9, 0.6), (4e9, 0.5)])
+def test_needed_code_brings_the_duty_to_half(parameters, frequency, duty):
+    code = logic_cases.needed_code(parameters, frequency, duty)
+    shift = np.interp(code, parameters.dca_codes, parameters.dca_fall_shift) + parameters.dca_mid_duty_shift
+    assert duty + shift * frequency == pytest.approx(0.5, abs=1e-9)
+    assert (code > model.MID_CODE) == (duty < 0.5 - parameters.dca_mid_duty_shift * frequency)
+
+
+def test_far_jump_leaves_the_band_and_the_trims_reach(parameters):
+    first, duty, second, new_duty, pretrim, code = logic_cases.far_jump(parameters)
+    assert new_duty == pytest.approx(1 - duty)
+    band, _ = model.lock_band(parameters, first)
+    assert not logic_cases.reachable(parameters, second, band)
+    assert abs(code - pretrim) > logic_cases.TRIM_HALF_SPAN + logic_cases.FAR_CODE_MARGIN
+
+
+def test_far_jump_without_a_pair_is_none(parameters, monkeypatch):
+    monkeypatch.setattr(logic_cases, "reachable", lambda *arguments: True)
+    assert logic_cases.far_jump(parameters) is None
+
+
+def test_new_cases_are_listed():
+    for case in ("harmonic_search", "jump_far_code", "tracking_past_trim", "forced_write_sweep",
+                 "pin_lock_ss_3.2_25mhz"):
+        assert case in logic_cases.CASES
+    assert logic_cases.SWEEP_REG_CLK_PS % 2 == 0
+    assert logic_cases.SWEEP_REG_CLK_PS % round(8e12 / 4e9) not in (0, round(8e12 / 4e9) // 2)

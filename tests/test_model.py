@@ -1,6 +1,7 @@
 import copy
 import json
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -390,10 +391,11 @@ def test_worst_offset_is_the_largest_magnitude_in_either_order():
 
 # SEQUENCE
 STUCK_MOVE = 30 + 16 + 60           # a stuck check failed at its high edge, the preset wait and the lock
+RESET_SYNC = 2                      # reset synchroniser edges before the sequence's first step
 
 
 def plain_lock_cycles(k, moves=0):
-    return 16 + 128 + 12 * (k + 1) + 60 + 30 + 112 + 16 + 33 + moves * STUCK_MOVE
+    return RESET_SYNC + 16 + 128 + 12 * (k + 1) + 60 + 30 + 112 + 16 + 33 + moves * STUCK_MOVE
 
 
 @pytest.mark.parametrize("frequency, first_high, band, tried", [
@@ -411,7 +413,7 @@ def test_plain_lock_takes_the_note_cycle_count(synthetic, frequency, first_high,
     assert model.ACQUISITION[0] * synthetic.vdd < plant.vctrl < model.ACQUISITION[1] * synthetic.vdd
     assert abs(plant.phase_error) < 1e-12 and plant.pairing == 1
     assert all(0.48 <= duty <= 0.52 for duty in plant.output_duties())
-    assert plain_lock_cycles(7) == 491 and plain_lock_cycles(7, 2) == 703
+    assert plain_lock_cycles(7) == 493 and plain_lock_cycles(7, 2) == 705
 
 
 @pytest.mark.parametrize("duty", [0.4, 0.6])
@@ -422,7 +424,9 @@ def test_duty_calibration_reaches_50_percent(synthetic, duty):
 
 
 def test_lock_time_is_cycles_of_ck_div(synthetic):
-    assert model.lock_time(synthetic, 3.2e9, 0.4) == near(703 * 8 / 3.2e9, rel=1e-12)
+    # to the pin, whose synchroniser and flop take three edges of a 25 MHz reg_clk at most
+    assert model.lock_time(synthetic, 3.2e9, 0.4) == near(705 * 8 / 3.2e9 + 120e-9, rel=1e-12)
+    assert model.lock_time(synthetic, 3.2e9, 0.4, reg_clk=200e6) == near(705 * 8 / 3.2e9 + 15e-9, rel=1e-12)
 
 
 def scripted(controls, crossing=100, s90_band=3, trim_high=False):
@@ -446,6 +450,73 @@ def test_trim_in_lock_spans_64_codes_about_the_pretrim_code():
     assert controls.locked and sequence.pretrim_code == 100 and controls.dtrim == 100
     assert controls.band == 2
     assert trims[0] == 100 and min(trims) >= 36 and max(trims) <= 163
+
+
+def test_tracker_at_its_rail_raises_cal_fail_after_four_readings():
+    # Duty A stays low whatever the code once locked, so every reading asks for a higher code.
+    sequence = Sequence()
+    controls = run_scripted(sequence, scripted, 600, stop=lambda c: c.locked)
+    assert controls.locked and sequence._trim_base == 36
+    rail = sequence._trim_base + model.TRIM_SPAN - 1
+    history = []
+
+    def low(controls):
+        observed = scripted(controls)
+        if controls.mon_sel == model.DUTY_A:
+            observed.comp_q = 0
+        return observed
+
+    controls = run_scripted(sequence, lambda c: history.append(replace(c)) or low(c), 20000, stop=lambda c: c.cal_fail)
+    codes = [c.dtrim for c in history]
+    assert controls.cal_fail and not controls.locked and not controls.lol
+    assert controls.state == Step.CAL_FAIL and controls.dtrim == rail and max(codes) == rail
+    assert {later - earlier for earlier, later in zip(codes, codes[1:])} <= {-1, 0, 1}
+    # four readings at the rail, one round of 48 cycles each, after the code reached it
+    reached = codes.index(rail)
+    assert len(history) - reached == 4 * 48
+    assert sequence.last_failure == "rail"
+
+
+def test_tracker_leaving_the_rail_starts_the_count_again():
+    # Three readings ask for a higher code and the fourth for a lower one, so the code climbs to
+    # the rail and never stays there for four readings in a row.
+    sequence = Sequence()
+    run_scripted(sequence, scripted, 600, stop=lambda c: c.locked)
+    readings = {"count": 0, "selection": None}
+
+    def observe(controls):
+        if readings["selection"] == model.DUTY_A and controls.mon_sel != model.DUTY_A:
+            readings["count"] += 1
+        readings["selection"] = controls.mon_sel
+        observed = scripted(controls)
+        if controls.mon_sel == model.DUTY_A:
+            observed.comp_q = 1 if readings["count"] % 4 == 3 else 0
+        return observed
+
+    controls = run_scripted(sequence, observe, 40000)
+    assert controls.locked and not controls.cal_fail
+    assert controls.dtrim >= sequence._trim_base + model.TRIM_SPAN - 2
+
+
+def test_skipped_pretrim_keeps_the_old_pretrim_code(synthetic):
+    registers = Registers()
+    plant = Plant(synthetic, frequency=FREQUENCY, duty=0.4)
+    sequence = Sequence(registers)
+    run(plant, sequence, 800, stop=lambda c: c.locked)
+    code = sequence.pretrim_code
+    assert code != model.MID_CODE
+    registers.skip_calibration = True
+    registers.restart = True
+    history = run(plant, sequence, 800, stop=lambda c: c.locked)
+    assert history[-1].locked and sequence.pretrim_code == code
+    assert all(c.dtrim == model.MID_CODE for c in history)
+
+
+def test_pin_delay_is_three_reg_clk_edges():
+    assert model.pin_delay(25e6) == near(120e-9, rel=1e-12)
+    assert model.pin_delay() == near(120e-9, rel=1e-12)
+    with pytest.raises(ModelError, match="reg_clk"):
+        model.pin_delay(0.0)
 
 
 def test_trim_ending_at_an_end_code_is_cal_fail():
@@ -506,12 +577,13 @@ def test_phase_check_needs_s0_low_and_s180_high(s0, s180):
 
 
 def test_synchroniser_delays_observations_by_two_steps():
+    # The reset synchroniser's two edges come first, and what the comparator gave then is lost.
     sequence = Sequence()
     seen = []
     sequence._phase = lambda observed: seen.append(observed.comp_q)
-    for value in (1, 0, 1, 1, 0):
-        sequence.step(Observations(comp_q=value))
+    outputs = [sequence.step(Observations(comp_q=value)) for value in (1, 1, 1, 0, 1, 1, 0)]
     assert seen == [0, 0, 1, 0, 1]
+    assert all(controls == Controls() for controls in outputs[:RESET_SYNC])
 
 
 def test_forced_codes_replace_search_and_trims(synthetic):
@@ -519,8 +591,9 @@ def test_forced_codes_replace_search_and_trims(synthetic):
     plant = Plant(synthetic, frequency=FREQUENCY)
     history = run(plant, Sequence(registers), 400, stop=lambda c: c.locked)
     # The forced codes replace the reset codes at the first step, which starts the bias wait again.
-    assert history[-1].locked and len(history) == 1 + 16 + 60 + 30 + 33
-    assert all(c.band == 4 and c.dtrim == 77 for c in history)
+    assert history[-1].locked and len(history) == RESET_SYNC + 1 + 16 + 60 + 30 + 33
+    assert all(c.band == 0 and c.dtrim == model.MID_CODE for c in history[:RESET_SYNC])
+    assert all(c.band == 4 and c.dtrim == 77 for c in history[RESET_SYNC:])
 
 
 def test_a_forced_band_locking_above_the_acquisition_window_is_search_fail(synthetic):
@@ -529,7 +602,7 @@ def test_a_forced_band_locking_above_the_acquisition_window_is_search_fail(synth
     plant = Plant(synthetic, frequency=FREQUENCY)
     history = run(plant, Sequence(registers), 400, stop=lambda c: c.search_fail)
     assert history[-1].search_fail and history[-1].state == Step.RETRY
-    assert len(history) == 1 + 16 + 60 + 30
+    assert len(history) == RESET_SYNC + 1 + 16 + 60 + 30
     assert not any(c.locked for c in history)
 
 
@@ -608,7 +681,7 @@ def test_stuck_band_is_left_by_the_stuck_check(synthetic):
     history = run(plant, sequence, 800, stop=lambda c: c.locked)
     assert history[-1].locked and plant.band == 4
     assert sequence.tried == {4, 5, 6}
-    assert len(history) == 16 + 12 * 8 + 60 + 30 + 2 * STUCK_MOVE + 33
+    assert len(history) == RESET_SYNC + 16 + 12 * 8 + 60 + 30 + 2 * STUCK_MOVE + 33
     assert abs(plant.phase_error) < 1e-12
 
 
@@ -661,8 +734,9 @@ def test_short_gap_is_caught_in_lock_and_a_long_one_by_the_monitor(synthetic):
     plant.gap(1e-6)
     assert sequence.gap(1e-6, 8 / FREQUENCY)
     assert sequence.controls.lol and not sequence.controls.locked
-    history = run(plant, sequence, 2)
-    assert history[0].state == Step.BIAS and sequence.last_failure == "clock"
+    history = run(plant, sequence, RESET_SYNC + 2)
+    assert [c.state for c in history[:RESET_SYNC + 1]] == [Step.LOCKED] * RESET_SYNC + [Step.BIAS]
+    assert sequence.last_failure == "clock"
     assert history[-1].loss_count == 2
 
 
@@ -715,6 +789,8 @@ def test_every_restart_clears_cal_fail_and_search_fail(synthetic, frequency, dut
         registers.restart = True
     else:
         assert sequence.gap(1e-6, 8 / frequency)
+        for _ in range(RESET_SYNC):
+            history.append(sequence.step(plant.cycle(history[-1])))
     controls = sequence.step(plant.cycle(history[-1]))
     assert controls.state == Step.BIAS and not registers.restart
     assert controls.cal_fail == 0 and controls.search_fail == 0
@@ -771,7 +847,7 @@ def test_figures_on_the_synthetic_set(synthetic):
     result = model.figures(synthetic)
     assert 10 <= result["bandwidth_min_mhz"] <= result["bandwidth_max_mhz"] <= 40
     assert 0 < result["rj_rms_ps"] < 2.5
-    assert result["lock_time_ns"] == near(703 * 2.5, rel=1e-12)
+    assert result["lock_time_ns"] == near(705 * 2.5 + 120, rel=1e-12)
     assert set(result["parts"]) == {"3.2", "4.0", "5.0"}
     assert any("estimate" in line for line in model.summary(result))
 
