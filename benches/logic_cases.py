@@ -72,7 +72,7 @@ S90_MARGIN = 0.03            # preset delay kept this share of T from the s90 fl
 HIGH_LOCK_STEP = 0.05e9      # frequency step of the high lock's search on the synthetic curves
 PHASE_LIMIT = 0.05           # |D - T| / T once locked, far from any harmonic
 CYCLE_TOLERANCE = 0          # lock time of the RTL against the model's sequence
-CODE_TOLERANCE = 1           # dtrim of the RTL against the model's sequence
+CODE_TOLERANCE = 0           # dtrim of the RTL against the model's sequence
 EVENT_CYCLES = 400           # count limit for a flag to follow an event
 STUCK_MARGIN = 8e-12         # stuck band: preset delay of the first band tried above T
 OUT_OF_RANGE_SHARE = 1.15    # band 0 at the preset against the period of the out-of-range case
@@ -1241,7 +1241,7 @@ async def tracking(dut):
     segment = rtl.trace[start:]
     results.check("lock held", all(cycle.locked and not cycle.lol for cycle in segment), flags(rtl.last))
     model_code = twin.last.dtrim
-    results.check("model dtrim after tracking", abs(rtl.last.dtrim - model_code) <= CODE_TOLERANCE + 1,
+    results.check("model dtrim after tracking", abs(rtl.last.dtrim - model_code) <= CODE_TOLERANCE,
                   f"RTL {rtl.last.dtrim}, model {model_code}")
     results.end()
 

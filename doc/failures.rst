@@ -286,7 +286,7 @@ Logic
 - The model's copy of the sequence set the pre-trim code to mid code when the pre-trim was
   skipped, where the RTL keeps its old one, and it had no reset synchroniser and restarted at once
   on the clock's return, where the RTL takes two ck_div edges for each. Fix: the model follows
-  the RTL in all three, and the logic bench compares lock times with no cycle of tolerance.
+  the RTL in all three, and the logic bench compares lock cycles and codes with no tolerance.
 
 Phase-domain model and characterisation
 ---------------------------------------

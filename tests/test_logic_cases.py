@@ -82,7 +82,7 @@ def test_lock_time_against_the_model(parameters, results, ours, theirs, passed):
     assert checks["model lock time"] is passed
 
 
-@pytest.mark.parametrize("shift, passed", [(1, True), (-1, True), (2, False), (-2, False)])
+@pytest.mark.parametrize("shift, passed", [(0, True), (1, False), (-1, False), (2, False)])
 def test_codes_against_the_model(parameters, results, shift, passed):
     rtl, twin = driver_with(parameters, [0, 0, 1, 1]), driver_with(parameters, [0, 0, 1, 1])
     twin.trace[2]["dtrim"] += shift

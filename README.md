@@ -123,14 +123,16 @@ duty selections every four ck_div cycles. The loop at 3.2 and 5.0 GHz is in doc/
 
 ### Logic
 
-The logic bench (benches/logic.py) synthesises rtl/ with Yosys (read_slang) and runs 34 cases in
+The logic bench (benches/logic.py) synthesises rtl/ with Yosys (read_slang) and runs 40 cases in
 cocotb on Icarus, each closing the loop around gelid_quad/model.py and running the model's own
 copy of the sequence beside the RTL: lock at 3.2, 4.0 and 5.0 GHz with each corner's parameter
-set, harmonic starts and a band forced onto a harmonic, a stuck band, a frequency above the range
-(search_fail), a duty beyond the trim's reach (cal_fail), frequency jumps with 40% and 60% input,
-the pre-trim ripple case at ff and 3.2 GHz, clock gaps long and short at reg_clk of 25 and
-200 MHz, tracking with the mux stepping, reset mid-sequence, forced codes and flag clearing on
-restart. It reads the three parameter sets in tests/cases, which `make model-params` wrote from
+set, harmonic starts, a band forced onto a harmonic and a search that reads the line near 2 T, a
+stuck band, a frequency above the range (search_fail), a duty beyond the trim's reach (cal_fail),
+frequency jumps with 40% and 60% input and one whose new code lies beyond the trim's reach, the
+pre-trim ripple case at ff and 3.2 GHz, clock gaps long and short at reg_clk of 25 and 200 MHz,
+tracking with the mux stepping and tracking driven past the trim's rail, reset mid-sequence,
+forced codes, forced codes written across the ck_div phase, the locked pin's time at ss, 3.2 GHz
+and a 25 MHz reg_clk, and flag clearing on restart. It reads the three parameter sets in tests/cases, which `make model-params` wrote from
 the model bench on commit 51149f6 (the circuits of this change set).
 
 In the CI run the bench gave 0 failures over 34 cases, and the logic fault (a loss of lock that
