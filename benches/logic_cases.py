@@ -523,6 +523,15 @@ def descent(parameters, frequency, band):
     return None
 
 
+def pin_follows_loss(results, rtl, start):
+    """The locked pin falls within PIN_EDGES reg_clk cycles of the sequence's own loss after start."""
+    own = rtl.first(lambda cycle: not cycle.sequence_locked, start)
+    pin = rtl.first(lambda cycle: not cycle.locked, start)
+    lag = None if own is None or pin is None else rtl.trace[pin].elapsed - rtl.trace[own].elapsed
+    results.check("locked pin follows the loss", lag is not None and lag <= PIN_EDGES / rtl.reg_clk + 8 / rtl.frequency,
+                  f"{lag * 1e9:.1f} ns behind the sequence" if lag is not None else f"sequence at {own}, pin at {pin}")
+
+
 def attempts(driver, start=0):
     """Band and index of every entry into step 4 from start."""
     return [(driver.trace[index].band, index) for index in range(max(start, 1), driver.now)
@@ -1021,6 +1030,7 @@ async def jump(dut, case, duty):
     (start, lost), (twin_start, _) = await on_both(rtl, twin, steps)
     loss = rtl.now - 1
     results.check("lol", lost, f"{loss - start} cycles after the jump")
+    pin_follows_loss(results, rtl, start)
     pretrim = rtl.first(lambda cycle: cycle.state == PRETRIM, start)
     search = rtl.first(lambda cycle: cycle.state == SEARCH, start)
     first = rtl.trace[pretrim] if pretrim is not None else None
@@ -1443,6 +1453,7 @@ async def jump_far_code(dut):
 
     (start, lost), (twin_start, _) = await on_both(rtl, twin, steps)
     results.check("lol", lost, f"{rtl.now - 1 - start} cycles after the jump")
+    pin_follows_loss(results, rtl, start)
     await lock_and_check(results, rtl, twin, "after: ", start, twin_start)
     duties = rtl.plant.output_duties()
     results.check("duties after the jump", all(DUTY_RANGE[0] <= value <= DUTY_RANGE[1] for value in duties),
