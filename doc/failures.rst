@@ -287,6 +287,14 @@ Logic
   skipped, where the RTL keeps its old one, and it had no reset synchroniser and restarted at once
   on the clock's return, where the RTL takes two ck_div edges for each. Fix: the model follows
   the RTL in all three, and the logic bench compares lock cycles and codes with no tolerance.
+- On the interim parameter sets of the whole-window characterisation no short clock gap raises
+  lol, in the RTL or in the model's sequence, and the four short-gap cases of the logic bench
+  fail (20 checks). Cause: the sets hold the line's delay down to 0.2 VDD only, and the model
+  holds the lowest point's delay below it, so the line passes the clock at about 1.37 T after
+  the gap instead of stopping, the phase samples stay in the lock pattern, and the loop is back
+  at D = T within about 12 cycles, inside the blanking of the window reading then running. Not
+  fixed. It needs the line's behaviour below 0.2 VDD on transistors, and, if the line does pass
+  the clock there, a check in lock that sees a transient of that length.
 
 Phase-domain model and characterisation
 ---------------------------------------

@@ -224,6 +224,15 @@ passes no edges and the PFD holds up while fb edges are missing, so vctrl is bac
 within two or three cycles. A window reading, 15 cycles long, cannot see that, and it is the
 phase watch of step 7 that catches the gap while the line is stopped.
 
+This rests on the line stopping below the window, which the model's parameter sets of the
+whole-window characterisation do not show. They measure the line down to 0.2 VDD, and the model
+holds the delay of the lowest point below it, so after a short gap the line passes the clock at
+about 1.37 T (tt, 3.2 GHz), s0 and s180 stay in the lock pattern, and the loop is back at D = T
+with the right pairing within about 12 cycles, before any window reading ends. No lol is raised,
+and the logic bench's four short-gap cases fail on that (model, interim parameter sets stored
+on main at commit 3776656). Whether the transistor line stops below 0.2 VDD has not been
+simulated.
+
 Harmonic lock
 -------------
 
