@@ -131,7 +131,11 @@ LATCH_NODES = ("latch_p", "latch_n")
 READING_LEVEL = 0.05  # latch difference, share of vdd, at which both chains are read
 
 # NOISE
-KICKS = 20  # per source, spread over KICK_CYCLES cycles
+KICKS = 20  # phases a source, spread evenly over the period
+# A line node's kicks take a cycle each, so that each phase's response is read on its
+# own. A kick into vbn, vbp or vctrl is felt over several cycles, so their kicks share
+# one cycle and give the cycle average alone.
+LINE_KICK_CYCLES = KICKS
 KICK_CYCLES = 1
 KICK_WIDTH = 8e-12
 LINE_CHARGE = 0.05e-15
@@ -1232,7 +1236,7 @@ def kick_points(cycle_starts, period, charge):
     """Triangular kicks of one charge at KICKS phases spread over one period.
 
     The phases take the cycles of cycle_starts in turn, so that together they cover the
-    period once.
+    period once; with a cycle a kick, the phase ascends from cycle to cycle.
     """
     peak = 2 * charge / KICK_WIDTH
     starts = sorted(cycle_starts[phase % len(cycle_starts)] + (phase + 0.5) * period / KICKS - KICK_WIDTH / 2
@@ -1269,16 +1273,20 @@ def noise_blocks(sources, recover):
     blocks, next_cycle = [], {}
     for name, node, copy, charge, kind in sources:
         first = next_cycle.get(copy, NOISE_SETTLE_CYCLES)
-        length = KICK_CYCLES + (1 if kind == "line" else recover)
+        length = kick_cycles(kind) + (1 if kind == "line" else recover)
         blocks.append(Block(name, node, copy, charge, kind, first, length))
         next_cycle[copy] = first + length
     return blocks, max(next_cycle.values()) + 1
 
 
+def kick_cycles(kind):
+    return LINE_KICK_CYCLES if kind == "line" else KICK_CYCLES
+
+
 def kick_sources(blocks, rises, period):
     lines = []
     for index, block in enumerate(blocks):
-        starts = tuple(rises[block.first:block.first + KICK_CYCLES])
+        starts = tuple(rises[block.first:block.first + kick_cycles(block.kind)])
         lines.append(current_pwl(f"kick{index}", f"{block.copy}.{block.node}",
                                  kick_points(starts, period, block.charge)))
     return lines
@@ -1324,6 +1332,26 @@ def block_sensitivity(shifts, block, period, ratio):
     return period * (np.sum(window, axis=0) + tail) / total
 
 
+def phase_rows(shifts, block, period):
+    """Edge shift of each column per ampere held over a cycle, at each kick phase of a line block.
+
+    The kicks ascend in phase from cycle to cycle, so while they come before the node's
+    passage each moves the edge of its own cycle, and once they come after it the edge of
+    the next. The edge between the two takes neither kick and is the smallest; what it
+    holds goes with the phase after it, so that the rows keep the block's sum.
+    """
+    window = shifts[block.first - 1:block.first + block.length]
+    if block.kind != "line" or block.length != LINE_KICK_CYCLES + 1:
+        raise MeasurementError(f"{block.name}: a block of {block.length} cycles gives no sensitivity against phase")
+    if block.first < 1 or not np.all(np.isfinite(window)):
+        raise MeasurementError(f"{block.name}: an edge is missing in the kick block")
+    edges = window[1:] - window[0]
+    gap = int(np.argmin(np.max(np.abs(edges), axis=1)))
+    rows = np.delete(edges, gap, axis=0)
+    rows[min(gap, KICKS - 1)] += edges[gap]
+    return period * rows / block.charge
+
+
 def kick_split(line_nodes, recover):
     """Line nodes kicked in xkick_bias ahead of its bias blocks, and the copy that takes vctrl last.
 
@@ -1331,7 +1359,7 @@ def kick_split(line_nodes, recover):
     run is shortest. A line node's kick is over within its block, while a bias kick
     leaves a slow tail, so line blocks always come before the bias blocks of a copy.
     """
-    line, bias = KICK_CYCLES + 1, KICK_CYCLES + recover
+    line, bias = LINE_KICK_CYCLES + 1, KICK_CYCLES + recover
     best = None
     for shared in range(line_nodes + 1):
         ends = {"xkick": (line_nodes - shared) * line, "xkick_bias": shared * line + 2 * bias}
@@ -1371,11 +1399,12 @@ def noise_line_job(folder, vdd, band, vctrl, stage_path, pole, costs):
                            [f"{copy}.{name}" for copy in copies for name in names], delay)
     shifts = {copy: copy_shifts(time, waves, copy, names, rises[:-1], period, vdd)[0] for copy in copies[:-1]}
     results = {block.name: block_sensitivity(shifts[block.copy], block, period, ratio) for block in blocks}
+    phases = {block.name: phase_rows(shifts[block.copy], block, period) for block in blocks if block.kind == "line"}
     reference = followed_edges(time, waves, [f"xref.{name}" for name in names], rises[:-1], period, vdd)
     full = reference[NOISE_SETTLE_CYCLES:cycles - 1, 4] - reference[NOISE_SETTLE_CYCLES:cycles - 1, 0]
     floor = max(np.abs(shift[:NOISE_SETTLE_CYCLES]).max(initial=0.0) for shift in shifts.values())
     full_delay = at_lock_point(full, period)
-    return {"sensitivity": results, "full_line_delay": full_delay, "floor": floor}
+    return {"sensitivity": results, "phases": phases, "full_line_delay": full_delay, "floor": floor}
 
 
 def at_lock_point(full, period):
@@ -1394,8 +1423,9 @@ def at_lock_point(full, period):
 
 def noise_head_job(folder, vdd, band, vctrl, dca_path, costs):
     period = 1 / LOCK_FREQUENCY
-    sources = [(f"xdca.{node}", parent, "xkick", LINE_CHARGE, "line")
-               for node, parent in sorted(dca_path["kicks"].items())]
+    copies = ("xkick", "xkick_second")
+    sources = [(f"xdca.{node}", parent, copies[index % 2], LINE_CHARGE, "line")
+               for index, (node, parent) in enumerate(sorted(dca_path["kicks"].items()))]
     blocks, cycles = noise_blocks(sources, 0)
     rises = FIRST_RISE + period * np.arange(cycles + 1)
     stop = float(rises[-1] + period)
@@ -1409,9 +1439,11 @@ def noise_head_job(folder, vdd, band, vctrl, dca_path, costs):
     delay = run_transient(folder / "noise_head", "noise_head", "noise_head", setup, costs)
     names = ("dca", "tap0", "tap1")
     time, waves = read_run(folder / "noise_head" / "noise_head.dat",
-                           [f"{copy}.{name}" for copy in ("xkick", "xref") for name in names], delay)
-    shifts, _ = copy_shifts(time, waves, "xkick", names, rises[:-1], period, vdd)
-    return {"sensitivity": {block.name: block_sensitivity(shifts, block, period, 0.0) for block in blocks}}
+                           [f"{copy}.{name}" for copy in (*copies, "xref") for name in names], delay)
+    shifts = {copy: copy_shifts(time, waves, copy, names, rises[:-1], period, vdd)[0] for copy in copies}
+    return {"sensitivity": {block.name: block_sensitivity(shifts[block.copy], block, period, 0.0)
+                            for block in blocks},
+            "phases": {block.name: phase_rows(shifts[block.copy], block, period) for block in blocks}}
 
 
 # NOISE DENSITIES
@@ -1549,6 +1581,14 @@ def stage_vector(values, stage):
     return [float(values[tap - stage + 1]) if tap >= stage else 0.0 for tap in range(TAPS)]
 
 
+def kicked_rows(noise, names):
+    """Sensitivity rows against phase of the named line nodes, refused where a kick block gave none."""
+    missing = [name for name in names if name not in noise.get("phases", {})]
+    if missing:
+        raise MeasurementError(f"no sensitivity against phase for {missing}")
+    return {name.split(".", 1)[1]: np.asarray(noise["phases"][name], dtype=float) for name in names}
+
+
 def noise_sources(paths, line_noise, head_noise, loop_densities, fixture_densities, reset_pulse):
     if not np.allclose(loop_densities["frequency"], fixture_densities["frequency"], rtol=1e-4):
         raise MeasurementError("the loop and device densities are at different frequencies")
@@ -1557,32 +1597,44 @@ def noise_sources(paths, line_noise, head_noise, loop_densities, fixture_densiti
     period = 1 / LOCK_FREQUENCY
     stage_isf = {node: line_noise["sensitivity"][f"xs1.{node}"] for node in paths["stage"]["kicks"]}
     dca_isf = {node: head_noise["sensitivity"][f"xdca.{node}"] for node in paths["dca"]["kicks"]}
+    stage_rows = kicked_rows(line_noise, [f"xs1.{node}" for node in paths["stage"]["kicks"]])
+    dca_rows = kicked_rows(head_noise, [f"xdca.{node}" for node in paths["dca"]["kicks"]])
     # A shift at tap1 carries on to the later taps as the strongest kick in S1 shows.
     strongest = max(stage_isf.values(), key=lambda values: abs(values[1]))
     if abs(strongest[1]) <= 0:
         raise MeasurementError("the kicks in S1 moved tap1 by nothing, so no propagation gain exists")
     gains = strongest / strongest[1]
+
+    def head_vector(values):
+        return [float(values[1]), float(values[2])] + [float(values[2] * gains[tap]) for tap in (2, 3, 4)]
+
     sources = []
     devices = paths["stage"]["devices"] + paths["dca"]["devices"]
     for index, (device, _) in enumerate(devices, start=1):
         psd = density[f"fixture{index}"].tolist()
         if index <= len(paths["stage"]["devices"]):
             values = device_sensitivity(stage_isf, device)
+            rows = device_sensitivity(stage_rows, device)
             for stage in range(TAPS):
                 label = "head" if stage == 0 else "line"
                 sources.append(NoiseSource(f"{label}_s{stage}_{device.name}", f"xs{stage}.{device.drain}", "line",
-                                           frequency, psd, stage_vector(values, stage)))
+                                           frequency, psd, stage_vector(values, stage),
+                                           [stage_vector(row, stage) for row in rows]))
         else:
             values = device_sensitivity(dca_isf, device)
-            vector = [float(values[1]), float(values[2])] + [float(values[2] * gains[tap]) for tap in (2, 3, 4)]
-            sources.append(NoiseSource(f"dca_{device.name}", f"xdca.{device.drain}", "line", frequency, psd, vector))
+            rows = device_sensitivity(dca_rows, device)
+            sources.append(NoiseSource(f"dca_{device.name}", f"xdca.{device.drain}", "line", frequency, psd,
+                                       head_vector(values), [head_vector(row) for row in rows]))
+    # The control nodes' kicks give their cycle average alone, which their slow return
+    # leaves much the same at every phase, so they count as flat.
     for name in ("vbn", "vbp"):
-        sources.append(NoiseSource(f"bias_{name}", name, "control", frequency, density[name].tolist(),
-                                   [float(value) for value in line_noise["sensitivity"][name][:TAPS]]))
+        vector = [float(value) for value in line_noise["sensitivity"][name][:TAPS]]
+        sources.append(NoiseSource(f"bias_{name}", name, "control", frequency, density[name].tolist(), vector,
+                                   [vector]))
     duty = reset_pulse / period
     loop = (1 - duty) * density["vctrl_idle"] + duty * density["vctrl_on"]
-    sources.append(NoiseSource("loop_vctrl", "vctrl", "control", frequency, loop.tolist(),
-                               [float(value) for value in line_noise["sensitivity"]["vctrl"][:TAPS]]))
+    vector = [float(value) for value in line_noise["sensitivity"]["vctrl"][:TAPS]]
+    sources.append(NoiseSource("loop_vctrl", "vctrl", "control", frequency, loop.tolist(), vector, [vector]))
     return sources
 
 
@@ -1833,13 +1885,18 @@ def report(parameters, results, points, costs):
                      f"{offsets[np.argmax(np.abs(offsets))] * 1e3:.3f} mV")
     if parameters.noise:
         lines.append("Noise sources, an estimate from simulated impulse sensitivities and device noise: root density"
-                     " at 10 MHz and edge shift of tap0 to tap4 per current held over a cycle (ps/uA)")
+                     " at 10 MHz, edge shift of tap0 to tap4 per current held over a cycle (ps/uA), and at the"
+                     " largest tap the rms over the kick phases against the mean (1 where flat)")
         for source in parameters.noise:
             if source.name.startswith("line_s") and not source.name.startswith("line_s1_"):
                 continue
             root = math.sqrt(float(np.interp(math.log(1e7), np.log(source.psd_frequency), source.psd)))
+            rows = np.asarray(source.phase_sensitivity)
+            tap = int(np.argmax(np.abs(source.sensitivity)))
+            mean = abs(source.sensitivity[tap])
+            fold = math.sqrt(float(np.mean(rows[:, tap] ** 2))) / mean if mean > 0 else math.nan
             lines.append(f"  {source.name:28s} {root * 1e12:9.4f} pA/rtHz  "
-                         + " ".join(f"{value * 1e6:9.4f}" for value in source.sensitivity))
+                         + " ".join(f"{value * 1e6:9.4f}" for value in source.sensitivity) + f"  {fold:7.2f}")
         lines.append("  (line sources of S2 to S4 are S1's, moved along the taps; copies differ by up to "
                      f"{results['noise_line']['floor'] / PS:.2f} ps before any kick)")
     lines.append("Run seconds by part, wall time of each ngspice run: " + ", ".join(

@@ -957,25 +957,37 @@ def integrates_on_vctrl(source):
     return source.path == "control" and source.node.split(".")[-1] == "vctrl"
 
 
-def source_transfer(source, gain, pole, frequencies, period):
+def source_transfer(source, gain, pole, frequencies, period, sensitivity=None):
     """Edge time of out0..out270 per unit of the source, [output][frequency].
 
     The loop sees tap4 of one edge against tap0 of the next, and corrects
     through vctrl, which moves tap k by (k + 1)/4 of the line's delay change
-    (S0 included).
+    (S0 included). sensitivity replaces the source's cycle average where given.
     """
     z = np.exp(2j * np.pi * frequencies * period)
     held = (1 - pole) * z / (z - pole)
     loop = open_loop(gain, pole, z)
     closed = loop / (1 + loop)
     carried = held / (z - 1) if integrates_on_vctrl(source) else np.ones_like(z)
-    sensitivity = source.sensitivity
+    if sensitivity is None:
+        sensitivity = source.sensitivity
     error = (sensitivity[4] - sensitivity[0] * z) * carried
     return np.array([sensitivity[k] * carried - (k + 1) / 4 * closed * error for k in range(4)])
 
 
-def jitter_variances(parameters, frequency, band, vctrl, low=1e6, high=100e6):
-    """Variance (s^2) of the four outputs' edge times over low to high, by source name."""
+def white_floor(source):
+    """The source's white density, the lowest of its sweep; what lies above it is taken as flicker."""
+    return float(np.min(np.asarray(source.psd, dtype=float)))
+
+
+def jitter_parts(parameters, frequency, band, vctrl, low=1e6, high=100e6):
+    """Variance (s^2) of the four outputs' edge times over low to high, by source name, as (white, flicker).
+
+    White noise reaches an edge from every harmonic of the reference, which the edge
+    samples once a cycle, so its density per edge is the white floor times the mean
+    square of the sensitivity over the kick phases. Flicker lies far below the
+    reference and acts through the cycle average alone.
+    """
     if parameters.lacks("noise") or not parameters.noise:
         raise ModelError("the parameter set holds no noise source, so no jitter estimate can be made")
     if not 0 < low < high < frequency / 2:
@@ -983,14 +995,27 @@ def jitter_variances(parameters, frequency, band, vctrl, low=1e6, high=100e6):
     gain, pole, _, _ = loop_constants(parameters, frequency, band, vctrl)
     check_stable(gain, pole)
     grid = np.geomspace(low, high, JITTER_POINTS)
-    variances = {}
+    parts = {}
     for source in parameters.noise:
-        if source.name in variances:
+        if source.name in parts:
             raise ModelError(f"noise source {source.name} is listed twice")
+        if not source.phase_sensitivity:
+            raise ModelError(f"noise source {source.name} holds no sensitivity against the kick's phase, "
+                             "so its folded white noise is unknown")
         density = source_density(source, grid)
-        transfer = source_transfer(source, gain, pole, grid, 1 / frequency)
-        variances[source.name] = np.trapezoid(np.abs(transfer) ** 2 * density, grid, axis=1)
-    return variances
+        floor = white_floor(source)
+        average = np.abs(source_transfer(source, gain, pole, grid, 1 / frequency)) ** 2
+        folded = np.mean([np.abs(source_transfer(source, gain, pole, grid, 1 / frequency, row)) ** 2
+                          for row in source.phase_sensitivity], axis=0)
+        parts[source.name] = (np.trapezoid(folded * floor, grid, axis=1),
+                              np.trapezoid(average * np.maximum(density - floor, 0.0), grid, axis=1))
+    return parts
+
+
+def jitter_variances(parameters, frequency, band, vctrl, low=1e6, high=100e6):
+    """Variance (s^2) of the four outputs' edge times over low to high, by source name."""
+    return {name: white + flicker
+            for name, (white, flicker) in jitter_parts(parameters, frequency, band, vctrl, low, high).items()}
 
 
 def worst_output(variances):
@@ -999,6 +1024,17 @@ def worst_output(variances):
     shares = {name: float(values[worst] / totals[worst]) if totals[worst] > 0 else 0.0
               for name, values in variances.items()}
     return worst, math.sqrt(totals[worst]), shares
+
+
+def block_shares(parts, worst):
+    """Share of the worst output's power by block (the source name's first word), white folded and flicker."""
+    total = sum(white[worst] + flicker[worst] for white, flicker in parts.values())
+    blocks = {}
+    for name, (white, flicker) in parts.items():
+        entry = blocks.setdefault(name.split("_")[0], {"white": 0.0, "flicker": 0.0})
+        entry["white"] += float(white[worst] / total) if total > 0 else 0.0
+        entry["flicker"] += float(flicker[worst] / total) if total > 0 else 0.0
+    return blocks
 
 
 def random_jitter(parameters, frequency, low=1e6, high=100e6):
@@ -1064,8 +1100,10 @@ def figure_part(parameters, frequency, failures):
             "peaking_db": peaking_db(gain, pole, 1 / frequency),
             "static_phase_error_ps": static * 1e12,
         })
-        worst, rms, shares = worst_output(jitter_variances(parameters, frequency, band, vctrl))
-        part.update({"rj_rms_ps": rms * 1e12, "rj_worst_output": OUTPUTS[worst], "rj_shares": shares})
+        noise = jitter_parts(parameters, frequency, band, vctrl)
+        worst, rms, shares = worst_output({name: white + flicker for name, (white, flicker) in noise.items()})
+        part.update({"rj_rms_ps": rms * 1e12, "rj_worst_output": OUTPUTS[worst], "rj_shares": shares,
+                     "rj_blocks": block_shares(noise, worst)})
     except ModelError as error:
         failures.append(f"{key} GHz, 50% input: {error}")
     for duty in FIGURE_DUTIES:
@@ -1124,6 +1162,10 @@ def summary(result):
             shares = ", ".join(f"{name} {share * 100:.0f}%" for name, share in largest if share >= 0.01)
             lines.append(f"{key} GHz: random jitter estimate {part['rj_rms_ps']:.3f} ps rms at "
                          f"{part['rj_worst_output']} (shares of 1% and more: {shares})")
+            blocks = ", ".join(f"{block} {entry['white'] * 100:.1f}% and {entry['flicker'] * 100:.1f}%"
+                               for block, entry in part["rj_blocks"].items())
+            lines.append(f"{key} GHz: random jitter estimate by block, white folded from the reference's "
+                         f"harmonics and flicker: {blocks}")
         if part["lock_time_ns"]:
             locks = ", ".join(f"{duty}% {time:.0f} ns" for duty, time in part["lock_time_ns"].items())
             lines.append(f"{key} GHz: model lock time at {locks} input duty")

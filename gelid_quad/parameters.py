@@ -32,6 +32,14 @@ class NoiseSource:
 
     path is "line" for a source that moves the edges directly and "control" for
     one that acts through vctrl, vbn or vbp on every stage.
+
+    phase_sensitivity holds one row of five tap shifts for each kick phase, spread
+    evenly over the cycle: the period times the impulse sensitivity at that phase,
+    so that the rows average to sensitivity. White noise folds down from the
+    reference's harmonics through the mean square of the rows, flicker through
+    sensitivity alone. A single row stands for a sensitivity that is flat over the
+    cycle. Sets made before the rows were measured hold none; they read, but give
+    no jitter estimate.
     """
 
     name: str
@@ -40,6 +48,19 @@ class NoiseSource:
     psd_frequency: list
     psd: list
     sensitivity: list
+    phase_sensitivity: list = field(default_factory=list)
+
+
+def check_phase_rows(source):
+    try:
+        rows = np.asarray(source.phase_sensitivity, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ParameterError(f"noise source {source.name}: the phase rows are not a table") from error
+    if rows.ndim != 2 or rows.shape[1] != 5 or not np.all(np.isfinite(rows)):
+        raise ParameterError(f"noise source {source.name}: each phase needs five finite tap sensitivities")
+    scale = max(float(np.max(np.abs(rows))), 1e-300)
+    if np.max(np.abs(rows.mean(axis=0) - np.asarray(source.sensitivity))) > 1e-6 * scale:
+        raise ParameterError(f"noise source {source.name}: the phase rows do not average to the sensitivity")
 
 
 @dataclass
@@ -150,6 +171,8 @@ class Parameters:
                 raise ParameterError(f"noise source {source.name}: a density is negative or not finite")
             if len(source.sensitivity) != 5 or not all(math.isfinite(value) for value in source.sensitivity):
                 raise ParameterError(f"noise source {source.name}: five finite tap sensitivities are needed")
+            if source.phase_sensitivity:
+                check_phase_rows(source)
         return self
 
     def lacks(self, part):

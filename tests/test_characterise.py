@@ -161,15 +161,70 @@ def test_kicks_cover_one_period_once():
     assert np.all(np.diff(times) >= 0)
 
 
+def test_line_kicks_take_a_cycle_each_with_the_phase_ascending():
+    period = 250 * PS
+    starts = tuple(1 * NS + period * np.arange(ch.LINE_KICK_CYCLES))
+    points = ch.kick_points(starts, period, 0.01e-15)
+    peaks = np.array([time for time, value in points if value > 0])
+    assert peaks.size == ch.KICKS
+    cycles = np.floor((peaks - 1 * NS) / period).astype(int)
+    assert list(cycles) == list(range(ch.KICKS))
+    phases = peaks - 1 * NS - cycles * period
+    assert phases == pytest.approx((np.arange(ch.KICKS) + 0.5) * period / ch.KICKS)
+
+
+def phase_block(passage, responses, first=2, columns=2):
+    """Shifts of a line block whose kick p moves edge p before the passage phase and edge p + 1 after it."""
+    shifts = np.full((first + ch.KICKS + 4, columns), 0.1 * PS)
+    for phase, response in enumerate(responses):
+        shifts[first + phase + (phase >= passage)] += response
+    return shifts
+
+
+def test_phase_rows_read_each_kick_on_its_own():
+    period, charge = 250 * PS, 1e-17
+    rows = np.zeros((ch.KICKS, 2))
+    rows[5:11, 1] = [0.1, 0.4, 0.8, 0.3, -0.2, 0.05]
+    rows[:, 0] = 0.01
+    block = ch.Block("a", "x.a", "xkick", charge, "line", 2, ch.LINE_KICK_CYCLES + 1)
+    for passage in (0, 9, 12, ch.KICKS):
+        shifts = phase_block(passage, rows * PS)
+        measured = ch.phase_rows(shifts, block, period)
+        assert measured == pytest.approx(period * rows * PS / charge, rel=1e-9, abs=1e-12)
+        assert measured.mean(axis=0) == pytest.approx(ch.block_sensitivity(shifts, block, period, 0.0), rel=1e-9)
+
+
+def test_phase_rows_refuse_a_garbled_or_short_block():
+    period, charge = 250 * PS, 1e-17
+    block = ch.Block("a", "x.a", "xkick", charge, "line", 2, ch.LINE_KICK_CYCLES + 1)
+    shifts = phase_block(9, np.full((ch.KICKS, 2), 0.2 * PS))
+    shifts[12, 1] = np.nan
+    with pytest.raises(MeasurementError, match="missing"):
+        ch.phase_rows(shifts, block, period)
+    with pytest.raises(MeasurementError, match="missing"):
+        ch.phase_rows(shifts[:15], block, period)
+    with pytest.raises(MeasurementError, match="against phase"):
+        ch.phase_rows(phase_block(9, np.zeros((ch.KICKS, 2))), ch.Block("a", "x.a", "xkick", charge, "line", 2, 2),
+                      period)
+
+
+def test_noise_sources_need_every_node_against_phase():
+    noise = {"sensitivity": {"xs1.a": np.zeros(6)}, "phases": {}}
+    with pytest.raises(MeasurementError, match="against phase"):
+        ch.kicked_rows(noise, ["xs1.a"])
+    noise["phases"]["xs1.a"] = np.ones((ch.KICKS, 6))
+    assert list(ch.kicked_rows(noise, ["xs1.a"])) == ["a"]
+
+
 def test_kick_blocks_follow_one_another_in_each_copy():
     sources = [("a", "x.a", "xkick", 1e-17, "line"), ("b", "x.b", "xkick", 1e-17, "line"),
                ("vctrl", "vctrl", "xkick", 1e-16, "vctrl"), ("vbn", "vbn", "xkick_vbn", 1e-18, "bias")]
     blocks, cycles = ch.noise_blocks(sources, 6)
     first = ch.NOISE_SETTLE_CYCLES
-    kick = ch.KICK_CYCLES
-    assert [block.first for block in blocks] == [first, first + kick + 1, first + 2 * kick + 2, first]
-    assert [block.length for block in blocks] == [kick + 1, kick + 1, kick + 6, kick + 6]
-    assert cycles == first + 3 * kick + 8 + 1
+    line, kick = ch.LINE_KICK_CYCLES, ch.KICK_CYCLES
+    assert [block.first for block in blocks] == [first, first + line + 1, first + 2 * line + 2, first]
+    assert [block.length for block in blocks] == [line + 1, line + 1, kick + 6, kick + 6]
+    assert cycles == first + 2 * line + kick + 8 + 1
 
 
 def test_block_sensitivity_sums_kicks_and_reads_a_settled_vctrl():
@@ -493,14 +548,13 @@ def test_a_deck_with_an_operating_point_or_outside_the_line_stays_warm(monkeypat
 
 
 def test_kicks_split_so_that_both_copies_end_together():
-    # eight line nodes of two cycles, bias and vctrl blocks of four: 16 against 12 cycles unsplit
-    assert ch.kick_split(8, 3) == (1, "xkick_bias")
-    # one line node moves, so xkick ends after 14 cycles and xkick_bias after 2 + 8 + 4
-    shared, holder = ch.kick_split(8, 3)
-    line, bias = ch.KICK_CYCLES + 1, ch.KICK_CYCLES + 3
-    assert max((8 - shared) * line, shared * line + 3 * bias) == 14
-    # few line nodes stay in xkick, and vctrl goes there
-    assert ch.kick_split(2, 6) == (0, "xkick")
+    # eight line nodes of 21 cycles, bias and vctrl blocks of four: four line nodes move, so
+    # xkick ends after 4 * 21 + 4 cycles with vctrl and xkick_bias after 4 * 21 + 8
+    line, bias = ch.LINE_KICK_CYCLES + 1, ch.KICK_CYCLES + 3
+    assert line == 21
+    assert ch.kick_split(8, 3) == (4, "xkick")
+    # with two line nodes one moves, and vctrl goes to xkick, 21 + 7 against 21 + 14
+    assert ch.kick_split(2, 6) == (1, "xkick")
 
 
 def test_a_cold_deck_that_stalls_runs_with_a_tighter_charge_tolerance(monkeypatch, tmp_path):

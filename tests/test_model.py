@@ -55,7 +55,14 @@ def lock_vctrl(parameters, band=5, period=PERIOD):
 
 
 def white(name, node, path, density, sensitivity):
-    return NoiseSource(name, node, path, [1e5, 1e9], [density, density], sensitivity)
+    return NoiseSource(name, node, path, [1e5, 1e9], [density, density], sensitivity, [sensitivity])
+
+
+def rectangle(name, density, height, width, tap=2, phases=20, frequencies=(1e5, 1e9)):
+    """A source whose impulse sensitivity at one tap is height (s/C) over width phases and zero elsewhere."""
+    rows = [[PERIOD * height if k == tap and phase < width else 0.0 for k in range(5)] for phase in range(phases)]
+    mean = np.mean(rows, axis=0).tolist()
+    return NoiseSource(name, "x.n", "line", list(frequencies), list(density), mean, rows)
 
 
 def closed_form_power(gain, period, low, high):
@@ -758,6 +765,69 @@ def test_current_on_vctrl_integrates(linear):
     assert variances["pump"][3] > 10 * variances["bias"][3]
 
 
+def test_white_noise_folds_through_the_mean_square_of_a_rectangular_sensitivity(linear):
+    # White current of one-sided density S through a sensitivity of height h over a quarter
+    # of the cycle gives S * T * h^2 * (T / 4) per hertz of edge time, where the cycle
+    # average alone would give a quarter of that, half in rms.
+    band, vctrl = 5, lock_vctrl(linear)
+    density, height = 2e-22, 4e4
+    linear.noise = [rectangle("pulse", [density, density], height, 5)]
+    parts = model.jitter_parts(linear, FREQUENCY, band, vctrl)
+    white, flicker = parts["pulse"]
+    expected = density * PERIOD * height ** 2 * (PERIOD / 4) * 99e6
+    assert white[2] == near(expected, rel=1e-6)
+    assert flicker[2] == pytest.approx(0, abs=1e-9 * expected)
+    assert white[[0, 1, 3]] == pytest.approx([0, 0, 0], abs=1e-40)
+    _, rms, _ = model.worst_output(model.jitter_variances(linear, FREQUENCY, band, vctrl))
+    assert rms == near(PERIOD * height * math.sqrt(density * 99e6 / 4), rel=1e-6)
+    assert rms == near(2 * PERIOD * height / 4 * math.sqrt(density * 99e6), rel=1e-6)
+
+
+def test_folded_white_noise_matches_a_sampled_white_current(linear):
+    # Edge shifts of a line whose sensitivity is a rectangle, driven by a white current drawn
+    # in time steps of a twentieth of the period; their variance is the model's edge density
+    # over the band up to half the reference.
+    band, vctrl = 5, lock_vctrl(linear)
+    density, height, width, steps = 3e-22, 5e4, 3, 20
+    linear.noise = [rectangle("pulse", [density, density], height, width, phases=steps)]
+    white, _ = model.jitter_parts(linear, FREQUENCY, band, vctrl)["pulse"]
+    edge_density = white[2] / 99e6
+    generator = np.random.default_rng(7)
+    step = PERIOD / steps
+    current = generator.normal(0.0, math.sqrt(density / (2 * step)), size=(20000, steps))
+    shifts = height * step * current[:, :width].sum(axis=1)
+    assert np.var(shifts) == near(edge_density / (2 * PERIOD), rel=0.05)
+
+
+def test_flicker_goes_through_the_cycle_average_alone(linear):
+    band, vctrl = 5, lock_vctrl(linear)
+    frequencies = np.geomspace(1e5, 1e9, 801)
+    floor, corner, height = 1e-22, 5e6, 4e4
+    density = floor * (1 + corner / frequencies)
+    linear.noise = [rectangle("pulse", density, height, 5, frequencies=frequencies)]
+    white, flicker = model.jitter_parts(linear, FREQUENCY, band, vctrl)["pulse"]
+    lowest = density[-1]
+    average = PERIOD * height / 4
+    expected = average ** 2 * (floor * corner * math.log(100) - (lowest - floor) * 99e6)
+    assert flicker[2] == near(expected, rel=2e-3)
+    assert white[2] == near(lowest * 4 * average ** 2 * 99e6, rel=1e-6)
+
+
+def test_block_shares_split_white_and_flicker(linear):
+    band, vctrl = 5, lock_vctrl(linear)
+    frequencies = np.geomspace(1e5, 1e9, 81)
+    linear.noise = [rectangle("line_a", 1e-22 * (1 + 1e7 / frequencies), 4e4, 5, frequencies=frequencies),
+                    rectangle("line_b", [1e-22, 1e-22], 4e4, 5),
+                    rectangle("dca_c", [3e-22, 3e-22], 4e4, 20)]
+    parts = model.jitter_parts(linear, FREQUENCY, band, vctrl)
+    blocks = model.block_shares(parts, 2)
+    assert set(blocks) == {"line", "dca"}
+    assert sum(entry["white"] + entry["flicker"] for entry in blocks.values()) == near(1.0, rel=1e-9)
+    assert blocks["dca"]["flicker"] == pytest.approx(0, abs=1e-9) and blocks["line"]["flicker"] > 0
+    # the flat dca source folds nothing: its white power is its density times its squared mean
+    assert parts["dca_c"][0][2] == near(3e-22 * (PERIOD * 4e4) ** 2 * 99e6, rel=1e-6)
+
+
 def test_shares_split_the_power(linear):
     band, vctrl = 5, lock_vctrl(linear)
     linear.noise = [white("first", "x.a", "line", 1e-22, [0, 1e-6, 0, 0, 0]),
@@ -774,6 +844,7 @@ def test_figures_on_the_synthetic_set(synthetic):
     assert result["lock_time_ns"] == near(703 * 2.5, rel=1e-12)
     assert set(result["parts"]) == {"3.2", "4.0", "5.0"}
     assert any("estimate" in line for line in model.summary(result))
+    assert any("white folded" in line and "line" in line for line in model.summary(result))
 
 
 # MISSING AND GARBLED INPUTS
@@ -808,9 +879,45 @@ def test_bad_parameters_fail_in_the_model(synthetic):
 def test_jitter_without_noise_or_band_coverage_fails(linear):
     with pytest.raises(ModelError, match="no noise source"):
         model.jitter_variances(linear, FREQUENCY, 5, lock_vctrl(linear))
-    linear.noise = [NoiseSource("short", "x", "line", [1e7, 1e9], [1e-22, 1e-22], [0, 1e-6, 0, 0, 0])]
+    linear.noise = [NoiseSource("short", "x", "line", [1e7, 1e9], [1e-22, 1e-22], [0, 1e-6, 0, 0, 0],
+                                [[0, 1e-6, 0, 0, 0]])]
     with pytest.raises(ModelError, match="cover"):
         model.jitter_variances(linear, FREQUENCY, 5, lock_vctrl(linear))
+
+
+def test_jitter_without_a_sensitivity_against_phase_fails(linear):
+    linear.noise = [NoiseSource("average", "x", "line", [1e5, 1e9], [1e-22, 1e-22], [0, 1e-6, 0, 0, 0])]
+    with pytest.raises(ModelError, match="against the kick's phase"):
+        model.jitter_variances(linear, FREQUENCY, 5, lock_vctrl(linear))
+
+
+@pytest.mark.parametrize("rows, reason", [
+    ([[0, 1e-6, 0, 0]] * 20, "five finite"),
+    ([[0, 1e-6, 0, 0, math.nan]] * 20, "five finite"),
+    ([[0, 1e-6, 0, 0, 0], [0, 1e-6, 0]], "not a table|five finite"),
+    ([[0, 3e-6, 0, 0, 0]] * 20, "average"),
+])
+def test_garbled_phase_rows_fail(synthetic, tmp_path, rows, reason):
+    data = json.loads((CASES / "model_synthetic.json").read_text())
+    data["noise"][0]["phase_sensitivity"] = rows
+    data["noise"][0]["sensitivity"] = [0, 1e-6, 0, 0, 0]
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text(json.dumps(data))
+    with pytest.raises(ParameterError, match=reason):
+        Parameters.from_json(garbled)
+
+
+def test_a_set_without_phase_rows_still_reads(tmp_path):
+    data = json.loads((CASES / "model_synthetic.json").read_text())
+    for source in data["noise"]:
+        del source["phase_sensitivity"]
+    older = tmp_path / "older.json"
+    older.write_text(json.dumps(data))
+    parameters = Parameters.from_json(older)
+    assert all(source.phase_sensitivity == [] for source in parameters.noise)
+    result = model.figures(parameters)
+    assert "bandwidth_min_mhz" in result and "rj_rms_ps" not in result
+    assert any("against the kick's phase" in failure for failure in result["failures"])
 
 
 def test_band_that_cannot_reach_the_period_has_no_lock_point(synthetic):

@@ -38,13 +38,16 @@ vband2 band2 0 pwl(0 {(1-cold_start)*band2*vdd} {ramp} {band2*vdd})
 vband1 band1 0 pwl(0 {(1-cold_start)*band1*vdd} {ramp} {band1*vdd})
 vband0 band0 0 pwl(0 {(1-cold_start)*band0*vdd} {ramp} {band0*vdd})
 
-* TWO COPIES
-* The kicks go into xkick alone; xref shares its time steps, so the difference of their
-* edges holds the kicks' effect and not the settling after the start.
+* THREE COPIES
+* The kicks go into xkick and xkick_second, half the nodes each, since a node's kicks take
+* a cycle each; xref shares their time steps, so the difference of their edges holds the
+* kicks' effect and not the settling after the start.
 xkick clock vctrl band2 band1 band0 vdd vss vdd_bench noise_head_copy
+xkick_second clock vctrl band2 band1 band0 vdd vss vdd_bench noise_head_copy
 xref clock vctrl band2 band1 band0 vdd vss vdd_bench noise_head_copy
 
-.save v(xkick.dca) v(xkick.tap0) v(xkick.tap1) v(xref.dca) v(xref.tap0) v(xref.tap1)
+.save v(xkick.dca) v(xkick.tap0) v(xkick.tap1) v(xkick_second.dca) v(xkick_second.tap0) v(xkick_second.tap1)
+.save v(xref.dca) v(xref.tap0) v(xref.tap1)
 .options method=trap
 .csparam stop_time={stop+start_delay}
 .csparam cold={cold_start}

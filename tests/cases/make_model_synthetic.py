@@ -56,13 +56,19 @@ def noise():
     pump_noise = [5e-24 * (1 + 1e6 / f) for f in frequencies]
     head = [4e-23 for f in frequencies]
     per_volt = -2.1e-8
+    starving = [0.0, 0.8e-6, 1.6e-6, 2.4e-6, 3.2e-6]
+    pump = [per_volt * (k + 1) / 4 for k in range(5)]
     return [
-        NoiseSource("line_starving", "xline.starved", "line", frequencies, stage,
-                    [0.0, 0.8e-6, 1.6e-6, 2.4e-6, 3.2e-6]),
-        NoiseSource("pump_current", "vctrl", "control", frequencies, pump_noise,
-                    [per_volt * (k + 1) / 4 for k in range(5)]),
-        NoiseSource("duty_adjust", "xdca.out", "line", frequencies, head, [2e-6] * 5),
+        NoiseSource("line_starving", "xline.starved", "line", frequencies, stage, starving,
+                    pulse_rows(starving, 4)),
+        NoiseSource("pump_current", "vctrl", "control", frequencies, pump_noise, pump, [pump]),
+        NoiseSource("duty_adjust", "xdca.out", "line", frequencies, head, [2e-6] * 5, pulse_rows([2e-6] * 5, 5)),
     ]
+
+
+def pulse_rows(mean, width, phases=20):
+    """Rows of a sensitivity that is flat over width of the phases and zero elsewhere."""
+    return [[value * phases / width if phase < width else 0.0 for value in mean] for phase in range(phases)]
 
 
 def build():
