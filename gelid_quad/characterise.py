@@ -1353,21 +1353,17 @@ def phase_rows(shifts, block, period):
 
 
 def kick_split(line_nodes, recover):
-    """Line nodes kicked in xkick_bias ahead of its bias blocks, and the copy that takes vctrl last.
+    """Line nodes kicked in xkick_bias ahead of its bias blocks.
 
     The two kicked copies are made to end as close together as they can, so that the
     run is shortest. A line node's kick is over within its block, while a bias kick
-    leaves a slow tail, so line blocks always come before the bias blocks of a copy.
+    leaves a slow tail, so line blocks always come before the bias blocks of a copy, and
+    vctrl, whose kick stays, comes last in xkick: after vbp's block it took the end of
+    vbp's return as its own.
     """
     line, bias = LINE_KICK_CYCLES + 1, KICK_CYCLES + recover
-    best = None
-    for shared in range(line_nodes + 1):
-        ends = {"xkick": (line_nodes - shared) * line, "xkick_bias": shared * line + 2 * bias}
-        holder = min(ends, key=lambda copy: (ends[copy], copy))
-        ends[holder] += bias
-        if best is None or max(ends.values()) < best[0]:
-            best = (max(ends.values()), shared, holder)
-    return best[1], best[2]
+    return min(range(line_nodes + 1),
+               key=lambda shared: max((line_nodes - shared) * line + bias, shared * line + 2 * bias))
 
 
 def noise_line_job(folder, vdd, band, vctrl, stage_path, pole, costs):
@@ -1375,11 +1371,11 @@ def noise_line_job(folder, vdd, band, vctrl, stage_path, pole, costs):
     ratio = math.exp(-2 * math.pi * pole * period)
     recover = math.ceil(RECOVER_TAUS / (2 * math.pi * pole) / period)
     nodes = sorted(stage_path["kicks"].items())
-    shared, holder = kick_split(len(nodes), recover)
+    shared = kick_split(len(nodes), recover)
     sources = [(f"xs1.{node}", parent, "xkick_bias" if index < shared else "xkick", LINE_CHARGE, "line")
                for index, (node, parent) in enumerate(nodes)]
     sources += [("vbn", "vbn", "xkick_bias", BIAS_CHARGE, "bias"), ("vbp", "vbp", "xkick_bias", BIAS_CHARGE, "bias"),
-                ("vctrl", "vctrl", holder, VCTRL_CHARGE, "vctrl")]
+                ("vctrl", "vctrl", "xkick", VCTRL_CHARGE, "vctrl")]
     blocks, cycles = noise_blocks(sources, recover)
     rises = FIRST_RISE + period * np.arange(cycles + 1)
     stop = float(rises[-1] + period)

@@ -1027,13 +1027,15 @@ def worst_output(variances):
 
 
 def block_shares(parts, worst):
-    """Share of the worst output's power by block (the source name's first word), white folded and flicker."""
+    """Share of the worst output's power by block (the source name's first word) and by source, white folded and flicker."""
     total = sum(white[worst] + flicker[worst] for white, flicker in parts.values())
     blocks = {}
     for name, (white, flicker) in parts.items():
-        entry = blocks.setdefault(name.split("_")[0], {"white": 0.0, "flicker": 0.0})
-        entry["white"] += float(white[worst] / total) if total > 0 else 0.0
-        entry["flicker"] += float(flicker[worst] / total) if total > 0 else 0.0
+        share = (float(white[worst] / total), float(flicker[worst] / total)) if total > 0 else (0.0, 0.0)
+        entry = blocks.setdefault(name.split("_")[0], {"white": 0.0, "flicker": 0.0, "sources": {}})
+        entry["white"] += share[0]
+        entry["flicker"] += share[1]
+        entry["sources"][name] = share
     return blocks
 
 
@@ -1162,10 +1164,13 @@ def summary(result):
             shares = ", ".join(f"{name} {share * 100:.0f}%" for name, share in largest if share >= 0.01)
             lines.append(f"{key} GHz: random jitter estimate {part['rj_rms_ps']:.3f} ps rms at "
                          f"{part['rj_worst_output']} (shares of 1% and more: {shares})")
-            blocks = ", ".join(f"{block} {entry['white'] * 100:.1f}% and {entry['flicker'] * 100:.1f}%"
-                               for block, entry in part["rj_blocks"].items())
-            lines.append(f"{key} GHz: random jitter estimate by block, white folded from the reference's "
-                         f"harmonics and flicker: {blocks}")
+            for block, entry in part["rj_blocks"].items():
+                largest = sorted(entry["sources"].items(), key=lambda item: -sum(item[1]))
+                sources = ", ".join(f"{name} {white * 100:.1f} and {flicker * 100:.1f}"
+                                    for name, (white, flicker) in largest if white + flicker >= 0.005)
+                lines.append(f"{key} GHz: random jitter estimate, {block} {entry['white'] * 100:.1f}% white folded "
+                             f"from the reference's harmonics and {entry['flicker'] * 100:.1f}% flicker"
+                             + (f" ({sources})" if sources else ""))
         if part["lock_time_ns"]:
             locks = ", ".join(f"{duty}% {time:.0f} ns" for duty, time in part["lock_time_ns"].items())
             lines.append(f"{key} GHz: model lock time at {locks} input duty")

@@ -550,11 +550,11 @@ def test_a_deck_with_an_operating_point_or_outside_the_line_stays_warm(monkeypat
 def test_kicks_split_so_that_both_copies_end_together():
     # eight line nodes of 21 cycles, bias and vctrl blocks of four: four line nodes move, so
     # xkick ends after 4 * 21 + 4 cycles with vctrl and xkick_bias after 4 * 21 + 8
-    line, bias = ch.LINE_KICK_CYCLES + 1, ch.KICK_CYCLES + 3
-    assert line == 21
-    assert ch.kick_split(8, 3) == (4, "xkick")
-    # with two line nodes one moves, and vctrl goes to xkick, 21 + 7 against 21 + 14
-    assert ch.kick_split(2, 6) == (1, "xkick")
+    assert ch.LINE_KICK_CYCLES + 1 == 21
+    assert ch.kick_split(8, 3) == 4
+    # with two line nodes one moves, 21 + 7 against 21 + 14, where none would give 42 + 7
+    assert ch.kick_split(2, 6) == 1
+    assert ch.kick_split(0, 6) == 0
 
 
 def test_a_cold_deck_that_stalls_runs_with_a_tighter_charge_tolerance(monkeypatch, tmp_path):

@@ -844,7 +844,7 @@ def test_figures_on_the_synthetic_set(synthetic):
     assert result["lock_time_ns"] == near(703 * 2.5, rel=1e-12)
     assert set(result["parts"]) == {"3.2", "4.0", "5.0"}
     assert any("estimate" in line for line in model.summary(result))
-    assert any("white folded" in line and "line" in line for line in model.summary(result))
+    assert any("line 7" in line and "white folded" in line and "line_starving" in line for line in model.summary(result))
 
 
 # MISSING AND GARBLED INPUTS

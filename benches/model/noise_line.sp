@@ -48,7 +48,7 @@ vband0 band0 0 pwl(0 {(1-cold_start)*band0*vdd} {ramp} {band0*vdd})
 * THREE COPIES
 * xkick takes the kicks into the stage's nodes, and xkick_bias those of the first few
 * nodes and then those into vbn and vbp, whose slow return takes longer. A kick into
-* vctrl stays, so it comes last, in the copy that ends first. xref shares their time
+* vctrl stays, so it comes last in xkick, clear of the bias kicks' return. xref shares their time
 * steps, so the difference of their edges holds the kicks' effect and not the settling
 * after the start.
 xkick clock hold band2 band1 band0 vdd vss vdd_bench noise_line_copy
