@@ -354,21 +354,23 @@ Phase-domain model and characterisation
   parameter sets moved by the capacitor's change times cap_scale). The sweep still reaches
   7.4 MHz at ss between 4.1 and 4.3 GHz, which needs the bands re-spaced.
 - The random jitter estimate kept only the cycle average of each impulse sensitivity (S6 of the
-  design review), since the 20 kicks of a source sat in one cycle and were summed, so white noise
-  folded down from the reference's harmonics was left out. Fix: a line or duty adjust node takes
-  one kick a cycle, its phase rising a twentieth of the period each cycle, so that every edge
-  holds at most one kick's response and each phase is read on its own; the model folds the white
-  floor of each density through the mean square of the sensitivity over the phases and the
-  flicker above it through the cycle average. The kicks into vbn, vbp and vctrl still share one
-  cycle and count as flat. On the model bench at tt (signoff sim, schematic) the estimate rose
-  from 0.112 to 0.148 ps at 5 GHz, with the rms over the phases 2 to 2.5 times the mean for the
-  starving devices and the duty adjust's slow path, and up to 6.7 for the narrow switch nodes.
-  Read on alternate phases alone the same rows give 0.136 and 0.159 ps, so the ten-phase grid
-  that would halve the cost misses by 8%, and the narrowest sensitivities, one phase wide, are
-  only sampled. vctrl's sensitivity had also read a third high (0.49 against 0.37 ps/uA at tap4),
-  because its block followed vbp's in xkick_bias and started on the last 0.5 ps of vbp's return;
-  vctrl now comes last in xkick, after line nodes alone. The noise decks grew from 268 to 987 run
-  seconds, and the bench's CPU seconds from 1751 to 2479, both on a loaded machine.
+  design review). The 20 kicks of a source sat in one cycle and were summed, so white noise folded
+  down from the reference's harmonics was left out. Fix: a line or duty adjust node takes one kick a
+  cycle, its phase rising by a twentieth of the period each cycle, so that every edge holds at most
+  one kick's response and each phase is read on its own. The model folds the white floor of each
+  density through the mean square of the sensitivity over the phases, and the flicker above it
+  through the cycle average. The kicks into vbn, vbp and vctrl still share one cycle and count as
+  flat. On the model bench (signoff sim, schematic) the estimate rose from 0.112 to 0.148 ps at tt
+  and from 0.162 to 0.230 ps at ss. The rms over the phases is 2 to 2.5 times the mean for the
+  starving devices and the duty adjust's slow path, and up to 6.7 times for the narrow switch nodes.
+  Read on alternate phases alone, the tt rows give 0.136 and 0.159 ps against 0.148 ps, so a ten-
+  phase grid, which would about halve the noise decks' cost, would miss by 8%, and the narrowest
+  sensitivities, one phase wide, are only sampled even at twenty. vctrl's sensitivity had also read
+  a third high (0.49 against 0.37 ps/uA at tap4), because its block followed vbp's in xkick_bias and
+  started on the last 0.5 ps of vbp's return. vctrl now comes last in xkick, after line nodes alone.
+  The noise decks grew from 268 to 987 run seconds at tt and from 163 to 656 at ss, and the bench's
+  CPU seconds from 1751 to 2479 at tt and from 1036 to 1381 at ss, on a machine shared with other
+  runs.
 
 Loop bench
 ----------

@@ -90,12 +90,16 @@ Phase-domain model).
 | random jitter, 1 to 100 MHz, worst frequency (ps rms) | at most 2.5 | 0.112 | 0.151 | 0.160 |
 | lock time, reset to locked, worst case (ns) | at most 2000 | 1492.5 | 1107.5 | 1227.5 |
 
-vctrl's own noise (the pump and bias currents into the loop capacitor) is 43 to 60% of the random
-jitter estimate at tt and up to 89% at ff, and the duty adjust's delay resistor 14 to 20% at tt and
-ss. Every lock-time case locks at every corner, the longest at 3.2 GHz. The bandwidth at ss and
-3.2 GHz is 1.5% above the specification's 10 MHz, and its spread over corners and frequency is
-3.1 against the plan's 2.5. A gate loop capacitor that narrowed the spread was tried and
-withdrawn (Design failures, Charge pump and closed loop).
+The random jitter row above took only the cycle average of each impulse sensitivity. With the white
+noise folded down from the reference's harmonics through the sensitivity's mean square over the
+cycle (design review S6), the estimate is 0.148 ps at tt and 0.230 ps at ss (model bench, signoff
+sim at each corner on schematic block runs, in the change that brought the folding; ff not run). The
+duty adjust's slow path, its delay resistor and the two devices on its source node, gives about half
+of the power, the head and line stages a quarter to a third, vctrl's own noise 4 to 16% and the bias
+5 to 7%; flicker is under 4% at every frequency. Every lock-time case locks at every corner, the
+longest at 3.2 GHz. The bandwidth at ss and 3.2 GHz is 1.5% above the specification's 10 MHz, and
+its spread over corners and frequency is 3.1 against the plan's 2.5. A gate loop capacitor that
+narrowed the spread was tried and withdrawn (Design failures, Charge pump and closed loop).
 
 ### Closed loop
 
