@@ -1357,8 +1357,8 @@ def kick_split(line_nodes, recover):
 
     The two kicked copies are made to end as close together as they can, so that the
     run is shortest. A line node's kick is over within its block, while a bias kick
-    leaves a slow tail, so line blocks always come before the bias blocks of a copy, and
-    vctrl, whose kick stays, comes last in xkick: after vbp's block it took the end of
+    leaves a slow tail, so line blocks always come before the bias blocks of a copy. vctrl,
+    whose kick stays, comes last in xkick, since after vbp's block it read the end of
     vbp's return as its own.
     """
     line, bias = LINE_KICK_CYCLES + 1, KICK_CYCLES + recover

@@ -27,8 +27,8 @@ class NoiseSource:
     sensitivity holds the rising-edge shift of tap0 to tap4 per unit of the
     source held over one reference cycle: s/A for a current (the impulse
     sensitivity integrated over the window in which the source's device
-    conducts), s/V for a voltage. The band of interest (1 to 100 MHz) lies far
-    below the reference, so the source is taken as constant over a cycle.
+    conducts), s/V for a voltage. Flicker in the band of interest (1 to 100 MHz)
+    lies far below the reference, so it acts as a source constant over a cycle.
 
     path is "line" for a source that moves the edges directly and "control" for
     one that acts through vctrl, vbn or vbp on every stage.
@@ -38,8 +38,8 @@ class NoiseSource:
     so that the rows average to sensitivity. White noise folds down from the
     reference's harmonics through the mean square of the rows, flicker through
     sensitivity alone. A single row stands for a sensitivity that is flat over the
-    cycle. Sets made before the rows were measured hold none; they read, but give
-    no jitter estimate.
+    cycle. Both are taken at lock_frequency and serve every frequency. Sets made
+    before the rows were measured hold none; they read, but give no jitter estimate.
     """
 
     name: str
