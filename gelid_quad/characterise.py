@@ -1655,7 +1655,7 @@ def loop_frequency():
     return frequency
 
 
-def characterise(folder, workers=3, purpose="model"):
+def characterise(folder, workers=None, purpose="model"):
     """The model's parameter set at the corner of $SIGNOFF_HEADER, from runs made here.
 
     For the model every band is run over the whole vctrl window at 3.2, 4.0 and 5.0 GHz,
@@ -1670,6 +1670,10 @@ def characterise(folder, workers=3, purpose="model"):
     and named in the set's unmeasured list; the comparator's balance without mismatch
     serves the sequence's decisions.
     """
+    # Every ngspice run waits for a slot of the machine-wide pool, one a core, so a worker
+    # a core keeps a bench's own runs from queueing behind its thread count when cores are idle.
+    workers = workers or os.cpu_count() or 1
+
     if purpose not in PURPOSES:
         raise SimulationError(f"purpose {purpose!r} is not one of {PURPOSES}")
     folder = Path(folder) / "model"
