@@ -16,14 +16,16 @@ from gelid_quad.spice import (  # noqa: E402
 )
 
 BANDS = range(8)
-WINDOW = {"slow": 0.2, "fast": 0.8}  # vctrl as a share of VDD
+WINDOW = {"slow": 0.25, "fast": 0.55}  # acquisition window, vctrl as a share of VDD, where the band edges are taken
+LOSS = {"loss_slow": 0.2, "loss_fast": 0.8}  # loss window, where no band may span a delay ratio of 2
+LEVELS = {**WINDOW, **LOSS}
 PARENTS = ("gq_delay_stage", "gq_clock_dummy")  # the dummy is left out once signoff lists it as a cell
 KIT_BUFFER = "BUFx2_ASAP7_75t_R"
 RAMP = 100e-12  # supplies ramp from zero under uic, since the operating point of this deck fails
 EDGE = 15e-12
 STEP = 2e-12  # 100 steps a cycle at 5 GHz; D agrees with 1 ps steps within 0.3%
 ESTIMATE_EDGE = 2.6e-9  # vbn is within 5 mV of its level at ss by then, enough for an estimate
-ESTIMATE_WAIT = {"slow": 1.8e-9, "fast": 0.8e-9}  # above D plus the head stage at ss, wires doubled
+ESTIMATE_WAIT = {"slow": 1.8e-9, "fast": 1.0e-9, "loss_slow": 1.8e-9, "loss_fast": 0.8e-9}  # above D plus the head stage at ss, wires doubled
 SETTLE = 3.2e-9  # bias, its decoupling and the band plates settle, and the power-up pulse leaves the line
 QUIET = 0.3e-9
 SETTLED_AFTER = 2.0e-9  # the bias takes up the running clock's load within this
@@ -49,7 +51,7 @@ def copy_lines(name, vctrl_share, band, points):
     levels = " ".join(f"{t:.4e} {{{level}*vdd}}" for t, level in points)
     bits = ["vdd" if band >> bit & 1 else "vss" for bit in (2, 1, 0)]
     lines = [
-        f"* {name}: band {band}, vctrl {vctrl_share:.1f} VDD",
+        f"* {name}: band {band}, vctrl {vctrl_share:.2f} VDD",
         f"v{name}_source {name}_source 0 pwl({levels})",
         f"x{name}_driver vss vdd {name}_source {name}_in {KIT_BUFFER}",
         f"v{name}_vctrl {name}_vctrl 0 pwl(0 0 {RAMP:.3e} {{{vctrl_share}*vdd}})",
@@ -140,14 +142,14 @@ def estimates(folder, vdd, jobs):
     """
     half = vdd / 2
     out = {}
-    for end in WINDOW:
+    for end in LEVELS:
         chosen = [(end, band) for end_, band in jobs if end_ == end]
         if not chosen:
             continue
         copies, measures = [], []
         for _, band in chosen:
             name = f"{end}{band}"
-            copies.append((name, WINDOW[end], band, lone_edge(ESTIMATE_EDGE)))
+            copies.append((name, LEVELS[end], band, lone_edge(ESTIMATE_EDGE)))
             measures.append(f"meas tran {name}_launch when v({name}_in)={half:.5f} rise=1 td={ESTIMATE_EDGE - EDGE:.4e}")
             measures += [f"meas tran {name}_{node}_last when v({name}_{node})={half:.5f} rise=last"
                          for node in ("tap0", "tap4")]
@@ -236,7 +238,9 @@ def main():
     jobs = [(end, band) for end in WINDOW for band in BANDS]
 
     # ESTIMATES
-    groups = [[job for job in jobs if job[0] == end][k:k + DECK_COPIES] for end in WINDOW
+    # The loss window's ends are taken from the one-edge runs alone. They bound the span of a
+    # band, which needs no clocked accuracy, and clocking them too would double the bench's time.
+    groups = [[(end, band) for band in BANDS][k:k + DECK_COPIES] for end in LEVELS
               for k in range(0, len(BANDS), DECK_COPIES)]
     estimate = {}
     for part in in_parallel(lambda index, group: estimates(worker_folder(root, index), vdd, group), groups):
@@ -256,15 +260,19 @@ def main():
     high = line.line_frequencies(fast) / 1e9
     figures = line.range_figures(low, high)
     ratios = line_measure.window_ratios(slow, fast)
+    spans = line_measure.window_ratios([estimate["loss_slow", band][0] for band in BANDS],
+                                       [estimate["loss_fast", band][0] for band in BANDS])
 
     print(f"fmin_ghz = {figures['fmin']:.4f}")
     print(f"fmax_ghz = {figures['fmax']:.4f}")
     print(f"overlap_min_pct = {figures['overlap_min_pct']:.2f}")
     print(f"window_ratio_max = {max(ratios):.4f}")
+    print(f"span_ratio_max = {max(spans):.4f}")
     for band in BANDS:
         print(f"band{band}_fmin_ghz = {low[band]:.4f}")
         print(f"band{band}_fmax_ghz = {high[band]:.4f}")
         print(f"band{band}_window_ratio = {ratios[band]:.4f}")
+        print(f"band{band}_span_ratio = {spans[band]:.4f}")
 
 
 if __name__ == "__main__":

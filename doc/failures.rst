@@ -82,6 +82,17 @@ Delay line and phase detector
   diode where the pump has 8 fins. Copies drift from the blocks they stand for. Fix: the pfd bench
   drives the charge pump itself and the range bench the edge pulse converter itself, and the diode
   matches the pump's.
+- The binary band bank (1.7 fF units at 4/2/1) gave equal capacitance steps, so adjacent bands
+  differed in delay by 1.33 at the fast end and 1.08 at the slow end, while one band spans only
+  about 1.33 inside the acquisition window at ss. Bands 0 and 1 barely touched at ss, and 4.0 GHz
+  at ss locked at the bottom of band 0, where Kdl keeps about 35% of its peak (4.8 MHz in the
+  model). Fix: four capacitors, one of them switched by band2 and band1 in series, whose codes
+  give 0 to 6.6 units with adjacent ratios of 1.08 to 1.25.
+- A first re-spaced bank of five capacitors (a second series pair on band2 and band0, ratios
+  1.15 to 1.22) slowed band 0 at ss and 0.55 VDD from 188.5 to 201.5 ps, under 5.0 GHz. Each
+  plate's own wire load costs about 5 ps there; without the plate loads the same bank gave
+  174 ps (scratch line decks of the model's characterisation at ss). Fix: four capacitors,
+  194 ps.
 
 Charge pump and closed loop
 ---------------------------

@@ -12,9 +12,7 @@ Nswitchn1 mid1 in nsource1 vss nmos_slvt l=20n nfin=12 $ same as the p switch
 Nstarven1 nsource1 vbn vss vss nmos_lvt l=200n nfin=40 $ 400 units, its current error is the second mismatch term after the restoring threshold
 Nsnapp1 psource1 restore1 vdd vdd pmos_slvt l=20n nfin=6 $ finishes the rise of mid1 once restore1 has fallen
 Nsnapn1 nsource1 restore1 vss vss nmos_slvt l=20n nfin=6 $ finishes the fall of mid1 once restore1 has risen
-Xband2_1 mid1 band2 vdd vss gq_band_cap weight=4
-Xband1_1 mid1 band1 vdd vss gq_band_cap weight=2
-Xband0_1 mid1 band0 vdd vss gq_band_cap weight=1
+Xband1 mid1 band2 band1 band0 vdd vss gq_band_cap
 Nrestorep1 restore1 mid1 vdd vdd pmos_slvt l=20n nfin=24 $ its threshold on the slow ramp sets the crossing, so area buys delay matching
 Nrestoren1 restore1 mid1 vss vss nmos_slvt l=20n nfin=24 $ same as the p side
 Ndrivep1 link restore1 vdd vdd pmos_slvt l=20n nfin=16 $ equal to the tap driver, link is loaded like a tap
@@ -29,9 +27,7 @@ Nswitchn2 mid2 link nsource2 vss nmos_slvt l=20n nfin=12 $ as in the first half
 Nstarven2 nsource2 vbn vss vss nmos_lvt l=200n nfin=40 $ as in the first half
 Nsnapp2 psource2 restore2 vdd vdd pmos_slvt l=20n nfin=6 $ as in the first half
 Nsnapn2 nsource2 restore2 vss vss nmos_slvt l=20n nfin=6 $ as in the first half
-Xband2_2 mid2 band2 vdd vss gq_band_cap weight=4
-Xband1_2 mid2 band1 vdd vss gq_band_cap weight=2
-Xband0_2 mid2 band0 vdd vss gq_band_cap weight=1
+Xband2 mid2 band2 band1 band0 vdd vss gq_band_cap
 Nrestorep2 restore2 mid2 vdd vdd pmos_slvt l=20n nfin=24 $ as in the first half
 Nrestoren2 restore2 mid2 vss vss nmos_slvt l=20n nfin=24 $ as in the first half
 Ndrivep2 out restore2 vdd vdd pmos_slvt l=20n nfin=16 $ the tap carries a stage, a buffer, a pulse converter and a clock dummy
