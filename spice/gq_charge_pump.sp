@@ -6,36 +6,31 @@ Nbias_mirror pbias bias vss vss nmos_rvt l=40n nfin=8        $ copies the bias c
 Npbias_diode pbias pbias vdd vdd pmos_rvt l=40n nfin=8       $ reference of eight leg units
 
 * BAND LEGS
-* Each leg is on while every band bit on its switches is low, so bands 0 to 7 carry 12, 10, 9,
-* 8, 7, 5, 5 and 4 units. The paired legs give band 0 a unit more and band 5 a unit less
-* than a binary weighting. Band 0 serves only the slow corner, and band 5 the fast corner near
-* 5 GHz and the typical one near 3.2 GHz, so this narrows the bandwidth's spread over the range.
+* Each leg is on while every band bit on its switches is low, so bands 0 to 7 carry 11, 10, 9,
+* 8, 6, 5, 5 and 4 units, a unit less than a binary weighting in bands 4 and 5. Band 5 carries
+* the fast corner near 5 GHz, where the bandwidth is highest. Band 0 keeps 11 units, since with
+* 12 the pump's up and down currents part by over 1% at 0.8 VDD and ff.
 * Switches sit at the sources, where they see the full supply, so rvt keeps the
 * off legs from leaking at 125 C. Four fins a unit hold their drop near 2 mV.
 Nsel_base leg_base vss vdd vdd pmos_rvt l=20n nfin=16        $ always on, matches the switched legs
 Nsel_band2 leg_band2 band2 vdd vdd pmos_rvt l=20n nfin=16      $ four fins a leg unit
 Nsel_band1 leg_band1 band1 vdd vdd pmos_rvt l=20n nfin=4       $ four fins a leg unit
 Nsel_band0 leg_band0 band0 vdd vdd pmos_rvt l=20n nfin=4       $ four fins a leg unit
-Nsel_band21_upper stack_band21 band2 vdd vdd pmos_rvt l=20n nfin=8 $ eight fins a unit, so the pair matches one switch
+Nsel_band21_upper stack_band21 band2 vdd vdd pmos_rvt l=20n nfin=8 $ eight fins a unit, so the pair drops what one switch does
 Nsel_band21_lower leg_band21 band1 stack_band21 vdd pmos_rvt l=20n nfin=8 $ as the upper switch
-Nsel_band10_upper stack_band10 band1 vdd vdd pmos_rvt l=20n nfin=8 $ eight fins a unit
-Nsel_band10_lower leg_band10 band0 stack_band10 vdd pmos_rvt l=20n nfin=8 $ as the upper switch
 Nleg_base sink_ref pbias leg_base vdd pmos_rvt l=40n nfin=4  $ weight 4, always on
 * An off leg's source would float between two off devices, and at -40 C its leakage is too
-* small for the operating point to settle, so a small device holds it at vss instead. A paired
+* small for the operating point to settle, so a small device holds it at vss instead. The paired
 * leg's middle node is held by the bit of its upper switch, and its source by the lower one.
 Npark_band2 leg_band2 band2 vss vss nmos_rvt l=20n nfin=1 $ rvt, so it leaks little into an on leg at 125 C
 Npark_band1 leg_band1 band1 vss vss nmos_rvt l=20n nfin=1 $ as above
 Npark_band0 leg_band0 band0 vss vss nmos_rvt l=20n nfin=1 $ as above
 Npark_stack_band21 stack_band21 band2 vss vss nmos_rvt l=20n nfin=1 $ as above
 Npark_band21 leg_band21 band1 vss vss nmos_rvt l=20n nfin=1 $ as above
-Npark_stack_band10 stack_band10 band1 vss vss nmos_rvt l=20n nfin=1 $ as above
-Npark_band10 leg_band10 band0 vss vss nmos_rvt l=20n nfin=1 $ as above
 Nleg_band2 sink_ref pbias leg_band2 vdd pmos_rvt l=40n nfin=4 $ weight 4
 Nleg_band1 sink_ref pbias leg_band1 vdd pmos_rvt l=40n nfin=1 $ weight 1
 Nleg_band0 sink_ref pbias leg_band0 vdd pmos_rvt l=40n nfin=1 $ weight 1
 Nleg_band21 sink_ref pbias leg_band21 vdd pmos_rvt l=40n nfin=1 $ weight 1, on in bands 0 and 1
-Nleg_band10 sink_ref pbias leg_band10 vdd pmos_rvt l=40n nfin=1 $ weight 1, on in bands 0 and 4
 Nsink_ref sink_ref sink_ref vss vss nmos_rvt l=40n nfin=24   $ half of the down sink
 
 * CURRENT SOURCES
@@ -123,8 +118,6 @@ Cwleg_band1 leg_band1 vss {0.15f*wire_scale}
 Cwleg_band0 leg_band0 vss {0.15f*wire_scale}
 Cwleg_band21 leg_band21 vss {0.15f*wire_scale}
 Cwstack_band21 stack_band21 vss {0.15f*wire_scale}
-Cwleg_band10 leg_band10 vss {0.15f*wire_scale}
-Cwstack_band10 stack_band10 vss {0.15f*wire_scale}
 Cwsink_ref sink_ref vss {0.15f*wire_scale}
 Cwup_node up_node vss {0.15f*wire_scale}
 Cwsource_ref source_ref vss {0.15f*wire_scale}
