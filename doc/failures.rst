@@ -85,18 +85,31 @@ Delay line and phase detector
 - The binary band bank (1.7 fF units at 4/2/1) gave equal capacitance steps, so adjacent bands
   differed in delay by 1.33 at the fast end and 1.08 at the slow end, while one band spans only
   about 1.33 inside the acquisition window at ss. Bands 0 and 1 barely touched at ss, and 4.0 GHz
-  at ss locked at the bottom of band 0, where Kdl keeps about 35% of its peak (4.8 MHz in the
-  model). Fix: four capacitors, one of them switched by band2 and band1 in series, whose codes
+  at ss locked at the bottom of band 0, where Kdl keeps about 35% of its peak (4.8 MHz, model
+  bench at ss on commit e2ea810). Fix: four capacitors, one of them switched by band2 and band1 in series, whose codes
   give 0 to 6.6 units with adjacent ratios of 1.08 to 1.25.
 - A first re-spaced bank of five capacitors (a second series pair on band2 and band0, ratios
   1.15 to 1.22) slowed band 0 at ss and 0.55 VDD from 188.5 to 201.5 ps, under 5.0 GHz. Each
   plate's own wire load costs about 5 ps there; without the plate loads the same bank gave
   174 ps (scratch line decks of the model's characterisation at ss). Fix: four capacitors,
   194 ps.
+- With the band edges taken at the acquisition window's ends, band 0 reaches 5.17 GHz at ss but
+  4.59 GHz with every wire load doubled (range bench at ss, schematic), which misses
+  range_high_wire2. The binary bank gave 5.19 GHz there at 0.8 VDD, and its band 0 sits about
+  8% lower at 0.55 VDD than at 0.8 VDD, so it would miss as well. Doubling the wires adds
+  24.5 ps to band 0's D, and the four plate loads, at about 5.4 ps each, are most of it. Fix:
+  open. Band 0 needs about 9% more speed at ss with doubled wires, from less fixed capacitance
+  on the starved nodes or more starving current.
 
 Charge pump and closed loop
 ---------------------------
 
+- With the re-spaced bands and the binary pump weights, the model's sweep at ff put 4.7 to
+  5.0 GHz in band 5 at about 41 MHz, over the specification's 40 MHz (the ff parameter set of
+  commit e2ea810 with its band curves interpolated to the new bank's capacitance). A pump
+  weight of 12 units in band 0, which the paired legs first gave, parted the up and down
+  currents by 1.07% at ff and 0.8 VDD (pump bench at ff). Fix: bands 0 to 7 carry 11, 10, 9, 8,
+  6, 5, 5 and 4 units, with one leg switched by band2 and band1 in series.
 - The first closed loop at tt passed through zero phase error and kept going: vctrl went on falling
   and the error reached +21 ps after 75 ns. Cause: the servo set the whole up current, and its
   8 pF compensation from the replica node to ground could not follow vctrl as it slewed in
