@@ -110,6 +110,13 @@ Charge pump and closed loop
   weight of 12 units in band 0, which the paired legs first gave, parted the up and down
   currents by 1.07% at ff and 0.8 VDD (pump bench at ff). Fix: bands 0 to 7 carry 11, 10, 9, 8,
   6, 5, 5 and 4 units, with one leg switched by band2 and band1 in series.
+- With the four-capacitor bank the model's sweep at ss reaches 9.6 MHz at 3.3 GHz, under the
+  project's 10 MHz (model bench at ss). Band 2 stops at 3.28 GHz at 0.55 VDD (range bench at
+  ss), so 3.3 GHz goes to band 1 and locks at 0.33 VDD, where Kdl is 523 ps/V. Band 2 is
+  slower than designed because the band2-band1 capacitor hangs on its stack node in series
+  while band1 alone is on, which puts a ratio of 1.31 between bands 1 and 2 at ss against
+  1.25 designed. Fix: open. A smaller band1 capacitor, about 1.35 units, would bring band 2's
+  top above 3.4 GHz at ss.
 - The first closed loop at tt passed through zero phase error and kept going: vctrl went on falling
   and the error reached +21 ps after 75 ns. Cause: the servo set the whole up current, and its
   8 pF compensation from the replica node to ground could not follow vctrl as it slewed in
