@@ -229,9 +229,10 @@ whole-window characterisation do not show. They measure the line down to 0.2 VDD
 holds the delay of the lowest point below it, so after a short gap the line passes the clock at
 about 1.37 T (tt, 3.2 GHz), s0 and s180 stay in the lock pattern, and the loop is back at D = T
 with the right pairing within about 12 cycles, before any window reading ends. No lol is raised,
-and the logic bench's four short-gap cases fail on that (model, interim parameter sets stored
-on main at commit 3776656). Whether the transistor line stops below 0.2 VDD has not been
-simulated.
+and the logic bench's four short-gap cases failed on that (model, interim parameter sets stored
+on main at commit 3776656). On the parameter sets of the re-spaced bands (commit 8ae8f24) every
+case passes, short gaps included. Whether the transistor line stops below 0.2 VDD has not been
+simulated, so the short-gap cases rest on the model's hold of the lowest point.
 
 Harmonic lock
 -------------
