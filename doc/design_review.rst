@@ -7,7 +7,9 @@ with a concrete case. The plan was fixed for each finding and no limit was eased
 of the plan and the specification added findings Q1 to Q3, worked from the text alone. The first
 closed loop was then read block by block, with its benches and measurement code (L1 to L13), and
 the plan revised after it was read once more by a reviewer new to it (P1 to P5). A review of a
-gate loop capacitor, which changed the plan's Loop section, added P6 and P7.
+gate loop capacitor, which changed the plan's Loop section, added P6 and P7. The second landing
+was read in the same way (S1 to S18), then the plan revised after it (T1 to T5), and a
+resistor-set loop gain that was withdrawn (U1 to U4).
 
 The table gives the failing case, its severity, the fix, and the test or run that covers it. Where
 that run comes with later work it says "not covered yet".
@@ -94,8 +96,8 @@ Findings
      - A pump current that tracks the starving current spreads the loop bandwidth by 3.6 of the 4
        allowed.
      - degrades margin
-     - The pump's mirror ratio follows band[2:0] inversely to the band capacitance. The vbp pole
-       stays above 10 f_bw and is part of the model.
+     - The pump's mirror ratio falls with the band, 11 units at band 0 to 4 at band 7, set per
+       band over its use (T3). The vbp pole stays above 10 f_bw and is part of the model.
      - Pump ratio built and printed by the pump bench per band, model bench (bandwidth_min_mhz,
        bandwidth_max_mhz) with the pole in the model.
    * - R11
@@ -335,6 +337,258 @@ Review of the revised plan
      - blocks bandwidth at every corner
      - Not fixed. A lock high in the window needs more Icp or a band whose lock lies lower.
      - Not covered yet: a model sweep from 3.2 to 5.0 GHz in 0.1 GHz steps, and the crossings.
+
+Review of the second landing
+----------------------------
+
+The second landing (line, PFD and pump repaired, the model and the logic added) was read by three
+reviewers new to it, one for the netlists, one for the benches and measurement code, one for the
+logic and its bench, and CI was rerun on a clean clone. Their cases come from the netlists, the CI
+logs and hand arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The loop bench refused runs over 120 ns, so ss (155 ns at 4 GHz) was not run and its four
+       loop rows stood in signoff/pending, where a pending row also hid a miss at tt or ff. Run
+       once with the refusal lifted, the ss deck locked at -0.21 ps.
+     - blocks lock, static_phase_error, ripple_jitter, model_agreement
+     - No limit on the simulated time. The loop runs in full at every corner, the ss loop first.
+     - The loop bench at tt, ss and ff in the CI run of commit afb35d8, locked at -0.056,
+       -0.025 and -0.003 ps (schematic), ss after 158.5 ns of simulated time.
+   * - S2
+     - The loop gain spread 3.1 to 1 (10.1 MHz at ss and 3.2 GHz, 31.8 MHz at ff and 4 GHz) and
+       fell to 8.1 MHz at fast devices, 125 C, 0.665 V and passives 20% low. The replica's slope
+       falls to about 40% of its peak by 0.65 VDD, where the search still accepted a lock.
+     - blocks bandwidth_low at a crossing
+     - The lock point kept inside an acquisition window with its own mux levels, the bands and
+       the pump's band weights re-set, the loop capacitor re-centred (T1 to T4).
+     - The model bench's bandwidth rows at every corner (10.7 to 35.0 MHz) and its sweep rows
+       (9.64 MHz at ss and 3.3 GHz, listed in signoff/pending, to 35.3 MHz at ff), model on the
+       parameter sets of commit 04c2ee8. Not covered yet: the crossings on the re-spaced bands.
+   * - S3
+     - tap0 to tap5, up_gate, vbuf and the nets of gq_core carried no wire load.
+     - breaks the specification's 0.15 fF a net
+     - 0.15 fF times wire_scale on every net, at the level where the net is defined.
+     - tests/test_netlists.py reads spice/ and names every net without one, with a planted
+       netlist that must fail.
+   * - S4
+     - The step error paired cycles by time and could be a cycle off (about 9% at ff from a
+       one-cycle lag alone).
+     - inflates model_agreement
+     - Each tap0 edge is paired with its ck_in edge by index.
+     - tests/test_lock.py: a synthetic tap0 lag on both sides of the step's phase, and a response
+       a cycle behind the model's, which must read as a large error.
+   * - S5
+     - A truncated waveform was accepted, and the step error took 16 cycles where about 90 were
+       expected.
+     - weakens every loop and pfd figure
+     - The reader fails a waveform that ends short of its stop time by more than a step, and the
+       step response needs at least four time constants of cycles.
+     - tests/test_lock.py and tests/test_measure.py with tests/cases/loop_truncated.dat.
+   * - S6
+     - The random jitter estimate kept only each impulse sensitivity's cycle average, so the white
+       noise folded down from the reference's harmonics was dropped.
+     - understates random_jitter about 4 to 5 times for white line noise
+     - Each line and duty adjust node is kicked once a cycle with its phase stepping by T/20, so
+       each sensitivity is read against the kick's phase. White noise folds through the mean
+       square of those rows and flicker through their average.
+     - tests/test_model.py (a white current through a sensitivity a quarter of the cycle wide
+       gives twice the cycle-average rms, a time-domain check against a sampled white current,
+       garbled or missing phase rows that must fail) and the model bench's rj_rms_ps (0.146,
+       0.241 and 0.154 ps at tt, ss and ff, model on commit 04c2ee8).
+   * - S7
+     - The PFD offset figure counted only the input inverter, while the set, clear and keeper
+       devices and the pre-buffers are one or two fins (about 0.4 to 0.7 ps of sigma).
+     - degrades quadrature_spacing
+     - Every PFD and pump device with its mismatch in the quadrature bench's seeds, and the small
+       devices sized from that run.
+     - Not covered yet: the quadrature bench is not built.
+   * - S8
+     - Stage sigma 0.50 to 0.54 ps against 0.3 ps, duty walk 0.23 to 0.28% a stage against 0.2%,
+       and a systematic bow of the spacings (-0.21, +0.44, +0.22, -0.45 ps at tt) with no mismatch.
+     - degrades quadrature_spacing and duty
+     - A steeper mid ramp, larger restoring devices, isolated starving gates, and the bow traced to
+       its cause.
+     - Not covered yet: line_walk stays in signoff/pending, and the quadrature bench is not built.
+   * - S9
+     - At ff and 5 GHz the duty budget sums to about 2.5% against 2%.
+     - blocks duty_low, duty_high
+     - S8, and the comparator's kick isolated from the detector.
+     - Not covered yet: the duty bench is not built.
+   * - S10
+     - The forced band and dtrim codes crossed from reg_clk to ck_div bit by bit, so a write
+       landing in a setup window could put any code on the line for a cycle.
+     - can put a wrong band or dtrim on the line
+     - The forced codes cross as a held bus on the register round's synchronised request, and
+       load one ck_div cycle before that round's restart.
+     - Logic bench case forced_write_sweep: 48 writes over 16 phases of ck_div, 13 of them within
+       40 ps before a ck_div edge, every cycle's band and dtrim the old code or the new one.
+   * - S11
+     - locked and lol reached their pins a handshake round after the sequence, up to 360 ns at
+       25 MHz, which the model's lock time left out.
+     - degrades lock_time at slow reg_clk
+     - locked, lol, cal_fail and search_fail follow synchronised copies of the sequence's own
+       flags, 2 to 3 reg_clk edges behind, and the model's lock time runs to the pin with the reset
+       synchroniser.
+     - Logic bench case pin_lock_ss_3.2_25mhz (ss parameters, reg_clk 25 MHz), and the jump cases'
+       check that locked falls within three reg_clk edges of a loss.
+   * - S12
+     - The duty tracker could sit at a trim rail with locked high and cal_fail low.
+     - blocks duty rows under a drifting input
+     - Four readings in a row that push past either end of the trim's 128 codes in lock raise
+       cal_fail and leave lock.
+     - Logic bench case tracking_past_trim.
+   * - S13
+     - The harmonic case set D = 2 T before the bias wait overwrote it, and the logic fault passed
+       every duty figure because the trim in lock absorbed the stale code.
+     - coverage claimed but not given
+     - A harmonic case whose band 0 reads about 1.95 T while the search reads the samples, and a
+       jump whose needed code (39) lies 123 codes from the old pre-trim (162).
+     - Logic bench cases harmonic_search and jump_far_code. Under the logic fault jump_far_code ends
+       in cal_fail with the duty at 57.7%.
+   * - S14
+     - The model's sequence took mid code on a skipped pre-trim where the RTL keeps its old code,
+       and left out the RTL's two-cycle reset synchroniser.
+     - lock_time rests on the model
+     - The model keeps the old pre-trim code when the pre-trim is skipped, and has the RTL's
+       two-cycle reset synchroniser and two-edge restart on the clock's return.
+     - The logic bench compares the RTL's lock cycles and codes with the model's with no tolerance
+       in every case.
+   * - S15
+     - CI took 73 minutes: the loop bench repeated the model bench's whole characterisation, the
+       ff loop stalled and ran twice, and up to 20 ngspice processes shared 8 cores.
+     - threatens CI's 120-minute limit
+     - The loop bench characterises only what its run and comparison use, the ff stall mended at
+       its cause (the pump's floating legs and gear for the closed-loop deck), a machine-wide pool
+       of ngspice slots, one for each core, and each bench's CPU and wall seconds in its log.
+     - CI's bench time lines and the README's table. CI took 94 minutes in the run of commit
+       afb35d8, over its 60-minute target, and stands in signoff/pending.
+   * - S16
+     - The tuning plot drew each band as a straight line between its window ends.
+     - misleads the reader on Kdl
+     - doc/plots.py draws every band's measured curve over the whole window.
+     - doc/plots.py from the model bench's parameter sets.
+   * - S17
+     - make test did not set up its own Python environment.
+     - a newcomer's first run fails
+     - The Makefile makes and uses the environment itself.
+     - Not covered yet: comes with the flow and release work.
+   * - S18
+     - The model's duty code lands up to 1% of duty from the transistors' (50.72 to 50.87% at tt
+       where the model expects 50%).
+     - degrades duty_low, duty_high
+     - Trace the miss into the model (the duty adjust's curve at one frequency, the detector's
+       offset, the comparator's balance).
+     - Not covered yet: the duty bench's confirmation at the final code plus and minus one.
+
+Review of the plan revised after the second landing
+---------------------------------------------------
+
+The plan revised for S1 to S15 was read by one reviewer new to it, by arithmetic on the committed
+parameter sets and the README's figures. Nothing was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The mux had no levels for an acquisition window, so a lock at 0.717 VDD in band 1 at ss and
+       4.35 GHz (about 5 MHz) passed the stuck check.
+     - blocks bandwidth_low
+     - Two more ladder levels and a third select bit, the stuck check on the acquisition pair and
+       the lock check on the loss pair (mux, RTL and the model's sequence).
+     - The pump bench's row window_levels (0.11, 0.13 and 0.24% of VDD at tt, ss and ff,
+       schematic, signoff sim on commit e41c421) and the logic bench case high_lock.
+   * - T2
+     - An acquisition top of 0.65 VDD sits where Kdl has fallen to about 40% of its peak (7.4 MHz
+       at ss and 3.30 GHz).
+     - degrades bandwidth_low between the judged frequencies
+     - The acquisition top near 0.55 VDD, and a model sweep from 3.2 to 5.0 GHz in 0.1 GHz steps
+       at every corner as project rows.
+     - The model bench's rows bandwidth_sweep_low and bandwidth_sweep_high at every corner.
+   * - T3
+     - Band weights and a floor copy cannot hold the gain, since band 2 serves ss at 3.2 GHz and
+       tt at 4.7 to 5.0 GHz.
+     - degrades the bandwidth budget
+     - The pump's band legs give 11, 10, 9, 8, 6, 5, 5 and 4 units, set per band over its use at
+       every corner (band 5 carries ff near 5 GHz, where the bandwidth is highest), with a paired
+       leg switched by band2 and band1 in series. A pump current that follows the replica's own
+       transconductance is not built.
+     - The model sweep at every corner. ss still dips to 9.64 MHz at 3.3 GHz, listed in
+       signoff/pending.
+   * - T4
+     - The range rows took band edges at 0.2 and 0.8 VDD, where the logic will not lock; inside
+       the acquisition window band 1 stops at 4.03 GHz at ss, below band 0's 4.055 GHz.
+     - can hide a hole in the range
+     - The range bench takes band edges at 0.25 and 0.55 VDD and keeps the span check at 0.2 and
+       0.8 VDD as the project row band_span. The bank is four capacitors a starved node (0.69,
+       1.55 and 3.48 units of 1.7 fF on single bits and 0.88 unit on band2 and band1 through two
+       series switches), so adjacent bands differ in delay by 1.08 to 1.25 where the binary bank
+       gave 1.33 at the fast end.
+     - The range rows and band_span at every corner and at wire_scale 2. ss at doubled wire loads
+       misses range_high_wire2 (4.59 GHz), listed in signoff/pending.
+   * - T5
+     - The ss chain left CI's 60 minutes little margin.
+     - degrades CI's margin
+     - The ss loop starts first, the loop bench's characterisation is cut to what it uses, and
+       each bench's wall and CPU time is recorded.
+     - The loop bench is the first bench of the configuration, and CI's bench time lines. The ss
+       loop took 30 minutes of wall time in the run of commit afb35d8.
+
+Review of a resistor-set loop gain
+----------------------------------
+
+A replica that converts vctrl to current through a resistor, with one pump ratio in every band,
+was read by one reviewer new to it, by fits of D = D_fixed + Q/I to the committed parameter sets.
+The change was withdrawn and the budget restated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The starved share at lock runs from 0.52 (ss, 5.0 GHz) to 0.78 (ff, 3.2 GHz) and is lowest
+       where R C is highest, so the resistor-set gain spreads about 3.25, no better than the
+       band-weighted pump ratio, which already cancels the replica's gm ratio of about 2.1.
+     - degrades the bandwidth margin
+     - Withdrawn. The band-weighted pump ratio stays and the budget is a spread of 3.3 around
+       20 MHz. A replica transconductance set by a switched capacitor is the way to about 1.7.
+     - The model's sweep at every corner (bandwidth_sweep_low and bandwidth_sweep_high).
+   * - U2
+     - With current proportional to vctrl less an offset, each band's delay span reaches 2 to 3
+       over the window.
+     - would block the search
+     - Withdrawn with U1. A later converter keeps a floor of at least 0.2 VDD over R.
+     - Nothing to cover while the change stays withdrawn.
+   * - U3
+     - Neither converter fits 0.665 V at 125 C.
+     - would block as written
+     - Withdrawn with U1.
+     - Nothing to cover while the change stays withdrawn.
+   * - U4
+     - An attenuated converter multiplies its amplifier's noise by the attenuation's inverse,
+       about 0.2 to 0.3 ps rms at tap4.
+     - degrades random_jitter
+     - Withdrawn with U1. An amplifier in the control path goes into the model's noise sources.
+     - Nothing to cover while the change stays withdrawn.
 
 What held
 ---------

@@ -503,3 +503,9 @@ Loop bench
   but had only moved the stall in earlier runs. Fix: the closed-loop deck uses gear, which damps
   the extracted buffer nets' stiff modes. Over 6 ns at ff it ran through at the same CPU cost a
   nanosecond as trap (12.4 against 12.0 s).
+- The model's circuit fault, the loop capacitor entered as 36 fF, was not caught in the CI run of
+  commit afb35d8. At tt and ff the model bench stopped in its noise deck, whose reference line
+  ran 4.6% from the lock point once the loop node held so little charge, so bandwidth_high gave
+  no value there, and a row that gives no value does not count as caught. Fix: the fault enters
+  180 fF, one of the two halves the capacitor would be drawn as, which the model bench runs
+  through at every corner.

@@ -6,7 +6,8 @@ The closed loop is run at the two ends of the input range, 3.2 and 5.0 GHz, at e
 blocks at the corner, starts the transistor deck at D = 0.9 T in the band that the model's
 sequence locks in, holds 100 reference cycles with the comparator clocked and the monitor mux
 stepping, and then steps the period by 1% for four time constants. The bench refuses a run that
-would need more than 120 ns, the limit that keeps the loop bench within CI's time.
+would need more than 120 ns, the limit that kept the loop bench within CI's time on that commit.
+The bench no longer refuses a long run.
 
 The figures below come from ``make loop-range`` on commit 0af01e8, in 61 minutes on 8 cores (schematic, with estimated wire
 loads; the model's figures are from the model on the parameters of the same run). That commit
@@ -74,3 +75,20 @@ Notes
 - At tt and 5.0 GHz the largest tones of the edge deviations are 0.038 ps at 50 MHz and 0.025 ps
   at 100 MHz. The 100-cycle hold lasts 20 ns there, so these are the spectrum's first two bins,
   and the hold's residual settling lands in them.
+
+Run on the re-spaced bands
+--------------------------
+
+``make loop-range`` was run again on commit afb35d8 (the re-spaced bands, the 360 fF loop
+capacitor and the acquisition window), at nice 19 beside a whole CI run on the same 8 cores, so
+that it took cores only while CI left them idle. It gave no figure.
+
+- tt at 3.2 and 5.0 GHz, ss at 3.2 GHz and ff at 3.2 and 5.0 GHz hit the bench's 70-minute
+  time-out. tt at 3.2 GHz and ss at 3.2 GHz had started their transistor decks, which ask for
+  154.9 ns and 213.3 ns of simulated time. The others were still in their characterisation.
+- ss at 5.0 GHz stopped in its characterisation, at the duty adjust: no output edge came within
+  160 ps of the reference edge. The duty adjust is characterised at 4 GHz in every CI bench, so
+  this is the first run of it at ss and 5 GHz. Whether the block or the measurement's window is
+  at fault has not been traced.
+
+These runs and the starts from D = 0.85 T and 1.15 T stay open in signoff/pending.

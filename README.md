@@ -31,20 +31,32 @@ gelid_quad/model.py is the loop's phase-domain model with a copy of that sequenc
 
 The figures below are schematic figures with estimated wire loads, unless a row says it comes
 from the model. No figure is from an extracted layout. Unless a table says otherwise, they come
-from the CI run (`bash .ci/run`, which calls `make test`) of commit 926fd61 on a clean clone with
-an empty HOME, which ended SIGNOFF OPEN.
+from the CI run (`bash .ci/run`, which calls `make test`) of commit afb35d8 on a clean clone with
+an empty HOME, which ended SIGNOFF FAIL on the circuit fault alone (see Tools). Its code is the
+code of this change set, whose later commits change only documents, the pending list and the
+circuit fault's patch.
 
 ### Range
 
-| Row | Specification's limit | tt | ss | ff |
+The range bench takes each band's edges at the ends of the acquisition window (0.25 and
+0.55 VDD), where the logic accepts a lock, and the widest span over the whole vctrl window
+(0.2 to 0.8 VDD), which the band search's harmonic rejection needs under 2.
+
+| Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| range_low, fmin (GHz) | at most 3.2 | 1.60 | 0.96 | 2.79 |
-| range_high, fmax (GHz) | at least 5.0 | 8.25 | 5.73 | 11.20 |
-| band_overlap (%) | at least 10 | 50.9 | 32.7 | 63.7 |
-| range_low_wire2, fmin at doubled wires (GHz) | at most 3.2 | 1.59 | 0.96 | 2.77 |
-| range_high_wire2, fmax at doubled wires (GHz) | at least 5.0 | 7.50 | 5.19 | 10.39 |
-| band_overlap_wire2 (%) | at least 10 | 58.5 | 43.3 | 70.1 |
-| widest band span, D at 0.2 VDD over D at 0.8 VDD (under 2 for the logic) | | 1.80 | 1.73 | 1.80 |
+| range_low, fmin (GHz) | at most 3.2 | 1.69 | 1.03 | 2.91 |
+| range_high, fmax (GHz) | at least 5.0 | 7.38 | 5.17 | 10.09 |
+| band_overlap (%) | at least 10 | 39.0 | 21.4 | 52.2 |
+| range_low_wire2, fmin at doubled wires (GHz) | at most 3.2 | 1.68 | 1.03 | 2.89 |
+| range_high_wire2, fmax at doubled wires (GHz) | at least 5.0 | 6.61 | **4.59** | 9.20 |
+| band_overlap_wire2 (%) | at least 10 | 42.7 | 25.9 | 55.1 |
+| band_span, widest band's D at 0.2 VDD over D at 0.8 VDD (project row) | under 2 | 1.78 | 1.73 | 1.78 |
+
+At ss with doubled wire loads band 0 reaches only 4.59 GHz at the top of the acquisition window,
+and the row stands in signoff/pending. Each starved node carries a bank of four capacitors
+(0.69, 1.55 and 3.48 units of 1.7 fF on single band bits and 0.88 unit on band2 and band1 through
+two series switches), so adjacent bands differ in delay by 1.08 to 1.25. The binary bank that it
+replaced gave 1.33 at the fast end, where the bands barely met inside the acquisition window at ss.
 
 ### Phase detector and charge pump
 
@@ -53,120 +65,130 @@ an empty HOME, which ended SIGNOFF OPEN.
 | pfd_reset_pulse, stretch (ps) | under 20 at ss | 8.0 | 11.3 | 5.8 |
 | pfd_double_sets (sets beyond one an edge) | 0 | 0 | 0 | 0 |
 | pfd_up_held (up held over four ref edges without fb) | 1 | 1 | 1 | 1 |
-| PFD blind zone (ps), gain | | 6.7, 1.18 | 8.7, 1.18 | 5.5, 1.17 |
-| PFD input offset sigma from device area at the tap slope (ps) | at most 0.2 | 0.037 | 0.055 | 0.027 |
-| PFD and pump offset with the real PFD (ps) | | 0.15 | 0.36 | -0.17 |
+| PFD blind zone (ps), gain | | 6.7, 1.18 | 8.8, 1.18 | 5.5, 1.16 |
+| PFD input offset sigma from device area at the tap slope (ps) | at most 0.2 | 0.038 | 0.054 | 0.031 |
+| PFD and pump offset with the real PFD (ps) | | 0.15 | 0.32 | -0.17 |
 | pump_mismatch_budget, stretch, worst over bands and 0.2, 0.5, 0.8 VDD (%) | at most 1 | 0.53 | 0.57 | 0.95 |
 | vbuf_tracking_budget, stretch (mV) | at most 10 | 1.66 | 0.86 | 2.89 |
-| pulsed pump offset, worst over the window (ps) | 0.6 aim | 1.48 | -1.19 | 1.20 |
+| window_levels, worst window edge error (% of VDD, project row) | at most 1 | 0.11 | 0.13 | 0.24 |
+| pump current in bands 0 and 7 at 0.5 VDD (uA) | | 28.1, 10.5 | 18.6, 7.0 | 44.8, 16.8 |
+| pulsed pump offset, worst over the window (ps) | 0.6 aim | 1.52 | -1.77 | 1.31 |
 | pump servo settling after a 1% step, worst (ns) | | 88 | 107 | 388 |
+
+The pump's band legs give 11, 10, 9, 8, 6, 5, 5 and 4 units in bands 0 to 7, each set by the
+corners that use the band. Band 5 carries ff near 5 GHz, where the bandwidth is highest.
 
 ### Line
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | line_swing, worst tap rail reach (%) | at least 95 | 100.0 | 100.0 | 100.0 |
-| line_walk, worst walk a stage with tap0 at 48 to 52% (%) | at most 0.2 | 0.262 | 0.230 | 0.277 |
-| line_growth, worst tap4 to tap0 duty error | at most 1.5 | 1.20 | 1.16 | 1.26 |
+| line_walk, worst walk a stage with tap0 at 48 to 52% (%) | at most 0.2 | **0.274** | 0.197 | **0.287** |
+| line_growth, worst tap4 to tap0 duty error | at most 1.5 | 1.24 | 1.19 | 1.24 |
 | line_stopped, taps that stop | 0 | 0 | 0 | 0 |
 
-The walk misses by 0.03 to 0.08%. In steady-state scratch runs at ss it came from the ripple
-each switching starving device puts on the shared vbn and vbp, and 200 fF of decoupling on each
-halved it. Stage delay sigma at 3.2 GHz was estimated at 0.50 ps from sensitivities and
-0.54 ps from ten delvtrand seeds on an earlier variant of the stage, against 0.3 ps.
+The walk misses at tt and ff and stands in signoff/pending. In steady-state runs at ss it came
+from the ripple that each switching starving device puts on the shared vbn and vbp.
 
 ### Phase-domain model
 
-The model bench measures every block at the corner and runs gelid_quad/model.py, with the 280 fF
-loop capacitor. Figures from the model, with parameters from schematic block runs of the same CI
-run. The band curves are taken on vctrl points 0.075 VDD apart and read as monotone cubics in 1/D,
-which puts the model's Kdl at lock within 2 to 3% of the closed loop's at tt (Design failures,
-Phase-domain model).
+The model bench measures every block at the corner, every band over the whole vctrl window at
+3.2, 4.0 and 5.0 GHz, and runs gelid_quad/model.py with the 360 fF loop capacitor. Figures from
+the model, with parameters from schematic block runs of the same CI run. The sweep runs the
+model's own sequence at every 0.1 GHz from 3.2 to 5.0 GHz.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth at 3.2, 4.0 and 5.0 GHz (MHz) | 10 to 40 | 16.4, 29.0, 23.2 | 10.1, 13.8, 15.6 | 27.0, 31.8, 24.4 |
-| lock band at 3.2, 4.0 and 5.0 GHz | | 5, 3, 2 | 2, 1, 0 | 7, 7, 6 |
-| random jitter, 1 to 100 MHz, worst frequency (ps rms) | at most 2.5 | 0.112 | 0.151 | 0.160 |
-| lock time, reset to locked, worst case (ns) | at most 2000 | 1492.5 | 1107.5 | 1227.5 |
+| bandwidth at 3.2, 4.0 and 5.0 GHz (MHz) | 10 to 40 | 14.9, 27.6, 23.3 | 10.7, 13.9, 10.7 | 19.8, 29.0, 35.0 |
+| lock band at 3.2, 4.0 and 5.0 GHz | | 5, 3, 1 | 2, 1, 0 | 7, 7, 5 |
+| sweep bandwidth, lowest and highest (MHz, project rows) | 10 to 40 | 14.2, 28.2 | **9.64**, 14.3 | 19.8, 35.3 |
+| random jitter, 1 to 100 MHz, worst frequency (ps rms) | at most 2.5 | 0.146 | 0.241 | 0.154 |
+| lock time to the locked pin, worst case (ns) | at most 2000 | 1617.5 | 1527.5 | 1352.5 |
 
-The random jitter row above took only the cycle average of each impulse sensitivity. With the white
-noise folded down from the reference's harmonics through the sensitivity's mean square over the
-cycle (design review S6), the estimate is 0.148 ps at tt and 0.230 ps at ss (model bench, signoff
-sim at each corner on schematic block runs, in the change that brought the folding; ff not run). The
-duty adjust's slow path, its delay resistor and the two devices on its source node, gives about half
-of the power, the head and line stages a quarter to a third, vctrl's own noise 4 to 16% and the bias
-5 to 7%; flicker is under 4% at every frequency. Every lock-time case locks at every corner, the
-longest at 3.2 GHz. The bandwidth at ss and 3.2 GHz is 1.5% above the specification's 10 MHz, and
-its spread over corners and frequency is 3.1 against the plan's 2.5. A gate loop capacitor that
-narrowed the spread was tried and withdrawn (Design failures, Charge pump and closed loop).
+The sweep at ss falls to 9.64 MHz at 3.3 GHz, just after the search leaves band 2, whose lock at
+3.2 GHz sits at 0.535 VDD; it stands in signoff/pending. The spread over corners and the range is
+3.66 against the plan's 3.3.
+
+The random jitter estimate takes each line and duty adjust node's impulse sensitivity against the
+phase of the kick (20 phases a period) and folds white device noise from the reference's
+harmonics through its mean square, with flicker through its cycle average. It is an estimate
+from simulated sensitivities and device noise, since ngspice's devices are silent in a
+transient. White noise folded down is almost all of it: at tt the duty adjust's slow path gives
+56 to 58% of the power, the line and head stages a third, the bias about 5% and vctrl's own noise
+2 to 3%; at ss at 5 GHz vctrl's share rises to 17%. The lock time runs to the locked pin at a
+25 MHz reg_clk, the reset synchroniser and the status copy included, and is longest at 3.2 GHz.
 
 ### Closed loop
 
-The loop bench at 4 GHz, in the same CI run. At ss the bench stops before simulating, because its
-run would need 155 ns against the 120 ns limit. At ff the first run stalled at power-up with its
-1.25 ps step and the second, at 1 ps, ran through.
+The loop bench at 4 GHz, in the same CI run, at every corner.
 
-| Row or figure | Limit | tt | ff |
-|---|---|---|---|
-| locked (half-hold means -0.159 and -0.141 ps at tt, -0.025 and -0.028 ps at ff) | 1 | 1 | 1 |
-| static phase error, signed (ps) | at most 3 (0.6 budget) | -0.150 | -0.027 |
-| ripple jitter, worst of four phases (ps pk-pk) | at most 1 | 0.108 | 0.099 |
-| model agreement after a 1% period step (%) | at most 20 | 2.8 | 9.8 |
-| power at 4 GHz (mW) | at most 6 (tt) | 1.48 | 2.10 |
-| largest tones of the edge deviations | | 0.017 ps at 480 MHz, 0.015 ps at 520 MHz | 0.018 ps at 440 MHz, 0.016 ps at 560 MHz |
-| band, dtrim, vctrl at lock | | 3, 115, 0.369 V | 7, 116, 0.370 V |
-| Kdl, Icp, C at vctrl, gain a cycle, tau | | 458 ps/V, 21.7 uA, 0.291 pF, 0.0426, 5.9 ns | 546 ps/V, 16.9 uA, 0.235 pF, 0.0476, 5.3 ns |
-| simulated time, transistors | at most 120 ns | 90.3 ns, 631 | 81.2 ns, 631 |
+| Row or figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| locked (half-hold means, ps) | 1 | 1 (-0.067, -0.046) | 1 (-0.030, -0.020) | 1 (-0.006, +0.001) |
+| static phase error, signed (ps) | at most 3 (0.6 budget) | -0.056 | -0.025 | -0.003 |
+| ripple jitter, worst of four phases (ps pk-pk) | at most 1 | 0.162 | 0.092 | 0.064 |
+| model agreement after a 1% period step (%) | at most 20 | 3.6 | 4.1 | 7.2 |
+| power at 4 GHz (mW) | at most 6 (tt) | 1.42 | 1.07 | 2.06 |
+| largest tones of the edge deviations | | 0.009 ps at 120 MHz, 0.008 ps at 1120 MHz | 0.012 ps at 40 MHz, 0.010 ps at 440 MHz | 0.009 ps at 520 MHz, 0.009 ps at 480 MHz |
+| band, dtrim, vctrl at lock | | 3, 115, 0.330 V | 1, 108, 0.314 V | 7, 118, 0.355 V |
+| Kdl, Icp, C at vctrl, gain a cycle, tau | | 620 ps/V, 19.4 uA, 0.371 pF, 0.040, 6.3 ns | 458 ps/V, 16.2 uA, 0.444 pF, 0.021, 12.2 ns | 654 ps/V, 16.1 uA, 0.299 pF, 0.043, 5.9 ns |
+| simulated time, transistors | | 93.2 ns, 685 | 158.5 ns, 685 | 89.4 ns, 685 |
 
 The run starts at D = 0.9 T (or halfway between the lock point and the band's fast end, where
 that end is slower), settles for 1.1 times the model's own settling time from there, holds 100
 reference cycles and then steps the period by 1% for four time constants. During the hold the
 comparator is clocked from ck_div through a kit buffer and mon_sel steps through the window and
-duty selections every four ck_div cycles. The loop at 3.2 and 5.0 GHz is in doc/loop_range.rst.
+duty selections every four ck_div cycles. The deck integrates with gear, since trap's ringing on
+the bench buffers' extracted nets stalled it at ff (Design failures, Loop bench). The loop at 3.2
+and 5.0 GHz is in doc/loop_range.rst.
 
 ### Logic
 
 The logic bench (benches/logic.py) synthesises rtl/ with Yosys (read_slang) and runs 40 cases in
 cocotb on Icarus, each closing the loop around gelid_quad/model.py and running the model's own
-copy of the sequence beside the RTL: lock at 3.2, 4.0 and 5.0 GHz with each corner's parameter
-set, harmonic starts, a band forced onto a harmonic and a search that reads the line near 2 T, a
-stuck band, a frequency above the range (search_fail), a duty beyond the trim's reach (cal_fail),
-frequency jumps with 40% and 60% input and one whose new code lies beyond the trim's reach, the
-pre-trim ripple case at ff and 3.2 GHz, clock gaps long and short at reg_clk of 25 and 200 MHz,
-tracking with the mux stepping and tracking driven past the trim's rail, reset mid-sequence,
-forced codes, forced codes written across the ck_div phase, the locked pin's time at ss, 3.2 GHz
-and a 25 MHz reg_clk, and flag clearing on restart. It reads the three parameter sets in tests/cases, which `make model-params` wrote from
-the model bench on commit 51149f6 (the circuits of this change set).
+copy of the sequence beside the RTL, which must agree with it on every lock cycle and code:
+lock at 3.2, 4.0 and 5.0 GHz with each corner's parameter set, harmonic starts, a band forced onto
+a harmonic and a search that reads the line near 2 T, a stuck band, a lock high in the window that
+must change band, a frequency above the range (search_fail), a duty beyond the trim's reach
+(cal_fail), frequency jumps with 40% and 60% input and one whose new code lies beyond the trim's
+reach in lock, the pre-trim ripple case at ff and 3.2 GHz, clock gaps long and short at reg_clk of
+25 and 200 MHz, tracking with the mux stepping and tracking driven past the trim's rail, reset
+mid-sequence, forced codes, forced codes written across the ck_div phase, the locked pin's time at
+ss, 3.2 GHz and a 25 MHz reg_clk, and flag clearing on restart. It reads the three parameter sets
+in tests/cases, which the model bench wrote on commit 04c2ee8 (the circuits of this change set)
+and tests/cases/store_model_parameters.py stored.
 
-In the CI run the bench gave 0 failures over 34 cases, and the logic fault (a loss of lock that
-returns to the band search with the old duty code, tests/faults/logic_lol_keeps_trim.patch) was
-caught by the bench. The reset test found no unknown bit among 28.
+In the CI run the bench gave 0 failures over 40 cases, and the logic fault (a loss of lock that
+returns to the band search with the old duty code, tests/faults/logic_lol_keeps_trim.patch)
+was caught by the bench. The reset test found no unknown bit among 29.
 
-No measured set reaches D = 2 T while the line still passes the clock (at most 1.83 T, ss at
-4 GHz), so the harmonic cases hold the harmonic on the synthetic curves
-(tests/cases/model_synthetic.json). A clock gap too short for the clock monitor is caught by the
-phase watch in lock, which reads s0 and s180 every ck_div cycle.
+No measured set reaches D = 2 T while the line still passes the clock, so the harmonic cases hold
+the harmonic on the synthetic curves (tests/cases/model_synthetic.json) or slow the measured
+curves. A clock gap too short for the clock monitor is caught by the phase watch in lock, which
+reads s0 and s180 every ck_div cycle.
 
 ### Open items and stand-ins
 
 Everything not met or not built stands in signoff/pending with its reason and best figure:
-quadrature spacing, duty after calibration, the logic's flow, the loop at ss,
-the line's walk, the crossings, the doubled-wire margin report and the circuit faults among them.
-The circuit fault for the model (tests/faults/loop_capacitor_slip.patch, the loop capacitor
-entered as 28 fF) is written but not entered in CI, because its three model runs would follow
-the last bench and take CI from about 73 to about 97 minutes, too near its 120-minute limit.
+quadrature spacing, duty after calibration, the logic's flow, the line's walk, the range at ss
+with doubled wire loads, the sweep's low point at ss, the loop over the range, the crossings, the
+doubled-wire margin report and the second circuit fault among them. The model's circuit fault
+(tests/faults/loop_capacitor_slip.patch) entered the loop capacitor as 36 fF in the CI run and was
+not caught, because the model bench stopped at tt and ff (see Tools). It now enters 180 fF. Its
+model runs alone on a patched copy gave bandwidth_high of 57.2 MHz at tt (caught) and 28.5 MHz
+at ss (signoff sim on commit afb35d8 with the patch); @FFFAULT.
 
 The block benches keep these stand-ins. The monitor mux check in the cells bench holds the
-comparator in reset. The loop bench holds the codes on ideal sources and steps mon_sel from PWL sources through kit buffers
-in place of the logic. The range and line benches set vctrl from an ideal source.
+comparator in reset. The loop bench holds the codes on ideal sources and steps mon_sel from PWL
+sources through kit buffers in place of the logic. The range and line benches set vctrl from an
+ideal source.
 
 ![Line tuning](doc/tuning.png)
 
 ![Lock transient](doc/lock.png)
 
 The two plots were drawn by `python doc/plots.py --corners tt ss ff` from the CI run of commit
-926fd61 (schematic).
+afb35d8 (schematic).
 
 ## Commands
 
@@ -201,13 +223,32 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 signoff/pending, which CI prints.
 
 .ci/run installs the system and Python packages, checks that ngspice, signoff, Icarus and Yosys
-are on the path, and calls `make test`. On this machine (8 cores) the CI run of commit 926fd61
-took 4353 s (73 minutes), and its `signoff run` ended SIGNOFF OPEN: everything that failed is on
-the pending list. The loop bench ended 43 minutes after the start of `signoff run` at tt and 67 at
-ff (where the first run stalled and the second ran at 1 ps), and stopped before simulating at ss.
-The range bench at its six configurations runs at low priority beside the rest and ended by 62
-minutes, and the line bench at tt last, at 71 minutes.
-CI is well over its 30-minute aim.
+are on the path, and calls `make test`. On this machine (8 cores) the CI run of commit afb35d8
+took 5653 s (94 minutes): 3438 s for the benches and 2160 s for the two faults, whose model runs
+follow the last bench. It ran beside other simulations at the lowest priority, which took idle
+cores. Its `signoff run` ended SIGNOFF FAIL on the circuit fault alone. That fault then entered
+the loop capacitor as 36 fF, and at tt and ff the model bench stopped in its noise deck, whose
+line ran more than 4% away from the lock point on so small a capacitor, so the fault's row gave
+no value where it had to fail. The fault now enters 180 fF (see Open items). Every other failure
+was on the pending list. CI is well over its 30-minute aim.
+
+The CPU and wall seconds of each bench in that run, from the last lines of its log:
+
+| Bench | tt CPU, wall (s) | ss CPU, wall (s) | ff CPU, wall (s) |
+|---|---|---|---|
+| loop | 1564, 1250 | 2028, 1816 | 1850, 1498 |
+| model | 2501, 1418 | 1443, 871 | 4902, 2187 |
+| range | 1210, 2203 | 964, 1116 | 973, 2229 |
+| range at wire_scale 2 | 1062, 2200 | 739, 979 | 963, 1014 |
+| line | 998, 649 | 433, 334 | 572, 448 |
+| pfd | 301, 401 | 295, 654 | 297, 344 |
+| pump | 272, 740 | 241, 611 | 300, 442 |
+| model under the circuit fault (36 fF) | 2478, 1233 | 1390, 836 | 4914, 2159 |
+
+The logic bench took 52 s, the logic fault's run 48 s and the reset test under a second. The
+benches used 23961 CPU seconds and the faults 8830. The model bench is the largest, because it
+takes every band over the whole window at three frequencies and each line node's sensitivity at
+20 phases of the period.
 
 ## Layout
 
