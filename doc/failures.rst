@@ -506,6 +506,6 @@ Loop bench
 - The model's circuit fault, the loop capacitor entered as 36 fF, was not caught in the CI run of
   commit afb35d8. At tt and ff the model bench stopped in its noise deck, whose reference line
   ran 4.6% from the lock point once the loop node held so little charge, so bandwidth_high gave
-  no value there, and a row that gives no value does not count as caught. Fix: the fault enters
-  180 fF, one of the two halves the capacitor would be drawn as, which the model bench runs
-  through at every corner.
+  no value there, and a row that gives no value does not count as caught. Entered as 180 fF the
+  fault gave 57.2 MHz at tt, but at ff the deck still ran 5.5% from the lock point. Not fixed.
+  The noise deck needs to hold its line at the lock point whatever the loop capacitor is.

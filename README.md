@@ -173,10 +173,11 @@ Everything not met or not built stands in signoff/pending with its reason and be
 quadrature spacing, duty after calibration, the logic's flow, the line's walk, the range at ss
 with doubled wire loads, the sweep's low point at ss, the loop over the range, the crossings, the
 doubled-wire margin report and the second circuit fault among them. The model's circuit fault
-(tests/faults/loop_capacitor_slip.patch) entered the loop capacitor as 36 fF in the CI run and was
-not caught, because the model bench stopped at tt and ff (see Tools). It now enters 180 fF. Its
-model runs alone on a patched copy gave bandwidth_high of 57.2 MHz at tt (caught) and 28.5 MHz
-at ss (signoff sim on commit afb35d8 with the patch); @FFFAULT.
+(tests/faults/loop_capacitor_slip.patch, the loop capacitor entered as 36 fF) is entered but
+not caught, because the model bench stops in its noise deck at tt and ff (see Tools), and it
+stands in signoff/pending. Entered as 180 fF it gave 57.2 MHz at tt, caught, but the noise deck
+still stopped at ff (line 5.5% from the lock point; signoff sim on a patched copy of commit
+afb35d8).
 
 The block benches keep these stand-ins. The monitor mux check in the cells bench holds the
 comparator in reset. The loop bench holds the codes on ideal sources and steps mon_sel from PWL
@@ -229,7 +230,7 @@ follow the last bench. It ran beside other simulations at the lowest priority, w
 cores. Its `signoff run` ended SIGNOFF FAIL on the circuit fault alone. That fault then entered
 the loop capacitor as 36 fF, and at tt and ff the model bench stopped in its noise deck, whose
 line ran more than 4% away from the lock point on so small a capacitor, so the fault's row gave
-no value where it had to fail. The fault now enters 180 fF (see Open items). Every other failure
+no value where it had to fail (see Open items). Every other failure
 was on the pending list. CI is well over its 30-minute aim.
 
 The CPU and wall seconds of each bench in that run, from the last lines of its log:
