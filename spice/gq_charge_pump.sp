@@ -108,7 +108,7 @@ Cdown_hold down_node vss {10f*cap_scale}
 Cvbuf vbuf vss {100f*cap_scale}
 
 * LOOP CAPACITOR
-Cloop vctrl vss {360f*cap_scale} $ centres the bandwidth at 3.2, 4.0 and 5.0 GHz with the lock inside the acquisition window, 10.7 MHz at ss and 35.0 MHz at ff
+Cloop vctrl vss {340f*cap_scale} $ centres the bandwidth sweep from 3.2 to 5.0 GHz between 10 and 40 MHz with the lock inside the acquisition window, 10.1 MHz at ss and 38.0 MHz at ff
 
 * WIRE LOADS
 Cwpbias pbias vss {0.15f*wire_scale}
