@@ -480,6 +480,14 @@ async def restart_both(rtl, twin, control):
     return await on_both(rtl, twin, steps)
 
 
+async def relock_at_half_duty(results, rtl, twin):
+    """Both back at 50% input duty, restarted, and checked through the lock."""
+    for driver in (rtl, twin):
+        driver.set_duty(0.5)
+    start, twin_start = await restart_both(rtl, twin, 0)
+    await lock_and_check(results, rtl, twin, "after restart: ", start, twin_start)
+
+
 def preset_delay(parameters, frequency, band):
     points = np.asarray(parameters.vctrl, dtype=float)
     return model.line_delay(points, model.delay_table(parameters, frequency)[band], parameters.preset_level)
@@ -528,7 +536,7 @@ def pin_follows_loss(results, rtl, start):
     own = rtl.first(lambda cycle: not cycle.sequence_locked, start)
     pin = rtl.first(lambda cycle: not cycle.locked, start)
     lag = None if own is None or pin is None else rtl.trace[pin].elapsed - rtl.trace[own].elapsed
-    results.check("locked pin follows the loss", lag is not None and lag <= PIN_EDGES / rtl.reg_clk + 8 / rtl.frequency,
+    results.check("locked pin follows the loss", lag is not None and 0 < lag <= PIN_EDGES / rtl.reg_clk + 8 / rtl.frequency,
                   f"{lag * 1e9:.1f} ns behind the sequence" if lag is not None else f"sequence at {own}, pin at {pin}")
 
 
@@ -991,10 +999,7 @@ async def duty_beyond_trim(dut):
     results.check("cal_fail holds with the loop locked", rtl.last.cal_fail and rtl.last.cp_en and not rtl.last.preset,
                   f"{flags(rtl.last)}, cp_en {int(rtl.last.cp_en)}, preset {int(rtl.last.preset)}")
 
-    for driver in (rtl, twin):
-        driver.set_duty(0.5)
-    start, twin_start = await restart_both(rtl, twin, 0)
-    await lock_and_check(results, rtl, twin, "after restart: ", start, twin_start)
+    await relock_at_half_duty(results, rtl, twin)
     results.end()
 
 
@@ -1501,10 +1506,7 @@ async def tracking_past_trim(dut):
                   f"RTL at {None if failure is None else failure - start}, model at "
                   f"{None if model_failure is None else model_failure - twin_start} cycles from the drift's start")
 
-    for driver in (rtl, twin):
-        driver.set_duty(0.5)
-    start, twin_start = await restart_both(rtl, twin, 0)
-    await lock_and_check(results, rtl, twin, "after restart: ", start, twin_start)
+    await relock_at_half_duty(results, rtl, twin)
     results.end()
 
 

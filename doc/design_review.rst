@@ -341,10 +341,9 @@ Review of the revised plan
 Review of the second landing
 ----------------------------
 
-The second landing (line, PFD and pump repaired, the model and the logic added) was read by three
-reviewers new to it, one for the netlists, one for the benches and measurement code, one for the
-logic and its bench, and CI was rerun on a clean clone. Their cases come from the netlists, the CI
-logs and hand arithmetic.
+The second landing (line, PFD and pump repaired, the model and the logic added) was read afresh
+in three parts, the netlists, the benches and measurement code, and the logic and its bench, and
+CI was rerun on a clean clone. The cases come from the netlists, the CI logs and hand arithmetic.
 
 .. list-table::
    :header-rows: 1
@@ -492,8 +491,8 @@ logs and hand arithmetic.
 Review of the plan revised after the second landing
 ---------------------------------------------------
 
-The plan revised for S1 to S15 was read by one reviewer new to it, by arithmetic on the committed
-parameter sets and the README's figures. Nothing was simulated.
+The plan revised for S1 to S15 was read afresh, by arithmetic on the committed parameter sets
+and the README's figures. Nothing was simulated.
 
 .. list-table::
    :header-rows: 1
@@ -552,7 +551,7 @@ Review of a resistor-set loop gain
 ----------------------------------
 
 A replica that converts vctrl to current through a resistor, with one pump ratio in every band,
-was read by one reviewer new to it, by fits of D = D_fixed + Q/I to the committed parameter sets.
+was read afresh, by fits of D = D_fixed + Q/I to the committed parameter sets.
 The change was withdrawn and the budget restated.
 
 .. list-table::

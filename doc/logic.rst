@@ -133,9 +133,10 @@ return of ck_div after it stopped.
    the status register, because duty A is blind to a duty walk along the line.
 7. Locked. The logic repeats four checks: the loss window's low edge (mon_sel 010), its high edge
    (011), the phase samples (one majority over SAMPLES cycles of s0 low and s180 high; s90 and s270
-   sit on edges in lock), and one duty A reading of 15 cycles that moves dtrim by one code. locked rises when the first window and phase checks have passed, so that a band held on
-   a harmonic (possible only when the band is forced) never shows as locked. Besides the round, s0
-   and s180 are watched in every cycle of step 7, and two cycles out of the lock pattern among the
+   sit on edges in lock), and one duty A reading of 15 cycles that moves dtrim by one code. locked
+   rises when the first window and phase checks have passed, so that a band held on a harmonic
+   (possible only when the band is forced) never shows as locked. Besides the round, s0 and s180
+   are watched in every cycle of step 7, and two cycles out of the lock pattern among the
    last three count as a failed phase check. A failed window or phase check raises lol, counts a
    loss of lock, clears locked and returns to step 2, because the duty correction depends on the
    period.
@@ -144,12 +145,13 @@ The duty tracker of step 7 keeps to the 128 codes of the trim in lock, base to b
 line stays inside the duty cases that it was verified for. A reading that asks for a code beyond
 either end leaves dtrim where it is, and RAIL_READINGS such readings in a row (about 200 cycles)
 are a cal_fail: locked falls, lol stays as it was, and the sequence holds as after a failed trim.
-An input duty that drifts beyond what the trim reaches therefore never leaves locked high with the
-outputs outside 48 to 52%.
+An input duty that drifts beyond what the trim reaches therefore holds locked high at the rail
+for RAIL_READINGS readings at most.
 
 A search_fail waits RETRY_WAIT cycles and starts again at step 1, and stays high until locked
 rises. A cal_fail, from the trim in lock or from the tracker, holds with the loop locked and the
-comparator's clock gated off until a restart. Every restart, from the host or from the clock monitor, clears cal_fail and search_fail.
+comparator's clock gated off until a restart. Every restart, from the host or from the clock
+monitor, clears cal_fail and search_fail.
 
 A forced band (see Registers) replaces the search: pre-trim runs in the forced band and the lock
 starts there, and a stuck forced band, or one that locks outside the acquisition window, ends

@@ -56,6 +56,7 @@ module gq_registers #(
   logic       stale;
   logic       start_round;
   logic       copy;
+  logic [WIDTH-1:0] copied;
   logic       duty_b_high;
   logic [2:0] band;
   logic [7:0] dtrim;
@@ -67,13 +68,7 @@ module gq_registers #(
   logic [8:0] loss_sum;
 
   // Snapshot fields, in the order gq_logic packs them
-  logic       snap_duty_b;
-  logic [2:0] snap_band;
-  logic [7:0] snap_dtrim;
-  logic [3:0] snap_state;
-  logic [2:0] snap_losses;
-
-  assign {snap_losses, snap_state, snap_dtrim, snap_band, snap_duty_b} = hold;
+  assign {snapshot_losses, state, dtrim, band, duty_b_high} = copied;
 
   gq_sync ack_sync_flops (
     .clk(reg_clk), .rst_n(rst_n), .in(ack), .out(ack_sync)
@@ -147,20 +142,10 @@ module gq_registers #(
   end
 
   // CODES AND STATE
+  // reset to no losses, state 1, dtrim 128, band 0, duty B low
   always_ff @(posedge reg_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      duty_b_high     <= 1'b0;
-      band            <= 3'd0;
-      dtrim           <= 8'd128;
-      state           <= 4'd1;
-      snapshot_losses <= 3'd0;
-    end else if (copy) begin
-      duty_b_high     <= snap_duty_b;
-      band            <= snap_band;
-      dtrim           <= snap_dtrim;
-      state           <= snap_state;
-      snapshot_losses <= snap_losses;
-    end
+    if (!rst_n) copied <= {3'd0, 4'd1, 8'd128, 3'd0, 1'b0};
+    else if (copy) copied <= hold;
   end
 
   // LOSS-OF-LOCK COUNT

@@ -217,19 +217,25 @@ def test_attempts_and_the_expected_moves(parameters, results):
     assert [record["passed"] for record in records(results) if record["event"] == "check"] == [True, False, False]
 
 
+def search_without_lock(parameters, frequency, cycles=1500):
+    """The model's sequence until search_fail or the cycle count, with locked low in every cycle."""
+    plant, sequence = model.Plant(parameters, frequency=frequency), model.Sequence()
+    controls = sequence.outputs
+    for _ in range(cycles):
+        controls = sequence.step(plant.cycle(controls))
+        assert not controls.locked
+        if controls.search_fail:
+            break
+    return controls, sequence
+
+
 @pytest.mark.parametrize("set_name", ["parameters", "sparse"])
 def test_out_of_range_ends_in_search_fail(request, set_name):
     parameters = request.getfixturevalue(set_name)
     frequency = logic_cases.above_range(parameters)
     fastest = logic_cases.preset_delay(parameters, 5.0e9, 0)
     assert fastest * frequency == pytest.approx(logic_cases.OUT_OF_RANGE_SHARE)
-    plant, sequence = model.Plant(parameters, frequency=frequency), model.Sequence()
-    controls = sequence.outputs
-    for _ in range(1500):
-        controls = sequence.step(plant.cycle(controls))
-        assert not controls.locked
-        if controls.search_fail:
-            break
+    controls, sequence = search_without_lock(parameters, frequency)
     assert controls.search_fail and controls.state == model.Step.RETRY and sequence.tried == {0}
 
 
@@ -416,15 +422,7 @@ def test_harmonic_search_setup_reaches_two_periods_in_band_0(monkeypatch, parame
 
 def test_search_on_the_slowed_line_never_locks(parameters):
     # The model's own answer to the case: band 0 pulled onto 2 T, then search_fail.
-    slowed = logic_cases.slowed_line(parameters, 5e9)
-    plant = model.Plant(slowed, frequency=5e9)
-    sequence = model.Sequence()
-    controls = sequence.outputs
-    for _ in range(1500):
-        controls = sequence.step(plant.cycle(controls))
-        assert not controls.locked
-        if controls.search_fail:
-            break
+    controls, sequence = search_without_lock(logic_cases.slowed_line(parameters, 5e9), 5e9)
     assert controls.search_fail and sequence.tried == {0}
 
 

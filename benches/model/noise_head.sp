@@ -1,7 +1,7 @@
 * gelid-quad impulse sensitivity of the duty adjust at the lock point
 * noise_head_setup.inc holds the corner, the blocks, the kit buffer, the band and vctrl of
-* the lock point, the clock and the charge kicks into copy xkick; it is written for each
-* run.
+* the lock point, the clock and the charge kicks into the copies xkick and xkick_second; it
+* is written for each run.
 .include noise_head_setup.inc
 
 * TAP LOAD

@@ -33,8 +33,8 @@ The figures below are schematic figures with estimated wire loads, unless a row 
 from the model. No figure is from an extracted layout. Unless a table says otherwise, they come
 from the CI run (`bash .ci/run`, which calls `make test`) of commit afb35d8 on a clean clone with
 an empty HOME, which ended SIGNOFF FAIL on the circuit fault alone (see Tools). Its code is the
-code of this change set, whose later commits change only documents, the pending list and the
-circuit fault's patch.
+code of this change set but for the loop capacitor, which a later commit re-centred from 360 to
+340 fF. No figure below was taken with 340 fF.
 
 ### Range
 
@@ -50,7 +50,7 @@ The range bench takes each band's edges at the ends of the acquisition window (0
 | range_low_wire2, fmin at doubled wires (GHz) | at most 3.2 | 1.68 | 1.03 | 2.89 |
 | range_high_wire2, fmax at doubled wires (GHz) | at least 5.0 | 6.61 | **4.59** | 9.20 |
 | band_overlap_wire2 (%) | at least 10 | 42.7 | 25.9 | 55.1 |
-| band_span, widest band's D at 0.2 VDD over D at 0.8 VDD (project row) | under 2 | 1.78 | 1.73 | 1.78 |
+| band_span, widest band's D at 0.2 VDD over D at 0.8 VDD (project row) | at most 2 | 1.78 | 1.73 | 1.78 |
 
 At ss with doubled wire loads band 0 reaches only 4.59 GHz at the top of the acquisition window,
 and the row stands in signoff/pending. Each starved node carries a bank of four capacitors
@@ -155,8 +155,8 @@ reach in lock, the pre-trim ripple case at ff and 3.2 GHz, clock gaps long and s
 25 and 200 MHz, tracking with the mux stepping and tracking driven past the trim's rail, reset
 mid-sequence, forced codes, forced codes written across the ck_div phase, the locked pin's time at
 ss, 3.2 GHz and a 25 MHz reg_clk, and flag clearing on restart. It reads the three parameter sets
-in tests/cases, which the model bench wrote on commit 04c2ee8 (the circuits of this change set)
-and tests/cases/store_model_parameters.py stored.
+in tests/cases, which the model bench wrote on commit 04c2ee8 (the circuits of this change set
+with the loop capacitor at 360 fF) and tests/cases/store_model_parameters.py stored.
 
 In the CI run the bench gave 0 failures over 40 cases, and the logic fault (a loss of lock that
 returns to the band search with the old duty code, tests/faults/logic_lol_keeps_trim.patch)
@@ -173,16 +173,17 @@ Everything not met or not built stands in signoff/pending with its reason and be
 quadrature spacing, duty after calibration, the logic's flow, the line's walk, the range at ss
 with doubled wire loads, the sweep's low point at ss, the loop over the range, the crossings, the
 doubled-wire margin report and the second circuit fault among them. The model's circuit fault
-(tests/faults/loop_capacitor_slip.patch, the loop capacitor entered as 36 fF) is entered but
-not caught, because the model bench stops in its noise deck at tt and ff (see Tools), and it
-stands in signoff/pending. Entered as 180 fF it gave 57.2 MHz at tt, caught, but the noise deck
-still stopped at ff (line 5.5% from the lock point; signoff sim on a patched copy of commit
-afb35d8).
+(tests/faults/loop_capacitor_slip.patch, the loop capacitor entered at a tenth of its value) is
+entered. In the CI run the patch gave 36 fF and the fault was not caught, because the model
+bench stopped in its noise deck at tt and ff (see Tools), and it stands in signoff/pending. The
+patch's 34 fF against the 340 fF capacitor has not been run. Entered as 180 fF the fault gave
+57.2 MHz at tt, caught, but the noise deck still stopped at ff (line 5.5% from the lock point;
+signoff sim on a patched copy of commit afb35d8).
 
 The block benches keep these stand-ins. The monitor mux check in the cells bench holds the
 comparator in reset. The loop bench holds the codes on ideal sources and steps mon_sel from PWL
 sources through kit buffers in place of the logic. The range and line benches set vctrl from an
-ideal source.
+ideal source and drive the line's first stage from a kit buffer in place of the duty adjust.
 
 ![Line tuning](doc/tuning.png)
 
