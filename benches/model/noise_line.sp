@@ -14,11 +14,14 @@ xclock tap vdd vss gq_clock_dummy
 
 * LINE WITH ITS BIAS AND LOOP NODE
 * The pump is enabled and idle, so vctrl holds its charge on the loop capacitor and a
-* kick there stays, as in lock between comparisons. The inductor holds vctrl at the lock
-* point in the operating point, against the pump's leakage, and over the run it passes
-* no current to speak of (with the loop capacitor it rings over microseconds).
-.subckt noise_line_copy clock hold band2 band1 band0 vdd vss vdd_bench
+* kick there stays, as in lock between comparisons. The switch ties vctrl to the lock point
+* while the supplies ramp and the bias settles, since the gates on vctrl couple the ramp
+* onto it, and opens before the first kick. The inductor holds vctrl in the operating point
+* and against the pump's leakage, and over the run it passes no current to speak of (with
+* the loop capacitor it rings over microseconds).
+.subckt noise_line_copy clock hold release band2 band1 band0 vdd vss vdd_bench
 xdriver vss vdd_bench clock ck_in BUFx2_ASAP7_75t_R
+shold hold vctrl release 0 hold_switch
 lhold hold vctrl 1
 xbias vctrl vdd vbn vbp cp_bias vdd vss gq_replica_bias
 xpump vss vdd vss vdd vdd band2 band1 band0 vctrl vbuf cp_bias vdd vss gq_charge_pump
@@ -41,6 +44,8 @@ vdd vdd 0 pwl(0 {(1-cold_start)*vdd} {ramp} {vdd})
 vss vss 0 0
 vbench vdd_bench 0 pwl(0 {(1-cold_start)*vdd} {ramp} {vdd})
 vhold hold 0 {vctrl}
+vrelease release 0 pwl(0 1 {0.8*start_delay+1p} 1 {0.8*start_delay+11p} 0)
+.model hold_switch sw vt=0.5 vh=0 ron=100 roff=1e15 $ 100 ohm settles the loop node within a tenth of the start delay
 vband2 band2 0 pwl(0 {(1-cold_start)*band2*vdd} {ramp} {band2*vdd})
 vband1 band1 0 pwl(0 {(1-cold_start)*band1*vdd} {ramp} {band1*vdd})
 vband0 band0 0 pwl(0 {(1-cold_start)*band0*vdd} {ramp} {band0*vdd})
@@ -51,9 +56,9 @@ vband0 band0 0 pwl(0 {(1-cold_start)*band0*vdd} {ramp} {band0*vdd})
 * vctrl stays, so it comes last in xkick, clear of the bias kicks' return. xref shares their time
 * steps, so the difference of their edges holds the kicks' effect and not the settling
 * after the start.
-xkick clock hold band2 band1 band0 vdd vss vdd_bench noise_line_copy
-xkick_bias clock hold band2 band1 band0 vdd vss vdd_bench noise_line_copy
-xref clock hold band2 band1 band0 vdd vss vdd_bench noise_line_copy
+xkick clock hold release band2 band1 band0 vdd vss vdd_bench noise_line_copy
+xkick_bias clock hold release band2 band1 band0 vdd vss vdd_bench noise_line_copy
+xref clock hold release band2 band1 band0 vdd vss vdd_bench noise_line_copy
 
 .save v(xkick.tap0) v(xkick.tap1) v(xkick.tap2) v(xkick.tap3) v(xkick.tap4) v(xkick.tap5)
 .save v(xkick_bias.tap0) v(xkick_bias.tap1) v(xkick_bias.tap2) v(xkick_bias.tap3) v(xkick_bias.tap4) v(xkick_bias.tap5)
