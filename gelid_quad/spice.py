@@ -153,25 +153,31 @@ def _locked_by_another(path):
     return False
 
 
-def _served_first(waiting, niceness):
-    """Whether a live waiter of lower nice value than ours is queued."""
+def _slots_kept(waiting, niceness):
+    """Slots numbered below this are kept for a live waiter of lower nice value than ours.
+
+    A waiter may only take the slots below its own count, so one with a smaller count
+    keeps only those, and the rest stay open to waiters behind it.
+    """
+    kept = 0
     for path in waiting.iterdir():
-        nice, _, _ = path.name.partition("_")
+        nice, _, rest = path.name.partition("_")
+        wanted, _, _ = rest.partition("_")
         try:
-            theirs = int(nice)
+            theirs, their_count = int(nice), int(wanted)
         except ValueError:
             continue
-        if theirs < niceness and _locked_by_another(path):
-            return True
-    return False
+        if theirs < niceness and their_count > kept and _locked_by_another(path):
+            kept = their_count
+    return kept
 
 
 @contextmanager
 def simulator_slot(folder=None, count=None):
     """Holds one of count machine-wide slots, as an open file with its flock, while the block runs.
 
-    Waiters register under their nice value, and a waiter stands aside while one of
-    lower nice value waits, so unniced benches get their cores first. A slot or a
+    Waiters register under their nice value and count, and a waiter leaves the slots that
+    one of lower nice value could take to it, so unniced benches get their cores first. A slot or a
     registration held by a process that died frees itself with its flock.
     """
     folder = Path(folder or SLOT_FOLDER)
@@ -185,22 +191,21 @@ def simulator_slot(folder=None, count=None):
     draft = waiting / f"draft_{unique}"
     registration = os.open(draft, os.O_CREAT | os.O_RDWR, 0o666)
     fcntl.flock(registration, fcntl.LOCK_EX)
-    entry = waiting / f"{niceness}_{unique}"
+    entry = waiting / f"{niceness}_{count}_{unique}"
     os.rename(draft, entry)
 
     slot = None
     try:
         while slot is None:
-            if not _served_first(waiting, niceness):
-                for number in range(count):
-                    handle = os.open(folder / f"slot{number}", os.O_CREAT | os.O_RDWR, 0o666)
-                    try:
-                        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                    except BlockingIOError:
-                        os.close(handle)
-                        continue
-                    slot = handle
-                    break
+            for number in range(_slots_kept(waiting, niceness), count):
+                handle = os.open(folder / f"slot{number}", os.O_CREAT | os.O_RDWR, 0o666)
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    os.close(handle)
+                    continue
+                slot = handle
+                break
             if slot is None:
                 time.sleep(SLOT_POLL_S)
     finally:

@@ -90,6 +90,19 @@ def test_a_lower_nice_value_is_served_first(bench):
     assert (place / "order").read_text().split() == ["plain", "niced"]
 
 
+def test_a_waiter_with_fewer_slots_keeps_only_those(bench):
+    place, environment = bench
+    base = os.nice(0)
+    waiting = place / "slots" / "waiting"
+    with spice.simulator_slot(place / "slots", 1):
+        plain = start_client(place, environment, "plain", 1)
+        wait_for_waiter(waiting, f"{base}_1_")
+        niced = start_client(place, environment, "niced", 2, nice=10)
+        assert niced.wait(timeout=20) == 0
+    assert plain.wait(timeout=60) == 0
+    assert (place / "order").read_text().split() == ["niced", "plain"]
+
+
 def test_a_slot_held_by_a_dead_process_frees_itself(bench):
     place, environment = bench
     environment["PROBE_SECONDS"] = "60"
