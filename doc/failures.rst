@@ -37,6 +37,11 @@ Simulation and measurement
   the core added none. Fix: every net carries 0.15 fF·wire_scale once, in the subcircuit where
   it is defined, and a block never loads its own ports. The core is the top level of the IP, so
   its ports are loaded there. A unit test reads spice/ and names each net that breaks either rule.
+- A loop bench run with three slots (GELID_QUAD_NGSPICE_SLOTS=3) and nice 0 held back model
+  benches at nice 5 for most of twenty minutes while five of the eight slots stood free. Cause: a
+  waiter stood aside for any waiter of lower nice value, even one that could only take slots
+  that were all held. Fix: each waiter registers its count, and one of higher nice value leaves
+  only the slots below that count to it.
 
 Delay line and phase detector
 -----------------------------
@@ -430,6 +435,14 @@ Phase-domain model and characterisation
   The noise decks grew from 268 to 987 run seconds at tt and from 163 to 656 at ss, and the bench's
   CPU seconds from 1751 to 2479 at tt and from 1036 to 1381 at ss, on a machine shared with other
   runs.
+- The noise deck's line ran 4.6% faster than the period at tt with the loop capacitor fault
+  (36 fF), and 2.9% faster at ff with the design's capacitor, so the bench stopped there or took
+  sensitivities away from the lock point. Cause: a cold start ramps the supplies under uic, the
+  gates on vctrl couple the ramp onto it, and the 1 H inductor that held vctrl returns it only
+  over microseconds. Fix: a switch ties vctrl to the lock point through 100 ohm until 0.8 of the
+  start delay, and then opens, before the first kick. A scratch run of the deck alone then gave D
+  within 0.2% of the period at tt under the fault and within 0.5% at ff with the design's
+  capacitor.
 
 Loop bench
 ----------
