@@ -1,15 +1,16 @@
 Design review
 =============
 
-The plan of gelid-quad was reviewed before design work by reviewers who saw only the
-specification, the plan and the locked limits, and who reported only faults that they could show
-with a concrete case. The plan was fixed for each finding and no limit was eased. A second reading
+The plan of gelid-quad was read before design work with only the specification, the plan and
+the locked limits at hand, and only faults that could be shown with a concrete case were
+reported. The plan was fixed for each finding and no limit was eased. A second reading
 of the plan and the specification added findings Q1 to Q3, worked from the text alone. The first
 closed loop was then read block by block, with its benches and measurement code (L1 to L13), and
-the plan revised after it was read once more by a reviewer new to it (P1 to P5). A review of a
+the plan revised after it was read once more afresh (P1 to P5). A review of a
 gate loop capacitor, which changed the plan's Loop section, added P6 and P7. The second landing
-was read in the same way (S1 to S18), then the plan revised after it (T1 to T5), and a
-resistor-set loop gain that was withdrawn (U1 to U4).
+was read in the same way (S1 to S18), then the plan revised after it (T1 to T5), a
+resistor-set loop gain that was withdrawn (U1 to U4), and the repairs after the second landing
+(V1 to V3).
 
 The table gives the failing case, its severity, the fix, and the test or run that covers it. Where
 that run comes with later work it says "not covered yet".
@@ -588,6 +589,48 @@ The change was withdrawn and the budget restated.
      - degrades random_jitter
      - Withdrawn with U1. An amplifier in the control path goes into the model's noise sources.
      - Nothing to cover while the change stays withdrawn.
+
+Reading of the repairs after the second landing
+-----------------------------------------------
+
+The change set that repaired S1 to S18 was read afresh, hunk by hunk, with its benches and
+measurement code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - band_span takes each band's delay at 0.2 and 0.8 VDD from the one-edge estimates alone,
+       while the range bench accepts a clocked D up to 25% from its estimate. With the span at
+       1.73 to 1.78 against 2, an estimate 12% low at one end could pass a band whose clocked span
+       exceeds 2.
+     - could pass a failing band
+     - Print the ratio of clocked to estimated D at the acquisition ends, which the bench already
+       holds, and bound it to a few percent, or clock the widest band at 0.2 and 0.8 VDD.
+     - Not covered yet. The range bench's next change takes it.
+   * - V2
+     - window_levels solves the monitor mux difference at DC and takes the crossing on a straight
+       line, with the comparator unclocked, so its offset (about 1% of VDD) and its kickback are
+       not in the figure.
+     - overstates the window's accuracy
+     - Add the comparator's worst offset over its seeds to the row, and check the crossing with a
+       third operating point at the interpolated level.
+     - Not covered yet. The duty bench's comparator seeds take it.
+   * - V3
+     - The model bench's noise deck started cold with vctrl held only by a 1 H inductor. The
+       supply ramp coupled through the gates on vctrl and moved it, so the line ran 2.9% fast at
+       ff, and with the loop capacitor fault 4.6% fast at tt, where the bench stopped and the
+       fault went uncaught.
+     - blocks the circuit fault, shifts the jitter estimate
+     - A switch ties vctrl to the lock point until before the first kick and then opens.
+     - The model bench's log line of the full line's delay at the lock point, at every corner,
+       and the loop capacitor fault in CI.
 
 What held
 ---------
