@@ -190,6 +190,19 @@ Comparator, sampler and divider
   still meets the specification's 2 us, and the skew stands in signoff/pending.
 - The sampler check counted a kit buffer's settling edge near time zero as a clock edge. Fix: clock
   edges before the first planned one are skipped.
+- At slow devices, 0.665 V and -40 C the model bench stopped in the comparator's centre search,
+  which saw its decision flip twice over the first row of inputs. Cause: the lvt input pair sat
+  below threshold at the mid-rail common mode, so the comparator took 1.1 to 1.4 ns after its
+  clock edge to decide, and the deck stopped 0.52 ns after it. The search read the latch while
+  the drains still coupled through the latch gates and moved the difference against the input.
+  Fix: the pair is slvt, which decides within about 0.7 ns at 2 mV there, against ck_div's high
+  phase of 0.8 ns at 5 GHz. The deck now runs to 1.35 ns, and a latch whose difference has not
+  reached half of VDD by then raises instead of being read as a decision. On the lvt pair the
+  search now stops there with "has not decided 1268 ps after its clock edge at input 0.001 mV".
+  The cost is offset. Over the 30 seeds the sigma goes from 0.774 to 0.852 mV at tt and from
+  1.315 to 1.445 mV at ss, with the balance at 0.011 and 0.013 mV at tt. A latch of slvt n
+  devices as well decided in 0.65 ns but gave 0.931 mV at tt. These are scratch block runs of
+  the model bench's comparator decks.
 
 Duty adjust, detector and monitor mux
 -------------------------------------

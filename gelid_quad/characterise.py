@@ -126,9 +126,14 @@ SEARCH_ROUNDS = 3
 OFFSET_LEVELS = 4
 OFFSET_SPACING = 1.5e-3
 OFFSET_MOVES = 4
-COMPARATOR_STOP = 600e-12  # the clock rises at 50 ps
+# The clock rises at 50 ps, and the run lasts ck_div's high phase at 3.2 GHz, so that a
+# level near the balance, whose latch regenerates slowest, has decided by the end.
+COMPARATOR_STOP = 1.35e-9
 LATCH_NODES = ("latch_p", "latch_n")
 READING_LEVEL = 0.05  # latch difference, share of vdd, at which both chains are read
+DECIDED_LEVEL = 0.5  # latch difference, share of vdd, past which the output latch has switched
+DECISION_WINDOW = 4 / 5.0e9  # ck_div's high phase at 5.0 GHz, within which a decision counts in use
+OVERDRIVE = 1e-3  # least distance from the balance of the levels whose decision time is reported
 
 # NOISE
 KICKS = 20  # phases a source, spread evenly over the period
@@ -1168,7 +1173,8 @@ def read_balance(time, inputs, differences, start, vdd):
     hundred picoseconds of the decision, so an earlier reading would not find the flip.
     The decisions bound the balance, which the kickback can push the reading past.
     """
-    k = cm.decision_flip(inputs, [difference[-1] for difference in differences])
+    signs, _ = cm.latch_decisions(time, inputs, differences, start, DECIDED_LEVEL * vdd)
+    k = cm.decision_flip(inputs, signs)
     when = cm.reading_time(time, differences[k:k + 2], start, READING_LEVEL * vdd)
     read = [float(np.interp(when, time, difference)) for difference in differences[k:k + 2]]
     return float(np.clip(cm.balance_input(inputs[k:k + 2], read), inputs[k], inputs[k + 1]))
@@ -1179,6 +1185,8 @@ def comparator_centre(folder, vdd, costs):
 
     The kickback into the detector and mux is not the same on both inputs, so the
     balance can lie tens of millivolts from zero; each seed is then read about it.
+    The slowest decision of the last row at least OVERDRIVE from the balance, and its
+    input less the balance, go with it.
     """
     text = subckt_text("gq_comparator")
     _, nodes = subckt_elements(text)
@@ -1188,13 +1196,19 @@ def comparator_centre(folder, vdd, costs):
     centre, span = 0.0, SEARCH_SPAN
     for index in range(SEARCH_ROUNDS - 1):
         levels = centre + np.linspace(-span, span, SEARCH_LEVELS)
-        _, inputs, differences, _ = comparator_decisions(folder, vdd, f"comparator_search{index}",
-                                                         [(shifts, levels)], costs)[0]
-        k = cm.decision_flip(inputs, [difference[-1] for difference in differences])
+        time, inputs, differences, start = comparator_decisions(folder, vdd, f"comparator_search{index}",
+                                                                [(shifts, levels)], costs)[0]
+        signs, _ = cm.latch_decisions(time, inputs, differences, start, DECIDED_LEVEL * vdd)
+        k = cm.decision_flip(inputs, signs)
         centre, span = float((levels[k] + levels[k + 1]) / 2), float(levels[1] - levels[0])
     levels = centre + np.linspace(-span, span, SEARCH_LEVELS)
-    decisions = comparator_decisions(folder, vdd, f"comparator_search{SEARCH_ROUNDS - 1}", [(shifts, levels)], costs)
-    return read_balance(*decisions[0], vdd)
+    time, inputs, differences, start = comparator_decisions(folder, vdd, f"comparator_search{SEARCH_ROUNDS - 1}",
+                                                            [(shifts, levels)], costs)[0]
+    balance = read_balance(time, inputs, differences, start, vdd)
+    _, delays = cm.latch_decisions(time, inputs, differences, start, DECIDED_LEVEL * vdd)
+    delays = np.where(np.abs(inputs - balance) >= OVERDRIVE, delays, -np.inf)
+    slowest = int(np.argmax(delays))
+    return {"balance": balance, "slowest": float(delays[slowest]), "slowest_input": float(inputs[slowest] - balance)}
 
 
 def comparator_batch(folder, vdd, seeds, centre, costs, label):
@@ -1207,7 +1221,7 @@ def comparator_batch(folder, vdd, seeds, centre, costs, label):
     """
     text = subckt_text("gq_comparator")
     shifts = {seed: comparator_shifts(text, seed) for seed in seeds}
-    centres = {seed: centre for seed in seeds}
+    centres = {seed: centre["balance"] for seed in seeds}
     row = OFFSET_SPACING * (np.arange(OFFSET_LEVELS) - (OFFSET_LEVELS - 1) / 2)
     offsets, pending = {}, list(seeds)
     for attempt in range(OFFSET_MOVES + 1):
@@ -1216,7 +1230,7 @@ def comparator_batch(folder, vdd, seeds, centre, costs, label):
                                          costs)
         moving = []
         for seed, (time, inputs, differences, start) in zip(pending, decisions):
-            finals = np.array([difference[-1] for difference in differences])
+            finals, _ = cm.latch_decisions(time, inputs, differences, start, DECIDED_LEVEL * vdd)
             if np.all(finals > 0):
                 centres[seed] -= (OFFSET_LEVELS - 2) * OFFSET_SPACING
                 moving.append(seed)
@@ -1824,7 +1838,7 @@ def assemble(results, vdd, purpose="model", frequency=LOCK_FREQUENCY):
         sampler_lead=float(dca["lead"]),
         noise=sources,
         lock_frequency=frequency,
-        comparator_balance=float(results["comparator_centre"]),
+        comparator_balance=float(results["comparator_centre"]["balance"]),
         unmeasured=unmeasured,
     ).check()
     return parameters
@@ -1833,7 +1847,7 @@ def assemble(results, vdd, purpose="model", frequency=LOCK_FREQUENCY):
 # LOG
 def report(parameters, results, points, costs):
     """A short table of the measured figures for the log; no line looks like a bench figure."""
-    lock = results["lock"]
+    lock, centre = results["lock"], results["comparator_centre"]
     period = 1 / parameters.lock_frequency
     measured = results["curves"]
     lines = [f"Characterisation at corner {parameters.corner or '?'} for the "
@@ -1877,7 +1891,10 @@ def report(parameters, results, points, costs):
         f"Detector: {parameters.detector_gain * 1e3:.1f} mV per unit of d0 + d180 - 1, tau "
         f"{parameters.detector_tau / NS:.3f} ns; monitor mux tau " +
         ", ".join(f"{tau / NS:.3f}" for tau in results["mux"]["taus"]) + " ns after each mon_sel change",
-        f"Comparator balance without mismatch: {parameters.comparator_balance * 1e3:.3f} mV",
+        f"Comparator balance without mismatch: {parameters.comparator_balance * 1e3:.3f} mV; slowest decision of the"
+        f" search's last row beyond {OVERDRIVE * 1e3:g} mV of it {centre['slowest'] / PS:.0f} ps after the clock edge,"
+        f" at {centre['slowest_input'] * 1e3:.3f} mV from the balance, against ck_div's high phase of"
+        f" {DECISION_WINDOW / PS:.0f} ps at 5.0 GHz",
     ]
     if parameters.comparator_offsets:
         offsets = np.array(parameters.comparator_offsets)

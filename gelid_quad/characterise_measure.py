@@ -382,6 +382,35 @@ def decision_flip(inputs, finals):
     return int(flips[0])
 
 
+def latch_decisions(time, inputs, differences, start, level):
+    """Sign of each latch difference at the end, and how long after start it first reached level.
+
+    Before the latch regenerates, the drains couple through the cross-coupled gates and
+    move the difference against the input, so a difference that has not reached level by
+    the last sample is no decision and raises, naming its input.
+    """
+    time = np.asarray(time, dtype=float)
+    inputs = np.asarray(inputs, dtype=float)
+    if len(differences) != inputs.size or inputs.size == 0:
+        raise MeasurementError("one latch difference per input, one or more")
+    signs, delays, undecided = [], [], []
+    for value, difference in zip(inputs, differences):
+        difference = np.asarray(difference, dtype=float)
+        if difference.shape != time.shape or not np.all(np.isfinite(difference)):
+            raise MeasurementError("a latch difference differs from time in length or is not finite")
+        past = np.nonzero((time > start) & (np.abs(difference) >= level))[0]
+        if past.size == 0 or abs(difference[-1]) < level:
+            undecided.append(value)
+            continue
+        signs.append(float(np.sign(difference[-1])))
+        delays.append(float(time[past[0]] - start))
+    if undecided:
+        listed = ", ".join(f"{value * 1e3:.3f}" for value in undecided)
+        raise MeasurementError(f"the comparator has not decided {(time[-1] - start) * 1e12:.0f} ps after its clock "
+                               f"edge at input {listed} mV")
+    return np.array(signs), np.array(delays)
+
+
 def reading_time(time, differences, start, level):
     """First instant after start at which the largest |difference| reaches level."""
     time = np.asarray(time, dtype=float)

@@ -2,9 +2,12 @@
 .subckt gq_comparator inp inn clk q vdd vss
 
 * INPUT PAIR AND TAIL
+* The pair is slvt. As lvt it sat below threshold at a mid-rail input at slow devices and
+* -40 C, and the comparator took 1.1 to 1.4 ns to decide, against ck_div's high phase of
+* 0.8 ns at 5 GHz. slvt brings that to about 0.7 ns and raises the offset sigma by a tenth.
 Ntail tail clk vss vss nmos_lvt l=20n nfin=16                   $ fast integration start, shared by both sides
-Ninput_p drain_p inp tail vss nmos_lvt l=120n nfin=20 nf=40     $ 4800 units, 0.31 mV of the 0.5 mV sigma
-Ninput_n drain_n inn tail vss nmos_lvt l=120n nfin=20 nf=40     $ 4800 units, 0.31 mV of the 0.5 mV sigma
+Ninput_p drain_p inp tail vss nmos_slvt l=120n nfin=20 nf=40    $ 4800 units, 0.31 mV of the 0.5 mV sigma
+Ninput_n drain_n inn tail vss nmos_slvt l=120n nfin=20 nf=40    $ 4800 units, 0.31 mV of the 0.5 mV sigma
 
 * LATCH
 * The latch devices are long so their mismatch stays under a quarter of the input

@@ -217,6 +217,52 @@ def test_decision_flip_finds_the_one_change():
         cm.decision_flip(inputs[::-1], [-0.4, -0.3, 0.2, 0.4])
 
 
+def coupled_latch(time, start, input_value, coupling, delay, tau=30 * PS):
+    """Latch difference that first moves against the input, then regenerates with it after delay."""
+    after = np.clip(time - start, 0, None)
+    early = -coupling * np.sign(input_value) * np.minimum(after / delay, 1.0)
+    growth = np.sign(input_value) * 1e-3 * np.exp(np.clip(after - delay, 0, None) / tau)
+    return np.clip(early + np.where(after > delay, growth, 0.0), -VDD, VDD)
+
+
+def test_latch_decisions_read_regenerated_signs_and_their_delays():
+    time = np.linspace(0, 1.4 * NS, 2801)
+    start = 80 * PS
+    inputs = np.array([-4e-3, -1e-3, 2e-3, 5e-3])
+    delays = np.array([500, 600, 550, 450]) * PS
+    differences = [coupled_latch(time, start, x, 20e-3, d) for x, d in zip(inputs, delays)]
+    signs, found = cm.latch_decisions(time, inputs, differences, start, VDD / 2)
+    assert list(signs) == [-1, -1, 1, 1]
+    assert cm.decision_flip(inputs, signs) == 1
+    expected = delays + 30 * PS * math.log((VDD / 2 + 20e-3) / 1e-3)
+    assert found == pytest.approx(expected, abs=1 * PS)
+
+
+def test_a_latch_still_coupling_at_the_end_is_no_decision():
+    # Cut short while the slow levels still move against their inputs, the final signs
+    # would flip twice over the row, as they did at slow devices and -40 C.
+    time = np.linspace(0, 600 * PS, 1201)
+    start = 85 * PS
+    inputs = np.array([-160, -40, 0.5, 40, 160]) * 1e-3
+    delays = np.array([1000, 1000, 1300, 800, 300]) * PS
+    differences = [coupled_latch(time, start, x, 20e-3, d) for x, d in zip(inputs, delays)]
+    finals = [difference[-1] for difference in differences]
+    with pytest.raises(MeasurementError, match="flips 2 times"):
+        cm.decision_flip(inputs, finals)
+    with pytest.raises(MeasurementError, match=r"not decided 515 ps .* -160\.000, -40\.000, 0\.500, 40\.000 mV"):
+        cm.latch_decisions(time, inputs, differences, start, VDD / 2)
+
+
+def test_latch_decisions_refuse_garbled_input():
+    time = np.linspace(0, 1 * NS, 11)
+    with pytest.raises(MeasurementError):
+        cm.latch_decisions(time, [1e-3], [], 0.0, VDD / 2)
+    with pytest.raises(MeasurementError):
+        cm.latch_decisions(time, [1e-3], [np.ones(5)], 0.0, VDD / 2)
+    with pytest.raises(MeasurementError):
+        cm.latch_decisions(time, [1e-3], [np.full(11, np.nan)], 0.0, VDD / 2)
+
+
 def test_reading_time_takes_the_larger_difference():
     time = np.linspace(0, 100 * PS, 1001)
     slow = 1e-3 * np.exp(time / (10 * PS))

@@ -271,7 +271,7 @@ def block_results(keys):
         "preset": points[TOP],
         "detector": {"gain": 0.35, "tau": 1.2e-9},
         "mux": {"tau": 1.5e-9, "taus": [1.5e-9]},
-        "comparator_centre": 2.5e-3,
+        "comparator_centre": {"balance": 2.5e-3, "slowest": 300 * PS, "slowest_input": 1e-3},
     }
     for band in range(8):
         results[f"pump_b{band}"] = {"up": [20e-6] * len(points), "down": [20e-6] * len(points)}
