@@ -1,5 +1,6 @@
 import fcntl
 import itertools
+import math
 import os
 import re
 import resource
@@ -164,9 +165,11 @@ def _slots_kept(waiting, niceness):
         nice, _, rest = path.name.partition("_")
         wanted, _, _ = rest.partition("_")
         try:
-            theirs, their_count = int(nice), int(wanted)
+            theirs = int(nice)
         except ValueError:
             continue
+        # An entry without its count, from an older runner, may take any slot
+        their_count = int(wanted[1:]) if wanted[:1] == "c" and wanted[1:].isdigit() else math.inf
         if theirs < niceness and their_count > kept and _locked_by_another(path):
             kept = their_count
     return kept
@@ -191,13 +194,13 @@ def simulator_slot(folder=None, count=None):
     draft = waiting / f"draft_{unique}"
     registration = os.open(draft, os.O_CREAT | os.O_RDWR, 0o666)
     fcntl.flock(registration, fcntl.LOCK_EX)
-    entry = waiting / f"{niceness}_{count}_{unique}"
+    entry = waiting / f"{niceness}_c{count}_{unique}"
     os.rename(draft, entry)
 
     slot = None
     try:
         while slot is None:
-            for number in range(_slots_kept(waiting, niceness), count):
+            for number in range(min(_slots_kept(waiting, niceness), count), count):
                 handle = os.open(folder / f"slot{number}", os.O_CREAT | os.O_RDWR, 0o666)
                 try:
                     fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)

@@ -96,7 +96,7 @@ def test_a_waiter_with_fewer_slots_keeps_only_those(bench):
     waiting = place / "slots" / "waiting"
     with spice.simulator_slot(place / "slots", 1):
         plain = start_client(place, environment, "plain", 1)
-        wait_for_waiter(waiting, f"{base}_1_")
+        wait_for_waiter(waiting, f"{base}_c1_")
         niced = start_client(place, environment, "niced", 2, nice=10)
         assert niced.wait(timeout=20) == 0
     assert plain.wait(timeout=60) == 0
