@@ -3,13 +3,18 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 FIN ?= 4.0
 AT ?=
+OUT ?=
+RANGE_CORNERS ?= tt,ss,ff
+JOBS ?=
 
 .PHONY: loop test unit signoff sim blocks plots clean model-params loop-range
 
 # Closed loop at one corner and input frequency, printing its lock figures, with the
-# corner's values overridden for a crossing: make loop CORNER=ff FIN=5.0 AT="vdd=0.665 temp=125"
+# corner's values overridden for a crossing: make loop CORNER=ff FIN=5.0 AT="vdd=0.665 temp=125".
+# AT="start_fraction=1.15" starts the line at D = 1.15 T instead of 0.9 T.
 loop:
-	signoff sim signoff/gelid_quad.toml loop --corner $(CORNER) --at fin_ghz=$(FIN) $(addprefix --at ,$(AT))
+	signoff sim signoff/gelid_quad.toml loop --corner $(CORNER) --at fin_ghz=$(FIN) $(addprefix --at ,$(AT)) \
+	  $(if $(OUT),--out $(OUT))
 
 # Unit tests and every signoff configuration
 test: unit signoff
@@ -37,9 +42,11 @@ model-params:
 	-signoff sim signoff/gelid_quad.toml model --corner tt,ss,ff --out build/signoff/model_params
 	$(PYTHON) tests/cases/store_model_parameters.py build/signoff/model_params
 
-# The closed loop at 3.2 and 5.0 GHz at every corner, outside CI (doc/loop_range.rst)
+# The closed loop at 3.2 and 5.0 GHz at every corner, outside CI (doc/loop_range.rst).
+# On a shared machine RANGE_CORNERS=ss runs one corner's pair, and JOBS=1 runs the pair in turn.
 loop-range:
-	signoff sim signoff/gelid_quad.toml loop --corner tt,ss,ff --at fin_ghz=3.2,5.0 --out build/signoff/loop_range
+	signoff sim signoff/gelid_quad.toml loop --corner $(RANGE_CORNERS) --at fin_ghz=3.2,5.0 \
+	  --out $(or $(OUT),build/signoff/loop_range) $(if $(JOBS),-j $(JOBS))
 
 plots:
 	$(PYTHON) doc/plots.py

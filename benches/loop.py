@@ -12,7 +12,7 @@ from gelid_quad import decks, lock, measure, pump, spice  # noqa: E402
 from gelid_quad.spice import SimulationError, corner_value, read_wrdata, run, run_folder  # noqa: E402
 
 DEFAULT_FREQUENCY = 4e9  # CI's loop rows are at 4 GHz; make loop-range sets fin_ghz
-START_FRACTION = 0.9  # D at the start, share of the period
+START_FRACTION = 0.9  # D at the start, share of the period; --at start_fraction sets another
 SETTLE_TARGET = 0.1e-12
 SETTLE_MARGIN = 1.1  # the transistors slewed about 10% slower than the model in a first run at ss
 SETTLE_CYCLE_LIMIT = 2000
@@ -34,7 +34,7 @@ WAVES = ("ck_in", "tap0", "tap4", "out0", "out90", "out180", "out270", "vctrl", 
 
 
 # LOOP SET-UP FROM THE MODEL
-def start_state(parameters, model, frequency):
+def start_state(parameters, model, frequency, start_fraction=START_FRACTION):
     """Codes, lock and start vctrl and the loop's gain from the characterisation.
 
     band and dtrim are the codes that the logic's sequence ends with in the
@@ -55,17 +55,19 @@ def start_state(parameters, model, frequency):
         raise SimulationError(f"band {band} does not reach one period: {delays}")
     try:
         v_lock = model.solve_control(points, row, period)
-        # A band whose fast end is slower than START_FRACTION T starts halfway between
-        # the lock point and that end, because Kdl near the end is a fraction of its
-        # value at lock and the slew from there would outlast the run's time limit.
-        if delays[-1] < START_FRACTION * period:
-            v_start = model.solve_control(points, row, START_FRACTION * period)
-        else:
+        if delays[-1] < start_fraction * period < delays[0]:
+            v_start = model.solve_control(points, row, start_fraction * period)
+        elif start_fraction == START_FRACTION:
+            # A band whose fast end is slower than START_FRACTION T starts halfway between
+            # the lock point and that end, because Kdl near the end is a fraction of its
+            # value at lock and the slew from there would outlast the run's time limit.
             v_start = (v_lock + volts[-1]) / 2
+        else:
+            raise SimulationError(f"band {band} at {key} GHz does not reach D = {start_fraction:g} T: {delays}")
     except model.ModelError as error:
         raise SimulationError(f"band {band} at {key} GHz: {error}") from error
     start_delay = model.line_delay(points, row, v_start)
-    if period - start_delay < 10 * SETTLE_TARGET:
+    if abs(period - start_delay) < 10 * SETTLE_TARGET:
         raise SimulationError(f"band {band} starts only {(period - start_delay) * 1e12:.2f} ps from lock")
     kdl = model.line_gain(points, row, v_lock)
     up, down = model.pump_currents(parameters, band, v_lock)
@@ -74,7 +76,8 @@ def start_state(parameters, model, frequency):
     if not 0 < gain < 1:
         raise SimulationError(f"gain a cycle of {gain:.4f} leaves the first-order loop")
     return {"band": band, "dtrim": dtrim, "v_lock": v_lock, "v_start": v_start, "start_error": period - start_delay,
-            "kdl": kdl, "icp": icp, "gain": gain, "tau": period / gain, "period": period}
+            "start_share": start_delay / period, "kdl": kdl, "icp": icp, "gain": gain, "tau": period / gain,
+            "period": period}
 
 
 def model_settle_time(parameters, model, state, frequency):
@@ -244,8 +247,9 @@ def loop_main():
     folder = run_folder()
     vdd = corner_value("vdd")
     frequency = float(os.environ.get("SIGNOFF_FIN_GHZ") or DEFAULT_FREQUENCY / 1e9) * 1e9
+    start_fraction = float(os.environ.get("SIGNOFF_START_FRACTION") or START_FRACTION)
     parameters, model = characterised(folder, "loop")
-    state = start_state(parameters, model, frequency)
+    state = start_state(parameters, model, frequency, start_fraction)
     period = state["period"]
 
     settle = SETTLE_MARGIN * model_settle_time(parameters, model, state, frequency)
@@ -260,8 +264,10 @@ def loop_main():
     print(f"fin_ghz = {frequency / 1e9:.3f}")
     print(f"band = {state['band']}")
     print(f"dtrim = {state['dtrim']}")
+    print(f"dca_codes_without_edge = {np.count_nonzero(~np.isfinite(parameters.dca_fall_shift))}")
     print(f"vctrl_lock_v = {state['v_lock']:.4f}")
     print(f"vctrl_start_v = {state['v_start']:.4f}")
+    print(f"start_delay_share = {state['start_share']:.4f}")
     print(f"start_error_ps = {state['start_error'] * 1e12:.2f}")
     print(f"kdl_ps_per_v = {state['kdl'] * 1e12:.1f}")
     print(f"icp_ua = {state['icp'] * 1e6:.3f}")

@@ -793,7 +793,12 @@ def port_map(text, connections, levels):
     return mapped
 
 
-def dca_job(folder, vdd, band, vctrl, costs, frequency=LOCK_FREQUENCY):
+def dca_job(folder, vdd, band, vctrl, costs, frequency=LOCK_FREQUENCY, missing_ends=False):
+    """Duty adjust delays over DCA_CODES, head stage delay, sampler lead and rising paths.
+
+    With missing_ends, an end code whose output edge does not come reads NaN instead
+    of stopping the run (duty_measure.code_delays).
+    """
     period = 1 / frequency
     rises, changes, windows, stop = dca_schedule(period)
     adjust, stage = subckt_text("gq_duty_adjust"), subckt_text("gq_delay_stage")
@@ -819,10 +824,8 @@ def dca_job(folder, vdd, band, vctrl, costs, frequency=LOCK_FREQUENCY):
     time, waves = read_run(folder / "dca" / "dca.dat", columns, delay)
     half = vdd / 2
     reach = 0.8 * period
-    fall, rise = {}, {}
-    for code, (start, end) in windows.items():
-        fall[code] = duty_measure.window_delay(time, waves["ck_in"], waves["dca"], half, start, end, reach, False)
-        rise[code] = duty_measure.window_delay(time, waves["ck_in"], waves["dca"], half, start, end, reach, True)
+    fall = duty_measure.code_delays(time, waves["ck_in"], waves["dca"], half, windows, reach, False, missing_ends)
+    rise = duty_measure.code_delays(time, waves["ck_in"], waves["dca"], half, windows, reach, True, missing_ends)
     start, end = windows[MID_CODE]
     head = duty_measure.window_delay(time, waves["dca"], waves["tap0"], half, start, end, reach, True)
     lead = duty_measure.window_delay(time, waves["dca"], waves[f"xsmp.{SAMPLER_CLOCK}"], half, start, end,
@@ -1726,7 +1729,8 @@ def characterise(folder, workers=None, purpose="model"):
         "grid": (("preset",), grid),
         "bias": (("grid",), lambda r: bias_job(folder, vdd, r["grid"]["points"], costs)),
         "lock": (("curves", "grid"), lock),
-        "dca": (("lock",), lambda r: dca_job(folder, vdd, r["lock"]["band"], r["lock"]["vctrl"], costs, frequency)),
+        "dca": (("lock",), lambda r: dca_job(folder, vdd, r["lock"]["band"], r["lock"]["vctrl"], costs, frequency,
+                                             missing_ends=purpose == "loop")),
         "pfd": (("lock",), lambda r: pfd_job(folder, vdd, r["lock"]["band"], r["lock"]["vctrl"], costs, frequency)),
         "mux": ((), lambda r: mux_job(folder, vdd, 0.5 * vdd, costs)),
         "detector": ((), lambda r: detector_job(folder, vdd, costs)),
@@ -1879,6 +1883,10 @@ def report(parameters, results, points, costs):
         ", ".join(f"{tau / NS:.3f}" for tau in results["mux"]["taus"]) + " ns after each mon_sel change",
         f"Comparator balance without mismatch: {parameters.comparator_balance * 1e3:.3f} mV",
     ]
+    edgeless = duty_measure.edgeless_codes(results["dca"]["fall"])
+    if edgeless:
+        lines.append(f"Duty adjust at {parameters.lock_frequency / 1e9:.2f} GHz and a 50% input: no falling edge "
+                     f"within 0.8 T at codes {edgeless}, so the model refuses the codes beyond the last one with an edge")
     if parameters.comparator_offsets:
         offsets = np.array(parameters.comparator_offsets)
         lines.append(f"Comparator offsets over {offsets.size} seeds: sigma {np.std(offsets) * 1e3:.3f} mV, worst "

@@ -1,8 +1,14 @@
+import math
+
 import numpy as np
 
 from gelid_quad.measure import MeasurementError, checked, edges_between
 
 MID_CODE = 128
+
+
+class MissingEdge(MeasurementError):
+    """The output gave no edge within reach of a reference edge."""
 
 
 # TRIM CURVE
@@ -22,8 +28,39 @@ def window_delay(time, reference, output, threshold, start, stop, reach, rising)
         raise MeasurementError(f"no reference edge between {start:.4g} s and {stop:.4g} s")
     after = edges_between(time, output, threshold, found[-1], found[-1] + reach, rising)
     if after.size == 0:
-        raise MeasurementError(f"no output edge within {reach:.4g} s of the reference edge at {found[-1]:.4g} s")
+        raise MissingEdge(f"no output edge within {reach:.4g} s of the reference edge at {found[-1]:.4g} s")
     return float(after[0] - found[-1])
+
+
+def code_delays(time, reference, output, threshold, windows, reach, rising, missing_ends=False, mid=MID_CODE):
+    """window_delay in each code's window, keyed by code.
+
+    With missing_ends, a code at either end of the range whose output edge does not
+    come within reach reads NaN, so that a trim ramp that ends before it crosses is
+    recorded as such. A missing edge at the mid code, or at a code between two codes
+    with edges, raises all the same.
+    """
+    if mid not in windows:
+        raise MeasurementError(f"code {mid} has no window")
+    delays = {}
+    for code in sorted(windows):
+        start, stop = windows[code]
+        try:
+            delays[code] = window_delay(time, reference, output, threshold, start, stop, reach, rising)
+        except MissingEdge as error:
+            if not missing_ends or code == mid:
+                raise MissingEdge(f"code {code}: {error}") from None
+            delays[code] = math.nan
+    passed = [code for code, delay in delays.items() if math.isfinite(delay)]
+    inside = [code for code, delay in delays.items() if passed[0] < code < passed[-1] and not math.isfinite(delay)]
+    if inside:
+        raise MissingEdge(f"codes {inside} give no output edge between codes that do")
+    return delays
+
+
+def edgeless_codes(delays):
+    """Codes whose delay reads NaN, in rising order."""
+    return sorted(code for code, delay in delays.items() if not math.isfinite(delay))
 
 
 def trim_curve(codes, fall_delays, rise_delays, mid=MID_CODE):

@@ -319,6 +319,8 @@ class Plant:
     def output_duties(self, dtrim=None):
         code = self.dtrim if dtrim is None else dtrim
         shift = float(np.interp(code, self._codes, self._shifts)) + self.parameters.dca_mid_duty_shift
+        if not math.isfinite(shift):
+            raise ModelError(f"dtrim {code} lies beyond the last duty adjust code that gave a falling edge")
         base = self.duty + shift / self.period
         return [min(max(base + k * self.parameters.walk_per_stage, 0.0), 1.0) for k in range(4)]
 

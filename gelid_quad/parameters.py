@@ -93,7 +93,7 @@ class Parameters:
 
     # DUTY PATH
     dca_codes: list                  # codes at which the duty adjust was run
-    dca_fall_shift: list             # s, falling-edge delay at each code less that at code 128
+    dca_fall_shift: list             # s, falling-edge delay at each code less that at code 128, NaN without an edge
     dca_mid_duty_shift: float        # s, falling less rising delay through the duty adjust at code 128
     detector_gain: float             # V of dd_a - dd_ref per unit of (d0 + d180 - 1)
     detector_tau: float              # s
@@ -150,8 +150,12 @@ class Parameters:
         shifts = np.asarray(self.dca_fall_shift, dtype=float)
         if codes.shape != shifts.shape or codes.size < 2 or np.any(np.diff(codes) <= 0):
             raise ParameterError("the duty adjust curve needs ascending codes, one shift each")
-        if codes[0] != 0 or codes[-1] != 255 or not np.all(np.isfinite(shifts)):
+        if codes[0] != 0 or codes[-1] != 255 or np.any(np.isinf(shifts)):
             raise ParameterError("the duty adjust curve must run from code 0 to 255 with finite shifts")
+        # NaN marks an end code that gave no output edge, never the mid code or one between codes with edges
+        measured = np.flatnonzero(np.isfinite(shifts))
+        if 128 not in codes[measured] or measured.size != measured[-1] - measured[0] + 1:
+            raise ParameterError("the duty adjust curve lacks a shift at code 128 or between measured codes")
         offsets = np.asarray(self.comparator_offsets, dtype=float)
         if self.lacks("comparator_offsets"):
             if offsets.size or not math.isfinite(self.comparator_balance):
@@ -195,6 +199,7 @@ class Parameters:
         data = asdict(self)
         data["delay"] = {key: [[None if not math.isfinite(v) else v for v in row] for row in table]
                          for key, table in self.delay.items()}
+        data["dca_fall_shift"] = [None if not math.isfinite(v) else v for v in self.dca_fall_shift]
         Path(path).write_text(json.dumps(data, indent=1) + "\n")
 
     @classmethod
@@ -209,6 +214,7 @@ class Parameters:
         try:
             data["delay"] = {key: [[math.nan if v is None else v for v in row] for row in table]
                              for key, table in data["delay"].items()}
+            data["dca_fall_shift"] = [math.nan if v is None else v for v in data["dca_fall_shift"]]
             data["noise"] = [NoiseSource(**source) for source in data.get("noise", [])]
             return cls(**data).check()
         except (KeyError, TypeError, AttributeError) as error:

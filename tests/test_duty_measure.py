@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from gelid_quad.duty_measure import (
-    detector_gain, ripple, running_mean, step_time_constant, trim_curve, window_delay, worst_error,
+    MissingEdge, code_delays, detector_gain, edgeless_codes, ripple, running_mean, step_time_constant, trim_curve,
+    window_delay, worst_error,
 )
 from gelid_quad.measure import MeasurementError
 
@@ -52,6 +53,66 @@ def test_window_delay_rejects_garbled_input():
     wave[10] = np.nan
     with pytest.raises(MeasurementError):
         window_delay(time, wave, wave, 0.5, 0, 3 * PERIOD, PERIOD, rising=True)
+
+
+# CODE DELAYS
+
+def stepped_output(time, falls, edge=10 * PS):
+    """Rises 20 ps after each reference rise and falls the given delay after each reference fall.
+
+    A fall of None leaves the output high through that period.
+    """
+    points, level = [(0.0, 0.0)], 0.0
+    for index, fall in enumerate(falls):
+        rise = index * PERIOD + 20 * PS
+        if level == 0.0:
+            points += [(rise, 0.0), (rise + edge, 1.0)]
+        level = 1.0
+        if fall is not None:
+            drop = index * PERIOD + PERIOD / 2 + fall
+            points += [(drop, 1.0), (drop + edge, 0.0)]
+            level = 0.0
+    moments, levels = zip(*points)
+    return np.interp(time, moments, levels)
+
+
+def code_windows(codes):
+    return {code: (index * PERIOD + PERIOD / 4, (index + 1) * PERIOD + PERIOD / 4) for index, code in enumerate(codes)}
+
+
+def test_code_delays_read_every_code():
+    time = np.linspace(0, 4 * PERIOD, 40001)
+    reference = clock(time, 0, 0)
+    output = stepped_output(time, [40 * PS, 55 * PS, 70 * PS, 85 * PS])
+    delays = code_delays(time, reference, output, 0.5, code_windows([0, 64, 128, 192]), 0.8 * PERIOD, False)
+    assert [delays[code] / PS for code in (0, 64, 128, 192)] == [pytest.approx(value, abs=0.05) for value in
+                                                                 (40, 55, 70, 85)]
+    assert edgeless_codes(delays) == []
+
+
+def test_code_delays_mark_an_end_code_without_an_edge():
+    time = np.linspace(0, 4 * PERIOD, 40001)
+    reference = clock(time, 0, 0)
+    output = stepped_output(time, [40 * PS, 55 * PS, 70 * PS, None])
+    windows = code_windows([64, 128, 192, 255])
+    with pytest.raises(MissingEdge, match="code 255"):
+        code_delays(time, reference, output, 0.5, windows, 0.8 * PERIOD, False)
+    delays = code_delays(time, reference, output, 0.5, windows, 0.8 * PERIOD, False, missing_ends=True)
+    assert edgeless_codes(delays) == [255]
+    assert delays[192] == pytest.approx(70 * PS, abs=0.05 * PS)
+
+
+def test_code_delays_never_pass_a_missing_mid_code_or_a_gap():
+    time = np.linspace(0, 4 * PERIOD, 40001)
+    reference = clock(time, 0, 0)
+    windows = code_windows([64, 128, 192, 255])
+    mid_missing = stepped_output(time, [40 * PS, None, 70 * PS, 85 * PS])
+    with pytest.raises(MissingEdge):
+        code_delays(time, reference, mid_missing, 0.5, windows, 0.8 * PERIOD, False, missing_ends=True)
+    windows = code_windows([0, 64, 128, 192])
+    gap = stepped_output(time, [40 * PS, None, 70 * PS, 85 * PS])
+    with pytest.raises(MissingEdge, match="between"):
+        code_delays(time, reference, gap, 0.5, windows, 0.8 * PERIOD, False, missing_ends=True)
 
 
 # TRIM CURVE

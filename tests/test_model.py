@@ -952,6 +952,27 @@ def test_bad_parameters_fail_in_the_model(synthetic):
         Plant(synthetic, frequency=-4e9)
 
 
+def test_a_duty_adjust_code_without_an_edge_is_refused(synthetic, tmp_path):
+    short = copy.deepcopy(synthetic)
+    short.dca_fall_shift[-2:] = [math.nan, math.nan]
+    short.to_json(tmp_path / "short.json")
+    read = Parameters.from_json(tmp_path / "short.json")
+    assert np.isnan(read.dca_fall_shift[-2:]).all()
+    plant = Plant(read, frequency=FREQUENCY, duty=0.5)
+    assert plant.output_duties(dtrim=192)[0] == near(0.5 + (2.24e-11 + read.dca_mid_duty_shift) / PERIOD, rel=1e-9)
+    with pytest.raises(ModelError, match="beyond the last duty adjust code"):
+        plant.output_duties(dtrim=193)
+
+
+@pytest.mark.parametrize("missing", [[4], [2], [3, 8]])
+def test_a_duty_adjust_curve_missing_its_middle_fails(synthetic, missing):
+    broken = copy.deepcopy(synthetic)
+    for index in missing:
+        broken.dca_fall_shift[index] = math.nan
+    with pytest.raises(ParameterError, match="code 128 or between"):
+        broken.check()
+
+
 def test_jitter_without_noise_or_band_coverage_fails(linear):
     with pytest.raises(ModelError, match="no noise source"):
         model.jitter_variances(linear, FREQUENCY, 5, lock_vctrl(linear))
