@@ -509,3 +509,18 @@ Loop bench
   no value there, and a row that gives no value does not count as caught. Entered as 180 fF the
   fault gave 57.2 MHz at tt, but at ff the deck still ran 5.5% from the lock point. Not fixed.
   The noise deck needs to hold its line at the lock point whatever the loop capacitor is.
+- The loop bench at ss and 5.0 GHz stopped in its characterisation at the duty adjust, with no
+  falling edge within 0.8 T of the input's fall at code 255 (make loop-range on commit afb35d8).
+  The cause lies in the block, not in the measurement's window. The trim ramp runs from the
+  input's fall until early rises, about 30 ps after the input's next rise, and at ss with a 50%
+  input at 5 GHz the ramp of the top codes peaks at 0.34 to 0.35 V, under the detector's
+  threshold, so the output stays high from then on. Scratch runs of the same deck (band 0,
+  vctrl 0.333 V) gave a fall delay of 100.9 ps at code 128 and 135.1 ps at code 224, and no edge
+  at 240 or 255 once the code had been held a cycle. With a 45% or a 40% input every code passed,
+  with 136.1 and 125.0 ps at code 255. The pre-trim tries a code above 192 only when code 192
+  still leaves the output under 50%, which needs an input well under 50% (at 45% code 192
+  already gives 57.4%), so the sequence does not meet these codes at a 50% input. Fix: the loop
+  bench's characterisation records an end code without an edge as such, with NaN in the curve,
+  a line in the log and dca_codes_without_edge among the bench's figures, and the model refuses a
+  dtrim beyond the last code with an edge. A missing edge at the mid code or between codes with
+  edges still stops the run, and so does any missing edge in the model bench's characterisation.
