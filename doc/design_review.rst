@@ -370,9 +370,9 @@ CI was rerun on a clean clone. The cases come from the netlists, the CI logs and
      - blocks bandwidth_low at a crossing
      - The lock point kept inside an acquisition window with its own mux levels, the bands and
        the pump's band weights re-set, the loop capacitor re-centred (T1 to T4).
-     - The model bench's bandwidth rows at every corner (10.7 to 35.0 MHz) and its sweep rows
-       (9.64 MHz at ss and 3.3 GHz, listed in signoff/pending, to 35.3 MHz at ff), model on the
-       parameter sets of commit 04c2ee8. Not covered yet: the crossings on the re-spaced bands.
+     - The model bench's bandwidth rows at every corner (11.3 to 37.1 MHz) and its sweep rows
+       (10.21 MHz at ss and 3.3 GHz to 37.44 MHz at ff), model bench on commit 7a71793 with the
+       340 fF capacitor, and the model bench once at each crossing (doc/crossings.rst).
    * - S3
      - tap0 to tap5, up_gate, vbuf and the nets of gq_core carried no wire load.
      - breaks the specification's 0.15 fF a net
@@ -402,8 +402,8 @@ CI was rerun on a clean clone. The cases come from the netlists, the CI logs and
        square of those rows and flicker through their average.
      - tests/test_model.py (a white current through a sensitivity a quarter of the cycle wide
        gives twice the cycle-average rms, a time-domain check against a sampled white current,
-       garbled or missing phase rows that must fail) and the model bench's rj_rms_ps (0.146,
-       0.241 and 0.154 ps at tt, ss and ff, model on commit 04c2ee8).
+       garbled or missing phase rows that must fail) and the model bench's rj_rms_ps (0.140,
+       0.241 and 0.162 ps at tt, ss and ff, model bench on commit 7a71793).
    * - S7
      - The PFD offset figure counted only the input inverter, while the set, clear and keeper
        devices and the pre-buffers are one or two fins (about 0.4 to 0.7 ps of sigma).

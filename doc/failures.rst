@@ -343,7 +343,11 @@ Logic
   the gap instead of stopping, the phase samples stay in the lock pattern, and the loop is back
   at D = T within about 12 cycles, inside the blanking of the window reading then running. Not
   fixed. It needs the line's behaviour below 0.2 VDD on transistors, and, if the line does pass
-  the clock there, a check in lock that sees a transient of that length.
+  the clock there, a check in lock that sees a transient of that length. On the parameter sets
+  of the re-spaced bands (commit 8ae8f24) every short-gap case passes, and so it does on those of
+  commit 04c2ee8 in the logic bench's CI runs, but whether the transistor line stops below
+  0.2 VDD is still not simulated, so these cases rest on the model's hold of the lowest point and
+  the entry stays open.
 
 Phase-domain model and characterisation
 ---------------------------------------
@@ -533,8 +537,10 @@ Loop bench
   commit afb35d8. At tt and ff the model bench stopped in its noise deck, whose reference line
   ran 4.6% from the lock point once the loop node held so little charge, so bandwidth_high gave
   no value there, and a row that gives no value does not count as caught. Entered as 180 fF the
-  fault gave 57.2 MHz at tt, but at ff the deck still ran 5.5% from the lock point. Not fixed.
-  The noise deck needs to hold its line at the lock point whatever the loop capacitor is.
+  fault gave 57.2 MHz at tt, but at ff the deck still ran 5.5% from the lock point. Fix: the
+  noise deck ties vctrl to the lock point until just before its first kick (the entry on the noise
+  deck's drifting lock point, under the model), and the fault is entered again against the 340 fF
+  capacitor as 34 fF.
 - The loop bench at ss and 5.0 GHz stopped in its characterisation at the duty adjust, with no
   falling edge within 0.8 T of the input's fall at code 255 (make loop-range on commit afb35d8).
   The cause lies in the block, not in the measurement's window. The trim ramp runs from the

@@ -91,4 +91,52 @@ that it took cores only while CI left them idle. It gave no figure.
   this is the first run of it at ss and 5 GHz. Whether the block or the measurement's window is
   at fault has not been traced.
 
-These runs and the starts from D = 0.85 T and 1.15 T stay open in signoff/pending.
+These runs stay open in signoff/pending. The duty adjust's missing edge at ss and 5.0 GHz was
+traced later to the block (Design failures, Loop bench), and the loop bench now records such an
+end code instead of stopping; the pair has not been run again since.
+
+Starts from D = 0.85 T and 1.15 T
+---------------------------------
+
+The PFD's first comparison must pair the nearest edges whether the line starts fast or slow
+(R2 of the design review). The loop bench takes the start as a share of the period
+(``make loop AT=start_fraction=1.15``), and was run at 4 GHz from D = 0.85 T and 1.15 T on
+commit 7a71793 (schematic, with estimated wire loads), each by its own ``signoff sim`` run, with
+other runs sharing the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, start
+     - Outcome
+     - Static phase error, signed (ps; limit 3)
+     - Ripple jitter (ps pk-pk; limit 1)
+     - Step error (%; limit 20)
+     - CPU seconds
+   * - tt, 0.85 T
+     - locked in band 3, 94.1 ns simulated
+     - -0.056
+     - 0.163
+     - 3.1
+     - 1634
+   * - tt, 1.15 T
+     - locked in band 3, 90.4 ns simulated
+     - -0.048
+     - 0.168
+     - 3.2
+     - 1569
+   * - ss, 0.85 T
+     - locked in band 1, 168.4 ns simulated
+     - -0.005
+     - 0.157
+     - 4.5
+     - 2147
+   * - ss, 1.15 T
+     - locked in band 1, 146.1 ns simulated
+     - +0.014
+     - 0.115
+     - 2.3
+     - 1901
+
+The loop locked from both starts at tt and at ss, with the same band and codes as from 0.9 T. ff
+was not run from these starts.

@@ -155,8 +155,8 @@ reach in lock, the pre-trim ripple case at ff and 3.2 GHz, clock gaps long and s
 25 and 200 MHz, tracking with the mux stepping and tracking driven past the trim's rail, reset
 mid-sequence, forced codes, forced codes written across the ck_div phase, the locked pin's time at
 ss, 3.2 GHz and a 25 MHz reg_clk, and flag clearing on restart. It reads the three parameter sets
-in tests/cases, which the model bench wrote on commit 04c2ee8 (the circuits of this change set
-with the loop capacitor at 360 fF) and tests/cases/store_model_parameters.py stored.
+in tests/cases, which the model bench wrote on commit 7a71793 (the circuits of this change set)
+and tests/cases/store_model_parameters.py stored.
 
 In the CI run the bench gave 0 failures over 40 cases, and the logic fault (a loss of lock that
 returns to the band search with the old duty code, tests/faults/logic_lol_keeps_trim.patch)
