@@ -433,7 +433,9 @@ Phase-domain model and characterisation
   specification's 40 MHz. Fix, in part: the loop capacitor is 360 fF, which puts those three
   frequencies at 11.0 to 35.5 MHz over the corners (the capacitance tables of the three
   parameter sets moved by the capacitor's change times cap_scale). The sweep still reaches
-  7.4 MHz at ss between 4.1 and 4.3 GHz, which needs the bands re-spaced.
+  7.4 MHz at ss between 4.1 and 4.3 GHz, which needs the bands re-spaced. With the bands
+  re-spaced the capacitor was re-centred at 340 fF, and the sweep then runs from 10.21 MHz (ss,
+  3.3 GHz) to 37.44 MHz (ff, 4.9 GHz) (model benches at tt, ss and ff on commit 7a71793).
 - The random jitter estimate kept only the cycle average of each impulse sensitivity (S6 of the
   design review). The 20 kicks of a source sat in one cycle and were summed, so white noise folded
   down from the reference's harmonics was left out. Fix: a line or duty adjust node takes one kick a
