@@ -49,9 +49,34 @@ crossings. The two commits hold the same circuits and the same model bench.
      - 0.161
      - 1617.5
      - 1722
-PASSIVEROWS
+   * - ss, passives 20% low
+     - stopped in the characterisation
+     -
+     -
+     -
+     - 269
+   * - ff, passives 20% high
+     - stopped in the characterisation
+     -
+     -
+     -
+     - 2755
 
-Every row of the model bench is met at these crossings. At ss and -40 °C the comparator's slowest
+Every row of the model bench is met at the temperature and supply crossings. Both passives
+crossings stopped before the model ran, so they give no figure.
+
+- Slow devices with the passives 20% low stopped in the line's characterisation at band 7's
+  highest vctrl point at 5.0 GHz, where D read 426.1 and 314.6 ps on successive edges. D is
+  near 2 T there, a band that the search does not visit at 5.0 GHz at ss, but the bench needs
+  every band at every frequency, and the cause has not been traced.
+- Fast devices with the passives 20% high stopped at the duty adjust at 4 GHz, where code 192 gave
+  no output edge within 0.8 T of the input's fall. The ramp is charged through an ideal resistor
+  (Rramp, 3.4 kOhm times res_scale), 20% larger here, and at ss and 5.0 GHz the ramp of codes 240 and 255 was found to peak under the
+  detector's threshold (Design failures, Loop bench). Code 192 is one that the pre-trim can try,
+  so at this crossing a pre-trim could stop the output clock. This is a block failure and needs
+  the duty adjust's ramp to reach its threshold at every code with the resistors 20% high.
+
+At ss and -40 °C the comparator's slowest
 decision beyond 1 mV of balance came 700 ps after its clock edge, against ck_div's high phase of
 800 ps at 5.0 GHz, and its offset over 30 seeds had a sigma of 0.97 mV (worst 1.96 mV). With the
 lvt input pair of the earlier comparator the centre search at this crossing saw its decision flip

@@ -275,6 +275,12 @@ Duty adjust, detector and monitor mux
   unequally on the two inputs, which the DC levels and the dca bench (comparator held in reset)
   do not show. Fix: a series resistor from each tap brings every level's source to 100 kOhm. It
   carries no current, so the DC levels do not move.
+- At fast devices with the passives 20% high (0.735 V, -40 C, res_scale and cap_scale 1.2) the
+  duty adjust gave no output edge within 0.8 T of the input's fall at code 192 and 4 GHz, and the
+  model bench stopped there (doc/crossings.rst, signoff sim on commit 7a71793). Code 192 is one
+  that the pre-trim can try, so the output clock could stop during a pre-trim at this crossing.
+  The ramp is charged through Rramp, 20% larger here. Not fixed. The ramp must reach the
+  detector's threshold at every code over the resistors' spread.
 
 Logic
 -----
