@@ -361,8 +361,8 @@ CI was rerun on a clean clone. The cases come from the netlists, the CI logs and
        once with the refusal lifted, the ss deck locked at -0.21 ps.
      - blocks lock, static_phase_error, ripple_jitter, model_agreement
      - No limit on the simulated time. The loop runs in full at every corner, the ss loop first.
-     - The loop bench at tt, ss and ff in the CI run of commit afb35d8, locked at -0.056,
-       -0.025 and -0.003 ps (schematic), ss after 158.5 ns of simulated time.
+     - The loop bench at tt, ss and ff in the CI run of commit 2a6e607, locked at -0.058,
+       -0.027 and -0.005 ps (schematic), ss after 151.6 ns of simulated time.
    * - S2
      - The loop gain spread 3.1 to 1 (10.1 MHz at ss and 3.2 GHz, 31.8 MHz at ff and 4 GHz) and
        fell to 8.1 MHz at fast devices, 125 C, 0.665 V and passives 20% low. The replica's slope
@@ -469,8 +469,8 @@ CI was rerun on a clean clone. The cases come from the netlists, the CI logs and
      - The loop bench characterises only what its run and comparison use, the ff stall mended at
        its cause (the pump's floating legs and gear for the closed-loop deck), a machine-wide pool
        of ngspice slots, one for each core, and each bench's CPU and wall seconds in its log.
-     - CI's bench time lines and the README's table. CI took 94 minutes in the run of commit
-       afb35d8, over its 60-minute target, and stands in signoff/pending.
+     - CI's bench time lines and the README's table. CI took 103 minutes in the run of commit
+       2a6e607, over its 60-minute target, and stands in signoff/pending.
    * - S16
      - The tuning plot drew each band as a straight line between its window ends.
      - misleads the reader on Kdl
@@ -546,7 +546,7 @@ and the README's figures. Nothing was simulated.
      - The ss loop starts first, the loop bench's characterisation is cut to what it uses, and
        each bench's wall and CPU time is recorded.
      - The loop bench is the first bench of the configuration, and CI's bench time lines. The ss
-       loop took 30 minutes of wall time in the run of commit afb35d8.
+       loop took 30 minutes of wall time in the run of commit 2a6e607.
 
 Review of a resistor-set loop gain
 ----------------------------------
@@ -630,7 +630,7 @@ measurement code.
      - blocks the circuit fault, shifts the jitter estimate
      - A switch ties vctrl to the lock point until before the first kick and then opens.
      - The model bench's log line of the full line's delay at the lock point, at every corner,
-       and the loop capacitor fault in CI.
+       and the loop capacitor fault in CI, caught at tt, ss and ff in the run of commit 2a6e607.
 
 What held
 ---------

@@ -548,7 +548,8 @@ Loop bench
   fault gave 57.2 MHz at tt, but at ff the deck still ran 5.5% from the lock point. Fix: the
   noise deck ties vctrl to the lock point until just before its first kick (the entry on the noise
   deck's drifting lock point, under the model), and the fault is entered again against the 340 fF
-  capacitor as 34 fF.
+  capacitor as 34 fF. In the CI run of commit 2a6e607 it was caught at every corner, with
+  bandwidth_high at 315.6, 157.1 and 378.9 MHz at tt, ss and ff.
 - The loop bench at ss and 5.0 GHz stopped in its characterisation at the duty adjust, with no
   falling edge within 0.8 T of the input's fall at code 255 (make loop-range on commit afb35d8).
   The cause lies in the block, not in the measurement's window. The trim ramp runs from the

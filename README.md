@@ -31,10 +31,8 @@ gelid_quad/model.py is the loop's phase-domain model with a copy of that sequenc
 
 The figures below are schematic figures with estimated wire loads, unless a row says it comes
 from the model. No figure is from an extracted layout. Unless a table says otherwise, they come
-from the CI run (`bash .ci/run`, which calls `make test`) of commit afb35d8 on a clean clone with
-an empty HOME, which ended SIGNOFF FAIL on the circuit fault alone (see Tools). Its code is the
-code of this change set but for the loop capacitor, which a later commit re-centred from 360 to
-340 fF. No figure below was taken with 340 fF.
+from the CI run (`bash .ci/run`, which calls `make test`) of commit 2a6e607 on a clean clone with
+an empty HOME, which ended SIGNOFF OPEN (see Tools).
 
 ### Range
 
@@ -93,29 +91,31 @@ from the ripple that each switching starving device puts on the shared vbn and v
 ### Phase-domain model
 
 The model bench measures every block at the corner, every band over the whole vctrl window at
-3.2, 4.0 and 5.0 GHz, and runs gelid_quad/model.py with the 360 fF loop capacitor. Figures from
+3.2, 4.0 and 5.0 GHz, and runs gelid_quad/model.py with the 340 fF loop capacitor. Figures from
 the model, with parameters from schematic block runs of the same CI run. The sweep runs the
 model's own sequence at every 0.1 GHz from 3.2 to 5.0 GHz.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth at 3.2, 4.0 and 5.0 GHz (MHz) | 10 to 40 | 14.9, 27.6, 23.3 | 10.7, 13.9, 10.7 | 19.8, 29.0, 35.0 |
+| bandwidth at 3.2, 4.0 and 5.0 GHz (MHz) | 10 to 40 | 15.8, 29.3, 24.7 | 11.3, 14.7, 11.3 | 21.0, 30.7, 37.1 |
 | lock band at 3.2, 4.0 and 5.0 GHz | | 5, 3, 1 | 2, 1, 0 | 7, 7, 5 |
-| sweep bandwidth, lowest and highest (MHz, project rows) | 10 to 40 | 14.2, 28.2 | **9.64**, 14.3 | 19.8, 35.3 |
-| random jitter, 1 to 100 MHz, worst frequency (ps rms) | at most 2.5 | 0.146 | 0.241 | 0.154 |
+| sweep bandwidth, lowest and highest (MHz, project rows) | 10 to 40 | 15.0, 30.0 | 10.2, 15.2 | 21.0, 37.4 |
+| random jitter, 1 to 100 MHz, worst frequency (ps rms) | at most 2.5 | 0.140 | 0.241 | 0.162 |
 | lock time to the locked pin, worst case (ns) | at most 2000 | 1617.5 | 1527.5 | 1352.5 |
 
-The sweep at ss falls to 9.64 MHz at 3.3 GHz, just after the search leaves band 2, whose lock at
-3.2 GHz sits at 0.535 VDD; it stands in signoff/pending. The spread over corners and the range is
-3.66 against the plan's 3.3.
+The sweep's low point is 10.2 MHz at ss and 3.3 GHz, the first frequency in band 1, where the
+lock sits at 0.220 V, low in the acquisition window. The spread over corners and the range is
+3.67 (10.2 MHz at ss and 3.3 GHz to 37.4 MHz at ff and 4.9 GHz) against the plan's 3.3, and ss
+gives 14.7 MHz at 4 GHz against the plan's 18 MHz, so both stand in signoff/pending.
 
 The random jitter estimate takes each line and duty adjust node's impulse sensitivity against the
 phase of the kick (20 phases a period) and folds white device noise from the reference's
 harmonics through its mean square, with flicker through its cycle average. It is an estimate
 from simulated sensitivities and device noise, since ngspice's devices are silent in a
-transient. White noise folded down is almost all of it: at tt the duty adjust's slow path gives
-56 to 58% of the power, the line and head stages a third, the bias about 5% and vctrl's own noise
-2 to 3%; at ss at 5 GHz vctrl's share rises to 17%. The lock time runs to the locked pin at a
+transient. White noise folded down is almost all of it. At tt the duty adjust's slow path gives
+about half of the power, the head and line stages 37 to 40%, the bias 5 to 6% and vctrl's own
+noise 4 to 8%, flicker included. vctrl's share rises to 18% at ss and 5 GHz and to 36 to 43% at
+ff, where the capacitance on vctrl is smallest. The lock time runs to the locked pin at a
 25 MHz reg_clk, the reset synchroniser and the status copy included, and is longest at 3.2 GHz.
 
 ### Closed loop
@@ -124,15 +124,15 @@ The loop bench at 4 GHz, in the same CI run, at every corner.
 
 | Row or figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| locked (half-hold means, ps) | 1 | 1 (-0.067, -0.046) | 1 (-0.030, -0.020) | 1 (-0.006, +0.001) |
-| static phase error, signed (ps) | at most 3 (0.6 budget) | -0.056 | -0.025 | -0.003 |
-| ripple jitter, worst of four phases (ps pk-pk) | at most 1 | 0.162 | 0.092 | 0.064 |
-| model agreement after a 1% period step (%) | at most 20 | 3.6 | 4.1 | 7.2 |
-| power at 4 GHz (mW) | at most 6 (tt) | 1.42 | 1.07 | 2.06 |
-| largest tones of the edge deviations | | 0.009 ps at 120 MHz, 0.008 ps at 1120 MHz | 0.012 ps at 40 MHz, 0.010 ps at 440 MHz | 0.009 ps at 520 MHz, 0.009 ps at 480 MHz |
-| band, dtrim, vctrl at lock | | 3, 115, 0.330 V | 1, 108, 0.314 V | 7, 118, 0.355 V |
-| Kdl, Icp, C at vctrl, gain a cycle, tau | | 620 ps/V, 19.4 uA, 0.371 pF, 0.040, 6.3 ns | 458 ps/V, 16.2 uA, 0.444 pF, 0.021, 12.2 ns | 654 ps/V, 16.1 uA, 0.299 pF, 0.043, 5.9 ns |
-| simulated time, transistors | | 93.2 ns, 685 | 158.5 ns, 685 | 89.4 ns, 685 |
+| locked (half-hold means, ps) | 1 | 1 (-0.064, -0.052) | 1 (-0.043, -0.011) | 1 (-0.004, -0.005) |
+| static phase error, signed (ps) | at most 3 (0.6 budget) | -0.058 | -0.027 | -0.005 |
+| ripple jitter, worst of four phases (ps pk-pk) | at most 1 | 0.168 | 0.118 | 0.071 |
+| model agreement after a 1% period step (%) | at most 20 | 3.9 | 3.8 | 7.3 |
+| power at 4 GHz (mW) | at most 6 (tt) | 1.42 | 1.08 | 2.06 |
+| largest tones of the edge deviations | | 0.008 ps at 440 MHz, 0.008 ps at 880 MHz | 0.020 ps at 40 MHz, 0.012 ps at 480 MHz | 0.011 ps at 440 MHz, 0.010 ps at 560 MHz |
+| band, dtrim, vctrl at lock | | 3, 115, 0.330 V | 1, 108, 0.314 V | 7, 118, 0.354 V |
+| Kdl, Icp, C at vctrl, gain a cycle, tau | | 620 ps/V, 19.4 uA, 0.351 pF, 0.042, 5.9 ns | 458 ps/V, 16.2 uA, 0.420 pF, 0.022, 11.6 ns | 654 ps/V, 16.1 uA, 0.283 pF, 0.045, 5.5 ns |
+| simulated time, transistors | | 89.6 ns, 685 | 151.6 ns, 685 | 86.3 ns, 685 |
 
 The run starts at D = 0.9 T (or halfway between the lock point and the band's fast end, where
 that end is slower), settles for 1.1 times the model's own settling time from there, holds 100
@@ -160,7 +160,7 @@ and tests/cases/store_model_parameters.py stored.
 
 In the CI run the bench gave 0 failures over 40 cases, and the logic fault (a loss of lock that
 returns to the band search with the old duty code, tests/faults/logic_lol_keeps_trim.patch)
-was caught by the bench. The reset test found no unknown bit among 29.
+was caught by the bench, with 15 of the 40 cases failing under it. The reset test found no unknown bit among 29.
 
 No measured set reaches D = 2 T while the line still passes the clock, so the harmonic cases hold
 the harmonic on the synthetic curves (tests/cases/model_synthetic.json) or slow the measured
@@ -171,14 +171,12 @@ reads s0 and s180 every ck_div cycle.
 
 Everything not met or not built stands in signoff/pending with its reason and best figure:
 quadrature spacing, duty after calibration, the logic's flow, the line's walk, the range at ss
-with doubled wire loads, the sweep's low point at ss, the loop over the range, the crossings, the
-doubled-wire margin report and the second circuit fault among them. The model's circuit fault
-(tests/faults/loop_capacitor_slip.patch, the loop capacitor entered at a tenth of its value) is
-entered. In the CI run the patch gave 36 fF and the fault was not caught, because the model
-bench stopped in its noise deck at tt and ff (see Tools), and it stands in signoff/pending. The
-patch's 34 fF against the 340 fF capacitor has not been run. Entered as 180 fF the fault gave
-57.2 MHz at tt, caught, but the noise deck still stopped at ff (line 5.5% from the lock point;
-signoff sim on a patched copy of commit afb35d8).
+with doubled wire loads, the bandwidth's spread over corners and the range, the loop over the
+range, the crossings, the doubled-wire margin report and the second circuit fault among them.
+The model's circuit fault (tests/faults/loop_capacitor_slip.patch, the loop capacitor entered at
+a tenth of its value, 34 fF) was caught in the CI run at every corner: the highest bandwidth over
+3.2, 4.0 and 5.0 GHz rose to 315.6 MHz at tt, 157.1 MHz at ss and 378.9 MHz at ff against the
+specification's 40 MHz.
 
 The block benches keep these stand-ins. The monitor mux check in the cells bench holds the
 comparator in reset. The loop bench holds the codes on ideal sources and steps mon_sel from PWL
@@ -190,7 +188,7 @@ ideal source and drive the line's first stage from a kit buffer in place of the 
 ![Lock transient](doc/lock.png)
 
 The two plots were drawn by `python doc/plots.py --corners tt ss ff` from the CI run of commit
-afb35d8 (schematic).
+2a6e607 (schematic).
 
 ## Commands
 
@@ -225,30 +223,29 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 signoff/pending, which CI prints.
 
 .ci/run installs the system and Python packages, checks that ngspice, signoff, Icarus and Yosys
-are on the path, and calls `make test`. On this machine (8 cores) the CI run of commit afb35d8
-took 5653 s (94 minutes): 3438 s for the benches and 2160 s for the two faults, whose model runs
-follow the last bench. It ran beside other simulations at the lowest priority, which took idle
-cores. Its `signoff run` ended SIGNOFF FAIL on the circuit fault alone. That fault then entered
-the loop capacitor as 36 fF, and at tt and ff the model bench stopped in its noise deck, whose
-line ran more than 4% away from the lock point on so small a capacitor, so the fault's row gave
-no value where it had to fail (see Open items). Every other failure
-was on the pending list. CI is well over its 30-minute aim.
+are on the path, and calls `make test`. On this machine (8 cores) the CI run of commit 2a6e607
+took 6164 s (103 minutes): 3588 s for the benches and 2524 s for the two faults, whose model runs
+follow the last bench, with nothing else running beside it. Its `signoff run` ended SIGNOFF OPEN:
+both faults were caught, and every failure was on the pending list. CI is over its 60-minute
+target and well over its 30-minute aim. The longest chain is the model bench at ff (2000 s of
+wall time, most of it one noise deck on one thread), and the circuit fault runs it again.
 
-The CPU and wall seconds of each bench in that run, from the last lines of its log:
+The CPU and wall seconds of each bench in that run, from the last lines of its log. A bench's
+wall time includes its waits for a simulator slot, since the benches share the 8 cores.
 
 | Bench | tt CPU, wall (s) | ss CPU, wall (s) | ff CPU, wall (s) |
 |---|---|---|---|
-| loop | 1564, 1250 | 2028, 1816 | 1850, 1498 |
-| model | 2501, 1418 | 1443, 871 | 4902, 2187 |
-| range | 1210, 2203 | 964, 1116 | 973, 2229 |
-| range at wire_scale 2 | 1062, 2200 | 739, 979 | 963, 1014 |
-| line | 998, 649 | 433, 334 | 572, 448 |
-| pfd | 301, 401 | 295, 654 | 297, 344 |
-| pump | 272, 740 | 241, 611 | 300, 442 |
-| model under the circuit fault (36 fF) | 2478, 1233 | 1390, 836 | 4914, 2159 |
+| loop | 1556, 1289 | 1970, 1786 | 1797, 1451 |
+| model | 2510, 1038 | 1472, 738 | 5207, 2000 |
+| range | 1267, 2340 | 998, 2449 | 1003, 1588 |
+| range at wire_scale 2 | 1127, 2376 | 746, 808 | 995, 846 |
+| line | 1042, 691 | 441, 383 | 593, 494 |
+| pfd | 310, 277 | 318, 651 | 321, 276 |
+| pump | 279, 730 | 255, 661 | 321, 584 |
+| model under the circuit fault (34 fF) | 3142, 1381 | 1777, 945 | 6145, 2523 |
 
-The logic bench took 52 s, the logic fault's run 48 s and the reset test under a second. The
-benches used 23961 CPU seconds and the faults 8830. The model bench is the largest, because it
+The logic bench took 45 s, the logic fault's run 50 s and the reset test under a second. The
+benches used 24571 CPU seconds and the faults 11113. The model bench is the largest, because it
 takes every band over the whole window at three frequencies and each line node's sensitivity at
 20 phases of the period.
 
