@@ -39,3 +39,34 @@ def tt_folder(tmp_path):
         ".param res_scale=1.0\n.param cap_scale=1.0\n.param wire_scale=1.0\n"
     )
     return tmp_path
+
+
+@pytest.fixture
+def typed_ngspice(monkeypatch):
+    """spice.run with ngspice replaced by typed logs, keyed by run name, and no simulator slot.
+
+    A value is the log text, or a (text, exit code) pair. A run with no log here fails the test.
+    """
+    import subprocess
+    from contextlib import contextmanager
+    from types import SimpleNamespace
+
+    from gelid_quad import spice
+
+    logs = {}
+
+    def ngspice(command, cwd, stdout, **_):
+        name = Path(command[-1]).stem
+        if name not in logs:
+            raise AssertionError(f"no typed log for the run {name}")
+        text, code = logs[name] if isinstance(logs[name], tuple) else (logs[name], 0)
+        stdout.write(text)
+        return subprocess.CompletedProcess(command, code)
+
+    @contextmanager
+    def slot(*_, **__):
+        yield -1
+
+    monkeypatch.setattr(spice, "subprocess", SimpleNamespace(run=ngspice, STDOUT=subprocess.STDOUT))
+    monkeypatch.setattr(spice, "simulator_slot", slot)
+    return logs

@@ -237,6 +237,25 @@ def test_read_wrdata_rejects_a_run_that_ended_early(cases):
     assert time[-1] == pytest.approx(6.25e-12)
 
 
+@pytest.mark.parametrize("stop", [6.25e-12, 7.0e-12, 7.49e-12, 5.0e-12])
+def test_read_wrdata_accepts_a_run_within_one_step_of_its_stop(cases, stop):
+    # The file ends at 6.25 ps; the steps are 1.25 ps.
+    time, waves = spice.read_wrdata(cases / "loop_truncated.dat", ["tap0", "vctrl"], stop, 1.25e-12)
+    assert time.size == 6
+    assert time[-1] == pytest.approx(6.25e-12)
+    assert waves["tap0"][-1] == pytest.approx(0.698)
+
+
+def test_read_wrdata_stop_check_fails_just_past_one_step(cases):
+    with pytest.raises(SimulationError, match="short of the stop time"):
+        spice.read_wrdata(cases / "loop_truncated.dat", ["tap0", "vctrl"], 7.51e-12, 1.25e-12)
+
+
+def test_read_wrdata_needs_a_step_with_its_stop_time(cases):
+    with pytest.raises((SimulationError, TypeError)):
+        spice.read_wrdata(cases / "loop_truncated.dat", ["tap0", "vctrl"], 6.25e-12)
+
+
 @pytest.mark.parametrize("case", ["missing", "empty", "columns", "text", "ragged", "nan", "axes", "one row",
                                   "backwards"])
 def test_read_wrdata_rejects_garbled_files(tmp_path, case):
