@@ -1,3 +1,4 @@
+import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -92,6 +93,10 @@ def static_figures(by_band, idle_by_band):
     figures["icp_ua"] = figures[f"icp_band{PULSE_BAND}_ua"]
     figures["band_ratio"] = figures["icp_band0_ua"] / figures[f"icp_band{BANDS[-1]}_ua"]
     values = list(idle_by_band.values())
+    for value in values:
+        for name, reading in value.items():
+            if not math.isfinite(reading):
+                raise MeasurementError(f"pump idle run: {name} is not a number")
     figures["idle_na"] = max(abs(v[f"idle_{key}"]) for v in values for key in IDLE_LEVELS) / 1e-9
     figures["disabled_na"] = max(abs(v["disabled"]) for v in values) / 1e-9
     figures["vbuf_error_mv"] = max(abs(v[f"vbuf_{key}"]) for v in values for key in IDLE_LEVELS) / 1e-3

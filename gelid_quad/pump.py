@@ -1,3 +1,5 @@
+import math
+
 from .spice import ROOT, SimulationError, corner_includes, kit_cells, run
 
 STATES = {"idle": (0, 0), "up": (1, 0), "dn": (0, 1)}
@@ -68,6 +70,8 @@ def pump_currents(folder, band, vctrl, name="pump"):
     _, up = operating_point(folder, band, vctrl, "up", name)
     _, down = operating_point(folder, band, vctrl, "dn", name)
     down = -down
+    if not (math.isfinite(up) and math.isfinite(down)):
+        raise SimulationError(f"{name}: pump currents are not finite: up {up:.3e} A, down {down:.3e} A")
     if up <= 0 or down <= 0:
         raise SimulationError(f"{name}: pump currents have the wrong sign: up {up:.3e} A, down {down:.3e} A")
     return up, down

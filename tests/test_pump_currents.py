@@ -104,7 +104,6 @@ def test_readings_of_the_wrong_sign_fail(monkeypatch, tmp_path, up, dn):
         pump.pump_currents(tmp_path, 0, VCTRL)
 
 
-@pytest.mark.xfail(strict=True, reason="pump_currents checks only the sign, so a NaN or infinite reading passes")
 @pytest.mark.parametrize("up, dn", [(math.nan, -19e-6), (20e-6, math.nan), (math.inf, -19e-6)])
 def test_a_reading_that_is_not_finite_fails(monkeypatch, tmp_path, up, dn):
     readings(monkeypatch, {"up": up, "dn": dn})

@@ -108,8 +108,6 @@ def test_reversed_or_garbled_currents_fail():
         pump.static_figures(missing, idle_readings())
 
 
-@pytest.mark.xfail(strict=True, reason="static_figures takes the idle, disabled and vbuf maxima with Python's max, "
-                                       "which passes over a NaN reading unless it comes first")
 @pytest.mark.parametrize("name", [f"idle_{pump.IDLE_LEVELS[-1]}", "disabled", f"vbuf_{pump.IDLE_LEVELS[-1]}"])
 def test_a_reading_that_is_not_a_number_fails(name):
     with pytest.raises((MeasurementError, ValueError)):
