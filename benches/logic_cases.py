@@ -1460,6 +1460,13 @@ async def jump_far_code(dut):
     results.check("lol", lost, f"{rtl.now - 1 - start} cycles after the jump")
     pin_follows_loss(results, rtl, start)
     await lock_and_check(results, rtl, twin, "after: ", start, twin_start)
+
+    # The search reads s0 and s180, so its first code must already carry the new input's duty
+    search = rtl.first(lambda cycle: cycle.state == SEARCH, start)
+    at_search = rtl.plant.output_duties(rtl.trace[search].dtrim) if search is not None else []
+    results.check("duties as the search starts", bool(at_search)
+                  and all(abs(value - 0.5) <= PRETRIM_RANGE for value in at_search),
+                  f"{percent(at_search)} at dtrim {rtl.trace[search].dtrim}" if at_search else "no search after the jump")
     duties = rtl.plant.output_duties()
     results.check("duties after the jump", all(DUTY_RANGE[0] <= value <= DUTY_RANGE[1] for value in duties),
                   f"{percent(duties)} at dtrim {rtl.last.dtrim}, {flags(rtl.last)}")

@@ -452,8 +452,10 @@ CI was rerun on a clean clone. The cases come from the netlists, the CI logs and
      - coverage claimed but not given
      - A harmonic case whose band 0 reads about 1.95 T while the search reads the samples, and a
        jump whose needed code (39) lies 123 codes from the old pre-trim (162).
-     - Logic bench cases harmonic_search and jump_far_code. Under the logic fault jump_far_code ends
-       in cal_fail with the duty at 57.7%.
+     - Logic bench cases harmonic_search and jump_far_code, which checks the outputs' duty as the
+       search starts after the loss. With the logic fault applied to a copy (signoff sim of the
+       logic bench) the search starts at 66.2% duty on the old code 165, against 50.7% on the
+       pre-trim's code 45 without it, and the loop does not lock again within 2000 cycles.
    * - S14
      - The model's sequence took mid code on a skipped pre-trim where the RTL keeps its old code,
        and left out the RTL's two-cycle reset synchroniser.

@@ -160,7 +160,9 @@ and tests/cases/store_model_parameters.py stored.
 
 In the CI run the bench gave 0 failures over 40 cases, and the logic fault (a loss of lock that
 returns to the band search with the old duty code, tests/faults/logic_lol_keeps_trim.patch)
-was caught by the bench, with 15 of the 40 cases failing under it. The reset test found no unknown bit among 29.
+was caught by the bench, with 15 failed checks. The far jump's duty check as the search starts
+was added after that run, and on a patched copy (signoff sim of the logic bench) the fault fails
+it with 66.2% duty, against 50.7% without the fault. The reset test found no unknown bit among 29.
 
 No measured set reaches D = 2 T while the line still passes the clock, so the harmonic cases hold
 the harmonic on the synthetic curves (tests/cases/model_synthetic.json) or slow the measured
