@@ -7,7 +7,7 @@ OUT ?=
 RANGE_CORNERS ?= tt,ss,ff
 JOBS ?=
 
-.PHONY: loop test unit signoff sim blocks plots clean model-params loop-range
+.PHONY: loop test unit signoff sim blocks quadrature plots clean model-params loop-range
 
 # Closed loop at one corner and input frequency, printing its lock figures, with the
 # corner's values overridden for a crossing: make loop CORNER=ff FIN=5.0 AT="vdd=0.665 temp=125".
@@ -35,6 +35,12 @@ sim:
 blocks:
 	signoff sim benches/blocks.toml cells --corner $(CORNER)
 	signoff sim benches/blocks.toml dca --corner $(CORNER)
+
+# Quadrature spacing and duty spread over the mismatch seeds at one corner, outside CI:
+# make quadrature CORNER=tt. It runs six simulators at a time.
+quadrature:
+	GELID_QUAD_NGSPICE_SLOTS=$${GELID_QUAD_NGSPICE_SLOTS:-6} signoff sim benches/blocks.toml quadrature \
+	  --corner $(CORNER) $(if $(OUT),--out $(OUT))
 
 # The model's parameter sets at each corner, which the logic bench reads from tests/cases.
 # A missed row still leaves a parameter set, and the store step fails where one is missing.
