@@ -29,8 +29,9 @@ SEED_POINTS = (-1, 1)  # brackets from the nominal zero-charge point
 EXTRA_RUNS = 2  # runs a seed may add while its charges keep one sign
 REACH = 4  # brackets, the farthest an added run may lie beyond the runs so far
 FIRST = 0.5e-9  # first clock edge
-SETTLE = 2.5e-9  # bias and pump settle after the first edge before the measured cycles
-CYCLES = 8
+SETTLE = 3e-9  # the line and bias settle after the first edge before the measured cycles
+CYCLES = 9  # three blocks for the pump's charge tail
+SETTLED_CHARGE = 0.05e-18  # C, a change of block means below this counts as settled
 STEPS_PER_CYCLE = 160
 FINE_STEPS = (1e-12, 0.5e-12)  # largest steps for a deck that stalls on its time step
 DRIFT_LIMIT = 0.1e-12  # change of phi or a spacing from the first half of the cycles to the second
@@ -170,7 +171,11 @@ def measured(time, waves, period, vdd, level):
     if ref.size < CYCLES + 1:
         raise MeasurementError(f"tap0 rises {ref.size} times after the settling time, {CYCLES + 1} are needed")
     errors = qm.static_errors(ref[:CYCLES], measure.edges(time, waves["tap4"], half), period)
-    charges = pfd_measure.charge_per_cycle(time, waves["ictrl"], ref - period / 2)
+    # The pump's mirror nodes still settle, with a time constant near 1.7 ns at tt, when the line's
+    # edges have long done so, and their tail would move the zero-charge point by a few tenths
+    # of a picosecond. The charge a cycle is therefore taken where its geometric tail ends.
+    charge, tail = qm.settled_charge(pfd_measure.charge_per_cycle(time, waves["ictrl"], ref - period / 2),
+                                     SETTLED_CHARGE)
     up = pfd_measure.steering_intervals(time, waves["up"], waves["upb"])
     dn = pfd_measure.steering_intervals(time, waves["dn"], waves["dnb"])
     nets = pfd_measure.cycle_net_widths(up, dn, ref[:CYCLES])
@@ -182,7 +187,7 @@ def measured(time, waves, period, vdd, level):
     if drift > DRIFT_LIMIT:
         raise MeasurementError(f"phi or a spacing moves {drift / PS:.3f} ps from the first half of the cycles "
                                f"to the second, more than {DRIFT_LIMIT / PS:.2f} ps")
-    return {"level": level, "charge": float(np.mean(charges)), "phi": float(np.mean(errors)),
+    return {"level": level, "charge": charge, "tail": tail, "phi": float(np.mean(errors)),
             "net": float(np.mean(nets)), "spacing_errors": qm.spacing_errors(spacings, period),
             "duties": np.array([qm.duty(rise, fall, CYCLES) for rise, fall in zip(rises, falls)]), "drift": drift}
 
@@ -291,7 +296,11 @@ def main():
     def run(key, level):
         frequency, seed = key
         count["transients"] += 1
-        return run_point(folder, copies[seed], seed, frequency, bands[frequency][0], level, vdd)
+        result = run_point(folder, copies[seed], seed, frequency, bands[frequency][0], level, vdd)
+        print(f"run: seed {seed:02d}, {frequency / 1e9:.1f} GHz, {level:.5f} V: charge {result['charge'] / 1e-18:+.3f} aC "
+              f"a cycle ({result['tail'] / 1e-18:+.3f} aC beyond the mean of the cycles), phi "
+              f"{result['phi'] / PS:+.3f} ps, up less dn {result['net'] / PS:+.3f} ps", flush=True)
+        return result
 
     pool = ThreadPoolExecutor(max_workers=WORKERS)
     try:

@@ -101,6 +101,30 @@ def halves_drift(values):
     return float(np.max(np.abs(values[-half:].mean(axis=0) - values[:half].mean(axis=0))))
 
 
+def settled_charge(charges, floor, largest_ratio=0.9):
+    """The charge a cycle that a geometric tail settles to, and how far that lies from the mean.
+
+    The cycles are cut into three equal blocks. Block means that change by less than floor
+    from the second block to the third count as settled, and the third block's mean serves.
+    Otherwise the change must shrink from block to block by a ratio r below largest_ratio,
+    and the tail beyond the third block, (c - b) r / (1 - r), is added to its mean c.
+    """
+    charges = np.asarray(charges, dtype=float)
+    if charges.ndim != 1 or charges.size < 3 or charges.size % 3:
+        raise MeasurementError("a whole number of cycles in three blocks is needed")
+    if not np.all(np.isfinite(charges)):
+        raise MeasurementError("a charge is not finite")
+    first, second, third = charges.reshape(3, -1).mean(axis=1)
+    if abs(third - second) <= floor:
+        return float(third), float(third - charges.mean())
+    ratio = (third - second) / (second - first) if second != first else np.inf
+    if not 0 < ratio < largest_ratio:
+        raise MeasurementError(f"the charge a cycle is not settling: its block means "
+                               f"{first:.4g}, {second:.4g} and {third:.4g} C change by a ratio of {ratio:.3g}")
+    value = third + (third - second) * ratio / (1 - ratio)
+    return float(value), float(value - charges.mean())
+
+
 # ZERO CHARGE
 def zero_charge(levels, charges):
     """(index, weight) of the first pair of neighbouring levels whose charges change sign.

@@ -162,6 +162,30 @@ def test_next_level_reaches_past_the_zero():
         qm.next_level([0.296, 0.300], [1.4, 1.0], 0.005)
 
 
+def test_settled_charge_ends_a_geometric_tail():
+    charges = -14.6e-18 + 7e-18 * 0.84 ** np.arange(9)
+    value, tail = qm.settled_charge(charges, 0.05e-18)
+    assert value == pytest.approx(-14.6e-18, rel=1e-9)
+    assert tail == pytest.approx(-14.6e-18 - charges.mean(), rel=1e-9)
+
+
+def test_a_settled_charge_is_its_last_block():
+    charges = np.array([1.0, 1.1, 1.0, 1.02, 1.0, 1.01, 1.01, 1.0, 1.02]) * 1e-18
+    value, _ = qm.settled_charge(charges, 0.05e-18)
+    assert value == pytest.approx(np.mean(charges[6:]))
+
+
+@pytest.mark.parametrize("charges", [
+    np.arange(9) * 1e-18,  # a steady ramp
+    np.array([0, 1, 0, 1, 0, 1, 0, 1, 0]) * 1e-18 + np.repeat([0, 2, 1], 3) * 1e-18,  # swings
+    np.ones(8) * 1e-18,  # not three blocks
+    np.append(np.ones(8), np.nan) * 1e-18,
+])
+def test_a_charge_that_does_not_settle_fails(charges):
+    with pytest.raises(MeasurementError):
+        qm.settled_charge(charges, 0.05e-18)
+
+
 def test_interpolated_figures():
     first = {"phi": 1.0, "duties": np.array([0.5, 0.4])}
     second = {"phi": 3.0, "duties": np.array([0.7, 0.4])}
@@ -221,7 +245,7 @@ def trapezoids(time, rises, falls, edge=10 * PS):
     return np.interp(time, times, levels)
 
 
-def run_waves(phi=0.25 * PS, up_width=20 * PS, dn_width=18 * PS, current=2e-6, drift=0.0):
+def run_waves(phi=0.25 * PS, up_width=20 * PS, dn_width=18 * PS, current=2e-6, drift=0.0, decay=0.0):
     start = quadrature.FIRST + quadrature.SETTLE - 0.4 * T
     time = np.arange(0, start + 14 * T, 0.25 * PS)
     count = 13
@@ -235,7 +259,7 @@ def run_waves(phi=0.25 * PS, up_width=20 * PS, dn_width=18 * PS, current=2e-6, d
     waves["dn"] = trapezoids(time, fb + 30 * PS, fb + 30 * PS + dn_width)
     waves["upb"] = VDD - waves["up"]
     waves["dnb"] = VDD - waves["dn"]
-    waves["ictrl"] = np.full(time.size, current)
+    waves["ictrl"] = current + decay * np.exp(-(time - start) / (1.7e-9))
     return time, waves
 
 
@@ -248,6 +272,13 @@ def test_one_run_known_answer():
     assert figures["spacing_errors"] == pytest.approx(ERRORS, abs=1e-3 * PS)
     assert figures["duties"] == pytest.approx(DUTIES, abs=1e-5)
     assert figures["level"] == 0.35
+
+
+def test_the_pump_charge_is_taken_at_the_end_of_its_tail():
+    time, waves = run_waves(decay=1e-6)
+    figures = quadrature.measured(time, waves, T, VDD, 0.35)
+    assert figures["charge"] == pytest.approx(2e-6 * T, rel=1e-3)
+    assert figures["tail"] < 0
 
 
 def test_a_drifting_run_fails():
