@@ -32,13 +32,14 @@ FIRST = 0.5e-9  # first clock edge
 SETTLE = 3e-9  # the line and bias settle after the first edge before the measured cycles
 CYCLES = 9  # three blocks for the pump's charge tail
 SETTLED_CHARGE = 0.05e-18  # C, a change of block means below this counts as settled
+LARGEST_TAIL = 10e-18  # C, about 0.5 ps of phi, the most the charge's tail may add to its mean
 STEPS_PER_CYCLE = 160
 FINE_STEPS = (1e-12, 0.5e-12)  # largest steps for a deck that stalls on its time step
 DRIFT_LIMIT = 0.1e-12  # change of phi or a spacing from the first half of the cycles to the second
 WORKERS = 6
-WAVES = ("tap0", "tap4", "out0", "out90", "out180", "out270", "up", "upb", "dn", "dnb", "ictrl")
-START_NODES = ("vbn", "vbp", "cp_bias", "vbuf")
-START_PREFIXES = ("xcp.", "xbias.")
+WAVES = ("tap0", "tap4", "out0", "out90", "out180", "out270", "up", "upb", "dn", "dnb", "ictrl", "vbuf")
+START_NODES = ("vbn", "vbp", "cp_bias", "vbuf", "mux_p", "mux_n")
+START_PREFIXES = ("xcp.", "xbias.", "xmux.")
 PS = 1e-12
 
 
@@ -110,7 +111,7 @@ def band_bits(band):
 
 # ONE RUN
 def start_values(point, copies, band, level):
-    """.ic lines of the pump and bias nodes at their operating point with the seed's mismatch.
+    """.ic lines of the pump, bias and mux nodes at their operating point with the seed's mismatch.
 
     The pump's servo needs tens of nanoseconds to settle from zero, and it settles to
     a level set by the seed's own offsets, so it starts there.
@@ -160,7 +161,8 @@ def run_point(folder, copies, seed, frequency, band, level, vdd):
     try:
         return measured(time, waves, 1 / frequency, vdd, level)
     except MeasurementError as error:
-        raise MeasurementError(f"seed {seed} at {frequency / 1e9:.1f} GHz and {level:.5f} V: {error}") from error
+        kind = qm.Unsettled if isinstance(error, qm.Unsettled) else MeasurementError
+        raise kind(f"seed {seed} at {frequency / 1e9:.1f} GHz and {level:.5f} V: {error}") from error
 
 
 def measured(time, waves, period, vdd, level):
@@ -174,8 +176,14 @@ def measured(time, waves, period, vdd, level):
     # The pump's mirror nodes still settle, with a time constant near 1.7 ns at tt, when the line's
     # edges have long done so, and their tail would move the zero-charge point by a few tenths
     # of a picosecond. The charge a cycle is therefore taken where its geometric tail ends.
-    charge, tail = qm.settled_charge(pfd_measure.charge_per_cycle(time, waves["ictrl"], ref - period / 2),
-                                     SETTLED_CHARGE)
+    windows = ref - period / 2
+    vbuf = [measure.average(time, waves["vbuf"], start, stop) for start, stop in zip(windows[:-1], windows[1:])]
+    swing = f"vbuf's cycle means span {(max(vbuf) - min(vbuf)) / 1e-3:.2f} mV"
+    try:
+        charge, tail = qm.settled_charge(pfd_measure.charge_per_cycle(time, waves["ictrl"], windows),
+                                         SETTLED_CHARGE, LARGEST_TAIL)
+    except qm.Unsettled as error:
+        raise qm.Unsettled(f"{error}, {swing}") from error
     up = pfd_measure.steering_intervals(time, waves["up"], waves["upb"])
     dn = pfd_measure.steering_intervals(time, waves["dn"], waves["dnb"])
     nets = pfd_measure.cycle_net_widths(up, dn, ref[:CYCLES])
@@ -187,7 +195,8 @@ def measured(time, waves, period, vdd, level):
     if drift > DRIFT_LIMIT:
         raise MeasurementError(f"phi or a spacing moves {drift / PS:.3f} ps from the first half of the cycles "
                                f"to the second, more than {DRIFT_LIMIT / PS:.2f} ps")
-    return {"level": level, "charge": charge, "tail": tail, "phi": float(np.mean(errors)),
+    return {"level": level, "charge": charge, "tail": tail, "vbuf_span": max(vbuf) - min(vbuf),
+            "phi": float(np.mean(errors)),
             "net": float(np.mean(nets)), "spacing_errors": qm.spacing_errors(spacings, period),
             "duties": np.array([qm.duty(rise, fall, CYCLES) for rise, fall in zip(rises, falls)]), "drift": drift}
 
@@ -196,16 +205,24 @@ def measured(time, waves, period, vdd, level):
 def runs_to_zero(pool, run, levels_of):
     """Runs at each key's levels, with a run added for a key while its charges keep one sign.
 
-    A key is a (frequency, seed) pair. All runs of a round go to the pool together.
+    A key is a (frequency, seed) pair. All runs of a round go to the pool together. A key
+    whose pump does not settle in a run takes no more runs, and its reason is returned.
     """
     runs = {key: [] for key in levels_of}
+    unsettled = {}
     pending = dict(levels_of)
     for round_number in range(EXTRA_RUNS + 1):
         jobs = {(key, level): pool.submit(run, key, level) for key, levels in pending.items() for level in levels}
         for (key, _), job in jobs.items():
-            runs[key].append(job.result())
+            try:
+                runs[key].append(job.result())
+            except qm.Unsettled as error:
+                print(f"unsettled: {error}", flush=True)
+                unsettled.setdefault(key, str(error))
         pending = {}
         for key in levels_of:
+            if key in unsettled:
+                continue
             runs[key].sort(key=lambda result: result["level"])
             levels = [result["level"] for result in runs[key]]
             charges = [result["charge"] for result in runs[key]]
@@ -222,7 +239,7 @@ def runs_to_zero(pool, run, levels_of):
                   f"{', '.join(f'seed {seed} at {frequency / 1e9:.1f} GHz' for frequency, seed in pending)}", flush=True)
         else:
             break
-    return runs
+    return {key: value for key, value in runs.items() if key not in unsettled}, unsettled
 
 
 FIELDS = ("level", "charge", "phi", "net", "spacing_errors", "duties")
@@ -299,7 +316,8 @@ def main():
         result = run_point(folder, copies[seed], seed, frequency, bands[frequency][0], level, vdd)
         print(f"run: seed {seed:02d}, {frequency / 1e9:.1f} GHz, {level:.5f} V: charge {result['charge'] / 1e-18:+.3f} aC "
               f"a cycle ({result['tail'] / 1e-18:+.3f} aC beyond the mean of the cycles), phi "
-              f"{result['phi'] / PS:+.3f} ps, up less dn {result['net'] / PS:+.3f} ps", flush=True)
+              f"{result['phi'] / PS:+.3f} ps, up less dn {result['net'] / PS:+.3f} ps, vbuf's cycle means span "
+              f"{result['vbuf_span'] / 1e-3:.2f} mV", flush=True)
         return result
 
     pool = ThreadPoolExecutor(max_workers=WORKERS)
@@ -307,28 +325,34 @@ def main():
         # NOMINAL ZERO-CHARGE POINTS
         levels = {(frequency, NOMINAL): [bands[frequency][1] + k * BRACKET / bands[frequency][2]
                                          for k in NOMINAL_POINTS] for frequency in frequencies}
-        runs = runs_to_zero(pool, run, levels)
+        runs, unsettled = runs_to_zero(pool, run, levels)
+        if unsettled:
+            raise QuadratureError("the circuit without mismatch does not settle: " + "; ".join(unsettled.values()))
         nominals = {frequency: nominal_bracket(frequency, *bands[frequency], runs[frequency, NOMINAL])
                     for frequency in frequencies}
 
         # SEEDS
         # Every seed at 3.2 GHz, then the worst of them again at 5.0 GHz.
-        results = {}
+        # A seed whose pump does not settle has no zero-charge point, and it is listed, never left out
+        # silently; the worst seeds at 5.0 GHz are taken from those that settled.
+        results, failed = {}, {}
         for frequency in frequencies:
             if frequency == FULL_FREQUENCY:
                 seeds = list(SEEDS)
             else:
                 seeds = qm.worst_seeds(results[FULL_FREQUENCY], REPEATED)
             centre, step = nominals[frequency][0]["vctrl"], nominals[frequency][1]
-            runs = runs_to_zero(pool, run, {(frequency, seed): [centre + k * step for k in SEED_POINTS]
-                                            for seed in seeds})
-            results[frequency] = [at_zero(seed, frequency, runs[frequency, seed]) for seed in seeds]
+            runs, unsettled = runs_to_zero(pool, run, {(frequency, seed): [centre + k * step for k in SEED_POINTS]
+                                                       for seed in seeds})
+            failed.update(unsettled)
+            results[frequency] = [at_zero(seed, frequency, runs[frequency, seed]) for seed in seeds
+                                  if (frequency, seed) in runs]
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
-    report({frequency: nominal[0] for frequency, nominal in nominals.items()}, results, count["transients"])
+    report({frequency: nominal[0] for frequency, nominal in nominals.items()}, results, failed, count["transients"])
 
 
-def report(nominals, results, transients):
+def report(nominals, results, failed, transients):
     for result in nominals.values():
         print(f"nominal: {describe(result)}")
     for frequency in results:
@@ -348,6 +372,14 @@ def report(nominals, results, transients):
     ranked = qm.worst_seeds(results[FULL_FREQUENCY], REPEATED)
     print(f"worst seeds at {FULL_FREQUENCY / 1e9:.1f} GHz: {' '.join(f'{seed:02d}' for seed in ranked)}")
 
+    if failed:
+        for frequency, seed in sorted(failed):
+            print(f"seed {seed:02d}, {frequency / 1e9:.1f} GHz: the pump does not settle")
+        print(f"over the {len(every)} seed runs whose pump settled, not a figure: worst spacing error "
+              f"{max(np.max(np.abs(result['spacing_errors'])) for result in every) / PS:.3f} ps, widest duty "
+              f"spread {100 * max(spreads):.3f}%, after {transients} transients")
+        raise QuadratureError(f"{len(failed)} seed runs have no zero-charge point, since the pump's charge a cycle "
+                              f"does not settle: {', '.join(f'seed {seed} at {frequency / 1e9:.1f} GHz' for frequency, seed in sorted(failed))}")
     figures = {
         "spacing_error_ps": max(np.max(np.abs(result["spacing_errors"])) for result in every) / PS,
         "duty_spread_pct": 100 * max(spreads),

@@ -106,7 +106,7 @@ Cwmux_n mux_n vss {0.15f*wire_scale}
 .options method=trap
 
 .control
-save v(tap0) v(tap4) v(out0) v(out90) v(out180) v(out270) v(up) v(upb) v(dn) v(dnb) i(vvctrl)
+save v(tap0) v(tap4) v(out0) v(out90) v(out180) v(out270) v(up) v(upb) v(dn) v(dnb) i(vvctrl) v(vbuf)
 tran 0.5p $&stop_time 0 $&largest uic
-wrdata quadrature.txt v(tap0) v(tap4) v(out0) v(out90) v(out180) v(out270) v(up) v(upb) v(dn) v(dnb) i(vvctrl)
+wrdata quadrature.txt v(tap0) v(tap4) v(out0) v(out90) v(out180) v(out270) v(up) v(upb) v(dn) v(dnb) i(vvctrl) v(vbuf)
 .endc

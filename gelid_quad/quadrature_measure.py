@@ -9,6 +9,10 @@ SPACINGS = ("0-90", "90-180", "180-270", "270-0")
 PHI_SHARES = np.array([0.25, 0.25, 0.25, -0.75])
 
 
+class Unsettled(MeasurementError):
+    """The pump's charge a cycle reaches no steady value within the run."""
+
+
 def _period(period):
     if not np.isfinite(period) or period <= 0:
         raise MeasurementError("period must be positive and finite")
@@ -101,13 +105,15 @@ def halves_drift(values):
     return float(np.max(np.abs(values[-half:].mean(axis=0) - values[:half].mean(axis=0))))
 
 
-def settled_charge(charges, floor, largest_ratio=0.9):
+def settled_charge(charges, floor, largest_tail, largest_ratio=0.9):
     """The charge a cycle that a geometric tail settles to, and how far that lies from the mean.
 
     The cycles are cut into three equal blocks. Block means that change by less than floor
     from the second block to the third count as settled, and the third block's mean serves.
     Otherwise the change must shrink from block to block by a ratio r below largest_ratio,
-    and the tail beyond the third block, (c - b) r / (1 - r), is added to its mean c.
+    and the tail beyond the third block, (c - b) r / (1 - r), is added to its mean c. A tail
+    beyond largest_tail from the mean of the cycles, or a change that does not shrink, is
+    a charge that has not settled.
     """
     charges = np.asarray(charges, dtype=float)
     if charges.ndim != 1 or charges.size < 3 or charges.size % 3:
@@ -115,14 +121,19 @@ def settled_charge(charges, floor, largest_ratio=0.9):
     if not np.all(np.isfinite(charges)):
         raise MeasurementError("a charge is not finite")
     first, second, third = charges.reshape(3, -1).mean(axis=1)
+    means = f"block means {first / 1e-18:+.2f}, {second / 1e-18:+.2f} and {third / 1e-18:+.2f} aC"
     if abs(third - second) <= floor:
-        return float(third), float(third - charges.mean())
-    ratio = (third - second) / (second - first) if second != first else np.inf
-    if not 0 < ratio < largest_ratio:
-        raise MeasurementError(f"the charge a cycle is not settling: its block means "
-                               f"{first:.4g}, {second:.4g} and {third:.4g} C change by a ratio of {ratio:.3g}")
-    value = third + (third - second) * ratio / (1 - ratio)
-    return float(value), float(value - charges.mean())
+        value = third
+    else:
+        ratio = (third - second) / (second - first) if second != first else np.inf
+        if not 0 < ratio < largest_ratio:
+            raise Unsettled(f"the charge a cycle is not settling ({means}, a ratio of {ratio:.3g})")
+        value = third + (third - second) * ratio / (1 - ratio)
+    tail = value - charges.mean()
+    if abs(tail) > largest_tail:
+        raise Unsettled(f"the charge a cycle would settle {tail / 1e-18:+.1f} aC from its mean over the cycles, "
+                        f"more than {largest_tail / 1e-18:.0f} aC ({means})")
+    return float(value), float(tail)
 
 
 # ZERO CHARGE

@@ -164,26 +164,37 @@ def test_next_level_reaches_past_the_zero():
 
 def test_settled_charge_ends_a_geometric_tail():
     charges = -14.6e-18 + 7e-18 * 0.84 ** np.arange(9)
-    value, tail = qm.settled_charge(charges, 0.05e-18)
+    value, tail = qm.settled_charge(charges, 0.05e-18, 10e-18)
     assert value == pytest.approx(-14.6e-18, rel=1e-9)
     assert tail == pytest.approx(-14.6e-18 - charges.mean(), rel=1e-9)
 
 
 def test_a_settled_charge_is_its_last_block():
     charges = np.array([1.0, 1.1, 1.0, 1.02, 1.0, 1.01, 1.01, 1.0, 1.02]) * 1e-18
-    value, _ = qm.settled_charge(charges, 0.05e-18)
+    value, _ = qm.settled_charge(charges, 0.05e-18, 10e-18)
     assert value == pytest.approx(np.mean(charges[6:]))
+
+
+def test_a_long_tail_counts_as_unsettled():
+    charges = 60e-18 * 0.8 ** np.arange(9)
+    with pytest.raises(qm.Unsettled, match="more than 10 aC"):
+        qm.settled_charge(charges, 0.05e-18, 10e-18)
 
 
 @pytest.mark.parametrize("charges", [
     np.arange(9) * 1e-18,  # a steady ramp
     np.array([0, 1, 0, 1, 0, 1, 0, 1, 0]) * 1e-18 + np.repeat([0, 2, 1], 3) * 1e-18,  # swings
-    np.ones(8) * 1e-18,  # not three blocks
-    np.append(np.ones(8), np.nan) * 1e-18,
 ])
-def test_a_charge_that_does_not_settle_fails(charges):
-    with pytest.raises(MeasurementError):
-        qm.settled_charge(charges, 0.05e-18)
+def test_a_charge_that_does_not_settle_is_unsettled(charges):
+    with pytest.raises(qm.Unsettled):
+        qm.settled_charge(charges, 0.05e-18, 10e-18)
+
+
+@pytest.mark.parametrize("charges", [np.ones(8) * 1e-18, np.append(np.ones(8), np.nan) * 1e-18])
+def test_garbled_charges_fail(charges):
+    with pytest.raises(MeasurementError) as caught:
+        qm.settled_charge(charges, 0.05e-18, 10e-18)
+    assert not isinstance(caught.value, qm.Unsettled)
 
 
 def test_interpolated_figures():
@@ -260,6 +271,7 @@ def run_waves(phi=0.25 * PS, up_width=20 * PS, dn_width=18 * PS, current=2e-6, d
     waves["upb"] = VDD - waves["up"]
     waves["dnb"] = VDD - waves["dn"]
     waves["ictrl"] = current + decay * np.exp(-(time - start) / (1.7e-9))
+    waves["vbuf"] = np.full(time.size, 0.35)
     return time, waves
 
 
@@ -275,7 +287,7 @@ def test_one_run_known_answer():
 
 
 def test_the_pump_charge_is_taken_at_the_end_of_its_tail():
-    time, waves = run_waves(decay=1e-6)
+    time, waves = run_waves(decay=0.04e-6)
     figures = quadrature.measured(time, waves, T, VDD, 0.35)
     assert figures["charge"] == pytest.approx(2e-6 * T, rel=1e-3)
     assert figures["tail"] < 0
@@ -308,7 +320,8 @@ def fake_run(zero, slope=-1e-13):
 
 def test_the_zero_charge_point_and_its_figures():
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = quadrature.runs_to_zero(pool, fake_run(0.352), {(3.2e9, 1): [0.348, 0.356]})
+        runs, unsettled = quadrature.runs_to_zero(pool, fake_run(0.352), {(3.2e9, 1): [0.348, 0.356]})
+    assert unsettled == {}
     result = quadrature.at_zero(1, 3.2e9, runs[3.2e9, 1])
     assert result["vctrl"] == pytest.approx(0.352)
     assert result["phi"] == pytest.approx(0.2 * PS, abs=1e-6 * PS)
@@ -321,10 +334,33 @@ def test_the_zero_charge_point_and_its_figures():
 
 def test_a_seed_outside_its_bracket_adds_runs():
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = quadrature.runs_to_zero(pool, fake_run(0.361), {(3.2e9, 4): [0.348, 0.356]})
+        runs, _ = quadrature.runs_to_zero(pool, fake_run(0.361), {(3.2e9, 4): [0.348, 0.356]})
     levels = [run["level"] for run in runs[3.2e9, 4]]
     assert len(levels) == 3 and levels[-1] > 0.361
     assert quadrature.at_zero(4, 3.2e9, runs[3.2e9, 4])["vctrl"] == pytest.approx(0.361)
+
+
+def test_an_unsettled_seed_is_listed_and_takes_no_more_runs():
+    settled = fake_run(0.352)
+    calls = []
+
+    def run(key, level):
+        calls.append(key)
+        if key[1] == 7:
+            raise qm.Unsettled("seed 7: the charge a cycle is not settling")
+        return settled(key, level)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs, unsettled = quadrature.runs_to_zero(pool, run, {(3.2e9, 7): [0.348, 0.356], (3.2e9, 8): [0.348, 0.356]})
+    assert list(runs) == [(3.2e9, 8)]
+    assert list(unsettled) == [(3.2e9, 7)] and "not settling" in unsettled[3.2e9, 7]
+    assert calls.count((3.2e9, 7)) == 2
+
+
+def test_a_measured_run_with_a_wandering_charge_is_unsettled():
+    time, waves = run_waves(decay=40e-6)
+    with pytest.raises(qm.Unsettled, match="vbuf"):
+        quadrature.measured(time, waves, T, VDD, 0.35)
 
 
 def test_a_seed_far_outside_its_bracket_fails():
