@@ -564,3 +564,33 @@ Loop bench
   a line in the log and dca_codes_without_edge among the bench's figures, and the model refuses a
   dtrim beyond the last code with an edge. A missing edge at the mid code or between codes with
   edges still stops the run, and so does any missing edge in the model bench's characterisation.
+
+Quadrature bench
+----------------
+
+- In the first runs of the circuit without mismatch at tt the line's edges settled within 3 ns,
+  but the pump's charge a cycle into the vctrl source was still moving by 0.3 to 1 aC a cycle at
+  8 ns, a tail with a time constant near 1.7 ns from the pump's mirror nodes. Averaged from 3 ns
+  it would have moved the zero-charge point by about 0.2 ps of phi. Fix: the charge is taken where
+  the geometric tail of three block means ends, and a tail of more than 10 aC, or block means that
+  do not close in, counts as a pump that has not settled.
+- The first run of the bench (make quadrature CORNER=tt on commit d6493c5) stopped at seed 2,
+  whose block means of the charge a cycle were -29.4, -12.1 and +5.8 aC. Cause: with that seed's
+  mismatch the follower in gq_cp_amp holds its output pull-down gate (drive_n) at 69 mV, near
+  off, so vbuf swings by about 20 mV with a period near 12.5 ns, and the pump's charge swings
+  with it. A 60 ns run of the same deck showed the swing growing rather than dying away. Fix: the
+  bench runs every seed, lists each seed whose pump does not settle with its block means and
+  vbuf's movement, and then fails, so that no seed is left out of the figures unseen.
+- The second run (make quadrature CORNER=tt on commit 30113ed) ran every seed and failed, with 16
+  of the 30 seeds at 3.2 GHz and 2 of the 5 worst at 5.0 GHz listed as unsettled. The two at
+  5.0 GHz were the bench's error: their block means moved by 0.05 to 0.25 aC (+70.06, +70.24 and
+  +70.49 aC for seed 27), the scatter of the cycles' integrals, against a floor of 0.05 aC. Fix:
+  the floor is 0.5 aC, about 0.03 ps of phi. The 16 at 3.2 GHz moved by 10 to 180 aC from block
+  to block, with vbuf's cycle means spanning 4 to 56 mV. Cause: the circuit. Both amplifiers of
+  gq_cp_amp, the follower and
+  the servo, take the quiescent current of their output stage from the offset between their n and
+  p input halves, and drive_n sits at 0.21 V without mismatch. Every seed with drive_n under
+  0.19 V in either amplifier at the operating point failed to settle, and every seed above it
+  settled. In seed 5 the servo's drive_n starts at 5 mV and the replica node swings from 0.30 to
+  0.58 V, with vctrl at 0.35 V, in a relaxation cycle of about 30 ns. The amplifiers must hold
+  their output stage's current whatever the offset between the halves. No circuit was changed.

@@ -175,6 +175,13 @@ def test_a_settled_charge_is_its_last_block():
     assert value == pytest.approx(np.mean(charges[6:]))
 
 
+def test_scatter_under_the_floor_counts_as_settled():
+    # block means +70.06, +70.24 and +70.49 aC, from a settled run at 5.0 GHz
+    charges = np.repeat([70.06, 70.24, 70.49], 3) * 1e-18
+    value, _ = qm.settled_charge(charges, 0.5e-18, 10e-18)
+    assert value == pytest.approx(70.49e-18)
+
+
 def test_a_long_tail_counts_as_unsettled():
     charges = 60e-18 * 0.8 ** np.arange(9)
     with pytest.raises(qm.Unsettled, match="more than 10 aC"):
