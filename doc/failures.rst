@@ -589,8 +589,14 @@ Quadrature bench
   to block, with vbuf's cycle means spanning 4 to 56 mV. Cause: the circuit. Both amplifiers of
   gq_cp_amp, the follower and
   the servo, take the quiescent current of their output stage from the offset between their n and
-  p input halves, and drive_n sits at 0.21 V without mismatch. Every seed with drive_n under
-  0.19 V in either amplifier at the operating point failed to settle, and every seed above it
-  settled. In seed 5 the servo's drive_n starts at 5 mV and the replica node swings from 0.30 to
-  0.58 V, with vctrl at 0.35 V, in a relaxation cycle of about 30 ns. The amplifiers must hold
-  their output stage's current whatever the offset between the halves. No circuit was changed.
+  p input halves, and drive_n sits at 0.21 V without mismatch. At 3.2 GHz every seed with drive_n
+  under 0.19 V in either amplifier at the operating point failed to settle, and every seed above
+  it settled. In a 60 ns run of seed 5 the servo's drive_n fell to 5 mV and the replica node
+  swung from 0.30 to 0.58 V, with vctrl at 0.35 V, in a relaxation cycle of about 30 ns. The
+  amplifiers must hold their output stage's current whatever the offset between the halves. No
+  circuit was changed.
+- The third run (make quadrature CORNER=tt on commit 4bc8812, build/signoff/quad_tt) settled all
+  five seeds at 5.0 GHz and failed on the same 16 seeds at 3.2 GHz, in 3136 s of CPU and 1164 s of
+  wall time with six simulators. Over the 19 seed runs that settled, the worst spacing error is
+  +2.276 ps (270 to 0, seed 26 at 5.0 GHz), of which phi (-2.878 ps) gives +2.159 ps. The PFD's
+  own offset there is -1.011 ps, so most of phi comes from the pump (schematic).
