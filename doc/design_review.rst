@@ -59,7 +59,8 @@ Findings
        stage, output buffer, PFD input, band bank). Divider and sampler clock hang on the duty adjust
        output.
      - Built into gq_core and the range bench's tap loads. The quadrature bench at 3.2 and 5.0 GHz
-       is not covered yet.
+       runs outside CI (make quadrature) and gives no figure at tt while the pump's amplifiers do
+       not settle for 16 of the 30 seeds.
    * - R5
      - The AND-gate reset overlap is 40 to 55 ps at ss, and 5% pump mismatch with 0.133 V of headroom
        gave 3.5 to 4.3 ps of static phase error.
@@ -74,8 +75,10 @@ Findings
      - blocks quadrature spacing
      - The quadrature bench holds PFD, pump and bias with each seed and sets vctrl where the pump's
        net charge is zero. Budget phi at most 0.6 ps, stage sigma 0.3 ps, buffer sigma 0.2 ps.
-     - Not covered yet (quadrature bench). The loop run prints static_phase_error_ps against the
-       0.6 ps budget row.
+     - Not covered yet: the quadrature bench sets vctrl at the pump's zero net charge with every
+       seed, but gives no figure at tt while the pump's amplifiers do not settle for 16 of the 30
+       seeds. Over the 19 seed runs that settled phi reached 3.1 ps, mostly from the pump. The loop
+       run prints static_phase_error_ps against the 0.6 ps budget row.
    * - R7
      - A 7-bit trim with 1.3 ps steps at ss leaves 0.66 to 1% of duty at 5 GHz against a 0.5% share.
      - blocks duty rows at 5 GHz
@@ -146,7 +149,9 @@ Findings
      - blocks quadrature spacing at 3.2 GHz
      - The quadrature bench runs all 30 seeds at 3.2 GHz, repeats the worst few at 5.0 GHz, and
        reports the worst. The mismatch budget is held at 3.2 GHz.
-     - Not covered yet: the quadrature bench is not built. Held on the pending list.
+     - Not covered yet: the quadrature bench runs every seed at 3.2 GHz and the five worst at
+       5.0 GHz, but gives no figure at tt while the pump's amplifiers do not settle for 16 seeds.
+       Held on the pending list.
 
 Review of the first loop
 ------------------------
@@ -182,7 +187,7 @@ come from short schematic runs of the first-cut netlists, the rest are estimates
      - Larger starving area, buffer and edge-pulse input inverters of 16 fins identical on every
        tap, and a clock-load dummy (gq_clock_dummy) on taps 1 to 3 matching the enable flop.
      - Tap loads built into gq_core and the line benches. Stage sigma is an estimate, not a
-       mismatch run of the line. The quadrature bench is not built yet.
+       mismatch run of the line. The quadrature bench gives no figure yet (see R6).
    * - L3
      - Static phase error of 2.11 ps at ss and 1.87 ps at ff. The up switch was driven from upb
        directly and the dn switch through an assist and an inverter, with a one-fin skew tuned at
@@ -306,7 +311,8 @@ Review of the revised plan
      - The PFD input stage sized for 0.2 ps sigma at the measured tap slope, the overlap under
        30 ps at ss.
      - pfd bench (input_offset_sigma_ps, an estimate from device area at the measured slope,
-       and reset_pulse_ps). The quadrature bench is not built yet.
+       and reset_pulse_ps). The quadrature bench prints each seed's PFD offset, up to 1.46 ps
+       at tt over the seeds that settled, but gives no figure yet (see R6).
    * - P4
      - One comparator serves the window checks and the duty tracker with no settling rule, so
        the tracker dithers over 2 to 3 codes.
@@ -410,14 +416,18 @@ CI was rerun on a clean clone. The cases come from the netlists, the CI logs and
      - degrades quadrature_spacing
      - Every PFD and pump device with its mismatch in the quadrature bench's seeds, and the small
        devices sized from that run.
-     - Not covered yet: the quadrature bench is not built.
+     - Not covered yet: the quadrature bench carries every PFD and pump device's mismatch and
+       prints each seed's PFD offset (up to 1.46 ps at tt), but gives no figure yet (see R6), and
+       the small devices are not resized.
    * - S8
      - Stage sigma 0.50 to 0.54 ps against 0.3 ps, duty walk 0.23 to 0.28% a stage against 0.2%,
        and a systematic bow of the spacings (-0.21, +0.44, +0.22, -0.45 ps at tt) with no mismatch.
      - degrades quadrature_spacing and duty
      - A steeper mid ramp, larger restoring devices, isolated starving gates, and the bow traced to
        its cause.
-     - Not covered yet: line_walk stays in signoff/pending, and the quadrature bench is not built.
+     - Not covered yet: line_walk stays in signoff/pending, and the quadrature bench gives no
+       figure yet (see R6). Without mismatch it gives spacings of -0.17, +0.33, +0.23 and
+       -0.39 ps at tt and 3.2 GHz, the same bow.
    * - S9
      - At ff and 5 GHz the duty budget sums to about 2.5% against 2%.
      - blocks duty_low, duty_high

@@ -596,7 +596,7 @@ Quadrature bench
   swung from 0.30 to 0.58 V, with vctrl at 0.35 V, in a relaxation cycle of about 30 ns. The
   amplifiers must hold their output stage's current whatever the offset between the halves. No
   circuit was changed.
-- The third run (make quadrature CORNER=tt on commit 4bc8812, build/signoff/quad_tt) settled all
+- The third run (make quadrature CORNER=tt on commit 4bc8812) settled all
   five seeds at 5.0 GHz and failed on the same 16 seeds at 3.2 GHz, in 3136 s of CPU and 1164 s of
   wall time with six simulators. Over the 19 seed runs that settled, the worst spacing error is
   +2.276 ps (270 to 0, seed 26 at 5.0 GHz), of which phi (-2.878 ps) gives +2.159 ps. The PFD's

@@ -180,10 +180,22 @@ a tenth of its value, 34 fF) was caught in the CI run at every corner: the highe
 3.2, 4.0 and 5.0 GHz rose to 315.6 MHz at tt, 157.1 MHz at ss and 378.9 MHz at ff against the
 specification's 40 MHz.
 
+The quadrature bench (`make quadrature CORNER=tt`, outside CI) puts a delvtrand draw on each of
+the 503 devices of the line, output buffers, PFD, pump and bias with each of 30 fixed seeds, and
+reads each seed where the pump's net charge a cycle is zero. At tt on commit 4bc8812 it gave no
+figure (schematic). In 16 of the 30 seeds at 3.2 GHz the pump never settled, because both
+amplifiers of gq_cp_amp take their output stage's current from the offset between their n and p
+input halves, and under mismatch the follower or the servo oscillates. Over the 19 seed runs that
+settled, the worst spacing error is 2.28 ps against the specification's 2 ps, on the 270 to 0
+spacing, and phi (up to 3.1 ps, mostly from the pump) gives nearly all of it. Without mismatch the
+spacings are -0.17, +0.33, +0.23 and -0.39 ps at 3.2 GHz. The amplifiers' redesign comes next, and
+the rows stand in signoff/pending.
+
 The block benches keep these stand-ins. The monitor mux check in the cells bench holds the
 comparator in reset. The loop bench holds the codes on ideal sources and steps mon_sel from PWL
 sources through kit buffers in place of the logic. The range and line benches set vctrl from an
-ideal source and drive the line's first stage from a kit buffer in place of the duty adjust.
+ideal source and drive the line's first stage from a kit buffer in place of the duty adjust, and
+so does the quadrature bench.
 
 ![Line tuning](doc/tuning.png)
 
@@ -211,7 +223,8 @@ make test
 bench at tt, ss and ff and stores the three parameter sets that the logic bench reads
 (tests/cases/model_parameters_*.json, written by tests/cases/store_model_parameters.py).
 `make loop-range` runs the loop at 3.2 and 5.0 GHz at every corner, outside CI. `make plots`
-redraws the plots in doc/ from the last range and loop runs, and `make blocks CORNER=tt` runs the
+redraws the plots in doc/ from the last range and loop runs, `make quadrature CORNER=tt` runs the
+quadrature bench over its 30 mismatch seeds, and `make blocks CORNER=tt` runs the
 benches of the comparator, phase sampler, divider and duty adjust (benches/blocks.toml), which CI
 leaves out.
 
