@@ -5,13 +5,14 @@ The closed loop is run at the two ends of the input range, 3.2 and 5.0 GHz, at e
 ``make loop-range``. Each run is the loop bench of CI at another frequency: it characterises the
 blocks at the corner, starts the transistor deck at D = 0.9 T in the band that the model's
 sequence locks in, holds 100 reference cycles with the comparator clocked and the monitor mux
-stepping, and then steps the period by 1% for four time constants. The bench refuses a run that
-would need more than 120 ns, the limit that kept the loop bench within CI's time on that commit.
-The bench no longer refuses a long run.
+stepping, and then steps the period by 1% for four time constants. The deck runs as long as the
+loop needs.
 
-The figures below come from ``make loop-range`` on commit 0af01e8, in 61 minutes on 8 cores (schematic, with estimated wire
-loads; the model's figures are from the model on the parameters of the same run). That commit
-takes the band curves on points 0.15 VDD apart. The loop at 4 GHz is in the README.
+The figures below are schematic figures with estimated wire loads. The ss pair ran on commit
+2a6e607 (``make loop-range RANGE_CORNERS=ss``) and the tt and ff pairs on commit 7a4434e
+(``make loop-range RANGE_CORNERS=tt,ff``), whose circuits and loop bench are those of 2a6e607. The
+two commands overlapped on the 8 cores, and the quadrature bench at tt ran beside them for part
+of the time. The loop at 4 GHz is in the README.
 
 Results
 -------
@@ -25,75 +26,77 @@ Results
      - Ripple jitter (ps pk-pk; limit 1)
      - Step error (%; limit 20)
      - Power (mW)
+     - CPU seconds
    * - tt, 3.2 GHz
-     - not simulated: the run would need 149 ns
-     -
-     -
-     -
-     -
+     - locked in band 5 at 0.353 V, 148.3 ns simulated
+     - -0.096
+     - 0.247
+     - 9.7
+     - 1.33
+     - 2301
    * - tt, 5.0 GHz
-     - locked in band 2, 93.7 ns simulated
-     - -0.298
-     - 0.150
-     - 13.2
-     - 1.68
+     - locked in band 2 at 0.383 V, 103.3 ns simulated
+     - -0.329
+     - 0.113
+     - 7.7
+     - 1.64
+     - 1875
    * - ss, 3.2 GHz
-     - not simulated: the run would need 192 ns
-     -
-     -
-     -
-     -
+     - locked in band 2 at 0.352 V, 203.3 ns simulated
+     - -0.081
+     - 0.116
+     - 4.2
+     - 1.01
+     - 2725
    * - ss, 5.0 GHz
-     - not simulated: the run would need 145 ns
-     -
-     -
-     -
-     -
+     - locked in band 0 at 0.333 V, 185.9 ns simulated
+     - -0.120
+     - 0.137
+     - 2.3
+     - 1.19
+     - 2530
    * - ff, 3.2 GHz
-     - locked in band 7, 86.9 ns simulated
-     - +0.152
-     - 0.286
-     - 7.3
-     - 1.72
+     - locked in band 7 at 0.268 V, 123.3 ns simulated
+     - +0.134
+     - 0.140
+     - 8.0
+     - 1.69
+     - 2408
    * - ff, 5.0 GHz
-     - locked in band 6, 90.6 ns simulated
-     - -0.291
-     - 0.077
-     - 13.3
-     - 2.47
+     - locked in band 5 at 0.350 V, 70.2 ns simulated
+     - -0.079
+     - 0.059
+     - 10.0
+     - 2.24
+     - 4056
+
+Every run locked, with its two half-holds within 0.04 ps of each other, and every loop row is
+met at both ends of the range at every corner. The largest static error, -0.33 ps at tt and
+5.0 GHz, stays inside the 0.6 ps budget.
 
 Notes
 -----
 
-- The first loop settled at +5.9 ps with locked = 0 at ff and 3.2 GHz, and could not be tuned at
-  ss at either end. At ff and 3.2 GHz the loop now locks at +0.15 ps. Both ff runs stalled at power-up with
-  the 1.25 ps step and ran through at 1 ps.
-- At ss and at 3.2 GHz the loop's gain a cycle is lowest, so settling from 0.9 T and four time
-  constants after the step take longer than the bench allows. These runs stop before they print
-  their gain; the model of commit 0af01e8 on the committed ss parameter set (commit 87f329a)
-  gives 0.020 at ss and 3.2 GHz. These runs stay open in signoff/pending, with the loop's bandwidth at ss.
-- At tt and 5.0 GHz the largest tones of the edge deviations are 0.038 ps at 50 MHz and 0.025 ps
-  at 100 MHz. The 100-cycle hold lasts 20 ns there, so these are the spectrum's first two bins,
-  and the hold's residual settling lands in them.
+- At tt and 5.0 GHz the loop bench's sequence locks band 2 at 0.383 V, 2 mV under the top of the
+  acquisition window (0.385 V), while the model bench's sweep puts the lock of its own band 2
+  curve just above that edge and moves on to band 1, at 0.264 V. The two curves come from
+  different runs and vctrl points, so at this edge the band can go either way. Both bands lock.
+- At 5.0 GHz at every corner the duty adjust gives no falling edge at code 255 with a 50% input,
+  and the loop bench records it (dca_codes_without_edge = 1). The model then refuses that code,
+  which no lock used.
+- At ss the loop's gain a cycle is 0.021 at 3.2 GHz and 0.014 at 5.0 GHz, so these runs need the
+  most simulated time, 186 to 203 ns, and 2530 to 2725 CPU seconds each.
 
-Run on the re-spaced bands
---------------------------
+Earlier runs
+------------
 
-``make loop-range`` was run again on commit afb35d8 (the re-spaced bands, the 360 fF loop
-capacitor and the acquisition window), at nice 19 beside a whole CI run on the same 8 cores, so
-that it took cores only while CI left them idle. It gave no figure.
-
-- tt at 3.2 and 5.0 GHz, ss at 3.2 GHz and ff at 3.2 and 5.0 GHz hit the bench's 70-minute
-  time-out. tt at 3.2 GHz and ss at 3.2 GHz had started their transistor decks, which ask for
-  154.9 ns and 213.3 ns of simulated time. The others were still in their characterisation.
-- ss at 5.0 GHz stopped in its characterisation, at the duty adjust: no output edge came within
-  160 ps of the reference edge. The duty adjust is characterised at 4 GHz in every CI bench, so
-  this is the first run of it at ss and 5 GHz. Whether the block or the measurement's window is
-  at fault has not been traced.
-
-These runs stay open in signoff/pending. The duty adjust's missing edge at ss and 5.0 GHz was
-traced later to the block (Design failures, Loop bench), and the loop bench now records such an
-end code instead of stopping; the pair has not been run again since.
+On commit 0af01e8, before the bands were re-spaced and when the bench still refused runs over
+120 ns, ``make loop-range`` locked tt at 5.0 GHz (-0.298 ps) and ff at 3.2 and 5.0 GHz (+0.152
+and -0.291 ps), and did not simulate tt at 3.2 GHz or either ss run. The first loop had settled
+at +5.9 ps with locked = 0 at ff and 3.2 GHz. On commit afb35d8 (the re-spaced bands and the
+360 fF loop capacitor) the command gave no figure. Five runs hit the bench's 70-minute time-out
+at nice 19 beside a whole CI run, and ss at 5.0 GHz stopped at the duty adjust's missing edge at
+code 255, which the loop bench now records instead (Design failures, Loop bench).
 
 Starts from D = 0.85 T and 1.15 T
 ---------------------------------

@@ -139,8 +139,11 @@ that end is slower), settles for 1.1 times the model's own settling time from th
 reference cycles and then steps the period by 1% for four time constants. During the hold the
 comparator is clocked from ck_div through a kit buffer and mon_sel steps through the window and
 duty selections every four ck_div cycles. The deck integrates with gear, since trap's ringing on
-the bench buffers' extracted nets stalled it at ff (Design failures, Loop bench). The loop at 3.2
-and 5.0 GHz is in doc/loop_range.rst.
+the bench buffers' extracted nets stalled it at ff (Design failures, Loop bench).
+
+The loop at 3.2 and 5.0 GHz, run outside CI by `make loop-range` (doc/loop_range.rst, commits
+2a6e607 and 7a4434e, schematic), locks at every corner at both ends of the range, with static
+errors of -0.33 to +0.13 ps, ripple of 0.06 to 0.25 ps and step errors of 2.3 to 10.0%.
 
 ### Logic
 
@@ -173,8 +176,7 @@ reads s0 and s180 every ck_div cycle.
 
 Everything not met or not built stands in signoff/pending with its reason and best figure:
 quadrature spacing, duty after calibration, the logic's flow, the line's walk, the range at ss
-with doubled wire loads, the bandwidth's spread over corners and the range, the loop over the
-range, the crossings, the doubled-wire margin report and the second circuit fault among them.
+with doubled wire loads, the bandwidth's spread over corners and the range, the crossings, the doubled-wire margin report and the second circuit fault among them.
 The model's circuit fault (tests/faults/loop_capacitor_slip.patch, the loop capacitor entered at
 a tenth of its value, 34 fF) was caught in the CI run at every corner: the highest bandwidth over
 3.2, 4.0 and 5.0 GHz rose to 315.6 MHz at tt, 157.1 MHz at ss and 378.9 MHz at ff against the
