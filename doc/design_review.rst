@@ -275,9 +275,9 @@ come from short schematic runs of the first-cut netlists, the rest are estimates
      - blocks static phase error over the range
      - Fast tap edges from the new line and identical PFD paths. The loop run at 3.2 and
        5.0 GHz at every corner is a make target outside CI (make loop-range).
-     - make loop-range (Loop over the range): locked at tt and 5.0 GHz and at ff at both ends
-       (+0.15 ps at 3.2 GHz). tt at 3.2 GHz and ss at both ends are not covered yet, since their
-       runs would need 145 to 192 ns against the bench's 120 ns.
+     - make loop-range (Loop over the range) on commits 2a6e607 and 7a4434e: locked at tt, ss and
+       ff at 3.2 and 5.0 GHz, with static errors of -0.33 to +0.13 ps (+0.13 ps at ff and
+       3.2 GHz), schematic.
 
 Review of the revised plan
 --------------------------
