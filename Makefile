@@ -7,7 +7,7 @@ OUT ?=
 RANGE_CORNERS ?= tt,ss,ff
 JOBS ?=
 
-.PHONY: loop test unit signoff sim blocks quadrature plots clean model-params loop-range
+.PHONY: loop test unit signoff sim blocks quadrature crossings plots clean model-params loop-range
 
 # Closed loop at one corner and input frequency, printing its lock figures, with the
 # corner's values overridden for a crossing: make loop CORNER=ff FIN=5.0 AT="vdd=0.665 temp=125".
@@ -53,6 +53,21 @@ model-params:
 loop-range:
 	signoff sim signoff/gelid_quad.toml loop --corner $(RANGE_CORNERS) --at fin_ghz=3.2,5.0 \
 	  --out $(or $(OUT),build/signoff/loop_range) $(if $(JOBS),-j $(JOBS))
+
+# The shortest block benches once at each crossing that the specification's ranges allow,
+# outside CI (doc/crossings.rst). Every crossing runs even where an earlier one misses.
+CROSSING_BENCHES ?= line range pfd pump
+crossings:
+	@status=0; \
+	signoff sim signoff/gelid_quad.toml $(CROSSING_BENCHES) --corner ss --at temp=-40 \
+	  --out build/signoff/crossings/ss_cold || status=1; \
+	signoff sim signoff/gelid_quad.toml $(CROSSING_BENCHES) --corner ff --at vdd=0.665 --at temp=125 \
+	  --out build/signoff/crossings/ff_hot_low || status=1; \
+	signoff sim signoff/gelid_quad.toml $(CROSSING_BENCHES) --corner ss --at cap_scale=0.8 --at res_scale=0.8 \
+	  --out build/signoff/crossings/ss_passives_low || status=1; \
+	signoff sim signoff/gelid_quad.toml $(CROSSING_BENCHES) --corner ff --at cap_scale=1.2 --at res_scale=1.2 \
+	  --out build/signoff/crossings/ff_passives_high || status=1; \
+	exit $$status
 
 plots:
 	$(PYTHON) doc/plots.py
