@@ -224,7 +224,8 @@ make test
 `make sim BENCH=range CORNER=ss` runs one bench at one corner. `make model-params` runs the model
 bench at tt, ss and ff and stores the three parameter sets that the logic bench reads
 (tests/cases/model_parameters_*.json, written by tests/cases/store_model_parameters.py).
-`make loop-range` runs the loop at 3.2 and 5.0 GHz at every corner, outside CI. `make plots`
+`make loop-range` runs the loop at 3.2 and 5.0 GHz at every corner, and `make crossings` the line,
+range, pfd and pump benches at the four crossings (doc/crossings.rst), both outside CI. `make plots`
 redraws the plots in doc/ from the last range and loop runs, `make quadrature CORNER=tt` runs the
 quadrature bench over its 30 mismatch seeds, and `make blocks CORNER=tt` runs the
 benches of the comparator, phase sampler, divider and duty adjust (benches/blocks.toml), which CI
