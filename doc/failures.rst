@@ -105,6 +105,12 @@ Delay line and phase detector
   24.5 ps to band 0's D, and the four plate loads, at about 5.4 ps each, are most of it. Fix:
   open. Band 0 needs about 9% more speed at ss with doubled wires, from less fixed capacitance
   on the starved nodes or more starving current.
+- At slow devices and -40 °C the line bench stopped, because tap4 gave no falling edge after
+  3.42 ns in one of its window decks (make crossings on commit 6ca04f4, schematic). The range
+  bench at the same crossing found every band, with the widest span at 1.905 against 2, so the
+  line passes the clock at the window's ends in the search runs. Which case stopped, and whether
+  a stage stops or the window run's start is too short at this slowest crossing, has not been
+  traced. Fix: open.
 
 Charge pump and closed loop
 ---------------------------
@@ -601,3 +607,10 @@ Quadrature bench
   wall time with six simulators. Over the 19 seed runs that settled, the worst spacing error is
   +2.276 ps (270 to 0, seed 26 at 5.0 GHz), of which phi (-2.878 ps) gives +2.159 ps. The PFD's
   own offset there is -1.011 ps, so most of phi comes from the pump (schematic).
+- The quadrature deck still leaves out three loads that the core puts on its blocks: the duty
+  detector and the phase sampler on out0 to out270, and the comparator, clocked as the logic
+  clocks it in lock, behind the monitor mux. It also reads each seed's figures on the straight
+  line between the two runs that bracket zero charge, which without mismatch lies 0.13 ps from
+  a run at the midpoint at 3.2 GHz. Fix: open. The next run adds the three blocks with their
+  seeds' copies and simulates each seed once more at its zero-charge point.
+

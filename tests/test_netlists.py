@@ -2,6 +2,8 @@ from pathlib import Path
 
 import pytest
 
+from gelid_quad.mismatch import logical_lines
+
 SPICE = Path(__file__).resolve().parent.parent / "spice"
 WIRE_LOAD = "{0.15f*wire_scale}"
 SUPPLIES = {"vdd", "vss"}
@@ -12,22 +14,6 @@ class NetlistError(Exception):
 
 
 # READING
-
-def logical_lines(text):
-    """Lines with comments dropped and continuations joined."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$", 1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise NetlistError(f"continuation with nothing before it: {raw!r}")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
 
 def element(fields):
     """Name, nodes and value of one element line."""

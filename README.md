@@ -197,7 +197,9 @@ The block benches keep these stand-ins. The monitor mux check in the cells bench
 comparator in reset. The loop bench holds the codes on ideal sources and steps mon_sel from PWL
 sources through kit buffers in place of the logic. The range and line benches set vctrl from an
 ideal source and drive the line's first stage from a kit buffer in place of the duty adjust, and
-so does the quadrature bench.
+so does the quadrature bench, which also leaves out the duty detector, the phase sampler and the
+clocked comparator and reads each seed between two bracketing runs (Design failures, Quadrature
+bench).
 
 ![Line tuning](doc/tuning.png)
 
