@@ -48,7 +48,8 @@ ACQUISITION = (0.25, 0.55)          # of VDD, read by the stuck check; WINDOW by
 LOCK_LIMIT = 5e-12
 SETTLED = 1e-9                      # V, vbp within this of vctrl is settled
 FIGURE_FREQUENCIES = (3.2e9, 4.0e9, 5.0e9)
-SWEEP_FREQUENCIES = tuple(round(3.2e9 + 0.1e9 * k, -6) for k in range(19))
+SWEEP_FREQUENCIES = tuple(round(3.2e9 + 5e6 * k) for k in range(361))   # 5 MHz steps
+SWEEP_HALVINGS = 6                  # bisections of a 5 MHz step that holds a band change, to 78 kHz
 FIGURE_DUTIES = (0.4, 0.6)
 OUTPUTS = ("out0", "out90", "out180", "out270")
 LOCK_CYCLE_LIMIT = 4096
@@ -1088,6 +1089,10 @@ def random_jitter(parameters, frequency, low=1e6, high=100e6):
 
 
 # SWEEP
+def sweep_key(frequency):
+    return f"{frequency / 1e9:.6f}"
+
+
 def sweep_part(parameters, frequency):
     """Bandwidth, band and lock vctrl at one frequency of the sweep."""
     band, vctrl = lock_band(parameters, frequency)
@@ -1097,22 +1102,55 @@ def sweep_part(parameters, frequency):
             "bandwidth_mhz": three_db(gain, pole, 1 / frequency) / 1e6}
 
 
+def band_change(parameters, low, high, band_low):
+    """The first frequency above low, to within a 2**SWEEP_HALVINGS part of high - low, that leaves band_low.
+
+    A band change moves the lock from the top of one band's acquisition window to wherever the
+    next band holds the same period, so the bandwidth jumps there; a grid point some MHz above
+    the change would miss the frequencies between.
+    """
+    for _ in range(SWEEP_HALVINGS):
+        middle = round((low + high) / 2)
+        if lock_band(parameters, middle)[0] == band_low:
+            low = middle
+        else:
+            high = middle
+    return high
+
+
 def sweep(parameters, frequencies=SWEEP_FREQUENCIES):
     """The loop over 3.2 to 5.0 GHz: each frequency's part, the failures, and the lowest and highest bandwidth.
 
     Each frequency runs the model's copy of the sequence, whose stuck check holds the lock
-    inside the acquisition window. A frequency where it does not lock, or the loop is
+    inside the acquisition window. Where two neighbouring frequencies lock in different bands,
+    the first frequency past the change is found and swept as well (its part carries
+    "band_change", the band it left). A frequency where it does not lock, or the loop is
     unstable, fails both figures.
     """
     if parameters.lacks("band_curves"):
         raise ModelError("the sweep needs every band's curves at 3.2, 4.0 and 5.0 GHz, which were not measured")
     parts, failures = {}, []
-    for frequency in frequencies:
-        key = f"{frequency / 1e9:.1f}"
+
+    def add(frequency, **extra):
         try:
-            parts[key] = sweep_part(parameters, frequency)
+            parts[sweep_key(frequency)] = {**sweep_part(parameters, frequency), **extra}
         except (ModelError, curves.CurveError) as error:
-            failures.append(f"sweep at {key} GHz: {error}")
+            failures.append(f"sweep at {sweep_key(frequency)} GHz: {error}")
+
+    for frequency in frequencies:
+        add(frequency)
+    for low, high in zip(frequencies[:-1], frequencies[1:]):
+        first, second = parts.get(sweep_key(low)), parts.get(sweep_key(high))
+        if first is None or second is None or first["band"] == second["band"]:
+            continue
+        try:
+            change = band_change(parameters, low, high, first["band"])
+        except (ModelError, curves.CurveError) as error:
+            failures.append(f"sweep between {sweep_key(low)} and {sweep_key(high)} GHz: {error}")
+            continue
+        if sweep_key(change) not in parts:
+            add(change, band_change=first["band"])
+    parts = dict(sorted(parts.items(), key=lambda item: float(item[0])))
     result = {"parts": parts, "failures": failures}
     if not failures and parts:
         bandwidths = [part["bandwidth_mhz"] for part in parts.values()]
@@ -1216,7 +1254,8 @@ def summary(result):
             locks = ", ".join(f"{duty}% {time:.0f} ns" for duty, time in part["lock_time_ns"].items())
             lines.append(f"{key} GHz: model lock time at {locks} input duty")
     for key, part in result.get("sweep", {}).items():
-        lines.append(f"Sweep {key} GHz: band {part['band']}, vctrl at lock {part['vctrl_lock_v']:.3f} V, "
+        past = f" (first past the change from band {part['band_change']})" if "band_change" in part else ""
+        lines.append(f"Sweep {key} GHz{past}: band {part['band']}, vctrl at lock {part['vctrl_lock_v']:.3f} V, "
                      f"Kdl {part['kdl_ps_per_v']:.0f} ps/V, Icp {part['icp_ua']:.2f} uA, "
                      f"C {part['capacitance_ff']:.0f} fF, g {part['gain_per_cycle']:.4f}, "
                      f"bandwidth {part['bandwidth_mhz']:.1f} MHz")

@@ -1046,17 +1046,60 @@ def test_curves_interpolate_in_frequency_and_keep_nan(synthetic):
 
 
 # SWEEP OVER THE RANGE
-def test_sweep_gives_every_frequency_and_its_extremes(synthetic):
-    result = model.sweep(synthetic)
-    assert list(result["parts"]) == [f"{3.2 + 0.1 * k:.1f}" for k in range(19)]
+@pytest.fixture(scope="module")
+def swept(synthetic):
+    return model.sweep(synthetic)
+
+
+def test_sweep_gives_every_frequency_and_its_extremes(synthetic, swept):
+    result = swept
+    grid = [f"{3.2 + 0.005 * k:.6f}" for k in range(361)]
+    assert set(grid) <= set(result["parts"])
+    assert list(result["parts"]) == sorted(result["parts"], key=float)
     bandwidths = [part["bandwidth_mhz"] for part in result["parts"].values()]
     assert result["sweep_bandwidth_min_mhz"] == min(bandwidths)
     assert result["sweep_bandwidth_max_mhz"] == max(bandwidths)
     assert min(bandwidths) < max(bandwidths)
+    # the stuck check reads (vctrl + VDD)/2 against the acquisition level, so the comparator's
+    # offset moves the edge that it holds vctrl inside by twice the offset
+    reach = 2 * max(abs(offset) for offset in synthetic.comparator_offsets)
     low, high = (edge * synthetic.vdd for edge in model.ACQUISITION)
     for key, part in result["parts"].items():
-        assert low <= part["vctrl_lock_v"] <= high
+        assert low - reach <= part["vctrl_lock_v"] <= high + reach
         assert part["band"] == model.lock_band(synthetic, float(key) * 1e9)[0]
+
+
+def test_the_sweep_takes_the_first_frequency_past_every_band_change(synthetic, swept):
+    result = swept
+    keys = list(result["parts"])
+    changes = [key for key in keys if "band_change" in result["parts"][key]]
+    assert changes
+    for key in changes:
+        part = result["parts"][key]
+        assert part["band"] != part["band_change"]
+        # a step of the last halving below it still locks in the band it left
+        below = float(key) * 1e9 - 5e6 / 2 ** model.SWEEP_HALVINGS
+        assert model.lock_band(synthetic, below)[0] == part["band_change"]
+    # every neighbouring pair that changes band has its change point between them
+    grid = [key for key in keys if key not in changes]
+    for low, high in zip(grid[:-1], grid[1:]):
+        if result["parts"][low]["band"] != result["parts"][high]["band"]:
+            assert any(float(low) < float(key) <= float(high) for key in changes)
+
+
+def test_the_sweep_finds_the_dip_past_a_band_change_that_a_coarse_grid_misses(cases):
+    # the ss set of commit 7a71793: band 2 leaves its window just above 3.21 GHz and band 1
+    # holds the period low in its window, where the bandwidth is under 10 MHz up to 3.28 GHz
+    dip = Parameters.from_json(cases / "model_parameters_ss_band_dip.json")
+    result = model.sweep(dip, frequencies=(3.2e9, 3.3e9))
+    assert result["parts"]["3.200000"]["bandwidth_mhz"] > 10 and result["parts"]["3.300000"]["bandwidth_mhz"] > 10
+    past = [(key, part) for key, part in result["parts"].items() if "band_change" in part]
+    assert [(part["band_change"], part["band"]) for _, part in past] == [(2, 1)]
+    key, part = past[0]
+    assert 3.21 < float(key) < 3.215
+    assert part["bandwidth_mhz"] == result["sweep_bandwidth_min_mhz"] < 10
+    # on the 5 MHz grid the dip shows at grid points too
+    assert model.sweep(dip, frequencies=(3.215e9, 3.28e9))["sweep_bandwidth_max_mhz"] < 10
 
 
 def test_sweep_bandwidth_is_the_first_order_loop_at_each_frequency(linear):
@@ -1071,9 +1114,9 @@ def test_sweep_bandwidth_is_the_first_order_loop_at_each_frequency(linear):
 
 def test_a_frequency_that_does_not_lock_fails_both_sweep_figures(synthetic):
     result = model.sweep(synthetic, frequencies=(4.0e9, 9.0e9))
-    assert "4.0" in result["parts"] and "9.0" not in result["parts"]
+    assert "4.000000" in result["parts"] and "9.000000" not in result["parts"]
     assert "sweep_bandwidth_min_mhz" not in result and "sweep_bandwidth_max_mhz" not in result
-    assert any(failure.startswith("sweep at 9.0 GHz") for failure in result["failures"])
+    assert any(failure.startswith("sweep at 9.000000 GHz") for failure in result["failures"])
 
 
 def test_an_unstable_frequency_fails_both_sweep_figures(synthetic, monkeypatch):
@@ -1086,7 +1129,7 @@ def test_an_unstable_frequency_fails_both_sweep_figures(synthetic, monkeypatch):
     monkeypatch.setattr(model, "loop_constants", unstable)
     result = model.sweep(synthetic, frequencies=(3.2e9, 4.6e9))
     assert "sweep_bandwidth_min_mhz" not in result
-    assert any("4.6 GHz" in failure and "unstable" in failure for failure in result["failures"])
+    assert any("4.600000 GHz" in failure and "unstable" in failure for failure in result["failures"])
 
 
 def test_the_model_figures_carry_the_sweep(synthetic):
@@ -1094,8 +1137,9 @@ def test_the_model_figures_carry_the_sweep(synthetic):
     assert 10 <= result["sweep_bandwidth_min_mhz"] < result["sweep_bandwidth_max_mhz"] <= 40
     assert result["sweep_bandwidth_max_mhz"] == max(part["bandwidth_mhz"] for part in result["sweep"].values())
     lines = model.summary(result)
-    assert sum(line.startswith("Sweep ") for line in lines) == 19
-    assert any(line.startswith("Sweep 4.0 GHz: band") and "MHz" in line for line in lines)
+    assert sum(line.startswith("Sweep ") for line in lines) == len(result["sweep"])
+    assert any(line.startswith("Sweep 4.000000 GHz: band") and "MHz" in line for line in lines)
+    assert any("first past the change from band" in line for line in lines)
 
 
 # A SET FOR THE LOOP BENCH
