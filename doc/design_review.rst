@@ -343,7 +343,8 @@ Review of the revised plan
        crossing of fast devices, 125 C, 0.665 V and low passives gives 8.1 MHz at 4 GHz.
      - blocks bandwidth at every corner
      - Not fixed. A lock high in the window needs more Icp or a band whose lock lies lower.
-     - Not covered yet: a model sweep from 3.2 to 5.0 GHz in 0.1 GHz steps, and the crossings.
+     - The model bench's sweep rows at every corner (5 MHz steps and the first frequency past
+       each band change); the crossings in doc/crossings.rst.
 
 Review of the second landing
 ----------------------------
@@ -377,8 +378,8 @@ CI was rerun on a clean clone. The cases come from the netlists, the CI logs and
      - The lock point kept inside an acquisition window with its own mux levels, the bands and
        the pump's band weights re-set, the loop capacitor re-centred (T1 to T4).
      - The model bench's bandwidth rows at every corner (11.3 to 37.1 MHz) and its sweep rows
-       (10.21 MHz at ss and 3.3 GHz to 37.44 MHz at ff), model bench on commit 7a71793 with the
-       340 fF capacitor, and the model bench once at each crossing (doc/crossings.rst).
+       (10.76 MHz at ss and 3.38 GHz to 37.48 MHz at ff), make model-params on commit 95d1230
+       with the 340 fF capacitor, and the model bench once at each crossing (doc/crossings.rst).
    * - S3
      - tap0 to tap5, up_gate, vbuf and the nets of gq_core carried no wire load.
      - breaks the specification's 0.15 fF a net
@@ -528,8 +529,8 @@ and the README's figures. Nothing was simulated.
      - An acquisition top of 0.65 VDD sits where Kdl has fallen to about 40% of its peak (7.4 MHz
        at ss and 3.30 GHz).
      - degrades bandwidth_low between the judged frequencies
-     - The acquisition top near 0.55 VDD, and a model sweep from 3.2 to 5.0 GHz in 0.1 GHz steps
-       at every corner as project rows.
+     - The acquisition top near 0.55 VDD, and a model sweep from 3.2 to 5.0 GHz in 5 MHz steps
+       and at the first frequency past each band change, at every corner, as project rows.
      - The model bench's rows bandwidth_sweep_low and bandwidth_sweep_high at every corner.
    * - T3
      - Band weights and a floor copy cannot hold the gain, since band 2 serves ss at 3.2 GHz and
@@ -539,17 +540,16 @@ and the README's figures. Nothing was simulated.
        every corner (band 5 carries ff near 5 GHz, where the bandwidth is highest), with a paired
        leg switched by band2 and band1 in series. A pump current that follows the replica's own
        transconductance is not built.
-     - The model sweep at every corner. ss still dips to 9.64 MHz at 3.3 GHz, listed in
-       signoff/pending.
+     - The model sweep at every corner; its low point is 10.76 MHz at ss and 3.38 GHz (model
+       bench at ss on commit 95d1230).
    * - T4
      - The range rows took band edges at 0.2 and 0.8 VDD, where the logic will not lock; inside
        the acquisition window band 1 stops at 4.03 GHz at ss, below band 0's 4.055 GHz.
      - can hide a hole in the range
      - The range bench takes band edges at 0.25 and 0.55 VDD and keeps the span check at 0.2 and
        0.8 VDD as the project row band_span. The bank is four capacitors a starved node (0.69,
-       1.55 and 3.48 units of 1.7 fF on single bits and 0.88 unit on band2 and band1 through two
-       series switches), so adjacent bands differ in delay by 1.08 to 1.25 where the binary bank
-       gave 1.33 at the fast end.
+       1.29 and 3.48 units of 1.7 fF on single bits and 1.14 units on band2 and band1 through two
+       series switches), where the binary bank gave a delay ratio of 1.33 at the fast end.
      - The range rows and band_span at every corner and at wire_scale 2. ss at doubled wire loads
        misses range_high_wire2 (4.59 GHz), listed in signoff/pending.
    * - T5
@@ -606,7 +606,7 @@ Reading of the repairs after the second landing
 -----------------------------------------------
 
 The change set that repaired S1 to S18 was read afresh, hunk by hunk, with its benches and
-measurement code.
+measurement code. V4 came later, from the model's sweep at a finer step.
 
 .. list-table::
    :header-rows: 1
@@ -643,6 +643,12 @@ measurement code.
      - A switch ties vctrl to the lock point until before the first kick and then opens.
      - The model bench's log line of the full line's delay at the lock point, at every corner,
        and the loop capacitor fault in CI, caught at tt, ss and ff in the run of commit 2a6e607.
+   * - V4
+     - At ss band 1 holds 3.211 to 3.28 GHz at 0.31 VDD (8.8 MHz), between the sweep's 0.1 GHz
+       points.
+     - blocks bandwidth_sweep_low
+     - 5 MHz sweep steps plus each band change; band1's capacitor 1.29 units.
+     - The sweep rows at every corner.
 
 What held
 ---------

@@ -126,8 +126,16 @@ Charge pump and closed loop
   ss), so 3.3 GHz goes to band 1 and locks at 0.33 VDD, where Kdl is 523 ps/V. Band 2 is
   slower than designed because the band2-band1 capacitor hangs on its stack node in series
   while band1 alone is on, which puts a ratio of 1.31 between bands 1 and 2 at ss against
-  1.25 designed. Fix: open. A smaller band1 capacitor, about 1.35 units, would bring band 2's
-  top above 3.4 GHz at ss.
+  1.25 designed. With the loop capacitor at 340 fF the 0.1 GHz sweep read 10.21 MHz at 3.3 GHz,
+  and the dip moved between its points: band 2 leaves its window just above 3.21 GHz, and from
+  there to 3.28 GHz band 1 holds the period at 0.31 VDD, at 8.8 to 10.0 MHz. The sweep, stepping
+  0.1 GHz, never took those frequencies. Fix: the sweep steps 5 MHz and bisects to the first
+  frequency past each band change (it then read 8.77 MHz at 3.2111 GHz at ss, signoff sim of the
+  model bench on commit 073088c), and band1's capacitor is 2.2 fF (1.29 units) with the paired
+  one 1.94 fF, so the step from band 1 to band 2 is 1.57 fF where it was 1.99 fF (ac runs of the
+  bank at ss). Band 2 now carries ss up to 3.388 GHz, and band 1 takes the lock there at 0.36
+  VDD with 11.3 MHz; the sweep's low point at ss is 10.76 MHz at 3.38 GHz, at the top of band
+  2's window (model bench at ss on commit 95d1230).
 - The first closed loop at tt passed through zero phase error and kept going: vctrl went on falling
   and the error reached +21 ps after 75 ns. Cause: the servo set the whole up current, and its
   8 pF compensation from the replica node to ground could not follow vctrl as it slewed in
@@ -360,6 +368,17 @@ Logic
   commit 04c2ee8 in the logic bench's CI runs, but whether the transistor line stops below
   0.2 VDD is still not simulated, so these cases rest on the model's hold of the lowest point and
   the entry stays open.
+
+- With band1's capacitor at 1.29 units the logic bench, run on the parameter sets of that bank
+  (make model-params on commit 95d1230), failed gap_short at 5.0 GHz at both host clocks, 10
+  checks: no loss of lock after a gap too short for the clock monitor. tt now locks 5.0 GHz in
+  band 2 at 0.51 VDD, not band 1, and after the gap the pump brings vctrl from ground back into
+  the window in 6 ck_div cycles, where band 1 took 17, so no window reading ends while vctrl is
+  out. The model holds the line's delay at its 0.2 VDD value below the window, so the line keeps
+  passing edges and the phase watch sees nothing. A scratch plant whose line passes no edges below
+  0.2 VDD caught the gap (a phase loss 4 cycles after it) but failed both frequency jump cases,
+  whose vctrl dips under 0.2 VDD while the line still runs. Fix: open. The line's curves need
+  points below the window; the logic bench stays on the sets of commit 7a71793 meanwhile.
 
 Phase-domain model and characterisation
 ---------------------------------------

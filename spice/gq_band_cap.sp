@@ -1,16 +1,17 @@
 * Band bank on one starved node, with band 0 the fastest and band 7 the slowest
 .subckt gq_band_cap node band2 band1 band0 vdd vss
 * Codes 0 to 7 give 0, 0.69, 1.29, 1.98, 3.48, 4.17, 5.91 and 6.6 units of 1.7 fF, so adjacent
-* bands differ in delay by a ratio of 1.08 to 1.29, where binary steps of one size would
-* give 1.33 at the fast end. The fourth capacitor pairs band2 with band1 through two series
-* switches, which keeps the code at three bits. Every plate carries its own wire load, about
+* bands differ in delay by a ratio of 1.03 to 1.30 inside the acquisition window over the
+* corners, where binary steps of one size would give 1.33 at the fast end. The fourth
+* capacitor pairs band2 with band1 through two series switches, which keeps the code at
+* three bits. Every plate carries its own wire load, about
 * 5 ps of band 0's D at ss, so the bank has no more capacitors than the ratios need.
 * A lock that leaves a band at the top of the acquisition window lands where the band below
 * holds the same period, so each step sets how low in the window a fresh lock can land, and low
 * in the window the line's gain and the pump current are least. In bands 2 and 3 the paired
-* capacitor also reaches the node through its upper switch and the stack node, so band2's own
-* capacitor is kept small enough that band 2's step over band 1 is no larger than band 1's
-* over band 0.
+* capacitor also reaches the node through its upper switch and the stack node, so band1's own
+* capacitor is kept small enough that band 2's step over band 1 is close to band 1's over
+* band 0, 1.24 to 1.27 against 1.20 to 1.25 at ss.
 * Every switch sits on the vss side, where it passes a full low level. Between node and
 * capacitor it would charge the plate only to vdd less a threshold, and the delay would
 * follow the clock period.

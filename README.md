@@ -52,9 +52,11 @@ The range bench takes each band's edges at the ends of the acquisition window (0
 
 At ss with doubled wire loads band 0 reaches only 4.59 GHz at the top of the acquisition window,
 and the row stands in signoff/pending. Each starved node carries a bank of four capacitors
-(0.69, 1.55 and 3.48 units of 1.7 fF on single band bits and 0.88 unit on band2 and band1 through
-two series switches), so adjacent bands differ in delay by 1.08 to 1.25. The binary bank that it
-replaced gave 1.33 at the fast end, where the bands barely met inside the acquisition window at ss.
+(0.69, 1.29 and 3.48 units of 1.7 fF on single band bits and 1.14 units on band2 and band1
+through two series switches), so adjacent bands differ in delay by 1.03 to 1.30 inside the
+acquisition window over the corners (band curves of `make model-params` on commit 95d1230). Band
+2's step over band 1 is 1.24 to 1.27 at ss, close to band 1's over band 0, so a lock that leaves
+band 2 at the top of its window lands near the middle of band 1's.
 
 ### Phase detector and charge pump
 
@@ -92,21 +94,23 @@ from the ripple that each switching starving device puts on the shared vbn and v
 
 The model bench measures every block at the corner, every band over the whole vctrl window at
 3.2, 4.0 and 5.0 GHz, and runs gelid_quad/model.py with the 340 fF loop capacitor. Figures from
-the model, with parameters from schematic block runs of the same CI run. The sweep runs the
-model's own sequence at every 0.1 GHz from 3.2 to 5.0 GHz.
+the model, with parameters from schematic block runs of the same run: `make model-params` on
+commit 95d1230 (the model bench at tt, ss and ff). The sweep runs the model's own sequence every
+5 MHz from 3.2 to 5.0 GHz and at the first frequency past each band change, found to 78 kHz.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth at 3.2, 4.0 and 5.0 GHz (MHz) | 10 to 40 | 15.8, 29.3, 24.7 | 11.3, 14.7, 11.3 | 21.0, 30.7, 37.1 |
-| lock band at 3.2, 4.0 and 5.0 GHz | | 5, 3, 1 | 2, 1, 0 | 7, 7, 5 |
-| sweep bandwidth, lowest and highest (MHz, project rows) | 10 to 40 | 15.0, 30.0 | 10.2, 15.2 | 21.0, 37.4 |
-| random jitter, 1 to 100 MHz, worst frequency (ps rms) | at most 2.5 | 0.140 | 0.241 | 0.162 |
+| bandwidth at 3.2, 4.0 and 5.0 GHz (MHz) | 10 to 40 | 15.9, 27.3, 25.1 | 13.7, 14.6, 11.3 | 21.0, 30.7, 37.1 |
+| lock band at 3.2, 4.0 and 5.0 GHz | | 5, 3, 2 | 2, 1, 0 | 7, 7, 5 |
+| sweep bandwidth, lowest and highest (MHz, project rows) | 10 to 40 | 14.4, 30.7 | 10.8, 15.2 | 21.0, 37.5 |
+| random jitter, 1 to 100 MHz, worst frequency (ps rms) | at most 2.5 | 0.140 | 0.243 | 0.162 |
 | lock time to the locked pin, worst case (ns) | at most 2000 | 1617.5 | 1527.5 | 1352.5 |
 
-The sweep's low point is 10.2 MHz at ss and 3.3 GHz, the first frequency in band 1, where the
-lock sits at 0.220 V, low in the acquisition window. The spread over corners and the range is
-3.67 (10.2 MHz at ss and 3.3 GHz to 37.4 MHz at ff and 4.9 GHz) against the plan's 3.3, and ss
-gives 14.7 MHz at 4 GHz against the plan's 18 MHz, so both stand in signoff/pending.
+The sweep's low point is 10.76 MHz at ss and 3.38 GHz, where band 2 holds the lock at 0.356 V,
+the top of its acquisition window. Just above, at 3.388 GHz, band 1 takes the lock at 0.236 V
+(0.36 VDD) with 11.3 MHz. The spread over corners and the range is 3.48 (10.76 MHz at ss and
+3.38 GHz to 37.48 MHz at ff and 4.89 GHz) against the plan's 3.3, and ss gives 14.6 MHz at
+4 GHz against the plan's 18 MHz, so both stand in signoff/pending.
 
 The random jitter estimate takes each line and duty adjust node's impulse sensitivity against the
 phase of the kick (20 phases a period) and folds white device noise from the reference's
@@ -158,8 +162,13 @@ reach in lock, the pre-trim ripple case at ff and 3.2 GHz, clock gaps long and s
 25 and 200 MHz, tracking with the mux stepping and tracking driven past the trim's rail, reset
 mid-sequence, forced codes, forced codes written across the ck_div phase, the locked pin's time at
 ss, 3.2 GHz and a 25 MHz reg_clk, and flag clearing on restart. It reads the three parameter sets
-in tests/cases, which the model bench wrote on commit 7a71793 (the circuits of this change set)
-and tests/cases/store_model_parameters.py stored.
+in tests/cases, which the model bench wrote on commit 7a71793 and
+tests/cases/store_model_parameters.py stored. Those sets come from the band bank before band1's
+capacitor went from 1.55 to 1.29 units. On the sets of the present bank (`make model-params` on
+commit 95d1230) the short gap at 5.0 GHz fails at both host clocks: tt then locks 5.0 GHz in band 2,
+the pump brings vctrl back into the window 6 ck_div cycles after the gap, before a window reading
+ends, and the model's line keeps passing edges below 0.2 VDD, where no curve is measured, so the
+phase watch does not see it either. This stands in signoff/pending (logic_sets_band_bank).
 
 In the CI run the bench gave 0 failures over 40 cases, and the logic fault (a loss of lock that
 returns to the band search with the old duty code, tests/faults/logic_lol_keeps_trim.patch)
