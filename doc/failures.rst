@@ -109,8 +109,14 @@ Delay line and phase detector
   3.42 ns in one of its window decks (make crossings on commit 6ca04f4, schematic). The range
   bench at the same crossing found every band, with the widest span at 1.905 against 2, so the
   line passes the clock at the window's ends in the search runs. Which case stopped, and whether
-  a stage stops or the window run's start is too short at this slowest crossing, has not been
-  traced. Fix: open.
+  a stage stops or the window run's start is too short at this slowest crossing, was not traced
+  there.
+- With band1's capacitor at 1.29 units the search at ss and 3.2 GHz reaches band 4, and the line
+  bench stopped at ss in the same way (CI run of commit f9dcaf7): in the window deck of band 4 at
+  0.2 VDD tap4 rose at 3.45 ns, 0.85 ns after the lone pulse's launch, and its fall, a pulse
+  width later, lay past the deck's end at 4.0 ns. The line did pass the clock; the tuning decks'
+  tail of 1.4 ns was too short. Fix: the tail is 1.8 ns. The crossing's stop above has the same
+  form and was not run again.
 
 Charge pump and closed loop
 ---------------------------
