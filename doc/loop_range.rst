@@ -12,7 +12,9 @@ The figures below are schematic figures with estimated wire loads. The ss pair r
 2a6e607 (``make loop-range RANGE_CORNERS=ss``) and the tt and ff pairs on commit 7a4434e
 (``make loop-range RANGE_CORNERS=tt,ff``), whose circuits and loop bench are those of 2a6e607. The
 two commands overlapped on the 8 cores, and the quadrature bench at tt ran beside them for part
-of the time. The loop at 4 GHz is in the README.
+of the time. The loop at 4 GHz is in the README. These runs used the band bank before band1's
+capacitor went from 1.55 to 1.29 units; with the present bank tt locks 5.0 GHz in band 2, not
+band 1, and ss locks 3.2 GHz lower in band 2, and neither pair was run again.
 
 Results
 -------

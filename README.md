@@ -31,7 +31,7 @@ gelid_quad/model.py is the loop's phase-domain model with a copy of that sequenc
 
 The figures below are schematic figures with estimated wire loads, unless a row says it comes
 from the model. No figure is from an extracted layout. Unless a table says otherwise, they come
-from the CI run (`bash .ci/run`, which calls `make test`) of commit 2a6e607 on a clean clone with
+from the CI run (`bash .ci/run`, which calls `make test`) of commit 8984606 on a clean clone with
 an empty HOME, which ended SIGNOFF OPEN (see Tools).
 
 ### Range
@@ -43,14 +43,14 @@ The range bench takes each band's edges at the ends of the acquisition window (0
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | range_low, fmin (GHz) | at most 3.2 | 1.69 | 1.03 | 2.91 |
-| range_high, fmax (GHz) | at least 5.0 | 7.38 | 5.17 | 10.09 |
-| band_overlap (%) | at least 10 | 39.0 | 21.4 | 52.2 |
+| range_high, fmax (GHz) | at least 5.0 | 7.36 | 5.16 | 10.07 |
+| band_overlap (%) | at least 10 | 43.4 | 29.2 | 54.8 |
 | range_low_wire2, fmin at doubled wires (GHz) | at most 3.2 | 1.68 | 1.03 | 2.89 |
-| range_high_wire2, fmax at doubled wires (GHz) | at least 5.0 | 6.61 | **4.59** | 9.20 |
-| band_overlap_wire2 (%) | at least 10 | 42.7 | 25.9 | 55.1 |
+| range_high_wire2, fmax at doubled wires (GHz) | at least 5.0 | 6.60 | **4.58** | 9.18 |
+| band_overlap_wire2 (%) | at least 10 | 45.1 | 31.3 | 55.9 |
 | band_span, widest band's D at 0.2 VDD over D at 0.8 VDD (project row) | at most 2 | 1.78 | 1.73 | 1.78 |
 
-At ss with doubled wire loads band 0 reaches only 4.59 GHz at the top of the acquisition window,
+At ss with doubled wire loads band 0 reaches only 4.58 GHz at the top of the acquisition window,
 and the row stands in signoff/pending. Each starved node carries a bank of four capacitors
 (0.69, 1.29 and 3.48 units of 1.7 fF on single band bits and 1.14 units on band2 and band1
 through two series switches), so adjacent bands differ in delay by 1.03 to 1.30 inside the
@@ -66,8 +66,8 @@ band 2 at the top of its window lands near the middle of band 1's.
 | pfd_double_sets (sets beyond one an edge) | 0 | 0 | 0 | 0 |
 | pfd_up_held (up held over four ref edges without fb) | 1 | 1 | 1 | 1 |
 | PFD blind zone (ps), gain | | 6.7, 1.18 | 8.8, 1.18 | 5.5, 1.16 |
-| PFD input offset sigma from device area at the tap slope (ps) | at most 0.2 | 0.038 | 0.054 | 0.031 |
-| PFD and pump offset with the real PFD (ps) | | 0.15 | 0.32 | -0.17 |
+| PFD input offset sigma from device area at the tap slope (ps) | at most 0.2 | 0.038 | 0.053 | 0.030 |
+| PFD and pump offset with the real PFD (ps) | | 0.14 | 0.32 | -0.18 |
 | pump_mismatch_budget, stretch, worst over bands and 0.2, 0.5, 0.8 VDD (%) | at most 1 | 0.53 | 0.57 | 0.95 |
 | vbuf_tracking_budget, stretch (mV) | at most 10 | 1.66 | 0.86 | 2.89 |
 | window_levels, worst window edge error (% of VDD, project row) | at most 1 | 0.11 | 0.13 | 0.24 |
@@ -83,19 +83,20 @@ corners that use the band. Band 5 carries ff near 5 GHz, where the bandwidth is 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | line_swing, worst tap rail reach (%) | at least 95 | 100.0 | 100.0 | 100.0 |
-| line_walk, worst walk a stage with tap0 at 48 to 52% (%) | at most 0.2 | **0.274** | 0.197 | **0.287** |
-| line_growth, worst tap4 to tap0 duty error | at most 1.5 | 1.24 | 1.19 | 1.24 |
+| line_walk, worst walk a stage with tap0 at 48 to 52% (%) | at most 0.2 | **0.270** | **0.272** | **0.287** |
+| line_growth, worst tap4 to tap0 duty error | at most 1.5 | 1.20 | 1.17 | 1.24 |
 | line_stopped, taps that stop | 0 | 0 | 0 | 0 |
 
-The walk misses at tt and ff and stands in signoff/pending. In steady-state runs at ss it came
+The walk misses at every corner and stands in signoff/pending; at ss the search now reaches band 4 at 3.2 GHz, and the bench tunes it too. In steady-state runs at ss it came
 from the ripple that each switching starving device puts on the shared vbn and vbp.
 
 ### Phase-domain model
 
 The model bench measures every block at the corner, every band over the whole vctrl window at
 3.2, 4.0 and 5.0 GHz, and runs gelid_quad/model.py with the 340 fF loop capacitor. Figures from
-the model, with parameters from schematic block runs of the same run: `make model-params` on
-commit 95d1230 (the model bench at tt, ss and ff). The sweep runs the model's own sequence every
+the model, with parameters from schematic block runs of the same run, the CI run of commit
+8984606; `make model-params` on commit 95d1230, the same circuits, gave the same figures but for
+tt's random jitter (0.140 ps there). The sweep runs the model's own sequence every
 5 MHz from 3.2 to 5.0 GHz and at the first frequency past each band change, found to 78 kHz.
 
 | Figure | Limit | tt | ss | ff |
@@ -103,7 +104,7 @@ commit 95d1230 (the model bench at tt, ss and ff). The sweep runs the model's ow
 | bandwidth at 3.2, 4.0 and 5.0 GHz (MHz) | 10 to 40 | 15.9, 27.3, 25.1 | 13.7, 14.6, 11.3 | 21.0, 30.7, 37.1 |
 | lock band at 3.2, 4.0 and 5.0 GHz | | 5, 3, 2 | 2, 1, 0 | 7, 7, 5 |
 | sweep bandwidth, lowest and highest (MHz, project rows) | 10 to 40 | 14.4, 30.7 | 10.8, 15.2 | 21.0, 37.5 |
-| random jitter, 1 to 100 MHz, worst frequency (ps rms) | at most 2.5 | 0.140 | 0.243 | 0.162 |
+| random jitter, 1 to 100 MHz, worst frequency (ps rms) | at most 2.5 | 0.135 | 0.243 | 0.162 |
 | lock time to the locked pin, worst case (ns) | at most 2000 | 1617.5 | 1527.5 | 1352.5 |
 
 The sweep's low point is 10.76 MHz at ss and 3.38 GHz, where band 2 holds the lock at 0.356 V,
@@ -128,15 +129,15 @@ The loop bench at 4 GHz, in the same CI run, at every corner.
 
 | Row or figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| locked (half-hold means, ps) | 1 | 1 (-0.064, -0.052) | 1 (-0.043, -0.011) | 1 (-0.004, -0.005) |
-| static phase error, signed (ps) | at most 3 (0.6 budget) | -0.058 | -0.027 | -0.005 |
-| ripple jitter, worst of four phases (ps pk-pk) | at most 1 | 0.168 | 0.118 | 0.071 |
-| model agreement after a 1% period step (%) | at most 20 | 3.9 | 3.8 | 7.3 |
-| power at 4 GHz (mW) | at most 6 (tt) | 1.42 | 1.08 | 2.06 |
-| largest tones of the edge deviations | | 0.008 ps at 440 MHz, 0.008 ps at 880 MHz | 0.020 ps at 40 MHz, 0.012 ps at 480 MHz | 0.011 ps at 440 MHz, 0.010 ps at 560 MHz |
-| band, dtrim, vctrl at lock | | 3, 115, 0.330 V | 1, 108, 0.314 V | 7, 118, 0.354 V |
-| Kdl, Icp, C at vctrl, gain a cycle, tau | | 620 ps/V, 19.4 uA, 0.351 pF, 0.042, 5.9 ns | 458 ps/V, 16.2 uA, 0.420 pF, 0.022, 11.6 ns | 654 ps/V, 16.1 uA, 0.283 pF, 0.045, 5.5 ns |
-| simulated time, transistors | | 89.6 ns, 685 | 151.6 ns, 685 | 86.3 ns, 685 |
+| locked (half-hold means, ps) | 1 | 1 (-0.026, -0.012) | 1 (-0.046, -0.016) | 1 (-0.004, -0.005) |
+| static phase error, signed (ps) | at most 3 (0.6 budget) | -0.019 | -0.031 | -0.005 |
+| ripple jitter, worst of four phases (ps pk-pk) | at most 1 | 0.168 | 0.108 | 0.071 |
+| model agreement after a 1% period step (%) | at most 20 | 5.9 | 3.7 | 7.3 |
+| power at 4 GHz (mW) | at most 6 (tt) | 1.39 | 1.08 | 2.06 |
+| largest tones of the edge deviations | | 0.009 ps at 440 MHz, 0.009 ps at 880 MHz | 0.019 ps at 40 MHz, 0.014 ps at 440 MHz | 0.012 ps at 440 MHz, 0.010 ps at 520 MHz |
+| band, dtrim, vctrl at lock | | 3, 115, 0.314 V | 1, 108, 0.315 V | 7, 118, 0.354 V |
+| Kdl, Icp, C at vctrl, gain a cycle, tau | | 607 ps/V, 18.4 uA, 0.351 pF, 0.039, 6.4 ns | 454 ps/V, 16.2 uA, 0.420 pF, 0.022, 11.6 ns | 654 ps/V, 16.1 uA, 0.283 pF, 0.045, 5.5 ns |
+| simulated time, transistors | | 92.7 ns, 685 | 152.4 ns, 685 | 86.3 ns, 685 |
 
 The run starts at D = 0.9 T (or halfway between the lock point and the band's fast end, where
 that end is slower), settles for 1.1 times the model's own settling time from there, holds 100
@@ -147,7 +148,10 @@ the bench buffers' extracted nets stalled it at ff (Design failures, Loop bench)
 
 The loop at 3.2 and 5.0 GHz, run outside CI by `make loop-range` (doc/loop_range.rst, commits
 2a6e607 and 7a4434e, schematic), locks at every corner at both ends of the range, with static
-errors of -0.33 to +0.13 ps, ripple of 0.06 to 0.25 ps and step errors of 2.3 to 10.0%.
+errors of -0.33 to +0.13 ps, ripple of 0.06 to 0.25 ps and step errors of 2.3 to 10.0%. Those
+runs used the band bank before band1's capacitor went from 1.55 to 1.29 units; with the present
+bank tt locks 5.0 GHz in band 2 and ss locks 3.2 GHz lower in band 2, and these were not run
+again, so the loop over the range stands in signoff/pending.
 
 ### Logic
 
@@ -188,7 +192,7 @@ quadrature spacing, duty after calibration, the logic's flow, the line's walk, t
 with doubled wire loads, the bandwidth's spread over corners and the range, the crossings, the doubled-wire margin report and the second circuit fault among them.
 The model's circuit fault (tests/faults/loop_capacitor_slip.patch, the loop capacitor entered at
 a tenth of its value, 34 fF) was caught in the CI run at every corner: the highest bandwidth over
-3.2, 4.0 and 5.0 GHz rose to 315.6 MHz at tt, 157.1 MHz at ss and 378.9 MHz at ff against the
+3.2, 4.0 and 5.0 GHz rose to 294.3 MHz at tt, 156.3 MHz at ss and 378.5 MHz at ff against the
 specification's 40 MHz.
 
 The quadrature bench (`make quadrature CORNER=tt`, outside CI) puts a delvtrand draw on each of
@@ -215,7 +219,8 @@ bench).
 ![Lock transient](doc/lock.png)
 
 The two plots were drawn by `python doc/plots.py --corners tt ss ff` from the CI run of commit
-2a6e607 (schematic).
+2a6e607 (schematic), on the band bank before band1's capacitor went from 1.55 to 1.29 units, and
+were not drawn again.
 
 ## Commands
 
@@ -252,11 +257,11 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 signoff/pending, which CI prints.
 
 .ci/run installs the system and Python packages, checks that ngspice, signoff, Icarus and Yosys
-are on the path, and calls `make test`. On this machine (8 cores) the CI run of commit 2a6e607
-took 6164 s (103 minutes): 3588 s for the benches and 2524 s for the two faults, whose model runs
+are on the path, and calls `make test`. On this machine (8 cores) the CI run of commit 8984606
+took 4826 s (80 minutes): 2828 s for the benches and 1735 s for the two faults, whose model runs
 follow the last bench, with nothing else running beside it. Its `signoff run` ended SIGNOFF OPEN:
 both faults were caught, and every failure was on the pending list. CI is over its 60-minute
-target and well over its 30-minute aim. The longest chain is the model bench at ff (2000 s of
+target and well over its 30-minute aim. The longest chain is the model bench at ff (1668 s of
 wall time, most of it one noise deck on one thread), and the circuit fault runs it again.
 
 The CPU and wall seconds of each bench in that run, from the last lines of its log. A bench's
@@ -264,17 +269,17 @@ wall time includes its waits for a simulator slot, since the benches share the 8
 
 | Bench | tt CPU, wall (s) | ss CPU, wall (s) | ff CPU, wall (s) |
 |---|---|---|---|
-| loop | 1556, 1289 | 1970, 1786 | 1797, 1451 |
-| model | 2510, 1038 | 1472, 738 | 5207, 2000 |
-| range | 1267, 2340 | 998, 2449 | 1003, 1588 |
-| range at wire_scale 2 | 1127, 2376 | 746, 808 | 995, 846 |
-| line | 1042, 691 | 441, 383 | 593, 494 |
-| pfd | 310, 277 | 318, 651 | 321, 276 |
-| pump | 279, 730 | 255, 661 | 321, 584 |
-| model under the circuit fault (34 fF) | 3142, 1381 | 1777, 945 | 6145, 2523 |
+| loop | 1338, 1104 | 1637, 1481 | 1463, 1209 |
+| model | 2116, 830 | 1239, 701 | 3946, 1668 |
+| range | 881, 1887 | 601, 612 | 834, 1855 |
+| range at wire_scale 2 | 900, 1865 | 685, 827 | 817, 1160 |
+| line | 801, 513 | 384, 304 | 463, 332 |
+| pfd | 243, 303 | 241, 493 | 239, 182 |
+| pump | 227, 535 | 201, 478 | 254, 492 |
+| model under the circuit fault (34 fF) | 2098, 936 | 1237, 682 | 4210, 1734 |
 
-The logic bench took 45 s, the logic fault's run 50 s and the reset test under a second. The
-benches used 24571 CPU seconds and the faults 11113. The model bench is the largest, because it
+The logic bench took 35 s, the logic fault's run 36 s and the reset test under a second. The
+benches used 19544 CPU seconds and the faults 7581. The model bench is the largest, because it
 takes every band over the whole window at three frequencies and each line node's sensitivity at
 20 phases of the period.
 
