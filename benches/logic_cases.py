@@ -1136,10 +1136,10 @@ async def settle_restart(results, rtl, twin, restart, model_restart, start, twin
 @cocotb.test()
 @cocotb.parametrize(reg_clk=HOST_CLOCKS, frequency=MONITOR_FREQUENCIES)
 async def gap_short(dut, reg_clk, frequency):
-    """A gap too short for the monitor still moves vctrl, and the checks in lock catch it.
+    """A gap too short for the monitor still moves vctrl, and the checks in lock must catch it.
 
-    On the measured loop the pump brings vctrl back into the window within two or three
-    cycles, before a window reading ends, so it is the phase watch that sees the line stopped.
+    Where the pump brings vctrl back into the window before a window reading ends, only the
+    phase watch can see the gap, and only if the line stops passing edges while vctrl is low.
     """
     results, rtl, twin = await begin(dut, monitor_case("gap_short", reg_clk, frequency), "tt", frequency,
                                      reg_clk=reg_clk)

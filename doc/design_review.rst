@@ -109,8 +109,9 @@ Findings
        registers cannot be reached.
      - blocks loss-of-lock detection
      - Registers on the host's reg_clk, a ck_div activity counter there that clears locked and sets
-       lol, and a restart when ck_div returns. A gap too short for the counter is caught by the
-       phase watch in lock (s0 and s180 every cycle).
+       lol, and a restart when ck_div returns. A gap too short for the counter is left to the
+       checks in lock, the phase watch (s0 and s180 every cycle) and the window readings, which
+       miss it where the line keeps passing the clock.
      - Logic bench cases gap_long, gap_short and steady_clock at reg_clk of 25 and 200 MHz, and
        the reset bench (every output bit known after reset).
    * - R12

@@ -221,10 +221,11 @@ the round that the stop left in flight, about 90 ck_div cycles at a 25 MHz reg_c
 host's restart goes that way. Status rounds started before ck_div was seen again are dropped.
 
 A gap too short for the monitor still moves vctrl, because dn stays set without ref edges. On the
-measured loop a gap of 10 ns takes vctrl below the window. Once the clock returns, the line
-passes no edges and the PFD holds up while fb edges are missing, so vctrl is back in the window
-within two or three cycles. A window reading, 15 cycles long, cannot see that, and it is the
-phase watch of step 7 that catches the gap while the line is stopped.
+measured loop a gap of 10 ns takes vctrl below the window. Once the clock returns, the pump brings
+vctrl back into the window within a few cycles, and a window reading, 15 cycles long, sees the
+gap only if it ends while vctrl is still out. Otherwise lol is raised only if the line stops
+passing edges below the window, so that the phase watch of step 7 sees s0 and s180 leave the lock
+pattern.
 
 This rests on the line stopping below the window, which the model's parameter sets of the
 whole-window characterisation do not show. They measure the line down to 0.2 VDD, and the model
@@ -233,8 +234,10 @@ about 1.37 T (tt, 3.2 GHz), s0 and s180 stay in the lock pattern, and the loop i
 with the right pairing within about 12 cycles, before any window reading ends. No lol is raised,
 and the logic bench's four short-gap cases failed on that (model, interim parameter sets stored
 on main at commit 3776656). On the parameter sets of the re-spaced bands (commit 8ae8f24) every
-case passes, short gaps included. Whether the transistor line stops below 0.2 VDD has not been
-simulated, so the short-gap cases rest on the model's hold of the lowest point.
+case passes, short gaps included. On the sets of the present bank (make model-params on commit
+95d1230) the short gap at 5.0 GHz fails at both host clocks, and no lol is raised. Whether the
+transistor line stops below 0.2 VDD has not been simulated, so the short-gap cases rest on the
+model's hold of the lowest point.
 
 Harmonic lock
 -------------

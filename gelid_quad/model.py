@@ -782,8 +782,8 @@ class Sequence:
     def _watch(self, seen):
         """s0 and s180 every cycle of step 7, a majority of the last SAMPLES.
 
-        After a gap too short for the clock monitor the pump brings vctrl back into the window
-        within two or three cycles, before a window reading can see it, but the line passes no
+        After a gap too short for the clock monitor the pump can bring vctrl back into the window
+        before a window reading ends; the watch then sees the gap only if the line stops passing
         edges while vctrl is low.
         """
         self._recent = self._recent[-(SAMPLES - 1):] + [0 if (seen.s0 == 0 and seen.s180 == 1) else 1]

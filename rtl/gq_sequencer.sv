@@ -293,8 +293,8 @@ module gq_sequencer #(
 
         // PHASE WATCH
         // s0 and s180 are also watched every cycle, a majority of the last three. After a gap
-        // too short for the clock monitor the pump brings vctrl back into the window within
-        // two or three cycles, before a window reading can see it, but the line passes no
+        // too short for the clock monitor the pump can bring vctrl back into the window before
+        // a window reading ends; the watch then sees the gap only if the line stops passing
         // edges while vctrl is low.
         watch_next = {watch[0], !phase_ok};
         if (!lost && watch_fail) begin

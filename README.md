@@ -182,8 +182,10 @@ it with 66.2% duty, against 50.7% without the fault. The reset test found no unk
 
 No measured set reaches D = 2 T while the line still passes the clock, so the harmonic cases hold
 the harmonic on the synthetic curves (tests/cases/model_synthetic.json) or slow the measured
-curves. A clock gap too short for the clock monitor is caught by the phase watch in lock, which
-reads s0 and s180 every ck_div cycle.
+curves. A clock gap too short for the clock monitor raises lol only where a window reading ends
+with vctrl still outside the window, or where the line stops and the phase watch in lock, which
+reads s0 and s180 every ck_div cycle, sees it. The short gap at 5.0 GHz on the present bank's
+sets, above, raises none.
 
 ### Open items and stand-ins
 
