@@ -2,6 +2,7 @@ import math
 import os
 import re
 import resource
+import threading
 import time as clock
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
@@ -63,6 +64,10 @@ COLD_SETTLE = 2.5e-9
 # A cold deck whose time step stalls at the kit buffer of its clock runs once more with
 # this charge tolerance.
 TIGHT = "chgtol=1e-16"
+# At ff every line deck stalled at 2 and at 1.25 ps before it ran at 0.5 ps, and the two
+# stalls cost a quarter of its CPU time, so a deck that has stalled this often at a step
+# starts its later runs at the next one.
+STALLS_BEFORE_FINER = 2
 
 # LINE
 # The line starts from its operating point, so the first segment gets a cycle more to
@@ -147,7 +152,16 @@ LINE_CHARGE = 0.05e-15
 BIAS_CHARGE = 0.2e-15
 VCTRL_CHARGE = 0.05e-15
 NOISE_SETTLE_CYCLES = 2
+# Each impulse deck is split into this many runs side by side, with half the line nodes
+# each. As one run it was the last job of the model bench at ff, about 20 minutes alone
+# after the line curves.
+NOISE_PARTS = 2
 RECOVER_TAUS = 2  # bias pole time constants after bias or vctrl kicks, the rest taken as geometric
+# A kick into vbn, vbp or vctrl moves every edge still in the line, and the last edge of a line
+# block reaches tap5 about 1.5 T after its clock edge. A vbn kick right after a line block moved
+# that edge at tap5 by 0.9 ps, as much as the block's own kicks, and it was read as the line
+# node's, so a quiet cycle lies between.
+LINE_CLEAR_CYCLES = 1
 TAPS = 5
 
 RAILS = {"vdd", "vss", "0"}
@@ -160,6 +174,19 @@ class Costs:
     cold: bool = False  # a deck of the line needed the cold start in this run
     started: float = field(default_factory=clock.monotonic)
     children: float = field(default_factory=lambda: child_seconds())
+    stalls: dict = field(default_factory=dict)  # (deck, step): runs whose time step collapsed there
+    lock: threading.Lock = field(default_factory=threading.Lock, repr=False, compare=False)
+
+    def stalled(self, deck, step):
+        with self.lock:
+            self.stalls[deck, step] = self.stalls.get((deck, step), 0) + 1
+
+    def steps(self, deck):
+        """STEPS from the first at which the deck has not yet stalled STALLS_BEFORE_FINER times."""
+        with self.lock:
+            first = next((index for index, step in enumerate(STEPS[:-1])
+                          if self.stalls.get((deck, step), 0) < STALLS_BEFORE_FINER), len(STEPS) - 1)
+        return STEPS[first:]
 
     def cpu(self):
         """CPU seconds of the child processes that ended since the start."""
@@ -385,7 +412,8 @@ def run_transient(folder, deck, name, setup, costs, cold_lines=()):
     """Runs a transient deck; setup takes folder and step. Returns the cold start's delay, or zero.
 
     A run whose operating point fails is tried with the next solver option set, and one
-    whose time step collapses with the next, shorter step. A deck of COLD_DECKS whose
+    whose time step collapses with the next, shorter step; once a deck has collapsed
+    STALLS_BEFORE_FINER times at a step, its later runs start below it. A deck of COLD_DECKS whose
     operating point fails starts cold at once, with cold_lines added to its setup and
     TIGHT as a last resort, and every later run of those decks does too: a failed operating point there costs more
     than the cold start's settling, which moves D by less than 0.05 ps at tt.
@@ -397,7 +425,7 @@ def run_transient(folder, deck, name, setup, costs, cold_lines=()):
         attempts = cold if costs.cold else [attempts[0], *cold]
     failures = []
     for options, delay in attempts:
-        for step in STEPS:
+        for step in costs.steps(deck):
             def text(path, step=step, options=options, delay=delay):
                 lines = setup(path, step)
                 if deck in COLD_DECKS:
@@ -414,6 +442,7 @@ def run_transient(folder, deck, name, setup, costs, cold_lines=()):
                 message = str(error).lower()
                 if "op failed" in message or "operating point" in message or "timestep too small" not in message:
                     break
+                costs.stalled(deck, step)
     raise SimulationError(f"{name}: no run completes: " + "; ".join(failures))
 
 
@@ -1285,11 +1314,15 @@ def noise_blocks(sources, recover):
 
     sources holds (name, node, copy, charge, kind). In each copy the blocks follow one
     another: the kick cycles and the recovery, one cycle for a line node and recover
-    cycles for a bias node or vctrl. The number of cycles is returned too.
+    cycles for a bias node or vctrl, and LINE_CLEAR_CYCLES more where a bias or vctrl block
+    follows a line block. The number of cycles is returned too.
     """
-    blocks, next_cycle = [], {}
+    blocks, next_cycle, last_kind = [], {}, {}
     for name, node, copy, charge, kind in sources:
         first = next_cycle.get(copy, NOISE_SETTLE_CYCLES)
+        if kind != "line" and last_kind.get(copy) == "line":
+            first += LINE_CLEAR_CYCLES
+        last_kind[copy] = kind
         length = kick_cycles(kind) + (1 if kind == "line" else recover)
         blocks.append(Block(name, node, copy, charge, kind, first, length))
         next_cycle[copy] = first + length
@@ -1379,20 +1412,38 @@ def kick_split(line_nodes, recover):
     vbp's return as its own.
     """
     line, bias = LINE_KICK_CYCLES + 1, KICK_CYCLES + recover
+
+    def clear(nodes):
+        return LINE_CLEAR_CYCLES if nodes else 0
+
     return min(range(line_nodes + 1),
-               key=lambda shared: max((line_nodes - shared) * line + bias, shared * line + 2 * bias))
+               key=lambda shared: max((line_nodes - shared) * line + clear(line_nodes - shared) + bias,
+                                      shared * line + clear(shared) + 2 * bias))
 
 
-def noise_line_job(folder, vdd, band, vctrl, stage_path, pole, costs):
+def part_nodes(nodes, part, parts):
+    """The line nodes of one of parts runs, in runs of nearly equal size."""
+    if not 0 <= part < parts or len(nodes) < parts:
+        raise SimulationError(f"{len(nodes)} kick nodes cannot fill part {part} of {parts}")
+    size, extra = divmod(len(nodes), parts)
+    first = part * size + min(part, extra)
+    return nodes[first:first + size + (part < extra)]
+
+
+def noise_line_job(folder, vdd, band, vctrl, stage_path, pole, part, parts, costs):
+    """Impulse sensitivities of one part of the line's nodes; the last part also kicks vbn, vbp and vctrl."""
     period = 1 / LOCK_FREQUENCY
     ratio = math.exp(-2 * math.pi * pole * period)
     recover = math.ceil(RECOVER_TAUS / (2 * math.pi * pole) / period)
-    nodes = sorted(stage_path["kicks"].items())
-    shared = kick_split(len(nodes), recover)
+    nodes = part_nodes(sorted(stage_path["kicks"].items()), part, parts)
+    last = part == parts - 1
+    shared = kick_split(len(nodes), recover) if last else len(nodes) // 2
     sources = [(f"xs1.{node}", parent, "xkick_bias" if index < shared else "xkick", LINE_CHARGE, "line")
                for index, (node, parent) in enumerate(nodes)]
-    sources += [("vbn", "vbn", "xkick_bias", BIAS_CHARGE, "bias"), ("vbp", "vbp", "xkick_bias", BIAS_CHARGE, "bias"),
-                ("vctrl", "vctrl", "xkick", VCTRL_CHARGE, "vctrl")]
+    if last:
+        sources += [("vbn", "vbn", "xkick_bias", BIAS_CHARGE, "bias"),
+                    ("vbp", "vbp", "xkick_bias", BIAS_CHARGE, "bias"),
+                    ("vctrl", "vctrl", "xkick", VCTRL_CHARGE, "vctrl")]
     blocks, cycles = noise_blocks(sources, recover)
     rises = FIRST_RISE + period * np.arange(cycles + 1)
     stop = float(rises[-1] + period)
@@ -1405,10 +1456,11 @@ def noise_line_job(folder, vdd, band, vctrl, stage_path, pole, costs):
 
     # A cold start leaves the loop node on its capacitor at the lock point.
     held = ".ic " + " ".join(f"v({copy}.vctrl)={vctrl:.6f}" for copy in ("xkick", "xkick_bias", "xref"))
-    delay = run_transient(folder / "noise_line", "noise_line", "noise_line", setup, costs, [held])
+    name = f"noise_line_{part}"
+    delay = run_transient(folder / name, "noise_line", name, setup, costs, [held])
     names = tuple(f"tap{k}" for k in range(TAPS + 1))
     copies = ("xkick", "xkick_bias", "xref")
-    time, waves = read_run(folder / "noise_line" / "noise_line.dat",
+    time, waves = read_run(folder / name / "noise_line.dat",
                            [f"{copy}.{name}" for copy in copies for name in names], delay)
     shifts = {copy: copy_shifts(time, waves, copy, names, rises[:-1], period, vdd)[0] for copy in copies[:-1]}
     results = {block.name: block_sensitivity(shifts[block.copy], block, period, ratio) for block in blocks}
@@ -1418,6 +1470,21 @@ def noise_line_job(folder, vdd, band, vctrl, stage_path, pole, costs):
     floor = max(np.abs(shift[:NOISE_SETTLE_CYCLES]).max(initial=0.0) for shift in shifts.values())
     full_delay = at_lock_point(full, period)
     return {"sensitivity": results, "phases": phases, "full_line_delay": full_delay, "floor": floor}
+
+
+def merged_noise(parts):
+    """One impulse result from the results of its parts."""
+    merged = {"sensitivity": {}, "phases": {}}
+    for result in parts:
+        for key in ("sensitivity", "phases"):
+            clash = set(merged[key]) & set(result[key])
+            if clash:
+                raise MeasurementError(f"impulse parts kick the same sources: {sorted(clash)}")
+            merged[key].update(result[key])
+    if "full_line_delay" in parts[0]:
+        merged["full_line_delay"] = float(np.mean([result["full_line_delay"] for result in parts]))
+        merged["floor"] = max(result["floor"] for result in parts)
+    return merged
 
 
 def at_lock_point(full, period):
@@ -1434,11 +1501,12 @@ def at_lock_point(full, period):
     return delay
 
 
-def noise_head_job(folder, vdd, band, vctrl, dca_path, costs):
+def noise_head_job(folder, vdd, band, vctrl, dca_path, part, parts, costs):
+    """Impulse sensitivities of one part of the duty adjust's nodes."""
     period = 1 / LOCK_FREQUENCY
     copies = ("xkick", "xkick_second")
     sources = [(f"xdca.{node}", parent, copies[index % 2], LINE_CHARGE, "line")
-               for index, (node, parent) in enumerate(sorted(dca_path["kicks"].items()))]
+               for index, (node, parent) in enumerate(part_nodes(sorted(dca_path["kicks"].items()), part, parts))]
     blocks, cycles = noise_blocks(sources, 0)
     rises = FIRST_RISE + period * np.arange(cycles + 1)
     stop = float(rises[-1] + period)
@@ -1449,9 +1517,10 @@ def noise_head_job(folder, vdd, band, vctrl, dca_path, costs):
                           [pwl("clock", "clock", clock_points(list(rises) + [stop], [0.5] * len(rises))),
                            *kick_sources(blocks, rises, period)])
 
-    delay = run_transient(folder / "noise_head", "noise_head", "noise_head", setup, costs)
+    name = f"noise_head_{part}"
+    delay = run_transient(folder / name, "noise_head", name, setup, costs)
     names = ("dca", "tap0", "tap1")
-    time, waves = read_run(folder / "noise_head" / "noise_head.dat",
+    time, waves = read_run(folder / name / "noise_head.dat",
                            [f"{copy}.{name}" for copy in (*copies, "xref") for name in names], delay)
     shifts = {copy: copy_shifts(time, waves, copy, names, rises[:-1], period, vdd)[0] for copy in copies}
     return {"sensitivity": {block.name: block_sensitivity(shifts[block.copy], block, period, 0.0)
@@ -1758,9 +1827,17 @@ def characterise(folder, workers=None, purpose="model"):
     if purpose == "model":
         batches = {f"comparator_b{first}": SEEDS[first:first + SEEDS_PER_DECK]
                    for first in range(0, len(SEEDS), SEEDS_PER_DECK)}
+        line_parts = [f"noise_line_{part}" for part in range(NOISE_PARTS)]
+        head_parts = [f"noise_head_{part}" for part in range(NOISE_PARTS)]
+        for part in range(NOISE_PARTS):
+            jobs[line_parts[part]] = (("dca", "bias"), at_lock(
+                noise_line_job, lambda r: r["dca"]["paths"]["stage"], lock_pole,
+                lambda r, part=part: part, lambda r: NOISE_PARTS))
+            jobs[head_parts[part]] = (("dca",), at_lock(
+                noise_head_job, lambda r: r["dca"]["paths"]["dca"], lambda r, part=part: part, lambda r: NOISE_PARTS))
         jobs.update({
-            "noise_line": (("dca", "bias"), at_lock(noise_line_job, lambda r: r["dca"]["paths"]["stage"], lock_pole)),
-            "noise_head": (("dca",), at_lock(noise_head_job, lambda r: r["dca"]["paths"]["dca"])),
+            "noise_line": (tuple(line_parts), lambda r: merged_noise([r[name] for name in line_parts])),
+            "noise_head": (tuple(head_parts), lambda r: merged_noise([r[name] for name in head_parts])),
             "noise_density": (("lock",), lambda r: loop_density_job(folder, r["lock"]["vctrl"], costs)),
             "noise_fixture": (("dca",), fixtures),
             "comparator": (tuple(batches), lambda r: {"offsets": {seed: value for name in batches
@@ -1769,7 +1846,8 @@ def characterise(folder, workers=None, purpose="model"):
         for name, seeds in batches.items():
             jobs[name] = (("comparator_centre",), lambda r, name=name, seeds=seeds: comparator_batch(
                 folder, vdd, seeds, r["comparator_centre"], costs, name.split("_")[1]))
-        first = ["preset", "grid", "lock", "dca", "noise_line", "noise_head", "noise_fixture", "pfd", "noise_density"]
+        first = ["preset", "grid", "lock", "dca", *line_parts, *head_parts, "noise_line", "noise_head",
+                 "noise_fixture", "pfd", "noise_density"]
         last = ["bias", "comparator_centre", *batches, "comparator"] + last[:BANDS] + ["mux", "detector"]
     results = run_graph(jobs, first + last, workers)
     points = results["grid"]["points"]

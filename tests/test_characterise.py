@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -222,9 +223,11 @@ def test_kick_blocks_follow_one_another_in_each_copy():
     blocks, cycles = ch.noise_blocks(sources, 6)
     first = ch.NOISE_SETTLE_CYCLES
     line, kick = ch.LINE_KICK_CYCLES, ch.KICK_CYCLES
-    assert [block.first for block in blocks] == [first, first + line + 1, first + 2 * line + 2, first]
+    clear = ch.LINE_CLEAR_CYCLES
+    assert clear >= 1
+    assert [block.first for block in blocks] == [first, first + line + 1, first + 2 * line + 2 + clear, first]
     assert [block.length for block in blocks] == [line + 1, line + 1, kick + 6, kick + 6]
-    assert cycles == first + 2 * line + kick + 8 + 1
+    assert cycles == first + 2 * line + clear + kick + 8 + 1
 
 
 def test_block_sensitivity_sums_kicks_and_reads_a_settled_vctrl():
@@ -548,11 +551,12 @@ def test_a_deck_with_an_operating_point_or_outside_the_line_stays_warm(monkeypat
 
 
 def test_kicks_split_so_that_both_copies_end_together():
-    # eight line nodes of 21 cycles, bias and vctrl blocks of four: four line nodes move, so
-    # xkick ends after 4 * 21 + 4 cycles with vctrl and xkick_bias after 4 * 21 + 8
-    assert ch.LINE_KICK_CYCLES + 1 == 21
+    # eight line nodes of 21 cycles, bias and vctrl blocks of four and a quiet cycle before
+    # them: four line nodes move, so xkick ends after 4 * 21 + 1 + 4 cycles with vctrl and
+    # xkick_bias after 4 * 21 + 1 + 8
+    assert ch.LINE_KICK_CYCLES + 1 == 21 and ch.LINE_CLEAR_CYCLES == 1
     assert ch.kick_split(8, 3) == 4
-    # with two line nodes one moves, 21 + 7 against 21 + 14, where none would give 42 + 7
+    # with two line nodes one moves, 22 + 7 against 22 + 14, where none would give 43 + 7
     assert ch.kick_split(2, 6) == 1
     assert ch.kick_split(0, 6) == 0
 
@@ -569,6 +573,31 @@ def test_a_cold_deck_that_stalls_runs_with_a_tighter_charge_tolerance(monkeypatc
     costs = ch.Costs(cold=True)
     assert ch.run_transient(tmp_path, "line", "line_b1", lambda path, step: "", costs) == ch.COLD_SETTLE
     assert len(texts) == len(ch.STEPS) + 1 and all("cold_start=1" in text for text in texts)
+
+
+def test_a_deck_that_keeps_stalling_starts_later_runs_at_the_finer_step(monkeypatch, tmp_path):
+    steps = []
+
+    def run_deck(folder, deck, name, setup, costs):
+        steps.append((deck, float(re.search(r"step=(\S+)", setup(folder)).group(1))))
+        if deck == "line" and steps[-1][1] > 0.6 * PS:
+            raise SimulationError(f"{name}: 'Timestep too small; time = 1.7e-10' in {name}.log")
+
+    monkeypatch.setattr(ch, "run_deck", run_deck)
+    costs = ch.Costs()
+
+    def setup(path, step):
+        return f".param step={step:g}\n"
+
+    for run in range(ch.STALLS_BEFORE_FINER):
+        ch.run_transient(tmp_path, "line", f"line_b{run}", setup, costs)
+    assert [step for _, step in steps] == [2e-12, 1.25e-12, 0.5e-12] * ch.STALLS_BEFORE_FINER
+    steps.clear()
+    ch.run_transient(tmp_path, "line", "line_b7", setup, costs)
+    assert steps == [("line", 0.5e-12)]
+    # another deck keeps its own count
+    ch.run_transient(tmp_path, "dca", "dca", setup, costs)
+    assert steps[-1] == ("dca", 2e-12)
 
 
 def test_impulse_deck_at_the_lock_point_gives_its_delay():
@@ -588,3 +617,26 @@ def test_impulse_deck_without_a_delay_fails():
         ch.at_lock_point(np.array([math.nan, math.nan]), 250e-12)
     with pytest.raises(MeasurementError, match="no tap0 to tap4 delay"):
         ch.at_lock_point(np.array([]), 250e-12)
+
+
+def test_impulse_parts_take_every_node_once_in_runs_of_nearly_equal_size():
+    nodes = [(f"n{k}", "xs1") for k in range(8)]
+    assert [len(ch.part_nodes(nodes, part, 2)) for part in range(2)] == [4, 4]
+    assert [len(ch.part_nodes(nodes[:7], part, 2)) for part in range(2)] == [4, 3]
+    assert sum((ch.part_nodes(nodes, part, 3) for part in range(3)), []) == nodes
+    with pytest.raises(SimulationError, match="cannot fill"):
+        ch.part_nodes(nodes[:1], 1, 2)
+
+
+def test_impulse_parts_merge_and_refuse_a_source_kicked_twice():
+    first = {"sensitivity": {"a": 1.0}, "phases": {"a": 2.0}, "full_line_delay": 249e-12, "floor": 0.01e-12}
+    second = {"sensitivity": {"b": 3.0}, "phases": {}, "full_line_delay": 251e-12, "floor": 0.03e-12}
+    merged = ch.merged_noise([first, second])
+    assert merged["sensitivity"] == {"a": 1.0, "b": 3.0} and merged["phases"] == {"a": 2.0}
+    assert merged["full_line_delay"] == pytest.approx(250e-12) and merged["floor"] == pytest.approx(0.03e-12)
+    merged = ch.merged_noise([second, first])
+    assert merged["full_line_delay"] == pytest.approx(250e-12) and merged["floor"] == pytest.approx(0.03e-12)
+    with pytest.raises(MeasurementError, match="same sources"):
+        ch.merged_noise([first, first])
+    head = ch.merged_noise([{"sensitivity": {"x": 1.0}, "phases": {}}, {"sensitivity": {"y": 2.0}, "phases": {}}])
+    assert "full_line_delay" not in head and set(head["sensitivity"]) == {"x", "y"}
