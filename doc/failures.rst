@@ -37,6 +37,19 @@ Simulation and measurement
   the core added none. Fix: every net carries 0.15 fF·wire_scale once, in the subcircuit where
   it is defined, and a block never loads its own ports. The core is the top level of the IP, so
   its ports are loaded there. A unit test reads spice/ and names each net that breaks either rule.
+- The landing CI of commit 7bc550d was stopped at 120 minutes. The CI run of the same commit here
+  had taken 7081 s, against 4826 s for the same decks in the run of commit 8984606, because the
+  host ran every deck 1.4 to 1.6 times slower, and within this session one line deck took 31 to
+  46 CPU seconds from one hour to the next. Cause: the model bench at ff ends with its two impulse
+  decks, which ran about 20 minutes alone after the line curves, in the spec run and again under
+  the circuit fault, and every line deck at ff ran three times, stalling at 2 and 1.25 ps (6 and
+  4 CPU seconds) before it ran at 0.5 ps (31 s). Fix: each impulse deck runs as two parts side by
+  side, each with half of the line nodes and its own reference copy, and a deck that has stalled
+  twice at a step starts its later runs at the next one. Run together from the same state, the
+  line impulse deck of the CI run of 7bc550d took 1370 CPU seconds and its two parts 807 and 860,
+  so the parts cost 22% more and end in 63% of the time. The model bench at ff alone (signoff sim
+  on commit 7c8bd36) took 1327 s of wall time and 5878 CPU seconds, 2535 of them in the 80 line
+  decks.
 - A loop bench run with three slots (GELID_QUAD_NGSPICE_SLOTS=3) and nice 0 held back model
   benches at nice 5 for most of twenty minutes while five of the eight slots stood free. Cause: a
   waiter stood aside for any waiter of lower nice value, even one that could only take slots
@@ -499,6 +512,21 @@ Phase-domain model and characterisation
   start delay, and then opens, before the first kick. A scratch run of the deck alone then gave D
   within 0.2% of the period at tt under the fault and within 0.5% at ff with the design's
   capacitor.
+
+- A kick into vbn or vctrl right after a line block of the same copy moved that block's last
+  edge at tap3 to tap5, because it changes every stage's current while that edge is still in the
+  line, and the shift was read as the line node's. In a model bench run at ff with the impulse
+  decks split and no gap (signoff sim, schematic), vbn's kicks moved psource2's last edge by
+  0.29 ps at tap4 and 0.90 ps at tap5, as much as its 20 kicks together, and nswitchp2's
+  sensitivity at tap4 read +0.25 ps/uA against -0.08 ps/uA before. Earlier runs carry the same
+  error in nsource1 and restore2, the line blocks just ahead of vbn and vctrl. Fix: a quiet cycle
+  lies between a line block and a bias or vctrl block. The estimate at ff moved from 0.162 ps (CI
+  run of commit 7bc550d) to 0.158 ps (signoff sim on commit 7c8bd36).
+- Not mended: a line node's kicks also reach vbn and vbp through its own stage, so a block's
+  first kicks move the cycle before it at tap4 and tap5, and that cycle is the block's reference,
+  taken once for each of its 21 rows. At ff the mid2 block's first kicks moved that cycle by 7 and
+  16 fs (signoff sim on commit 7c8bd36), about 0.04 ps/uA at tap4. A reference two cycles back,
+  behind two quiet cycles, would cost about 16% more impulse runs. It stands in signoff/pending.
 
 Loop bench
 ----------
