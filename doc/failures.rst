@@ -49,7 +49,8 @@ Simulation and measurement
   line impulse deck of the CI run of 7bc550d took 1370 CPU seconds and its two parts 807 and 860,
   so the parts cost 22% more and end in 63% of the time. The model bench at ff alone (signoff sim
   on commit 7c8bd36) took 1327 s of wall time and 5878 CPU seconds, 2535 of them in the 80 line
-  decks.
+  decks. The CI run of commit 3a383ec then took 5116 s, its faults 1464 s against 2611 s in the
+  run of 7bc550d, on a host whose loop bench at tt used 1663 CPU seconds against 2087 there.
 - A loop bench run with three slots (GELID_QUAD_NGSPICE_SLOTS=3) and nice 0 held back model
   benches at nice 5 for most of twenty minutes while five of the eight slots stood free. Cause: a
   waiter stood aside for any waiter of lower nice value, even one that could only take slots
@@ -520,8 +521,9 @@ Phase-domain model and characterisation
   0.29 ps at tap4 and 0.90 ps at tap5, as much as its 20 kicks together, and nswitchp2's
   sensitivity at tap4 read +0.25 ps/uA against -0.08 ps/uA before. Earlier runs carry the same
   error in nsource1 and restore2, the line blocks just ahead of vbn and vctrl. Fix: a quiet cycle
-  lies between a line block and a bias or vctrl block. The estimate at ff moved from 0.162 ps (CI
-  run of commit 7bc550d) to 0.158 ps (signoff sim on commit 7c8bd36).
+  lies between a line block and a bias or vctrl block. From the CI run of commit 7bc550d to that
+  of commit 3a383ec the estimate stayed at 0.135 ps at tt, and moved from 0.243 to 0.252 ps at
+  ss and from 0.162 to 0.158 ps at ff.
 - Not mended: a line node's kicks also reach vbn and vbp through its own stage, so a block's
   first kicks move the cycle before it at tap4 and tap5, and that cycle is the block's reference,
   taken once for each of its 21 rows. At ff the mid2 block's first kicks moved that cycle by 7 and

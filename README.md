@@ -31,7 +31,7 @@ gelid_quad/model.py is the loop's phase-domain model with a copy of that sequenc
 
 The figures below are schematic figures with estimated wire loads, unless a row says it comes
 from the model. No figure is from an extracted layout. Unless a table says otherwise, they come
-from the CI run (`bash .ci/run`, which calls `make test`) of commit 8984606 on a clean clone with
+from the CI run (`bash .ci/run`, which calls `make test`) of commit 3a383ec on a clean clone with
 an empty HOME, which ended SIGNOFF OPEN (see Tools).
 
 ### Range
@@ -95,16 +95,17 @@ from the ripple that each switching starving device puts on the shared vbn and v
 The model bench measures every block at the corner, every band over the whole vctrl window at
 3.2, 4.0 and 5.0 GHz, and runs gelid_quad/model.py with the 340 fF loop capacitor. Figures from
 the model, with parameters from schematic block runs of the same run, the CI run of commit
-8984606; `make model-params` on commit 95d1230, the same circuits, gave the same figures but for
-tt's random jitter (0.140 ps there). The sweep runs the model's own sequence every
+3a383ec. The parameter sets in tests/cases come from `make model-params` on commit 95d1230,
+before the impulse decks and the line decks' steps changed (Design failures), and give 15.9 MHz
+at tt and 3.2 GHz and a random jitter of 0.140, 0.243 and 0.162 ps. The sweep runs the model's own sequence every
 5 MHz from 3.2 to 5.0 GHz and at the first frequency past each band change, found to 78 kHz.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth at 3.2, 4.0 and 5.0 GHz (MHz) | 10 to 40 | 15.9, 27.3, 25.1 | 13.7, 14.6, 11.3 | 21.0, 30.7, 37.1 |
+| bandwidth at 3.2, 4.0 and 5.0 GHz (MHz) | 10 to 40 | 15.8, 27.3, 25.1 | 13.7, 14.6, 11.3 | 21.0, 30.7, 37.1 |
 | lock band at 3.2, 4.0 and 5.0 GHz | | 5, 3, 2 | 2, 1, 0 | 7, 7, 5 |
-| sweep bandwidth, lowest and highest (MHz, project rows) | 10 to 40 | 14.4, 30.7 | 10.8, 15.2 | 21.0, 37.5 |
-| random jitter, 1 to 100 MHz, worst frequency (ps rms) | at most 2.5 | 0.135 | 0.243 | 0.162 |
+| sweep bandwidth, lowest and highest (MHz, project rows) | 10 to 40 | 14.3, 30.7 | 10.8, 15.2 | 21.0, 37.5 |
+| random jitter, 1 to 100 MHz, worst frequency (ps rms) | at most 2.5 | 0.135 | 0.252 | 0.158 |
 | lock time to the locked pin, worst case (ns) | at most 2000 | 1617.5 | 1527.5 | 1352.5 |
 
 The sweep's low point is 10.76 MHz at ss and 3.38 GHz, where band 2 holds the lock at 0.356 V,
@@ -118,8 +119,8 @@ phase of the kick (20 phases a period) and folds white device noise from the ref
 harmonics through its mean square, with flicker through its cycle average. It is an estimate
 from simulated sensitivities and device noise, since ngspice's devices are silent in a
 transient. White noise folded down is almost all of it. At tt the duty adjust's slow path gives
-about half of the power, the head and line stages 37 to 40%, the bias 5 to 6% and vctrl's own
-noise 4 to 8%, flicker included. vctrl's share rises to 18% at ss and 5 GHz and to 36 to 43% at
+about half of the power, the head and line stages 34 to 35%, the bias 6% and vctrl's own
+noise 5 to 8%, flicker included. vctrl's share rises to 17% at ss and 5 GHz and to 34 to 43% at
 ff, where the capacitance on vctrl is smallest. The lock time runs to the locked pin at a
 25 MHz reg_clk, the reset synchroniser and the status copy included, and is longest at 3.2 GHz.
 
@@ -132,7 +133,7 @@ The loop bench at 4 GHz, in the same CI run, at every corner.
 | locked (half-hold means, ps) | 1 | 1 (-0.026, -0.012) | 1 (-0.046, -0.016) | 1 (-0.004, -0.005) |
 | static phase error, signed (ps) | at most 3 (0.6 budget) | -0.019 | -0.031 | -0.005 |
 | ripple jitter, worst of four phases (ps pk-pk) | at most 1 | 0.168 | 0.108 | 0.071 |
-| model agreement after a 1% period step (%) | at most 20 | 5.9 | 3.7 | 7.3 |
+| model agreement after a 1% period step (%) | at most 20 | 6.0 | 3.7 | 7.3 |
 | power at 4 GHz (mW) | at most 6 (tt) | 1.39 | 1.08 | 2.06 |
 | largest tones of the edge deviations | | 0.009 ps at 440 MHz, 0.009 ps at 880 MHz | 0.019 ps at 40 MHz, 0.014 ps at 440 MHz | 0.012 ps at 440 MHz, 0.010 ps at 520 MHz |
 | band, dtrim, vctrl at lock | | 3, 115, 0.314 V | 1, 108, 0.315 V | 7, 118, 0.354 V |
@@ -176,9 +177,9 @@ phase watch does not see it either. This stands in signoff/pending (logic_sets_b
 
 In the CI run the bench gave 0 failures over 40 cases, and the logic fault (a loss of lock that
 returns to the band search with the old duty code, tests/faults/logic_lol_keeps_trim.patch)
-was caught by the bench, with 15 failed checks. The far jump's duty check as the search starts
-was added after that run, and on a patched copy (signoff sim of the logic bench) the fault fails
-it with 66.2% duty, against 50.7% without the fault. The reset test found no unknown bit among 29.
+was caught by the bench, with 16 failed checks. The far jump's duty check as the search starts
+is one of them, with 66.2% duty at dtrim 165, where a signoff sim of the logic bench without the
+fault gave 50.7%. The reset test found no unknown bit among 29.
 
 No measured set reaches D = 2 T while the line still passes the clock, so the harmonic cases hold
 the harmonic on the synthetic curves (tests/cases/model_synthetic.json) or slow the measured
@@ -259,31 +260,33 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 signoff/pending, which CI prints.
 
 .ci/run installs the system and Python packages, checks that ngspice, signoff, Icarus and Yosys
-are on the path, and calls `make test`. On this machine (8 cores) the CI run of commit 8984606
-took 4826 s (80 minutes): 2828 s for the benches and 1735 s for the two faults, whose model runs
-follow the last bench, with nothing else running beside it. Its `signoff run` ended SIGNOFF OPEN:
-both faults were caught, and every failure was on the pending list. CI is over its 60-minute
-target and well over its 30-minute aim. The longest chain is the model bench at ff (1668 s of
-wall time, most of it one noise deck on one thread), and the circuit fault runs it again.
+are on the path, and calls `make test`. On this machine (8 cores) the CI run of commit 3a383ec
+took 5116 s (85 minutes): 3336 s for the benches and 1464 s for the two faults, whose model runs
+follow the last bench, with nothing else running beside it. Its `signoff run` ended SIGNOFF
+OPEN: both faults were caught, and every failure was on the pending list. The host's speed
+varies from run to run, so the same deck costs different CPU time: the loop bench at tt took
+1663 CPU seconds here against 1338 in the run of commit 8984606 (4826 s in all). CI is over its
+60-minute target and well over its 30-minute aim. The benches kept the 8 cores busy (25634 CPU
+seconds in 3336 s), so CI's length follows its CPU time. The model bench is the largest,
+because it takes every band over the whole window at three frequencies and each line node's
+sensitivity at 20 phases of the period, and the circuit fault runs it again at every corner.
 
 The CPU and wall seconds of each bench in that run, from the last lines of its log. A bench's
 wall time includes its waits for a simulator slot, since the benches share the 8 cores.
 
 | Bench | tt CPU, wall (s) | ss CPU, wall (s) | ff CPU, wall (s) |
 |---|---|---|---|
-| loop | 1338, 1104 | 1637, 1481 | 1463, 1209 |
-| model | 2116, 830 | 1239, 701 | 3946, 1668 |
-| range | 881, 1887 | 601, 612 | 834, 1855 |
-| range at wire_scale 2 | 900, 1865 | 685, 827 | 817, 1160 |
-| line | 801, 513 | 384, 304 | 463, 332 |
-| pfd | 243, 303 | 241, 493 | 239, 182 |
-| pump | 227, 535 | 201, 478 | 254, 492 |
-| model under the circuit fault (34 fF) | 2098, 936 | 1237, 682 | 4210, 1734 |
+| loop | 1663, 1392 | 2104, 1881 | 1923, 1582 |
+| model | 2691, 885 | 1771, 1082 | 5430, 1703 |
+| range | 1175, 2651 | 737, 805 | 1020, 1310 |
+| range at wire_scale 2 | 1168, 2432 | 861, 908 | 1041, 2297 |
+| line | 1068, 943 | 534, 614 | 598, 403 |
+| pfd | 323, 204 | 310, 1155 | 310, 178 |
+| pump | 291, 1186 | 260, 835 | 307, 749 |
+| model under the circuit fault (34 fF) | 2475, 993 | 1627, 796 | 4808, 1462 |
 
-The logic bench took 35 s, the logic fault's run 36 s and the reset test under a second. The
-benches used 19544 CPU seconds and the faults 7581. The model bench is the largest, because it
-takes every band over the whole window at three frequencies and each line node's sensitivity at
-20 phases of the period.
+The logic bench took 50 s, the logic fault's run 56 s and the reset test under a second. The
+benches used 25634 CPU seconds and the faults 8965.
 
 ## Layout
 
